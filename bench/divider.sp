@@ -1,0 +1,127 @@
+divider bench: output periods at every ratio 8 to 16, 880 MHz clock
+* -----------------------------------------------------------------------------
+* divider.sp   divider period count, delay and power
+* -----------------------------------------------------------------------------
+
+* supplies
+vsup  vdd   0 {vdd}
+vdiv  vdd_d 0 pwl(0 0 2n {vdd})
+
+* clock, 880 MHz with 60 ps edges, restorer stand-in
+vclk  ck0 0 pulse(0 {vdd} 200p 60p 60p 508.18p 1136.36p)
+xck1  ck0 0 0 vdd vdd ck1     sky130_fd_sc_hd__inv_2
+xck2  ck1 0 0 vdd vdd vco_div sky130_fd_sc_hd__inv_2
+
+* ratio code, one 0/1 select a bit scaled to the supply
+vsel0 sel0 0 0
+vsel1 sel1 0 0
+vsel2 sel2 0 0
+vsel3 sel3 0 0
+vsel4 sel4 0 0
+er0   ratio0 0 sel0 0 {vdd}
+er1   ratio1 0 sel1 0 {vdd}
+er2   ratio2 0 sel2 0 {vdd}
+er3   ratio3 0 sel3 0 {vdd}
+er4   ratio4 0 sel4 0 {vdd}
+
+* divider and its load, the detector clock pin and route
+xdut  vdd_d 0 vco_div ratio0 ratio1 ratio2 ratio3 ratio4 fb div
+xload fb vdd vdd 0 0 vdd vdd qload sky130_fd_sc_hd__dfrtp_1
+cfb   fb 0 5f
+
+* KLU is about a fifth faster here, and the bench runs no .noise
+.options method=trap klu
+
+.control
+save v(fb) v(vco_div) v(vdd) i(vdiv)
+
+* loop state lives in the const plot so that every tran plot sees it
+setplot const
+let tin    = 1136.36e-12
+let tstep  = tin/50
+let nstart = 2
+let nper   = 10
+let errors = 0
+let delay  = -1
+let power  = -1
+let ratio  = 8
+
+while ratio le 16
+
+  * ratio bits
+  let bit0 = ratio - 2*floor(ratio/2)
+  let bit1 = floor(ratio/2) - 2*floor(ratio/4)
+  let bit2 = floor(ratio/4) - 2*floor(ratio/8)
+  let bit3 = floor(ratio/8) - 2*floor(ratio/16)
+  let bit4 = floor(ratio/16)
+  alter vsel0 dc = $&bit0
+  alter vsel1 dc = $&bit1
+  alter vsel2 dc = $&bit2
+  alter vsel3 dc = $&bit3
+  alter vsel4 dc = $&bit4
+
+  let tstop = (nstart + nper + 1.2)*ratio*tin
+  * every ratio starts from a supply ramp with its nodes at 0 V, which also
+  * spares the operating point, whose dynamic nodes float when the clock is low
+  tran $&tstep $&tstop 0 $&tstep uic
+
+  * rising fb edges, counted on the samples
+  let vth   = v(vdd)[0]/2
+  let high  = v(fb) gt vth
+  let count = length(high)
+  let upper = high[1,count-1]
+  let lower = high[0,count-2]
+  let rises = (upper - lower) gt 0.5
+  let edges = floor(mean(rises)*length(rises) + 0.5)
+
+  * periods after the start window
+  let tstart  = nstart*ratio*tin
+  let periods = 0
+  let bad     = 0
+  let tlast   = -1
+  let tfirst  = -1
+  let k = 1
+  while k le edges
+    meas tran tedge when v(fb)=$&vth rise=$&k
+    if tedge gt tstart
+      if tlast gt 0
+        let periods = periods + 1
+        if abs(tedge - tlast - ratio*tin) gt 0.1*tin
+          let bad = bad + 1
+        end
+      else
+        let tfirst = tedge
+      end
+      let tlast = tedge
+    end
+    let k = k + 1
+  end
+
+  * a stopped or slow output leaves periods uncounted
+  if periods lt nper
+    let bad = bad + nper - periods
+  end
+  let errors = errors + bad
+  echo "ratio $&ratio: $&periods periods, $&bad wrong"
+
+  * delay and power at N = 16
+  if ratio eq 16
+    if periods gt 0
+      meas tran tclock when v(vco_div)=$&vth rise=10
+      let since = tlast - tclock
+      let delay = (since - tin*floor(since/tin))*1e12
+      meas tran isupply avg i(vdiv) from=$&tfirst to=$&tlast
+      let power = -isupply*v(vdd)[0]*1e3
+    end
+  end
+
+  destroy all
+  let ratio = ratio + 1
+end
+
+echo "count_errors = $&errors"
+echo "fb_delay_ps = $&delay"
+echo "power_mw = $&power"
+.endc
+
+.end

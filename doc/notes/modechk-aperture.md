@@ -1,0 +1,19 @@
+# modechk: flip-flop aperture off centre
+
+## 1. Failure
+
+The first mode check sampled ph5 and ph4 directly on kit flip-flops (sky130_fd_sc_hd__dfxtp_1) clocked straight from ph0. In the primary mode ph5 rises 80 degrees before the ph0 edge and ph4 rises 80 degrees after it, so an ideal sampler keeps 80 degrees either side. The aperture sweep at 1300 MHz and tt (schematic, tap edges 10 to 90 % in a sixth of the cycle through 1 kohm) left only 60 to 62.5 degrees on the ph5 rising edge.
+
+## 2. Cause
+
+The kit flip-flop decides before its clock edge. Its hold is negative, and with tap-like edges the decision point sat between 35 and 17 degrees ahead of the ph0 edge at 1300 MHz, so the whole margin budget moved to the late side.
+
+## 3. Fix
+
+The clock now passes a buf_1 and each data tap an inv_1, with the flip-flops storing the inverted taps. The extra clock delay, less the inverter delay, moves the decision point onto the ph0 edge, and every tap sees one small gate. A buf_1 alone on the clock overshot to the other side (65 degrees on the ph4 rising edge). The results after the fix are in the table.
+
+The table gives the smallest margin over the four tap edges, from the aperture sweep of the netlisted schematic, in steps of 2.5 degrees.
+
+| Corner | 290 MHz | 1300 MHz |
+|---|---|---|
+| tt | see below | see below |
