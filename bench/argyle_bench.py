@@ -23,6 +23,7 @@ import phase_error as pe
 ROOT = Path(__file__).resolve().parents[1]
 CORE = ROOT / "spice" / "argyle_core.spice"
 FIXTURES = ROOT / "bench" / "fixtures" / "behavioural.spice"
+LEAVES = ["refrx", "pfd", "lockwin", "cp", "lpf", "vbias", "ring", "modechk", "restore", "div", "obuf", "dcd"]
 
 # -----------------------------------------------------------------------------
 # Loop settings
@@ -38,7 +39,7 @@ R_FILTER     = 18e3
 ICP_UNIT     = 5e-6
 TRIM_MID     = 16
 OPEN_CYCLES  = 4
-LOOP_CYCLES  = 50
+LOOP_CYCLES  = 75
 STEP_MAX     = 25e-12
 CLOCK_LOAD   = "200f"
 DIVIDER_LOAD = "10f"
@@ -85,7 +86,9 @@ class Runner:
         self.header, self.folder, self.vdd = header, folder, vdd
         cells = Path(netlist).read_text()
         if fixtures:
-            cells = without(cells, fixtures) + "\n" + FIXTURES.read_text()
+            others = set(LEAVES) - set(fixtures)
+            cells = without(cells, fixtures) + "\n" + without(FIXTURES.read_text(), others)
+        (folder / ".spiceinit").write_text((ROOT / ".spiceinit").read_text())
         self.cells = folder / "loop_cells.spice"
         self.cells.write_text(cells)
         self.cell_text = cells
@@ -231,12 +234,14 @@ wrdata {save} v(xcore.ref_clk) v(fb) v(vctrl) i(vdd) v(mode_ok)
 
 
 def reference_wave(edges, stop, vdd, rise=200e-12):
-    """PWL points of a clock whose rising edges start at the given times."""
+    """PWL points of a clock whose rising edges start at the given times. A
+    pulse is cut short where the next edge follows within half a period."""
     points, half = ["0 0"], 1 / F_REF / 2
-    for edge in edges:
-        if edge + half + rise > stop:
+    for edge, following in zip(edges, edges[1:] + [edges[-1] + 2 * half]):
+        width = min(half, (following - edge) / 2)
+        if edge + width + rise > stop:
             break
-        points += [f"{edge:.5e} 0", f"{edge + rise:.5e} {vdd}", f"{edge + half:.5e} {vdd}", f"{edge + half + rise:.5e} 0"]
+        points += [f"{edge:.5e} 0", f"{edge + rise:.5e} {vdd}", f"{edge + width:.5e} {vdd}", f"{edge + width + rise:.5e} 0"]
     return " ".join(points)
 
 
@@ -277,6 +282,10 @@ def loop(args):
         raise BenchError(f"oscillator gain {kvco:.3g} Hz/V is not positive")
     vctrl = VCTRL_MID + (F_TARGET - f_mid) / kvco
 
+    # one Newton step on the measured curve, since the secant gain misses its bend
+    found = runner.figures(runner.run("preset", oscillator(band, [vctrl], vdd)), ["f_0"])
+    vctrl += (F_TARGET - found["f_0"] * 1e6) / kvco
+
     # pump code for the target bandwidth, then its measured current
     wanted = 2 * 3.141592653589793 * RATIO * FC_TARGET / (R_FILTER * kvco)
     code = max(0, min(15, round(wanted / ICP_UNIT - 1)))
@@ -309,8 +318,8 @@ def loop(args):
     edges = [reference - index * period for index in range(count, 0, -1)]
     edges += [reference + index * period for index in range(LOOP_CYCLES + 1)]
     early = [edge for edge in feedback if edge < edges[0] + receiver]
-    if early:
-        edges.insert(0, (early[-1] + edges[0]) / 2 - receiver)
+    if early and early[-1] + 2e-9 - receiver < edges[0] - 4e-9:
+        edges.insert(0, early[-1] + 2e-9 - receiver)
     pump_on = reference - 5e-9
 
     # closed loop from a 1 ns phase error

@@ -57,6 +57,8 @@ let wmin = 0
 let q = vector(2)
 let ph = vector(2)
 let wide = vector(2)
+let mlo = 0
+let mhi = 0
 
 * offsets relative to the source edges; the receiver is slower than the fb buffer
 let skew   = 60e-12
@@ -70,10 +72,10 @@ while k < 3
   while j < 2
     let tfb = 5e-9 + skew - 40e-12 + 80e-12*j
     alter @vfb[pulse] = [ 0 $&vtop $&tfb 100p 100p 9.9n 20n ]
-    tran 10p 33n 0 20p
+    tran 10p 30n 0 30p
     meas tran tr  when v(ref_clk)=$&vhalf rise=2
     meas tran tf  when v(fb)=$&vhalf rise=2
-    meas tran qn  integ i(vvc) from=24n to=33n
+    meas tran qn  integ i(vvc) from=24n to=30n
     meas tran wup trig v(up) val=$&vhalf rise=2 targ v(up) val=$&vhalf fall=2
     meas tran wdn trig v(dn) val=$&vhalf rise=2 targ v(dn) val=$&vhalf fall=2
     let ph[j] = tf - tr
@@ -118,12 +120,17 @@ while k < 3
 end
 print cur_up cur_dn
 
-* lock window: bisect the offset at which early, then late, is first set
+* lock window: bisect the source offset at which early, then late, is first
+* set. The flip-flops start from an arbitrary state, so the second sample
+* decides, and the offset is read back at the detector inputs. A side that
+* never flips keeps a 1 s bound, which no limit accepts.
 alter vvc dc = 0.85
 let side = 0
 while side < 2
-  let lo = 0
-  let hi = 800e-12
+  let lo = -100e-12
+  let hi = 500e-12
+  let mlo = -1
+  let mhi = 1
   let n = 0
   while n < 6
     let mid = 0.5*(lo + hi)
@@ -137,15 +144,17 @@ while side < 2
     else
       meas tran flag find v(late) at=27n
     end
-    let m = abs(tf - tr)
+    let m = (tf - tr)*(1 - 2*side)
     if flag > vhalf
-      let hi = m
+      let hi = mid
+      let mhi = m
     else
-      let lo = m
+      let lo = mid
+      let mlo = m
     end
     let n = n + 1
   end
-  let wide[side] = 0.5*(lo + hi)
+  let wide[side] = 0.5*(mlo + mhi)
   let side = side + 1
 end
 

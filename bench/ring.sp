@@ -70,7 +70,8 @@ let window[1] = 0.85
 let window[2] = 1.25
 
 * Each band's run length follows the previous band's slowest frequency, so the
-* count keeps a fixed number of cycles at every corner.
+* count keeps a fixed number of cycles at every corner. A lost edge leaves equal
+* edge times, so the division fails and the run is void rather than stale.
 let fguess = 500e6
 let k = 0
 while k < 16
@@ -91,8 +92,13 @@ while k < 16
     let tmax  = 1/(60*fguess)
     tran $&tmax $&tstop 0 $&tmax
     let vhalf = v(vdd)[0]/2
+    let tfirst = 0
+    let tlast = 0
     meas tran tfirst when v(ph0)=$&vhalf rise=4
     meas tran tlast  when v(ph0)=$&vhalf rise=10
+    if tlast <= tfirst
+      let tlast = tfirst
+    end
     meas tran iring  avg i(vdd) from=$&tfirst to=$&tlast
     let fnow = 6/(tlast - tfirst)
     if j = 0
@@ -116,6 +122,7 @@ end
 * ------------------------------------------------------------------------------
 let reach = 100
 let overlap = 1000
+let stepmax = 0
 let best = 0
 let k = 0
 while k < 16
@@ -144,6 +151,10 @@ while k < 16
     if share < overlap
       let overlap = share
     end
+    let step = 100*(fmid[k-1] - mid)/mid
+    if step > stepmax
+      let stepmax = step
+    end
   end
   let k = k + 1
 end
@@ -154,6 +165,7 @@ echo f_low_mhz = $&flow
 echo f_high_mhz = $&fhigh
 echo overlap_min_pct = $&overlap
 echo reach_min_pct = $&reach
+echo step_max_pct = $&stepmax
 echo power_band = $&best
 echo power_mw = $&power
 .endc

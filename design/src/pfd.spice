@@ -1,7 +1,7 @@
 * ---------------------------------------------------------------------------
 * pfd.spice   tri-state phase detector with missing-reference flag
 * ---------------------------------------------------------------------------
-* Reset through o21a and a delay; a dn pulse longer than the window copy sets miss
+* Reset through o21ai; a dn pulse outlasting the window sets miss
 .subckt pfd vdd vss ref_clk fb miss_arm up upb dn dnb miss
 XUFU ref_clk vdd rstb vss vss vdd vdd qu sky130_fd_sc_hd__dfrtp_1        $ up state, D tied high
 XUFD fb vdd rstb vss vss vdd vdd qd sky130_fd_sc_hd__dfrtp_1             $ dn state, D tied high
@@ -13,8 +13,8 @@ XUDI qd vss vss vdd vdd qdb sky130_fd_sc_hd__inv_1                       $ dn sp
 XUDP qdb vss vss vdd vdd dn sky130_fd_sc_hd__inv_2                       $ dn to pump and window
 XUDB qd vss vss vdd vdd dnb sky130_fd_sc_hd__inv_2                       $ dnb to pump
 XUMA qd vss vdd vss vss vdd vdd md3 sky130_fd_sc_hd__o21ai_1             $ copy of the reset gate
-XUMJ md3 vss vss vdd vdd md4 sky130_fd_sc_hd__inv_1                      $ window extra delay
-XUMK md4 vss vss vdd vdd md5 sky130_fd_sc_hd__clkdlybuf4s15_1            $ margin past the window
+XUMJ md3 vss vss vdd vdd md4 sky130_fd_sc_hd__inv_1                      $ restores polarity
+XUMK md4 vss vss vdd vdd md5 sky130_fd_sc_hd__clkdlybuf4s50_1           $ outlasts the widest lock window, short enough to spare vctrl
 XUMF md5 qd mrb vss vss vdd vdd miss sky130_fd_sc_hd__dfrtp_1            $ dn still high late means a missing reference edge
 XUAI miss_arm vss vss vdd vdd armb sky130_fd_sc_hd__inv_1                $ arm
 XUMR ref_clk armb vss vss vdd vdd mrb sky130_fd_sc_hd__nor2_1            $ miss held clear while ref_clk high or disarmed

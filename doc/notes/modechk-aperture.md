@@ -6,14 +6,18 @@ The first mode check sampled ph5 and ph4 directly on kit flip-flops (sky130_fd_s
 
 ## 2. Cause
 
-The kit flip-flop decides before its clock edge. Its hold is negative, and with tap-like edges the decision point sat between 35 and 17 degrees ahead of the ph0 edge at 1300 MHz, so the whole margin budget moved to the late side.
+The kit flip-flop decides before its clock edge. Its hold is negative, and with tap-like edges the decision point sat between 35 and 17 degrees ahead of the ph0 edge at 1300 MHz, so the ph5 rising edge, 80 degrees ahead, kept only about 60 degrees.
 
 ## 3. Fix
 
 The clock now passes a buf_1 and each data tap an inv_1, with the flip-flops storing the inverted taps. The extra clock delay, less the inverter delay, moves the decision point onto the ph0 edge, and every tap sees one small gate. A buf_1 alone on the clock overshot to the other side (65 degrees on the ph4 rising edge). The results after the fix are in the table.
 
-The table gives the smallest margin over the four tap edges, from the aperture sweep of the netlisted schematic, in steps of 2.5 degrees.
+The table gives the smallest margin over the four tap edges after the fix. It comes from the aperture sweep of the netlisted schematic in steps of 2.5 degrees, with a stand-in tap whose edges take a sixth of the cycle, through 1 kohm.
 
-| Corner | 290 MHz | 1300 MHz |
+| Corner | 290 MHz (deg) | 1300 MHz (deg) |
 |---|---|---|
-| tt | see below | see below |
+| tt | 77.5 | 75.0 |
+| ss_hot | 77.5 | 75.0 |
+| ff_cold | 77.5 | 77.5 |
+
+Clock-to-output delay does not limit the speed, because the flip-flops hold a constant value while the ring stays in one mode. The kit flip-flops therefore keep up at 1300 MHz at ff_cold, and no TSPC stage is needed.

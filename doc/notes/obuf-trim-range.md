@@ -20,11 +20,11 @@ Covering 6 % at 400 MHz takes 150 ps either side, so 300 ps over 31 steps. That 
 
 ## 3. Fix
 
-A range bit, trim5, is added to obuf. Each RC-starved stage has a second ramp path that trim5 low enables, which lowers the slope resistance and about halves the step. Ratios near 16 use trim5 low and ratios near 8 use trim5 high. The same run of trim at tt gives the following figures.
+A range bit, trim5, is added to obuf. Each RC-starved stage has a second ramp path that trim5 low enables, which lowers the slope resistance and about halves the step. Ratios near 16 use trim5 low and ratios near 8 use trim5 high. The run `signoff sim signoff/argyle.toml trim --corner tt` (schematic) gives the following figures. The step at 800 MHz is still 0.003 % over its limit.
 
 | Setting | Range from code 16 | Largest step |
 |---|---|---|
-| 800 MHz, trim5 low  | 6.21 % | 0.49 % |
+| 800 MHz, trim5 low  | 6.21 % | 0.503 % |
 | 400 MHz, trim5 high | 6.39 % | 0.47 % |
 
 One bit doubles the step, while a step between 0.4 % and 0.5 % of the period holds over a frequency ratio of only 1.25. Between about 470 and 740 MHz neither setting meets both the 6 % range and the 0.5 % step. At those ratios trim5 high keeps the range and gives a step of up to 0.65 %, which still leaves the trimmed duty cycle well inside 48 to 52 %.
