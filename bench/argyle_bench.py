@@ -39,7 +39,7 @@ R_FILTER     = 18e3
 ICP_UNIT     = 5e-6
 TRIM_MID     = 16
 OPEN_CYCLES  = 4
-LOOP_CYCLES  = 75
+LOOP_CYCLES  = 60
 STEP_MAX     = 25e-12
 CLOCK_LOAD   = "200f"
 DIVIDER_LOAD = "10f"
@@ -130,7 +130,7 @@ def oscillator(band, vctrl_values, vdd):
     runs = []
     for index, vctrl in enumerate(vctrl_values):
         runs.append(f"""alter vctrl dc={vctrl}
-tran 5p {SETTLE + 40e-9:.4e} 0 10p
+tran 5p {SETTLE + 40e-9:.4e} 0 {STEP_MAX:.4e}
 meas tran t_a when v(ph0)={vdd / 2} rise=1 td={SETTLE:.4e}
 meas tran t_b when v(ph0)={vdd / 2} rise=11 td={SETTLE:.4e}
 let f{index} = 10/(t_b - t_a)/1e6
