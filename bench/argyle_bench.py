@@ -38,12 +38,12 @@ FC_TARGET    = 2.0e6
 R_FILTER     = 18e3
 ICP_UNIT     = 5e-6
 TRIM_MID     = 16
-OPEN_CYCLES  = 4
-LOOP_CYCLES  = 60
+OPEN_CYCLES  = 6
+LOOP_CYCLES  = 45
 STEP_MAX     = 25e-12
 CLOCK_LOAD   = "200f"
 DIVIDER_LOAD = "10f"
-SETTLE       = 40e-9
+SETTLE       = 100e-9
 
 
 class BenchError(RuntimeError):

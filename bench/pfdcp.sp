@@ -174,6 +174,8 @@ echo "phase_error_ps = $&phase_error_ps"
 echo "t_rst_ps = $&t_rst_ps"
 echo "w_ps = $&w_ps"
 echo "w_max_ps = $&w_max_ps"
+echo "w_early_ps = $&w_early_ps"
+echo "w_late_ps = $&w_late_ps"
 echo "mismatch_pct = $&mismatch_pct"
 echo "icp_ua = $&icp_ua"
 .endc

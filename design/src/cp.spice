@@ -17,11 +17,11 @@ XRSET xset vss vss res_high_po_1p41 L=126                                 $ 28 k
 XRCP pref vcp  vss res_high_po_0p35 L=33                                  $ cascode gate offset, sets mirror drain headroom
 XMPR prx  pref vdd vdd pfet_01v8 W=16 L=1 nf=1 mult=2                     $ PMOS reference, two units
 XMPRC pref vcp prx vdd pfet_01v8 W=1.5 L=0.15 nf=1 mult=2                 $ reference cascode
-XMPN pnx  pref vdd vdd pfet_01v8 W=16 L=1 nf=1 mult=2                     $ 10 uA to the NMOS reference
-XMPNC vcn vcp  pnx vdd pfet_01v8 W=1.5 L=0.15 nf=1 mult=2                 $ cascode
-XRCN vcn  nref vss res_high_po_0p35 L=33                                  $ cascode gate offset
-XMNRC nref vcn nrx vss nfet_01v8 W=0.8 L=0.15 nf=1 mult=2                 $ NMOS reference cascode
-XMNR nrx  nref vss vss nfet_01v8 W=6 L=1 nf=1 mult=2                      $ NMOS reference, two units
+XMPN pnx  pref vdd vdd pfet_01v8 W=16 L=1 nf=1 mult=8                     $ 40 uA to the NMOS reference, area sets the up/dn match
+XMPNC vcn vcp  pnx vdd pfet_01v8 W=1.5 L=0.15 nf=1 mult=8                 $ cascode
+XRCN vcn  nref vss res_high_po_0p35 L=8.25                                  $ cascode gate offset
+XMNRC nref vcn nrx vss nfet_01v8 W=0.8 L=0.15 nf=1 mult=8                 $ NMOS reference cascode
+XMNR nrx  nref vss vss nfet_01v8 W=6 L=1 nf=1 mult=8                      $ NMOS reference, eight units, area sets the up/dn match
 XMP0 pm   pref vdd vdd pfet_01v8 W=16 L=1 nf=1 mult=1                     $ up unit always on
 XMP1 pl1  pref vdd vdd pfet_01v8 W=16 L=1 nf=1 mult=1                     $ up 5 uA
 XMP2 pl2  pref vdd vdd pfet_01v8 W=16 L=1 nf=1 mult=2                     $ up 10 uA

@@ -1,20 +1,20 @@
 * ---------------------------------------------------------------------------
 * lockwin.spice   lock window sampler
 * ---------------------------------------------------------------------------
-* up and dn are sampled after a copy of the detector flip-flop and an RC delay
+* up and dn are sampled after a flip-flop and a delay of gates alone
 .subckt lockwin vdd vss up dn early late
-XUUC up vdd uclr vss vss vdd vdd ua5 sky130_fd_sc_hd__dfrtp_1             $ copy of the detector flip-flop, holds the edge however short up is
-XRUW ua5 ur vss res_high_po_0p35 L=5                                      $ fixed part of the window
-XCUW ur vss cap_mim_m3_1 W=3.5 L=3.5 MF=1                                 $ window capacitor
-XUUK ur vss vss vdd vdd urb sky130_fd_sc_hd__inv_1                        $ squares the RC edge
-XUUL urb vss vss vdd vdd ua6 sky130_fd_sc_hd__inv_1                       $ sample clock
-XUUR ua6 vss vss vdd vdd uclr sky130_fd_sc_hd__inv_1                      $ clears the copy once the sample is taken
+XUUC up vdd uclr vss vss vdd vdd ua1 sky130_fd_sc_hd__dfrtp_1             $ holds the edge however short up is
+XUUD ua1 vss vss vdd vdd ua7 sky130_fd_sc_hd__clkdlybuf4s15_1           $ window delay, gates alone so it scales as the reset pulse does
+XUUE ua7 vss vss vdd vdd ua2 sky130_fd_sc_hd__clkdlybuf4s18_1           $ window delay
+XUU1 ua2 vss vss vdd vdd ua3 sky130_fd_sc_hd__inv_1                       $ window delay
+XUU2 ua3 vss vss vdd vdd ua6 sky130_fd_sc_hd__inv_1                       $ sample clock
+XUUR ua6 vss vss vdd vdd uclr sky130_fd_sc_hd__inv_1                      $ clears the flip-flop once the sample is taken
 XUUF ua6 up vss vss vdd vdd early sky130_fd_sc_hd__dfxtp_1                $ up still high, reference leads
-XUDC dn vdd dclr vss vss vdd vdd da5 sky130_fd_sc_hd__dfrtp_1             $ copy of the detector flip-flop
-XRDW da5 dr vss res_high_po_0p35 L=5                                      $ fixed part of the window
-XCDW dr vss cap_mim_m3_1 W=3.25 L=3.25 MF=1                               $ window capacitor, smaller because dn reaches the sampler later
-XUDK dr vss vss vdd vdd drb sky130_fd_sc_hd__inv_1                        $ squares the RC edge
-XUDL drb vss vss vdd vdd da6 sky130_fd_sc_hd__inv_1                       $ sample clock
-XUDR da6 vss vss vdd vdd dclr sky130_fd_sc_hd__inv_1                      $ clears the copy once the sample is taken
+XUDC dn vdd dclr vss vss vdd vdd da1 sky130_fd_sc_hd__dfrtp_1             $ holds the edge however short dn is
+XUDD da1 vss vss vdd vdd da7 sky130_fd_sc_hd__clkdlybuf4s15_1           $ window delay
+XUDE da7 vss vss vdd vdd da2 sky130_fd_sc_hd__clkdlybuf4s25_1           $ window delay, longer because dn reaches the sampler earlier
+XUD1 da2 vss vss vdd vdd da3 sky130_fd_sc_hd__inv_1                       $ window delay
+XUD2 da3 vss vss vdd vdd da6 sky130_fd_sc_hd__inv_1                       $ sample clock
+XUDR da6 vss vss vdd vdd dclr sky130_fd_sc_hd__inv_1                      $ clears the flip-flop once the sample is taken
 XUDF da6 dn vss vss vdd vdd late sky130_fd_sc_hd__dfxtp_1                 $ dn still high, feedback leads
 .ends

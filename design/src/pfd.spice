@@ -1,26 +1,47 @@
 * ---------------------------------------------------------------------------
 * pfd.spice   tri-state phase detector with missing-reference flag
 * ---------------------------------------------------------------------------
-* Reset through o21ai; a dn pulse outlasting the window sets miss
+* Single-phase dynamic state stages, reset through o21ai and a wide inverter
 .subckt pfd vdd vss ref_clk fb miss_arm up upb dn dnb miss
-XUFU ref_clk vdd rstb vss vss vdd vdd qu sky130_fd_sc_hd__dfrtp_1        $ up state, D tied high
-XUFD fb vdd rstb vss vss vdd vdd qd sky130_fd_sc_hd__dfrtp_1             $ dn state, D tied high
-XURQ qu miss qd vss vss vdd vdd rstb sky130_fd_sc_hd__o21ai_1            $ reset on up and dn, or on dn with miss, reset to Q keeps the pulse past the dead zone
-XUUI qu vss vss vdd vdd qub sky130_fd_sc_hd__inv_1                       $ up split
-XUUP qub vss vss vdd vdd up sky130_fd_sc_hd__inv_2                       $ up to pump and window
-XUUB qu vss vss vdd vdd upb sky130_fd_sc_hd__inv_2                       $ upb to pump
-XUDI qd vss vss vdd vdd qdb sky130_fd_sc_hd__inv_1                       $ dn split
-XUDP qdb vss vss vdd vdd dn sky130_fd_sc_hd__inv_2                       $ dn to pump and window
-XUDB qd vss vss vdd vdd dnb sky130_fd_sc_hd__inv_2                       $ dnb to pump
-XUMA qd vss vdd vss vss vdd vdd md3 sky130_fd_sc_hd__o21ai_1             $ copy of the reset gate
+XMUI rcb  ref_clk vdd vdd pfet_01v8 W=2 L=0.15 nf=1 mult=1             $ input inverter, threshold near mid supply
+XMUJ rcb  ref_clk vss vss nfet_01v8 W=1 L=0.15 nf=1 mult=1             $ input inverter
+XMUK rc   rcb     vdd vdd pfet_01v8 W=4 L=0.15 nf=1 mult=1             $ sharp clock for the state stage
+XMUL rc   rcb     vss vss nfet_01v8 W=2 L=0.15 nf=1 mult=1             $ sharp clock for the state stage
+XMUP nu   rc      vdd vdd pfet_01v8 W=2 L=0.15 nf=1 mult=1             $ precharge while ref_clk low
+XMUR nu   rst     vss vss nfet_01v8 W=4 L=0.15 nf=1 mult=1             $ reset, outdrives the precharge
+XMUH qub  nu      vdd vdd pfet_01v8 W=4 L=0.15 nf=1 mult=1             $ clears the up state
+XMUE qub  nu      xu  vss nfet_01v8 W=4 L=0.15 nf=1 mult=1             $ evaluate, wide for low offset
+XMUC xu   rc      vss vss nfet_01v8 W=4 L=0.15 nf=1 mult=1             $ ref_clk edge sets up
+XMUO up   qub     vdd vdd pfet_01v8 W=8 L=0.15 nf=2 mult=1             $ up driver
+XMUN up   qub     vss vss nfet_01v8 W=4 L=0.15 nf=1 mult=1             $ up driver
+XMUB upb  up      vdd vdd pfet_01v8 W=6 L=0.15 nf=2 mult=1             $ upb driver
+XMUA upb  up      vss vss nfet_01v8 W=3 L=0.15 nf=1 mult=1             $ upb driver
+XMDI fcb  fb      vdd vdd pfet_01v8 W=2 L=0.15 nf=1 mult=1             $ input inverter, threshold near mid supply
+XMDJ fcb  fb      vss vss nfet_01v8 W=1 L=0.15 nf=1 mult=1             $ input inverter
+XMDK fc   fcb     vdd vdd pfet_01v8 W=4 L=0.15 nf=1 mult=1             $ sharp clock for the state stage
+XMDL fc   fcb     vss vss nfet_01v8 W=2 L=0.15 nf=1 mult=1             $ sharp clock for the state stage
+XMDP nd   fc      vdd vdd pfet_01v8 W=2 L=0.15 nf=1 mult=1             $ precharge while fb low
+XMDR nd   rst     vss vss nfet_01v8 W=4 L=0.15 nf=1 mult=1             $ reset, outdrives the precharge
+XMDH qdb  nd      vdd vdd pfet_01v8 W=4 L=0.15 nf=1 mult=1             $ clears the dn state
+XMDE qdb  nd      xd  vss nfet_01v8 W=4 L=0.15 nf=1 mult=1             $ evaluate, wide for low offset
+XMDC xd   fc      vss vss nfet_01v8 W=4 L=0.15 nf=1 mult=1             $ fb edge sets dn
+XMDO dn   qdb     vdd vdd pfet_01v8 W=8 L=0.15 nf=2 mult=1             $ dn driver
+XMDN dn   qdb     vss vss nfet_01v8 W=4 L=0.15 nf=1 mult=1             $ dn driver
+XMDB dnb  dn      vdd vdd pfet_01v8 W=6 L=0.15 nf=2 mult=1             $ dnb driver
+XMDA dnb  dn      vss vss nfet_01v8 W=3 L=0.15 nf=1 mult=1             $ dnb driver
+XURQ up miss dn vss vss vdd vdd rstb sky130_fd_sc_hd__o21ai_2           $ reset on up and dn, or on dn with miss
+XURA rstb vss vss vdd vdd rsa sky130_fd_sc_hd__inv_1                     $ reset delay, keeps the pulse past the dead zone
+XURB rsa vss vss vdd vdd rsc sky130_fd_sc_hd__inv_1                      $ reset delay
+XURI rsc vss vss vdd vdd rst sky130_fd_sc_hd__inv_4                      $ reset driver
+XUMA dn vss vdd vss vss vdd vdd md3 sky130_fd_sc_hd__o21ai_2             $ copy of the reset gate
 XUMJ md3 vss vss vdd vdd md4 sky130_fd_sc_hd__inv_1                      $ restores polarity
 XUMK md4 vss vss vdd vdd md5 sky130_fd_sc_hd__clkdlybuf4s50_1           $ outlasts the widest lock window, short enough to spare vctrl
-XUMF md5 qd mrb vss vss vdd vdd miss sky130_fd_sc_hd__dfrtp_1            $ dn still high late means a missing reference edge
+XUMF md5 dn mrb vss vss vdd vdd miss sky130_fd_sc_hd__dfrtp_1            $ dn still high late means a missing reference edge
 XUAI miss_arm vss vss vdd vdd armb sky130_fd_sc_hd__inv_1                $ arm
 XUMR ref_clk armb vss vss vdd vdd mrb sky130_fd_sc_hd__nor2_1            $ miss held clear while ref_clk high or disarmed
 CW1  up vss 3f                                                          $ route to pump and window
 CW2  dn vss 3f                                                          $ route to pump and window
 CW3  upb vss 2f                                                         $ route to pump
 CW4  dnb vss 2f                                                         $ route to pump
-CW5  rstb vss 2f                                                        $ reset route
+CW5  rst vss 2f                                                         $ reset route
 .ends
