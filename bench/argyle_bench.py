@@ -130,10 +130,10 @@ def oscillator(band, vctrl_values, vdd):
     runs = []
     for index, vctrl in enumerate(vctrl_values):
         runs.append(f"""alter vctrl dc={vctrl}
-tran 5p {SETTLE + 40e-9:.4e} 0 {STEP_MAX:.4e}
+tran 5p {SETTLE + 50e-9:.4e} 0 {STEP_MAX:.4e}
 meas tran t_a when v(ph0)={vdd / 2} rise=1 td={SETTLE:.4e}
-meas tran t_b when v(ph0)={vdd / 2} rise=11 td={SETTLE:.4e}
-let f{index} = 10/(t_b - t_a)/1e6
+meas tran t_b when v(ph0)={vdd / 2} rise=9 td={SETTLE:.4e}
+let f{index} = 8/(t_b - t_a)/1e6
 echo "f_{index} = $&f{index}"
 reset""")
     return f"""Vdd vdd 0 {vdd}
