@@ -36,7 +36,22 @@ RESULTS_TABLE
 
 ## 4. Detector, pump and filter
 
-DETECTOR_SECTION
+The reference receiver (refrx) is two CMOS inverters behind the 50 ohm source, with a delay of 115 ps rising and 119 ps falling and 5.4 uW at tt (scratch deck, schematic). The detector (pfd) stores each edge in a single-phase dynamic state stage of 2 to 8 um devices behind mid-threshold input inverters, and resets both through an o21ai_2, two inv_1 and an inv_4. Kit flip-flops were tried first and dropped, because the timing mismatch of their small internal devices set most of the phase-error spread (doc/notes/pfd-timing-mismatch.md). Once miss_arm is high, a flip-flop clocked a clkdlybuf4s50 delay after dn rises raises miss if dn is still high, which clears dn and gates the pump off until the next reference edge.
+
+The pump (cp) steers cascoded mirrors of a unit current of vdd/6 over a 28 kohm res_high_po, the filter's resistor type, so Icp R holds over the resistor corner and Icp follows the supply. The code gives Icp = 5 uA x (code + 1). Each switch pair is driven by a cross-coupled latch so that both switches of a pair open before either closes, and a buffer holds the dump node at vctrl. vc_preset connects vctrl to 0.875 V, which presets a bare 28.7 pF in 107 ns and the filter in 820 ns, set by R C1 (scratch deck, tt). The lock window sampler (lockwin) clocks a copy of the detector stage on up and on dn, delays it through kit delay cells, and samples the other pulse to give early and late. The filter (lpf) is 18.0 kohm of res_high_po_1p41 in series with 28 pF of cap_mim_m3_1, and 0.52 pF of MIM with 25 fF of estimated wiring on vctrl.
+
+The pfdcp bench (`signoff sim signoff/argyle.toml pfdcp --corner C --samples 8`, schematic) holds vctrl at 0.45, 0.85 and 1.25 V and finds the reference-to-feedback offset at which the net pump charge per cycle is zero. The table below gives the range over 8 mismatch samples at each corner.
+
+| Corner | Static phase error (ps) | t_rst (ps) | w, smaller side (ps) | w, larger side (ps) | Up/down mismatch (%) |
+|---|---|---|---|---|---|
+| tt | -14.8 to +28.2 | 248 to 262 | 179 to 197 | 192 to 232 | 0.59 to 3.30 |
+| ss_hot | -57.0 to +28.1 | 330 to 346 | 243 to 271 | 272 to 335 | 1.01 to 3.16 |
+| ff_cold | -11.1 to +32.4 | 191 to 202 | 123 to 150 | 150 to 183 | 1.12 to 3.49 |
+| Limit | -80 to +80 | 150 to 400 | at least 150 | at most 300 | at most 3 |
+
+The static phase error and the reset pulse meet their limits. The window and the pump mismatch do not yet, after three recorded attempts (doc/notes/pfdcp-third-attempt.md). The window delay follows the corner by about 0.73 to 1.45 times, close to the factor of two between its limits, and the mismatch keeps a systematic excess of the up current of 1.5 to 2 %.
+
+The missref bench (`signoff sim signoff/argyle.toml missref --corner C`, schematic) holds the loop at 0.85 V with the pump at code 7 and withholds one reference edge with miss_arm high. vctrl falls by 24.0 mV at tt, 25.7 mV at ss_hot and 19.8 mV at ff_cold, averaged over the next reference period, and miss rises at every corner.
 
 ## 5. Oscillator
 
