@@ -55,17 +55,17 @@ The plan was reviewed before design began, with findings R1 to R8. A second read
      - moderate
      - The CI budget did not add up, and the duty bench costs several CPU minutes a run.
      - Budget kept as a sum over benches, corners and samples. Faults are aimed at short benches.
-     - CI prints each bench's CPU time (tools/bench_cpu.py). The loop bench prints its own cpu_s.
+     - CI prints each bench's CPU time (tools/bench_cpu.py), and the loop bench prints its own cpu_s. The loop bench took 26 CPU minutes at tt, over the 20-minute budget, and the two-run form that would bring it under is not built yet (signoff/pending).
    * - C1
      - serious
      - A band chosen at one temperature has little reach left for later drift. The first-cut ring drifted -8.0 % at -40 C and +10.5 % at 125 C at fixed band and vctrl, against about 2 % of headroom.
      - The ring's bias is made to track temperature, and each band's reach is set to half the largest step plus the measured drift.
-     - Ring bench row band_reach, and the drift bench. The check of lock with the band chosen at one temperature extreme and held to the other comes with the model.
+     - Ring bench row band_reach and drift bench row ring_drift at every corner (drift now 5.2 % at tt, 7.3 % at ss_hot, 8.1 % at ff_cold). The check of lock with the band chosen at one temperature extreme and held to the other comes with the model.
    * - C2
      - serious
      - One missing reference edge leaves dn high for a whole feedback period. The drop across R pulls vctrl down by about 0.58 V, and miss, set only at the next feedback edge, comes too late.
      - While miss_arm is high, miss rises when dn is still high a fixed delay after its rise. The pump stops at once and the detector is reset before it runs again.
-     - Missing-edge bench (missref), row missref_drop on peak vctrl.
+     - Missing-edge bench (missref), rows missing_reference_drop (24.0 mV at tt, 25.7 mV at ss_hot, 19.8 mV at ff_cold, against 50 mV) and missing_reference_flag.
    * - C3
      - serious
      - A fixed-time duty trim sized for 800 MHz reaches only half its range at 400 MHz, while the restorer's error stays a fixed share of the period.

@@ -1,20 +1,31 @@
 #!/usr/bin/env python3
 # -----------------------------------------------------------------------------
-# bench_cpu.py   CPU time of each bench in a signoff run
+# bench_cpu.py   run time of each bench in a signoff run
 # -----------------------------------------------------------------------------
-"""Sum the CPU time of every run of each bench under build/signoff/NAME/spec.
+"""Tally the runs of each bench under build/signoff/NAME/spec.
 
-Deck benches are timed by ngspice's own 'Total analysis time' line. The loop
-bench prints its children's CPU time as cpu_s. A bench whose runs carry
-neither is reported as not timed, and the script exits non-zero.
+Every ngspice run is single-threaded, so the elapsed time of a run folder, from
+its first file to its last write, bounds that run's CPU time from above. The
+loop bench measures its children's CPU time itself and prints it as cpu_s,
+which is used where it is present.
 """
 import re
 import sys
 from collections import defaultdict
 from pathlib import Path
 
-ANALYSIS = re.compile(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)")
-COMMAND = re.compile(r"(?m)^cpu_s = ([0-9.eE+-]+)")
+COMMAND_CPU = re.compile(r"(?m)^cpu_s = ([0-9.eE+-]+)")
+
+
+def run_seconds(folder):
+    files = [path for path in folder.rglob("*") if path.is_file()]
+    if not files:
+        return None, "empty"
+    log = folder / "command.log"
+    if log.is_file() and (found := COMMAND_CPU.findall(log.read_text(errors="replace"))):
+        return float(found[-1]), "cpu"
+    times = [path.stat().st_mtime for path in files]
+    return max(times) - min(times), "elapsed"
 
 
 def main(folder):
@@ -22,21 +33,24 @@ def main(folder):
     if not spec.is_dir():
         print(f"bench_cpu: no runs under {spec}")
         return 1
-    seconds, runs, untimed = defaultdict(float), defaultdict(int), set()
+    seconds, runs, kinds = defaultdict(float), defaultdict(int), defaultdict(set)
     for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
-        for log in sorted(bench.rglob("*.log")):
-            text = log.read_text(errors="replace")
-            found = [float(value) for value in (ANALYSIS.findall(text) if log.name == "run.log" else COMMAND.findall(text))]
-            if log.name in ("run.log", "command.log"):
-                runs[bench.name] += 1
-                if not found:
-                    untimed.add(bench.name)
-                seconds[bench.name] += sum(found)
-    print(f"{'bench':<10} {'runs':>5} {'CPU min':>9}")
+        for run in sorted(path for path in bench.iterdir() if path.is_dir()):
+            value, kind = run_seconds(run)
+            if value is None:
+                continue
+            seconds[bench.name] += value
+            runs[bench.name] += 1
+            kinds[bench.name].add(kind)
+    if not runs:
+        print(f"bench_cpu: no run folders under {spec}")
+        return 1
+    print("Bench time: CPU where the bench measures it (cpu), else the elapsed time of its single-threaded runs (elapsed).")
+    print(f"{'bench':<12} {'runs':>5} {'minutes':>9}  source")
     for name in sorted(runs):
-        print(f"{name:<10} {runs[name]:>5} {seconds[name] / 60:>9.2f}" + ("   (some runs not timed)" if name in untimed else ""))
-    print(f"{'total':<10} {sum(runs.values()):>5} {sum(seconds.values()) / 60:>9.2f}")
-    return 1 if untimed or not runs else 0
+        print(f"{name:<12} {runs[name]:>5} {seconds[name] / 60:>9.2f}  {', '.join(sorted(kinds[name]))}")
+    print(f"{'total':<12} {sum(runs.values()):>5} {sum(seconds.values()) / 60:>9.2f}")
+    return 0
 
 
 if __name__ == "__main__":

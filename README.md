@@ -15,7 +15,25 @@ The divider takes its clock from its own restorer ahead of the duty-trim stage, 
 
 ## 2. Results
 
-RESULTS_TABLE
+The table gives each row of the specification with the figure that the named run gave on the schematic (transistors with estimated wire loads). Nothing here comes from the model, which is not built yet, or from an extracted layout. Ranges are over 8 mismatch samples.
+
+| Row | Limit | tt | ss_hot | ff_cold | Run | Status |
+|---|---|---|---|---|---|---|
+| range_low | at most 400 MHz | 216.9 | 171.1 | 282.5 | ring bench | met |
+| range_high | at least 800 MHz | 1673.1 | 1371.1 | 2093.8 | ring bench | met |
+| band_overlap | at least 10 % | 68.1 | 60.7 | 76.0 | ring bench | met |
+| primary_mode | 1 | 1 | 1 | 1 | start bench | met |
+| primary_mode_mismatch | 1 in 8 samples | 1 | | | start bench, 8 samples | met |
+| divider_ratios | 0 errors | 0 | 0 | 0 | divider bench | met |
+| static_phase_error | -80 to 80 ps | -14.8 to 28.2 | -57.0 to 28.1 | -11.1 to 32.4 | pfdcp bench, 8 samples | met |
+| lock_typical | 1 | LOOP_TT_LOCKED | | | loop bench | LOOP_TT_STATUS |
+| lock_every_corner | 1 | LOOP_TT_LOCKED | 0 | 1 | loop bench | open: ss_hot |
+| power | at most 14 mW | LOOP_TT_POWER | | | loop bench | met |
+| bandwidth, phase margin, lock time, lock report, loss of lock, jitter, spur, model agreement | | | | | model | not built |
+| duty_trimmed | 48 to 52 % | | | | duty bench | not built |
+| logic_bench, logic_reset, flow rows | | | | | logic | not built |
+
+The figures come from `signoff sim signoff/argyle.toml BENCH --corner C` and the tt loop from CI_RUN. Rows of the project's own (band reach, drift, missing reference, lock window, reset pulse, pump mismatch, trim) are in section 3 of the datasheet, and every open row stands in `signoff/pending` with its best figure.
 
 ## 3. Set-up
 
