@@ -11,6 +11,7 @@ $SIGNOFF_NETLIST. Outside signoff the same files are named with --header and
 import argparse
 import bisect
 import json
+import math
 import os
 import re
 import resource
@@ -268,10 +269,10 @@ def loop(args):
     if not header or not netlist:
         raise BenchError("no header or netlist: run under signoff or give --header and --netlist")
     runner = Runner(header, netlist, folder, [name for name in args.fixtures.split(",") if name], vdd)
-    runner.text = (CORE.read_text())
-    (folder / "argyle_core.spice").write_text(runner.text)
+    core = CORE.read_text()
+    (folder / "argyle_core.spice").write_text(core)
     with open(runner.cells, "a") as cells:
-        cells.write("\n" + runner.text)
+        cells.write("\n" + core)
 
     # band and gain at the corner
     band, f_mid = choose_band(runner, vdd)
@@ -287,11 +288,11 @@ def loop(args):
     vctrl += (F_TARGET - found["f_0"] * 1e6) / kvco
 
     # pump code for the target bandwidth, then its measured current
-    wanted = 2 * 3.141592653589793 * RATIO * FC_TARGET / (R_FILTER * kvco)
+    wanted = 2 * math.pi * RATIO * FC_TARGET / (R_FILTER * kvco)
     code = max(0, min(15, round(wanted / ICP_UNIT - 1)))
     found = runner.figures(runner.run("pump", pump(code, vdd)), ["icp_up", "icp_dn"])
     icp = (found["icp_up"] + found["icp_dn"]) / 2 * 1e-6
-    fc = icp * R_FILTER * kvco / (2 * 3.141592653589793 * RATIO)
+    fc = icp * R_FILTER * kvco / (2 * math.pi * RATIO)
 
     # open loop: where the feedback edges fall, and the receiver's delay
     _, lpf_nodes = subckt_nodes(runner.cell_text, "lpf")

@@ -55,7 +55,7 @@ The plan was reviewed before design began, with findings R1 to R8. A second read
      - moderate
      - The CI budget did not add up, and the duty bench costs several CPU minutes a run.
      - Budget kept as a sum over benches, corners and samples. Faults are aimed at short benches.
-     - CI prints each bench's CPU time (tools/bench_cpu.py), and the loop bench prints its own cpu_s. The loop bench took 26 CPU minutes at tt, over the 20-minute budget, and the two-run form that would bring it under is not built yet (signoff/pending).
+     - CI prints each bench's CPU time (tools/bench_cpu.py), and the loop bench prints its own cpu_s. The loop bench took 16.6, 15.4 and 21.6 CPU minutes at tt, ss_hot and ff_cold, over the 20-minute budget at ff_cold, and the two-run form that would bring it under is not built yet (signoff/pending).
    * - C1
      - serious
      - A band chosen at one temperature has little reach left for later drift. The first-cut ring drifted -8.0 % at -40 C and +10.5 % at 125 C at fixed band and vctrl, against about 2 % of headroom.

@@ -26,14 +26,14 @@ The table gives each row of the specification with the figure that the named run
 | primary_mode_mismatch | 1 in 8 samples | 1 | | | start bench, 8 samples | met |
 | divider_ratios | 0 errors | 0 | 0 | 0 | divider bench | met |
 | static_phase_error | -80 to 80 ps | -14.8 to 28.2 | -57.0 to 28.1 | -11.1 to 32.4 | pfdcp bench, 8 samples | met |
-| lock_typical | 1 | LOOP_TT_LOCKED | | | loop bench | LOOP_TT_STATUS |
-| lock_every_corner | 1 | LOOP_TT_LOCKED | 0 | 1 | loop bench | open: ss_hot |
-| power | at most 14 mW | LOOP_TT_POWER | | | loop bench | met |
+| lock_typical | 1 | 1 | | | loop bench | met |
+| lock_every_corner | 1 | 1 | 0 | 1 | loop bench | open at ss_hot |
+| power | at most 14 mW | 4.69 | | | loop bench | met |
 | bandwidth, phase margin, lock time, lock report, loss of lock, jitter, spur, model agreement | | | | | model | not built |
 | duty_trimmed | 48 to 52 % | | | | duty bench | not built |
 | logic_bench, logic_reset, flow rows | | | | | logic | not built |
 
-The figures come from `signoff sim signoff/argyle.toml BENCH --corner C` and the tt loop from CI_RUN. Rows of the project's own (band reach, drift, missing reference, lock window, reset pulse, pump mismatch, trim) are in section 3 of the datasheet, and every open row stands in `signoff/pending` with its best figure.
+The figures come from `signoff sim signoff/argyle.toml BENCH --corner C` and the loop rows from the loop bench in a whole `signoff run signoff/argyle.toml` (CI). At tt the loop settles within 100 ps after 0.76 us and its worst error over the last 16 cycles is -99.6 ps, just inside the window, with a static error near -70 ps. Rows of the project's own (band reach, drift, missing reference, lock window, reset pulse, pump mismatch, trim) are in section 3 of the datasheet, and every open row stands in `signoff/pending` with its best figure.
 
 ## 3. Set-up
 
