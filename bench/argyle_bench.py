@@ -83,8 +83,8 @@ def subckt_nodes(text, name):
 
 
 class Runner:
-    def __init__(self, header, netlist, folder, fixtures, vdd):
-        self.header, self.folder, self.vdd = header, folder, vdd
+    def __init__(self, header, netlist, folder, fixtures):
+        self.header, self.folder = header, folder
         cells = Path(netlist).read_text()
         if fixtures:
             others = set(LEAVES) - set(fixtures)
@@ -268,7 +268,7 @@ def loop(args):
     netlist = os.environ.get("SIGNOFF_NETLIST", args.netlist)
     if not header or not netlist:
         raise BenchError("no header or netlist: run under signoff or give --header and --netlist")
-    runner = Runner(header, netlist, folder, [name for name in args.fixtures.split(",") if name], vdd)
+    runner = Runner(header, netlist, folder, [name for name in args.fixtures.split(",") if name])
     core = CORE.read_text()
     (folder / "argyle_core.spice").write_text(core)
     with open(runner.cells, "a") as cells:

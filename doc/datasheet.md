@@ -151,6 +151,7 @@ The table below gives the figures of the loop bench at each corner, from a whole
 | pump code and current (uA) | 2, 15.5 | 3, 16.4 | 2, 19.2 |
 | f_c from Icp R Kvco / (2 pi N) (MHz) | 1.97 | 1.71 | 2.80 |
 | CPU time of the bench (min) | 16.6 | 15.4 | 21.6 |
+| CPU time in a second whole run (min) | 15.3 | 14.2 | 20.1 |
 
 The loop locks at tt and ff_cold. At tt it settles within 100 ps after 0.76 us, and the worst error over the last 16 cycles, -99.6 ps, is just inside the window, because the static error of the detector and pump at the preset vctrl adds about -70 ps to the slow tail of the filter zero. At ss_hot the response undershoots to about -0.5 ns after the 1 ns step and then settles on the slow tail of the filter zero, so it is still 0.16 ns from the reference at the end of the run. The same undershoot, smaller, shows at tt (plot below). Two departures from the plan's loop budget are known and not yet measured for their effect on the margin. The ring's bias nodes carry 3.2 pF each, which puts a pole between vctrl and the ring, and the ring's gain is 0.65 to 0.80 of f per volt rather than the planned 0.35 to 0.45. Both are to be taken into the model, whose sampled-loop margin is not built yet (signoff/pending).
 
@@ -181,6 +182,6 @@ The time of each bench in that run is given below. The times are CPU minutes whe
 | trim | 3 | 6.7 |
 | total | 56 | 130.0 |
 
-The whole run took 36 minutes of wall time on 8 cores, with the divider fault replanted at every corner (198 s). The loop bench is within the plan's 20 CPU minutes at tt and ss_hot and over it at ff_cold (21.6 minutes), and the pfdcp bench, with its 24 mismatch samples and an operating point that needs ngspice's transient fallback at ff_cold, costs four times the plan's 12 minutes.
+The whole run took 36 minutes of wall time on 8 cores, with the divider fault replanted at every corner (198 s). The loop bench is within the plan's 20 CPU minutes at tt and ss_hot and over it at ff_cold (21.6 minutes, and 20.1 in a second whole run of the same commit), and the pfdcp bench, with its 24 mismatch samples and an operating point that needs ngspice's transient fallback at ff_cold, costs four times the plan's 12 minutes.
 
 The parts not built yet are the logic, the model, the jitter budget, the C bring-up code, the duty bench, the drawn ring, the flow, the other three faults, the crossing runs and the fine duty loop. Each stands in `signoff/pending`, with every row that is not met.
