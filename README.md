@@ -11,7 +11,7 @@ ref_in -50R- refrx -> pfd -> up/dn -> cp -> vctrl (lpf) -> vbias -> ring[band] -
               pfd -> lockwin -> early/late                ring taps ph0, ph4, ph5 -> modechk -> mode_ok
 ```
 
-The divider takes its clock from its own restorer ahead of the duty-trim stage, so trimming never disturbs the loop. The leaves are connected in `spice/argyle_core.spice`. The datasheet is in `doc/datasheet.md`, with the oscillator in `doc/oscillator.md`.
+The divider takes its clock from its own restorer ahead of the duty-trim stage, so trimming never disturbs the loop. The leaves are connected in `spice/argyle_core.spice`. The datasheet is in `doc/datasheet.md`, with the oscillator in its section 5.
 
 ## 2. Results
 
