@@ -1,0 +1,348 @@
+// -----------------------------------------------------------------------------
+// tb_sequence.sv   directed sequence tests of argyle_logic
+// -----------------------------------------------------------------------------
+`timescale 1ns / 1ps
+
+module tb_sequence;
+
+  localparam real REF_HALF   = 10.0;
+  localparam int  MAX_CYCLES = 4000;
+
+  localparam logic [2:0] CTRL   = 3'd0;
+  localparam logic [2:0] RATIO  = 3'd1;
+  localparam logic [2:0] BAND   = 3'd2;
+  localparam logic [2:0] PUMP   = 3'd3;
+  localparam logic [2:0] DUTY   = 3'd4;
+  localparam logic [2:0] STATUS = 3'd5;
+  localparam logic [2:0] ID     = 3'd6;
+
+  // STATUS bits
+  localparam int LOCKED     = 0;
+  localparam int LOL        = 1;
+  localparam int BAND_FAIL  = 2;
+  localparam int DUTY_FAIL  = 3;
+  localparam int REF_LOST   = 4;
+  localparam int MODE_FAULT = 5;
+  localparam int LOCK_FAIL  = 6;
+  localparam int BUSY       = 7;
+  localparam int BAD_RATIO  = 8;
+  localparam int CLK_READY  = 9;
+
+  logic        ref_clk = 1'b0;
+  logic        rst_n;
+  logic        fb;
+  logic        sel = 1'b0, enable = 1'b0, write = 1'b0;
+  logic [2:0]  addr = '0;
+  logic [15:0] wdata = '0;
+  logic [15:0] rdata;
+  logic        ready;
+  logic        early, late, mode_ok, dcd_out;
+  logic [4:0]  ratio;
+  logic [3:0]  band;
+  logic [4:0]  icp;
+  logic [5:0]  trim;
+  logic        pump_en, vc_preset, ring_en, ring_rst, miss_arm, swap, clk_ready;
+
+  bit          ref_running = 1'b1;
+  int          checks      = 0;
+  int          failures    = 0;
+  int          ring_resets = 0;
+  int          swap_seen   = 0;
+
+  // ---------------------------------------------------------------------------
+  // Design and stand-in ring
+  // ---------------------------------------------------------------------------
+  argyle_logic dut (.*);
+
+  ring_stub ring (
+    .ref_clk, .ring_en, .ring_rst, .vc_preset, .pump_en, .band, .ratio, .trim, .swap,
+    .fb, .early, .late, .mode_ok, .dcd_out
+  );
+
+  always begin
+    #(REF_HALF);
+    if (ref_running) ref_clk = !ref_clk;
+  end
+
+  int          hold_length = 0;
+  int          hold_log [8];
+  int          holds       = 0;
+
+  always @(posedge ring_rst) ring_resets++;
+  always @(posedge swap)     swap_seen++;
+
+  // ring hold lengths in reference cycles
+  always @(posedge ref_clk) begin
+    if (ring_rst) begin
+      hold_length++;
+    end else if (hold_length > 0) begin
+      if (holds < 8) hold_log[holds] = hold_length;
+      holds++;
+      hold_length = 0;
+    end
+  end
+
+  // ---------------------------------------------------------------------------
+  // Bus and checks
+  // ---------------------------------------------------------------------------
+  task automatic bus_write(input logic [2:0] a, input logic [15:0] d);
+    @(posedge ref_clk);
+    sel <= 1'b1; enable <= 1'b0; write <= 1'b1; addr <= a; wdata <= d;
+    @(posedge ref_clk);
+    enable <= 1'b1;
+    @(posedge ref_clk);
+    sel <= 1'b0; enable <= 1'b0; write <= 1'b0;
+  endtask
+
+  task automatic bus_read(input logic [2:0] a, output logic [15:0] d);
+    @(posedge ref_clk);
+    sel <= 1'b1; enable <= 1'b0; write <= 1'b0; addr <= a;
+    @(posedge ref_clk);
+    enable <= 1'b1;
+    @(negedge ref_clk);
+    d = rdata;
+    @(posedge ref_clk);
+    sel <= 1'b0; enable <= 1'b0;
+  endtask
+
+  task automatic check(input string what, input bit ok);
+    checks++;
+    if (!ok) begin
+      failures++;
+      $display("  FAILED  %s", what);
+    end else begin
+      $display("  ok      %s", what);
+    end
+  endtask
+
+  task automatic wait_idle(output int cycles);
+    cycles = 0;
+    do begin
+      @(posedge ref_clk);
+      cycles++;
+    end while ((dut.busy || dut.blocks_clear) && cycles < MAX_CYCLES);
+  endtask
+
+  task automatic wait_locked(output int cycles);
+    cycles = 0;
+    do begin
+      @(posedge ref_clk);
+      cycles++;
+    end while (!dut.locked && cycles < MAX_CYCLES);
+  endtask
+
+  function automatic int nearest_band(input int n);
+    real best, error;
+    nearest_band = 0;
+    best = 1.0e12;
+    for (int b = 0; b < 16; b++) begin
+      error = ring.band_mid(b) * ring.scale - n * 50.0e6;
+      if (error < 0) error = -error;
+      if (error < best) begin
+        best = error;
+        nearest_band = b;
+      end
+    end
+  endfunction
+
+  task automatic run_to_lock(input int n, input string name);
+    int          cycles;
+    logic [15:0] status;
+    wait_idle(cycles);
+    bus_read(STATUS, status);
+    $display("%s: N = %0d, band %0d, trim %0d/%0d, icp %0d, %0d cycles (%.2f us)",
+             name, n, band, trim[5], trim[4:0], icp, cycles, cycles * 2 * REF_HALF / 1000.0);
+    check($sformatf("%s band is the nearest (%0d)", name, nearest_band(n)), band == nearest_band(n));
+    check($sformatf("%s locked and clock ready", name),
+          status[LOCKED] && status[CLK_READY] && !status[BUSY] && clk_ready && miss_arm);
+    check($sformatf("%s no failure flag", name),
+          !status[BAND_FAIL] && !status[DUTY_FAIL] && !status[MODE_FAULT] && !status[LOCK_FAIL]);
+    check($sformatf("%s trim 11, range bit %0d", name, n <= 11), trim == {n <= 11, 5'd11});
+    check($sformatf("%s loop closed", name), pump_en && !vc_preset && ring_en && !ring_rst);
+    check($sformatf("%s ratio %0d in use", name, n), ratio == n[4:0]);
+    check($sformatf("%s within 40 us", name), cycles * 2 * REF_HALF < 40000.0);
+  endtask
+
+  task automatic restart_with(input logic [15:0] ctrl);
+    ring_resets = 0;
+    swap_seen   = 0;
+    holds       = 0;
+    bus_write(CTRL, ctrl | 16'h0018);
+    repeat (4) @(posedge ref_clk);
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // Tests
+  // ---------------------------------------------------------------------------
+  initial begin
+    int          cycles;
+    logic [15:0] value;
+
+    rst_n = 1'b0;
+    repeat (5) @(posedge ref_clk);
+    rst_n <= 1'b1;
+
+    // reset to ready, then every ratio
+    bus_read(ID, value);
+    check("ID reads A61C", value == 16'hA61C);
+    run_to_lock(16, "reset");
+    check("both trim passes ran", swap_seen == 1);
+
+    for (int n = 15; n >= 8; n--) begin
+      bus_write(RATIO, n[15:0]);
+      restart_with(16'h0007);
+      run_to_lock(n, "restart");
+      check($sformatf("restart holds the ring %0d cycles", hold_log[0]),
+            holds == 1 && hold_log[0] == 32);
+    end
+
+    // refused ratios
+    bus_write(RATIO, 16'd17);
+    bus_read(RATIO, value);
+    check("ratio 17 refused", value == 16'd8);
+    bus_read(STATUS, value);
+    check("ratio 17 sets bad_ratio", value[BAD_RATIO]);
+    bus_write(CTRL, 16'h0017);
+    bus_read(STATUS, value);
+    check("clear_status clears bad_ratio", !value[BAD_RATIO]);
+    bus_write(RATIO, 16'd7);
+    bus_read(STATUS, value);
+    check("ratio 7 refused", value[BAD_RATIO] && ratio == 5'd8);
+    bus_write(RATIO, 16'h0110);
+    bus_read(RATIO, value);
+    check("ratio with stray upper bits refused", value == 16'd8);
+    bus_write(CTRL, 16'h0017);
+
+    // loss of lock, relock without restart
+    ring_resets = 0;
+    @(posedge ref_clk);
+    #1;
+    ring.disturb = 1'b1;
+    cycles = 0;
+    do begin
+      @(posedge ref_clk);
+      #1;
+      cycles++;
+    end while (dut.locked && cycles < 20);
+    check($sformatf("locked falls and lol is set on edge %0d after early rises", cycles),
+          cycles == 4 && dut.u_regs.lol);
+    repeat (4) @(posedge ref_clk);
+    ring.disturb = 1'b0;
+    bus_read(STATUS, value);
+    check("lol set and locked cleared", value[LOL] && !value[LOCKED]);
+    wait_locked(cycles);
+    check($sformatf("relock after lol in %0d cycles, no restart", cycles),
+          dut.locked && ring_resets == 0);
+    bus_write(CTRL, 16'h0017);
+    bus_read(STATUS, value);
+    check("clear_status clears lol", !value[LOL]);
+
+    // reference lost for 5 us
+    ring_resets = 0;
+    @(posedge ref_clk);
+    #1;
+    ref_running = 1'b0;
+    #1000;
+    check("locked and clk_ready fall, miss_arm holds, while the reference is stopped",
+          miss_arm && !clk_ready && !dut.locked);
+    #4000;
+    ring.upset();
+    ref_running = 1'b1;
+    bus_read(STATUS, value);
+    check("first read after the outage: ref_lost 1, locked 0", value[REF_LOST] && !value[LOCKED]);
+    wait_locked(cycles);
+    check($sformatf("relock after the outage in %0d cycles, no ring restart", cycles),
+          dut.locked && ring_resets == 0);
+    bus_read(STATUS, value);
+    check("ref_lost stays set", value[REF_LOST]);
+    bus_write(CTRL, 16'h0017);
+    bus_read(STATUS, value);
+    check("clear_status clears ref_lost", !value[REF_LOST]);
+
+    // split mode
+    ring.split = 1'b1;
+    restart_with(16'h0007);
+    wait_idle(cycles);
+    bus_read(STATUS, value);
+    check($sformatf("split mode: mode_fault after %0d ring resets", ring_resets),
+          value[MODE_FAULT] && !value[LOCKED] && !value[BUSY] && ring_resets == 4);
+    check($sformatf("split mode holds of %0d, %0d, %0d and %0d cycles",
+                    hold_log[0], hold_log[1], hold_log[2], hold_log[3]),
+          holds == 4 && hold_log[0] == 32 && hold_log[1] == 8 && hold_log[2] == 8 && hold_log[3] == 8);
+    ring.split = 1'b0;
+
+    // no band reaches the target
+    ring.scale = 0.6;
+    bus_write(RATIO, 16'd16);
+    restart_with(16'h0007);
+    wait_idle(cycles);
+    bus_read(STATUS, value);
+    check($sformatf("slow ring: band_fail on band %0d, pump off, ring running", band),
+          value[BAND_FAIL] && !value[BUSY] && !pump_en && vc_preset && ring_en && !ring_rst
+          && band == 4'd0);
+    ring.scale = 1.0;
+
+    // fixed band out of reach
+    bus_write(BAND, 16'd15);
+    restart_with(16'h0005);
+    wait_idle(cycles);
+    bus_read(STATUS, value);
+    check($sformatf("fixed band 15 at N = 16: lock_fail with %0d ring reset", ring_resets),
+          value[LOCK_FAIL] && !value[BUSY] && !value[LOCKED] && ring_resets == 1 && band == 4'd15);
+
+    // automatic band that never locks
+    ring.stuck = 1'b1;
+    restart_with(16'h0007);
+    wait_idle(cycles);
+    bus_read(STATUS, value);
+    check($sformatf("never in the window: lock_fail after %0d ring resets", ring_resets),
+          value[LOCK_FAIL] && !value[BUSY] && ring_resets == 4);
+    ring.stuck = 1'b0;
+
+    // fixed band, fixed duty and pump override
+    bus_write(BAND, 16'd2);
+    bus_write(DUTY, 16'h0025);
+    bus_write(PUMP, 16'h8013);
+    restart_with(16'h0001);
+    wait_idle(cycles);
+    check("fixed band, duty and pump code in use, no trim pass",
+          dut.locked && band == 4'd2 && trim == 6'h25 && icp == 5'd19 && swap_seen == 0);
+    bus_read(PUMP, value);
+    check("PUMP reads the override", value == 16'h8013);
+    bus_write(PUMP, 16'h0000);
+
+    // duty out of the trim range
+    ring.duty_ideal = 40.0;
+    restart_with(16'h0007);
+    wait_idle(cycles);
+    bus_read(STATUS, value);
+    check($sformatf("duty beyond range: duty_fail at code %0d", trim[4:0]),
+          value[DUTY_FAIL] && trim[4:0] == 5'd31 && value[LOCKED]);
+    ring.duty_ideal = 11.0;
+
+    // ratio waits for a restart
+    bus_write(RATIO, 16'd12);
+    repeat (4) @(posedge ref_clk);
+    check("new ratio not in use before a restart", ratio == 5'd16);
+
+    // disable and enable
+    bus_write(CTRL, 16'h0000);
+    repeat (4) @(posedge ref_clk);
+    check("disabled: ring held, not busy", ring_rst && !ring_en && !pump_en && !dut.busy);
+    holds = 0;
+    bus_write(CTRL, 16'h0007);
+    repeat (4) @(posedge ref_clk);
+    run_to_lock(12, "enable");
+
+    $display("sequence testbench: %0d checks, %0d failed", checks, failures);
+    $finish;
+  end
+
+  // cycle limit
+  initial begin
+    repeat (60000) @(posedge ref_clk);
+    $display("sequence testbench: cycle limit reached");
+    $fatal(1);
+  end
+
+endmodule
