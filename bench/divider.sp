@@ -37,10 +37,16 @@ save v(fb) v(vco_div) v(vdd) i(vdiv)
 
 * loop state lives in the const plot so that every tran plot sees it
 setplot const
+
+* The counter reloads from the ratio bits once every output period, so its
+* state repeats each period and four periods prove the ratio. They are taken
+* from the first fb edge after 4 ns, when the 2 ns supply ramp is over and
+* the divider already counts. Steps of tin/50 hold the delay within 1 ps of
+* a tin/100 run, where tin/25 moves it by 7 ps.
 let tin    = 1136.36e-12
 let tstep  = tin/50
-let nstart = 2
-let nper   = 10
+let tstart = 4e-9
+let nper   = 4
 let errors = 0
 let delay  = -1
 let power  = -1
@@ -60,9 +66,9 @@ while ratio le 16
   alter vsel3 dc = $&bit3
   alter vsel4 dc = $&bit4
 
-  let tstop = (nstart + nper + 1.2)*ratio*tin
   * every ratio starts from a supply ramp with its nodes at 0 V, which also
   * spares the operating point, whose dynamic nodes float when the clock is low
+  let tstop = tstart + (nper + 1.5)*ratio*tin
   tran $&tstep $&tstop 0 $&tstep uic
 
   * rising fb edges, counted on the samples
@@ -75,7 +81,6 @@ while ratio le 16
   let edges = floor(mean(rises)*length(rises) + 0.5)
 
   * periods after the start window
-  let tstart  = nstart*ratio*tin
   let periods = 0
   let bad     = 0
   let tlast   = -1
