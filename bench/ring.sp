@@ -1,125 +1,193 @@
+ring: tuning curves of every band with the bias settled
+* -----------------------------------------------------------------------------
 * ring.sp   oscillator tuning curves over every band
 * -----------------------------------------------------------------------------
 
-.param vc=0.85 b0=0 b1=0 b2=0 b3=0
-
-* ------------------------------------------------------------------------------
+* -----------------------------------------------------------------------------
 * Supplies, control and codes
-* ------------------------------------------------------------------------------
+* -----------------------------------------------------------------------------
 Vdd    vdd    0  {vdd}
 Vdl    vdl    0  {vdd}
-Vc     vcsrc  0  {vc}
+Vc     vcsrc  0  0.45
 Rc     vcsrc  vctrl  1k
-Cc     vctrl  0  2p
+Cc     vctrl  0  0.7p
 
-Vb0    bs0    0  {vdd*b0}
-Vb1    bs1    0  {vdd*b1}
-Vb2    bs2    0  {vdd*b2}
-Vb3    bs3    0  {vdd*b3}
+Vb0    bs0    0  {vdd}
+Vb1    bs1    0  {vdd}
+Vb2    bs2    0  {vdd}
+Vb3    bs3    0  {vdd}
 Rb0    bs0    band0  1k
 Rb1    bs1    band1  1k
 Rb2    bs2    band2  1k
 Rb3    bs3    band3  1k
 
-* release from the reset snapshot at 0.2 ns
-Ven    ens    0  pwl 0 0 0.2n 0 0.25n {vdd}
-Vrs    rss    0  pwl 0 {vdd} 0.2n {vdd} 0.25n 0
+* release from the reset snapshot at 1 ns
+Ven    ens    0  pwl 0 0 1n 0 1.05n {vdd}
+Vrs    rss    0  pwl 0 {vdd} 1n {vdd} 1.05n 0
 Ren    ens    ring_en   200
 Rrs    rss    ring_rst  200
 
-* ------------------------------------------------------------------------------
-* Bias, ring and one inverter on every tap
-* ------------------------------------------------------------------------------
+* -----------------------------------------------------------------------------
+* Bias, ring and the core's tap loads
+* -----------------------------------------------------------------------------
 Xbias  vdd 0 vctrl vtail vtailp vbias
 Xring  vdd 0 vtail vtailp band0 band1 band2 band3 ring_en ring_rst
 +      ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ring
+* The loads run from their own supply, so power_mw is that of ring and bias.
+Xchk   vdl 0 ph0 ph5 ph4 mode_ok modechk
+Cok    mode_ok 0 2f
+Xrst   vdl 0 ph3 ph8 vco_div vco_out restore
+Xdivin vdl 0 vco_div div_front
+Xbufin vdl 0 vco_out obuf_front
 
-XL0    ph0 0 0 vdl vdl y0 sky130_fd_sc_hd__inv_1
-XL1    ph1 0 0 vdl vdl y1 sky130_fd_sc_hd__inv_1
-XL2    ph2 0 0 vdl vdl y2 sky130_fd_sc_hd__inv_1
-XL3    ph3 0 0 vdl vdl y3 sky130_fd_sc_hd__inv_1
-XL4    ph4 0 0 vdl vdl y4 sky130_fd_sc_hd__inv_1
-XL5    ph5 0 0 vdl vdl y5 sky130_fd_sc_hd__inv_1
-XL6    ph6 0 0 vdl vdl y6 sky130_fd_sc_hd__inv_1
-XL7    ph7 0 0 vdl vdl y7 sky130_fd_sc_hd__inv_1
-XL8    ph8 0 0 vdl vdl y8 sky130_fd_sc_hd__inv_1
-CY0    y0  0  2f
-CY1    y1  0  2f
-CY2    y2  0  2f
-CY3    y3  0  2f
-CY4    y4  0  2f
-CY5    y5  0  2f
-CY6    y6  0  2f
-CY7    y7  0  2f
-CY8    y8  0  2f
+* Divider front: the first flop of the prescaler, copied from div with its
+* data input held low so that it precharges and evaluates every cycle. The
+* clock pins of the second and retime flops are lumped into 12 fF.
+.subckt div_front vdd vss vco_div
+XMP11 p1a vss vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.26 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMP12 x1 vco_div p1a vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.26 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMN13 x1 vss vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.64 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMP14 y1 vco_div vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMN15 y1 x1 n1a vss sky130_fd_pr__nfet_01v8 l=0.15 w=1.0 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMN16 n1a vco_div vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1.0 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMP17 q1 y1 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.68 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMN18 q1 vco_div n1b vss sky130_fd_pr__nfet_01v8 l=0.15 w=1.26 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMN19 n1b y1 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1.26 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+CWCK  vco_div vss 4f
+CCK   vco_div vss 12f
+.ends div_front
 
-.option method=trap
+* Buffer front: the first ramp stage of obuf at code 16 with trim5 low, and
+* the inverter it drives.
+.subckt obuf_front vdd vss vco_out
+XMPA1 pA1 vco_out vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=3 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XRA1 pA1 na vss sky130_fd_pr__res_high_po_0p35 l=1.4 mult=1 m=1
+XMPA2 pA2 vco_out vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=3 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMPAE pA3 vss pA2 vdd sky130_fd_pr__pfet_01v8 l=0.15 w=6 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XRA2 pA3 na vss sky130_fd_pr__res_high_po_0p35 l=3.6 mult=1 m=1
+XMNA na vco_out vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XCA4 na cA4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mf=16 m=16
+XMSA4 cA4 vdd vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=6.72 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMN1 x1 na vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMP1 x1 na vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+CWNA  na vss 1f
+CX1   x1 vss 3f
+.ends obuf_front
 
-* ------------------------------------------------------------------------------
-* Sweep: 16 bands at three control voltages
-* ------------------------------------------------------------------------------
+* A truncation tolerance of 2 gives about 46 steps a period at every band,
+* within 0.2 % of a run at 100 steps a period.
+.option method=trap trtol=2
+
+* -----------------------------------------------------------------------------
+* Sweep: one release, then 16 bands at three control voltages
+* -----------------------------------------------------------------------------
+* The ring runs in one transient. It settles for 200 ns at band 15 and 0.45 V,
+* then each sweep steps from band 15 to band 0 at one control voltage, so vctrl
+* moves only at the start of a sweep, at the slowest band. A band change
+* settles for two periods and a vctrl change for 20 ns, then eight periods of
+* ph0 are counted. Band 3 at 0.85 V is counted again at the end for the creep.
 .control
 set noaskquit
+save v(ph0) v(vdd) vdd#branch
 let flo  = vector(16)
 let fmid = vector(16)
 let fhi  = vector(16)
 let pmid = vector(16)
+let tmid = vector(16)
+let tband = vector(16)
 let window = vector(3)
 let window[0] = 0.45
 let window[1] = 0.85
 let window[2] = 1.25
 
-* Each band's run length follows the previous band's slowest frequency, so the
-* count keeps a fixed number of cycles at every corner. A lost edge leaves equal
-* edge times, so the division fails and the run is void rather than stale.
-let fguess = 500e6
-let k = 0
-while k < 16
-  let bit0 = k - 2*floor(k/2)
-  let bit1 = floor(k/2) - 2*floor(k/4)
-  let bit2 = floor(k/4) - 2*floor(k/8)
-  let bit3 = floor(k/8)
-  alterparam b0 = $&bit0
-  alterparam b1 = $&bit1
-  alterparam b2 = $&bit2
-  alterparam b3 = $&bit3
-  let j = 0
-  while j < 3
-    let vnow = window[j]
-    alterparam vc = $&vnow
-    reset
-    let tstop = 13/fguess
-    let tmax  = 1/(60*fguess)
-    tran $&tmax $&tstop 0 $&tmax
-    let vhalf = v(vdd)[0]/2
-    let tfirst = 0
-    let tlast = 0
-    meas tran tfirst when v(ph0)=$&vhalf rise=4
-    meas tran tlast  when v(ph0)=$&vhalf rise=10
-    if tlast <= tfirst
-      let tlast = tfirst
-    end
-    meas tran iring  avg i(vdd) from=$&tfirst to=$&tlast
-    let fnow = 6/(tlast - tfirst)
-    if j = 0
+stop when time > 201n
+tran 1p 10u 0 100p
+let vsup = v(vdd)[0]
+let vhalf = vsup/2
+let ta = 0
+let tb = 0
+meas tran ta when v(ph0)=$&vhalf rise=1 td=180n
+meas tran tb when v(ph0)=$&vhalf rise=2 td=180n
+let tper = tb - ta
+
+* Each count runs first for two periods at the last period measured, which is
+* never shorter than the new one, and then to eight periods of the new one. A
+* lost edge leaves tb at or below ta, so the division fails and the run is
+* void rather than stale.
+let point = 0
+while point < 49
+  let sweep = floor(point/16)
+  let k = 15 - (point - 16*sweep)
+  let settle = 2*tper
+  if point = 48
+    let sweep = 1
+    let k = 3
+  end
+  if point > 15
+    let tper = tband[k]
+  end
+  if point = 48
+    let tper = 1e-6/fmid[3]
+  end
+  let vnow = window[sweep]
+  if point - 16*floor(point/16) = 0
+    alter vc dc = $&vnow
+    let settle = 20e-9
+  end
+  let bit0 = vsup*(k - 2*floor(k/2))
+  let bit1 = vsup*(floor(k/2) - 2*floor(k/4))
+  let bit2 = vsup*(floor(k/4) - 2*floor(k/8))
+  let bit3 = vsup*floor(k/8)
+  alter vb0 dc = $&bit0
+  alter vb1 dc = $&bit1
+  alter vb2 dc = $&bit2
+  alter vb3 dc = $&bit3
+  let tcount = time[length(time)-1] + settle
+  let tend = tcount + 2.2*tper
+  delete all
+  stop when time > $&tend
+  resume
+  let ta = 0
+  let tb = 0
+  meas tran ta when v(ph0)=$&vhalf rise=1 td=$&tcount
+  meas tran tb when v(ph0)=$&vhalf rise=2 td=$&tcount
+  let tend = ta + 8.2*(tb - ta)
+  delete all
+  stop when time > $&tend
+  resume
+  let ta = 0
+  let tb = 0
+  meas tran ta when v(ph0)=$&vhalf rise=1 td=$&tcount
+  meas tran tb when v(ph0)=$&vhalf rise=9 td=$&tcount
+  if tb <= ta
+    let tb = ta
+  end
+  let fnow = 8/(tb - ta)
+  let tper = 1/fnow
+  let tband[k] = tper
+  if point = 48
+    let flate = fnow/1e6
+    let tlate = (ta + tb)/2
+  else
+    if sweep = 0
       let flo[k] = fnow/1e6
-      let fguess = 0.7*fnow
     end
-    if j = 1
+    if sweep = 1
+      meas tran iring avg i(vdd) from=$&ta to=$&tb
       let fmid[k] = fnow/1e6
-      let pmid[k] = -iring*v(vdd)[0]*1e3
+      let pmid[k] = -iring*vsup*1e3
+      let tmid[k] = (ta + tb)/2
     end
-    if j = 2
+    if sweep = 2
       let fhi[k] = fnow/1e6
     end
-    let j = j + 1
   end
-  let k = k + 1
+  let point = point + 1
 end
 
-* ------------------------------------------------------------------------------
+* -----------------------------------------------------------------------------
 * Figures
-* ------------------------------------------------------------------------------
+* -----------------------------------------------------------------------------
 let reach = 100
 let overlap = 1000
 let stepmax = 0
@@ -130,10 +198,12 @@ while k < 16
   let mid = fmid[k]
   let hi = fhi[k]
   let kv = (hi - lo)/0.8
+  let kof = kv/mid
   echo f_lo_b{$&k}_mhz = $&lo
   echo f_mid_b{$&k}_mhz = $&mid
   echo f_hi_b{$&k}_mhz = $&hi
   echo kvco_b{$&k}_mhz_per_v = $&kv
+  echo kvco_over_f_b{$&k} = $&kof
   let up = 100*(hi - mid)/mid
   let down = 100*(mid - lo)/mid
   if up < reach
@@ -161,6 +231,9 @@ end
 let flow = flo[15]
 let fhigh = fhi[0]
 let power = pmid[best]
+let fearly = fmid[3]
+let creep = 100*(flate - fearly)/fearly
+let creeprate = 1e6*(flate - fearly)/(tlate - tmid[3])
 echo f_low_mhz = $&flow
 echo f_high_mhz = $&fhigh
 echo overlap_min_pct = $&overlap
@@ -168,6 +241,9 @@ echo reach_min_pct = $&reach
 echo step_max_pct = $&stepmax
 echo power_band = $&best
 echo power_mw = $&power
+echo f_b3_late_mhz = $&flate
+echo creep_pct = $&creep
+echo creep_hz_per_s = $&creeprate
 .endc
 
 .end
