@@ -5,19 +5,31 @@ PYTHON   ?= python3
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG   := signoff/argyle.toml
+FIGURES  := bench/figures.toml
 
 SOURCES  := $(wildcard design/src/*.spice)
 SCHEMS   := $(patsubst design/src/%.spice,design/%.sch,$(SOURCES))
 NETLISTS := $(patsubst design/src/%.spice,build/netlist/%.spice,$(SOURCES))
-LOOPRUN  := build/signoff/argyle.sim.loop/spec/loop/tt
+DEPS     := build/deps.stamp
+LOOPRUNS := build/signoff/argyle.sim.loop/spec/loop
 RINGRUN  := build/signoff/argyle.sim.ring/spec/ring/tt
 
-.PHONY: all netlists schematics loop tuning test signoff clean
+.PHONY: all deps netlists schematics model loop tuning pump-table figures test signoff clean
 
 all: loop
 
 # -----------------------------------------------------------------------------
-# Schematics and netlists
+# Python packages the scripts and tests import
+# -----------------------------------------------------------------------------
+deps: $(DEPS)
+
+$(DEPS): requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
+
+# -----------------------------------------------------------------------------
+# Schematics, netlists and the model
 # -----------------------------------------------------------------------------
 schematics: $(SCHEMS)
 
@@ -31,25 +43,40 @@ build/netlist/%.spice: design/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlist $< >/dev/null
 	@test -s $@
 
+model:
+	$(MAKE) -C model
+
 # -----------------------------------------------------------------------------
 # Typical-corner runs and plots
 # -----------------------------------------------------------------------------
-loop: netlists
+loop: deps netlists model
 	signoff sim $(CONFIG) loop --corner tt
-	$(PYTHON) tools/plot_lock.py $(LOOPRUN)/loop.txt doc/plots/lock_transient_tt.png "Closed loop on transistors, tt, N = 16 (schematic)"
+	$(PYTHON) tools/plot_lock.py $(LOOPRUNS) doc/plots
 
-tuning: netlists
+tuning: deps netlists
 	signoff sim $(CONFIG) ring --corner tt
 	$(PYTHON) tools/plot_tuning.py $(RINGRUN)/run.log doc/plots/tuning_tt.png
+
+# the pump table follows the ring's Kvco/f at tt
+pump-table: deps netlists
+	signoff sim $(CONFIG) ring --corner tt
+	$(PYTHON) tools/pump_table.py $(RINGRUN)/run.log rtl/pump_table.svh
+
+# decks behind figures of the datasheet, run outside CI
+figures: deps netlists
+	for bench in refrx preset ring_tinv ring_floor modechk_aperture; do \
+	  signoff sim $(FIGURES) $$bench --corner tt || exit 1; \
+	done
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off
 # -----------------------------------------------------------------------------
-test: netlists
+test: deps netlists model
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: deps netlists model
 	signoff run $(CONFIG)
 
 clean:
 	rm -rf build
+	-$(MAKE) -C model clean

@@ -1,0 +1,312 @@
+// -----------------------------------------------------------------------------
+// logic_bench.cpp   self-checking logic bench closed around the model
+// -----------------------------------------------------------------------------
+#include <chrono>
+#include <cmath>
+#include <cstdio>
+#include <functional>
+#include <string>
+#include <vector>
+
+#include "model_harness.h"
+#include "model_params.h"
+#include "model_scenarios.h"
+
+namespace {
+
+constexpr double   STEP_S         = 5e-12;
+constexpr long     LOCK_LIMIT     = 4000;      // cycles
+constexpr long     STOP_LIMIT     = 4000;      // cycles
+constexpr double   LOCK_TIME_MAX  = 40e-6;
+constexpr long     REPORT_MAX     = 32;        // cycles
+constexpr long     LOL_MAX        = 8;         // cycles
+constexpr long     RELOCK_MAX     = 240;       // cycles
+constexpr double   WINDOW_LOW     = 0.45;
+constexpr double   WINDOW_HIGH    = 1.25;
+constexpr uint16_t CHIP_ID        = 0xA61C;
+constexpr uint16_t CTRL_RUN       = CTRL_ENABLE | CTRL_AUTO_BAND | CTRL_AUTO_DUTY;
+constexpr uint16_t FAULT_BITS     = ST_LOL | ST_BAND_FAIL | ST_DUTY_FAIL | ST_REF_LOST | ST_MODE_FAULT
+                                  | ST_LOCK_FAIL | ST_BAD_RATIO;
+
+class Misses {
+public:
+    void expect(bool good, const std::string& what)
+    {
+        if (!good) list.push_back(what);
+    }
+    std::vector<std::string> list;
+};
+
+std::string hex(uint16_t value)
+{
+    char text[8];
+    std::snprintf(text, sizeof text, "0x%04x", value);
+    return text;
+}
+
+// Reads STATUS until done() holds on it; the last value read is returned.
+uint16_t poll_status(Harness& harness, const std::function<bool(uint16_t)>& done, long limit)
+{
+    long start = harness.cycle();
+    uint16_t status = harness.read(REG_STATUS);
+    while (!done(status) && harness.cycle() - start < limit) status = harness.read(REG_STATUS);
+    return status;
+}
+
+// ---------------------------------------------------------------------------
+// Cases
+// ---------------------------------------------------------------------------
+void ready_at(Harness& harness, Misses& misses, int ratio)
+{
+    auto& top = harness.top();
+    LockResult lock = lock_from_reset(harness, ratio, LOCK_LIMIT);
+    misses.expect(lock.ready, "clk_ready not reached within " + std::to_string(LOCK_LIMIT) + " cycles");
+    if (!lock.ready) return;
+
+    uint16_t status = harness.read(REG_STATUS);
+    misses.expect((status & ST_LOCKED) && (status & ST_CLK_READY) && !(status & ST_BUSY),
+                  "STATUS " + hex(status) + " not locked, ready and idle");
+    misses.expect(!(status & FAULT_BITS), "STATUS " + hex(status) + " has a fault or sticky bit");
+    misses.expect(harness.read(REG_RATIO) == ratio, "RATIO does not read back the ratio");
+    misses.expect(harness.read(REG_ID) == CHIP_ID, "ID is not 0xa61c");
+    misses.expect((harness.read(REG_BAND) & 0xf) == top.band, "BAND does not read the band in use");
+    bool trim5 = (harness.read(REG_DUTY) >> 5) & 1;
+    misses.expect(trim5 == (ratio <= 11), "trim[5] is not high exactly for ratios 8 to 11");
+
+    char text[96];
+    std::snprintf(text, sizeof text, "lock time %.2f us over 40 us", lock.lock_time_s * 1e6);
+    misses.expect(lock.lock_time_s <= LOCK_TIME_MAX, text);
+    misses.expect(lock.report_cycles >= 0 && lock.report_cycles <= REPORT_MAX,
+                  "lock reported " + std::to_string(lock.report_cycles) + " cycles after the phase settled");
+    std::snprintf(text, sizeof text, "vctrl %.3f V at lock, outside the control window", top.vctrl);
+    misses.expect(top.vctrl >= WINDOW_LOW && top.vctrl <= WINDOW_HIGH, text);
+    std::snprintf(text, sizeof text, "duty %.2f %% after trim", top.duty);
+    misses.expect(std::fabs(top.duty - 50.0) <= 1.0, text);
+    misses.expect(top.ring_releases == 1, "ring released " + std::to_string(top.ring_releases) + " times");
+
+    // no false loss of lock on a quiet loop
+    harness.run_cycles(200);
+    status = harness.read(REG_STATUS);
+    misses.expect(top.locked && !(status & ST_LOL), "lock lost within 200 quiet cycles, STATUS " + hex(status));
+}
+
+void no_band(Harness& harness, Misses& misses)
+{
+    // A ring at half its schematic speed leaves 800 MHz 18 % above band 0.
+    auto& top = harness.top();
+    top.ring_scale = 0.5;
+    harness.reset();
+    harness.run_cycles(4);
+
+    uint16_t status = poll_status(harness, [](uint16_t value) { return !(value & ST_BUSY); }, STOP_LIMIT);
+    misses.expect(!(status & ST_BUSY), "busy still set after " + std::to_string(STOP_LIMIT) + " cycles");
+    misses.expect(status & ST_BAND_FAIL, "band_fail not set, STATUS " + hex(status));
+    misses.expect(!(status & (ST_LOCKED | ST_CLK_READY)), "lock reported, STATUS " + hex(status));
+    misses.expect(!top.pump_en, "pump left enabled after band_fail");
+    misses.expect(top.ring_en && !top.ring_rst, "ring not left running after band_fail");
+
+    int releases = top.ring_releases;
+    harness.run_cycles(600);
+    status = harness.read(REG_STATUS);
+    misses.expect(top.ring_releases == releases, "ring restarted after band_fail");
+    misses.expect(!(status & ST_BUSY) && (status & ST_BAND_FAIL), "sequence did not stay stopped, STATUS " + hex(status));
+    misses.expect(!harness.locked_seen(), "locked reported during the failed search");
+}
+
+void split_mode(Harness& harness, Misses& misses)
+{
+    auto& top = harness.top();
+    top.force_split = 1;
+    harness.reset();
+    harness.run_cycles(4);
+
+    uint16_t status = poll_status(harness, [](uint16_t value) { return !(value & ST_BUSY); }, STOP_LIMIT);
+    misses.expect(!(status & ST_BUSY), "busy still set after " + std::to_string(STOP_LIMIT) + " cycles");
+    misses.expect(status & ST_MODE_FAULT, "mode_fault not set, STATUS " + hex(status));
+    misses.expect(!(status & (ST_LOCKED | ST_CLK_READY)), "lock reported, STATUS " + hex(status));
+    misses.expect(top.ring_releases == 4, "ring released " + std::to_string(top.ring_releases)
+                                              + " times, a start and three restarts expected");
+    harness.run_cycles(300);
+    misses.expect(top.ring_releases == 4, "ring released again after mode_fault");
+    misses.expect(!top.pump_en, "pump enabled after mode_fault");
+}
+
+void ref_outage(Harness& harness, Misses& misses)
+{
+    auto& top = harness.top();
+    LockResult lock = lock_from_reset(harness, 16, LOCK_LIMIT);
+    misses.expect(lock.ready, "clk_ready not reached before the outage");
+    if (!lock.ready) return;
+    harness.run_cycles(50);
+    int releases = top.ring_releases;
+
+    top.disturbed = 1;
+    top.ref_enable = 0;
+    harness.run_time(5e-6);
+    top.ref_enable = 1;
+
+    bool relocked = harness.run_until([&] { return top.locked != 0; }, RELOCK_MAX);
+    misses.expect(relocked, "no relock within " + std::to_string(RELOCK_MAX) + " cycles of the return");
+    if (relocked) top.disturbed = 0;
+
+    uint16_t status = poll_status(harness, [](uint16_t value) { return (value & ST_CLK_READY) != 0; }, 400);
+    misses.expect(status & ST_REF_LOST, "ref_lost not set, STATUS " + hex(status));
+    misses.expect(status & ST_CLK_READY, "clock not ready again, STATUS " + hex(status));
+    harness.run_cycles(300);
+    misses.expect(top.ring_releases == releases, "ring restarted after the outage");
+
+    harness.write(REG_CTRL, CTRL_RUN | CTRL_CLEAR_STATUS);
+    status = harness.read(REG_STATUS);
+    misses.expect(!(status & ST_REF_LOST), "ref_lost not cleared by clear_status, STATUS " + hex(status));
+}
+
+void frequency_step(Harness& harness, Misses& misses, int sign)
+{
+    LockResult lock = lock_from_reset(harness, 16, LOCK_LIMIT);
+    misses.expect(lock.ready, "clk_ready not reached before the step");
+    if (!lock.ready) return;
+    harness.run_cycles(16);
+
+    long cycles = lol_after_step(harness, 1.0 + 0.01 * sign, 100);
+    misses.expect(cycles >= 0 && cycles <= LOL_MAX, "locked fell " + std::to_string(cycles) + " cycles after the step");
+    uint16_t status = harness.read(REG_STATUS);
+    misses.expect(status & ST_LOL, "lol not set, STATUS " + hex(status));
+}
+
+void bad_ratio(Harness& harness, Misses& misses)
+{
+    auto& top = harness.top();
+    harness.reset();
+    harness.run_cycles(4);
+
+    harness.write(REG_RATIO, 17);
+    misses.expect(harness.read(REG_RATIO) == 16, "RATIO took the refused value");
+    uint16_t status = harness.read(REG_STATUS);
+    misses.expect(status & ST_BAD_RATIO, "bad_ratio not set, STATUS " + hex(status));
+
+    harness.write(REG_CTRL, CTRL_RUN | CTRL_RESTART);
+    harness.run_cycles(50);
+    misses.expect(top.ratio == 16, "divider given ratio " + std::to_string(top.ratio) + " after the restart");
+
+    harness.write(REG_CTRL, CTRL_RUN | CTRL_CLEAR_STATUS);
+    status = harness.read(REG_STATUS);
+    misses.expect(!(status & ST_BAD_RATIO), "bad_ratio not cleared by clear_status");
+}
+
+void duty_out_of_range(Harness& harness, Misses& misses)
+{
+    // 7 % above 50 is beyond the 5.6 % the trim reaches down at 800 MHz
+    auto& top = harness.top();
+    top.duty_error = 7.0;
+    harness.reset();
+    harness.run_cycles(4);
+
+    uint16_t status = poll_status(harness, [](uint16_t value) { return !(value & ST_BUSY); }, STOP_LIMIT);
+    misses.expect(!(status & ST_BUSY), "busy still set after " + std::to_string(STOP_LIMIT) + " cycles");
+    misses.expect(status & ST_DUTY_FAIL, "duty_fail not set, STATUS " + hex(status));
+    misses.expect(status & ST_LOCKED, "loop not locked while the trim failed, STATUS " + hex(status));
+    misses.expect((harness.read(REG_DUTY) & 0x1f) == 0, "trim code not at 0 with the duty too high");
+}
+
+void fixed_wrong_band(Harness& harness, Misses& misses)
+{
+    // band 15 tops out near 400 MHz, half the target at N = 16
+    auto& top = harness.top();
+    harness.reset();
+    harness.run_cycles(4);
+    harness.write(REG_BAND, 15);
+    harness.write(REG_CTRL, CTRL_ENABLE | CTRL_AUTO_DUTY | CTRL_RESTART);
+
+    uint16_t status = poll_status(harness, [](uint16_t value) { return (value & ST_LOCK_FAIL) != 0; }, STOP_LIMIT);
+    misses.expect(status & ST_LOCK_FAIL, "lock_fail not set, STATUS " + hex(status));
+    misses.expect(!(status & (ST_LOCKED | ST_BUSY)), "locked or busy with lock_fail, STATUS " + hex(status));
+    misses.expect(top.band == 15, "band " + std::to_string(top.band) + " in use, 15 written");
+
+    int releases = top.ring_releases;
+    harness.run_cycles(1000);
+    misses.expect(top.ring_releases == releases, "ring restarted after lock_fail");
+    misses.expect(releases == 1, "ring released " + std::to_string(releases) + " times with auto_band 0");
+    misses.expect(!harness.locked_seen(), "locked reported on the wrong band");
+}
+
+void status_after_outage(Harness& harness, Misses& misses)
+{
+    auto& top = harness.top();
+    LockResult lock = lock_from_reset(harness, 16, LOCK_LIMIT);
+    misses.expect(lock.ready, "clk_ready not reached before the outage");
+    if (!lock.ready) return;
+    harness.run_cycles(50);
+
+    top.disturbed = 1;
+    top.ref_enable = 0;
+    harness.run_time(2e-6);
+    top.ref_enable = 1;
+    harness.run_cycles(1);
+
+    // the loop needs at least 24 clean cycles, so ten reads must show no lock
+    for (int index = 0; index < 10; ++index) {
+        uint16_t status = harness.read(REG_STATUS);
+        std::string when = " in read " + std::to_string(index + 1) + " after the return";
+        misses.expect(!(status & (ST_LOCKED | ST_CLK_READY)), "stale lock, STATUS " + hex(status) + when);
+        misses.expect(status & ST_REF_LOST, "ref_lost not shown, STATUS " + hex(status) + when);
+    }
+}
+
+struct Case {
+    std::string name;
+    std::function<void(Harness&, Misses&)> body;
+};
+
+}  // namespace
+
+int logic_bench()
+{
+    const std::vector<Case> cases = {
+        {"ready_n8",            [](Harness& h, Misses& m) { ready_at(h, m, 8); }},
+        {"ready_n9",            [](Harness& h, Misses& m) { ready_at(h, m, 9); }},
+        {"ready_n10",           [](Harness& h, Misses& m) { ready_at(h, m, 10); }},
+        {"ready_n11",           [](Harness& h, Misses& m) { ready_at(h, m, 11); }},
+        {"ready_n12",           [](Harness& h, Misses& m) { ready_at(h, m, 12); }},
+        {"ready_n13",           [](Harness& h, Misses& m) { ready_at(h, m, 13); }},
+        {"ready_n14",           [](Harness& h, Misses& m) { ready_at(h, m, 14); }},
+        {"ready_n15",           [](Harness& h, Misses& m) { ready_at(h, m, 15); }},
+        {"ready_n16",           [](Harness& h, Misses& m) { ready_at(h, m, 16); }},
+        {"band_fail",           no_band},
+        {"split_mode",          split_mode},
+        {"ref_outage",          ref_outage},
+        {"frequency_step_up",   [](Harness& h, Misses& m) { frequency_step(h, m, 1); }},
+        {"frequency_step_down", [](Harness& h, Misses& m) { frequency_step(h, m, -1); }},
+        {"bad_ratio",           bad_ratio},
+        {"duty_fail",           duty_out_of_range},
+        {"fixed_wrong_band",    fixed_wrong_band},
+        {"status_after_outage", status_after_outage},
+    };
+
+    std::vector<std::string> failed;
+    for (const auto& entry : cases) {
+        auto start = std::chrono::steady_clock::now();
+        int checks_before = check_failures();
+        Misses misses;
+        try {
+            Harness harness(STEP_S);
+            entry.body(harness, misses);
+        } catch (const RunError& error) {
+            misses.expect(false, std::string("run stopped: ") + error.what());
+        }
+        int checks = check_failures() - checks_before;
+        misses.expect(checks == 0, std::to_string(checks) + " model checks failed");
+
+        double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+        std::printf("case %-20s %s  (%.1f s)\n", entry.name.c_str(), misses.list.empty() ? "pass" : "FAIL", seconds);
+        if (misses.list.empty()) continue;
+
+        std::string line = entry.name + ":";
+        for (size_t index = 0; index < misses.list.size(); ++index)
+            line += (index ? "; " : " ") + misses.list[index];
+        failed.push_back(line);
+    }
+
+    std::printf("failures = %zu\n", failed.size());
+    for (const auto& line : failed) std::printf("failed %s\n", line.c_str());
+    return static_cast<int>(failed.size());
+}

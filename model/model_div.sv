@@ -1,0 +1,77 @@
+// -----------------------------------------------------------------------------
+// model_div.sv   divide-by-N feedback divider with fixed delay t_div
+// -----------------------------------------------------------------------------
+
+module model_div
+  import model_pkg::*;
+(
+  input  logic       tick,
+  input  real        t_now,
+  input  logic [4:0] ratio,
+  input  logic       vco_rise,
+  input  real        t_vco_rise,
+  input  logic       preload,
+  output logic       fb,
+  output logic       rise,
+  output real        t_rise,
+  output logic       fall,
+  output real        t_fall
+);
+
+  real        t_div;
+  int         count;
+  logic       pulse_open;
+  real        pending_rise;
+  real        pending_fall;
+  logic [3:0] prescale;
+  int         divide_by;
+
+  initial begin
+    t_div        = model_param("t_div", 0);
+    count        = 0;
+    pulse_open   = 1'b0;
+    pending_rise = NONE;
+    pending_fall = NONE;
+    fb           = 1'b0;
+  end
+
+  // N = 2P + S with P = ratio[3:1] (000 counts as 8) and S = ratio[0],
+  // as in the cell, so ratio[4] is not decoded
+  assign prescale  = ratio[3:1] == 3'd0 ? 4'd8 : {1'b0, ratio[3:1]};
+  assign divide_by = 2 * int'(prescale) + int'(ratio[0]);
+
+  assign rise   = due(pending_rise, t_now);
+  assign t_rise = pending_rise;
+  assign fall   = due(pending_fall, t_now);
+  assign t_fall = pending_fall;
+
+  // fb rises t_div after every Nth VCO edge and falls one VCO period later
+  always @(posedge tick) begin
+    if (rise) begin
+      pending_rise <= NONE;
+      fb           <= 1'b1;
+    end
+    if (fall) begin
+      pending_fall <= NONE;
+      fb           <= 1'b0;
+    end
+
+    if (preload) begin
+      count      <= 0;
+      pulse_open <= 1'b0;
+    end else if (vco_rise) begin
+      if (pulse_open) begin
+        pending_fall <= t_vco_rise + t_div;
+        pulse_open   <= 1'b0;
+      end
+      if (count + 1 >= divide_by) begin
+        count        <= 0;
+        pending_rise <= t_vco_rise + t_div;
+        pulse_open   <= 1'b1;
+      end else begin
+        count <= count + 1;
+      end
+    end
+  end
+
+endmodule

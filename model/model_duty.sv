@@ -1,0 +1,38 @@
+// -----------------------------------------------------------------------------
+// model_duty.sv   output duty trim and duty-cycle detector
+// -----------------------------------------------------------------------------
+
+module model_duty
+  import model_pkg::*;
+(
+  input  logic       tick,
+  input  logic [5:0] trim,
+  input  logic       running,
+  input  real        duty_error,
+  output real        duty,
+  output logic       dcd_out
+);
+
+  real duty_untrimmed;
+  real trim_step;
+  real trim_step_low;
+  real dcd_offset;
+
+  initial begin
+    duty_untrimmed = model_param("duty_untrimmed", 0);
+    trim_step      = model_param("trim_step", 0);
+    trim_step_low  = model_param("trim_step_low", 0);
+    dcd_offset     = model_param("dcd_offset", 0);
+    dcd_out        = 1'b0;
+  end
+
+  // duty = duty_untrimmed + (code - 16) step, step chosen by trim[5]
+  assign duty = duty_untrimmed + duty_error
+              + real'(int'(trim[4:0]) - 16) * (trim[5] ? trim_step_low : trim_step);
+
+  // The swap is corrected inside the detector, so only the residual offset
+  // after chopping is left in the decision.
+  always @(posedge tick)
+    if (running) dcd_out <= duty > 50.0 + dcd_offset;
+
+endmodule

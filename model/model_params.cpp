@@ -1,0 +1,178 @@
+// -----------------------------------------------------------------------------
+// model_params.cpp   parameter file reader and DPI services
+// -----------------------------------------------------------------------------
+#include "model_params.h"
+
+#include <cerrno>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <sstream>
+
+#include "Vargyle_model__Dpi.h"
+#include "verilated.h"
+
+namespace {
+
+ModelParams active;
+int failures = 0;
+
+// name and the number of values it must hold (0 for any count of at least one)
+struct Required {
+    std::string name;
+    size_t count;
+};
+
+std::vector<Required> required_names(size_t points)
+{
+    std::vector<Required> names = {
+        {"vdd", 1},      {"f_ref", 1},     {"vctrl_points", 0}, {"bias_poles_hz", 0},
+        {"r_filter", 1}, {"c1", 1},        {"c2", 1},           {"t_rst", 1},
+        {"t_window", 1}, {"t_div", 1},     {"t_refrx", 1},      {"vc_preset", 1},
+        {"duty_untrimmed", 1}, {"trim_step", 1}, {"trim_step_low", 1},
+        {"dcd_offset", 1},     {"split_ratio", 1},
+    };
+    for (int band = 0; band < 16; ++band)
+        names.push_back({"band_f_" + std::to_string(band), points});
+    for (int code = 0; code < 32; ++code) {
+        names.push_back({"icp_up_" + std::to_string(code), 1});
+        names.push_back({"icp_dn_" + std::to_string(code), 1});
+    }
+    return names;
+}
+
+bool parse_number(const std::string& text, double& value)
+{
+    errno = 0;
+    char* end = nullptr;
+    value = std::strtod(text.c_str(), &end);
+    return errno == 0 && end != text.c_str() && *end == '\0';
+}
+
+}  // namespace
+
+const std::vector<double>& ModelParams::list(const std::string& name) const
+{
+    auto found = values.find(name);
+    if (found == values.end()) {
+        std::fprintf(stderr, "error: model parameter %s is missing\n", name.c_str());
+        std::exit(2);
+    }
+    return found->second;
+}
+
+double ModelParams::get(const std::string& name, size_t index) const
+{
+    const auto& entries = list(name);
+    if (index >= entries.size()) {
+        std::fprintf(stderr, "error: model parameter %s has no value %zu\n", name.c_str(), index);
+        std::exit(2);
+    }
+    return entries[index];
+}
+
+bool load_params(const std::string& path, ModelParams& params)
+{
+    std::ifstream file(path);
+    if (!file) {
+        std::fprintf(stderr, "error: cannot read parameter file %s\n", path.c_str());
+        return false;
+    }
+
+    bool good = true;
+    bool has_corner = false;
+    std::string line;
+    int line_number = 0;
+
+    // name value [value ...], # comments
+    while (std::getline(file, line)) {
+        ++line_number;
+        auto hash = line.find('#');
+        if (hash != std::string::npos) line.erase(hash);
+        std::istringstream fields(line);
+        std::string name;
+        if (!(fields >> name)) continue;
+
+        std::vector<std::string> words;
+        for (std::string word; fields >> word;) words.push_back(word);
+        if (words.empty()) {
+            std::fprintf(stderr, "error: %s:%d: %s has no value\n", path.c_str(), line_number, name.c_str());
+            good = false;
+            continue;
+        }
+        if (params.values.count(name) || (name == "corner" && has_corner)) {
+            std::fprintf(stderr, "error: %s:%d: %s given twice\n", path.c_str(), line_number, name.c_str());
+            good = false;
+            continue;
+        }
+        if (name == "corner") {
+            params.corner = words[0];
+            has_corner = true;
+            continue;
+        }
+
+        std::vector<double> numbers;
+        for (const auto& word : words) {
+            double value = 0.0;
+            if (!parse_number(word, value)) {
+                std::fprintf(stderr, "error: %s:%d: %s has an unreadable value '%s'\n", path.c_str(),
+                             line_number, name.c_str(), word.c_str());
+                good = false;
+                break;
+            }
+            numbers.push_back(value);
+        }
+        if (numbers.size() == words.size()) params.values[name] = numbers;
+    }
+
+    // every name of the interface, with its count
+    if (!has_corner) {
+        std::fprintf(stderr, "error: %s: corner is missing\n", path.c_str());
+        good = false;
+    }
+    size_t points = params.values.count("vctrl_points") ? params.values["vctrl_points"].size() : 0;
+    for (const auto& entry : required_names(points)) {
+        auto found = params.values.find(entry.name);
+        if (found == params.values.end()) {
+            std::fprintf(stderr, "error: %s: %s is missing\n", path.c_str(), entry.name.c_str());
+            good = false;
+        } else if (entry.count && found->second.size() != entry.count) {
+            std::fprintf(stderr, "error: %s: %s has %zu values, %zu expected\n", path.c_str(),
+                         entry.name.c_str(), found->second.size(), entry.count);
+            good = false;
+        }
+    }
+    std::map<std::string, bool> known;
+    for (const auto& entry : required_names(points)) known[entry.name] = true;
+    for (const auto& entry : params.values)
+        if (!known.count(entry.first))
+            std::fprintf(stderr, "warning: %s: %s is not a model parameter\n", path.c_str(), entry.first.c_str());
+
+    if (points < 2) {
+        std::fprintf(stderr, "error: %s: vctrl_points needs at least two voltages\n", path.c_str());
+        good = false;
+    }
+    size_t poles = params.values.count("bias_poles_hz") ? params.values["bias_poles_hz"].size() : 0;
+    if (poles < 1 || poles > 2) {
+        std::fprintf(stderr, "error: %s: bias_poles_hz needs one or two poles\n", path.c_str());
+        good = false;
+    }
+    return good;
+}
+
+void set_model_params(const ModelParams& params) { active = params; }
+const ModelParams& model_params() { return active; }
+int check_failures() { return failures; }
+
+// -----------------------------------------------------------------------------
+// DPI
+// -----------------------------------------------------------------------------
+double model_param(const char* name, int index) { return active.get(name, static_cast<size_t>(index)); }
+
+int model_param_count(const char* name) { return static_cast<int>(active.list(name).size()); }
+
+void model_check_failed(const char* what, double time_s)
+{
+    ++failures;
+    std::printf("CHECK FAILED at %.4f us: %s\n", time_s * 1e6, what);
+}

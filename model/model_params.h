@@ -1,0 +1,26 @@
+// -----------------------------------------------------------------------------
+// model_params.h   model parameter file
+// -----------------------------------------------------------------------------
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+struct ModelParams {
+    std::string corner;
+    std::map<std::string, std::vector<double>> values;
+
+    const std::vector<double>& list(const std::string& name) const;
+    double get(const std::string& name, size_t index = 0) const;
+};
+
+// Reads and checks the file; prints every problem and returns false on any.
+bool load_params(const std::string& path, ModelParams& params);
+
+// The parameters that the DPI calls of the model read.
+void set_model_params(const ModelParams& params);
+const ModelParams& model_params();
+
+// Failed model checks, counted over every model built in this process.
+int check_failures();

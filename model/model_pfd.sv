@@ -1,0 +1,229 @@
+// -----------------------------------------------------------------------------
+// model_pfd.sv   tri-state phase detector with missing-reference flag
+// -----------------------------------------------------------------------------
+
+module model_pfd
+  import model_pkg::*;
+(
+  input  logic tick,
+  input  real  t_now,
+  input  real  h,
+  input  logic ref_level,
+  input  logic ref_rise,
+  input  real  t_ref_rise,
+  input  logic ref_fall,
+  input  real  t_ref_fall,
+  input  logic fb_rise,
+  input  real  t_fb_rise,
+  input  logic miss_arm,
+  output logic up,
+  output logic dn,
+  output logic miss,
+  output real  up_time,
+  output real  dn_time,
+  output logic up_rise,
+  output real  t_up_rise,
+  output logic up_fall,
+  output real  t_up_fall,
+  output logic dn_rise,
+  output real  t_dn_rise,
+  output logic dn_fall,
+  output real  t_dn_fall,
+  output logic error_valid,
+  output real  error
+);
+
+  // The missing-reference flop samples dn 1.75 t_rst after it rises, and a
+  // flagged dn pulse ends 4.1 t_rst after its rise. Both follow the reset
+  // path, and give the 0.45 ns sample and 1.04 ns pulse of the missref run
+  // at tt.
+  localparam real MISS_SAMPLE = 1.75;
+  localparam real MISS_PULSE  = 4.1;
+
+  typedef enum int {EV_NONE, EV_REF_RISE, EV_REF_FALL, EV_FB_RISE, EV_RESET, EV_MISS} event_t;
+
+  real  t_rst;
+
+  // state at the start of the step
+  real  up_since;
+  real  dn_since;
+  real  reset_due;
+  logic reset_pair;
+  real  miss_due;
+
+  // state at the end of the step
+  logic up_n, dn_n, miss_n;
+  real  up_since_n, dn_since_n, reset_due_n, miss_due_n;
+  logic reset_pair_n;
+
+  logic   ref_high;
+  logic   pending_ref_rise, pending_ref_fall, pending_fb;
+  real    cursor;
+  real    t_event;
+  event_t kind;
+
+  initial begin
+    t_rst      = model_param("t_rst", 0);
+    up         = 1'b0;
+    dn         = 1'b0;
+    miss       = 1'b0;
+    up_since   = NONE;
+    dn_since   = NONE;
+    reset_due  = NONE;
+    reset_pair = 1'b0;
+    miss_due   = NONE;
+  end
+
+  // ---------------------------------------------------------------------------
+  // Events of the step, in time order
+  // ---------------------------------------------------------------------------
+  always_comb begin
+    up_n         = up;
+    dn_n         = dn;
+    miss_n       = miss;
+    up_since_n   = up_since;
+    dn_since_n   = dn_since;
+    reset_due_n  = reset_due;
+    reset_pair_n = reset_pair;
+    miss_due_n   = miss_due;
+    ref_high     = ref_level;
+
+    pending_ref_rise = ref_rise;
+    pending_ref_fall = ref_fall;
+    pending_fb       = fb_rise;
+
+    up_time     = 0.0;
+    dn_time     = 0.0;
+    up_rise     = 1'b0;
+    t_up_rise   = NONE;
+    up_fall     = 1'b0;
+    t_up_fall   = NONE;
+    dn_rise     = 1'b0;
+    t_dn_rise   = NONE;
+    dn_fall     = 1'b0;
+    t_dn_fall   = NONE;
+    error_valid = 1'b0;
+    error       = 0.0;
+    cursor      = t_now - h;
+
+    for (int step = 0; step < 6; step++) begin
+      kind    = EV_NONE;
+      t_event = t_now + h;
+      if (pending_ref_rise && t_ref_rise < t_event) begin
+        kind = EV_REF_RISE;  t_event = t_ref_rise;
+      end
+      if (pending_ref_fall && t_ref_fall < t_event) begin
+        kind = EV_REF_FALL;  t_event = t_ref_fall;
+      end
+      if (pending_fb && t_fb_rise < t_event) begin
+        kind = EV_FB_RISE;   t_event = t_fb_rise;
+      end
+      if (due(reset_due_n, t_now) && reset_due_n < t_event) begin
+        kind = EV_RESET;     t_event = reset_due_n;
+      end
+      if (due(miss_due_n, t_now) && miss_due_n < t_event) begin
+        kind = EV_MISS;      t_event = miss_due_n;
+      end
+      if (kind == EV_NONE) break;
+      if (t_event < cursor) t_event = cursor;
+
+      // pump on-time up to the event; miss holds the pump off
+      if (up_n && !miss_n) up_time += t_event - cursor;
+      if (dn_n && !miss_n) dn_time += t_event - cursor;
+      cursor = t_event;
+
+      case (kind)
+        EV_REF_RISE: begin
+          pending_ref_rise = 1'b0;
+          ref_high         = 1'b1;
+          miss_n           = 1'b0;
+          if (!up_n) begin
+            up_n       = 1'b1;
+            up_since_n = t_event;
+            up_rise    = 1'b1;
+            t_up_rise  = t_event;
+            if (dn_n && reset_due_n < 0.0) begin
+              reset_due_n  = t_event + t_rst;
+              reset_pair_n = 1'b1;
+            end
+          end
+        end
+
+        EV_REF_FALL: begin
+          pending_ref_fall = 1'b0;
+          ref_high         = 1'b0;
+        end
+
+        EV_FB_RISE: begin
+          pending_fb = 1'b0;
+          if (!dn_n) begin
+            dn_n       = 1'b1;
+            dn_since_n = t_event;
+            dn_rise    = 1'b1;
+            t_dn_rise  = t_event;
+            if (up_n) begin
+              if (reset_due_n < 0.0) begin
+                reset_due_n  = t_event + t_rst;
+                reset_pair_n = 1'b1;
+              end
+            end else if (miss_n) begin
+              reset_due_n  = t_event + t_rst;
+              reset_pair_n = 1'b0;
+            end else if (miss_arm) begin
+              miss_due_n = t_event + MISS_SAMPLE * t_rst;
+            end
+          end
+        end
+
+        EV_RESET: begin
+          // both flops clear t_rst after the later edge
+          if (reset_pair_n && up_n && dn_n) begin
+            error_valid = 1'b1;
+            error       = dn_since_n - up_since_n;
+          end
+          if (up_n) begin
+            up_fall   = 1'b1;
+            t_up_fall = t_event;
+          end
+          if (dn_n) begin
+            dn_fall   = 1'b1;
+            t_dn_fall = t_event;
+          end
+          up_n         = 1'b0;
+          dn_n         = 1'b0;
+          reset_due_n  = NONE;
+          reset_pair_n = 1'b0;
+          miss_due_n   = NONE;
+        end
+
+        EV_MISS: begin
+          miss_due_n = NONE;
+          if (dn_n && !up_n && !ref_high && miss_arm) begin
+            miss_n = 1'b1;
+            if (reset_due_n < 0.0) begin
+              reset_due_n  = dn_since_n + MISS_PULSE * t_rst;
+              reset_pair_n = 1'b0;
+            end
+          end
+        end
+
+        default: ;
+      endcase
+    end
+
+    if (up_n && !miss_n) up_time += t_now - cursor;
+    if (dn_n && !miss_n) dn_time += t_now - cursor;
+  end
+
+  always @(posedge tick) begin
+    up         <= up_n;
+    dn         <= dn_n;
+    miss       <= miss_n;
+    up_since   <= up_since_n;
+    dn_since   <= dn_since_n;
+    reset_due  <= reset_due_n;
+    reset_pair <= reset_pair_n;
+    miss_due   <= miss_due_n;
+  end
+
+endmodule
