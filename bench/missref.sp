@@ -3,11 +3,20 @@ missref: pump held off after a missing reference edge
 * missref.sp   missing reference edge bench
 * ---------------------------------------------------------------------------
 
+.param code=9
+
 * supply and controls
 Vdd    vdd    0 {vdd}
 Varm   marm   0 {vdd}
 Ven    pen    0 {vdd}
 Vpre   vcpre  0 0
+
+* pump code bits, the table's highest code
+Vc0    icp0   0 {vdd*(code-2*floor(code/2))}
+Vc1    icp1   0 {vdd*(floor(code/2)-2*floor(code/4))}
+Vc2    icp2   0 {vdd*(floor(code/4)-2*floor(code/8))}
+Vc3    icp3   0 {vdd*(floor(code/8)-2*floor(code/16))}
+Vc4    icp4   0 {vdd*floor(code/16)}
 
 * reference through 50 ohm, the fifth edge (85 ns) withheld
 Vref   refsrc 0 pwl(0 0 5n 0 5.2n {vdd} 15n {vdd} 15.2n 0 25n 0 25.2n {vdd} 35n {vdd} 35.2n 0 45n 0 45.2n {vdd} 55n {vdd} 55.2n 0 65n 0 65.2n {vdd} 75n {vdd} 75.2n 0 105n 0 105.2n {vdd} 115n {vdd} 115.2n 0 125n 0 125.2n {vdd} 135n {vdd} 135.2n 0 145n 0 145.2n {vdd} 155n {vdd} 155.2n 0)
@@ -18,13 +27,16 @@ Xrx    vdd 0 ref_in ref_clk refrx
 Vfb    fbsrc  0 pulse(0 {vdd} 5.06n 100p 100p 9.9n 20n)
 Xfbbuf fbsrc 0 0 vdd vdd fb sky130_fd_sc_hd__clkbuf_2
 
-* detector, window, pump at code 7 and filter
+* detector, window, pump, filter and ring bias
 Xpfd   vdd 0 ref_clk fb marm up upb dn dnb miss pfd
 Xwin   vdd 0 up dn early late lockwin
-Xcp    vdd 0 up upb dn dnb vdd vdd vdd 0 pen miss vcpre vctrl cp
+Xcp    vdd 0 up upb dn dnb icp0 icp1 icp2 icp3 icp4 pen miss vcpre vctrl cp
 Xlpf   vdd 0 vctrl lpf
+Xbias  vdd 0 vctrl vtail vtailp vbias
 
-.ic v(vctrl)=0.85 v(xlpf.zero)=0.85
+* Filter at mid-window and detector cleared. Without the state nodes the
+* operating point failed at ss_hot and settled with vctrl near 0.1 V.
+.ic v(vctrl)=0.85 v(xlpf.zero)=0.85 v(xpfd.qub)={vdd} v(xpfd.qdb)={vdd} v(xwin.ua1)=0 v(xwin.da1)=0
 .options method=trap
 .control
 tran 20p 125n 0 200p

@@ -1,51 +1,89 @@
-pfdcp: detector, window and pump static phase error
+pfdcp: detector, window and pump static phase error at the table's codes
 * ---------------------------------------------------------------------------
 * pfdcp.sp   detector and pump static phase error bench
 * ---------------------------------------------------------------------------
 
+.param code_low=6 code_high=8
+
 * supply and controls
 Vdd    vdd    0 {vdd}
 Vmarm  marm   0 0
+Ven    pen    0 {vdd}
+Vpre   vcpre  0 0
+
+* table codes, read back by the control block
+Vlow   code_l 0 {code_low}
+Vhigh  code_h 0 {code_high}
+
+* pump code bits from the logic
+Vc0    icp0   0 0
+Vc1    icp1   0 0
+Vc2    icp2   0 0
+Vc3    icp3   0 0
+Vc4    icp4   0 0
 
 * reference through 50 ohm into the receiver
-Vref   refsrc 0 pulse(0 {vdd} 5n 200p 200p 9.8n 20n)
+Vref   refsrc 0 pulse(0 {vdd} 1n 200p 200p 9.8n 20n)
 Rref   refsrc ref_in 50
 Xrx    vdd 0 ref_in ref_clk refrx
 Cref   ref_clk 0 10f
 
-* feedback from a kit buffer, as from the divider retiming stage
-Vfb    fbsrc  0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
-Xfbbuf fbsrc 0 0 vdd vdd fb sky130_fd_sc_hd__clkbuf_2
+* feedback through a copy of the divider's output inverter, fbb from its retime stage
+Vfb    fbsrc  0 pulse({vdd} 0 1n 50p 50p 9.9n 20n)
+Rfb    fbsrc  fbb 200
+Cfbb   fbb    0 1f
+XMP71  fb fbb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.52 nf=2 ad='int((nf+1)/2) * W/nf * 0.29'
++ as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMN72  fb fbb 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 nf=2 ad='int((nf+1)/2) * W/nf * 0.29'
++ as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+Cfbw   fb     0 2f
+Cfbl   fb     0 5f
 
-* detector, window and pump at code 7
+* detector, window, pump, filter and ring bias
 Xpfd   vdd 0 ref_clk fb marm up upb dn dnb miss pfd
 Xwin   vdd 0 up dn early late lockwin
-Xcp    vdd 0 up upb dn dnb vdd vdd vdd 0 vdd miss 0 vctrl cp
+Xcp    vdd 0 up upb dn dnb icp0 icp1 icp2 icp3 icp4 pen miss vcpre vcp cp
+Vq     vcp    vctrl 0
+Xlpf   vdd 0 vctrl lpf
+Xbias  vdd 0 vctrl vtail vtailp vbias
 
-* vctrl held through 100 ohm, which damps trapezoidal ringing in the source current
-Vvc    vhold  0 0.85
-Rvc    vhold  vctrl 100
+* The 10 Mohm source sets the operating point of vctrl and moves the filter by
+* under 0.1 fC a cycle. The current runs lower it to 100 ohm to hold vctrl.
+Vset   vset   0 0.85
+Rset   vset   vctrl 10e6
 
-.options method=trap
+* Every run starts from one operating point with the detector and sampler
+* cleared, so the first edge pair is a clean cycle and needs no lead-in.
+* Without these the operating point takes several times longer.
+.ic v(xpfd.qub)={vdd} v(xpfd.qdb)={vdd} v(xwin.ua1)=0 v(xwin.da1)=0
+
+.options method=trap klu
 .control
 let vtop   = @vdd[dc]
 let vhalf  = 0.5*vtop
+let codes  = vector(2)
+let codes[0] = @vlow[dc]
+let codes[1] = @vhigh[dc]
 let levels = vector(3)
 let levels[0] = 0.45
 let levels[1] = 0.85
 let levels[2] = 1.25
-let phase_err = vector(3)
-let slope  = vector(3)
-let cur_up = vector(3)
-let cur_dn = vector(3)
-let worst  = 0
+let phase_err = vector(6)
+let cur_up = vector(6)
+let cur_dn = vector(6)
+let worst  = 0*vector(2)
 let trst   = 1
 let mism   = 0
 
 * loop variables live in the constant plot, so they survive each new tran
+let c = 0
 let k = 0
 let j = 0
 let n = 0
+let x = 0
+let code = 0
 let side = 0
 let lo = 0
 let hi = 0
@@ -54,77 +92,119 @@ let tfb = 0
 let lv = 0
 let m = 0
 let wmin = 0
+let slope = 0
 let q = vector(2)
 let ph = vector(2)
 let wide = vector(2)
 let mlo = 0
 let mhi = 0
 
-* offsets relative to the source edges; the receiver is slower than the fb buffer
-let skew   = 60e-12
+* source edge times; the receiver is slower than the fb inverter
+let tref  = 1e-9
+let skew  = 80e-12
 
-* static phase error: net charge of the second cycle at two offsets
-let k = 0
-while k < 3
-  let lv = levels[k]
-  alter vvc dc = $&lv
-  let j = 0
-  while j < 2
-    let tfb = 5e-9 + skew - 40e-12 + 80e-12*j
-    alter @vfb[pulse] = [ 0 $&vtop $&tfb 100p 100p 9.9n 20n ]
-    tran 10p 30n 0 30p
-    meas tran tr  when v(ref_clk)=$&vhalf rise=2
-    meas tran tf  when v(fb)=$&vhalf rise=2
-    meas tran qn  integ i(vvc) from=24n to=30n
-    meas tran wup trig v(up) val=$&vhalf rise=2 targ v(up) val=$&vhalf fall=2
-    meas tran wdn trig v(dn) val=$&vhalf rise=2 targ v(dn) val=$&vhalf fall=2
-    let ph[j] = tf - tr
-    let q[j]  = qn
-    let wmin = wup
-    if wdn < wup
-      let wmin = wdn
+while c < 2
+
+* code bits
+  let code = codes[c]
+  let x = vtop*(code - 2*floor(code/2))
+  alter vc0 dc = $&x
+  let x = vtop*(floor(code/2) - 2*floor(code/4))
+  alter vc1 dc = $&x
+  let x = vtop*(floor(code/4) - 2*floor(code/8))
+  alter vc2 dc = $&x
+  let x = vtop*(floor(code/8) - 2*floor(code/16))
+  alter vc3 dc = $&x
+  let x = vtop*floor(code/16)
+  alter vc4 dc = $&x
+
+  let k = 0
+  while k < 3
+    let lv = levels[k]
+    alter vset dc = $&lv
+
+* Static phase error from the charge into the filter at two offsets. At the
+* default tolerance it moves by up to 5 ps with the step limit, at reltol 1e-4
+* by about 1 ps from a 10 to a 50 ps limit.
+    option reltol=1e-4
+    alter rset = 10e6
+    alter @vref[pulse] = [ 0 $&vtop $&tref 200p 200p 9.8n 20n ]
+    let j = 0
+    while j < 2
+      let tfb = tref + skew - 40e-12 + 80e-12*j
+      alter @vfb[pulse] = [ $&vtop 0 $&tfb 50p 50p 9.9n 20n ]
+      tran 5p 4n 0 50p
+      meas tran tr  when v(ref_clk)=$&vhalf rise=1
+      meas tran tf  when v(fb)=$&vhalf rise=1
+      meas tran qn  integ i(vq) from=0 to=4n
+      meas tran wup trig v(up) val=$&vhalf rise=1 targ v(up) val=$&vhalf fall=1
+      meas tran wdn trig v(dn) val=$&vhalf rise=1 targ v(dn) val=$&vhalf fall=1
+      let ph[j] = tf - tr
+      let q[j]  = qn
+      let wmin = wup
+      if wdn < wup
+        let wmin = wdn
+      end
+      if wmin < trst
+        let trst = wmin
+      end
+      let j = j + 1
     end
-    if wmin < trst
-      let trst = wmin
+    let slope = (q[1] - q[0])/(ph[1] - ph[0])
+    let phase_err[3*c+k] = ph[0] - q[0]/slope
+    if abs(phase_err[3*c+k]) > abs(worst[c])
+      let worst[c] = phase_err[3*c+k]
     end
-    let j = j + 1
-  end
-  let slope[k] = (q[1] - q[0])/(ph[1] - ph[0])
-  let phase_err[k] = ph[0] - q[0]/slope[k]
-  if abs(phase_err[k]) > abs(worst)
-    let worst = phase_err[k]
-  end
-  let k = k + 1
-end
-print phase_err slope
 
-* pump currents: one side held on by a 4 to 6 ns offset
-let k = 0
-while k < 3
-  let lv = levels[k]
-  alter vvc dc = $&lv
-  let tfb = 5e-9 + skew + 6e-9
-  alter @vfb[pulse] = [ 0 $&vtop $&tfb 100p 100p 9.9n 20n ]
-  tran 10p 30n 0 100p
-  meas tran iu avg i(vvc) from=28n to=29.5n
-  let cur_up[k] = iu
-  alter @vfb[pulse] = [ 0 $&vtop 1n 100p 100p 9.9n 20n ]
-  tran 10p 5n 0 100p
-  meas tran id avg i(vvc) from=3n to=4.8n
-  let cur_dn[k] = -id
-  let m = 200*abs(cur_up[k] - cur_dn[k])/(cur_up[k] + cur_dn[k])
-  if m > mism
-    let mism = m
+* Pump currents with vctrl held: up for 5 ns from the reference edge at 1 ns,
+* then dn for 5 ns from an fb edge at 8 ns. The current still creeps by about
+* 1 % a ns while the dump node slews, so both are read over the same stretch.
+    option reltol=1e-3
+    alter rset = 100
+    let tfb = tref + 5e-9
+    alter @vref[pulse] = [ 0 $&vtop $&tref 200p 200p 4.8n 12n ]
+    alter @vfb[pulse] = [ $&vtop 0 $&tfb 50p 50p 0.9n 2n ]
+    tran 5p 12.7n 0 100p
+    meas tran tr when v(ref_clk)=$&vhalf rise=1
+    meas tran tf when v(fb)=$&vhalf rise=2
+    let x = tr + 4.5e-9
+    let tr = tr + 3e-9
+    meas tran iu avg i(vq) from=$&tr to=$&x
+    let cur_up[3*c+k] = iu
+    let x = tf + 4.5e-9
+    let tf = tf + 3e-9
+    meas tran id avg i(vq) from=$&tf to=$&x
+    let cur_dn[3*c+k] = -id
+    let m = 200*abs(cur_up[3*c+k] - cur_dn[3*c+k])/(cur_up[3*c+k] + cur_dn[3*c+k])
+    if m > mism
+      let mism = m
+    end
+    let k = k + 1
   end
-  let k = k + 1
+  let c = c + 1
 end
-print cur_up cur_dn
+print phase_err cur_up cur_dn
 
-* lock window: bisect the source offset at which early, then late, is first
-* set. The flip-flops start from an arbitrary state, so the second sample
-* decides, and the offset is read back at the detector inputs. A side that
-* never flips keeps a 1 s bound, which no limit accepts.
-alter vvc dc = 0.85
+* Lock window: bisect the source offset at which early, then late, is first
+* set, at the low code and mid-window, over -100 to 500 ps in 9.4 ps. The
+* offset is read back at the detector inputs. A side that never flips keeps a
+* 1 s bound, which no limit accepts. The window moves by about 12 ps between
+* the default tolerance and reltol 1e-4, so the tighter one is kept here.
+let code = codes[0]
+let x = vtop*(code - 2*floor(code/2))
+alter vc0 dc = $&x
+let x = vtop*(floor(code/2) - 2*floor(code/4))
+alter vc1 dc = $&x
+let x = vtop*(floor(code/4) - 2*floor(code/8))
+alter vc2 dc = $&x
+let x = vtop*(floor(code/8) - 2*floor(code/16))
+alter vc3 dc = $&x
+let x = vtop*floor(code/16)
+alter vc4 dc = $&x
+alter vset dc = 0.85
+alter rset = 10e6
+option reltol=1e-4
+alter @vref[pulse] = [ 0 $&vtop $&tref 200p 200p 9.8n 20n ]
 let side = 0
 while side < 2
   let lo = -100e-12
@@ -134,15 +214,15 @@ while side < 2
   let n = 0
   while n < 6
     let mid = 0.5*(lo + hi)
-    let tfb = 5e-9 + skew + mid*(1 - 2*side)
-    alter @vfb[pulse] = [ 0 $&vtop $&tfb 100p 100p 9.9n 20n ]
-    tran 10p 27n 0 100p
-    meas tran tr when v(ref_clk)=$&vhalf rise=2
-    meas tran tf when v(fb)=$&vhalf rise=2
+    let tfb = tref + skew + mid*(1 - 2*side)
+    alter @vfb[pulse] = [ $&vtop 0 $&tfb 50p 50p 9.9n 20n ]
+    tran 5p 3.5n 0 50p
+    meas tran tr when v(ref_clk)=$&vhalf rise=1
+    meas tran tf when v(fb)=$&vhalf rise=1
     if side = 0
-      meas tran flag find v(early) at=27n
+      meas tran flag find v(early) at=3.5n
     else
-      meas tran flag find v(late) at=27n
+      meas tran flag find v(late) at=3.5n
     end
     let m = (tf - tr)*(1 - 2*side)
     if flag > vhalf
@@ -159,7 +239,12 @@ while side < 2
 end
 
 * figures
-let phase_error_ps = worst*1e12
+let phase_error_low_ps = worst[0]*1e12
+let phase_error_high_ps = worst[1]*1e12
+let phase_error_ps = phase_error_low_ps
+if abs(phase_error_high_ps) > abs(phase_error_ps)
+  let phase_error_ps = phase_error_high_ps
+end
 let t_rst_ps = trst*1e12
 let w_early_ps = wide[0]*1e12
 let w_late_ps = wide[1]*1e12
@@ -169,14 +254,22 @@ if w_late_ps < w_ps
 end
 let w_max_ps = w_early_ps + w_late_ps - w_ps
 let mismatch_pct = mism
-let icp_ua = 0.5e6*(cur_up[1] + cur_dn[1])
+let icp_up_low_ua = 1e6*cur_up[1]
+let icp_dn_low_ua = 1e6*cur_dn[1]
+let icp_up_high_ua = 1e6*cur_up[4]
+let icp_dn_high_ua = 1e6*cur_dn[4]
 echo "phase_error_ps = $&phase_error_ps"
+echo "phase_error_low_ps = $&phase_error_low_ps"
+echo "phase_error_high_ps = $&phase_error_high_ps"
 echo "t_rst_ps = $&t_rst_ps"
 echo "w_ps = $&w_ps"
 echo "w_max_ps = $&w_max_ps"
 echo "w_early_ps = $&w_early_ps"
 echo "w_late_ps = $&w_late_ps"
 echo "mismatch_pct = $&mismatch_pct"
-echo "icp_ua = $&icp_ua"
+echo "icp_up_low_ua = $&icp_up_low_ua"
+echo "icp_dn_low_ua = $&icp_dn_low_ua"
+echo "icp_up_high_ua = $&icp_up_high_ua"
+echo "icp_dn_high_ua = $&icp_dn_high_ua"
 .endc
 .end

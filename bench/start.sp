@@ -20,7 +20,7 @@ Rhi    his    hi         200
 Rlo    0      lo         200
 
 * pump idle at code 7 with the preset on, band code 8
-Xcp    vdd 0 lo hi lo hi hi hi hi lo lo lo vc_preset vctrl cp
+Xcp    vdd 0 lo hi lo hi hi hi hi lo lo lo lo vc_preset vctrl cp
 Xlpf   vdd 0 vctrl lpf
 Xbias  vdd 0 vctrl vtail vtailp vbias
 Xring  vdd 0 vtail vtailp lo lo lo hi ring_en ring_rst

@@ -7,7 +7,7 @@
 
 .subckt argyle_core vdd vss ref_in
 + ratio0 ratio1 ratio2 ratio3 ratio4 band0 band1 band2 band3
-+ icp0 icp1 icp2 icp3 trim0 trim1 trim2 trim3 trim4 trim5
++ icp0 icp1 icp2 icp3 icp4 trim0 trim1 trim2 trim3 trim4 trim5
 + pump_en vc_preset ring_en ring_rst miss_arm swap
 + clk_out fb early late miss mode_ok dcd_out vctrl
 
@@ -17,7 +17,7 @@ xpfd     vdd vss ref_clk fb miss_arm up upb dn dnb miss     pfd
 xlockwin vdd vss up dn early late                           lockwin
 
 * pump and filter
-xcp      vdd vss up upb dn dnb icp0 icp1 icp2 icp3 pump_en miss vc_preset vctrl  cp
+xcp      vdd vss up upb dn dnb icp0 icp1 icp2 icp3 icp4 pump_en miss vc_preset vctrl  cp
 xlpf     vdd vss vctrl                                      lpf
 
 * oscillator
