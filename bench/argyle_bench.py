@@ -1,15 +1,12 @@
 #!/usr/bin/env python3
 # -----------------------------------------------------------------------------
-# argyle_bench.py   block measurements and the closed loop at one corner
+# argyle_bench.py   block measurements, loop model and the closed loop
 # -----------------------------------------------------------------------------
-"""Run as a signoff command bench: `argyle_bench.py loop`.
-
-The corner's models come from $SIGNOFF_HEADER and the leaves from
-$SIGNOFF_NETLIST. Outside signoff the same files are named with --header and
---netlist, and --fixtures swaps named leaves for bench/fixtures/behavioural.spice.
-"""
+"""Run by signoff as the command benches `argyle_bench.py model` and
+`argyle_bench.py loop`, with the corner's models in $SIGNOFF_HEADER and the
+leaves in $SIGNOFF_NETLIST. Outside signoff the same files are named with
+--header and --netlist."""
 import argparse
-import bisect
 import json
 import math
 import os
@@ -19,32 +16,57 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+from scipy.optimize import least_squares
+
+import loop_analysis as la
 import phase_error as pe
 
-ROOT = Path(__file__).resolve().parents[1]
-CORE = ROOT / "spice" / "argyle_core.spice"
-FIXTURES = ROOT / "bench" / "fixtures" / "behavioural.spice"
-LEAVES = ["refrx", "pfd", "lockwin", "cp", "lpf", "vbias", "ring", "modechk", "restore", "div", "obuf", "dcd"]
+ROOT       = Path(__file__).resolve().parents[1]
+CORE       = ROOT / "spice" / "argyle_core.spice"
+FIXTURE    = ROOT / "bench" / "fixtures" / "oscillator.spice"
+PUMP_TABLE = ROOT / "rtl" / "pump_table.svh"
+MODEL      = ROOT / "build" / "model" / "argyle_model"
 
 # -----------------------------------------------------------------------------
-# Loop settings
+# Settings
 # -----------------------------------------------------------------------------
-F_REF        = 50e6
-RATIO        = 16
-F_TARGET     = RATIO * F_REF
-VCTRL_MID    = 0.85
-VCTRL_STEP   = 0.2
-PHASE_STEP   = 1e-9
-FC_TARGET    = 2.0e6
-R_FILTER     = 18e3
-ICP_UNIT     = 5e-6
-TRIM_MID     = 16
-OPEN_CYCLES  = 6
-LOOP_CYCLES  = 55
-STEP_MAX     = 25e-12
-CLOCK_LOAD   = "200f"
-DIVIDER_LOAD = "10f"
-SETTLE       = 100e-9
+F_REF          = la.F_REF
+PERIOD         = 1 / F_REF
+CONTROL_POINTS = [0.45, 0.65, 0.85, 1.05, 1.25]
+VCTRL_MID      = 0.85
+LOCK_RATIO     = 16
+TRIM_MID       = 16
+
+RELEASE        = 1e-9
+FIRST_COUNT    = 201e-9
+POINT_SETTLE   = 3e-9
+POINT_COUNT    = [10e-9, 7e-9, 5.5e-9, 4.5e-9, 4.5e-9]
+LEVEL_SETTLE   = 40e-9
+STEP_BAND      = 8
+STEP_SIZE      = 0.04
+STEP_SETTLE    = 120e-9
+STEP_WATCH     = 40e-9
+RING_STEP      = 25e-12
+EDGE           = 50e-12
+
+CLOCK_LOAD     = "200f"
+DIV_INPUT      = "4f"
+OBUF_INPUT     = "6f"
+PFD_INPUT      = "4f"
+
+WINDOW_OFFSETS = [60e-12 + 30e-12 * index for index in range(14)]
+WINDOW_SKEW    = 150e-12
+WINDOW_PERIOD  = 4e-9
+SPUR_OFFSET    = 40e-12
+
+SETTLE_CYCLES  = 100
+SETTLE_ERROR   = 1e-9
+SETTLE_STEP    = 100e-12
+TRAN_CYCLES    = 10
+TRAN_ERROR     = 300e-12
+OPEN_SPAN      = 52e-9
+OPEN_SETTLED   = 30e-9
 
 
 class BenchError(RuntimeError):
@@ -52,61 +74,53 @@ class BenchError(RuntimeError):
 
 
 # -----------------------------------------------------------------------------
-# Decks and runs
+# Netlist and runs
 # -----------------------------------------------------------------------------
-def bits(name, value, width, vdd):
-    return "\n".join(f"V{name}{index} {name}{index} 0 {vdd if value >> index & 1 else 0}" for index in range(width))
-
-
-def without(text, names):
-    """The netlist with the named subcircuits taken out."""
-    for name in names:
-        text = re.sub(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*\n?", "", text)
-    return text
-
-
-def subckt_nodes(text, name):
+def subckt(text, name):
     match = re.search(rf"(?ims)^\.subckt\s+{name}\s+([^\n]*(?:\n\+[^\n]*)*)\n(.*?)^\.ends", text)
     if not match:
         raise BenchError(f"no subcircuit {name} in the netlist")
-    ports = match[1].replace("\n+", " ").split()
-    nodes = set()
-    for line in match[2].replace("\n+", " ").splitlines():
-        words = [word for word in line.split() if "=" not in word]
-        if not words or words[0][0] in "*.":
-            continue
-        if words[0][0] in "XxMm":
-            nodes.update(words[1:-1])
-        elif words[0][0] in "RrCc":
-            nodes.update(words[1:3])
-    return ports, sorted(nodes - set(ports) - {"0"})
+    return match[1].replace("\n+", " ").split(), match[2]
+
+
+def instance(name, cell, ports, nodes):
+    """An instance line with every port mapped, a port missing from nodes
+    keeping its own name."""
+    return f"{name} " + " ".join(nodes.get(port, port) for port in ports) + f" {cell}"
+
+
+def levels(prefix, value, width, vdd):
+    return "\n".join(f"V{prefix}{index} {prefix}{index} 0 {vdd if value >> index & 1 else 0}" for index in range(width))
 
 
 class Runner:
-    def __init__(self, header, netlist, folder, fixtures):
+    def __init__(self, header, netlist, folder):
         self.header, self.folder = header, folder
-        cells = Path(netlist).read_text()
-        if fixtures:
-            others = set(LEAVES) - set(fixtures)
-            cells = without(cells, fixtures) + "\n" + without(FIXTURES.read_text(), others)
+        text = Path(netlist).read_text()
+        self.cells = folder / "bench_cells.spice"
+        self.cells.write_text(text + "\n" + CORE.read_text() + "\n" + FIXTURE.read_text())
+        self.text = text
         (folder / ".spiceinit").write_text((ROOT / ".spiceinit").read_text())
-        self.cells = folder / "loop_cells.spice"
-        self.cells.write_text(cells)
-        self.cell_text = cells
         self.cpu = 0.0
+        self.ports = {name: subckt(text, name)[0] for name in ("cp", "lpf", "pfd", "lockwin", "refrx", "div", "obuf",
+                                                              "restore", "ring", "vbias", "modechk", "dcd")}
+        self.code_bits = sorted((port for port in self.ports["cp"] if re.fullmatch(r"icp\d+", port)),
+                                key=lambda port: int(port[3:]))
+        if [int(port[3:]) for port in self.code_bits] != list(range(len(self.code_bits))) or not self.code_bits:
+            raise BenchError(f"cp code ports {self.code_bits} are not icp0 upwards")
+        self.core_ports = subckt(CORE.read_text(), "argyle_core")[0]
 
     def run(self, name, body):
         deck = self.folder / f"{name}.sp"
-        deck.write_text(f"argyle loop bench: {name}\n.include {self.header}\n.include {self.cells}\n{body}\n.end\n")
-        log = self.folder / f"{name}.log"
+        deck.write_text(f"argyle bench: {name}\n.include {self.header}\n.include {self.cells}\n{body}\n.end\n")
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         done = subprocess.run(["ngspice", "-b", str(deck)], cwd=self.folder, capture_output=True, text=True)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         self.cpu += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-        log.write_text(done.stdout + done.stderr)
         text = done.stdout + done.stderr
+        (self.folder / f"{name}.log").write_text(text)
         if done.returncode != 0 or re.search(r"(?im)^\s*error\b|simulation\(s\) aborted|timestep too small", text):
-            raise BenchError(f"ngspice failed in {name}; see {log}")
+            raise BenchError(f"ngspice failed in {name}; see {name}.log")
         return text
 
     def figures(self, text, names):
@@ -115,135 +129,14 @@ class Runner:
             match = re.search(rf"(?m)^{name}\s*=\s*(\S+)", text)
             if not match:
                 raise BenchError(f"{name} was not measured")
-            value = float(match[1])
-            if value != value:
+            try:
+                value = float(match[1])
+            except ValueError:
+                raise BenchError(f"{name} = {match[1]} is not a number") from None
+            if not math.isfinite(value):
                 raise BenchError(f"{name} is not a number")
             found[name] = value
         return found
-
-
-# -----------------------------------------------------------------------------
-# Block measurements at the corner
-# -----------------------------------------------------------------------------
-def oscillator(band, vctrl_values, vdd):
-    """vbias and ring with the taps loaded as in the loop; frequency of ph0 at
-    each vctrl, counted once the bias nodes have settled after release."""
-    runs = []
-    for index, vctrl in enumerate(vctrl_values):
-        runs.append(f"""alter vctrl dc={vctrl}
-tran 5p {SETTLE + 50e-9:.4e} 0 {STEP_MAX:.4e}
-meas tran t_a when v(ph0)={vdd / 2} rise=1 td={SETTLE:.4e}
-meas tran t_b when v(ph0)={vdd / 2} rise=9 td={SETTLE:.4e}
-let f{index} = 8/(t_b - t_a)/1e6
-echo "f_{index} = $&f{index}"
-reset""")
-    return f"""Vdd vdd 0 {vdd}
-Vctrl vctrl 0 {VCTRL_MID}
-{bits('band', band, 4, vdd)}
-Ven ring_en 0 pwl(0 0 1n 0 1.05n {vdd})
-Vrst ring_rst 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
-xvbias vdd 0 vctrl vtail vtailp vbias
-xring vdd 0 vtail vtailp band0 band1 band2 band3 ring_en ring_rst ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ring
-xmodechk vdd 0 ph0 ph5 ph4 mode_ok modechk
-xrestore vdd 0 ph3 ph8 vco_div vco_out restore
-Cdiv vco_div 0 {DIVIDER_LOAD}
-Cout vco_out 0 {DIVIDER_LOAD}
-.options method=trap
-.control
-{chr(10).join(runs)}
-.endc"""
-
-
-def pump(code, vdd):
-    return f"""Vdd vdd 0 {vdd}
-Vctrl vctrl 0 {VCTRL_MID}
-Vup up 0 {vdd}
-Vupb upb 0 0
-Vdn dn 0 0
-Vdnb dnb 0 {vdd}
-{bits('icp', code, 4, vdd)}
-Ven pump_en 0 {vdd}
-Vmiss miss 0 0
-Vpre vc_preset 0 0
-xcp vdd 0 up upb dn dnb icp0 icp1 icp2 icp3 pump_en miss vc_preset vctrl cp
-.control
-op
-let icp_up = i(vctrl)*1e6
-echo "icp_up = $&icp_up"
-alter vup dc=0
-alter vupb dc={vdd}
-alter vdn dc={vdd}
-alter vdnb dc=0
-op
-let icp_dn = -i(vctrl)*1e6
-echo "icp_dn = $&icp_dn"
-.endc"""
-
-
-def choose_band(runner, vdd):
-    """The band whose mid-window frequency lies nearest the target, by bisection."""
-    low, high, seen = 0, 15, {}
-
-    def frequency(band):
-        if band not in seen:
-            text = runner.run(f"band{band}", oscillator(band, [VCTRL_MID], vdd))
-            seen[band] = runner.figures(text, ["f_0"])["f_0"] * 1e6
-        return seen[band]
-
-    falling = frequency(0) > frequency(15)
-    while high - low > 1:
-        middle = (low + high) // 2
-        if (frequency(middle) > F_TARGET) == falling:
-            low = middle
-        else:
-            high = middle
-    band = min((low, high), key=lambda candidate: abs(frequency(candidate) - F_TARGET))
-    return band, frequency(band)
-
-
-# -----------------------------------------------------------------------------
-# Closed loop
-# -----------------------------------------------------------------------------
-def loop_deck(vdd, band, code, vctrl, lpf_nodes, ref_edges, pump_on, stop, save):
-    ics = " ".join(f"v(xcore.xlpf.{node})={vctrl:.4f}" for node in lpf_nodes)
-    return f"""Vdd vdd 0 {vdd}
-Vref ref_src 0 pwl({reference_wave(ref_edges, stop, vdd)})
-Rref ref_src ref_in 50
-{bits('ratio', RATIO, 5, vdd)}
-{bits('band', band, 4, vdd)}
-{bits('icp', code, 4, vdd)}
-{bits('trim', TRIM_MID, 6, vdd)}
-Vpump pump_en 0 pwl(0 0 {pump_on:.4e} 0 {pump_on + 100e-12:.4e} {vdd})
-Vpreset vc_preset 0 0
-Ven ring_en 0 pwl(0 0 2n 0 2.05n {vdd})
-Vrst ring_rst 0 pwl(0 {vdd} 2n {vdd} 2.05n 0)
-Varm miss_arm 0 0
-Vswap swap 0 0
-xcore vdd 0 ref_in ratio0 ratio1 ratio2 ratio3 ratio4 band0 band1 band2 band3
-+ icp0 icp1 icp2 icp3 trim0 trim1 trim2 trim3 trim4 trim5 pump_en vc_preset ring_en ring_rst miss_arm swap
-+ clk_out fb early late miss mode_ok dcd_out vctrl argyle_core
-Cload clk_out 0 {CLOCK_LOAD}
-.ic v(vctrl)={vctrl:.4f} {ics}
-.options method=trap
-.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=9
-tran 5p {stop:.4e} 0 {STEP_MAX:.4e}
-wrdata {save} v(xcore.ref_clk) v(fb) v(vctrl) i(vdd) v(mode_ok)
-.endc"""
-
-
-def reference_wave(edges, stop, vdd, rise=200e-12):
-    """PWL points of a clock whose rising edges start at the given times. A
-    pulse is cut short where the next edge follows within half a period."""
-    points, half = ["0 0"], 1 / F_REF / 2
-    for edge, following in zip(edges, edges[1:] + [edges[-1] + 2 * half]):
-        width = min(half, (following - edge) / 2)
-        if edge + width + rise > stop:
-            break
-        points += [f"{edge:.5e} 0", f"{edge + rise:.5e} {vdd}", f"{edge + width:.5e} {vdd}", f"{edge + width + rise:.5e} 0"]
-    return " ".join(points)
 
 
 def read_columns(path):
@@ -252,132 +145,870 @@ def read_columns(path):
         raise BenchError(f"{path} holds no waveform")
     head, body = rows[0], rows[1:]
     try:
-        columns = list(zip(*[[float(word) for word in row] for row in body]))
+        data = np.array([[float(word) for word in row] for row in body])
     except ValueError as error:
         raise BenchError(f"{path}: unparsed line ({error})") from None
-    if len(columns) != len(head):
-        raise BenchError(f"{path}: {len(head)} names against {len(columns)} columns")
-    return dict(zip(head, columns))
+    if data.shape[1] != len(head) or not np.all(np.isfinite(data)):
+        raise BenchError(f"{path}: {len(head)} names against {data.shape[1]} columns, or a value not a number")
+    return {name: data[:, index] for index, name in enumerate(head)}
 
 
-def loop(args):
-    vdd = float(os.environ.get("SIGNOFF_VDD", args.vdd))
-    folder = Path(os.environ.get("SIGNOFF_DIR", args.dir)).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    header = os.environ.get("SIGNOFF_HEADER", args.header)
-    netlist = os.environ.get("SIGNOFF_NETLIST", args.netlist)
-    if not header or not netlist:
-        raise BenchError("no header or netlist: run under signoff or give --header and --netlist")
-    runner = Runner(header, netlist, folder, [name for name in args.fixtures.split(",") if name])
-    core = CORE.read_text()
-    (folder / "argyle_core.spice").write_text(core)
-    with open(runner.cells, "a") as cells:
-        cells.write("\n" + core)
+def edges(columns, name, vdd, falling=False):
+    values = columns[name]
+    return pe.rising_edges(list(columns["time"]), list(vdd - values if falling else values), vdd / 2)
 
-    # band and gain at the corner
-    band, f_mid = choose_band(runner, vdd)
-    text = runner.run("gain", oscillator(band, [VCTRL_MID - VCTRL_STEP, VCTRL_MID + VCTRL_STEP], vdd))
-    found = runner.figures(text, ["f_0", "f_1"])
-    kvco = (found["f_1"] - found["f_0"]) * 1e6 / (2 * VCTRL_STEP)
-    if kvco <= 0:
-        raise BenchError(f"oscillator gain {kvco:.3g} Hz/V is not positive")
-    vctrl = VCTRL_MID + (F_TARGET - f_mid) / kvco
 
-    # one Newton step on the measured curve, since the secant gain misses its bend
-    found = runner.figures(runner.run("preset", oscillator(band, [vctrl], vdd)), ["f_0"])
-    vctrl += (F_TARGET - found["f_0"] * 1e6) / kvco
+def pwl(changes, vdd=None, edge=EDGE):
+    """PWL text from (time, level) changes; the first sets the level at 0."""
+    points = [f"0 {changes[0][1]:.6g}"]
+    level = changes[0][1]
+    for moment, new in changes[1:]:
+        if new == level:
+            continue
+        points += [f"{moment:.6e} {level:.6g}", f"{moment + edge:.6e} {new:.6g}"]
+        level = new
+    return "pwl(" + " ".join(points) + ")"
 
-    # pump code for the target bandwidth, then its measured current
-    wanted = 2 * math.pi * RATIO * FC_TARGET / (R_FILTER * kvco)
-    code = max(0, min(15, round(wanted / ICP_UNIT - 1)))
-    found = runner.figures(runner.run("pump", pump(code, vdd)), ["icp_up", "icp_dn"])
-    icp = (found["icp_up"] + found["icp_dn"]) / 2 * 1e-6
-    fc = icp * R_FILTER * kvco / (2 * math.pi * RATIO)
 
-    # open loop: where the feedback edges fall, and the receiver's delay
-    _, lpf_nodes = subckt_nodes(runner.cell_text, "lpf")
-    period = 1 / F_REF
-    probe, stop = folder / "open.txt", (OPEN_CYCLES + 1) * period
-    first = 5e-9
-    runner.run("open", loop_deck(vdd, band, code, vctrl, lpf_nodes, [first + index * period for index in range(OPEN_CYCLES + 1)], stop, stop, probe))
-    columns = read_columns(probe)
-    feedback = pe.rising_edges(list(columns["time"]), list(columns["v(fb)"]), vdd / 2)
-    received = pe.rising_edges(list(columns["time"]), list(columns["v(xcore.ref_clk)"]), vdd / 2)
-    if not received:
-        raise BenchError("no reference edge reached the detector in the open-loop run")
-    receiver = received[0] - first
-    late = [edge for edge in feedback if edge > OPEN_CYCLES * period * 0.6]
-    if not late:
-        raise BenchError("no feedback edge in the open-loop run")
+def clock(edges_at, vdd, width, rise):
+    """A pulse is cut short where the next edge follows within twice its width."""
+    points = ["0 0"]
+    for edge, following in zip(edges_at, list(edges_at[1:]) + [math.inf]):
+        high = min(width, (following - edge) / 2 - rise)
+        points += [f"{edge:.6e} 0", f"{edge + rise:.6e} {vdd}", f"{edge + high:.6e} {vdd}",
+                   f"{edge + high + rise:.6e} 0"]
+    return "pwl(" + " ".join(points) + ")"
 
-    # Reference edges lead every feedback edge by the phase step. Where a
-    # feedback edge came before the first of them, one more reference edge
-    # follows it, so that the detector pairs each edge with its own.
-    target = late[0]
-    reference = target - PHASE_STEP - receiver
-    count = int((reference - 2e-9) / period)
-    edges = [reference - index * period for index in range(count, 0, -1)]
-    edges += [reference + index * period for index in range(LOOP_CYCLES + 1)]
-    early = [edge for edge in feedback if edge < edges[0] + receiver]
-    if early and early[-1] + 2e-9 - receiver < edges[0] - 4e-9:
-        edges.insert(0, early[-1] + 2e-9 - receiver)
-    pump_on = reference - 5e-9
 
-    # closed loop from a 1 ns phase error
-    save = folder / "loop.txt"
-    stop = target + LOOP_CYCLES * period
-    runner.run("closed", loop_deck(vdd, band, code, vctrl, lpf_nodes, edges, pump_on, stop, save))
+SAVE = """set wr_singlescale
+set wr_vecnames
+option numdgt=9"""
+
+
+# -----------------------------------------------------------------------------
+# Oscillator: tuning curves and bias poles
+# -----------------------------------------------------------------------------
+def tuning_schedule():
+    """Band and vctrl changes in time, and the counting window of each point.
+    The bias step comes first, where the ring is still settling its plates,
+    which move its frequency far slower than the bias poles."""
+    changes = [(0.0, VCTRL_MID - STEP_SIZE / 2, STEP_BAND)]
+    step_time = RELEASE + STEP_SETTLE
+    changes.append((step_time, VCTRL_MID + STEP_SIZE / 2, STEP_BAND))
+    moment = step_time + STEP_WATCH
+    windows = {}
+    for index, vctrl in enumerate(CONTROL_POINTS):
+        order = range(la.BANDS) if index % 2 == 0 else reversed(range(la.BANDS))
+        for position, band in enumerate(order):
+            changes.append((moment, vctrl, band))
+            if position == 0:
+                moment = max(moment + LEVEL_SETTLE, FIRST_COUNT if index == 0 else 0.0)
+            # faster bands need fewer nanoseconds for a whole period on every tap
+            count = POINT_COUNT[index] * (0.4 + 0.6 * band / (la.BANDS - 1))
+            windows[(band, index)] = (moment + POINT_SETTLE, moment + POINT_SETTLE + count)
+            moment += POINT_SETTLE + count
+    return changes, windows, step_time, moment
+
+
+def tuning_deck(runner, vdd, changes, stop, save):
+    vctrl = pwl([(moment, level) for moment, level, _ in changes])
+    bits = "\n".join(f"Vband{bit} band{bit} 0 " + pwl([(moment, vdd * (band >> bit & 1)) for moment, _, band in changes])
+                     for bit in range(4))
+    return f"""Vdd vdd 0 {vdd}
+Vctrl vctrl 0 {vctrl}
+{bits}
+Ven ring_en 0 pwl(0 0 {RELEASE:.4e} 0 {RELEASE + EDGE:.4e} {vdd})
+Vrst ring_rst 0 pwl(0 {vdd} {RELEASE:.4e} {vdd} {RELEASE + EDGE:.4e} 0)
+{instance('xvbias', 'vbias', runner.ports['vbias'], {'vss': '0'})}
+{instance('xring', 'ring', runner.ports['ring'], {'vss': '0'})}
+{instance('xmodechk', 'modechk', runner.ports['modechk'], {'vss': '0', 'tclk': 'ph0', 'ta': 'ph5', 'tb': 'ph4'})}
+{instance('xrestore', 'restore', runner.ports['restore'], {'vss': '0', 'ph_a': 'ph3', 'ph_b': 'ph8'})}
+Cdiv vco_div 0 {DIV_INPUT}
+Cobuf vco_out 0 {OBUF_INPUT}
+.options method=trap klu
+.control
+{SAVE}
+tran 5p {stop:.5e} 0 {RING_STEP:.4e}
+wrdata {save} {' '.join(f'v(ph{tap})' for tap in range(9))}
+.endc"""
+
+
+def measure_tuning(runner, vdd):
+    changes, windows, step_time, stop = tuning_schedule()
+    save = runner.folder / "tuning.txt"
+    runner.run("tuning", tuning_deck(runner, vdd, changes, stop, save))
     columns = read_columns(save)
-    times = list(columns["time"])
-    ref_edges = pe.rising_edges(times, list(columns["v(xcore.ref_clk)"]), vdd / 2)
-    fb_edges = pe.rising_edges(times, list(columns["v(fb)"]), vdd / 2)
-    cycles = [(edge, error) for edge, error in pe.cycle_errors(ref_edges, fb_edges, period) if edge > pump_on]
+    taps = [edges(columns, f"v(ph{tap})", vdd) for tap in range(9)]
+    rows = [[0.0] * len(CONTROL_POINTS) for _ in range(la.BANDS)]
+    for (band, index), (start, finish) in windows.items():
+        periods = []
+        for tap in taps:
+            inside = [edge for edge in tap if start <= edge <= finish]
+            periods += [b - a for a, b in zip(inside, inside[1:])]
+        if not periods:
+            raise BenchError(f"no whole period of band {band} at {CONTROL_POINTS[index]} V")
+        rows[band][index] = 1 / float(np.mean(periods))
+    try:
+        poles = la.fit_bias_poles(taps[0], step_time, step_time + STEP_WATCH)
+    except la.AnalysisError as error:
+        raise BenchError(f"bias step: {error}") from None
+    return la.BandTable(CONTROL_POINTS, rows), poles
+
+
+# -----------------------------------------------------------------------------
+# Pump, filter and preset
+# -----------------------------------------------------------------------------
+def pump_deck(runner, vdd):
+    ports = runner.ports["cp"]
+    width = len(runner.code_bits)
+    common = {"vss": "0", "miss": "0", "vc_preset": "0", "pump_en": "vdd"}
+    up = instance("xcpup", "cp", ports, {**common, "up": "vdd", "upb": "0", "dn": "0", "dnb": "vdd", "vctrl": "vcup"})
+    down = instance("xcpdn", "cp", ports, {**common, "up": "0", "upb": "vdd", "dn": "vdd", "dnb": "0", "vctrl": "vcdn"})
+    alters = []
+    for code in range(2 ** width):
+        lines = [f"alter vicp{bit} dc={vdd if code >> bit & 1 else 0}" for bit in range(width)]
+        lines += ["op", f"let up{code} = i(vhup)", f"let dn{code} = -i(vhdn)",
+                  f'echo "icp_up_{code} = $&up{code}"', f'echo "icp_dn_{code} = $&dn{code}"']
+        alters.append("\n".join(lines))
+    return f"""Vdd vdd 0 {vdd}
+{levels('icp', 0, width, vdd)}
+Vhup vhold_up 0 {VCTRL_MID}
+Rhup vhold_up vcup 1
+Vhdn vhold_dn 0 {VCTRL_MID}
+Rhdn vhold_dn vcdn 1
+{up}
+{down}
+.options klu
+.control
+{chr(10).join(alters)}
+.endc"""
+
+
+def measure_pump(runner, vdd):
+    text = runner.run("pump", pump_deck(runner, vdd))
+    codes = 2 ** len(runner.code_bits)
+    names = [f"icp_{side}_{code}" for code in range(codes) for side in ("up", "dn")]
+    found = runner.figures(text, names)
+    up = [found[f"icp_up_{code}"] for code in range(codes)]
+    down = [found[f"icp_dn_{code}"] for code in range(codes)]
+    for code in range(codes):
+        if up[code] <= 0 or down[code] <= 0:
+            raise BenchError(f"pump code {code}: up {up[code]:.3g} A, down {down[code]:.3g} A")
+    return up, down
+
+
+def filter_deck(runner, vdd):
+    ports = runner.ports["cp"]
+    idle = instance("xcpac", "cp", ports, {"vss": "0", "up": "0", "upb": "vdd", "dn": "0", "dnb": "vdd",
+                                           "pump_en": "vdd", "miss": "0", "vc_preset": "0", "vctrl": "vcac"})
+    preset = instance("xcppre", "cp", ports, {"vss": "0", "up": "0", "upb": "vdd", "dn": "0", "dnb": "vdd",
+                                              "pump_en": "0", "miss": "0", "vc_preset": "vdd", "vctrl": "vcpre"})
+    return f"""Vdd vdd 0 {vdd}
+{levels('icp', 7, len(runner.code_bits), vdd)}
+* filter in the idle loop: pump off its switches, bias on vctrl
+{idle}
+{instance('xlpfac', 'lpf', runner.ports['lpf'], {'vss': '0', 'vctrl': 'vcac'})}
+{instance('xvbac', 'vbias', runner.ports['vbias'], {'vss': '0', 'vctrl': 'vcac', 'vtail': 'vtac', 'vtailp': 'vtpac'})}
+Vhac vhac 0 {VCTRL_MID}
+Rhac vhac vcac 1e9
+Iac 0 vcac dc 0 ac 1
+* preset level with the filter and bias as load
+{preset}
+{instance('xlpfpre', 'lpf', runner.ports['lpf'], {'vss': '0', 'vctrl': 'vcpre'})}
+{instance('xvbpre', 'vbias', runner.ports['vbias'], {'vss': '0', 'vctrl': 'vcpre', 'vtail': 'vtpre', 'vtailp': 'vtppre'})}
+.options klu
+.control
+op
+let preset = v(vcpre)
+echo "vc_preset = $&preset"
+ac dec 10 10k 300meg
+{SAVE}
+wrdata {runner.folder / 'filter.txt'} v(vcac)
+.endc"""
+
+
+def measure_filter(runner, vdd):
+    text = runner.run("filter", filter_deck(runner, vdd))
+    preset = runner.figures(text, ["vc_preset"])["vc_preset"]
+    rows = [[float(word) for word in line.split()] for line in (runner.folder / "filter.txt").read_text().splitlines()[1:]]
+    data = np.array(rows)
+    if data.ndim != 2 or data.shape[1] < 3 or len(data) < 10:
+        raise BenchError("filter.txt holds no AC response")
+    frequency, impedance = data[:, 0], data[:, 1] + 1j * data[:, 2]
+
+    def model(values):
+        r_filter, c1, c2 = np.exp(values)
+        s = 2j * np.pi * frequency
+        return (1 + s * r_filter * c1) / (s * (c1 + c2) + s * s * r_filter * c1 * c2)
+
+    fit = least_squares(lambda values: np.concatenate([((model(values) - impedance) / abs(impedance)).real,
+                                                       ((model(values) - impedance) / abs(impedance)).imag]),
+                        np.log([18e3, 28e-12, 0.7e-12]))
+    r_filter, c1, c2 = np.exp(fit.x)
+    error = float(np.max(np.abs(model(fit.x) - impedance) / np.abs(impedance)))
+    if error > 0.05:
+        raise BenchError(f"the filter's response departs {100 * error:.1f} % from R, C1 and C2")
+    return float(r_filter), float(c1), float(c2), preset
+
+
+# -----------------------------------------------------------------------------
+# Detector, window, receiver, divider
+# -----------------------------------------------------------------------------
+def detector_deck(runner, vdd, save):
+    """Two edges together for the reset pulse, then fb ahead of and behind the
+    reference by each offset in turn, one pair every WINDOW_PERIOD."""
+    offsets = [0.0, 0.0]
+    for offset in WINDOW_OFFSETS:
+        offsets += [offset, -offset]
+    base = 2e-9
+    ref_edges = [base + index * WINDOW_PERIOD for index in range(len(offsets))]
+    # fb's source leads by the receiver's delay, so the offsets centre on zero at the detector
+    fb_edges = [edge + WINDOW_SKEW + offset for edge, offset in zip(ref_edges, offsets)]
+    stop = base + len(offsets) * WINDOW_PERIOD
+    return f"""Vdd vdd 0 {vdd}
+Vref ref_src 0 {clock(ref_edges, vdd, WINDOW_PERIOD / 2, 200e-12)}
+Rref ref_src ref_in 50
+Vfb fb_src 0 {clock(fb_edges, vdd, WINDOW_PERIOD / 2, 100e-12)}
+Rfb fb_src fb 200
+{instance('xrefrx', 'refrx', runner.ports['refrx'], {'vss': '0'})}
+{instance('xpfd', 'pfd', runner.ports['pfd'], {'vss': '0', 'miss_arm': '0'})}
+{instance('xwin', 'lockwin', runner.ports['lockwin'], {'vss': '0'})}
+Cup up 0 {PFD_INPUT}
+Cdn dn 0 {PFD_INPUT}
+.options method=trap klu
+.control
+{SAVE}
+tran 2p {stop:.5e} 0 40p
+wrdata {save} v(ref_in) v(ref_clk) v(fb) v(up) v(dn) v(early) v(late)
+.endc""", len(offsets), base
+
+
+def measure_detector(runner, vdd):
+    save = runner.folder / "detector.txt"
+    deck, count, base = detector_deck(runner, vdd, save)
+    runner.run("detector", deck)
+    columns = read_columns(save)
+    times = columns["time"]
+    ref_in, ref_clk, fb = (edges(columns, name, vdd) for name in ("v(ref_in)", "v(ref_clk)", "v(fb)"))
+    if len(ref_in) != count or len(ref_clk) != count or len(fb) != count:
+        raise BenchError(f"detector run: {len(ref_in)}, {len(ref_clk)} and {len(fb)} edges, not {count}")
+    receiver = float(np.mean([b - a for a, b in zip(ref_in, ref_clk)]))
+
+    # reset pulse: the later input's pulse of the second near-coincident pair
+    widths = []
+    for name in ("v(up)", "v(dn)"):
+        rises, falls = edges(columns, name, vdd), edges(columns, name, vdd, falling=True)
+        for rise in rises:
+            if base + WINDOW_PERIOD - 1e-9 < rise < base + 2 * WINDOW_PERIOD - 1e-9:
+                after = [fall for fall in falls if fall > rise]
+                if after:
+                    widths.append(after[0] - rise)
+    if not widths:
+        raise BenchError("no detector pulse in the reset-pulse cycles")
+    reset = min(widths)
+
+    # early and late sampled at the end of each cycle
+    thresholds = {}
+    for flag in ("v(early)", "v(late)"):
+        seen = []
+        for index in range(2, count):
+            offset = fb[index] - ref_clk[index]
+            sample = base + (index + 1) * WINDOW_PERIOD - 0.3e-9
+            seen.append((offset, float(np.interp(sample, times, columns[flag])) > vdd / 2))
+        for sign in (1, -1):
+            side = sorted((sign * offset, flag_set) for offset, flag_set in seen if sign * offset > 0)
+            on = [offset for offset, flag_set in side if flag_set]
+            if on and len(on) < len(side):
+                off = [offset for offset, flag_set in side if not flag_set and offset < on[0]]
+                thresholds[flag] = ((off[-1] if off else 0.0) + on[0]) / 2
+        if flag not in thresholds:
+            raise BenchError(f"{flag[2:-1]} never changes over the offsets tried")
+    return reset, thresholds["v(early)"], thresholds["v(late)"], receiver
+
+
+def divider_deck(runner, vdd, save):
+    period = 1 / 800e6
+    edges_at = [1e-9 + index * period for index in range(22)]
+    stop = edges_at[-1] + period
+    return f"""Vdd vdd 0 {vdd}
+Vclk clk_src 0 {clock(edges_at, vdd, period / 2, 60e-12)}
+Rclk clk_src vco_div 100
+{levels('ratio', 8, 5, vdd)}
+{instance('xdiv', 'div', runner.ports['div'], {'vss': '0'})}
+Cfb fb 0 {PFD_INPUT}
+.options method=trap klu
+.control
+{SAVE}
+tran 2p {stop:.5e} 0 {RING_STEP:.4e}
+wrdata {save} v(vco_div) v(fb)
+.endc"""
+
+
+def measure_divider(runner, vdd):
+    save = runner.folder / "divider.txt"
+    runner.run("divider", divider_deck(runner, vdd, save))
+    columns = read_columns(save)
+    clocks, outputs = edges(columns, "v(vco_div)", vdd), edges(columns, "v(fb)", vdd)
+    delays = []
+    for output in outputs[1:]:
+        before = [edge for edge in clocks if edge < output]
+        if before:
+            delays.append(output - before[-1])
+    if not delays:
+        raise BenchError("no divider output edge after its first")
+    return delays[-1]
+
+
+# -----------------------------------------------------------------------------
+# Output path: duty, trim steps and the detector offset
+# -----------------------------------------------------------------------------
+OUTPUT_CHAINS = [("mid", 800e6, TRIM_MID, 0), ("low", 800e6, 0, 0), ("high", 800e6, 31, 0),
+                 ("slow_low", 400e6, 0, 1), ("slow_high", 400e6, 31, 1)]
+
+
+def output_deck(runner, vdd, save):
+    lines = [f"Vdd vdd 0 {vdd}", "Vtrimlow lo 0 0", f"Vtrimhigh hi 0 {vdd}"]
+    for name, frequency, code, range_bit in OUTPUT_CHAINS:
+        period = 1 / frequency
+        rise = 150e-12 * 800e6 / frequency
+        nodes = {"vss": "0", "ph_a": f"tap_{name}", "ph_b": f"tap_{name}", "vco_div": f"div_{name}",
+                 "vco_out": f"out_{name}", "clk_out": f"clk_{name}"}
+        for bit in range(5):
+            nodes[f"trim{bit}"] = "hi" if code >> bit & 1 else "lo"
+        nodes["trim5"] = "hi" if range_bit else "lo"
+        lines += [f"Vtap_{name} src_{name} 0 pulse(0.05 {vdd - 0.05} 0.3n {rise:.4e} {rise:.4e} {period / 2 - rise:.4e} {period:.4e})",
+                  f"Rtap_{name} src_{name} tap_{name} 500",
+                  instance(f"xr_{name}", "restore", runner.ports["restore"], nodes),
+                  f"Cd_{name} div_{name} 0 {DIV_INPUT}",
+                  instance(f"xo_{name}", "obuf", runner.ports["obuf"], nodes),
+                  f"Cl_{name} clk_{name} 0 {CLOCK_LOAD}"]
+    lines.append(instance("xdcd", "dcd", runner.ports["dcd"], {"vss": "0", "clk_out": "clk_mid", "swap": "0"}))
+    stop = 0.3e-9 + 6 / 400e6
+    probes = " ".join(f"v(clk_{name})" for name, *_ in OUTPUT_CHAINS)
+    return "\n".join(lines) + f"""
+.options method=trap klu
+.control
+{SAVE}
+tran 2p {stop:.5e} 0 {RING_STEP:.4e}
+wrdata {save} {probes} v(xdcd.ck_p) v(xdcd.ck_c)
+.endc"""
+
+
+def duty(columns, name, vdd, cycles):
+    rises, falls = edges(columns, name, vdd), edges(columns, name, vdd, falling=True)
+    if len(rises) < cycles + 1:
+        raise BenchError(f"{name}: {len(rises)} rising edges")
+    values = []
+    for first, second in zip(rises[-cycles - 1:], rises[-cycles:]):
+        fall = [edge for edge in falls if first < edge < second]
+        if len(fall) != 1:
+            raise BenchError(f"{name}: no single falling edge in a period")
+        values.append((fall[0] - first) / (second - first))
+    return 100 * float(np.mean(values)), rises[-cycles - 1], rises[-1]
+
+
+def measure_output(runner, vdd):
+    save = runner.folder / "output.txt"
+    runner.run("output", output_deck(runner, vdd, save))
+    columns = read_columns(save)
+    found = {name: duty(columns, f"v(clk_{name})", vdd, 3 if name.startswith("slow") else 5)
+             for name, *_ in OUTPUT_CHAINS}
+    mid, start, stop = found["mid"]
+
+    # The detector's own path sets its residual offset once the comparator's
+    # offset is chopped away: the sensed duty is the mean of its two inputs.
+    times = columns["time"]
+    span = (times >= start) & (times <= stop)
+    high = np.trapezoid(columns["v(xdcd.ck_p)"][span], times[span])
+    low = np.trapezoid(columns["v(xdcd.ck_c)"][span], times[span])
+    sensed = 50 + 100 * (high - low) / (2 * vdd * (stop - start))
+    return {
+        "duty_untrimmed": mid,
+        "trim_step": (found["high"][0] - found["low"][0]) / 31,
+        "trim_step_low": (found["slow_high"][0] - found["slow_low"][0]) / 31,
+        "dcd_offset": sensed - mid,
+    }
+
+
+# -----------------------------------------------------------------------------
+# Reference spur
+# -----------------------------------------------------------------------------
+def spur_deck(runner, vdd, code, vctrl, offsets, save):
+    ref_edges = [2e-9 + index * PERIOD for index in range(len(offsets))]
+    fb_edges = [edge + offset for edge, offset in zip(ref_edges, offsets)]
+    stop = 2e-9 + len(offsets) * PERIOD
+    nodes = {"vss": "0", "miss_arm": "0", "pump_en": "vdd", "vc_preset": "0"}
+    return f"""Vdd vdd 0 {vdd}
+Vref ref_src 0 {clock(ref_edges, vdd, PERIOD / 2, 100e-12)}
+Rref ref_src ref_clk 200
+Vfb fb_src 0 {clock(fb_edges, vdd, PERIOD / 2, 100e-12)}
+Rfb fb_src fb 200
+{levels('icp', code, len(runner.code_bits), vdd)}
+{instance('xpfd', 'pfd', runner.ports['pfd'], nodes)}
+{instance('xwin', 'lockwin', runner.ports['lockwin'], nodes)}
+{instance('xcp', 'cp', runner.ports['cp'], nodes)}
+Vhold vhold 0 {vctrl:.5f}
+Rhold vhold vctrl 1
+.options method=trap klu
+.control
+{SAVE}
+tran 5p {stop:.5e} 0 50p
+wrdata {save} v(ref_clk) v(fb) i(vhold)
+.endc"""
+
+
+def lpf_nodes(runner):
+    ports, body = subckt(runner.text, "lpf")
+    nodes = set()
+    for line in body.replace("\n+", " ").splitlines():
+        words = [word for word in line.split() if "=" not in word]
+        if words and words[0][0] in "XxRrCcMm":
+            nodes.update(words[1:3])
+    return sorted(nodes - set(ports) - {"0"})
+
+
+def measure_spur(runner, vdd, code, vctrl, kvco, r_filter, c1, c2):
+    """Pump current of two cycles either side of zero offset with vctrl held,
+    its first harmonic at the zero-charge offset, and the ripple that it makes
+    on the measured filter, which holds vbias's load in C2."""
+    save = runner.folder / "spur.txt"
+    offsets = [0.0, -SPUR_OFFSET, SPUR_OFFSET]
+    runner.run("spur", spur_deck(runner, vdd, code, vctrl, offsets, save))
+    columns = read_columns(save)
+    times, current = columns["time"], columns["i(vhold)"]
+    ref, fb = edges(columns, "v(ref_clk)", vdd), edges(columns, "v(fb)", vdd)
+    if len(ref) != len(offsets) or len(fb) != len(offsets):
+        raise BenchError("spur run: missing detector edges")
+    points = []
+    for index in (1, 2):
+        start = ref[index] - 2e-9
+        grid = np.linspace(start, start + PERIOD, 20001)
+        wave = np.interp(grid, times, current)
+        charge = np.trapezoid(wave, grid)
+        harmonic = 2 * np.trapezoid(wave * np.exp(-2j * np.pi * (grid - ref[index]) / PERIOD), grid) / PERIOD
+        points.append((fb[index] - ref[index], charge, harmonic))
+    (first, q_first, h_first), (second, q_second, h_second) = points
+    if q_second == q_first:
+        raise BenchError("the pump's charge does not follow the offset")
+    share = -q_first / (q_second - q_first)
+    static = first + share * (second - first)
+    harmonic = h_first + share * (h_second - h_first)
+    s = 2j * np.pi * F_REF
+    impedance = (1 + s * r_filter * c1) / (s * (c1 + c2) + s * s * r_filter * c1 * c2)
+    a1 = abs(harmonic * impedance)
+    return 20 * math.log10(kvco * a1 / (2 * F_REF)), a1, static
+
+
+# -----------------------------------------------------------------------------
+# Block measurements and the parameter file
+# -----------------------------------------------------------------------------
+def measure(runner, vdd, corner):
+    table, poles = measure_tuning(runner, vdd)
+    up, down = measure_pump(runner, vdd)
+    r_filter, c1, c2, preset = measure_filter(runner, vdd)
+    reset, early, late, receiver = measure_detector(runner, vdd)
+    divider = measure_divider(runner, vdd)
+    output = measure_output(runner, vdd)
+    params = {"corner": corner, "vdd": vdd, "f_ref": F_REF, "vctrl_points": CONTROL_POINTS}
+    for band in range(la.BANDS):
+        params[f"band_f_{band}"] = table.rows[band]
+    params["bias_poles_hz"] = poles
+    for code, current in enumerate(up):
+        params[f"icp_up_{code}"] = current
+    for code, current in enumerate(down):
+        params[f"icp_dn_{code}"] = current
+    params.update({"r_filter": r_filter, "c1": c1, "c2": c2, "t_rst": reset, "t_window": (early + late) / 2,
+                   "t_div": divider, "t_refrx": receiver, "vc_preset": preset, **output,
+                   # the ring's split mode is not simulated; this is the plan's linear-mode estimate
+                   "split_ratio": 1.4})
+    residual = 1 - la.pole_response([LEVEL_SETTLE], [2 * math.pi * pole for pole in poles])[0]
+    extra = {"t_window_early": early, "t_window_late": late, "tuning_settle_residual_pct": 100 * residual}
+    return params, table, extra
+
+
+def print_params(params, extra):
+    for name, value in list(params.items()) + list(extra.items()):
+        if isinstance(value, str):
+            continue
+        values = value if isinstance(value, (list, tuple)) else [value]
+        if len(values) == 1:
+            print(f"{name} = {values[0]:.6g}", flush=True)
+        else:
+            for index, item in enumerate(values):
+                print(f"{name}_{index} = {item:.6g}", flush=True)
+
+
+def lock_setup(params, table, codes, ratio):
+    band, count_error = la.band_search([table.frequency(band, params["vc_preset"]) for band in range(la.BANDS)], ratio)
+    code = codes[band]
+    target = ratio * F_REF
+    vctrl = table.control_for(band, target)
+    kvco = table.slope(band, vctrl)
+    icp = (params[f"icp_up_{code}"] + params[f"icp_dn_{code}"]) / 2
+    return band, code, vctrl, kvco, icp, count_error
+
+
+# -----------------------------------------------------------------------------
+# Model binary
+# -----------------------------------------------------------------------------
+def model_binary():
+    if not MODEL.exists():
+        done = subprocess.run(["make", "-C", str(ROOT / "model")], capture_output=True, text=True)
+        if done.returncode != 0 or not MODEL.exists():
+            raise BenchError(f"the model does not build: {(done.stdout + done.stderr)[-400:]}")
+    return MODEL
+
+
+def run_model(runner, arguments, name):
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    done = subprocess.run([str(model_binary())] + arguments, cwd=runner.folder, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    runner.cpu += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    (runner.folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise BenchError(f"the model failed in {name}; see {name}.log")
+    found = {}
+    for line in done.stdout.splitlines():
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        if match:
+            try:
+                found[match[1]] = float(int(match[2], 16) if match[2].lower().startswith("0x") else match[2])
+            except ValueError:
+                raise BenchError(f"{name}: {match[1]} = {match[2]} is not a number") from None
+    return found
+
+
+def model_figure(found, name, run):
+    if name not in found or not math.isfinite(found[name]):
+        raise BenchError(f"the model printed no {name} in {run}")
+    return found[name]
+
+
+def read_step(path):
+    """Cycle-by-cycle phase error (s) from the model's step output: numeric
+    rows, the error in the column whose header names it, in ps or s."""
+    lines = [line for line in Path(path).read_text().splitlines() if line.strip() and not line.startswith("#")]
+    if len(lines) < 2:
+        raise BenchError(f"{path} holds no step response")
+    head = lines[0].replace(",", " ").split()
+    try:
+        [float(word) for word in head]
+        head, body = None, lines
+    except ValueError:
+        body = lines[1:]
+    rows = []
+    for line in body:
+        try:
+            rows.append([float(word) for word in line.replace(",", " ").split()])
+        except ValueError:
+            raise BenchError(f"{path}: unparsed line {line!r}") from None
+    if head:
+        column = next((index for index, word in enumerate(head) if "err" in word.lower()), None)
+        if column is None:
+            raise BenchError(f"{path}: no error column in {head}")
+        scale = 1e-12 if "ps" in head[column].lower() else 1.0
+    else:
+        column, scale = -1, 1e-12
+    values = [row[column] * scale for row in rows]
+    if not all(math.isfinite(value) for value in values):
+        raise BenchError(f"{path}: a phase error is not a number")
+    return values
+
+
+def step_error(runner, params_path, band, code, step, errors, name):
+    """Greatest difference between the model's response to the same step and
+    the measured cycle errors, as a percent of the step that the loop saw.
+
+    Each loop settles to its own static error, and the core's differs from the
+    model's because the divider's edge and the detector's offsets are real. So
+    the measured response is compared with the model's shape about a final
+    error fitted to it, e_k = e_inf + (e_0 - e_inf) m_k / m_0."""
+    out = runner.folder / f"{name}.txt"
+    run_model(runner, [f"+params={params_path}", "+scenario=step", f"+ratio={LOCK_RATIO}", f"+band={band}",
+                       f"+icp={code}", f"+step_ps={step * 1e12:.1f}", f"+cycles={len(errors)}", f"+out={out}"], name)
+    model = read_step(out)
+    if len(model) < len(errors):
+        raise BenchError(f"{out}: {len(model)} cycles, the run has {len(errors)}")
+    if None in errors:
+        raise BenchError(f"{name}: a slipped cycle cannot be compared")
+    measured = np.array(errors, dtype=float)
+    shape = np.array(model[:len(errors)]) / model[0]
+    rest = 1 - shape
+    final = float(np.dot(rest, measured - measured[0] * shape) / np.dot(rest, rest))
+    seen = measured[0] - final
+    if abs(seen) < abs(step) / 4:
+        raise BenchError(f"{name}: the loop saw a step of {seen * 1e12:.1f} ps, too small to compare")
+    predicted = final + seen * shape
+    return 100 * float(np.max(np.abs(measured - predicted))) / abs(seen), model, final
+
+
+# -----------------------------------------------------------------------------
+# bench model
+# -----------------------------------------------------------------------------
+def bench_model(runner, vdd, corner):
+    params, table, extra = measure(runner, vdd, corner)
+    params_path = runner.folder / "params.txt"
+    la.write_params(params_path, params, corner)
+    print_params(params, extra)
+    codes = la.pump_table(PUMP_TABLE)
+    figures = {}
+
+    # sampled loop over the ratios
+    results = {}
+    for ratio in la.RATIOS:
+        band, code, vctrl, kvco, icp, count_error = lock_setup(params, table, codes, ratio)
+        fc, margin = la.sampled_margin(icp, params["r_filter"], params["c1"], params["c2"], kvco,
+                                       params["bias_poles_hz"], ratio)
+        results[ratio] = (fc, margin)
+        figures.update({f"fc_N{ratio}_mhz": fc / 1e6, f"pm_N{ratio}_deg": margin, f"band_N{ratio}": band,
+                        f"icp_code_N{ratio}": code, f"vctrl_lock_N{ratio}_v": vctrl,
+                        f"kvco_N{ratio}_mhz_per_v": kvco / 1e6, f"search_count_error_N{ratio}": count_error})
+    low, high, margin = la.worst_over(results)
+    figures.update({"bandwidth_min_mhz": low / 1e6, "bandwidth_max_mhz": high / 1e6, "phase_margin_min_deg": margin})
+    show(figures)
+
+    # reference spur at 800 MHz
+    band, code, vctrl, kvco, icp, _ = lock_setup(params, table, codes, LOCK_RATIO)
+    spur, ripple, static = measure_spur(runner, vdd, code, vctrl, kvco, params["r_filter"], params["c1"], params["c2"])
+    show({"ref_spur_dbc": spur, "ripple_a1_uv": ripple * 1e6, "spur_static_offset_ps": static * 1e12})
+
+    # model scenarios
+    figures = {}
+    model_figures(runner, params_path, figures)
+    figures["cpu_s"] = runner.cpu
+    show(figures)
+
+
+def model_figures(runner, params_path, figures):
+    lock_times, reports = [], []
+    for ratio in la.RATIOS:
+        found = run_model(runner, [f"+params={params_path}", "+scenario=lock", f"+ratio={ratio}"], f"model_lock_N{ratio}")
+        lock_times.append(model_figure(found, "lock_time_us", f"lock N = {ratio}"))
+        reports.append(model_figure(found, "lock_report_cycles", f"lock N = {ratio}"))
+        figures[f"lock_time_N{ratio}_us"] = lock_times[-1]
+    flags = []
+    for sign in (1, -1):
+        found = run_model(runner, [f"+params={params_path}", "+scenario=lol", "+ratio=16", f"+sign={sign}"],
+                          f"model_lol_{'plus' if sign > 0 else 'minus'}")
+        flags.append(model_figure(found, "lol_cycles", f"lol sign {sign}"))
+        figures[f"lol_{'plus' if sign > 0 else 'minus'}_cycles"] = flags[-1]
+    figures.update({"lock_time_max_us": max(lock_times), "lock_report_max_cycles": max(reports),
+                    "lol_flag_max_cycles": max(flags)})
+
+
+# -----------------------------------------------------------------------------
+# bench loop: settling run with the oscillator behavioural
+# -----------------------------------------------------------------------------
+def settle_deck(runner, vdd, params, table, band, code, vctrl, save):
+    rows = table.rows[band]
+    coefficients = np.polyfit(np.array(CONTROL_POINTS) - vctrl, rows, 3)
+    c3, c2, c1, c0 = coefficients
+    c0 = LOCK_RATIO * F_REF
+    poles = list(params["bias_poles_hz"]) + [1e9] * (2 - len(params["bias_poles_hz"]))
+    first = 5e-9
+    ref_edges = [first + index * PERIOD for index in range(SETTLE_CYCLES + 1)]
+    arrival = first + 100e-12 + params["t_refrx"] + SETTLE_ERROR
+    lead = (F_REF * (arrival - params["t_div"])) % 1
+    stop = ref_edges[-1] + 2e-9
+    nodes = {"vss": "0", "miss_arm": "0", "pump_en": "vdd", "vc_preset": "0"}
+    return f"""Vdd vdd 0 {vdd}
+Vref ref_src 0 {clock(ref_edges, vdd, PERIOD / 2, 200e-12)}
+Rref ref_src ref_in 50
+{levels('icp', code, len(runner.code_bits), vdd)}
+{instance('xrefrx', 'refrx', runner.ports['refrx'], {'vss': '0'})}
+{instance('xpfd', 'pfd', runner.ports['pfd'], nodes)}
+{instance('xwin', 'lockwin', runner.ports['lockwin'], nodes)}
+{instance('xcp', 'cp', runner.ports['cp'], nodes)}
+{instance('xlpf', 'lpf', runner.ports['lpf'], {'vss': '0'})}
+xosc vdd 0 vctrl fb fx_vco_div fx_p1={poles[0]:.6g} fx_p2={poles[1]:.6g} fx_v0={vctrl:.6f}
++ fx_c0={c0:.9g} fx_c1={c1:.6g} fx_c2={c2:.6g} fx_c3={c3:.6g} fx_ratio={LOCK_RATIO} fx_fref={F_REF:.6g}
++ fx_tdiv={params['t_div']:.6g} fx_lead={lead:.9f} fx_vdd={vdd}
+Cfb fb 0 {PFD_INPUT}
+.ic v(vctrl)={vctrl:.6f} {' '.join(f'v(xlpf.{node})={vctrl:.6f}' for node in lpf_nodes(runner))}
++ v(xosc.lag1)={vctrl:.6f} v(xosc.lag2)={vctrl:.6f} v(xosc.theta)=0
+.options method=trap klu
+.control
+{SAVE}
+tran 5p {stop:.5e} 0 {SETTLE_STEP:.4e}
+wrdata {save} v(ref_clk) v(fb) v(vctrl)
+.endc"""
+
+
+def settling_run(runner, vdd, params, table, band, code, vctrl):
+    save = runner.folder / "settle.txt"
+    runner.run("settle", settle_deck(runner, vdd, params, table, band, code, vctrl, save))
+    columns = read_columns(save)
+    ref, fb = edges(columns, "v(ref_clk)", vdd), edges(columns, "v(fb)", vdd)
+    cycles = pe.cycle_errors(ref, fb, PERIOD)
     verdict = pe.lock_verdict(cycles)
-    first = cycles[0][1]
     settled = next((edge - cycles[0][0] for index, (edge, _) in enumerate(cycles)
                     if all(error is not None and abs(error) <= pe.LOCK_WINDOW for _, error in cycles[index:])), None)
+    times = columns["time"]
+    tail = times >= ref[-1] - pe.LOCK_CYCLES * PERIOD
+    return {"cycles": cycles, "verdict": verdict, "settled": settled,
+            "vctrl_final": float(np.mean(columns["v(vctrl)"][tail]))}
 
-    # power over the last 16 reference cycles
-    start = ref_edges[-1] - pe.LOCK_CYCLES * period
-    supply = [(time, current) for time, current in zip(times, columns["i(vdd)"]) if time >= start]
-    energy = sum((b[0] - a[0]) * (a[1] + b[1]) / 2 for a, b in zip(supply, supply[1:]))
-    power = -energy / (supply[-1][0] - supply[0][0]) * vdd
 
-    figures = {
-        "locked": verdict["locked"],
-        "phase_error_ps": verdict["final_error"] * 1e12 if verdict["final_error"] is not None else float("nan"),
-        "worst_last_ps": verdict["worst_error"] * 1e12 if verdict["worst_error"] is not None else float("nan"),
-        "initial_error_ps": first * 1e12 if first is not None else float("nan"),
-        "slips": verdict["slips"],
-        "settle_us": settled * 1e6 if settled is not None else float("nan"),
-        "power_mw": power * 1e3,
-        "band": band,
-        "f_mid_mhz": f_mid / 1e6,
-        "kvco_mhz_per_v": kvco / 1e6,
-        "vctrl_preset_v": vctrl,
-        "icp_code": code,
-        "icp_ua": icp * 1e6,
-        "fc_mhz": fc / 1e6,
-        "vctrl_final_v": columns["v(vctrl)"][bisect.bisect(times, ref_edges[-1]) - 1],
-        "cpu_s": runner.cpu,
-    }
-    (folder / "loop.json").write_text(json.dumps({"pump_on": pump_on, "figures": figures}, indent=1))
+# -----------------------------------------------------------------------------
+# bench loop: ten cycles of the whole core
+# -----------------------------------------------------------------------------
+def core_deck(runner, vdd, band, code, vctrl, ref_edges, pump_on, stop, save):
+    core_bits = [port for port in runner.core_ports if re.fullmatch(r"icp\d+", port)]
+    if core_bits != runner.code_bits:
+        raise BenchError(f"argyle_core carries {core_bits}, the pump {runner.code_bits}")
+    nodes = {"vss": "0", "ref_in": "ref_in"}
+    ics = " ".join(f"v(xcore.xlpf.{node})={vctrl:.6f}" for node in lpf_nodes(runner))
+    reference = clock(ref_edges, vdd, PERIOD / 2, 200e-12) if ref_edges else "0"
+    return f"""Vdd vdd 0 {vdd}
+Vref ref_src 0 {reference}
+Rref ref_src ref_in 50
+{levels('ratio', LOCK_RATIO, 5, vdd)}
+{levels('band', band, 4, vdd)}
+{levels('icp', code, len(runner.code_bits), vdd)}
+{levels('trim', TRIM_MID, 6, vdd)}
+Vpump pump_en 0 pwl(0 0 {pump_on:.5e} 0 {pump_on + 100e-12:.5e} {vdd})
+Vpreset vc_preset 0 0
+Ven ring_en 0 pwl(0 0 {RELEASE:.4e} 0 {RELEASE + EDGE:.4e} {vdd})
+Vrst ring_rst 0 pwl(0 {vdd} {RELEASE:.4e} {vdd} {RELEASE + EDGE:.4e} 0)
+Varm miss_arm 0 0
+Vswap swap 0 0
+{instance('xcore', 'argyle_core', runner.core_ports, nodes)}
+Cload clk_out 0 {CLOCK_LOAD}
+* At ff_cold the operating point of the core drops .ic on vctrl, so a bench
+* switch holds vctrl through the operating point and opens 0.5 ns later.
+Vsethold sethold 0 pwl(0 1 0.5n 1 0.6n 0)
+Vset vset 0 {vctrl:.6f}
+Sset vset vctrl sethold 0 sethold
+.model sethold sw(vt=0.5 vh=0 ron=1 roff=1e13)
+.ic v(vctrl)={vctrl:.6f} {ics}
+.options method=trap klu
+.control
+{SAVE}
+tran 5p {stop:.5e} 0 {RING_STEP:.4e}
+wrdata {save} v(xcore.ref_clk) v(fb) v(xcore.vco_div) v(vctrl) i(vdd)
+.endc"""
+
+
+def transistor_run(runner, vdd, band, code, vctrl, kvco, receiver):
+    # The tuning sweep counts each band soon after it is switched in, while its
+    # plates still settle, so the core's ring runs a little off the lock
+    # frequency at the settled vctrl. A first pump-off run measures it, and
+    # vctrl is moved by the measured gain before the second.
+    save = runner.folder / "open_first.txt"
+    runner.run("open_first", core_deck(runner, vdd, band, code, vctrl, [], OPEN_SPAN + 1e-9, OPEN_SPAN, save))
+    clocks = [edge for edge in edges(read_columns(save), "v(xcore.vco_div)", vdd) if edge > OPEN_SETTLED]
+    if len(clocks) < 8:
+        raise BenchError("the ring does not run in the first pump-off run")
+    running = (len(clocks) - 1) / (clocks[-1] - clocks[0])
+    vctrl += (LOCK_RATIO * F_REF - running) / kvco
+
+    # pump off: where the feedback edges fall once the bias has settled
+    save = runner.folder / "open.txt"
+    runner.run("open", core_deck(runner, vdd, band, code, vctrl, [], OPEN_SPAN + 1e-9, OPEN_SPAN, save))
+    columns = read_columns(save)
+    feedback = [edge for edge in edges(columns, "v(fb)", vdd) if edge > OPEN_SETTLED]
+    if not feedback:
+        raise BenchError("no feedback edge after the bias settled in the pump-off run")
+
+    # Reference edges TRAN_ERROR after each feedback edge, at the detector. A
+    # reference edge also follows every earlier feedback edge, while the pump
+    # is off, so that dn is not left waiting for its pair at pump-on.
+    start = feedback[0] + TRAN_ERROR - receiver - 100e-12
+    earlier = [edge + 2e-9 - receiver for edge in edges(columns, "v(fb)", vdd) if edge < feedback[0] - PERIOD / 2]
+    ref_edges = [start + index * PERIOD for index in range(TRAN_CYCLES + 1)]
+    pump_on = start - 2e-9
+    stop = ref_edges[-1] + 1e-9
+    save = runner.folder / "tran.txt"
+    runner.run("tran", core_deck(runner, vdd, band, code, vctrl, earlier + ref_edges, pump_on, stop, save))
+    columns = read_columns(save)
+    times = columns["time"]
+    ref, fb = edges(columns, "v(xcore.ref_clk)", vdd), edges(columns, "v(fb)", vdd)
+    ref = [edge for edge in ref if edge > pump_on]
+    cycles = pe.cycle_errors(ref + [ref[-1] + PERIOD], fb, PERIOD)
+    errors = [error for _, error in cycles]
+
+    # N VCO periods between feedback edges, one feedback edge a reference cycle
+    clocks = edges(columns, "v(xcore.vco_div)", vdd)
+    inside = [edge for edge in fb if ref[0] - PERIOD / 2 < edge < ref[-1] + PERIOD / 2]
+    counts = [sum(1 for edge in clocks if a < edge <= b) for a, b in zip(inside, inside[1:])]
+    count_ok = int(len(errors) == TRAN_CYCLES + 1 and None not in errors and counts
+                   and all(count == LOCK_RATIO for count in counts))
+    sign_ok = int(count_ok and abs(errors[-1]) < abs(errors[0]) and (errors[-1] - errors[0]) * errors[0] < 0)
+
+    span = (times >= ref[0]) & (times <= ref[-1])
+    power = -np.trapezoid(columns["i(vdd)"][span], times[span]) / (ref[-1] - ref[0]) * vdd
+    return {"errors": errors, "count_ok": count_ok, "sign_ok": sign_ok, "power": power, "pump_on": pump_on,
+            "running": running, "vctrl": vctrl}
+
+
+def show(figures):
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        print(f"{name} = {value:.6g}", flush=True)
+
+
+def bench_loop(runner, vdd, corner):
+    params, table, extra = measure(runner, vdd, corner)
+    params_path = runner.folder / "params.txt"
+    la.write_params(params_path, params, corner)
+    print_params(params, extra)
+    codes = la.pump_table(PUMP_TABLE)
+    band, code, vctrl, kvco, icp, _ = lock_setup(params, table, codes, LOCK_RATIO)
+    show({"band": band, "icp_code": code, "icp_ua": icp * 1e6, "kvco_mhz_per_v": kvco / 1e6, "vctrl_lock_v": vctrl,
+          "fc_mhz": icp * params["r_filter"] * kvco / (2 * math.pi * LOCK_RATIO) / 1e6})
+
+    # settling run, oscillator behavioural
+    settle = settling_run(runner, vdd, params, table, band, code, vctrl)
+    verdict = settle["verdict"]
+    show({"settle_locked": verdict["locked"],
+          "settle_us": settle["settled"] * 1e6 if settle["settled"] is not None else float("nan"),
+          "settle_final_ps": verdict["final_error"] * 1e12 if verdict["final_error"] is not None else float("nan"),
+          "vctrl_settled_v": settle["vctrl_final"]})
+
+    # ten cycles on transistors
+    tran = transistor_run(runner, vdd, band, code, settle["vctrl_final"], kvco, params["t_refrx"])
+    show({"tran_count_ok": tran["count_ok"], "tran_sign_ok": tran["sign_ok"],
+          "tran_first_ps": tran["errors"][0] * 1e12 if tran["errors"][0] is not None else float("nan"),
+          "tran_last_ps": tran["errors"][-1] * 1e12 if tran["errors"][-1] is not None else float("nan"),
+          "power_mw": tran["power"] * 1e3, "tran_free_mhz": tran["running"] / 1e6, "tran_vctrl_v": tran["vctrl"],
+          "locked": int(verdict["locked"] and tran["count_ok"] and tran["sign_ok"])})
+    record = {"pump_on": tran["pump_on"], "settle": [[edge, error] for edge, error in settle["cycles"]],
+              "tran": tran["errors"], "settle_model": [], "tran_model": []}
+    (runner.folder / "loop.json").write_text(json.dumps(record, indent=1))
+
+    # the model's response to the same steps
+    settle_errors = [error for _, error in settle["cycles"]]
+    settle_pct, record["settle_model"], settle_final = step_error(runner, params_path, band, code, SETTLE_ERROR,
+                                                                  settle_errors, "model_step_settle")
+    tran_pct, record["tran_model"], tran_final = step_error(runner, params_path, band, code, -TRAN_ERROR,
+                                                            tran["errors"], "model_step_tran")
+    record.update({"settle_final": settle_final, "tran_final": tran_final})
+    (runner.folder / "loop.json").write_text(json.dumps(record, indent=1))
+    show({"step_error_pct": max(settle_pct, tran_pct), "step_error_settle_pct": settle_pct,
+          "step_error_tran_pct": tran_pct, "settle_fitted_final_ps": settle_final * 1e12,
+          "tran_fitted_final_ps": tran_final * 1e12, "cpu_s": runner.cpu})
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=["loop"])
+    parser.add_argument("bench", choices=["model", "loop"])
     parser.add_argument("--header", default="")
     parser.add_argument("--netlist", default="")
-    parser.add_argument("--dir", default="build/loop")
+    parser.add_argument("--dir", default="build/bench")
     parser.add_argument("--vdd", default="1.8")
-    parser.add_argument("--fixtures", default="", help="leaves to take from the behavioural fixtures")
+    parser.add_argument("--corner", default="tt")
     args = parser.parse_args()
+    vdd = float(os.environ.get("SIGNOFF_VDD", args.vdd))
+    corner = os.environ.get("SIGNOFF_CORNER", args.corner)
+    folder = Path(os.environ.get("SIGNOFF_DIR", args.dir)).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    header = os.environ.get("SIGNOFF_HEADER", args.header)
+    netlist = os.environ.get("SIGNOFF_NETLIST", args.netlist)
     try:
-        loop(args)
-    except (BenchError, pe.MeasureError) as error:
+        if not header or not netlist:
+            raise BenchError("no header or netlist: run under signoff or give --header and --netlist")
+        runner = Runner(header, netlist, folder)
+        (bench_model if args.bench == "model" else bench_loop)(runner, vdd, corner)
+    except (BenchError, la.AnalysisError, pe.MeasureError) as error:
         print(f"argyle_bench: {error}", file=sys.stderr)
         return 1
     return 0

@@ -19,23 +19,23 @@ The plan was reviewed before design began, with findings R1 to R8. A second read
    * - R1
      - serious
      - A four-step binary band search keeps one side of its final bracket, so the target can lie a whole band step from the chosen band's middle, beyond the band's reach, and vctrl pins at the window edge with band_fail clear.
-     - One more count on the other band of the bracket, keeping the band whose mid-window count is nearer the target. band_fail when that count is still more than 12 % off.
-     - Not built yet: the logic bench (a target in each band gap) and the model sweep of N = 8 to 16 at every corner. The ring bench already prints each band's reach (reach_min_pct).
+     - One more count on the other band of the bracket, keeping the band whose mid-window count is nearer the target. band_fail when that count is still more than 14 % off (P3).
+     - Logic bench cases ready_n8 to ready_n16, whose targets fall in and between bands, and case band_fail. The model bench emulates the same search at every ratio and corner. The ring bench prints each band's reach (reach_min_pct).
    * - R2
      - serious
      - A frequency-count mode check cannot tell the split mode (look-back 3 alone), which runs only about 1.4 times faster than the primary.
-     - modechk samples ph5 and ph4 on the rising edge of ph0 and reports the primary order. The sequencer's retry and mode_fault come with the logic.
-     - Start bench rows primary_mode and primary_mode_mismatch, which print the mode from modechk and from the order of the tap edges. The logic bench with a forced split mode is not built yet.
+     - modechk samples ph5 and ph4 on the rising edge of ph0 and reports the primary order. The sequencer holds and releases the ring up to three more times, then sets mode_fault.
+     - Start bench rows primary_mode and primary_mode_mismatch, which print the mode from modechk and from the order of the tap edges. Logic bench case split_mode (mode_fault after four releases).
    * - R3
      - serious
      - The lock window is really w = t_w - t_rst, which the budgets allowed anywhere from 0 to 0.65 ns.
      - t_w is built from a copy of the detector's reset delay plus a short fixed delay.
-     - pfdcp bench prints t_rst_ps and w_ps at every corner and mismatch sample. Loss of lock with the loop closed comes with the model.
+     - pfdcp bench prints t_rst_ps and w_ps at every corner and mismatch sample. The model bench runs a 1 % frequency step of both signs with the measured window (row loss_of_lock), and the logic bench cases frequency_step_up and frequency_step_down.
    * - R4
      - serious
      - The phase margin left out the detector's sampling lag and the spread of the filter RC over corners.
-     - Zero near f_c/6.3, pole near 6.3 f_c (18 kohm, 28 pF, 0.7 pF), and f_c held by the per-band pump code. The loop bench picks the pump code from the measured oscillator gain.
-     - Not built yet: the model's sampled-loop margin at every ratio and corner, and the loop bench's phase-step comparison with the model.
+     - Zero near f_c/6.3, pole near 6.3 f_c (18 kohm, 28 pF, 0.7 pF), and f_c held by the fixed per-band pump code (L6).
+     - Model bench rows bandwidth_low, bandwidth_high and phase_margin on the sampled loop at every ratio and corner, and the loop bench's phase-step comparison with the model (row model_agreement).
    * - R5
      - serious
      - A band span taken from an assumed spread of 35 % misses 800 MHz at ss_hot or 400 MHz at ff_cold.
@@ -50,12 +50,12 @@ The plan was reviewed before design began, with findings R1 to R8. A second read
      - serious
      - On loss of reference dn stays high, vctrl falls by Icp R within one period and the ring may stop.
      - The detector's miss flag turns the pump off (see C2 for the change of trigger). vbias keeps a floor current, so the ring runs with vctrl at 0 V.
-     - Missing-edge bench (missref). The five-microsecond reference-loss bench of cp, lpf, vbias, ring and div at ss_hot and ff_cold is not built yet.
+     - Missing-edge bench (missref) and logic bench case ref_outage. The five-microsecond reference-loss bench of cp, lpf, vbias, ring and div at ss_hot and ff_cold is not built yet (signoff/pending).
    * - R8
      - moderate
      - The CI budget did not add up, and the duty bench costs several CPU minutes a run.
      - Budget kept as a sum over benches, corners and samples. Faults are aimed at short benches.
-     - CI prints each bench's CPU time (tools/bench_cpu.py), and the loop bench prints its own cpu_s. The loop bench took 16.6, 15.4 and 21.6 CPU minutes at tt, ss_hot and ff_cold, over the 20-minute budget at ff_cold, and the two-run form that would bring it under is not built yet (signoff/pending).
+     - CI prints each bench's time (tools/bench_cpu.py), and the command benches print their own cpu_s. The loop bench now takes the two-run form (P2).
    * - C1
      - serious
      - A band chosen at one temperature has little reach left for later drift. The first-cut ring drifted -8.0 % at -40 C and +10.5 % at 125 C at fixed band and vctrl, against about 2 % of headroom.
@@ -74,10 +74,135 @@ The plan was reviewed before design began, with findings R1 to R8. A second read
    * - C4
      - moderate
      - After a reference loss, a 64-cycle timeout restarts the ring while the loop is still settling normally, which stops a running clock.
-     - Not built yet. The rule for the logic is that a restart follows only a live out-of-lock condition lasting longer than settling plus lock detection (about 240 reference cycles), never the sticky lol bit.
-     - Not built yet: the logic bench and the model case of a reference returning with a 10 ns phase error.
+     - A restart follows only a live out-of-lock condition lasting more than 240 reference cycles, never the sticky lol bit.
+     - Logic bench cases ref_outage (relock without a ring restart) and frequency_step_up and frequency_step_down (lol without a restart).
    * - C5
      - moderate
      - Lock can be reported before the duty trim has finished, so software may release a clock that is still being trimmed.
-     - Not built yet. The rule for the register block is that the clock is ready only when locked is 1 and busy is 0, with busy held until the trim ends, and the C bring-up code polls both.
-     - Not built yet: the logic bench and the C bring-up tests.
+     - clk_ready (STATUS bit 9) is locked and not busy, and busy is held until the trim ends. The C bring-up code that polls both is not built yet.
+     - Logic bench cases ready_n8 to ready_n16, which wait for clk_ready through the bus. The C bring-up tests are not built yet (signoff/pending).
+
+2. Review of the first loop
+===========================
+
+The first closed loop on transistors was read netlist by netlist, and short decks were rerun at tt, ss_hot and ff_cold. Each finding below was checked with the shortest run that shows it and fixed at its cause. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 25 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - L1
+     - serious
+     - vbias set the ring's bias through diodes of 1/13 of the ring's tail devices with 3.2 pF of MIM on each bias node. A 10 mV vctrl step reached the ring's frequency with a delay of 18.4 ns at tt (one pole near 8.6 MHz, 13 degrees at 2 MHz), most of the undershoot of the first lock transient.
+     - The MIM capacitors were removed and the diodes widened to 1/5.1 of a ring device at about 120 uA, so the ring's own gates set the poles (doc/notes/vbias-bias-poles.md). The floors were reweighted to keep the drift. The bias draws 0.54 mW at tt.
+     - Bias-step bench, rows bias_lag_typical (2.45 degrees at tt against 6) and bias_lag_corners (2.89 at ss_hot and 1.93 at ff_cold against 4). The model carries the fitted pole, and its margin rows include it.
+   * - L2
+     - serious
+     - The preset PMOS, off with gate and source at vdd, passed 555 nA into vctrl at ff, 125 C and 1.71 V with vctrl at 0.85 V (1185 nA at 0.45 V), which the loop cancels with a static phase error near -0.6 ns.
+     - The preset switch is a single NMOS whose gate sits at least 0.45 V below both terminals when off (doc/notes/cp-preset-leak.md).
+     - Leak bench, row pump_leak at -40 and 125 C and 1.71 and 1.89 V at every corner: 0.103 nA at the worst point against 1 nA.
+   * - L3
+     - serious
+     - The ring and drift benches timed edges 5 to 15 ns after release, while the bias settled for tens of nanoseconds: band 3 at 0.85 V read 772 MHz against about 838 MHz settled at tt.
+     - Both benches count from at least 200 ns after release and print the creep that remains (0.07 to 0.09 % over the sweep). Range, overlap, reach, gain and drift were redone (doc/notes/ring-bench-settling.md).
+     - Ring and drift benches at every corner (creep_pct, creep_hz_per_s).
+   * - L4
+     - moderate
+     - pfdcp ran the pump at code 7 with vctrl held by a source, while the loop runs at its table codes into the filter and vbias. A fixed switch charge scales as 1/Icp.
+     - pfdcp judges both ends of the table's codes with lpf and vbias on vctrl and the feedback edge from the divider's output stage. The static error moved 20 to 75 ps more negative, as expected (doc/notes/pfdcp-operating-point.md).
+     - pfdcp bench, row static_phase_error at every corner with 8 samples.
+   * - L5
+     - moderate
+     - The loop bench computed f_c with R = 18 kohm at every corner, 20 % off at ss_hot and ff_cold.
+     - f_c is computed from the pump current and the filter resistance measured at the corner.
+     - Model and loop benches (fc_mhz, and every fc_N of the model bench).
+   * - L6
+     - serious
+     - With 5 uA steps only one pump code kept f_c inside 1.2 to 3 MHz at all three corners.
+     - A 5-bit code of 2.5 uA steps (doc/notes/cp-five-bit-code.md), and a fixed table by band generated from each band's Kvco/f at tt (tools/pump_table.py, codes 6 to 8).
+     - Model bench rows bandwidth_low and bandwidth_high at every corner.
+   * - L7
+     - moderate
+     - The loop bench chose the pump code from its own gain measurement at each corner.
+     - The model and loop benches read the code from the logic's table (rtl/pump_table.svh) for the band that the search emulation picks.
+     - Model and loop benches (icp_code).
+   * - L8
+     - moderate
+     - ring.sp hung an inv_1 on every tap, the loop bench's oscillator measurement drove 10 fF, lockwin and vbias had no wire loads, and pfdcp stood a source in for the filter and vbias.
+     - Every oscillator bench loads the taps with modechk and restore as the core does, with the first stages of the divider and output buffer behind restore (doc/notes/ring-bench-loads.md, doc/notes/loop-oscillator-loads.md). lockwin and vbias carry estimated wire loads. pfdcp has lpf and vbias on vctrl.
+     - Ring, drift, bias-step, pfdcp, model and loop benches.
+
+3. Review of the changed plan
+=============================
+
+After L1 to L9 the plan changed, and a fresh reading of it gave P1 to P5. Each was fixed in the plan and is covered here as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 25 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - P1
+     - serious
+     - A single bias budget of 9 degrees left 55.0 degrees at the worst corner, because the filter's own phase moves with the RC corner and f_c.
+     - The bias is budgeted at 6 degrees at tt and 4 at the slow and fast corners, with 2 degrees held for the sampled loop.
+     - Rows bias_lag_typical and bias_lag_corners, and the model bench's phase_margin row on the sampled loop.
+   * - P2
+     - serious
+     - The CI budget added up to more than its own total, and the whole transistor loop did not finish on a slower host.
+     - The loop takes the specification's two-run form, and the divider and pfdcp benches were cut without fewer samples, ratios or corners.
+     - CI's per-bench tally (tools/bench_cpu.py) and the datasheet's table of bench times.
+   * - P3
+     - moderate
+     - The search counted a ring whose plates had not settled, 64 counted cycles resolved only 1.6 %, and band_fail at 12 % lay 0.5 % above half the largest step.
+     - 16 settling cycles before each count, 128 counted cycles in the last two steps, band_fail above 14 % (18 counts of 128). Holding the off plates across a band change belongs to the band bank fix of L9, which is not built yet.
+     - Logic bench cases ready_n8 to ready_n16 and band_fail, and the model bench's lock_time row.
+   * - P4
+     - moderate
+     - After an outage a read could show locked 1, busy 0 and ref_lost 0 for about four cycles.
+     - ref_lost is sticky until clear_status, and the fb-domain monitor clears locked and the lock count through a reset synchroniser.
+     - Logic bench cases ref_outage and status_after_outage.
+   * - P5
+     - moderate
+     - Restarts repeated without limit, for example with auto_band 0 and a wrong band.
+     - Three restarts, then lock_fail. With auto_band 0, lock_fail at the first timeout.
+     - Logic bench case fixed_wrong_band, and the sequence testbench (bench/reset/run_sequence.sh) with an automatic band that never locks.
+
+4. Findings while building the logic and the model
+==================================================
+
+The logic bench and the sequence testbench found the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 25 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - N1
+     - serious
+     - miss_arm followed locked, and the reference-loss clear drops locked about four fb edges into an outage. The detector's missing-reference flag was then disarmed while dn stayed high, so the pump would have pulled vctrl down for the rest of the outage.
+     - miss_arm is locked or the live reference-loss flag of the fb domain, so the flag stays armed through the outage and is disarmed once the reference is back.
+     - Sequence testbench (miss_arm holds while the reference is stopped) and logic bench case ref_outage.
+   * - N2
+     - serious
+     - The reference monitor compared a reference toggle sampled on fb. During the band search fb can run at a third of the reference, where two flips look like none, and after the fb domain's reset the first samples counted as misses. ref_lost was set with the reference running at N = 8, 15 and 16.
+     - The reference edges are counted in a 4-bit Gray code synchronised into fb, and the first fb edge after reset only takes a sample.
+     - Logic bench cases ready_n8 to ready_n16, three of which failed before the fix.
+   * - N3
+     - minor
+     - A reference outage during the band search ends in band_fail with no retry, because the counts of the search are lost.
+     - None in the logic. ref_lost and band_fail are both set and sticky, so the bring-up code can see the outage and restart the sequence, which the C bring-up tests are to cover.
+     - A scratch run of the model only. The C bring-up tests are not built yet (signoff/pending).
