@@ -1,70 +1,108 @@
 # argyle-loop
 
-argyle-loop is an integer-N charge-pump PLL for SKY130 at 1.8 V. It multiplies a 50 MHz reference by N = 8 to 16 into one 400 to 800 MHz core clock with a trimmed duty cycle, and drives a 200 fF clock-tree load. Its oscillator is a nine-stage multi-path gated ring with 16 capacitor bands, released from a held snapshot of its primary mode. Every analog block is a transistor-level xschem schematic on the kit in `$PDK_ROOT`, and the whole loop is simulated in ngspice.
+argyle-loop is an integer-N charge-pump PLL for SKY130 at 1.8 V. It multiplies a 50 MHz reference by N = 8 to 16 into one 400 to 800 MHz core clock with a trimmed duty cycle, and drives a 200 fF clock-tree load. Its oscillator is a nine-stage multi-path gated ring with 16 capacitor bands, released from a held snapshot of its primary mode. Every analog block is a transistor-level xschem schematic on the kit in `$PDK_ROOT`, and the whole loop is simulated in ngspice. The logic (sequencer, band search, duty trim, lock detection and registers) is SystemVerilog, and the loop dynamics are judged on a real-number model wrapped around that logic.
 
 ## 1. Block diagram
 
+The blocks and the signals between them are drawn below.
+
 ```
-ref_in -50R- refrx -> pfd -> up/dn -> cp -> vctrl (lpf) -> vbias -> ring[band] -> restore -+-> obuf[trim] -> clk_out (200 fF)
-                        ^                                                |                  |        '-> dcd
-                        '------------------------------- div[N] <--------+------------------'
-              pfd -> lockwin -> early/late                ring taps ph0, ph4, ph5 -> modechk -> mode_ok
+ref_in -50R- refrx -> pfd -> up/dn -> cp[icp[4:0]] -> vctrl (lpf) -> vbias -> ring[band[3:0]] -> restore -+-> vco_out -> obuf[trim[5:0]] -+-> clk_out (200 fF)
+                       ^                                                                                  |                               '-> dcd -> dcd_out
+                       '------------------------------------------------ fb <- div[ratio[4:0]] <- vco_div '
+              pfd -> lockwin -> early/late            ring taps ph0, ph4, ph5 -> modechk -> mode_ok
+
+              +----------------------------------------------+
+ ref clock -->|                 argyle_logic                 |--> ratio[4:0], band[3:0], icp[4:0], trim[5:0]
+ fb --------->|                                              |--> pump_en, vc_preset, ring_en, ring_rst
+ early, late->|  regs, sequencer, band_search, duty_trim,    |--> miss_arm, swap
+ mode_ok ---->|  lock_detect, ref_monitor, pump_table        |--> clk_ready
+ dcd_out ---->|                                              |
+ bus <------->|  sel, enable, write, addr, wdata, rdata      |
+              +----------------------------------------------+
 ```
 
-The divider takes its clock from its own restorer ahead of the duty-trim stage, so trimming never disturbs the loop. The leaves are connected in `spice/argyle_core.spice`. The datasheet is in `doc/datasheet.md`, with the oscillator in its section 5.
+The divider takes its clock from its own restorer ahead of the duty-trim stage, so trimming never disturbs the loop. The leaves are connected in `spice/argyle_core.spice`. The datasheet is in `doc/datasheet.md`, with the oscillator in its section 5, the logic in section 8 and the model in section 9.
 
 ## 2. Results
 
-The table gives each row of the specification with the figure that the named run gave on the schematic (transistors with estimated wire loads). Nothing here comes from the model, which is not built yet, or from an extracted layout. Ranges are over 8 mismatch samples.
+The table gives each row of the specification with the figure of the named bench. The model rows come from the model bench, whose parameters are measured on the schematic at the same corner. Every other figure is from the schematic (transistors with estimated wire loads), and none comes from an extracted layout. Ranges are over 8 mismatch samples, and "pending" marks a figure that no run of the present design has given yet.
 
-| Row | Limit | tt | ss_hot | ff_cold | Run | Status |
+| Row | Limit | tt | ss_hot | ff_cold | Bench | Status |
 |---|---|---|---|---|---|---|
-| range_low | at most 400 MHz | 216.9 | 171.1 | 282.5 | ring bench | met |
-| range_high | at least 800 MHz | 1673.1 | 1371.1 | 2093.8 | ring bench | met |
-| band_overlap | at least 10 % | 68.1 | 60.7 | 76.0 | ring bench | met |
-| primary_mode | 1 | 1 | 1 | 1 | start bench | met |
-| primary_mode_mismatch | 1 in 8 samples | 1 | | | start bench, 8 samples | met |
-| divider_ratios | 0 errors | 0 | 0 | 0 | divider bench | met |
-| static_phase_error | -80 to 80 ps | -14.8 to 28.2 | -57.0 to 28.1 | -11.1 to 32.4 | pfdcp bench, 8 samples | met |
-| lock_typical | 1 | 1 | | | loop bench | met |
-| lock_every_corner | 1 | 1 | 0 | 1 | loop bench | open at ss_hot |
-| power | at most 14 mW | 4.69 | | | loop bench | met |
-| bandwidth, phase margin, lock time, lock report, loss of lock, jitter, spur, model agreement | | | | | model | not built |
-| duty_trimmed | 48 to 52 % | | | | duty bench | not built |
-| logic_bench, logic_reset, flow rows | | | | | logic | not built |
+| range_low | at most 400 MHz | 225.82 | 175.07 | 297.15 | ring | met |
+| range_high | at least 800 MHz | 1733.85 | 1392.76 | 2203.86 | ring | met |
+| band_overlap | at least 10 % | 68.95 | 62.87 | 75.69 | ring | met |
+| primary_mode | 1 | 1 | pending | pending | start | met at tt |
+| primary_mode_mismatch | 1 in every sample | 1 | - | - | start | met |
+| divider_ratios | 0 | 0 | 0 | 0 | divider | met |
+| bandwidth_low | at least 1.2 MHz | 2.077 | 1.785 | 2.524 | model | met |
+| bandwidth_high | at most 3.0 MHz | 2.361 | 2.184 | 2.855 | model | met |
+| phase_margin | at least 55 deg | 69.5 | 68.8 | 68.6 | model | met |
+| lock_time | at most 40 us | 16.92 | 17.04 | 16.52 | model | met |
+| lock_report | at most 32 cycles | 26 | 26 | 26 | model | met |
+| loss_of_lock | at most 8 cycles | 6 | 7 | 6 | model | met |
+| jitter | at most 12 ps | pending | - | - | model | not built |
+| jitter_stretch | at most 9 ps, stretch | pending | - | - | model | not built |
+| reference_spur | at most -35 dBc | -92.5 | -99.0 | -99.0 | model | met |
+| static_phase_error | -80 to 80 ps | -49.6 to -27.0 | -78.3 to -48.5 | -41.7 to -17.8 | pfdcp | met |
+| duty_trimmed | 48 to 52 % | pending | pending | pending | duty | not built |
+| duty_trimmed_stretch | 49 to 51 %, stretch | pending | pending | pending | duty | not built |
+| duty_untrimmed | printed, stretch | pending | pending | pending | duty | not built |
+| lock_typical | 1 | 1 | - | - | loop | met |
+| lock_every_corner | 1 | 1 | 1 | pending | loop | open at ff_cold |
+| power | at most 14 mW | 4.94 | - | - | loop | met |
+| model_agreement | at most 20 % | 7.2 | 14.9 | pending | loop | open at ff_cold |
+| logic_bench | 0 | 0 | - | - | logic | met |
+| logic_reset | 0 | 0 | - | - | reset | met |
+| flow_setup | at least 0 ns | pending | - | - | flow | not built |
+| flow_hold | at least 0 ns | pending | - | - | flow | not built |
+| flow_route | 0 | pending | - | - | flow | not built |
 
-The figures come from `signoff sim signoff/argyle.toml BENCH --corner C` and the loop rows from the loop bench in a whole `signoff run signoff/argyle.toml` (CI). At tt the loop settles within 100 ps after 0.76 us and its worst error over the last 16 cycles is -99.6 ps, just inside the window, with a static error near -70 ps. Rows of the project's own (band reach, drift, missing reference, lock window, reset pulse, pump mismatch, trim) are in section 3 of the datasheet, and every open row stands in `signoff/pending` with its best figure.
+The figures come from `signoff sim signoff/argyle.toml BENCH --corner C`. The pfdcp figures are from 8-sample runs at pump codes 5 and 9, before the bench moved to the table's codes 6 and 8. The loop bench takes the specification's two-run form, a settling run with the behavioural oscillator and divider fitted at the corner and then ten reference cycles of the whole core on transistors started in lock. The rows of the project's own are in section 3 of the datasheet, and every open row and every part not built stands in `signoff/pending` with its best figure.
 
 ## 3. Set-up
 
-The project needs these tools, all present on the machine it was built on:
+The project needs these tools, all present on the machine it was built on.
 
 | Tool | Use |
 |---|---|
-| `signoff` | the project's sign-off command; it runs every bench at every corner and judges each row of `signoff/argyle.toml` |
-| ngspice 45 | every simulation |
+| `signoff` | the project's sign-off command, which runs every bench at every corner and judges each row of `signoff/argyle.toml` |
+| ngspice 45 | every circuit simulation |
 | xschem | netlists the leaf schematics |
 | SKY130 kit in `$PDK_ROOT` (sky130A) | device models, symbols and standard cells |
-| Python 3 with numpy, scipy, matplotlib and pytest | the bench script, plots and tests |
+| Verilator and g++ | the model around the logic, and the logic bench |
+| Icarus Verilog | the reset test and the sequence testbench of the logic |
+| Python 3 | the bench script, plots and tests, with the packages of `requirements.txt` |
 
-Two commands do all the set-up on a fresh machine with those tools:
+The commands below do the set-up on a fresh machine with those tools.
 
 ```
-make          # netlists every leaf, runs the closed loop at tt and writes doc/plots/lock_transient_tt.png
-make test     # the tests
+make              # installs the Python packages, builds the netlists and the model, runs the loop bench at tt and writes the lock plots
+make test         # installs the Python packages, builds the netlists and the model, and runs the tests
+make figures      # runs the decks behind datasheet figures that CI does not run
+make pump-table   # runs the ring bench at tt and regenerates rtl/pump_table.svh
 ```
 
-`make signoff` runs `signoff run signoff/argyle.toml` whole, and `.ci/run` installs the Python packages, runs `make test`, signs off every configuration in `signoff/`, and prints `signoff/pending` and each bench's CPU time. Only a run whose last line is `SIGNOFF PASS` is signed off. While items stand in `signoff/pending` the verdict is at best `SIGNOFF OPEN`.
+`make signoff` runs `signoff run signoff/argyle.toml` whole. `.ci/run` installs the tools it uses and the Python packages, runs `make test`, signs off every configuration in `signoff/`, and prints `signoff/pending` and each bench's time. The times are CPU time for the command benches that measure it (cpu_s), and the elapsed time of single-threaded runs for the deck benches, which bounds their CPU time from above. Only a run whose last line is `SIGNOFF PASS` is signed off. While items stand in `signoff/pending` the verdict is at best `SIGNOFF OPEN`.
 
 ## 4. Repository
 
-| Folder | Contents |
+The folders and files of the project are listed below.
+
+| Path | Contents |
 |---|---|
 | `design/src` | sized device list of each leaf, with the reason for each size |
 | `design` | the xschem leaf schematics, written from the device lists by `tools/schgen.py` |
 | `spice` | `argyle_core.spice`, the core above the leaves |
-| `bench` | ngspice block benches, the loop bench script `argyle_bench.py`, its phase-error measurement, and behavioural fixtures used only while the loop was first closed |
+| `rtl` | the logic in SystemVerilog, with the generated pump table `pump_table.svh` |
+| `model` | the real-number model blocks, its Verilator build and the C++ main |
+| `bench` | ngspice block benches, the bench script `argyle_bench.py` (benches model and loop) with its loop analysis and phase-error measurement, and the fixtures of the loop's settling run and first closing |
+| `bench/logic` | the self-checking logic bench around the model |
+| `bench/reset` | the Icarus reset test and the sequence testbench of the logic |
+| `bench/figures.toml` | decks behind datasheet figures, run by `make figures` outside CI |
 | `signoff` | `argyle.toml`, the locked `argyle.limits.toml`, and `pending` |
-| `tests` | tests of the phase-error measurement and of the schematics, test cases, and planted faults |
+| `tests` | tests of the phase-error measurement, the loop analysis and the schematics, test cases, and planted faults |
 | `doc` | datasheet, design review, notes on design failures, plots |
-| `tools` | schematic writer, plot scripts, ring mode analysis, CPU tally |
+| `tools` | schematic writer, plot scripts, pump table generator, ring mode analysis, bench time tally |
+| `requirements.txt` | Python packages that the scripts and tests import |

@@ -2,7 +2,9 @@
 
 ## 1. Description
 
-argyle-loop is an integer-N charge-pump PLL for SKY130 at 1.8 V that multiplies a 50 MHz reference by N = 8 to 16 into one 400 to 800 MHz core clock. A tri-state detector of kit flip-flops drives a current-steering pump into a passive second-order filter. The filter voltage vctrl sets the tail current of a nine-stage multi-path gated ring, whose coarse frequency is one of 16 capacitor bands. A TSPC divider closes the loop, and a current-starved trim stage sets the duty cycle of the output driver. Every figure in this datasheet comes from the schematic with estimated wire loads, and each names the run that made it. No figure here comes from a model or an extracted layout.
+argyle-loop is an integer-N charge-pump PLL for SKY130 at 1.8 V that multiplies a 50 MHz reference by N = 8 to 16 into one 400 to 800 MHz core clock. A tri-state detector drives a current-steering pump with a 5-bit code into a passive second-order filter. The filter voltage vctrl sets the tail current of a nine-stage multi-path gated ring, whose coarse frequency is one of 16 capacitor bands. A TSPC divider closes the loop, and a current-starved trim stage sets the duty cycle of the output driver. A logic block in SystemVerilog (section 8) starts the ring in its primary mode, searches the band, closes the loop with the pump code of the band, trims the duty cycle and reports lock through a register block.
+
+The loop dynamics are judged on a real-number model of the loop wrapped around the logic (section 9). The model takes its parameters from the schematic blocks, measured by the model bench at the same corner. Every other figure comes from the schematic with estimated wire loads. Each figure names the run that made it and says whether it is from the schematic or the model. No figure here comes from an extracted layout.
 
 ## 2. Core ports
 
@@ -14,13 +16,13 @@ The core (`spice/argyle_core.spice`) has the following ports. Static codes are C
 | ref_in | in | 50 MHz reference from a 50 ohm source |
 | ratio0 to ratio4 | in | divide ratio N, 8 to 16, binary |
 | band0 to band3 | in | oscillator band, band 0 the fastest |
-| icp0 to icp3 | in | pump current code, Icp = 5 uA x (code + 1) |
+| icp0 to icp4 | in | pump current code, Icp = 2.5 uA x (code + 1) |
 | trim0 to trim4 | in | duty trim code, 16 at mid-range |
 | trim5 | in | trim range bit, high for low ratios (section 7) |
 | pump_en | in | enables the pump |
-| vc_preset | in | connects vctrl to the preset level near 0.85 V |
+| vc_preset | in | closes the NMOS switch from vctrl to the preset level near 0.85 V |
 | ring_en, ring_rst | in | ring gate switches and snapshot hold (section 5.4) |
-| miss_arm | in | arms the missing-reference flag once locked |
+| miss_arm | in | arms the missing-reference flag |
 | swap | in | chops the duty detector's comparator |
 | clk_out | out | core clock into the 200 fF clock-tree load |
 | fb | out | divided clock, the detector's feedback input |
@@ -32,61 +34,113 @@ The core (`spice/argyle_core.spice`) has the following ports. Static codes are C
 
 ## 3. Results
 
-Every row of `signoff/argyle.toml` is listed below with the figure that the named bench gave on the schematic. The rows of the specification come first, then the rows of the project's own. Ranges are over 8 mismatch samples, and a dash marks a corner at which the row is not judged.
+Every row of `signoff/argyle.toml` and of the included `signoff/argyle.limits.toml` is listed below with the figure of the named bench. The rows of the specification come first, then the rows of the project's own. Ranges are over 8 mismatch samples, a dash marks a corner at which the row is not judged, and "pending" marks a figure that no run of the present design has given yet. The model rows come from the model bench, whose parameters are measured on the schematic at the same corner. Every other row is from the schematic.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench | Status |
 |---|---|---|---|---|---|---|
-| range_low | at most 400 MHz | 216.9 | 171.1 | 282.5 | ring | met |
-| range_high | at least 800 MHz | 1673.1 | 1371.1 | 2093.8 | ring | met |
-| band_overlap | at least 10 % | 68.1 | 60.7 | 76.0 | ring | met |
-| primary_mode | 1 | 1 | 1 | 1 | start | met |
+| range_low | at most 400 MHz | 225.82 | 175.07 | 297.15 | ring | met |
+| range_high | at least 800 MHz | 1733.85 | 1392.76 | 2203.86 | ring | met |
+| band_overlap | at least 10 % | 68.95 | 62.87 | 75.69 | ring | met |
+| primary_mode | 1 | 1 | pending | pending | start | met at tt |
 | primary_mode_mismatch | 1 in every sample | 1 | - | - | start | met |
 | divider_ratios | 0 | 0 | 0 | 0 | divider | met |
-| static_phase_error | -80 to 80 ps | -14.8 to 28.2 | -57.0 to 28.1 | -11.1 to 32.4 | pfdcp | met |
+| bandwidth_low | at least 1.2 MHz | 2.077 | 1.785 | 2.524 | model | met |
+| bandwidth_high | at most 3.0 MHz | 2.361 | 2.184 | 2.855 | model | met |
+| phase_margin | at least 55 deg | 69.5 | 68.8 | 68.6 | model | met |
+| lock_time | at most 40 us | 16.92 | 17.04 | 16.52 | model | met |
+| lock_report | at most 32 cycles | 26 | 26 | 26 | model | met |
+| loss_of_lock | at most 8 cycles | 6 | 7 | 6 | model | met |
+| jitter | at most 12 ps | pending | - | - | model | not built |
+| jitter_stretch | at most 9 ps, stretch | pending | - | - | model | not built |
+| reference_spur | at most -35 dBc | -92.5 | -99.0 | -99.0 | model | met |
+| static_phase_error | -80 to 80 ps | -49.6 to -27.0 | -78.3 to -48.5 | -41.7 to -17.8 | pfdcp | met |
+| duty_trimmed | 48 to 52 % | pending | pending | pending | duty | not built |
+| duty_trimmed_stretch | 49 to 51 %, stretch | pending | pending | pending | duty | not built |
+| duty_untrimmed | printed, stretch | pending | pending | pending | duty | not built |
 | lock_typical | 1 | 1 | - | - | loop | met |
-| lock_every_corner | 1 | 1 | 0 | 1 | loop | open at ss_hot |
-| power | at most 14 mW | 4.69 | - | - | loop | met |
-| band_reach | at least 20 % | 24.5 | 21.3 | 27.4 | ring | met |
-| ring_drift | at most 10 % | 5.2 | 7.3 | 8.1 | ring_drift | met |
-| mode_order_fast, mode_order_slow | 0 | 0 | 0 | 0 | modechk | met |
-| missing_reference_drop | at most 50 mV | 24.0 | 25.7 | 19.8 | missref | met |
-| missing_reference_flag | 1 | 1 | 1 | 1 | missref | met |
-| reset_pulse | 150 to 400 ps | 248 to 262 | 330 to 346 | 191 to 202 | pfdcp | met |
-| lock_window_low | at least 150 ps | 179 to 197 | 243 to 271 | 123 to 150 | pfdcp | open at ff_cold |
-| lock_window_high | at most 300 ps | 192 to 232 | 272 to 335 | 150 to 183 | pfdcp | open at ss_hot |
-| pump_mismatch | at most 3 % | 0.59 to 3.30 | 1.01 to 3.16 | 1.12 to 3.49 | pfdcp | open |
+| lock_every_corner | 1 | 1 | 1 | pending | loop | open at ff_cold |
+| power | at most 14 mW | 4.94 | - | - | loop | met |
+| model_agreement | at most 20 % | 7.2 | 14.9 | pending | loop | open at ff_cold |
+| logic_bench | 0 | 0 | - | - | logic | met |
+| logic_reset | 0 | 0 | - | - | reset | met |
+| flow_setup | at least 0 ns | pending | - | - | flow | not built |
+| flow_hold | at least 0 ns | pending | - | - | flow | not built |
+| flow_route | 0 | pending | - | - | flow | not built |
 | trim_range_800 | at least 6 % | 6.21 | 11.36 | 3.47 | trim | open at ff_cold |
 | trim_range_400 | at least 6 % | 6.39 | 10.87 | 3.89 | trim | open at ff_cold |
-| trim_step_800 | at most 0.5 % | 0.503 | 1.007 | 0.268 | trim | open |
+| trim_step_800 | at most 0.5 % | 0.503 | 1.007 | 0.268 | trim | open at tt and ss_hot |
 | trim_step_400 | at most 0.5 % | 0.470 | 0.857 | 0.274 | trim | open at ss_hot |
-| trim_monotonic_800, trim_monotonic_400 | at least 0 % | 0.37, 0.40 | 0.34, 0.66 | 0.21, 0.25 | trim | met |
+| trim_monotonic_800 | at least 0 % | 0.37 | 0.34 | 0.21 | trim | met |
+| trim_monotonic_400 | at least 0 % | 0.40 | 0.66 | 0.25 | trim | met |
 | clock_edges | at most 80 ps | 63.7 | 74.8 | 56.4 | trim | met |
 | duty_decision | 1 | 1 | 1 | 1 | trim | met |
+| mode_order_fast | 0 | 0 | 0 | 0 | modechk | met |
+| mode_order_slow | 0 | 0 | 0 | 0 | modechk | met |
+| ring_drift | at most 10 % | 4.44 | 8.77 | 7.98 | ring_drift | met |
+| bias_lag_typical | at most 6 deg | 2.45 | - | - | bias_step | met |
+| bias_lag_corners | at most 4 deg | - | 2.89 | 1.93 | bias_step | met |
+| band_reach | at least 20 % | 23.64 | 21.38 | 26.25 | ring | met |
+| pump_leak | at most 1 nA | 0.103 | 0.103 | 0.103 | leak | met |
+| missing_reference_drop | at most 50 mV | 13.8 | 17.3 | 12.4 | missref | met |
+| missing_reference_flag | 1 | 1 | 1 | 1 | missref | met |
+| lock_window_low | at least 150 ps | 223.3 to 255.6 | 324.5 to 357.3 | 175.5 to 199.2 | pfdcp | met |
+| lock_window_high | at most 300 ps | 268.6 to 299.2 | 373.4 to 414.0 | 213.1 to 234.4 | pfdcp | open at ss_hot |
+| reset_pulse | 150 to 400 ps | 247.6 to 258.4 | 329.4 to 345.5 | 190.4 to 197.4 | pfdcp | met |
+| pump_mismatch | at most 3 % | 0.54 to 1.79 | 0.77 to 2.98 | 0.36 to 2.04 | pfdcp | met |
 
-The rows judged by the model (bandwidth, phase margin, lock time, lock report, loss of lock, jitter, reference spur, model agreement), the duty rows and the logic rows have no bench yet and stand in `signoff/pending`. The figures of the oscillator, drift, start, divider, trim and mode-check benches come from `signoff sim signoff/argyle.toml BENCH --corner C` runs of the leaves as committed. The pfdcp and missref figures come from the same command with 8 samples, and the loop figures from the loop bench in a whole `signoff run signoff/argyle.toml` (CI).
+The ring, bias_step, ring_drift, divider, missref, leak and model figures come from `signoff sim signoff/argyle.toml BENCH --corner C`, and the start figure at tt from the same command, nominal and with 8 samples. The pfdcp figures come from 8-sample runs with the pump at codes 5 and 9, before the bench moved to the table's codes 6 and 8, and will be replaced by the figures of CI's whole signoff run. The loop figures come from the loop bench at tt and ss_hot (section 10). The logic and reset figures come from `signoff sim signoff/argyle.toml logic` and `signoff sim signoff/argyle.toml reset`. The trim and mode-check figures come from earlier `signoff sim` runs of the same benches, whose cells (restore, obuf, dcd, modechk) have not changed since. The pump_leak figure is the largest of the four temperature and supply points at each corner. Every row that is open or not built stands in `signoff/pending`.
 
 ## 4. Detector, pump and filter
 
 The reference receiver (refrx) is two CMOS inverters behind the 50 ohm source, with a delay of 102 ps rising and 114 ps falling and 4.2 uW at tt into the detector's input (`signoff sim bench/figures.toml refrx --corner tt`, schematic). The detector (pfd) stores each edge in a single-phase dynamic state stage of 2 to 8 um devices behind mid-threshold input inverters, and resets both through an o21ai_2, two inv_1 and an inv_4. Kit flip-flops were tried first and dropped, because the timing mismatch of their small internal devices set most of the phase-error spread (doc/notes/pfd-timing-mismatch.md). Once miss_arm is high, a flip-flop clocked a clkdlybuf4s50 delay after dn rises raises miss if dn is still high, which clears dn and gates the pump off until the next reference edge.
 
-The pump (cp) steers cascoded mirrors of a unit current of vdd/6 over a 28 kohm res_high_po, the filter's resistor type, so Icp R holds over the resistor corner and Icp follows the supply. The code gives Icp = 5 uA x (code + 1). Each switch pair is driven by a cross-coupled latch so that both switches of a pair open before either closes, and a buffer holds the dump node at vctrl. vc_preset connects vctrl to 0.875 V, which presets a bare 28.7 pF in 107 ns and the filter in 820 ns, set by R C1 (scratch deck, tt). The lock window sampler (lockwin) clocks a copy of the detector stage on up and on dn, delays it through kit delay cells, and samples the other pulse to give early and late. The filter (lpf) is 18.0 kohm of res_high_po_1p41 in series with 28 pF of cap_mim_m3_1, and 0.52 pF of MIM with 25 fF of estimated wiring on vctrl.
+The pump (cp) steers cascoded mirrors of a unit current of vdd/6 over a 28 kohm res_high_po_1p41, the filter's resistor type, so Icp R holds over the resistor corner and Icp follows the supply. The 5-bit code (icp0 to icp4) gives Icp = 2.5 uA x (code + 1), from 2.5 to 80 uA. Every mirror device is one 2.5 uA unit (PMOS W = 32 um, L = 2 um, NMOS W = 12 um, L = 2 um). Each code bit switches 1, 2, 4, 8 or 16 units, and one unit is always on. The PMOS reference holds 4 units and the NMOS reference 16, and each reference carries an always-on copy of the code switch so that both sides of every mirror see the same switch drop. The NMOS cascode gate offset (XRCN) was lengthened from 8.25 to 10.25 um to give the NMOS mirrors drain headroom at ss_hot. The output cascodes are sized for the references' current density at code 7, so at code 31 the PMOS cascode leaves saturation at vctrl = 1.25 V and the mismatch reaches 5.7 % at ss_hot (scratch operating-point deck, schematic, nominal). The pump table uses codes 6 to 8.
 
-The pfdcp bench (`signoff sim signoff/argyle.toml pfdcp --corner C --samples 8`, schematic) holds vctrl at 0.45, 0.85 and 1.25 V and finds the reference-to-feedback offset at which the net pump charge per cycle is zero. The table below gives the range over 8 mismatch samples at each corner.
+Each switch pair is driven by a cross-coupled latch so that both switches of a pair open before either closes, and a buffer holds the dump node at vctrl. The buffer's tail is eight devices (about 3.3 uA) and its PMOS loads are 16 um by 2 um. The dump node sits above vctrl by the offsets below (scratch operating-point deck at tt, schematic, pump idle at code 5).
+
+| vctrl (V) | Dump offset (mV) |
+|---|---|
+| 0.45 | 15.4 |
+| 0.85 | 5.7 |
+| 1.25 | -2.3 |
+
+vc_preset closes one NMOS switch (W = 32 um, nf = 8) between vctrl and a resistive divider tap. While vc_preset is low its gate is at vss, at least 0.45 V below both of its terminals, so it does not conduct at fast process and high temperature as the former PMOS switch did (doc/notes/cp-preset-leak.md). The preset bench asserts vc_preset with vctrl at 0 V and gives the time until vctrl is within 5 mV of its final level, into 28.7 pF alone (C1 plus C2) and into the filter with the ring bias (`signoff sim bench/figures.toml preset --corner C`, schematic, code 5).
+
+| Corner | Preset level (V) | Bare 28.7 pF (ns) | Filter and bias (ns) |
+|---|---|---|---|
+| tt | 0.875 | 111 | 1095 |
+| ss_hot | 0.847 | 151 | 1509 |
+| ff_cold | 0.898 | 80 | 744 |
+
+The leak bench holds vctrl at 0.45, 0.85 and 1.25 V with the pump idle, enabled and then disabled, and vc_preset low, and gives the largest current into vctrl (`signoff sim signoff/argyle.toml leak --corner C --at temp=-40,125 --at vdd=1.71,1.89`, schematic). The figures below are the same at every corner, within 0.001 nA.
+
+| Temperature | 1.71 V (nA) | 1.89 V (nA) |
+|---|---|---|
+| -40 C | 0.0020 | 0.0019 |
+| 125 C | 0.103 | 0.103 |
+
+The former transmission gate passed 1185 nA at vctrl = 0.45 V and 555 nA at 0.85 V at ff, 125 C and 1.71 V in the same bench (schematic).
+
+The lock window sampler (lockwin) clocks a copy of the detector stage on up and on dn, delays it through kit delay cells, and samples the other pulse to give early and late. Its nets carry estimated wire loads of 1 to 5 fF. The filter (lpf) is 18.0 kohm of res_high_po_1p41 in series with 28 pF of cap_mim_m3_1, and 0.52 pF of MIM with 25 fF of estimated wiring on vctrl.
+
+The pfdcp bench (`signoff sim signoff/argyle.toml pfdcp --corner C --samples 8`, schematic) runs the detector, the lock window and the pump into the filter with the ring bias on vctrl, and takes fb through a copy of the divider's output stage. It sets vctrl to 0.45, 0.85 and 1.25 V and finds the reference-to-feedback offset at which the net pump charge per cycle is zero, at each end of the table's codes (now 6 and 8). The table below gives the range over 8 mismatch samples at each corner, from the runs at codes 5 and 9 made before the table moved. CI's whole signoff run will replace these figures.
 
 | Corner | Static phase error (ps) | t_rst (ps) | w, smaller side (ps) | w, larger side (ps) | Up/down mismatch (%) |
 |---|---|---|---|---|---|
-| tt | -14.8 to +28.2 | 248 to 262 | 179 to 197 | 192 to 232 | 0.59 to 3.30 |
-| ss_hot | -57.0 to +28.1 | 330 to 346 | 243 to 271 | 272 to 335 | 1.01 to 3.16 |
-| ff_cold | -11.1 to +32.4 | 191 to 202 | 123 to 150 | 150 to 183 | 1.12 to 3.49 |
+| tt | -49.6 to -27.0 | 247.6 to 258.4 | 223.3 to 255.6 | 268.6 to 299.2 | 0.54 to 1.79 |
+| ss_hot | -78.3 to -48.5 | 329.4 to 345.5 | 324.5 to 357.3 | 373.4 to 414.0 | 0.77 to 2.98 |
+| ff_cold | -41.7 to -17.8 | 190.4 to 197.4 | 175.5 to 199.2 | 213.1 to 234.4 | 0.36 to 2.04 |
 | Limit | -80 to +80 | 150 to 400 | at least 150 | at most 300 | at most 3 |
 
-The static phase error and the reset pulse meet their limits. The window and the pump mismatch do not yet, after three recorded attempts (doc/notes/pfdcp-third-attempt.md). The window delay follows the corner by about 0.73 to 1.45 times, close to the factor of two between its limits, and the mismatch keeps a systematic excess of the up current of 1.5 to 2 %.
+The static phase error, the reset pulse, the smaller side of the window and the mismatch meet their limits. The static error is most negative at the low code and at vctrl 0.45 to 0.85 V, which points at an excess of up charge from the switch nodes at the dump offset. At ss_hot it comes within 2 ps of the limit. The larger side of the window exceeds 300 ps at ss_hot in every sample, after three recorded attempts (doc/notes/pfdcp-third-attempt.md). The window is set by the detector and the sampler alone, and the sampler's kit delay cells spread by 0.73 to 1.45 times over the corners, close to the factor of two between the window's limits.
 
-The missref bench (`signoff sim signoff/argyle.toml missref --corner C`, schematic) holds the loop at 0.85 V with the pump at code 7 and withholds one reference edge with miss_arm high. vctrl falls by 24.0 mV at tt, 25.7 mV at ss_hot and 19.8 mV at ff_cold, averaged over the next reference period, and miss rises at every corner.
+The missref bench (`signoff sim signoff/argyle.toml missref --corner C`, schematic) holds the loop at 0.85 V with the pump at code 9 into the filter and the ring bias, and withholds one reference edge with miss_arm high. vctrl falls by 13.8 mV at tt, 17.3 mV at ss_hot and 12.4 mV at ff_cold, averaged over the next reference period, and miss rises at every corner.
 
 ## 5. Oscillator
 
 The oscillator is a nine-stage multi-path gated ring (cell ring) fed by a tail bias (cell vbias). Every stage is an inverting core whose PMOS and NMOS inputs come separately from earlier taps, starved on both sides by a header on vtailp and a foot on vtail, and gated by series switches on ring_en. A 4-bit binary MIM bank at every tap sets one of 16 bands, and vctrl tunes within the band. The ring follows T_osc = 2 N T_inv / J_eff with N = 9, after "Noise Shaping Techniques for Analog and Time to Digital Converters Using Voltage Controlled Oscillators" (Straayer, 2008), section 3.2.1. Every figure in this section is from the schematic with estimated wire loads.
+
+Every oscillator bench loads the taps as the core does. modechk sits on ph0, ph5 and ph4 (mode_ok loaded by 2 fF) and restore on ph3 and ph8. Behind restore, vco_div drives the first flop of the divider's prescaler with the other two clocked flops lumped into 12 fF, and vco_out drives obuf's first ramp stage at code 16 and the inverter behind it.
 
 ### 5.1 Ports
 
@@ -102,7 +156,7 @@ The ring and its bias have the following ports.
 | ring  | ph0 to ph8               | out       | taps, stage i drives ph[i] |
 | vbias | vdd, vss                 | supply    | 1.8 V and ground |
 | vbias | vctrl                    | in        | loop filter voltage, loaded by one gate only |
-| vbias | vtail, vtailp            | out       | foot and header bias, decoupled by 3.2 pF each |
+| vbias | vtail, vtailp            | out       | foot and header bias, set by the ring's own gates |
 
 The band code sense is that band 0 is the fastest and band 15 the slowest. Each set bit switches 1, 2, 4 or 8 MIM units (2 um by 2 um) onto every tap through an NMOS switch to vss.
 
@@ -121,9 +175,9 @@ Each stage takes both of its look-backs J = {1, 3} on both sides. The weights be
 | NMOS foot (vtail) | | | 32 | 0.3 | nfet_01v8 |
 | NMOS switch (ring_en) | | | 24 | 0.15 | nfet_01v8 |
 
-The weighted J is 0.35 x 3 + 0.15 x 1 + 0.20 x 3 + 0.30 x 1 = 2.1. The core runs at the minimum length because the 1300 MHz top of the band plan could not be reached at 0.3 um; the header and foot, which carry the tail current, use twice the minimum length. The switches sit next to the rails and the header and foot next to the core. With the header outside the switch, the large node between them stored enough charge to feed the fast bands on its own, and vctrl then tuned band 0 by only 6.5 % over the window.
+The weighted J is 0.35 x 3 + 0.15 x 1 + 0.20 x 3 + 0.30 x 1 = 2.1. The core runs at the minimum length because the 1300 MHz top of the band plan could not be reached at 0.3 um. The header and foot, which carry the tail current, use twice the minimum length. The switches sit next to the rails and the header and foot next to the core. With the header outside the switch, the large node between them stored enough charge to feed the fast bands on its own, and vctrl then tuned band 0 by only 6.5 % over the window.
 
-The single-stage delay was measured on the same stage wired as a plain ring, with both inputs of every stage taken from the tap before it, so that each tap carries the same gate load. At tt, band 3 and vctrl = 0.85 V the plain ring runs at 413.4 MHz (T_inv = 134.4 ps) and the multi-path ring at 786.4 MHz, which gives J_eff = 1.90 and an efficiency of 0.90 against the weighted J (scratch transient, schematic).
+The single-stage delay is measured on the same stage wired as a plain ring, with all four core gates of stage i on the tap before it, so that each tap carries the same gate load and band bank. The ring_tinv deck runs both rings at band 3 and vctrl = 0.85 V, each on its own bias and with bare taps (`signoff sim bench/figures.toml ring_tinv --corner tt`, schematic). The plain ring runs at 430.70 MHz (T_inv = 128.99 ps) and the multi-path ring at 858.83 MHz, which gives J_eff = 1.994, or 0.95 of the weighted J.
 
 ### 5.3 Ring modes
 
@@ -137,7 +191,7 @@ tools/ring_modes.py takes the weights and gives the small-signal growth of every
 | 3, 6   | 120, 240  | -0.325 | 0.390     | -0.47 |
 | 4, 5   | 160, 200  |  0.698 | 0.630     |  1.00 (primary) |
 
-The primary mode (node i lagging node i-1 by 200 degrees) grows fastest. With look-back 3 alone the modes k = 1, 2, 4, 5, 7 and 8 grow at one rate, which is the ring split into three three-stage rings. The weight of 0.45 on look-back 1 makes modes 1 and 8 decay and slows modes 2 and 7 to 0.28 of the primary's growth at a frequency near zero, so they are drifts rather than a competing oscillation. Modes 2 and 7 decay once the stage's own output conductance exceeds 0.20 of its transconductance (`python3 tools/ring_modes.py --loss 0.2`). A clean decay of both with g0 = 0 would need a weight above 0.74 on look-back 1, and a weighted J near 1.5. By T_osc = 2 N T_inv / J_eff that costs about 29 % of the speed, which would bring the top of band 0 at ss_hot near 975 MHz, and an extracted ring at 0.8 of that would miss 800 MHz, so the weights are kept (estimate from the cited relation). The start-up bench judges the mode after release from reset (section 5.10).
+The primary mode (node i lagging node i-1 by 200 degrees) grows fastest. With look-back 3 alone the modes k = 1, 2, 4, 5, 7 and 8 grow at one rate, which is the ring split into three three-stage rings. The weight of 0.45 on look-back 1 makes modes 1 and 8 decay and slows modes 2 and 7 to 0.28 of the primary's growth at a frequency near zero, so they are drifts rather than a competing oscillation. Modes 2 and 7 decay once the stage's own output conductance exceeds 0.20 of its transconductance (`python3 tools/ring_modes.py --loss 0.2`). A clean decay of both with g0 = 0 would need a weight above 0.74 on look-back 1, and a weighted J near 1.5. By T_osc = 2 N T_inv / J_eff that costs about 29 % of the speed, which would bring the top of band 0 at ss_hot from 1392.76 MHz to near 995 MHz. An extracted ring at 0.8 of that would miss 800 MHz, so the weights are kept (estimate from the cited relation and the ring bench at ss_hot). The start bench judges the mode after release from reset (section 5.10).
 
 ### 5.4 Start and hold
 
@@ -145,96 +199,99 @@ An inverter inside the ring makes the complements of ring_en and ring_rst. With 
 
 ### 5.5 Bias
 
-vbias sums three currents into a summing diode (pfet_01v8_lvt, 64 um by 2 um). The V-to-I is a low-threshold NMOS (4 um by 2 um) on vctrl, degenerated by 10.3 kohm. A threshold-referenced floor holds one low-threshold gate-source voltage across 37 kohm through a two-transistor loop, fed by 5.6 uA from vdd. A supply-referenced floor flows through 75 kohm from vdd into an NMOS diode (8 um by 1 um) and is copied into the sum. The sum is copied once into the foot diode (2.4 um by 0.3 um), the foot diode is copied into the header diode (4.8 um by 0.3 um), and the ring's foot and header mirror them at 13.3 times. Both bias nodes carry 3.2 pF of MIM, so the ring's current steps do not reach vctrl through the V-to-I gate.
+vbias sums three currents into a summing diode (pfet_01v8_lvt, 32 um by 1 um). The V-to-I is a low-threshold NMOS (4 um by 2 um) on vctrl, degenerated by about 9.9 kohm. A threshold-referenced floor holds one low-threshold gate-source voltage across about 34 kohm through a two-transistor loop, fed by 5.6 uA from vdd. A supply-referenced floor flows through about 90 kohm from vdd into an NMOS diode (8 um by 1 um) and is copied into the sum. The sum is copied at 2.6 times (83.2 um by 1 um) into the foot diode (6.24 um by 0.3 um) at about 120 uA, the foot diode is copied into the header diode (12.48 um by 0.3 um), and the ring's foot and header mirror them at 5.1 times. The bias nodes carry no MIM. The ring's own gates set their poles, and the nodes carry estimated wire loads of 20 fF on vtail and vtailp, 3 fF on the summing node and 1 fF on each floor node.
 
-At vctrl = 0.85 V, 27 C and 1.80 V the three terms are listed below (operating point, schematic).
+The V-to-I sits below its zero-temperature-coefficient point and rises when hot, the threshold floor falls with the threshold and the resistor, and the supply floor rises with the supply and slightly with temperature, its diode being in weak inversion. At a fixed tail current the ring slows when hot and as the supply rises, because its swing follows the supply, and the terms are weighted so that the tail current rises by about as much in both cases. The floor keeps the ring running with vctrl at 0 V. Band 3 then runs at 603.16 MHz at tt, which is 98.6 % of the 611.55 MHz it runs at with vctrl at 0.45 V (`signoff sim bench/figures.toml ring_floor --corner tt`, schematic).
 
-| Term | Current (uA) | Over temperature | Over supply |
-|------|--------------|------------------|-------------|
-| V-to-I | 13.9 | rises, its gate sits below the zero-TC point | none |
-| Threshold floor | 16.7 | falls with the threshold and the resistor | none |
-| Supply floor | 14.7 | rises slightly, its diode is in weak inversion | rises about 8 % a 5 % step |
+At vctrl = 0.85 V the bias draws about 300 uA. Its power is given below (vbias alone, schematic).
 
-At a fixed tail current the ring slows by about 5 % from -40 to 125 C and by about 5 % for every 5 % rise of the supply, because its swing follows the supply. The terms are weighted so that the sum rises by about that much in both cases. The sizes were chosen by a search on the drift testbench at tt and checked at ss_hot and ff_cold. The floor keeps the ring running with vctrl at 0 V: band 3 then runs at 551.4 MHz at tt, against 558.6 MHz at 0.45 V (scratch transient, schematic). The bias draws 157 uA (0.28 mW) at vctrl = 0.85 V and tt (operating point, schematic).
+| Corner | vctrl (V) | Power (mW) |
+|---|---|---|
+| tt | 0.85 | 0.54 |
+| ss_hot | 0.85 | 0.43 |
+| ff_cold | 0.85 | 0.68 |
+| tt | 1.25 | 0.77 |
+
+Without decoupling, the ring's switching leaves about 2 mV peak to peak on vtail and vtailp, because the kicks of the nine stages largely cancel. With the loop filter alone on vctrl (pump off), they move vctrl by less than 0.2 uV peak to peak (scratch run at tt, band 3, schematic).
+
+The bias-step bench runs vbias and the ring at band 3 with the core's tap loads, steps vctrl by 10 mV from 0.85 V 201 ns after release, and measures the delay from vctrl to the ring's frequency. The delay is taken as one pole, and the lag is the phase of that pole at 2 MHz (`signoff sim signoff/argyle.toml bias_step --corner C`, schematic).
+
+| Corner  | f (MHz) | Delay (ns) | Pole (MHz) | Lag at 2 MHz (deg) | Limit (deg) |
+|---------|---------|------------|------------|--------------------|-------------|
+| tt      | 833.9   | 3.40       | 46.8       | 2.45               | 6 |
+| ss_hot  | 677.8   | 4.01       | 39.7       | 2.89               | 4 |
+| ff_cold | 1052.0  | 2.69       | 59.3       | 1.93               | 4 |
+
+A least-squares fit of two poles to the same tt step gives 81 and 107 MHz and a lag of 2.49 degrees. The model bench fits the poles on its own tuning run (section 9).
 
 ### 5.6 Tuning at tt
 
-The tuning table below comes from `signoff sim signoff/argyle.toml ring --corner tt` (schematic, every tap loaded by one sky130_fd_sc_hd__inv_1). Kvco is the secant over the control window of 0.45 to 1.25 V, and the reach is the change from the mid-window frequency to either end of the window.
+The ring bench (`signoff sim signoff/argyle.toml ring --corner C`, schematic) releases the ring once and keeps it running in one transient. The bias settles for 200 ns at band 15 and vctrl = 0.45 V, and the bench then sweeps the bands from 15 to 0 at 0.45, 0.85 and 1.25 V in turn, so vctrl moves only at the slowest band. Every point is counted over 8 periods after two periods of settling. Band 3 at 0.85 V is counted again at the end, and the change is printed as the creep. Kvco is the secant over the control window of 0.45 to 1.25 V, and the reach is the change from the mid-window frequency to either end of the window.
 
-| Band | f at 0.45 V (MHz) | f at 0.85 V (MHz) | f at 1.25 V (MHz) | Kvco (MHz/V) | Reach down (%) | Reach up (%) |
-|------|------|------|------|------|------|------|
-| 0  | 993.1 | 1315.3 | 1673.1 | 850.1 | 24.5 | 27.2 |
-| 1  | 793.1 | 1080.7 | 1420.8 | 784.5 | 26.6 | 31.5 |
-| 2  | 651.9 | 897.6  | 1202.4 | 688.2 | 27.4 | 34.0 |
-| 3  | 558.6 | 772.3  | 1046.8 | 610.2 | 27.7 | 35.5 |
-| 4  | 487.3 | 672.6  | 914.4  | 534.0 | 27.6 | 36.0 |
-| 5  | 435.5 | 600.6  | 819.4  | 479.9 | 27.5 | 36.4 |
-| 6  | 393.4 | 541.4  | 739.0  | 431.9 | 27.3 | 36.5 |
-| 7  | 360.0 | 494.7  | 675.3  | 394.1 | 27.2 | 36.5 |
-| 8  | 331.1 | 453.7  | 618.9  | 359.8 | 27.0 | 36.4 |
-| 9  | 307.6 | 421.0  | 574.0  | 332.9 | 26.9 | 36.3 |
-| 10 | 287.1 | 392.3  | 534.4  | 309.1 | 26.8 | 36.2 |
-| 11 | 269.6 | 368.0  | 501.4  | 289.8 | 26.7 | 36.3 |
-| 12 | 253.8 | 346.0  | 471.2  | 271.7 | 26.6 | 36.2 |
-| 13 | 240.2 | 327.1  | 445.2  | 256.2 | 26.6 | 36.1 |
-| 14 | 227.9 | 310.0  | 421.5  | 242.0 | 26.5 | 35.9 |
-| 15 | 216.9 | 294.9  | 400.7  | 229.7 | 26.5 | 35.9 |
+The tuning curves of every band at tt are plotted below.
 
-Kvco is 0.65 to 0.80 of the mid-window frequency per volt. The largest step between adjacent mid-window frequencies is 21.7 % (band 0 to band 1). Ring and bias draw 2.70 mW at band 3, the band nearest 800 MHz, at mid-window.
+![Ring tuning curves at tt](plots/tuning_tt.png)
+
+The plot is written by `make tuning` from the ring bench at tt. Band 3, the band nearest 800 MHz, runs at 609.96 MHz at 0.45 V, 831.77 MHz at 0.85 V and 1105.74 MHz at 1.25 V, with Kvco = 619.7 MHz/V. The same band released on its own and counted from 201 ns ran at 833.95 MHz at 0.85 V in an earlier form of the drift bench, so the sweep reads 0.26 % low about 1 us after release. The creep of band 3 over the rest of the sweep is 0.083 % (2.08e12 Hz/s).
+
+The gain at mid-window as a share of the band's frequency is given below for every band. The pump table (rtl/pump_table.svh) is generated from these figures by tools/pump_table.py (`make pump-table`), for f_c = 2.0 MHz with R = 18.0 kohm. It gives code 8 to band 0, code 7 to bands 1 and 2, and code 6 to bands 3 to 15.
+
+| Band | Kvco/f (1/V) | Band | Kvco/f (1/V) |
+|------|--------------|------|--------------|
+| 0    | 0.623        | 8    | 0.771 |
+| 1    | 0.688        | 9    | 0.773 |
+| 2    | 0.722        | 10   | 0.774 |
+| 3    | 0.745        | 11   | 0.776 |
+| 4    | 0.753        | 12   | 0.776 |
+| 5    | 0.762        | 13   | 0.777 |
+| 6    | 0.766        | 14   | 0.778 |
+| 7    | 0.770        | 15   | 0.779 |
+
+The largest step between adjacent mid-window frequencies is 19.92 %. Ring and bias draw 3.08 mW at band 3 at mid-window.
 
 ### 5.7 Corners
 
-The summary below is from the ring bench at each corner (schematic).
+The summary below is from the ring bench at each corner (schematic). Power is that of ring and bias at mid-window in the band nearest 800 MHz.
 
-| Corner  | f_low_mhz | f_high_mhz | overlap_min_pct | reach_min_pct | step_max_pct | power_mw | Band for power |
-|---------|-----------|------------|-----------------|---------------|--------------|----------|----------------|
-| tt      | 216.9     | 1673.1     | 68.1            | 24.5          | 21.7         | 2.70     | 3 |
-| ss_hot  | 171.1     | 1371.1     | 60.7            | 21.3          | 22.2         | 2.22     | 2 |
-| ff_cold | 282.5     | 2093.8     | 76.0            | 27.4          | 20.7         | 3.49     | 4 |
+| Corner  | f_low_mhz | f_high_mhz | overlap_min_pct | reach_min_pct | step_max_pct | power_mw | Band for power | creep_pct | creep_hz_per_s |
+|---------|-----------|------------|-----------------|---------------|--------------|----------|----------------|-----------|----------------|
+| tt      | 225.82    | 1733.85    | 68.95           | 23.64         | 19.92        | 3.08     | 3              | 0.083     | 2.08e12 |
+| ss_hot  | 175.07    | 1392.76    | 62.87           | 21.38         | 21.13        | 2.47     | 2              | 0.085     | 1.35e12 |
+| ff_cold | 297.15    | 2203.86    | 75.69           | 26.25         | 18.68        | 3.98     | 5              | 0.067     | 2.73e12 |
 
-The bands cover 400 to 800 MHz at every corner with more than 10 % to spare. The spread of the fastest band's top against tt is -18 % at ss_hot and +25 % at ff_cold, and of the slowest band's bottom -21 % and +30 %. At ss_hot the top reaches 1371 MHz, so an extracted ring still reaches 800 MHz down to 0.58 of its schematic speed. The least reach at ss_hot is that of band 0 (21.3 % upward), and band 1 reaches 24.6 %. Kvco is 0.54 to 0.71 of the frequency per volt at ss_hot and 0.77 to 0.90 at ff_cold.
+The bands cover 400 to 800 MHz at every corner with more than 10 % to spare. At ss_hot the top reaches 1392.76 MHz, so an extracted ring still reaches 800 MHz down to 0.57 of its schematic speed.
 
 ### 5.8 Drift
 
-The testbench ring_drift holds band 3 and vctrl = 0.85 V and runs the ring at -40, 27 and 125 C and at 1.71, 1.80 and 1.89 V, at the process and parasitic corner under test, whose own temperature and supply the sweep replaces. drift_temp_pct is the largest change from -40 to 125 C at any one supply, and drift_vdd_pct the largest change for one 5 % supply step at any one temperature, both as a share of the frequency at 27 C and 1.80 V. drift_max_pct is their sum. The table below holds the figures from bench/ring_drift.sp run by ngspice with the header that `signoff sim` writes for each corner (schematic).
+The drift bench holds band 3 and vctrl = 0.85 V and runs the ring at -40, 27 and 125 C and at 1.71, 1.80 and 1.89 V, at the process and parasitic corner under test, whose own temperature and supply the sweep replaces. The ring is released once for each temperature at 1.80 V. The bias settles for 180 ns at band 15, band 3 is counted from 201 ns, and the supply then steps to 1.71 and 1.89 V with 20 ns to settle and returns to 1.80 V for the creep. drift_temp_pct is the largest change from -40 to 125 C at any one supply, and drift_vdd_pct the largest change for one 5 % supply step at any one temperature, both as a share of the frequency at 27 C and 1.80 V. drift_max_pct is their sum. The table below holds the figures of `signoff sim signoff/argyle.toml ring_drift --corner C` (schematic).
 
 | Corner  | f at 27 C, 1.80 V (MHz) | drift_temp_pct | drift_vdd_pct | drift_max_pct |
 |---------|-------------------------|----------------|---------------|---------------|
-| tt      | 774.6                   | 3.1            | 2.2           | 5.2 |
-| ss_hot  | 650.7                   | 3.9            | 3.4           | 7.3 |
-| ff_cold | 939.9                   | 6.1            | 2.0           | 8.1 |
+| tt      | 831.2                   | 2.05           | 2.39          | 4.44 |
+| ss_hot  | 681.0                   | 5.34           | 3.43          | 8.77 |
+| ff_cold | 1039.0                  | 6.67           | 1.31          | 7.98 |
 
-The frequencies at tt over the grid are listed below.
-
-| Temperature | 1.71 V (MHz) | 1.80 V (MHz) | 1.89 V (MHz) |
-|-------------|--------------|--------------|--------------|
-| -40 C       | 767.0        | 783.8        | 789.7        |
-| 27 C        | 766.0        | 774.6        | 774.5        |
-| 125 C       | 773.1        | 773.1        | 766.0        |
-
-The residue differs with process. At ss the ring is more starved and runs faster when hot, and at ff it is less starved and runs slower when hot, so the bias is centred between them. At tt the drift is 7.1 % with vctrl at 0.45 V and 10.4 % at 1.25 V, where the V-to-I term dominates and its temperature rise is no longer balanced (scratch runs of the same testbench, schematic).
-
-A band must reach half its largest adjacent step plus the drift on each side. With the figures above this is 10.9 + 5.2 = 16.1 % at tt, 11.1 + 7.3 = 18.4 % at ss_hot and 10.4 + 8.1 = 18.5 % at ff_cold, against least reaches of 24.5, 21.3 and 27.4 %.
+The creep at tt is 0.16 %. A band must reach half its largest adjacent step plus the drift on each side. From the ring and drift benches this is 9.96 + 4.44 = 14.40 % at tt, 10.57 + 8.77 = 19.34 % at ss_hot and 9.34 + 7.98 = 17.32 % at ff_cold, against least reaches of 23.64, 21.38 and 26.25 %.
 
 ### 5.9 Mode check
 
-modechk samples ph5 and ph4 on each rising edge of ph0 and raises mode_ok when ph5 is high and ph4 low, which is the order of the primary mode, where node i lags node i-1 by 200 degrees. The clock passes a buf_1 and each data tap an inv_1 ahead of two sky130_fd_sc_hd__dfxtp_1, which centres the flip-flops' decision on the ph0 edge. The smallest margin over the four tap edges is 75 degrees at 1300 MHz and 77.5 degrees at 290 MHz at every corner, from an aperture sweep of the netlisted schematic in 2.5 degree steps (doc/notes/modechk-aperture.md). The bench modechk drives the cell from a stand-in ring of kit inverters and reads the primary order as 1 and the split, reversed and third-harmonic orders as 0.
+modechk samples ph5 and ph4 on each rising edge of ph0 and raises mode_ok when ph5 is high and ph4 low, which is the order of the primary mode, where node i lags node i-1 by 200 degrees. The clock passes a buf_1 and each data tap an inv_1 ahead of two sky130_fd_sc_hd__dfxtp_1, which centres the flip-flops' decision on the ph0 edge. An aperture sweep in 2.5 degree steps gives the smallest margin over the four tap edges as 75 degrees at 1300 MHz and 77.5 degrees at 290 MHz at tt and ss_hot, and 77.5 degrees at both frequencies at ff_cold (`signoff sim bench/figures.toml modechk_aperture --corner C`, schematic). The bench modechk drives the cell from a stand-in ring of kit inverters and reads the primary order as 1 and the split, reversed and third-harmonic orders as 0.
 
 ### 5.10 Start from reset
 
-The start bench begins at power-up with the filter at 0 V, band 8 and pump code 7. vc_preset is high from reset, and ring_rst is held with ring_en low for 32 reference cycles (640 ns), after which both change together. The ring is released in the primary mode at every corner and in 8 mismatch samples at tt, judged both by mode_ok and by the order of the nine tap edges.
+The start bench begins at power-up with the filter at 0 V, band 8 and pump code 7. vc_preset is high from reset, and ring_rst is held with ring_en low for 32 reference cycles (640 ns), after which both change together. The ring is released in the primary mode at tt, nominal and in all 8 mismatch samples, judged both by mode_ok and by the order of the nine tap edges (`signoff sim signoff/argyle.toml start --corner tt`, schematic). The ss_hot and ff_cold figures of the present bias come from CI's whole signoff run.
 
 ## 6. Divider
 
 The divider is a TSPC 2/3 prescaler clocked by vco_div, followed by a 3-bit down counter of kit cells that runs at half the clock or less, and a TSPC retiming flop on vco_div. N = 2P + S, where P = ratio[3:1] (000 counts as 8) and S = ratio0, so ratio4 is not needed inside the cell. The fb pulse is one VCO period wide and its rising edge follows a vco_div edge by a fixed delay. The divider has no reset and falls into its counting cycle from any power-up state.
 
-The bench divider (`signoff sim signoff/argyle.toml divider --corner C`, schematic) clocks the cell at 880 MHz through two kit inverters and counts the output periods at every ratio from 8 to 16.
+The bench divider (`signoff sim signoff/argyle.toml divider --corner C`, schematic) clocks the cell at 880 MHz through two kit inverters and counts 4 output periods at every ratio from 8 to 16, from the first fb edge after 4 ns.
 
 | Corner | count_errors | fb delay (ps) | Power at N = 16, 880 MHz (mW) |
 |---|---|---|---|
-| tt | 0 | 110.2 | 0.205 |
-| ss_hot | 0 | 148.5 | 0.189 |
-| ff_cold | 0 | 85.8 | 0.222 |
+| tt | 0 | 110.22 | 0.2044 |
+| ss_hot | 0 | 148.54 | 0.18868 |
+| ff_cold | 0 | 85.78 | 0.22174 |
 
 ## 7. Output path
 
@@ -256,60 +313,285 @@ The trim bench (`signoff sim signoff/argyle.toml trim --corner tt`, schematic) g
 
 The step of an RC-starved trim follows the RC product, which moves by about 45 % either way over the corners, so the step and range rows are not yet met at every corner (signoff/pending).
 
-## 8. Closed loop
+## 8. Logic
 
-The loop bench (`python3 bench/argyle_bench.py loop`, run by signoff as the command bench loop with every leaf in its cell list) works at one corner from the header and cells that signoff supplies. It first measures what the loop needs on the same leaves: the ring's frequency at vctrl = 0.85 V by bisection over the bands, once the bias nodes have settled 100 ns after release; the gain of the band nearest 800 MHz over 0.65 to 1.05 V; a Newton step that places the preset at 800 MHz; and the pump current at the code that gives f_c = 2 MHz from Icp R Kvco / (2 pi N). It then runs the whole core (`spice/argyle_core.spice`) at N = 16 with the 200 fF load and the reference from a 50 ohm source with 200 ps edges. A first run with the pump off finds the feedback edges, and the reference edges of the closed run are placed 1 ns ahead of them at the detector, so the loop starts from its preset band and vctrl with a 1 ns phase error. The closed run lasts 55 reference cycles after the pump is enabled, with trap integration and a 25 ps step limit (50 steps a VCO cycle).
+The logic (rtl/, top argyle_logic) runs on the reference clock and drives every static input of the core. It holds the register block (regs), the sequencer, the band search (band_search), the duty trim (duty_trim), the lock detector (lock_detect), the reference monitor (ref_monitor), the pump table (pump_table with rtl/pump_table.svh), a Gray counter of fb edges for the search (gray_counter), and the synchronisers sync2 and reset_sync. Verilator lints it clean, and Yosys (read_slang, synth) maps it to 975 cells with 200 flip-flops and no latch.
 
-The phase error of each reference cycle is measured at the detector inputs by `bench/phase_error.py`, which has its own tests. The loop is locked when, over the last 16 reference cycles, every feedback edge lies within 100 ps of its reference edge and no cycle slipped. Power is the mean supply power of the whole core over the same 16 cycles.
+### 8.1 Ports
 
-The table below gives the figures of the loop bench at each corner, from a whole `signoff run signoff/argyle.toml` (CI, schematic).
+The logic has the following ports.
+
+| Port | Direction | Function |
+|---|---|---|
+| ref_clk | in | reference clock, clocks the registers and the sequencer |
+| rst_n | in | asynchronous reset, low active |
+| sel, enable, write | in | bus select, access phase and direction |
+| addr[2:0], wdata[15:0] | in | bus address and write data |
+| rdata[15:0], ready | out | read data, valid while sel is high and write low, and ready, always 1 |
+| fb | in | divided clock from the core |
+| early, late, mode_ok, dcd_out | in | core flags, synchronised into ref_clk |
+| ratio[4:0], band[3:0], icp[4:0], trim[5:0] | out | core codes in use |
+| pump_en, vc_preset, ring_en, ring_rst, miss_arm, swap | out | core controls |
+| clk_ready | out | locked and not busy |
+
+### 8.2 Registers
+
+The registers are 16 bits wide and are listed below.
+
+| Addr | Register | Read | Write | Reset |
+|---|---|---|---|---|
+| 0 | CTRL | [0] enable, [1] auto_band, [2] auto_duty, [3] and [4] read 0 | [2:0] as read, [3] restart and [4] clear_status act for one cycle | 0x0007 |
+| 1 | RATIO | [4:0] N | taken only if the whole word is 8 to 16, else kept and bad_ratio set | 16 |
+| 2 | BAND | band in use | [3:0] band for auto_band 0 | 8 |
+| 3 | PUMP | [4:0] icp in use, [15] override | [4:0] code, [15] override | code 7, override 0 |
+| 4 | DUTY | [5:0] trim in use | [5:0] trim for auto_duty 0 | 16 |
+| 5 | STATUS | [0] locked, [1] lol, [2] band_fail, [3] duty_fail, [4] ref_lost, [5] mode_fault, [6] lock_fail, [7] busy, [8] bad_ratio, [9] clk_ready | none | busy 1 |
+| 6 | ID | 0xA61C | none | 0xA61C |
+| 7 | none | 0 | none | 0 |
+
+A new ratio, auto_band and auto_duty take effect at the next start, which is a restart, an enable, or a restart of the sequencer on lock timeout. lol, ref_lost and bad_ratio are sticky until clear_status. ref_lost reads 1 in the cycles in which the synchronised loss flag is set, before the sticky bit follows.
+
+### 8.3 Sequence
+
+The sequencer starts in HOLD from reset and moves through the states below. Counts are in reference cycles.
+
+| State | Controls | Length and exit |
+|---|---|---|
+| HOLD | ring_rst 1, ring_en 0, vc_preset 1, pump_en 0, busy 1 | 32 cycles, 8 after a mode retry, then MODE |
+| MODE | ring released, vc_preset 1, pump_en 0 | 8 cycles, then the synchronised mode_ok gives SEARCH (auto_band 1) or CLOSE, else HOLD for up to 3 retries, then STOP with mode_fault |
+| SEARCH | as MODE | band search below, then CLOSE, or STOP with band_fail |
+| CLOSE | vc_preset 0, pump_en 1, pump code from the table | when locked, TRIM (auto_duty 1) or RUN |
+| TRIM | as CLOSE, trim code from the duty trim | duty trim below, then RUN |
+| RUN | as CLOSE, busy 0 | stays |
+| STOP | ring running, pump off, vc_preset 1, busy 0 | stays until restart |
+| OFF | as HOLD, busy 0 | while enable is 0 |
+
+The band search starts at band 8 and moves by 4, 2 and 1 towards the target count, then counts the other band of the final bracket and keeps the nearer. Every count waits 16 cycles for the plates to settle and then counts fb edges over 64 cycles in the first three steps and 128 cycles in the last two. band_fail is set when the kept band's error exceeds 18 counts of 128 (14 %). The duty trim makes two passes of 5 successive-approximation decisions of 16 cycles each, the first with swap 0 and the second with swap 1, and uses the rounded mean of the two codes, which cancels the detector's offset. duty_fail is set when that code is 0 or 31. trim5 is high for N of 11 or less. The pump code comes from the table by band (code 8 for band 0, 7 for bands 1 and 2, 6 for bands 3 to 15) unless PUMP[15] selects the written code.
+
+### 8.4 Lock and loss of lock
+
+The lock detector follows early and late, synchronised into ref_clk, while the pump is enabled. The rules are listed below.
+
+| Event | Rule |
+|---|---|
+| locked set | 24 consecutive cycles with neither early nor late |
+| locked cleared, lol set | two consecutive cycles with early or late while locked, lol sticky |
+| locked cleared | pump_en low, or reference loss (through reset_sync) |
+| restart from HOLD | more than 240 cycles with locked 0 in CLOSE, TRIM or RUN |
+| lock_fail | at the fourth timeout (after 3 restarts), or at the first with auto_band 0, then STOP |
+| ref_lost | four fb edges without a reference edge, sticky until clear_status |
+| miss_arm | locked, or the live reference-loss flag |
+| clk_ready | locked and busy 0 |
+
+miss_arm stays high through a reference outage, after locked has already been cleared, so the detector's missing-reference flag keeps the pump off until the reference returns.
+
+### 8.5 Clock crossings
+
+The logic has two clock domains, ref_clk and fb. The crossings are listed below.
+
+| Signal | From | To | Method |
+|---|---|---|---|
+| fb edge count, 10 bits | fb | ref_clk | Gray count, sync2 |
+| reference edge count, 4 bits | ref_clk (falling edge) | fb | Gray count, sync2 |
+| reference-loss flag | fb | ref_clk | sync2, and asynchronous clear of the lock detector through reset_sync |
+| early, late, mode_ok, dcd_out | core | ref_clk | sync2 each |
+| rst_n | pad | ref_clk | reset_sync |
+| rst_n or ring_rst | ref_clk | fb | reset_sync, so the fb domain is held with the ring |
+
+The reference count is Gray-coded rather than a toggle because fb can run at a third of the reference during the band search. The first fb edge after the fb domain's reset only takes a sample.
+
+### 8.6 Reset test
+
+The reset bench (`signoff sim signoff/argyle.toml reset`, Icarus) runs two copies of the logic. One sees known values on every input, and the other sees unknown values on fb and the asynchronous core flags, as the held ring and the analog blocks give no defined level during reset and the hold. It checks every output port of both copies in reset and during the ring hold, reads every register of both during the hold, and checks the ports and registers of the driven copy again in the band search. It reports unknown_outputs = 0 of 604 checked bits. The directed sequence testbench (`bench/reset/run_sequence.sh`, Icarus, with a stand-in ring) passes all of its 104 checks.
+
+## 9. Model
+
+The model (model/) is a set of real-number SystemVerilog blocks wrapped around argyle_logic in the top argyle_model and built with Verilator and g++ (`make model`). A C++ main reads a parameter file, runs one scenario and prints `name = value` lines.
+
+### 9.1 Blocks
+
+Each block follows the relation below.
+
+| Block | Module | Relation |
+|---|---|---|
+| reference | model_refsrc | rising edges at k / f_ref, moved by a phase step and dropped while the reference is missing |
+| receiver | model_refrx | ref_clk is the reference delayed by t_refrx |
+| detector | model_pfd | up rises on ref_clk and dn on fb, both clear t_rst after the later edge |
+| missing reference | model_pfd | with miss_arm high, dn still high 1.75 t_rst after its rise sets miss, which ends the pulse at 4.1 t_rst and holds the pump off until the next reference edge |
+| lock window | model_lockwin | late or early when up or dn is still high t_rst + w after its rise |
+| pump | model_cp | mean current over the step, (Iup(code) t_up - Idn(code) t_dn) / h |
+| filter | model_lpf | R, C1 and C2 with a trapezoidal step, both nodes held inside 0 V and vdd |
+| bias | model_vbias | one or two real poles from vctrl to the ring's control |
+| ring | model_ring | f = F(band, v) from the band table, or split_ratio times that in the split mode |
+| mode check | model_modechk | mode_ok = primary mode |
+| divider | model_div | N = 2P + S as in the cell, fb rises t_div after every Nth ring edge |
+| duty path | model_duty | duty = duty_untrimmed + (code - 16) x step, with trim_step or trim_step_low by trim5, and dcd_out from duty against 50 % + dcd_offset |
+
+The ring starts in its primary mode only when it is released from the held snapshot. Any other start, or a start with the split mode forced, runs in the split mode with mode_ok low. Below the lowest control voltage of the table F follows the end segment down to a quarter of the band's lowest entry, which stands for the bias floor.
+
+### 9.2 Time step and checks
+
+Time advances in fixed steps of 5 ps, and every edge between blocks carries its exact time inside the step, so the detector measures the phase error from edge times and not from the step grid (doc/notes/model-loop.md). The model checks the three rules below with immediate assertions while rst_n is high. A failure prints `CHECK FAILED` and makes the run exit non-zero.
+
+| Check | Rule |
+|---|---|
+| mode | a ring release starts the primary mode unless the split mode is forced, a forced split mode sees no release after the fourth, and the pump is never enabled on a ring in the split mode |
+| lock | while the logic's lock flag is set and no disturbance is applied, every cycle's phase error lies within the window w |
+| release | ring_rst never falls while vctrl is outside 0.45 to 1.25 V |
+
+### 9.3 Parameters
+
+Every name in the parameter file is required. The model bench (`signoff sim signoff/argyle.toml model --corner C`) measures each parameter on the schematic at the corner under test, as listed below, and writes the file that its own model runs read. The logic bench reads tests/cases/model_params_tt.txt, which was typed from tt schematic figures.
+
+| Parameter | Measured on | Method |
+|---|---|---|
+| band_f_0 to band_f_15 | vbias, ring, modechk and restore, 4 fF on vco_div and 6 fF on vco_out | one release, every band at 0.45, 0.65, 0.85, 1.05 and 1.25 V |
+| bias_poles_hz | the same run | 40 mV vctrl step at band 8, one or two poles fitted to the period-by-period frequency |
+| icp_up_0 to icp_up_31, icp_dn_0 to icp_dn_31 | cp | operating point of every code with vctrl held at 0.85 V |
+| r_filter, c1, c2 | lpf with the idle pump and vbias | AC impedance of vctrl fitted with R, C1 and C2 |
+| vc_preset | cp with the preset on, lpf and vbias | operating point |
+| t_rst, t_window, t_refrx | refrx from 50 ohm, pfd and lockwin | reset pulse of coincident edges, early and late thresholds over offsets of 60 to 450 ps, receiver delay |
+| t_div | div at 800 MHz, N = 8 | delay from vco_div to fb |
+| duty_untrimmed, trim_step, trim_step_low, dcd_offset | restore, obuf into 200 fF, and dcd | duty at codes 0, 16 and 31 at 800 MHz and codes 0 and 31 at 400 MHz with trim5 high, and the sensed duty of dcd |
+| split_ratio | not measured | 1.4, the plan's estimate of the split mode |
+
+### 9.4 Model bench
+
+The model bench computes the sampled-loop gain and margin at every ratio from 8 to 16, with the band that the logic's search would choose at the preset level and the table's code for that band. It estimates the reference spur from the first harmonic of the pump current at the zero-charge offset through the measured filter, at N = 16. It then runs the model from reset to lock at every ratio and a 1 % frequency step of each sign at N = 16. The figures at each corner are given below (model, parameters measured on the schematic at the same corner).
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| locked | 1 | 0 | 1 |
-| final phase error (ps) | -69.5 | -162.3 | -22.1 |
-| worst of the last 16 cycles (ps) | -99.6 | -199.0 | -31.7 |
-| settled within 100 ps after (us) | 0.76 | not within the run | 0.38 |
-| slipped cycles | 0 | 0 | 0 |
-| power of the core with the 200 fF load (mW) | 4.69 | 4.10 | 5.69 |
-| band | 3 | 2 | 5 |
-| band frequency at vctrl = 0.85 V (MHz) | 840.1 | 798.4 | 828.4 |
-| Kvco of the band (MHz/V) | 710 | 583 | 814 |
-| preset vctrl (V) | 0.795 | 0.853 | 0.816 |
-| pump code and current (uA) | 2, 15.5 | 3, 16.4 | 2, 19.2 |
-| f_c from Icp R Kvco / (2 pi N) (MHz) | 1.97 | 1.71 | 2.80 |
-| CPU time of the bench (min) | 16.6 | 15.4 | 21.6 |
-| CPU time in a second whole run (min) | 15.3 | 14.2 | 20.1 |
+| bandwidth_min_mhz | 2.077 | 1.785 | 2.524 |
+| bandwidth_max_mhz | 2.361 | 2.184 | 2.855 |
+| phase_margin_min_deg | 69.5 | 68.8 | 68.6 |
+| fc at N = 16 (MHz) | 2.361 | 2.020 | 2.602 |
+| phase margin at N = 16 (deg) | 69.5 | 69.5 | 68.9 |
+| band and code at N = 16 | 3, 6 | 2, 7 | 6, 6 |
+| lock_time_max_us | 16.92 | 17.04 | 16.52 |
+| lock_report_max_cycles | 26 | 26 | 26 |
+| lol_flag_max_cycles | 6 | 7 | 6 |
+| ref_spur_dbc | -92.5 | -99.0 | -99.0 |
+| ripple A1 (uV) | 3.19 | 1.90 | 1.45 |
+| bias poles, double pole fit (MHz) | 91.1 | 71.9 | 108.8 |
+| r_filter (kohm) | 18.04 | 21.61 | 15.07 |
+| c1 (pF) | 27.95 | 31.37 | 24.72 |
+| c2 (pF) | 0.613 | 0.685 | 0.548 |
+| t_rst (ps) | 272 | 347 | 206 |
+| t_window (ps) | 272 | 375 | 209 |
+| t_window early, late (ps) | 255, 288 | 352, 398 | 180, 238 |
+| t_div (ps) | 79.6 | 101.4 | 63.5 |
+| t_refrx (ps) | 101.8 | 124.1 | 85.3 |
+| vc_preset (V) | 0.875 | 0.847 | 0.898 |
+| duty_untrimmed (%) | 50.39 | 49.29 | 50.86 |
+| trim_step (%) | 0.414 | 0.802 | 0.230 |
+| trim_step_low (%) | 0.428 | 0.723 | 0.257 |
+| dcd_offset (%) | -1.09 | -1.94 | -0.51 |
 
-The loop locks at tt and ff_cold. At tt it settles within 100 ps after 0.76 us, and the worst error over the last 16 cycles, -99.6 ps, is just inside the window, because the static error of the detector and pump at the preset vctrl adds about -70 ps to the slow tail of the filter zero. At ss_hot the response undershoots to about -0.5 ns after the 1 ns step and then settles on the slow tail of the filter zero, so it is still 0.16 ns from the reference at the end of the run. The same undershoot, smaller, shows at tt (plot below). Two departures from the plan's loop budget are known and not yet measured for their effect on the margin. The ring's bias nodes carry 3.2 pF each, which puts a pole between vctrl and the ring, and the ring's gain is 0.65 to 0.80 of f per volt rather than the planned 0.35 to 0.45. Both are to be taken into the model, whose sampled-loop margin is not built yet (signoff/pending).
+### 9.5 Logic bench
+
+The logic bench (bench/logic/logic_bench.cpp, run by `sh bench/logic/run_logic.sh` and by `signoff sim signoff/argyle.toml logic`) closes the logic around the model with tests/cases/model_params_tt.txt. It runs every case on a new model, drives the register bus as software does, and counts a case as failed when any expectation or any model check fails. The cases are listed below.
+
+| Case | Stimulus | Expected |
+|---|---|---|
+| ready_n8 to ready_n16 | reset, ratio written | clk_ready within 4000 cycles with no fault or sticky bit, lock time at most 40 us, lock report at most 32 cycles, trim5 high for N = 8 to 11, duty within 1 % of 50 %, one ring release, no loss of lock over 200 quiet cycles |
+| band_fail | ring at half its speed | band_fail, no lock, pump off, ring left running, no restart |
+| split_mode | split mode forced at every release | mode_fault, no lock, exactly four releases, pump off |
+| ref_outage | reference stopped 5 us from lock | relock within 240 cycles without a ring restart, ref_lost set until clear_status |
+| frequency_step_up, frequency_step_down | 1 % ring frequency step from lock | lock flag falls within 8 cycles, lol set |
+| bad_ratio | RATIO written with 17 | RATIO keeps 16, bad_ratio set, the divider keeps 16 after a restart |
+| duty_fail | duty 7 % above its typed value | duty_fail, still locked, trim code 0 |
+| fixed_wrong_band | BAND 15 with auto_band 0 | lock_fail, no lock, one release and no restart |
+| status_after_outage | reference stopped 2 us from lock | STATUS reads after the return show no lock and show ref_lost |
+
+All 18 cases pass (failures = 0, model). With the same parameter file the model locks at N = 16 in 16.44 us, reports lock 26 cycles after the phase settles, and flags loss of lock 6 and 5 cycles after a +1 % and a -1 % step.
+
+## 10. Closed loop
+
+The loop bench (`signoff sim signoff/argyle.toml loop --corner C`, the command `python3 bench/argyle_bench.py loop` with every leaf in its cell list) takes the specification's two-run form. It first measures the blocks at the corner as the model bench does, then runs the settling run and the transistor run below.
+
+The settling run works at N = 16 with the oscillator and divider behavioural (bench/fixtures/oscillator.spice). The fixture is a phase integrator driven by vctrl through the bias poles measured at the corner, fitted to the tuning curve of the band measured at that corner, and it gives fb with the measured divider delay. refrx, pfd, lockwin, cp and lpf are transistors. The band is the one that the logic's search would choose at the preset level, the pump code is the table's for that band, and the run starts with vctrl where that band runs at 800 MHz and with a 1 ns phase error. The run has locked when every feedback edge of the last 16 cycles lies within 100 ps of its reference edge and none of those cycles slipped.
+
+The transistor run then takes the whole core (`spice/argyle_core.spice`) with the 200 fF load for ten reference cycles, started in lock at the final vctrl of the settling run. A pump-off run first measures the ring's frequency and moves vctrl by the measured gain, and a second finds the feedback edges. The reference edges of the closed run are placed 300 ps after the feedback edges at the detector. The run shows the right count when every feedback period holds N VCO periods, and the right sign when the error shrinks towards zero. locked is 1 when the settling run has locked and the transistor run shows both. Power is the mean supply power of the whole core over the ten cycles. step_error compares each run with the model's response to the same step, about a final error fitted to each run, and gives the larger difference as a share of the step.
+
+The figures of the loop bench are given below (settling run with the behavioural oscillator and divider, transistor run on the schematic).
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| locked | 1 | 1 | pending |
+| settled within 100 ps after (us) | 0.38 | 0.76 | pending |
+| final error of the settling run (ps) | -24.9 | -45.0 | pending |
+| transistor run, first and last error (ps) | -300.1, -67.4 | -302.1, -151.8 | pending |
+| power of the core with the 200 fF load (mW) | 4.94 | 4.31 | pending |
+| step_error_pct | 7.2 | 14.9 | pending |
+| step error of the settling run, transistor run (%) | 4.6, 7.2 | 5.1, 14.9 | pending |
+
+The core's own lock point at the detector inputs in the transistor run is about -74 ps at tt and -136 ps at ss_hot, against -24.9 and -45.0 ps in the settling run, where the feedback edge is behavioural. At ff_cold the operating point of the whole core dropped the initial condition on vctrl, so the decks now hold vctrl through the operating point with a bench switch that opens 0.5 ns later. The loop bench has not been rerun at ff_cold since, and lock_every_corner and model_agreement stand open there (doc/notes/loop-transistor-run.md).
+
+The lock transients at tt and ss_hot are plotted below, each with the model's response to the same step.
 
 ![Lock transient at tt](plots/lock_transient_tt.png)
 
-The plot is written by `make` from the tt run of the loop bench.
+![Lock transient at ss_hot](plots/lock_transient_ss_hot.png)
 
-### 8.1 Swap sequence
+The tt plot is written by `make` from the loop bench at tt, and the ss_hot plot by tools/plot_lock.py from the loop bench at ss_hot.
+
+### 10.1 Swap sequence
 
 The loop was first closed with behavioural fixtures for every leaf (`bench/fixtures/behavioural.spice`, a test fixture only), and the leaves were then swapped for their transistors one at a time. The loop locked after every swap of the second series. The record, with the failures met on the way, is in doc/notes/loop-swaps.md.
 
-## 9. Verification status
+## 11. Verification status
 
-CI (`.ci/run`) installs the Python packages, netlists every leaf, runs the tests of the phase-error measurement and of the schematics, and then runs `signoff run signoff/argyle.toml` whole, which simulates every bench at tt, ss_hot and ff_cold and the mismatch samples, and replants the divider fault. It prints `signoff/pending` and the time of each bench (`tools/bench_cpu.py`). The planted fault `tests/faults/div_swallow_bit.patch` wires the swallow gate of the divider to ratio1 instead of ratio0, which the divider row must catch.
+CI (`.ci/run`) installs make, patch, g++, Icarus and Verilator and the Python packages of requirements.txt, netlists every leaf, runs `make test`, and then runs `signoff run signoff/argyle.toml` whole. That run simulates every bench at tt, ss_hot and ff_cold with the mismatch samples and temperature and supply points that its rows ask for, runs the logic and reset benches once, and replants every fault. CI then prints each bench's time (`tools/bench_cpu.py`) and `signoff/pending`.
 
-The time of each bench in that run is given below. The times are CPU minutes where the bench measures them (loop) and otherwise the elapsed time of its single-threaded runs, which bounds the CPU time from above.
+### 11.1 Benches
 
-| Bench | Runs | Minutes |
+The benches of `signoff/argyle.toml` are listed below.
+
+| Bench | Kind | Rows |
 |---|---|---|
-| divider | 3 | 9.7 |
-| loop | 3 | 53.7 |
-| missref | 3 | 0.3 |
-| modechk | 3 | 2.7 |
-| pfdcp | 24 | 48.3 |
-| ring | 3 | 3.6 |
-| ring_drift | 3 | 0.8 |
-| start | 11 | 4.2 |
-| trim | 3 | 6.7 |
-| total | 56 | 130.0 |
+| ring | deck | range_low, range_high, band_overlap, band_reach |
+| bias_step | deck | bias_lag_typical, bias_lag_corners |
+| start | deck, 8 samples at tt | primary_mode, primary_mode_mismatch |
+| divider | deck | divider_ratios |
+| pfdcp | deck, 8 samples | static_phase_error, reset_pulse, lock_window_low, lock_window_high, pump_mismatch |
+| model | command | bandwidth_low, bandwidth_high, phase_margin, lock_time, lock_report, loss_of_lock, reference_spur |
+| loop | command | lock_typical, lock_every_corner, power, model_agreement |
+| missref | deck | missing_reference_drop, missing_reference_flag |
+| leak | deck, -40 and 125 C, 1.71 and 1.89 V | pump_leak |
+| ring_drift | deck | ring_drift |
+| modechk | deck | mode_order_fast, mode_order_slow |
+| reset | command, no corner | logic_reset |
+| logic | command, no corner | logic_bench |
+| trim | deck | trim_range_800, trim_range_400, trim_step_800, trim_step_400, trim_monotonic_800, trim_monotonic_400, clock_edges, duty_decision |
 
-The whole run took 36 minutes of wall time on 8 cores, with the divider fault replanted at every corner (198 s). The loop bench is within the plan's 20 CPU minutes at tt and ss_hot and over it at ff_cold (21.6 minutes, and 20.1 in a second whole run of the same commit), and the pfdcp bench, with its 24 mismatch samples and an operating point that needs ngspice's transient fallback at ff_cold, costs four times the plan's 12 minutes.
+The decks of `bench/figures.toml` (refrx, modechk_aperture, ring_tinv, ring_floor and preset) give datasheet figures only, hold no row and run outside CI (`make figures`). The tests cover the phase-error measurement, the loop analysis and the schematics, whose nets, sizes and parameters are compared device by device.
 
-The parts not built yet are the logic, the model, the jitter budget, the C bring-up code, the duty bench, the drawn ring, the flow, the other three faults, the crossing runs and the fine duty loop. Each stands in `signoff/pending`, with every row that is not met.
+### 11.2 Faults
+
+Each planted fault is a patch that the signoff run applies to a copy, and the named row must fail.
+
+| Fault | Change | Row that must fail |
+|---|---|---|
+| div_swallow_bit | the divider's swallow gate takes ratio1 in place of ratio0 | divider_ratios |
+| logic_ratio_bound | the RATIO range check takes 17 | logic_bench (case bad_ratio) |
+| lpf_c1_units | C1 has 4 units in place of 16, about 7 pF | phase_margin (bench model) |
+
+### 11.3 Bench times
+
+The time of each bench in CI's whole signoff run will be given here from that run. The times are CPU time for the command benches that measure it (cpu_s), and otherwise the elapsed time of single-threaded runs, which bounds the CPU time from above.
+
+### 11.4 Not built
+
+The parts below are not built yet, and each stands in `signoff/pending`:
+
+- the jitter budget from ISF kicks and .noise at bias points, which needs the drawn ring
+- the duty bench with the trim search at 800 MHz and at N = 8, every corner with mismatch
+- the stock OpenROAD flow for the logic at slow and fast corners with a 5 % derate
+- the C bring-up code under Verilator through DPI, with its failing band-search test
+- the ring core with its band banks drawn in Magic, extracted, judged in a configuration of kind analog and put back into the loop, and the layout fault
+- the model case of lock with the band chosen at one temperature extreme and held to the other
+- the crossing runs of each block's shortest bench
+- the fine duty-cycle loop from two ring phases
+- the five-microsecond reference-loss bench of cp, lpf, vbias, ring and div at ss_hot and ff_cold
+
+The rows open after three recorded attempts (lock_window_high) and the trim rows, which wait for the duty bench, stand there too, each with its best figure.
