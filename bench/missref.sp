@@ -3,7 +3,7 @@ missref: pump held off after a missing reference edge
 * missref.sp   missing reference edge bench
 * ---------------------------------------------------------------------------
 
-.param code=9
+.param code=8
 
 * supply and controls
 Vdd    vdd    0 {vdd}

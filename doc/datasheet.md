@@ -134,7 +134,7 @@ The pfdcp bench (`signoff sim signoff/argyle.toml pfdcp --corner C --samples 8`,
 
 The static phase error, the reset pulse, the smaller side of the window and the mismatch meet their limits. The static error is most negative at the low code and at vctrl 0.45 to 0.85 V, which points at an excess of up charge from the switch nodes at the dump offset. At ss_hot it comes within 2 ps of the limit. The larger side of the window exceeds 300 ps at ss_hot in every sample, after three recorded attempts (doc/notes/pfdcp-third-attempt.md). The window is set by the detector and the sampler alone, and the sampler's kit delay cells spread by 0.73 to 1.45 times over the corners, close to the factor of two between the window's limits.
 
-The missref bench (`signoff sim signoff/argyle.toml missref --corner C`, schematic) holds the loop at 0.85 V with the pump at code 9 into the filter and the ring bias, and withholds one reference edge with miss_arm high. vctrl falls by 13.8 mV at tt, 17.3 mV at ss_hot and 12.4 mV at ff_cold, averaged over the next reference period, and miss rises at every corner.
+The missref bench (`signoff sim signoff/argyle.toml missref --corner C`, schematic) holds the loop at 0.85 V with the pump at code 8, the highest of the pump table, into the filter and the ring bias, and withholds one reference edge with miss_arm high. vctrl falls by 12.5 mV at tt (13.8, 17.3 and 12.4 mV at tt, ss_hot and ff_cold at code 9), averaged over the next reference period, and miss rises at every corner.
 
 ## 5. Oscillator
 
