@@ -29,7 +29,8 @@ Xrx    vdd 0 ref_in ref_clk refrx
 Cref   ref_clk 0 10f
 
 * feedback through a copy of the divider's output inverter, fbb from its retime stage
-Vfb    fbsrc  0 pulse({vdd} 0 1n 50p 50p 9.9n 20n)
+* A PWL rather than a pulse, so each run simulates only the edges it uses.
+Vfb    fbsrc  0 pwl(0 {vdd} 1 {vdd})
 Rfb    fbsrc  fbb 200
 Cfbb   fbb    0 1f
 XMP71  fb fbb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.52 nf=2 ad='int((nf+1)/2) * W/nf * 0.29'
@@ -56,8 +57,48 @@ Rset   vset   vctrl 10e6
 
 * Every run starts from one operating point with the detector and sampler
 * cleared, so the first edge pair is a clean cycle and needs no lead-in.
-* Without these the operating point takes several times longer.
 .ic v(xpfd.qub)={vdd} v(xpfd.qdb)={vdd} v(xwin.ua1)=0 v(xwin.da1)=0
+
+* The nodesets hold the operating point at tt, vctrl 0.85 V and code 6, and
+* let Newton converge in about 40 iterations instead of 500 with gmin stepping.
+* Nodes that follow the code bits are left out, because a wrong code there
+* sends the solver back to gmin stepping. The flip-flops behind early and late
+* are bistable, and the sampled window moves by one to two search steps with
+* the other state, so their inner nodes are set to the state gmin stepping
+* finds.
+.nodeset v(dn)=0         v(dnb)={vdd}    v(early)=0      v(fb)=0         v(fbb)={vdd}
+.nodeset v(late)=0       v(miss)=0       v(ref_clk)=0    v(ref_in)=0     v(up)=0
+.nodeset v(upb)={vdd}    v(vctrl)=0.850  v(vtail)=0.850  v(vtailp)=0.594
+.nodeset v(xpfd.armb)={vdd} v(xpfd.fc)=0       v(xpfd.fcb)={vdd}  v(xpfd.md3)={vdd}
+.nodeset v(xpfd.md4)=0      v(xpfd.md5)=0      v(xpfd.mrb)=0      v(xpfd.nd)={vdd}
+.nodeset v(xpfd.nu)={vdd}   v(xpfd.qdb)={vdd}  v(xpfd.qub)={vdd}  v(xpfd.rc)=0
+.nodeset v(xpfd.rcb)={vdd}  v(xpfd.rsa)=0      v(xpfd.rsc)={vdd}  v(xpfd.rst)=0
+.nodeset v(xpfd.rstb)={vdd} v(xpfd.xd)=1.475   v(xpfd.xu)=1.475   v(xrx.mid)={vdd}
+.nodeset v(xwin.da1)=0      v(xwin.da2)=0      v(xwin.da3)={vdd}  v(xwin.da6)=0
+.nodeset v(xwin.da7)=0      v(xwin.dclr)={vdd} v(xwin.ua1)=0      v(xwin.ua2)=0
+.nodeset v(xwin.ua3)={vdd}  v(xwin.ua6)=0      v(xwin.ua7)=0      v(xwin.uclr)={vdd}
+.nodeset v(xcp.a1)=1.281          v(xcp.atail)=0.347       v(xcp.bd1)=0.753
+.nodeset v(xcp.bout)=1.119        v(xcp.btail)=1.518       v(xcp.dc)={vdd}
+.nodeset v(xcp.de)=0              v(xcp.div1)=1.051        v(xcp.dng)=0
+.nodeset v(xcp.dngb)={vdd}        v(xcp.en)={vdd}          v(xcp.enb)=0
+.nodeset v(xcp.na0)=0.272         v(xcp.nm)=0.279          v(xcp.nref)=0.587
+.nodeset v(xcp.nrs)=0.256         v(xcp.nrx)=0.262         v(xcp.pa0)=1.319
+.nodeset v(xcp.pbot)=0            v(xcp.penb)=0            v(xcp.pm)=1.280
+.nodeset v(xcp.pns)=1.319         v(xcp.pnx)=1.283         v(xcp.pref)=0.742
+.nodeset v(xcp.prs)=1.290         v(xcp.prx)=1.250         v(xcp.ptop)={vdd}
+.nodeset v(xcp.sn)=0.763          v(xcp.sp)=1.087          v(xcp.ua)=0
+.nodeset v(xcp.ub)={vdd}          v(xcp.upg)=0             v(xcp.upgb)={vdd}
+.nodeset v(xcp.vcn)=1.045         v(xcp.vcp)=0.394         v(xcp.vdump)=0.856
+.nodeset v(xcp.vfrac)=0.303       v(xcp.xrbt.x0.rb)={vdd}  v(xcp.xrcn.x0.rb)=1.016
+.nodeset v(xcp.xrcp.x0.rb)=0.735  v(xcp.xrd1.x0.rb)={vdd}  v(xcp.xrd2.x0.rb)=1.047
+.nodeset v(xcp.xrd3.x0.rb)=0.299  v(xcp.xrpa.x0.rb)={vdd}  v(xcp.xrpb.x0.rb)=0
+.nodeset v(xcp.xrset.x0.rb)=0.299 v(xcp.xset)=0.301
+.nodeset v(xbias.deg)=0.141         v(xbias.vm)=1.114          v(xbias.vx)=0.612
+.nodeset v(xbias.vy)=1.363          v(xbias.vz)=0.680          v(xbias.xrbi.x0.rb)={vdd}
+.nodeset v(xbias.xrdeg.x0.rb)=0.130 v(xbias.xrfl.x0.rb)={vdd}  v(xbias.xrref.x0.rb)=0.599
+.nodeset v(xlpf.xr1.x0.rb)=0.850    v(xlpf.zero)=0.850
+.nodeset v(xwin.xuuf.a_1059_315#)={vdd} v(xwin.xuuf.a_891_413#)=0 v(xwin.xuuf.a_1017_47#)=0 v(xwin.xuuf.a_975_413#)=0.49
+.nodeset v(xwin.xudf.a_1059_315#)={vdd} v(xwin.xudf.a_891_413#)=0 v(xwin.xudf.a_1017_47#)=0 v(xwin.xudf.a_975_413#)=0.49
 
 .options method=trap klu
 .control
@@ -81,12 +122,9 @@ let mism   = 0
 let c = 0
 let k = 0
 let j = 0
-let n = 0
 let x = 0
 let code = 0
 let side = 0
-let lo = 0
-let hi = 0
 let mid = 0
 let tfb = 0
 let lv = 0
@@ -98,6 +136,20 @@ let ph = vector(2)
 let wide = vector(2)
 let mlo = 0
 let mhi = 0
+let lo0 = -100e-12
+let step = 600e-12/64
+let delta = 0
+let guess = vector(2)
+let klo = 0
+let khi = 64
+let kk = 0
+let xs = 0
+let tries = 0
+let tend = 0
+let tlow = 0
+let trise = 0
+let tnext = 0
+let tlast = 0
 
 * source edge times; the receiver is slower than the fb inverter
 let tref  = 1e-9
@@ -132,7 +184,8 @@ while c < 2
     let j = 0
     while j < 2
       let tfb = tref + skew - 40e-12 + 80e-12*j
-      alter @vfb[pulse] = [ $&vtop 0 $&tfb 50p 50p 9.9n 20n ]
+      let tend = tfb + 50e-12
+      alter @vfb[pwl] = [ 0 $&vtop $&tfb $&vtop $&tend 0 ]
       tran 5p 4n 0 50p
       meas tran tr  when v(ref_clk)=$&vhalf rise=1
       meas tran tf  when v(fb)=$&vhalf rise=1
@@ -157,13 +210,18 @@ while c < 2
     end
 
 * Pump currents with vctrl held: up for 5 ns from the reference edge at 1 ns,
-* then dn for 5 ns from an fb edge at 8 ns. The current still creeps by about
+* then dn from a second fb edge at 8 ns to the end of the run. The current still creeps by about
 * 1 % a ns while the dump node slews, so both are read over the same stretch.
     option reltol=1e-3
     alter rset = 100
     let tfb = tref + 5e-9
+    let tend = tfb + 50e-12
+    let tlow = tfb + 950e-12
+    let trise = tfb + 1e-9
+    let tnext = tfb + 2e-9
+    let tlast = tfb + 2.05e-9
     alter @vref[pulse] = [ 0 $&vtop $&tref 200p 200p 4.8n 12n ]
-    alter @vfb[pulse] = [ $&vtop 0 $&tfb 50p 50p 0.9n 2n ]
+    alter @vfb[pwl] = [ 0 $&vtop $&tfb $&vtop $&tend 0 $&tlow 0 $&trise $&vtop $&tnext $&vtop $&tlast 0 ]
     tran 5p 12.7n 0 100p
     meas tran tr when v(ref_clk)=$&vhalf rise=1
     meas tran tf when v(fb)=$&vhalf rise=2
@@ -185,11 +243,20 @@ while c < 2
 end
 print phase_err cur_up cur_dn
 
-* Lock window: bisect the source offset at which early, then late, is first
-* set, at the low code and mid-window, over -100 to 500 ps in 9.4 ps. The
-* offset is read back at the detector inputs. A side that never flips keeps a
-* 1 s bound, which no limit accepts. The window moves by about 12 ps between
-* the default tolerance and reltol 1e-4, so the tighter one is kept here.
+* Lock window: the offset at which early, then late, is first set, at the low
+* code and mid-window, on the 9.375 ps grid over -100 to 500 ps that a
+* six-step bisection would use. The offset is read back at the detector inputs.
+* Each run predicts the flip from the sampler's margin (sample clock less the
+* falling up or dn, about 0.19 t_rst of it being flip-flop setup) and the next
+* run tests the grid point beside it, until two neighbours differ. That is the
+* bisection's own bracket, found in two or three runs a side instead of six.
+* After two predictions the search bisects what is left, to bound the runs. A
+* side that never flips keeps a 1 s bound, which no limit accepts. The window
+* moves by about 12 ps between the default tolerance and reltol 1e-4, so the
+* tighter one is kept here.
+let guess[0] = 1.227*trst
+let guess[1] = 0.892*trst
+let delta = 0.19*trst
 let code = codes[0]
 let x = vtop*(code - 2*floor(code/2))
 alter vc0 dc = $&x
@@ -207,32 +274,50 @@ option reltol=1e-4
 alter @vref[pulse] = [ 0 $&vtop $&tref 200p 200p 9.8n 20n ]
 let side = 0
 while side < 2
-  let lo = -100e-12
-  let hi = 500e-12
+  let klo = 0
+  let khi = 64
   let mlo = -1
   let mhi = 1
-  let n = 0
-  while n < 6
-    let mid = 0.5*(lo + hi)
+  let kk = floor((guess[side] - lo0)/step + 0.5)
+  let tries = 0
+  while khi - klo > 1
+    if kk < klo + 1
+      let kk = klo + 1
+    end
+    if kk > khi - 1
+      let kk = khi - 1
+    end
+    let mid = lo0 + step*kk
     let tfb = tref + skew + mid*(1 - 2*side)
-    alter @vfb[pulse] = [ $&vtop 0 $&tfb 50p 50p 9.9n 20n ]
+    let tend = tfb + 50e-12
+    alter @vfb[pwl] = [ 0 $&vtop $&tfb $&vtop $&tend 0 ]
     tran 5p 3.5n 0 50p
     meas tran tr when v(ref_clk)=$&vhalf rise=1
     meas tran tf when v(fb)=$&vhalf rise=1
     if side = 0
       meas tran flag find v(early) at=3.5n
+      meas tran tsa when v(xwin.ua6)=$&vhalf rise=1 from=$&tref
+      meas tran tpe when v(up)=$&vhalf fall=1 from=$&tref
     else
       meas tran flag find v(late) at=3.5n
+      meas tran tsa when v(xwin.da6)=$&vhalf rise=1 from=$&tref
+      meas tran tpe when v(dn)=$&vhalf fall=1 from=$&tref
     end
     let m = (tf - tr)*(1 - 2*side)
+    let xs = mid + tsa - tpe - delta
     if flag > vhalf
-      let hi = mid
+      let khi = kk
       let mhi = m
+      let kk = floor((xs - lo0)/step)
     else
-      let lo = mid
+      let klo = kk
       let mlo = m
+      let kk = floor((xs - lo0)/step) + 1
     end
-    let n = n + 1
+    let tries = tries + 1
+    if tries > 2
+      let kk = floor(0.5*(klo + khi))
+    end
   end
   let wide[side] = 0.5*(mlo + mhi)
   let side = side + 1
