@@ -47,6 +47,7 @@ STEP_BAND      = 8
 STEP_SIZE      = 0.04
 STEP_SETTLE    = 120e-9
 STEP_WATCH     = 40e-9
+SEARCH_COUNT   = 5.5e-9
 RING_STEP      = 25e-12
 EDGE           = 50e-12
 
@@ -60,13 +61,14 @@ WINDOW_SKEW    = 150e-12
 WINDOW_PERIOD  = 4e-9
 SPUR_OFFSET    = 40e-12
 
-SETTLE_CYCLES  = 100
+SETTLE_MAX     = 120
+SETTLE_BATCH   = 4
 SETTLE_ERROR   = 1e-9
 SETTLE_STEP    = 100e-12
 TRAN_CYCLES    = 10
 TRAN_ERROR     = 300e-12
-OPEN_SPAN      = 52e-9
-OPEN_SETTLED   = 30e-9
+OPEN_SPAN      = 35e-9
+OPEN_SETTLED   = 25e-9
 
 
 class BenchError(RuntimeError):
@@ -110,7 +112,9 @@ class Runner:
             raise BenchError(f"cp code ports {self.code_bits} are not icp0 upwards")
         self.core_ports = subckt(CORE.read_text(), "argyle_core")[0]
 
-    def run(self, name, body):
+    def run(self, name, body, may_fail=None):
+        """may_fail: a pattern of ngspice error lines that the deck's own
+        control script handles, such as a measure that may find no edge."""
         deck = self.folder / f"{name}.sp"
         deck.write_text(f"argyle bench: {name}\n.include {self.header}\n.include {self.cells}\n{body}\n.end\n")
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -119,7 +123,8 @@ class Runner:
         self.cpu += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
         text = done.stdout + done.stderr
         (self.folder / f"{name}.log").write_text(text)
-        if done.returncode != 0 or re.search(r"(?im)^\s*error\b|simulation\(s\) aborted|timestep too small", text):
+        checked = re.sub(may_fail, "", text) if may_fail else text
+        if done.returncode != 0 or re.search(r"(?im)^\s*error\b|simulation\(s\) aborted|timestep too small", checked):
             raise BenchError(f"ngspice failed in {name}; see {name}.log")
         return text
 
@@ -253,6 +258,138 @@ def measure_tuning(runner, vdd):
     except la.AnalysisError as error:
         raise BenchError(f"bias step: {error}") from None
     return la.BandTable(CONTROL_POINTS, rows), poles
+
+
+def search_deck(runner, vdd, preset, save):
+    """The loop bench's tuning run. The search's bands at the preset level and
+    the kept band's curve are chosen inside the run: ngspice pauses at the end
+    of each count, counts ph0 and switches band and level before it resumes."""
+    step_time = RELEASE + STEP_SETTLE
+    high = VCTRL_MID + STEP_SIZE / 2
+    target = LOCK_RATIO * F_REF
+    first = max(step_time + STEP_WATCH + LEVEL_SETTLE, FIRST_COUNT)
+    longest = (first + 5 * (POINT_SETTLE + SEARCH_COUNT + 1e-9)
+               + sum(LEVEL_SETTLE + POINT_SETTLE + count + 1e-9 for count in POINT_COUNT))
+    bits = "\n".join(f"Vband{bit} band{bit} 0 dc {vdd * (STEP_BAND >> bit & 1)}" for bit in range(4))
+    lines = []
+
+    def pause_at(stop):
+        lines.extend(["delete all", f"let close_at = {stop}", "stop when time > $&close_at", "resume",
+                      "let now = time[length(time) - 1]"])
+
+    def count(name):
+        lines.extend([f"meas tran {name}_a when v(ph0)={vdd / 2} rise=1 td=$&open_at",
+                      f"meas tran {name}_b when v(ph0)={vdd / 2} rise=2 td=$&open_at",
+                      f"meas tran {name}_c when v(ph0)={vdd / 2} rise=last from=$&open_at to=$&close_at",
+                      f"let periods = floor(({name}_c - {name}_a) / ({name}_b - {name}_a) + 0.5)",
+                      f"let {name} = periods / ({name}_c - {name}_a)"])
+
+    def switch(band, level):
+        lines.append(f"let band = {band}")
+        for bit in range(4):
+            lines.extend([f"let level = {vdd} * (floor(band / {2 ** bit}) - 2 * floor(band / {2 ** (bit + 1)}))",
+                          f"alter vband{bit} dc = $&level"])
+        lines.extend([f"let level = {level} - {high}", "alter vlevel dc = $&level"])
+
+    # bias step, then the preset level on the middle band
+    lines += [f"let close_at = {step_time + STEP_WATCH}", "stop when time > $&close_at",
+              f"tran 5p {longest:.5e} 0 {RING_STEP:.4e}", "let now = time[length(time) - 1]"]
+    switch(STEP_BAND, preset)
+    lines += [f"let open_at = {first}", f"let close_at = open_at + {SEARCH_COUNT}"]
+    pause_at("$&close_at")
+
+    # band search
+    lines += [f"let step = {la.SEARCH_MID // 2}"]
+    for index in range(5):
+        count(f"f{index}")
+        lines.append(f'echo "search {index} band $&band start $&open_at stop $&close_at f $&f{index}"')
+        if index < 3:
+            lines += [f"if f{index} > {target}", "let band = band + step", "else", "let band = band - step",
+                      "end", "let step = step / 2"]
+        elif index == 3:
+            lines += ["let kept = band", f"if f3 > {target}", "let band = band + 1", "else", "let band = band - 1",
+                      "end", f"if band < 0 | band > {la.BANDS - 1}", "let band = kept", "end"]
+        else:
+            lines += [f"if abs(f4 - {target}) < abs(f3 - {target})", "let kept = band", "end"]
+        if index < 4:
+            switch("$&band", preset)
+            lines += [f"let open_at = now + {POINT_SETTLE}", f"let close_at = open_at + {SEARCH_COUNT}"]
+            pause_at("$&close_at")
+
+    # kept band over the control points
+    lines.append('echo "kept $&kept"')
+    for index, vctrl in enumerate(CONTROL_POINTS):
+        switch("$&kept", vctrl)
+        lines += [f"let open_at = now + {LEVEL_SETTLE + POINT_SETTLE}",
+                  f"let close_at = open_at + {POINT_COUNT[index]} * (0.4 + 0.6 * kept / {la.BANDS - 1})"]
+        pause_at("$&close_at")
+        lines.append(f'echo "curve {index} band $&kept start $&open_at stop $&close_at"')
+    control = "\n".join(lines)
+    return f"""Vdd vdd 0 {vdd}
+Vstep vstep 0 pwl(0 {VCTRL_MID - STEP_SIZE / 2} {step_time:.4e} {VCTRL_MID - STEP_SIZE / 2} {step_time + EDGE:.4e} {high})
+Vlevel vctrl vstep dc 0
+{bits}
+Ven ring_en 0 pwl(0 0 {RELEASE:.4e} 0 {RELEASE + EDGE:.4e} {vdd})
+Vrst ring_rst 0 pwl(0 {vdd} {RELEASE:.4e} {vdd} {RELEASE + EDGE:.4e} 0)
+{instance('xvbias', 'vbias', runner.ports['vbias'], {'vss': '0'})}
+{instance('xring', 'ring', runner.ports['ring'], {'vss': '0'})}
+{instance('xmodechk', 'modechk', runner.ports['modechk'], {'vss': '0', 'tclk': 'ph0', 'ta': 'ph5', 'tb': 'ph4'})}
+{instance('xrestore', 'restore', runner.ports['restore'], {'vss': '0', 'ph_a': 'ph3', 'ph_b': 'ph8'})}
+Cdiv vco_div 0 {DIV_INPUT}
+Cobuf vco_out 0 {OBUF_INPUT}
+.options method=trap klu
+.control
+{SAVE}
+{control}
+wrdata {save} {' '.join(f'v(ph{tap})' for tap in range(9))}
+.endc""", step_time
+
+
+def tap_frequency(taps, start, finish, what):
+    periods = []
+    for tap in taps:
+        inside = [edge for edge in tap if start <= edge <= finish]
+        periods += [b - a for a, b in zip(inside, inside[1:])]
+    if not periods:
+        raise BenchError(f"no whole period of {what}")
+    return 1 / float(np.mean(periods))
+
+
+def measure_search(runner, vdd, preset):
+    """The bands that the search counts at the preset level, the kept band's
+    curve and the bias poles, from one run."""
+    save = runner.folder / "search.txt"
+    deck, step_time = search_deck(runner, vdd, preset, save)
+    text = runner.run("search", deck)
+    number = r"([-+0-9.eE]+)"
+    counted = re.findall(rf"(?m)^search (\d) band {number} start {number} stop {number} f {number}", text)
+    curve = re.findall(rf"(?m)^curve (\d) band {number} start {number} stop {number}", text)
+    kept = re.search(rf"(?m)^kept {number}", text)
+    if len(counted) != 5 or len(curve) != len(CONTROL_POINTS) or not kept:
+        raise BenchError(f"search run: {len(counted)} counts and {len(curve)} curve points reported, not 5 and "
+                         f"{len(CONTROL_POINTS)}")
+    columns = read_columns(save)
+    taps = [edges(columns, f"v(ph{tap})", vdd) for tap in range(9)]
+
+    # Every count is taken again from all nine taps, and the search is run
+    # again on those figures; the run's own ph0 count only chose the path.
+    found = {}
+    for index, band, start, finish, _ in counted:
+        band = int(float(band))
+        found[band] = tap_frequency(taps, float(start), float(finish), f"band {band} at the preset level")
+    try:
+        band, count_error, visited = la.search_path(lambda band: found[band], LOCK_RATIO)
+    except KeyError as missing:
+        raise BenchError(f"the search needs band {missing}, which the run did not count") from None
+    if band != int(float(kept[1])) or [int(float(row[1])) for row in counted[:len(visited)]] != visited:
+        raise BenchError(f"the run kept band {kept[1]} by its own counts, the bench's search band {band}")
+    row = [tap_frequency(taps, float(start), float(finish), f"band {band} at {CONTROL_POINTS[int(index)]} V")
+           for index, _, start, finish in curve]
+    try:
+        poles = la.fit_bias_poles(taps[0], step_time, step_time + STEP_WATCH)
+    except la.AnalysisError as error:
+        raise BenchError(f"bias step: {error}") from None
+    return la.BandTable(CONTROL_POINTS, {band: row}), poles, found, count_error
 
 
 # -----------------------------------------------------------------------------
@@ -626,6 +763,31 @@ def measure(runner, vdd, corner):
     return params, table, extra
 
 
+def measure_loop(runner, vdd, corner):
+    """The parameter file with the bands that the loop uses: the search's
+    counts at the preset level and the kept band's curve."""
+    r_filter, c1, c2, preset = measure_filter(runner, vdd)
+    table, poles, searched, count_error = measure_search(runner, vdd, preset)
+    up, down = measure_pump(runner, vdd)
+    reset, early, late, receiver = measure_detector(runner, vdd)
+    divider = measure_divider(runner, vdd)
+    output = measure_output(runner, vdd)
+    params = {"corner": corner, "vdd": vdd, "f_ref": F_REF, "vctrl_points": CONTROL_POINTS}
+    for band, row in table.rows.items():
+        params[f"band_f_{band}"] = row
+    params["bias_poles_hz"] = poles
+    for code, current in enumerate(up):
+        params[f"icp_up_{code}"] = current
+    for code, current in enumerate(down):
+        params[f"icp_dn_{code}"] = current
+    params.update({"r_filter": r_filter, "c1": c1, "c2": c2, "t_rst": reset, "t_window": (early + late) / 2,
+                   "t_div": divider, "t_refrx": receiver, "vc_preset": preset, **output, "split_ratio": 1.4})
+    residual = 1 - la.pole_response([LEVEL_SETTLE], [2 * math.pi * pole for pole in poles])[0]
+    extra = {"t_window_early": early, "t_window_late": late, "tuning_settle_residual_pct": 100 * residual,
+             **{f"search_f{band}_mhz": frequency / 1e6 for band, frequency in searched.items()}}
+    return params, table, extra, count_error
+
+
 def print_params(params, extra):
     for name, value in list(params.items()) + list(extra.items()):
         if isinstance(value, str):
@@ -806,7 +968,7 @@ def settle_deck(runner, vdd, params, table, band, code, vctrl, save):
     c0 = LOCK_RATIO * F_REF
     poles = list(params["bias_poles_hz"]) + [1e9] * (2 - len(params["bias_poles_hz"]))
     first = 5e-9
-    ref_edges = [first + index * PERIOD for index in range(SETTLE_CYCLES + 1)]
+    ref_edges = [first + index * PERIOD for index in range(SETTLE_MAX + 1)]
     arrival = first + 100e-12 + params["t_refrx"] + SETTLE_ERROR
     lead = (F_REF * (arrival - params["t_div"])) % 1
     stop = ref_edges[-1] + 2e-9
@@ -829,23 +991,62 @@ Cfb fb 0 {PFD_INPUT}
 .options method=trap klu
 .control
 {SAVE}
+let cycle = 0
+let held = 0
+let judged = {pe.LOCK_CYCLES}
+let close_at = {first} + (judged + 0.5) * {PERIOD}
+stop when time > $&close_at
 tran 5p {stop:.5e} 0 {SETTLE_STEP:.4e}
+while cycle < {SETTLE_MAX}
+  while cycle < judged
+    let cycle = cycle + 1
+    let ref_at = 0
+    let fb_at = 1
+    meas tran ref_at when v(ref_clk)={vdd / 2} rise=$&cycle
+    let low = ref_at - {PERIOD / 2}
+    meas tran fb_at when v(fb)={vdd / 2} rise=1 td=$&low
+    if abs(fb_at - ref_at) <= {pe.LOCK_WINDOW}
+      let held = held + 1
+    else
+      let held = 0
+    end
+  end
+  if held >= {pe.LOCK_CYCLES}
+    break
+  end
+  let judged = judged + {SETTLE_BATCH}
+  delete all
+  let close_at = {first} + (judged + 0.5) * {PERIOD}
+  stop when time > $&close_at
+  resume
+end
+echo "settle_stop $&cycle"
 wrdata {save} v(ref_clk) v(fb) v(vctrl)
 .endc"""
 
 
 def settling_run(runner, vdd, params, table, band, code, vctrl):
+    # ngspice pauses every SETTLE_BATCH reference cycles, counts the cycles in
+    # a row inside the lock window, and ends the run at 16 of them or at
+    # SETTLE_MAX.
     save = runner.folder / "settle.txt"
-    runner.run("settle", settle_deck(runner, vdd, params, table, band, code, vctrl, save))
+    text = runner.run("settle", settle_deck(runner, vdd, params, table, band, code, vctrl, save),
+                      may_fail=r"(?m)^Error: measure\s+fb_at\s+when\(WHEN\) : out of interval\n")
     columns = read_columns(save)
     ref, fb = edges(columns, "v(ref_clk)", vdd), edges(columns, "v(fb)", vdd)
     cycles = pe.cycle_errors(ref, fb, PERIOD)
     verdict = pe.lock_verdict(cycles)
-    settled = next((edge - cycles[0][0] for index, (edge, _) in enumerate(cycles)
-                    if all(error is not None and abs(error) <= pe.LOCK_WINDOW for _, error in cycles[index:])), None)
+    first = next((index for index in range(len(cycles))
+                  if all(error is not None and abs(error) <= pe.LOCK_WINDOW for _, error in cycles[index:])), None)
+    stopped = re.search(r"(?m)^settle_stop (\S+)", text)
+    if not stopped:
+        raise BenchError("the settling run did not report where it stopped")
+    if int(float(stopped[1])) < SETTLE_MAX and not verdict["locked"]:
+        raise BenchError(f"the settling run stopped at cycle {stopped[1]} as locked, the bench's verdict differs")
     times = columns["time"]
     tail = times >= ref[-1] - pe.LOCK_CYCLES * PERIOD
-    return {"cycles": cycles, "verdict": verdict, "settled": settled,
+    return {"cycles": cycles, "verdict": verdict,
+            "settled": cycles[first][0] - cycles[0][0] if first is not None else None,
             "vctrl_final": float(np.mean(columns["v(vctrl)"][tail]))}
 
 
@@ -889,11 +1090,30 @@ wrdata {save} v(xcore.ref_clk) v(fb) v(xcore.vco_div) v(vctrl) i(vdd)
 .endc"""
 
 
+def next_feedback(feedback, clocks):
+    """The first feedback edge after OPEN_SETTLED, as a one-item list. A short
+    pump-off run may end before it, so it is placed LOCK_RATIO clock edges
+    after the last feedback edge, at that edge's delay from its clock, with
+    clock edges beyond the run at the settled period."""
+    late = [edge for edge in feedback if edge > OPEN_SETTLED]
+    if late:
+        return late[:1]
+    settled = [edge for edge in clocks if edge > OPEN_SETTLED]
+    if not feedback or len(settled) < 4:
+        raise BenchError("the pump-off run holds no feedback edge or too few clock edges after the bias settled")
+    anchor = max(index for index, edge in enumerate(clocks) if edge < feedback[-1])
+    delay = feedback[-1] - clocks[anchor]
+    period = (settled[-1] - settled[0]) / (len(settled) - 1)
+    index = anchor + LOCK_RATIO
+    clock_edge = clocks[index] if index < len(clocks) else clocks[-1] + (index - len(clocks) + 1) * period
+    return [clock_edge + delay]
+
+
 def transistor_run(runner, vdd, band, code, vctrl, kvco, receiver):
-    # The tuning sweep counts each band soon after it is switched in, while its
-    # plates still settle, so the core's ring runs a little off the lock
-    # frequency at the settled vctrl. A first pump-off run measures it, and
-    # vctrl is moved by the measured gain before the second.
+    # The core's ring is counted soon after its release, while its plates
+    # still settle, so it runs a little off the curve that the search run
+    # measured from 200 ns on. A first pump-off run measures it, and vctrl is
+    # moved by the measured gain before the second.
     save = runner.folder / "open_first.txt"
     runner.run("open_first", core_deck(runner, vdd, band, code, vctrl, [], OPEN_SPAN + 1e-9, OPEN_SPAN, save))
     clocks = [edge for edge in edges(read_columns(save), "v(xcore.vco_div)", vdd) if edge > OPEN_SETTLED]
@@ -906,15 +1126,15 @@ def transistor_run(runner, vdd, band, code, vctrl, kvco, receiver):
     save = runner.folder / "open.txt"
     runner.run("open", core_deck(runner, vdd, band, code, vctrl, [], OPEN_SPAN + 1e-9, OPEN_SPAN, save))
     columns = read_columns(save)
-    feedback = [edge for edge in edges(columns, "v(fb)", vdd) if edge > OPEN_SETTLED]
-    if not feedback:
-        raise BenchError("no feedback edge after the bias settled in the pump-off run")
+    preamble = edges(columns, "v(fb)", vdd)
+    clocks = edges(columns, "v(xcore.vco_div)", vdd)
+    feedback = next_feedback(preamble, clocks)
 
     # Reference edges TRAN_ERROR after each feedback edge, at the detector. A
     # reference edge also follows every earlier feedback edge, while the pump
     # is off, so that dn is not left waiting for its pair at pump-on.
     start = feedback[0] + TRAN_ERROR - receiver - 100e-12
-    earlier = [edge + 2e-9 - receiver for edge in edges(columns, "v(fb)", vdd) if edge < feedback[0] - PERIOD / 2]
+    earlier = [edge + 2e-9 - receiver for edge in preamble if edge < feedback[0] - PERIOD / 2]
     ref_edges = [start + index * PERIOD for index in range(TRAN_CYCLES + 1)]
     pump_on = start - 2e-9
     stop = ref_edges[-1] + 1e-9
@@ -947,19 +1167,24 @@ def show(figures):
 
 
 def bench_loop(runner, vdd, corner):
-    params, table, extra = measure(runner, vdd, corner)
+    params, table, extra, count_error = measure_loop(runner, vdd, corner)
     params_path = runner.folder / "params.txt"
     la.write_params(params_path, params, corner)
     print_params(params, extra)
     codes = la.pump_table(PUMP_TABLE)
-    band, code, vctrl, kvco, icp, _ = lock_setup(params, table, codes, LOCK_RATIO)
+    band = next(iter(table.rows))
+    code = codes[band]
+    vctrl = table.control_for(band, LOCK_RATIO * F_REF)
+    kvco = table.slope(band, vctrl)
+    icp = (params[f"icp_up_{code}"] + params[f"icp_dn_{code}"]) / 2
     show({"band": band, "icp_code": code, "icp_ua": icp * 1e6, "kvco_mhz_per_v": kvco / 1e6, "vctrl_lock_v": vctrl,
-          "fc_mhz": icp * params["r_filter"] * kvco / (2 * math.pi * LOCK_RATIO) / 1e6})
+          "fc_mhz": icp * params["r_filter"] * kvco / (2 * math.pi * LOCK_RATIO) / 1e6,
+          "search_count_error": count_error})
 
     # settling run, oscillator behavioural
     settle = settling_run(runner, vdd, params, table, band, code, vctrl)
     verdict = settle["verdict"]
-    show({"settle_locked": verdict["locked"],
+    show({"settle_locked": verdict["locked"], "settle_cycles": len(settle["cycles"]),
           "settle_us": settle["settled"] * 1e6 if settle["settled"] is not None else float("nan"),
           "settle_final_ps": verdict["final_error"] * 1e12 if verdict["final_error"] is not None else float("nan"),
           "vctrl_settled_v": settle["vctrl_final"]})

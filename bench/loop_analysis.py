@@ -31,28 +31,39 @@ def _positive(name, value):
 # Band curves
 # -----------------------------------------------------------------------------
 class BandTable:
-    """Each band's measured frequency over the control points, as a spline."""
+    """Each band's measured frequency over the control points, as a spline.
+    Rows are a list of every band or a dict of the bands that were measured."""
 
     def __init__(self, points, rows):
         self.points = [float(point) for point in points]
         if len(self.points) < 3 or any(b <= a for a, b in zip(self.points, self.points[1:])):
             raise AnalysisError(f"control points {points!r} are not three or more rising values")
-        if len(rows) != BANDS:
+        if isinstance(rows, dict):
+            if not rows or any(band not in range(BANDS) for band in rows):
+                raise AnalysisError(f"bands {sorted(rows)} are not a selection of 0 to {BANDS - 1}")
+        elif len(rows) != BANDS:
             raise AnalysisError(f"{len(rows)} bands in the table, not {BANDS}")
-        self.rows = []
-        for band, row in enumerate(rows):
+        else:
+            rows = dict(enumerate(rows))
+        self.rows, self.splines = {}, {}
+        for band, row in sorted(rows.items()):
             if len(row) != len(self.points):
                 raise AnalysisError(f"band {band} has {len(row)} values for {len(self.points)} points")
             for value in row:
                 _positive(f"band {band} frequency", value)
-            self.rows.append([float(value) for value in row])
-        self.splines = [CubicSpline(self.points, row, bc_type="natural") for row in self.rows]
+            self.rows[band] = [float(value) for value in row]
+            self.splines[band] = CubicSpline(self.points, self.rows[band], bc_type="natural")
+
+    def spline(self, band):
+        if band not in self.splines:
+            raise AnalysisError(f"band {band} was not measured")
+        return self.splines[band]
 
     def frequency(self, band, vctrl):
-        return float(self.splines[band](vctrl))
+        return float(self.spline(band)(vctrl))
 
     def slope(self, band, vctrl):
-        return float(self.splines[band](vctrl, 1))
+        return float(self.spline(band)(vctrl, 1))
 
     def control_for(self, band, target):
         """The control voltage at which the band runs at target."""
@@ -78,20 +89,33 @@ def band_search(frequencies, ratio, f_ref=F_REF):
         raise AnalysisError(f"{len(frequencies)} band frequencies, not {BANDS}")
     for band, value in enumerate(frequencies):
         _positive(f"band {band} frequency", value)
+    band, count_error, _ = search_path(lambda band: frequencies[band], ratio, f_ref)
+    return band, count_error
+
+
+def search_path(frequency, ratio, f_ref=F_REF):
+    """The same search with frequency(band) asked only for the bands that it
+    counts. Returns (band, count error at W = 128, bands in the order counted)."""
+    visited = []
+
+    def count(band, window):
+        if band not in visited:
+            visited.append(band)
+        return expected_count(_positive(f"band {band} frequency", frequency(band)), ratio, window, f_ref)
 
     band, step = SEARCH_MID, SEARCH_MID // 2
     for window in (64, 64, 64):
-        fast = expected_count(frequencies[band], ratio, window, f_ref) > window
+        fast = count(band, window) > window
         band += step if fast else -step
         step //= 2
-    fast = expected_count(frequencies[band], ratio, 128, f_ref) > 128
+    fast = count(band, 128) > 128
     best = band
     other = band + 1 if fast else band - 1
     if 0 <= other < BANDS:
-        near = abs(expected_count(frequencies[band], ratio, 128, f_ref) - 128)
-        if abs(expected_count(frequencies[other], ratio, 128, f_ref) - 128) < near:
+        near = abs(count(band, 128) - 128)
+        if abs(count(other, 128) - 128) < near:
             best = other
-    return best, expected_count(frequencies[best], ratio, 128, f_ref) - 128
+    return best, count(best, 128) - 128, visited
 
 
 # -----------------------------------------------------------------------------

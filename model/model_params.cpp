@@ -4,6 +4,7 @@
 #include "model_params.h"
 
 #include <cerrno>
+#include <cmath>
 #include <cstdio>
 #include <cstdlib>
 #include <fstream>
@@ -23,6 +24,23 @@ struct Required {
     size_t count;
 };
 
+std::string band_name(int band) { return "band_f_" + std::to_string(band); }
+
+bool is_band_name(const std::string& name)
+{
+    for (int band = 0; band < 16; ++band)
+        if (name == band_name(band)) return true;
+    return false;
+}
+
+// value of a +name=value argument, empty when not given
+std::string plus_argument(const std::string& name)
+{
+    std::string match = Verilated::commandArgsPlusMatch((name + "=").c_str());
+    std::string prefix = "+" + name + "=";
+    return match.compare(0, prefix.size(), prefix) == 0 ? match.substr(prefix.size()) : std::string();
+}
+
 std::vector<Required> required_names(size_t points)
 {
     std::vector<Required> names = {
@@ -33,7 +51,7 @@ std::vector<Required> required_names(size_t points)
         {"dcd_offset", 1},     {"split_ratio", 1},
     };
     for (int band = 0; band < 16; ++band)
-        names.push_back({"band_f_" + std::to_string(band), points});
+        names.push_back({band_name(band), points});
     for (int code = 0; code < 32; ++code) {
         names.push_back({"icp_up_" + std::to_string(code), 1});
         names.push_back({"icp_dn_" + std::to_string(code), 1});
@@ -131,9 +149,26 @@ bool load_params(const std::string& path, ModelParams& params)
         good = false;
     }
     size_t points = params.values.count("vctrl_points") ? params.values["vctrl_points"].size() : 0;
+
+    // Band tables may be left out only where the run's band is known before
+    // it starts: the step scenario runs the +band= band alone, bypassing the
+    // search. Any other scenario can reach every band.
+    std::string scenario = plus_argument("scenario");
+    std::string step_band = plus_argument("band");
     for (const auto& entry : required_names(points)) {
         auto found = params.values.find(entry.name);
-        if (found == params.values.end()) {
+        if (found == params.values.end() && is_band_name(entry.name)) {
+            std::string band = entry.name.substr(7);
+            if (scenario != "step") {
+                std::fprintf(stderr, "error: %s: %s is missing; only the step scenario runs without every band\n",
+                             path.c_str(), entry.name.c_str());
+                good = false;
+            } else if (!step_band.empty() && std::strtol(step_band.c_str(), nullptr, 10) == std::stol(band)) {
+                std::fprintf(stderr, "error: %s: %s is missing, and the step runs band %s\n", path.c_str(),
+                             entry.name.c_str(), band.c_str());
+                good = false;
+            }
+        } else if (found == params.values.end()) {
             std::fprintf(stderr, "error: %s: %s is missing\n", path.c_str(), entry.name.c_str());
             good = false;
         } else if (entry.count && found->second.size() != entry.count) {
@@ -167,7 +202,13 @@ int check_failures() { return failures; }
 // -----------------------------------------------------------------------------
 // DPI
 // -----------------------------------------------------------------------------
-double model_param(const char* name, int index) { return active.get(name, static_cast<size_t>(index)); }
+// The ring loads every band's table at the start. A band that load_params let
+// be absent cannot be used by the run, so its entries read as NaN.
+double model_param(const char* name, int index)
+{
+    if (!active.values.count(name) && is_band_name(name)) return std::nan("");
+    return active.get(name, static_cast<size_t>(index));
+}
 
 int model_param_count(const char* name) { return static_cast<int>(active.list(name).size()); }
 

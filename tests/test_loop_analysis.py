@@ -94,6 +94,31 @@ def test_search_keeps_the_fourth_band_when_it_is_nearer():
     assert la.band_search(table, 16)[0] == 5
 
 
+@pytest.mark.parametrize("ratio", la.RATIOS)
+def test_search_path_counts_five_bands_at_most(ratio):
+    table = geometric_table()
+    band, error, visited = la.search_path(lambda candidate: table[candidate], ratio)
+    assert (band, error) == la.band_search(table, ratio)
+    assert visited[0] == la.SEARCH_MID and band in visited and len(visited) <= 5
+
+
+def test_search_path_without_a_band_fails():
+    table = dict(enumerate(geometric_table()))
+    del table[4]
+    with pytest.raises(KeyError):
+        la.search_path(lambda candidate: table[candidate], 16)
+
+
+def test_band_table_of_one_band():
+    points = [0.45, 0.65, 0.85, 1.05, 1.25]
+    table = la.BandTable(points, {3: [(500e6 + 400e6 * vctrl) for vctrl in points]})
+    assert table.control_for(3, 800e6) == pytest.approx(0.75, abs=1e-5)
+    with pytest.raises(la.AnalysisError):
+        table.frequency(4, 0.85)
+    with pytest.raises(la.AnalysisError):
+        la.BandTable(points, {16: [1e9] * 5})
+
+
 def test_band_table_spline_and_control():
     points = [0.45, 0.65, 0.85, 1.05, 1.25]
     rows = [[(500e6 + 400e6 * vctrl) * 0.9 ** band for vctrl in points] for band in range(la.BANDS)]

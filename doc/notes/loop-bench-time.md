@@ -1,0 +1,60 @@
+# Loop bench: run time
+
+## 1. Design
+
+The loop bench measures the blocks that the closed loop at N = 16 needs, runs the behavioural settling run, and then runs ten reference cycles of the whole core. Before the changes below it took 950 CPU s at tt (loop bench at tt, schematic), with about 210 s for the block measurements (160 s of them for 16 bands at five control levels), 189 s for 100 cycles of the settling run and about 550 s for the three runs of the core. The bench now measures only what the loop uses, stops the settling run once it has settled, and shortens the core's pump-off runs.
+
+The parts and their cost at tt are given in the following table, in seconds from the file times of the run folders, with the CPU total from the bench's cpu_s (loop bench at tt before and after, schematic, on a shared host).
+
+| Part | Before (s) | After (s) |
+|---|---|---|
+| Tuning (sweep before, search run after) | 159 | 68 |
+| Pump, filter, detector, divider, output | 55 | 50 |
+| Settling run | 189 | 73 |
+| Two pump-off runs of the core | 162 | 107 |
+| Closed run of the core | 391 | 326 |
+| Whole bench, CPU | 950 | 623 |
+
+## 2. Search run
+
+The loop bench tunes the ring in one run in which ngspice emulates the band search itself. The run pauses at the end of each count (`stop when`, then `resume`), counts ph0, and sets the next band and control level with `alter` before it resumes. It counts band 8 and the bands that the four search steps visit at the preset level, and then the kept band at the five control levels. The bias step at band 8 comes first, as in the model bench's sweep, and the first count is taken 200 ns after release.
+
+Afterwards every window is counted again from all nine taps and the search emulation is run on those figures. The bench fails when that search needs a band the run did not count or keeps another band. Only the kept band's table is written to the parameter file, together with every other name of the interface (all 32 pump codes and the output path, because the model reads them at start). The model bench still sweeps all 16 bands.
+
+The kept band's curve is counted 40 ns or more after its band switch, so its plates have settled, and it reads up to 0.22 % above the sweep (band 3 at 1.05 V, 976.5 MHz against 974.4 MHz at tt). The lock point moves from 0.8059 V to 0.8050 V and the gain from 745.6 to 743.7 MHz/V.
+
+## 3. Settling run
+
+The settling run pauses every four reference cycles, counts the cycles in a row whose feedback edge lies within 100 ps of the reference edge, and ends once 16 cycles in a row have been counted, or at 120 cycles. The bench then takes its verdict from the waveform as before and fails when the run stopped early but the verdict is not locked. The check is made every four cycles to keep the pauses few, so the run can end up to three cycles after the 16th.
+
+At tt the loop settles within 100 ps after 0.46 us, as before, and the run ends at cycle 40 instead of 100. The last cycle of the shorter run still carries the slow tail of the filter zero, so settle_final_ps reads -70.1 ps against -27.7 ps at cycle 100, while the final error fitted to the whole response moves only from -27.1 to -29.9 ps.
+
+## 4. Core runs
+
+The bias of the core's ring settles within about 25 ns of release. Both pump-off runs now end at 35 ns, the first counts the ring from 25 ns, and the reference is placed from the first feedback edge after 25 ns. That edge is often later than 35 ns. It is then placed 16 clock edges after the last feedback edge in the run, at that edge's delay from its clock, with clock edges beyond the run at the settled period. At tt the edge placed that way missed by 6 ps (tran_first_ps = -306.2 against -300 aimed for).
+
+The divider starts from an arbitrary count at the operating point, and the two pump-off runs do not share it (fb at 9.6, 29.6 and 49.5 ns in the first and 24.6 and 44.5 ns in the second, tt, before the changes). The reference can therefore only be placed from a pump-off run at the same vctrl as the closed run, and the closed run still starts 25 to 45 ns after release.
+
+The ring still creeps by about 0.05 % between 25 and 50 ns after release. Counted over 25 to 35 ns instead of 30 to 52 ns, the correction leaves the ring about 0.2 MHz faster than before during the closed run, and the core's fitted lock point at tt moves from -82.2 to -107.5 ps (tran_last_ps from -76.1 to -102.9). Counting the first pump-off run to 45 ns would cost about 15 CPU s and has not been tried.
+
+## 5. Results
+
+The figures of the loop bench are given in the following table (schematic, `signoff sim signoff/argyle.toml loop --corner CORNER`).
+
+| Figure | tt before | tt | ff_cold | ss_hot |
+|---|---|---|---|---|
+| band, pump code | 3, 6 | 3, 6 | 6, 6 | 2, 7 |
+| vctrl_lock_v | 0.8059 | 0.8050 | 0.9085 | 0.8650 |
+| kvco_mhz_per_v | 745.6 | 743.7 | 776.7 | 599.8 |
+| settle_cycles | 100 | 40 | 36 | 56 |
+| settle_us | 0.46 | 0.46 | 0.40 | 0.74 |
+| settle_final_ps | -27.7 | -70.1 | -41.8 | -64.6 |
+| tran_first_ps | -300.1 | -306.2 | -299.9 | -307.5 |
+| tran_last_ps | -76.1 | -102.9 | -24.9 | -204.6 |
+| tran_fitted_final_ps | -82.2 | -107.5 | -45.6 | -194.0 |
+| step_error_pct | 6.2 | 6.2 | 4.8 | 14.9 |
+| power_mw | 4.93 | 4.93 | 6.25 | 4.31 |
+| locked | 1 | 1 | 1 | 1 |
+| cpu_s | 950 | 623 | 813 | 629 |
+
+At ss_hot the core's errors settle near -200 ps and drift by about -2 ps a cycle over the last three cycles, while the behavioural loop settles near -45 ps. The drift points to the ring's creep after release, which the correction counted from 25 to 35 ns does not follow.
