@@ -69,6 +69,7 @@ TRAN_CYCLES    = 10
 TRAN_ERROR     = 300e-12
 OPEN_SPAN      = 35e-9
 OPEN_SETTLED   = 25e-9
+OPEN_COUNTED   = 45e-9
 
 
 class BenchError(RuntimeError):
@@ -1113,9 +1114,11 @@ def transistor_run(runner, vdd, band, code, vctrl, kvco, receiver):
     # The core's ring is counted soon after its release, while its plates
     # still settle, so it runs a little off the curve that the search run
     # measured from 200 ns on. A first pump-off run measures it, and vctrl is
-    # moved by the measured gain before the second.
+    # moved by the measured gain before the second. The count runs to 45 ns
+    # because the ring still creeps after 35 ns, which would leave it fast in
+    # the closed run.
     save = runner.folder / "open_first.txt"
-    runner.run("open_first", core_deck(runner, vdd, band, code, vctrl, [], OPEN_SPAN + 1e-9, OPEN_SPAN, save))
+    runner.run("open_first", core_deck(runner, vdd, band, code, vctrl, [], OPEN_COUNTED + 1e-9, OPEN_COUNTED, save))
     clocks = [edge for edge in edges(read_columns(save), "v(xcore.vco_div)", vdd) if edge > OPEN_SETTLED]
     if len(clocks) < 8:
         raise BenchError("the ring does not run in the first pump-off run")

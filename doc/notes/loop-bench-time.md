@@ -4,7 +4,7 @@
 
 The loop bench measures the blocks that the closed loop at N = 16 needs, runs the behavioural settling run, and then runs ten reference cycles of the whole core. Before the changes below it took 950 CPU s at tt (loop bench at tt, schematic), with about 210 s for the block measurements (160 s of them for 16 bands at five control levels), 189 s for 100 cycles of the settling run and about 550 s for the three runs of the core. The bench now measures only what the loop uses, stops the settling run once it has settled, and shortens the core's pump-off runs.
 
-The parts and their cost at tt are given in the following table, in seconds from the file times of the run folders, with the CPU total from the bench's cpu_s (loop bench at tt before and after, schematic, on a shared host).
+The parts and their cost at tt are given in the following table, in seconds from the file times of the run folders, with the CPU total from the bench's cpu_s (loop bench at tt before and after, schematic, on a shared host). The run after still ended its first pump-off run at 35 ns, and counting it to 45 ns (section 4) adds about 15 s.
 
 | Part | Before (s) | After (s) |
 |---|---|---|
@@ -31,15 +31,15 @@ At tt the loop settles within 100 ps after 0.46 us, as before, and the run ends 
 
 ## 4. Core runs
 
-The bias of the core's ring settles within about 25 ns of release. Both pump-off runs now end at 35 ns, the first counts the ring from 25 ns, and the reference is placed from the first feedback edge after 25 ns. That edge is often later than 35 ns. It is then placed 16 clock edges after the last feedback edge in the run, at that edge's delay from its clock, with clock edges beyond the run at the settled period. At tt the edge placed that way missed by 6 ps (tran_first_ps = -306.2 against -300 aimed for).
+The bias of the core's ring settles within about 25 ns of release. The first pump-off run counts the ring from 25 to 45 ns, the second ends at 35 ns, and the reference is placed from the first feedback edge after 25 ns. That edge is often later than 35 ns. It is then placed 16 clock edges after the last feedback edge in the run, at that edge's delay from its clock, with clock edges beyond the run at the settled period. At tt the edge placed that way missed by 9 ps (tran_first_ps = -309.0 against -300 aimed for).
 
 The divider starts from an arbitrary count at the operating point, and the two pump-off runs do not share it (fb at 9.6, 29.6 and 49.5 ns in the first and 24.6 and 44.5 ns in the second, tt, before the changes). The reference can therefore only be placed from a pump-off run at the same vctrl as the closed run, and the closed run still starts 25 to 45 ns after release.
 
-The ring still creeps by about 0.05 % between 25 and 50 ns after release. Counted over 25 to 35 ns instead of 30 to 52 ns, the correction leaves the ring about 0.2 MHz faster than before during the closed run, and the core's fitted lock point at tt moves from -82.2 to -107.5 ps (tran_last_ps from -76.1 to -102.9). Counting the first pump-off run to 45 ns would cost about 15 CPU s and has not been tried.
+The ring still creeps by about 0.05 % between 25 and 50 ns after release, so the first run must not be cut as short as the second. With the count over 25 to 35 ns the ring ran about 0.2 MHz faster in the closed run, and the core's fitted lock point moved from -82.2 to -107.5 ps at tt and reached -194.0 ps at ss_hot. Counting to 45 ns costs about 15 CPU s and gives -83.5 ps at tt and -162.9 ps at ss_hot.
 
 ## 5. Results
 
-The figures of the loop bench are given in the following table (schematic, `signoff sim signoff/argyle.toml loop --corner CORNER`).
+The figures of the loop bench are given in the following table (schematic, `signoff sim signoff/argyle.toml loop --corner CORNER`). The first column is the bench before these changes, the last three are the bench as it stands. The CPU times were taken on a host loaded with up to nine runs, and the same tt and ff_cold runs took 623 s and 813 s with a shorter first pump-off run at a lighter load.
 
 | Figure | tt before | tt | ff_cold | ss_hot |
 |---|---|---|---|---|
@@ -49,12 +49,12 @@ The figures of the loop bench are given in the following table (schematic, `sign
 | settle_cycles | 100 | 40 | 36 | 56 |
 | settle_us | 0.46 | 0.46 | 0.40 | 0.74 |
 | settle_final_ps | -27.7 | -70.1 | -41.8 | -64.6 |
-| tran_first_ps | -300.1 | -306.2 | -299.9 | -307.5 |
-| tran_last_ps | -76.1 | -102.9 | -24.9 | -204.6 |
-| tran_fitted_final_ps | -82.2 | -107.5 | -45.6 | -194.0 |
-| step_error_pct | 6.2 | 6.2 | 4.8 | 14.9 |
+| tran_first_ps | -300.1 | -309.0 | -298.4 | -306.9 |
+| tran_last_ps | -76.1 | -77.9 | -13.5 | -177.0 |
+| tran_fitted_final_ps | -82.2 | -83.5 | -30.1 | -162.9 |
+| step_error_pct | 6.2 | 6.7 | 5.3 | 15.4 |
 | power_mw | 4.93 | 4.93 | 6.25 | 4.31 |
 | locked | 1 | 1 | 1 | 1 |
-| cpu_s | 950 | 623 | 813 | 629 |
+| cpu_s | 950 | 725 | 958 | 702 |
 
-At ss_hot the core's errors settle near -200 ps and drift by about -2 ps a cycle over the last three cycles, while the behavioural loop settles near -45 ps. The drift points to the ring's creep after release, which the correction counted from 25 to 35 ns does not follow.
+At ss_hot the core's errors settle near -170 ps, while the behavioural loop settles near -45 ps. That offset is the core's own and was not examined further here.

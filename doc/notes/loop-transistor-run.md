@@ -8,4 +8,4 @@ With a step of 100 ps the error went from -100.4 ps to -76.5 ps and back to -90.
 
 The whole core costs about 1.4 CPU s for each simulated nanosecond at tt with KLU (392 s for a 47 ns pump-off run and a 240 ns closed run), and about 1.7 times that with the default sparse solver.
 
-At ff_cold the operating point of the whole core dropped the .ic on vctrl, so all three runs started at vctrl = 0.267 V instead of 0.909 V. The first pump-off run still read 799.9 MHz, the closed run slipped after the first reference edge and fb came every 29 ns (loop bench at ff_cold, schematic). The core's decks now hold vctrl with a bench switch (1 ohm on, 1e13 ohm off) through the operating point and open it 0.5 ns later. A 3 ns check of the pump-off deck at ff_cold then held 0.9094 V from the start. With the switch the loop bench locks at ff_cold (both pump-off runs held 0.908 and 0.910 V from the start, tran_first_ps = -299.9, tran_last_ps = -24.9, step_error_pct = 4.8, loop bench at ff_cold, schematic).
+At ff_cold the operating point of the whole core dropped the .ic on vctrl, so all three runs started at vctrl = 0.267 V instead of 0.909 V. The first pump-off run still read 799.9 MHz, the closed run slipped after the first reference edge and fb came every 29 ns (loop bench at ff_cold, schematic). The core's decks now hold vctrl with a bench switch (1 ohm on, 1e13 ohm off) through the operating point and open it 0.5 ns later. A 3 ns check of the pump-off deck at ff_cold then held 0.9094 V from the start. With the switch the loop bench locks at ff_cold, and every core run holds vctrl from the start (tran_first_ps = -298.4, tran_last_ps = -13.5, step_error_pct = 5.3, loop bench at ff_cold, schematic).
