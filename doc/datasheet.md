@@ -507,33 +507,40 @@ All 18 cases pass (failures = 0, model). With the same parameter file the model 
 
 ## 10. Closed loop
 
-The loop bench (`signoff sim signoff/argyle.toml loop --corner C`, the command `python3 bench/argyle_bench.py loop` with every leaf in its cell list) takes the specification's two-run form. It first measures the blocks at the corner as the model bench does, then runs the settling run and the transistor run below.
+The loop bench (`signoff sim signoff/argyle.toml loop --corner C`, the command `python3 bench/argyle_bench.py loop` with every leaf in its cell list) takes the specification's two-run form. It first measures on the leaves what the loop at N = 16 needs: one tuning run that emulates the logic's band search at the preset level and then counts the kept band at five control levels, the bias poles, the pump at the table's code, the filter, the detector's reset pulse and window, the divider and receiver delays and the output path. The parts and their cost are in doc/notes/loop-bench-time.md.
 
-The settling run works at N = 16 with the oscillator and divider behavioural (bench/fixtures/oscillator.spice). The fixture is a phase integrator driven by vctrl through the bias poles measured at the corner, fitted to the tuning curve of the band measured at that corner, and it gives fb with the measured divider delay. refrx, pfd, lockwin, cp and lpf are transistors. The band is the one that the logic's search would choose at the preset level, the pump code is the table's for that band, and the run starts with vctrl where that band runs at 800 MHz and with a 1 ns phase error. The run has locked when every feedback edge of the last 16 cycles lies within 100 ps of its reference edge and none of those cycles slipped.
+The settling run works at N = 16 with the oscillator and divider behavioural (bench/fixtures/oscillator.spice). The fixture is a phase integrator driven by vctrl through the bias poles measured at the corner, fitted to the tuning curve of the band measured at that corner, and it gives fb with the measured divider delay. refrx, pfd, lockwin, cp and lpf are transistors. The band is the one that the search keeps, the pump code is the table's for that band, and the run starts with vctrl where that band runs at 800 MHz and with a 1 ns phase error. The run ends once 16 cycles in a row lie within 100 ps, or at 120 cycles. It has locked when every feedback edge of the last 16 cycles lies within 100 ps of its reference edge and none of those cycles slipped.
 
-The transistor run then takes the whole core (`spice/argyle_core.spice`) with the 200 fF load for ten reference cycles, started in lock at the final vctrl of the settling run. A pump-off run first measures the ring's frequency and moves vctrl by the measured gain, and a second finds the feedback edges. The reference edges of the closed run are placed 300 ps after the feedback edges at the detector. The run shows the right count when every feedback period holds N VCO periods, and the right sign when the error shrinks towards zero. locked is 1 when the settling run has locked and the transistor run shows both. Power is the mean supply power of the whole core over the ten cycles. step_error compares each run with the model's response to the same step, about a final error fitted to each run, and gives the larger difference as a share of the step.
+The transistor run then takes the whole core (`spice/argyle_core.spice`) with the 200 fF load for ten reference cycles, started in lock at the final vctrl of the settling run. A bench switch holds vctrl at that level through the operating point and opens 0.5 ns later, because the operating point of the whole core drops the initial condition at ff_cold. A pump-off run measures the ring's frequency and moves vctrl by the measured gain, and a second finds the feedback edges. The reference edges of the closed run are placed 300 ps after the feedback edges at the detector. The run shows the right count when every feedback period holds N VCO periods, and the right sign when the error shrinks towards zero. locked is 1 when the settling run has locked and the transistor run shows both. Power is the mean supply power of the whole core over the ten cycles. step_error compares each run with the model's response to the same step, about a final error fitted to each run, and gives the larger difference as a share of the step.
 
-The figures of the loop bench are given below (settling run with the behavioural oscillator and divider, transistor run on the schematic).
+The figures of the loop bench are given below (settling run with the behavioural oscillator and divider, transistor run on the schematic, `signoff sim signoff/argyle.toml loop --corner C`).
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| locked | 1 | 1 | pending |
-| settled within 100 ps after (us) | 0.38 | 0.76 | pending |
-| final error of the settling run (ps) | -24.9 | -45.0 | pending |
-| transistor run, first and last error (ps) | -300.1, -67.4 | -302.1, -151.8 | pending |
-| power of the core with the 200 fF load (mW) | 4.94 | 4.31 | pending |
-| step_error_pct | 7.2 | 14.9 | pending |
-| step error of the settling run, transistor run (%) | 4.6, 7.2 | 5.1, 14.9 | pending |
+| locked | 1 | 1 | 1 |
+| band, pump code | 3, 6 | 2, 7 | 6, 6 |
+| vctrl at lock (V) | 0.805 | 0.865 | 0.909 |
+| Kvco of the band at lock (MHz/V) | 743.7 | 599.8 | 776.7 |
+| settling run, cycles run | 40 | 56 | 36 |
+| settled within 100 ps after (us) | 0.46 | 0.74 | 0.40 |
+| settling run, last error (ps) | -70.1 | -64.6 | -41.8 |
+| transistor run, first and last error (ps) | -309.0, -77.9 | -306.9, -177.0 | -298.4, -13.5 |
+| transistor run, fitted final error (ps) | -83.5 | -162.9 | -30.1 |
+| power of the core with the 200 fF load (mW) | 4.93 | 4.31 | 6.25 |
+| step_error_pct | 6.75 | 15.39 | 5.27 |
+| CPU time of the bench (s), load average near 9 | 725 | 702 | 958 |
 
-The core's own lock point at the detector inputs in the transistor run is about -74 ps at tt and -136 ps at ss_hot, against -24.9 and -45.0 ps in the settling run, where the feedback edge is behavioural. At ff_cold the operating point of the whole core dropped the initial condition on vctrl, so the decks now hold vctrl through the operating point with a bench switch that opens 0.5 ns later. The loop bench has not been rerun at ff_cold since, and lock_every_corner and model_agreement stand open there (doc/notes/loop-transistor-run.md).
+The settling run ends while the slow tail of the filter zero still carries it, so its last error is larger than the final error fitted to the whole response (-29.9 ps at tt). The core's own lock point at the detector inputs in the transistor run lies below the settling run's, because the feedback edge there is the transistor divider's. The first pump-off run counts the ring from 25 to 45 ns, because the ring still creeps after 35 ns and a shorter count left it about 0.2 MHz fast in the closed run (a fitted lock point of -107.5 ps at tt instead of -83.5 ps). At ss_hot the core's errors settle near -163 ps while the behavioural loop settles near -45 ps. That offset has not been traced yet (doc/notes/loop-bench-time.md).
 
-The lock transients at tt and ss_hot are plotted below, each with the model's response to the same step.
+The lock transients are plotted below, each with the model's response to the same step.
 
 ![Lock transient at tt](plots/lock_transient_tt.png)
 
 ![Lock transient at ss_hot](plots/lock_transient_ss_hot.png)
 
-The tt plot is written by `make` from the loop bench at tt, and the ss_hot plot by tools/plot_lock.py from the loop bench at ss_hot.
+![Lock transient at ff_cold](plots/lock_transient_ff_cold.png)
+
+The plots are written by tools/plot_lock.py from the loop bench's run folders (`make` writes them from the tt run).
 
 ### 10.1 Swap sequence
 
