@@ -160,7 +160,7 @@ After L1 to L9 the plan changed, and a fresh reading of it gave P1 to P5. Each w
      - serious
      - The CI budget added up to more than its own total, and the whole transistor loop did not finish on a slower host.
      - The loop takes the specification's two-run form, and the divider and pfdcp benches were cut without fewer samples, ratios or corners.
-     - CI's per-bench tally (tools/bench_cpu.py) and the datasheet's table of bench times.
+     - CI's per-bench tally (tools/bench_cpu.py) and the datasheet's table of bench times (section 11.3). The budget is not yet shown to hold and stands in signoff/pending (ci_cpu_budget).
    * - P3
      - moderate
      - The search counted a ring whose plates had not settled, 64 counted cycles resolved only 1.6 %, and band_fail at 12 % lay 0.5 % above half the largest step.

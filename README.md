@@ -26,33 +26,33 @@ The divider takes its clock from its own restorer ahead of the duty-trim stage, 
 
 ## 2. Results
 
-The table gives each row of the specification with the figure of the named bench. The model rows come from the model bench, whose parameters are measured on the schematic at the same corner. Every other figure is from the schematic (transistors with estimated wire loads), and none comes from an extracted layout. Ranges are over 8 mismatch samples, and "pending" marks a figure that no run of the present design has given yet.
+The table gives each row of the specification with the figure of the named bench. The model rows come from the model bench, whose parameters are measured on the schematic at the same corner. Every other figure is from the schematic (transistors with estimated wire loads), and none comes from an extracted layout. Ranges are over 8 mismatch samples, and "pending" marks a figure that no run of the present design has given yet. The figures come from one whole `signoff run signoff/argyle.toml` of CI on a clean clone.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench | Status |
 |---|---|---|---|---|---|---|
-| range_low | at most 400 MHz | 225.82 | 175.07 | 297.15 | ring | met |
-| range_high | at least 800 MHz | 1733.85 | 1392.76 | 2203.86 | ring | met |
+| range_low | at most 400 MHz | 225.8 | 175.1 | 297.1 | ring | met |
+| range_high | at least 800 MHz | 1733.8 | 1392.8 | 2203.9 | ring | met |
 | band_overlap | at least 10 % | 68.95 | 62.87 | 75.69 | ring | met |
-| primary_mode | 1 | 1 | pending | pending | start | met at tt |
+| primary_mode | 1 | 1 | 1 | 1 | start | met |
 | primary_mode_mismatch | 1 in every sample | 1 | - | - | start | met |
 | divider_ratios | 0 | 0 | 0 | 0 | divider | met |
-| bandwidth_low | at least 1.2 MHz | 2.077 | 1.785 | 2.524 | model | met |
-| bandwidth_high | at most 3.0 MHz | 2.361 | 2.184 | 2.855 | model | met |
-| phase_margin | at least 55 deg | 69.5 | 68.8 | 68.6 | model | met |
+| bandwidth_low | at least 1.2 MHz | 2.08 | 1.78 | 2.52 | model | met |
+| bandwidth_high | at most 3.0 MHz | 2.36 | 2.18 | 2.86 | model | met |
+| phase_margin | at least 55 deg | 69.50 | 68.84 | 68.58 | model | met |
 | lock_time | at most 40 us | 16.92 | 17.04 | 16.52 | model | met |
 | lock_report | at most 32 cycles | 26 | 26 | 26 | model | met |
 | loss_of_lock | at most 8 cycles | 6 | 7 | 6 | model | met |
 | jitter | at most 12 ps | pending | - | - | model | not built |
 | jitter_stretch | at most 9 ps, stretch | pending | - | - | model | not built |
-| reference_spur | at most -35 dBc | -92.5 | -99.0 | -99.0 | model | met |
-| static_phase_error | -80 to 80 ps | -49.6 to -27.0 | -78.3 to -48.5 | -41.7 to -17.8 | pfdcp | met |
+| reference_spur | at most -35 dBc | -92.48 | -98.95 | -98.97 | model | met |
+| static_phase_error | -80 to 80 ps | -47.72 to -27.21 | -73.24 to -47.65 | -40.07 to -23.37 | pfdcp | met |
 | duty_trimmed | 48 to 52 % | pending | pending | pending | duty | not built |
 | duty_trimmed_stretch | 49 to 51 %, stretch | pending | pending | pending | duty | not built |
 | duty_untrimmed | printed, stretch | pending | pending | pending | duty | not built |
 | lock_typical | 1 | 1 | - | - | loop | met |
-| lock_every_corner | 1 | 1 | 1 | pending | loop | open at ff_cold |
-| power | at most 14 mW | 4.94 | - | - | loop | met |
-| model_agreement | at most 20 % | 7.2 | 14.9 | pending | loop | open at ff_cold |
+| lock_every_corner | 1 | 1 | 1 | 1 | loop | met |
+| power | at most 14 mW | 4.93 | - | - | loop | met |
+| model_agreement | at most 20 % | 6.75 | 15.39 | 5.27 | loop | met |
 | logic_bench | 0 | 0 | - | - | logic | met |
 | logic_reset | 0 | 0 | - | - | reset | met |
 | flow_setup | at least 0 ns | pending | - | - | flow | not built |

@@ -38,29 +38,29 @@ Every row of `signoff/argyle.toml` and of the included `signoff/argyle.limits.to
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench | Status |
 |---|---|---|---|---|---|---|
-| range_low | at most 400 MHz | 225.82 | 175.07 | 297.15 | ring | met |
-| range_high | at least 800 MHz | 1733.85 | 1392.76 | 2203.86 | ring | met |
+| range_low | at most 400 MHz | 225.8 | 175.1 | 297.1 | ring | met |
+| range_high | at least 800 MHz | 1733.8 | 1392.8 | 2203.9 | ring | met |
 | band_overlap | at least 10 % | 68.95 | 62.87 | 75.69 | ring | met |
-| primary_mode | 1 | 1 | pending | pending | start | met at tt |
+| primary_mode | 1 | 1 | 1 | 1 | start | met |
 | primary_mode_mismatch | 1 in every sample | 1 | - | - | start | met |
 | divider_ratios | 0 | 0 | 0 | 0 | divider | met |
-| bandwidth_low | at least 1.2 MHz | 2.077 | 1.785 | 2.524 | model | met |
-| bandwidth_high | at most 3.0 MHz | 2.361 | 2.184 | 2.855 | model | met |
-| phase_margin | at least 55 deg | 69.5 | 68.8 | 68.6 | model | met |
+| bandwidth_low | at least 1.2 MHz | 2.08 | 1.78 | 2.52 | model | met |
+| bandwidth_high | at most 3.0 MHz | 2.36 | 2.18 | 2.86 | model | met |
+| phase_margin | at least 55 deg | 69.50 | 68.84 | 68.58 | model | met |
 | lock_time | at most 40 us | 16.92 | 17.04 | 16.52 | model | met |
 | lock_report | at most 32 cycles | 26 | 26 | 26 | model | met |
 | loss_of_lock | at most 8 cycles | 6 | 7 | 6 | model | met |
 | jitter | at most 12 ps | pending | - | - | model | not built |
 | jitter_stretch | at most 9 ps, stretch | pending | - | - | model | not built |
-| reference_spur | at most -35 dBc | -92.5 | -99.0 | -99.0 | model | met |
-| static_phase_error | -80 to 80 ps | -49.6 to -27.0 | -78.3 to -48.5 | -41.7 to -17.8 | pfdcp | met |
+| reference_spur | at most -35 dBc | -92.48 | -98.95 | -98.97 | model | met |
+| static_phase_error | -80 to 80 ps | -47.72 to -27.21 | -73.24 to -47.65 | -40.07 to -23.37 | pfdcp | met |
 | duty_trimmed | 48 to 52 % | pending | pending | pending | duty | not built |
 | duty_trimmed_stretch | 49 to 51 %, stretch | pending | pending | pending | duty | not built |
 | duty_untrimmed | printed, stretch | pending | pending | pending | duty | not built |
 | lock_typical | 1 | 1 | - | - | loop | met |
-| lock_every_corner | 1 | 1 | 1 | pending | loop | open at ff_cold |
-| power | at most 14 mW | 4.94 | - | - | loop | met |
-| model_agreement | at most 20 % | 7.2 | 14.9 | pending | loop | open at ff_cold |
+| lock_every_corner | 1 | 1 | 1 | 1 | loop | met |
+| power | at most 14 mW | 4.93 | - | - | loop | met |
+| model_agreement | at most 20 % | 6.75 | 15.39 | 5.27 | loop | met |
 | logic_bench | 0 | 0 | - | - | logic | met |
 | logic_reset | 0 | 0 | - | - | reset | met |
 | flow_setup | at least 0 ns | pending | - | - | flow | not built |
@@ -68,11 +68,11 @@ Every row of `signoff/argyle.toml` and of the included `signoff/argyle.limits.to
 | flow_route | 0 | pending | - | - | flow | not built |
 | trim_range_800 | at least 6 % | 6.21 | 11.36 | 3.47 | trim | open at ff_cold |
 | trim_range_400 | at least 6 % | 6.39 | 10.87 | 3.89 | trim | open at ff_cold |
-| trim_step_800 | at most 0.5 % | 0.503 | 1.007 | 0.268 | trim | open at tt and ss_hot |
+| trim_step_800 | at most 0.5 % | 0.503 | 1.01 | 0.268 | trim | open at tt and ss_hot |
 | trim_step_400 | at most 0.5 % | 0.470 | 0.857 | 0.274 | trim | open at ss_hot |
-| trim_monotonic_800 | at least 0 % | 0.37 | 0.34 | 0.21 | trim | met |
-| trim_monotonic_400 | at least 0 % | 0.40 | 0.66 | 0.25 | trim | met |
-| clock_edges | at most 80 ps | 63.7 | 74.8 | 56.4 | trim | met |
+| trim_monotonic_800 | at least 0 % | 0.369 | 0.339 | 0.208 | trim | met |
+| trim_monotonic_400 | at least 0 % | 0.401 | 0.655 | 0.245 | trim | met |
+| clock_edges | at most 80 ps | 63.74 | 74.77 | 56.42 | trim | met |
 | duty_decision | 1 | 1 | 1 | 1 | trim | met |
 | mode_order_fast | 0 | 0 | 0 | 0 | modechk | met |
 | mode_order_slow | 0 | 0 | 0 | 0 | modechk | met |
@@ -80,15 +80,15 @@ Every row of `signoff/argyle.toml` and of the included `signoff/argyle.limits.to
 | bias_lag_typical | at most 6 deg | 2.45 | - | - | bias_step | met |
 | bias_lag_corners | at most 4 deg | - | 2.89 | 1.93 | bias_step | met |
 | band_reach | at least 20 % | 23.64 | 21.38 | 26.25 | ring | met |
-| pump_leak | at most 1 nA | 0.103 | 0.103 | 0.103 | leak | met |
-| missing_reference_drop | at most 50 mV | 13.8 | 17.3 | 12.4 | missref | met |
+| pump_leak | at most 1 nA | 0.002 to 0.103 | 0.002 to 0.103 | 0.002 to 0.103 | leak | met |
+| missing_reference_drop | at most 50 mV | 12.50 | 15.69 | 11.26 | missref | met |
 | missing_reference_flag | 1 | 1 | 1 | 1 | missref | met |
-| lock_window_low | at least 150 ps | 223.3 to 255.6 | 324.5 to 357.3 | 175.5 to 199.2 | pfdcp | met |
+| lock_window_low | at least 150 ps | 223.3 to 255.6 | 324.5 to 357.3 | 175.5 to 195.4 | pfdcp | met |
 | lock_window_high | at most 300 ps | 268.6 to 299.2 | 373.4 to 414.0 | 213.1 to 234.4 | pfdcp | open at ss_hot |
-| reset_pulse | 150 to 400 ps | 247.6 to 258.4 | 329.4 to 345.5 | 190.4 to 197.4 | pfdcp | met |
-| pump_mismatch | at most 3 % | 0.54 to 1.79 | 0.77 to 2.98 | 0.36 to 2.04 | pfdcp | met |
+| reset_pulse | 150 to 400 ps | 247.6 to 258.3 | 329.4 to 345.5 | 190.4 to 197.4 | pfdcp | met |
+| pump_mismatch | at most 3 % | 0.566 to 2.01 | 0.371 to 2.27 | 0.267 to 2.23 | pfdcp | met |
 
-The ring, bias_step, ring_drift, divider, missref, leak and model figures come from `signoff sim signoff/argyle.toml BENCH --corner C`, and the start figure at tt from the same command, nominal and with 8 samples. The pfdcp figures come from 8-sample runs with the pump at codes 5 and 9, before the bench moved to the table's codes 6 and 8, and will be replaced by the figures of CI's whole signoff run. The loop figures come from the loop bench at tt and ss_hot (section 10). The logic and reset figures come from `signoff sim signoff/argyle.toml logic` and `signoff sim signoff/argyle.toml reset`. The trim and mode-check figures come from earlier `signoff sim` runs of the same benches, whose cells (restore, obuf, dcd, modechk) have not changed since. The pump_leak figure is the largest of the four temperature and supply points at each corner. Every row that is open or not built stands in `signoff/pending`.
+Every figure in the table comes from one whole `signoff run signoff/argyle.toml` of CI (`.ci/run` on a clean clone), and the same figures are given by `signoff sim signoff/argyle.toml BENCH --corner C` for each bench. The pump_leak figures span the four temperature and supply points at each corner, and the pfdcp figures the 8 mismatch samples at the pump table's codes 6 and 8. Every row that is open or not built stands in `signoff/pending`.
 
 ## 4. Detector, pump and filter
 
@@ -585,7 +585,27 @@ Each planted fault is a patch that the signoff run applies to a copy, and the na
 
 ### 11.3 Bench times
 
-The time of each bench in CI's whole signoff run will be given here from that run. The times are CPU time for the command benches that measure it (cpu_s), and otherwise the elapsed time of single-threaded runs, which bounds the CPU time from above.
+The time of each bench in CI's whole signoff run on a clean clone is given below, as tools/bench_cpu.py prints it. The loop and model benches measure the CPU time of their simulations (cpu_s), and every other figure is the elapsed time of single-threaded runs, which bounds their CPU time from above. The run shared 8 cores among all benches at once, and the ring bench took 224 s at tt in it, against about 120 s on an idle host of the same kind.
+
+| Bench | Runs | Minutes | Source |
+|---|---|---|---|
+| bias_step | 3 | 2.83 | elapsed |
+| divider | 3 | 10.18 | elapsed |
+| leak | 12 | 0.37 | elapsed |
+| logic | 1 | 0.55 | elapsed |
+| loop | 3 | 37.83 | CPU |
+| missref | 3 | 0.79 | elapsed |
+| modechk | 3 | 7.09 | elapsed |
+| model | 3 | 14.00 | CPU |
+| pfdcp | 24 | 33.73 | elapsed |
+| reset | 1 | 0.01 | elapsed |
+| ring | 3 | 12.05 | elapsed |
+| ring_drift | 3 | 8.01 | elapsed |
+| start | 11 | 11.78 | elapsed |
+| trim | 3 | 20.25 | elapsed |
+| total | 76 | 159.46 | |
+
+The three faults took 584 s of wall time on top (the divider and model benches at every corner and the logic bench). Scaled by the ring bench's load factor, the deck benches come to about 58 minutes of CPU time on an idle host, and with the loop, model and fault runs the whole is near the 110 CPU minutes of the plan. This is an estimate from elapsed times, not a measurement, so the budget stands open in `signoff/pending` (ci_cpu_budget).
 
 ### 11.4 Not built
 
