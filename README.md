@@ -59,7 +59,7 @@ The table gives each row of the specification with the figure of the named bench
 | flow_hold | at least 0 ns | pending | - | - | flow | not built |
 | flow_route | 0 | pending | - | - | flow | not built |
 
-The figures come from `signoff sim signoff/argyle.toml BENCH --corner C`. The pfdcp figures are from 8-sample runs at pump codes 5 and 9, before the bench moved to the table's codes 6 and 8. The loop bench takes the specification's two-run form, a settling run with the behavioural oscillator and divider fitted at the corner and then ten reference cycles of the whole core on transistors started in lock. The rows of the project's own are in section 3 of the datasheet, and every open row and every part not built stands in `signoff/pending` with its best figure.
+The same figures come from `signoff sim signoff/argyle.toml BENCH --corner C` for each bench. The loop bench takes the specification's two-run form, a settling run with the behavioural oscillator and divider fitted at the corner and then ten reference cycles of the whole core on transistors started in lock. The rows of the project's own are in section 3 of the datasheet, and every open row and every part not built stands in `signoff/pending` with its best figure.
 
 ## 3. Set-up
 

@@ -123,18 +123,20 @@ The former transmission gate passed 1185 nA at vctrl = 0.45 V and 555 nA at 0.85
 
 The lock window sampler (lockwin) clocks a copy of the detector stage on up and on dn, delays it through kit delay cells, and samples the other pulse to give early and late. Its nets carry estimated wire loads of 1 to 5 fF. The filter (lpf) is 18.0 kohm of res_high_po_1p41 in series with 28 pF of cap_mim_m3_1, and 0.52 pF of MIM with 25 fF of estimated wiring on vctrl.
 
-The pfdcp bench (`signoff sim signoff/argyle.toml pfdcp --corner C --samples 8`, schematic) runs the detector, the lock window and the pump into the filter with the ring bias on vctrl, and takes fb through a copy of the divider's output stage. It sets vctrl to 0.45, 0.85 and 1.25 V and finds the reference-to-feedback offset at which the net pump charge per cycle is zero, at each end of the table's codes (now 6 and 8). The table below gives the range over 8 mismatch samples at each corner, from the runs at codes 5 and 9 made before the table moved. CI's whole signoff run will replace these figures.
+The pfdcp bench (`signoff sim signoff/argyle.toml pfdcp --corner C --samples 8`, schematic) runs the detector, the lock window and the pump into the filter with the ring bias on vctrl, and takes fb through a copy of the divider's output stage. It sets vctrl to 0.45, 0.85 and 1.25 V and finds the reference-to-feedback offset at which the net pump charge per cycle is zero, at each end of the table's codes (now 6 and 8). CI's whole signoff run will replace these figures.
+
+The table below gives the range over 8 mismatch samples at each corner, at the table's codes 6 and 8, from CI's whole signoff run.
 
 | Corner | Static phase error (ps) | t_rst (ps) | w, smaller side (ps) | w, larger side (ps) | Up/down mismatch (%) |
 |---|---|---|---|---|---|
-| tt | -49.6 to -27.0 | 247.6 to 258.4 | 223.3 to 255.6 | 268.6 to 299.2 | 0.54 to 1.79 |
-| ss_hot | -78.3 to -48.5 | 329.4 to 345.5 | 324.5 to 357.3 | 373.4 to 414.0 | 0.77 to 2.98 |
-| ff_cold | -41.7 to -17.8 | 190.4 to 197.4 | 175.5 to 199.2 | 213.1 to 234.4 | 0.36 to 2.04 |
+| tt | -47.7 to -27.2 | 247.6 to 258.3 | 223.3 to 255.6 | 268.6 to 299.2 | 0.57 to 2.01 |
+| ss_hot | -73.2 to -47.7 | 329.4 to 345.5 | 324.5 to 357.3 | 373.4 to 414.0 | 0.37 to 2.27 |
+| ff_cold | -40.1 to -23.4 | 190.4 to 197.4 | 175.5 to 195.4 | 213.1 to 234.4 | 0.27 to 2.23 |
 | Limit | -80 to +80 | 150 to 400 | at least 150 | at most 300 | at most 3 |
 
-The static phase error, the reset pulse, the smaller side of the window and the mismatch meet their limits. The static error is most negative at the low code and at vctrl 0.45 to 0.85 V, which points at an excess of up charge from the switch nodes at the dump offset. At ss_hot it comes within 2 ps of the limit. The larger side of the window exceeds 300 ps at ss_hot in every sample, after three recorded attempts (doc/notes/pfdcp-third-attempt.md). The window is set by the detector and the sampler alone, and the sampler's kit delay cells spread by 0.73 to 1.45 times over the corners, close to the factor of two between the window's limits.
+The static phase error, the reset pulse, the smaller side of the window and the mismatch meet their limits. The static error is most negative at the low code and at vctrl 0.45 to 0.85 V, which points at an excess of up charge from the switch nodes at the dump offset. At ss_hot it comes within 7 ps of the limit. The larger side of the window exceeds 300 ps at ss_hot in every sample, after three recorded attempts (doc/notes/pfdcp-third-attempt.md). The window is set by the detector and the sampler alone, and the sampler's kit delay cells spread by 0.73 to 1.45 times over the corners, close to the factor of two between the window's limits.
 
-The missref bench (`signoff sim signoff/argyle.toml missref --corner C`, schematic) holds the loop at 0.85 V with the pump at code 8, the highest of the pump table, into the filter and the ring bias, and withholds one reference edge with miss_arm high. vctrl falls by 12.5 mV at tt (13.8, 17.3 and 12.4 mV at tt, ss_hot and ff_cold at code 9), averaged over the next reference period, and miss rises at every corner.
+The missref bench (`signoff sim signoff/argyle.toml missref --corner C`, schematic) holds the loop at 0.85 V with the pump at code 8, the highest of the pump table, into the filter and the ring bias, and withholds one reference edge with miss_arm high. vctrl falls by 12.5 mV at tt, 15.7 mV at ss_hot and 11.3 mV at ff_cold (CI's whole signoff run), averaged over the next reference period, and miss rises at every corner.
 
 ## 5. Oscillator
 
