@@ -216,6 +216,18 @@ def tuning_schedule():
     return changes, windows, step_time, moment
 
 
+def released_ring(runner, vdd):
+    """Bias and ring released from the snapshot, taps loaded as in the core."""
+    return f"""Ven ring_en 0 pwl(0 0 {RELEASE:.4e} 0 {RELEASE + EDGE:.4e} {vdd})
+Vrst ring_rst 0 pwl(0 {vdd} {RELEASE:.4e} {vdd} {RELEASE + EDGE:.4e} 0)
+{instance('xvbias', 'vbias', runner.ports['vbias'], {'vss': '0'})}
+{instance('xring', 'ring', runner.ports['ring'], {'vss': '0'})}
+{instance('xmodechk', 'modechk', runner.ports['modechk'], {'vss': '0', 'tclk': 'ph0', 'ta': 'ph5', 'tb': 'ph4'})}
+{instance('xrestore', 'restore', runner.ports['restore'], {'vss': '0', 'ph_a': 'ph3', 'ph_b': 'ph8'})}
+Cdiv vco_div 0 {DIV_INPUT}
+Cobuf vco_out 0 {OBUF_INPUT}"""
+
+
 def tuning_deck(runner, vdd, changes, stop, save):
     vctrl = pwl([(moment, level) for moment, level, _ in changes])
     bits = "\n".join(f"Vband{bit} band{bit} 0 " + pwl([(moment, vdd * (band >> bit & 1)) for moment, _, band in changes])
@@ -223,14 +235,7 @@ def tuning_deck(runner, vdd, changes, stop, save):
     return f"""Vdd vdd 0 {vdd}
 Vctrl vctrl 0 {vctrl}
 {bits}
-Ven ring_en 0 pwl(0 0 {RELEASE:.4e} 0 {RELEASE + EDGE:.4e} {vdd})
-Vrst ring_rst 0 pwl(0 {vdd} {RELEASE:.4e} {vdd} {RELEASE + EDGE:.4e} 0)
-{instance('xvbias', 'vbias', runner.ports['vbias'], {'vss': '0'})}
-{instance('xring', 'ring', runner.ports['ring'], {'vss': '0'})}
-{instance('xmodechk', 'modechk', runner.ports['modechk'], {'vss': '0', 'tclk': 'ph0', 'ta': 'ph5', 'tb': 'ph4'})}
-{instance('xrestore', 'restore', runner.ports['restore'], {'vss': '0', 'ph_a': 'ph3', 'ph_b': 'ph8'})}
-Cdiv vco_div 0 {DIV_INPUT}
-Cobuf vco_out 0 {OBUF_INPUT}
+{released_ring(runner, vdd)}
 .options method=trap klu
 .control
 {SAVE}
@@ -330,14 +335,7 @@ def search_deck(runner, vdd, preset, save):
 Vstep vstep 0 pwl(0 {VCTRL_MID - STEP_SIZE / 2} {step_time:.4e} {VCTRL_MID - STEP_SIZE / 2} {step_time + EDGE:.4e} {high})
 Vlevel vctrl vstep dc 0
 {bits}
-Ven ring_en 0 pwl(0 0 {RELEASE:.4e} 0 {RELEASE + EDGE:.4e} {vdd})
-Vrst ring_rst 0 pwl(0 {vdd} {RELEASE:.4e} {vdd} {RELEASE + EDGE:.4e} 0)
-{instance('xvbias', 'vbias', runner.ports['vbias'], {'vss': '0'})}
-{instance('xring', 'ring', runner.ports['ring'], {'vss': '0'})}
-{instance('xmodechk', 'modechk', runner.ports['modechk'], {'vss': '0', 'tclk': 'ph0', 'ta': 'ph5', 'tb': 'ph4'})}
-{instance('xrestore', 'restore', runner.ports['restore'], {'vss': '0', 'ph_a': 'ph3', 'ph_b': 'ph8'})}
-Cdiv vco_div 0 {DIV_INPUT}
-Cobuf vco_out 0 {OBUF_INPUT}
+{released_ring(runner, vdd)}
 .options method=trap klu
 .control
 {SAVE}
