@@ -196,6 +196,10 @@ echo edges = $&count
 echo delay_ns = $&delayns
 echo pole_mhz = $&pole
 echo lag_deg = $&lag
+* CPU time of this run: the kernel's account of this ngspice process,
+* which tools/bench_cpu.py reads from the log for CI's bench tally
+set cpu_pid = $$
+shell cat /proc/$cpu_pid/stat
 .endc
 
 .end

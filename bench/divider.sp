@@ -127,6 +127,10 @@ end
 echo "count_errors = $&errors"
 echo "fb_delay_ps = $&delay"
 echo "power_mw = $&power"
+* CPU time of this run: the kernel's account of this ngspice process,
+* which tools/bench_cpu.py reads from the log for CI's bench tally
+set cpu_pid = $$
+shell cat /proc/$cpu_pid/stat
 .endc
 
 .end

@@ -66,5 +66,9 @@ let leak_idle_125_na = 1e9*idle[2]
 echo "leak_na = $&leak_na"
 echo "leak_idle_045_na = $&leak_idle_045_na"
 echo "leak_idle_125_na = $&leak_idle_125_na"
+* CPU time of this run: the kernel's account of this ngspice process,
+* which tools/bench_cpu.py reads from the log for CI's bench tally
+set cpu_pid = $$
+shell cat /proc/$cpu_pid/stat
 .endc
 .end

@@ -64,5 +64,9 @@ let missref_dn_ns = dn_width*1e9
 echo "missref_dn_ns = $&missref_dn_ns"
 echo "missref_miss = $&missref_miss"
 echo "missref_miss_cleared = $&missref_miss_cleared"
+* CPU time of this run: the kernel's account of this ngspice process,
+* which tools/bench_cpu.py reads from the log for CI's bench tally
+set cpu_pid = $$
+shell cat /proc/$cpu_pid/stat
 .endc
 .end

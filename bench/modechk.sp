@@ -120,5 +120,9 @@ while j < 2
   end
   let j = j + 1
 end
+* CPU time of this run: the kernel's account of this ngspice process,
+* which tools/bench_cpu.py reads from the log for CI's bench tally
+set cpu_pid = $$
+shell cat /proc/$cpu_pid/stat
 .endc
 .end

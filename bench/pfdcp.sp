@@ -356,5 +356,9 @@ echo "icp_up_low_ua = $&icp_up_low_ua"
 echo "icp_dn_low_ua = $&icp_dn_low_ua"
 echo "icp_up_high_ua = $&icp_up_high_ua"
 echo "icp_dn_high_ua = $&icp_dn_high_ua"
+* CPU time of this run: the kernel's account of this ngspice process,
+* which tools/bench_cpu.py reads from the log for CI's bench tally
+set cpu_pid = $$
+shell cat /proc/$cpu_pid/stat
 .endc
 .end

@@ -244,6 +244,10 @@ echo power_mw = $&power
 echo f_b3_late_mhz = $&flate
 echo creep_pct = $&creep
 echo creep_hz_per_s = $&creeprate
+* CPU time of this run: the kernel's account of this ngspice process,
+* which tools/bench_cpu.py reads from the log for CI's bench tally
+set cpu_pid = $$
+shell cat /proc/$cpu_pid/stat
 .endc
 
 .end

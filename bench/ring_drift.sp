@@ -228,6 +228,10 @@ echo drift_vdd_pct = $&dvdd
 echo drift_max_pct = $&dmax
 echo creep_pct = $&creepmax
 echo creep_hz_per_s = $&ratemax
+* CPU time of this run: the kernel's account of this ngspice process,
+* which tools/bench_cpu.py reads from the log for CI's bench tally
+set cpu_pid = $$
+shell cat /proc/$cpu_pid/stat
 .endc
 
 .end

@@ -127,5 +127,9 @@ echo "vctrl_at_release_v = $&vcrel"
 if ok_meas
   echo "f_mhz = $&f_mhz"
 end
+* CPU time of this run: the kernel's account of this ngspice process,
+* which tools/bench_cpu.py reads from the log for CI's bench tally
+set cpu_pid = $$
+shell cat /proc/$cpu_pid/stat
 .endc
 .end

@@ -244,5 +244,9 @@ end
 print trim_range_800_pct trim_step_800_pct trim_range_400_pct trim_step_400_pct
 print fine_range_400_pct least_step_800_pct least_step_400_pct
 print edge_ps untrimmed_800_pct untrimmed_400_pct power_mw dcd_ok
+* CPU time of this run: the kernel's account of this ngspice process,
+* which tools/bench_cpu.py reads from the log for CI's bench tally
+set cpu_pid = $$
+shell cat /proc/$cpu_pid/stat
 .endc
 .end

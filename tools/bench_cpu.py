@@ -4,17 +4,23 @@
 # -----------------------------------------------------------------------------
 """Tally the runs of each bench under build/signoff/NAME/spec.
 
-Every ngspice run is single-threaded, so the elapsed time of a run folder, from
-its first file to its last write, bounds that run's CPU time from above. The
-loop bench measures its children's CPU time itself and prints it as cpu_s,
-which is used where it is present.
+Each deck bench ends by printing the kernel's line for its ngspice process
+(/proc/PID/stat), whose user and system times are that run's CPU time. The
+command benches that run ngspice or the model measure their children's CPU
+time and print it as cpu_s. A run with neither, such as the Icarus and
+Verilator benches, is counted by its elapsed time, from the first file of its
+folder to the last write, and is marked so.
 """
+import os
 import re
 import sys
 from collections import defaultdict
 from pathlib import Path
 
 COMMAND_CPU = re.compile(r"(?m)^cpu_s = ([0-9.eE+-]+)")
+# /proc/PID/stat: pid (comm) state, then ten fields, then utime and stime in ticks
+DECK_CPU = re.compile(r"(?m)^\d+ \(ngspice\) \S+(?: -?\d+){10} (\d+) (\d+) ")
+TICKS = os.sysconf("SC_CLK_TCK")
 
 
 def run_seconds(folder):
@@ -24,6 +30,9 @@ def run_seconds(folder):
     log = folder / "command.log"
     if log.is_file() and (found := COMMAND_CPU.findall(log.read_text(errors="replace"))):
         return float(found[-1]), "cpu"
+    log = folder / "run.log"
+    if log.is_file() and (found := DECK_CPU.findall(log.read_text(errors="replace"))):
+        return sum(int(user) + int(system) for user, system in found) / TICKS, "cpu"
     times = [path.stat().st_mtime for path in files]
     return max(times) - min(times), "elapsed"
 
@@ -45,7 +54,7 @@ def main(folder):
     if not runs:
         print(f"bench_cpu: no run folders under {spec}")
         return 1
-    print("Bench time: CPU where the bench measures it (cpu), else the elapsed time of its single-threaded runs (elapsed).")
+    print("Bench time: CPU where the run reports it (cpu), else the elapsed time of its runs (elapsed).")
     print(f"{'bench':<12} {'runs':>5} {'minutes':>9}  source")
     for name in sorted(runs):
         print(f"{name:<12} {runs[name]:>5} {seconds[name] / 60:>9.2f}  {', '.join(sorted(kinds[name]))}")
