@@ -41,10 +41,16 @@ setplot const
 * The counter reloads from the ratio bits once every output period, so its
 * state repeats each period and four periods prove the ratio. They are taken
 * from the first fb edge after 4 ns, when the 2 ns supply ramp is over and
-* the divider already counts. Steps of tin/50 hold the delay within 1 ps of
-* a tin/100 run, where tin/25 moves it by 7 ps.
+* the divider already counts. That edge comes at most one period after 4 ns,
+* so the last counted edge comes by 4 ns plus five periods, and the run ends
+* a tenth of a period later.
+* Steps of tin/50 hold the delay within 1 ps of a tin/100 run, where tin/25
+* moves it by 7 ps. Only N = 16 gives the delay and power, so the other
+* ratios, which are only counted, run at tin/25 and need about 30 % fewer
+* Newton iterations.
 let tin    = 1136.36e-12
-let tstep  = tin/50
+let tfine  = tin/50
+let tcount = tin/25
 let tstart = 4e-9
 let nper   = 4
 let errors = 0
@@ -68,7 +74,11 @@ while ratio le 16
 
   * every ratio starts from a supply ramp with its nodes at 0 V, which also
   * spares the operating point, whose dynamic nodes float when the clock is low
-  let tstop = tstart + (nper + 1.5)*ratio*tin
+  let tstep = tcount
+  if ratio eq 16
+    let tstep = tfine
+  end
+  let tstop = tstart + (nper + 1.1)*ratio*tin
   tran $&tstep $&tstop 0 $&tstep uic
 
   * rising fb edges, counted on the samples

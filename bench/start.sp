@@ -45,14 +45,22 @@ Cok    mode_ok 0 5f
 .options method=trap
 .tran 100p {tstop} uic
 
-* The corners of this source force a 25 ps step once the ring runs; the hold
-* before release needs none, so it runs at 100 ps.
+* its first rise, 1 ns before release, ends the hold
 Vtick  tick   0  pulse(0 1 {trel-1n} 25p 25p 0 50p)
 Rtick  tick   0  1k
 
 .control
 set noaskquit
+
+* The hold before release only charges the filter through the preset, so
+* it runs with the step limit lifted to tstop/50. ngspice rereads the limit
+* on resume, so the ring runs at 100 ps again from the tick onward.
+set nostepsizelimit
+stop when v(tick) > 0.5
 run
+unset nostepsizelimit
+delete all
+resume
 
 * sentinels: a measure that fails leaves its name at -1
 let vh = 0.5*v(vdd)[length(v(vdd))-1]
