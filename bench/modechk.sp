@@ -74,9 +74,11 @@ XD8d   n8 0 0 vdd vdd d8d sky130_fd_sc_hd__buf_1
 
 .ic v(n0)={vdd} v(n1)=0 v(n2)={vdd} v(n3)=0 v(n4)={vdd} v(n5)=0 v(n6)={vdd} v(n7)=0 v(n8)={vdd}
 .options method=trap
-.tran 12p 24n uic
+.tran 12p 12n uic
 
-* Two runs: bare nodes for the fastest ring, 270 fF for the slowest
+* Two runs: bare nodes for the fastest ring, 270 fF for the slowest. Each
+* lasts 1000 times its step, about 20 periods at tt. The ring starts in its
+* primary order, so it has settled by mid-run, where its frequency is counted.
 .control
 set noaskquit
 let cnode = vector(2)
@@ -89,7 +91,7 @@ let j = 0
 while j < 2
   let c = cnode[j]
   let s = fstep[j]
-  let tlen = 50*s*40
+  let tlen = 50*s*20
   alterparam cn = $&c
   reset
   tran $&s $&tlen uic

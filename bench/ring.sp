@@ -84,7 +84,7 @@ CX1   x1 vss 3f
 * The ring runs in one transient. It settles for 200 ns at band 15 and 0.45 V,
 * then each sweep steps from band 15 to band 0 at one control voltage, so vctrl
 * moves only at the start of a sweep, at the slowest band. A band change
-* settles for two periods and a vctrl change for 20 ns, then eight periods of
+* settles for one period and a vctrl change for 20 ns, then four periods of
 * ph0 are counted. Band 3 at 0.85 V is counted again at the end for the creep.
 .control
 set noaskquit
@@ -111,14 +111,14 @@ meas tran tb when v(ph0)=$&vhalf rise=2 td=180n
 let tper = tb - ta
 
 * Each count runs first for two periods at the last period measured, which is
-* never shorter than the new one, and then to eight periods of the new one. A
+* never shorter than the new one, and then to four periods of the new one. A
 * lost edge leaves tb at or below ta, so the division fails and the run is
 * void rather than stale.
 let point = 0
 while point < 49
   let sweep = floor(point/16)
   let k = 15 - (point - 16*sweep)
-  let settle = 2*tper
+  let settle = tper
   if point = 48
     let sweep = 1
     let k = 3
@@ -151,18 +151,18 @@ while point < 49
   let tb = 0
   meas tran ta when v(ph0)=$&vhalf rise=1 td=$&tcount
   meas tran tb when v(ph0)=$&vhalf rise=2 td=$&tcount
-  let tend = ta + 8.2*(tb - ta)
+  let tend = ta + 4.2*(tb - ta)
   delete all
   stop when time > $&tend
   resume
   let ta = 0
   let tb = 0
   meas tran ta when v(ph0)=$&vhalf rise=1 td=$&tcount
-  meas tran tb when v(ph0)=$&vhalf rise=9 td=$&tcount
+  meas tran tb when v(ph0)=$&vhalf rise=5 td=$&tcount
   if tb <= ta
     let tb = ta
   end
-  let fnow = 8/(tb - ta)
+  let fnow = 4/(tb - ta)
   let tper = 1/fnow
   let tband[k] = tper
   if point = 48

@@ -80,8 +80,9 @@ CX1   x1 vss 3f
 * Each temperature is one transient, released at 1.80 V. The bias settles for
 * 180 ns at band 15, where a period costs a third of one at band 3, and band 3
 * is counted from 200 ns. The supply then steps with 20 ns to settle before
-* each count of eight periods, and the last count at 1.80 V gives the creep. The temperature option
-* is set after every reset, because reset restores the deck's own temperature.
+* each count of four periods, and the last count at 1.80 V gives the creep.
+* The temperature option is set after every reset, because reset restores the
+* deck's own temperature.
 .control
 set noaskquit
 save v(ph0)
@@ -132,18 +133,18 @@ while i < 3
     if j = 0
       let tcount = 201e-9
     end
-    let tend = tcount + 9.5*tper
+    let tend = tcount + 5.5*tper
     delete all
     stop when time > $&tend
     resume
     let ta = 0
     let tb = 0
     meas tran ta when v(ph0)=$&vhalf rise=1 td=$&tcount
-    meas tran tb when v(ph0)=$&vhalf rise=9 td=$&tcount
+    meas tran tb when v(ph0)=$&vhalf rise=5 td=$&tcount
     if tb <= ta
       let tb = ta
     end
-    let fnow = 8/(tb - ta)/1e6
+    let fnow = 4/(tb - ta)/1e6
     let tper = 1.05e-6/fnow
     if j = 0
       let fearly = fnow
