@@ -67,9 +67,8 @@ SETTLE_ERROR   = 1e-9
 SETTLE_STEP    = 100e-12
 TRAN_CYCLES    = 10
 TRAN_ERROR     = 300e-12
-OPEN_SPAN      = 35e-9
 OPEN_SETTLED   = 25e-9
-OPEN_COUNTED   = 45e-9
+OPEN_PAUSE     = 40e-9
 
 
 class BenchError(RuntimeError):
@@ -104,7 +103,7 @@ class Runner:
         self.cells.write_text(text + "\n" + CORE.read_text() + "\n" + FIXTURE.read_text())
         self.text = text
         (folder / ".spiceinit").write_text((ROOT / ".spiceinit").read_text())
-        self.cpu = 0.0
+        self.runs = {}
         self.ports = {name: subckt(text, name)[0] for name in ("cp", "lpf", "pfd", "lockwin", "refrx", "div", "obuf",
                                                               "restore", "ring", "vbias", "modechk", "dcd")}
         self.code_bits = sorted((port for port in self.ports["cp"] if re.fullmatch(r"icp\d+", port)),
@@ -121,13 +120,21 @@ class Runner:
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         done = subprocess.run(["ngspice", "-b", str(deck)], cwd=self.folder, capture_output=True, text=True)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.cpu += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        self.runs[name] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
         text = done.stdout + done.stderr
         (self.folder / f"{name}.log").write_text(text)
         checked = re.sub(may_fail, "", text) if may_fail else text
         if done.returncode != 0 or re.search(r"(?im)^\s*error\b|simulation\(s\) aborted|timestep too small", checked):
             raise BenchError(f"ngspice failed in {name}; see {name}.log")
         return text
+
+    def cpu_figures(self):
+        """CPU seconds of each simulator run, and of the whole bench with the
+        script itself and every child it waited for."""
+        own = resource.getrusage(resource.RUSAGE_SELF)
+        children = resource.getrusage(resource.RUSAGE_CHILDREN)
+        total = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+        return {**{f"cpu_{name}_s": seconds for name, seconds in self.runs.items()}, "cpu_s": total}
 
     def figures(self, text, names):
         found = {}
@@ -824,7 +831,8 @@ def run_model(runner, arguments, name):
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     done = subprocess.run([str(model_binary())] + arguments, cwd=runner.folder, capture_output=True, text=True)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    runner.cpu += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    spent = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    runner.runs["model_runs"] = runner.runs.get("model_runs", 0.0) + spent
     (runner.folder / f"{name}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise BenchError(f"the model failed in {name}; see {name}.log")
@@ -936,8 +944,8 @@ def bench_model(runner, vdd, corner):
     # model scenarios
     figures = {}
     model_figures(runner, params_path, figures)
-    figures["cpu_s"] = runner.cpu
     show(figures)
+    show(runner.cpu_figures())
 
 
 def model_figures(runner, params_path, figures):
@@ -1052,21 +1060,41 @@ def settling_run(runner, vdd, params, table, band, code, vctrl):
 # -----------------------------------------------------------------------------
 # bench loop: ten cycles of the whole core
 # -----------------------------------------------------------------------------
-def core_deck(runner, vdd, band, code, vctrl, ref_edges, pump_on, stop, save):
+def core_deck(runner, vdd, band, code, vctrl, receiver, save):
+    """The whole core, released with the pump off. ngspice pauses at
+    OPEN_PAUSE, counts the ring over OPEN_SETTLED to the pause and finds the
+    last feedback edge, then writes the reference and pump-on into their
+    sources and resumes for TRAN_CYCLES reference cycles."""
     core_bits = [port for port in runner.core_ports if re.fullmatch(r"icp\d+", port)]
     if core_bits != runner.code_bits:
         raise BenchError(f"argyle_core carries {core_bits}, the pump {runner.code_bits}")
     nodes = {"vss": "0", "ref_in": "ref_in"}
     ics = " ".join(f"v(xcore.xlpf.{node})={vctrl:.6f}" for node in lpf_nodes(runner))
-    reference = clock(ref_edges, vdd, PERIOD / 2, 200e-12) if ref_edges else "0"
+    half = vdd / 2
+    rise = 200e-12
+
+    # a reference edge k cycles after the first, then the pulse back to 0
+    points = ["0 0 $&clear 0", f"$&clear_top {vdd}", f"$&clear_end {vdd}", "$&clear_fall 0"]
+    schedule = ["let clear = now + 0.5e-9", "if fb_next - ref_period > now", "let clear = fb_next - ref_period + 1e-9",
+                "end", f"let clear_top = clear + {rise:.4e}",
+                f"let clear_end = clear + {rise + 0.8e-9:.4e}", f"let clear_fall = clear_end + {rise:.4e}"]
+    for index in range(TRAN_CYCLES + 1):
+        schedule += [f"let edge_{index} = start + {index} * ref_period",
+                     f"let top_{index} = edge_{index} + {rise:.4e}",
+                     f"let end_{index} = edge_{index} + ref_period / 2",
+                     f"let fall_{index} = end_{index} + {rise:.4e}"]
+        points += [f"$&edge_{index} 0", f"$&top_{index} {vdd}", f"$&end_{index} {vdd}", f"$&fall_{index} 0"]
+    schedule = "\n".join(schedule)
+    reference = " ".join(points)
+    longest = OPEN_PAUSE + (TRAN_CYCLES + 3) * PERIOD * 1.1
     return f"""Vdd vdd 0 {vdd}
-Vref ref_src 0 {reference}
+Vref ref_src 0 pwl(0 0 1 0)
 Rref ref_src ref_in 50
 {levels('ratio', LOCK_RATIO, 5, vdd)}
 {levels('band', band, 4, vdd)}
 {levels('icp', code, len(runner.code_bits), vdd)}
 {levels('trim', TRIM_MID, 6, vdd)}
-Vpump pump_en 0 pwl(0 0 {pump_on:.5e} 0 {pump_on + 100e-12:.5e} {vdd})
+Vpump pump_en 0 pwl(0 0 1 0)
 Vpreset vc_preset 0 0
 Ven ring_en 0 pwl(0 0 {RELEASE:.4e} 0 {RELEASE + EDGE:.4e} {vdd})
 Vrst ring_rst 0 pwl(0 {vdd} {RELEASE:.4e} {vdd} {RELEASE + EDGE:.4e} 0)
@@ -1084,73 +1112,69 @@ Sset vset vctrl sethold 0 sethold
 .options method=trap klu
 .control
 {SAVE}
-tran 5p {stop:.5e} 0 {RING_STEP:.4e}
+
+* pump off while the bias and the ring settle
+stop when time > {OPEN_PAUSE:.4e}
+tran 5p {longest:.5e} 0 {RING_STEP:.4e}
+let now = time[length(time) - 1]
+
+* ring period over the settled stretch, and the last feedback edge
+meas tran clock_a when v(xcore.vco_div)={half} rise=1 td={OPEN_SETTLED:.4e}
+meas tran clock_b when v(xcore.vco_div)={half} rise=2 td={OPEN_SETTLED:.4e}
+meas tran clock_c when v(xcore.vco_div)={half} rise=last from={OPEN_SETTLED:.4e} to=$&now
+meas tran fb_last when v(fb)={half} rise=last
+* The divider's input alternates between two periods, so an even number of
+* them is counted.
+let periods = 2 * floor((clock_c - clock_a) / (clock_b - clock_a) / 2 + 0.25)
+let last = periods + 1
+meas tran clock_d when v(xcore.vco_div)={half} rise=$&last td={OPEN_SETTLED:.4e}
+let ring_period = (clock_d - clock_a) / periods
+let ref_period = {LOCK_RATIO} * ring_period
+
+* The reference runs at the ring's own rate over N, so the run starts in
+* frequency lock, and its first edge reaches the detector TRAN_ERROR after the
+* next feedback edge that leaves room for the clearing edge and pump-on. The
+* clearing edge follows the last feedback edge before that one, to end the dn
+* pulse it starts, because the pump would otherwise draw it at pump-on.
+let fb_next = fb_last + ref_period
+if fb_next < now + 3.5e-9
+  let fb_next = fb_next + ref_period
+end
+let start = fb_next + {TRAN_ERROR - receiver - 100e-12:.5e}
+let pump_on = start - 2e-9
+let pump_top = pump_on + 100e-12
+let stop_at = start + {TRAN_CYCLES} * ref_period + 1e-9
+{schedule}
+alter @vref[pwl] = [ {reference} ]
+alter @vpump[pwl] = [ 0 0 $&pump_on 0 $&pump_top {vdd} ]
+echo "open ring_period $&ring_period fb_next $&fb_next pump_on $&pump_on stop $&stop_at"
+
+delete all
+stop when time > $&stop_at
+resume
 wrdata {save} v(xcore.ref_clk) v(fb) v(xcore.vco_div) v(vctrl) i(vdd)
 .endc"""
 
 
-def next_feedback(feedback, clocks):
-    """The first feedback edge after OPEN_SETTLED, as a one-item list. A short
-    pump-off run may end before it, so it is placed LOCK_RATIO clock edges
-    after the last feedback edge, at that edge's delay from its clock, with
-    clock edges beyond the run at the settled period."""
-    late = [edge for edge in feedback if edge > OPEN_SETTLED]
-    if late:
-        return late[:1]
-    settled = [edge for edge in clocks if edge > OPEN_SETTLED]
-    if not feedback or len(settled) < 4:
-        raise BenchError("the pump-off run holds no feedback edge or too few clock edges after the bias settled")
-    anchor = max(index for index, edge in enumerate(clocks) if edge < feedback[-1])
-    delay = feedback[-1] - clocks[anchor]
-    period = (settled[-1] - settled[0]) / (len(settled) - 1)
-    index = anchor + LOCK_RATIO
-    clock_edge = clocks[index] if index < len(clocks) else clocks[-1] + (index - len(clocks) + 1) * period
-    return [clock_edge + delay]
-
-
-def transistor_run(runner, vdd, band, code, vctrl, kvco, receiver):
-    # The core's ring is counted soon after its release, while its plates
-    # still settle, so it runs a little off the curve that the search run
-    # measured from 200 ns on. A first pump-off run measures it, and vctrl is
-    # moved by the measured gain before the second. The count runs to 45 ns
-    # because the ring still creeps after 35 ns, which would leave it fast in
-    # the closed run.
-    save = runner.folder / "open_first.txt"
-    runner.run("open_first", core_deck(runner, vdd, band, code, vctrl, [], OPEN_COUNTED + 1e-9, OPEN_COUNTED, save))
-    clocks = [edge for edge in edges(read_columns(save), "v(xcore.vco_div)", vdd) if edge > OPEN_SETTLED]
-    if len(clocks) < 8:
-        raise BenchError("the ring does not run in the first pump-off run")
-    running = (len(clocks) - 1) / (clocks[-1] - clocks[0])
-    vctrl += (LOCK_RATIO * F_REF - running) / kvco
-
-    # pump off: where the feedback edges fall once the bias has settled
-    save = runner.folder / "open.txt"
-    runner.run("open", core_deck(runner, vdd, band, code, vctrl, [], OPEN_SPAN + 1e-9, OPEN_SPAN, save))
-    columns = read_columns(save)
-    preamble = edges(columns, "v(fb)", vdd)
-    clocks = edges(columns, "v(xcore.vco_div)", vdd)
-    feedback = next_feedback(preamble, clocks)
-
-    # Reference edges TRAN_ERROR after each feedback edge, at the detector. A
-    # reference edge also follows every earlier feedback edge, while the pump
-    # is off, so that dn is not left waiting for its pair at pump-on.
-    start = feedback[0] + TRAN_ERROR - receiver - 100e-12
-    earlier = [edge + 2e-9 - receiver for edge in preamble if edge < feedback[0] - PERIOD / 2]
-    ref_edges = [start + index * PERIOD for index in range(TRAN_CYCLES + 1)]
-    pump_on = start - 2e-9
-    stop = ref_edges[-1] + 1e-9
+def transistor_run(runner, vdd, band, code, vctrl, receiver):
     save = runner.folder / "tran.txt"
-    runner.run("tran", core_deck(runner, vdd, band, code, vctrl, earlier + ref_edges, pump_on, stop, save))
+    text = runner.run("tran", core_deck(runner, vdd, band, code, vctrl, receiver, save))
+    number = r"([-+0-9.eE]+)"
+    found = re.search(rf"(?m)^open ring_period {number} fb_next {number} pump_on {number} stop {number}", text)
+    if not found:
+        raise BenchError("the transistor run did not report its pump-off count")
+    ring_period, pump_on = float(found[1]), float(found[3])
     columns = read_columns(save)
     times = columns["time"]
     ref, fb = edges(columns, "v(xcore.ref_clk)", vdd), edges(columns, "v(fb)", vdd)
     ref = [edge for edge in ref if edge > pump_on]
-    cycles = pe.cycle_errors(ref + [ref[-1] + PERIOD], fb, PERIOD)
+    period = LOCK_RATIO * ring_period
+    cycles = pe.cycle_errors(ref + [ref[-1] + period], fb, period)
     errors = [error for _, error in cycles]
 
     # N VCO periods between feedback edges, one feedback edge a reference cycle
     clocks = edges(columns, "v(xcore.vco_div)", vdd)
-    inside = [edge for edge in fb if ref[0] - PERIOD / 2 < edge < ref[-1] + PERIOD / 2]
+    inside = [edge for edge in fb if ref[0] - period / 2 < edge < ref[-1] + period / 2]
     counts = [sum(1 for edge in clocks if a < edge <= b) for a, b in zip(inside, inside[1:])]
     count_ok = int(len(errors) == TRAN_CYCLES + 1 and None not in errors and counts
                    and all(count == LOCK_RATIO for count in counts))
@@ -1159,7 +1183,7 @@ def transistor_run(runner, vdd, band, code, vctrl, kvco, receiver):
     span = (times >= ref[0]) & (times <= ref[-1])
     power = -np.trapezoid(columns["i(vdd)"][span], times[span]) / (ref[-1] - ref[0]) * vdd
     return {"errors": errors, "count_ok": count_ok, "sign_ok": sign_ok, "power": power, "pump_on": pump_on,
-            "running": running, "vctrl": vctrl}
+            "running": 1 / ring_period, "period": period}
 
 
 def show(figures):
@@ -1191,11 +1215,12 @@ def bench_loop(runner, vdd, corner):
           "vctrl_settled_v": settle["vctrl_final"]})
 
     # ten cycles on transistors
-    tran = transistor_run(runner, vdd, band, code, settle["vctrl_final"], kvco, params["t_refrx"])
+    tran = transistor_run(runner, vdd, band, code, settle["vctrl_final"], params["t_refrx"])
     show({"tran_count_ok": tran["count_ok"], "tran_sign_ok": tran["sign_ok"],
           "tran_first_ps": tran["errors"][0] * 1e12 if tran["errors"][0] is not None else float("nan"),
           "tran_last_ps": tran["errors"][-1] * 1e12 if tran["errors"][-1] is not None else float("nan"),
-          "power_mw": tran["power"] * 1e3, "tran_free_mhz": tran["running"] / 1e6, "tran_vctrl_v": tran["vctrl"],
+          "power_mw": tran["power"] * 1e3, "tran_free_mhz": tran["running"] / 1e6,
+          "tran_ref_period_ns": tran["period"] * 1e9,
           "locked": int(verdict["locked"] and tran["count_ok"] and tran["sign_ok"])})
     record = {"pump_on": tran["pump_on"], "settle": [[edge, error] for edge, error in settle["cycles"]],
               "tran": tran["errors"], "settle_model": [], "tran_model": []}
@@ -1211,7 +1236,8 @@ def bench_loop(runner, vdd, corner):
     (runner.folder / "loop.json").write_text(json.dumps(record, indent=1))
     show({"step_error_pct": max(settle_pct, tran_pct), "step_error_settle_pct": settle_pct,
           "step_error_tran_pct": tran_pct, "settle_fitted_final_ps": settle_final * 1e12,
-          "tran_fitted_final_ps": tran_final * 1e12, "cpu_s": runner.cpu})
+          "tran_fitted_final_ps": tran_final * 1e12})
+    show(runner.cpu_figures())
 
 
 def main():

@@ -10,6 +10,7 @@ the compile and the simulation both ran to their end.
 """
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -82,6 +83,8 @@ def main():
             print(line)
     print(f"checked_bits = {checked}")
     print(f"unknown_outputs = {unknown}")
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime:.2f}")
 
 
 if __name__ == "__main__":

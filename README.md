@@ -84,7 +84,7 @@ make figures      # runs the decks behind datasheet figures that CI does not run
 make pump-table   # runs the ring bench at tt and regenerates rtl/pump_table.svh
 ```
 
-`make signoff` runs `signoff run signoff/argyle.toml` whole. `.ci/run` installs the tools it uses and the Python packages, runs `make test`, signs off every configuration in `signoff/`, and prints `signoff/pending` and each bench's time. The times are CPU time for the command benches that measure it (cpu_s), and the elapsed time of single-threaded runs for the deck benches, which bounds their CPU time from above. Only a run whose last line is `SIGNOFF PASS` is signed off. While items stand in `signoff/pending` the verdict is at best `SIGNOFF OPEN`.
+`make signoff` runs `signoff run signoff/argyle.toml` whole. `.ci/run` installs the tools it uses and the Python packages, runs `make test`, signs off every configuration in `signoff/`, and prints `signoff/pending` and each bench's time. The times are CPU times: each deck bench ends by printing its ngspice process's own line from /proc, and the command benches print cpu_s for themselves and the runs they wait for. Only a run whose last line is `SIGNOFF PASS` is signed off. While items stand in `signoff/pending` the verdict is at best `SIGNOFF OPEN`.
 
 ## 4. Repository
 

@@ -513,7 +513,7 @@ The loop bench (`signoff sim signoff/argyle.toml loop --corner C`, the command `
 
 The settling run works at N = 16 with the oscillator and divider behavioural (bench/fixtures/oscillator.spice). The fixture is a phase integrator driven by vctrl through the bias poles measured at the corner, fitted to the tuning curve of the band measured at that corner, and it gives fb with the measured divider delay. refrx, pfd, lockwin, cp and lpf are transistors. The band is the one that the search keeps, the pump code is the table's for that band, and the run starts with vctrl where that band runs at 800 MHz and with a 1 ns phase error. The run ends once 16 cycles in a row lie within 100 ps, or at 120 cycles. It has locked when every feedback edge of the last 16 cycles lies within 100 ps of its reference edge and none of those cycles slipped.
 
-The transistor run then takes the whole core (`spice/argyle_core.spice`) with the 200 fF load for ten reference cycles, started in lock at the final vctrl of the settling run. A bench switch holds vctrl at that level through the operating point and opens 0.5 ns later, because the operating point of the whole core drops the initial condition at ff_cold. A pump-off run measures the ring's frequency and moves vctrl by the measured gain, and a second finds the feedback edges. The reference edges of the closed run are placed 300 ps after the feedback edges at the detector. The run shows the right count when every feedback period holds N VCO periods, and the right sign when the error shrinks towards zero. locked is 1 when the settling run has locked and the transistor run shows both. Power is the mean supply power of the whole core over the ten cycles. step_error compares each run with the model's response to the same step, about a final error fitted to each run, and gives the larger difference as a share of the step.
+The transistor run then takes the whole core (`spice/argyle_core.spice`) with the 200 fF load for ten reference cycles, started in lock at the final vctrl of the settling run. A bench switch holds vctrl at that level through the operating point and opens 0.5 ns later, because the operating point of the whole core drops the initial condition at ff_cold. The core runs once. It is released with the pump off, and ngspice pauses 40 ns after release, counts the ring from 25 ns on and finds the last feedback edge. The reference period is then set to N times the counted ring period, so that the run starts in frequency lock, and the first reference edge is placed 300 ps after the next feedback edge at the detector, with the pump enabled 2 ns before it. The run shows the right count when every feedback period holds N VCO periods, and the right sign when the error shrinks towards zero. locked is 1 when the settling run has locked and the transistor run shows both. Power is the mean supply power of the whole core over the ten cycles. step_error compares each run with the model's response to the same step, about a final error fitted to each run, and gives the larger difference as a share of the step.
 
 The figures of the loop bench are given below (settling run with the behavioural oscillator and divider, transistor run on the schematic, `signoff sim signoff/argyle.toml loop --corner C`).
 
@@ -532,7 +532,7 @@ The figures of the loop bench are given below (settling run with the behavioural
 | step_error_pct | 6.75 | 15.39 | 5.27 |
 | CPU time of the bench (s), load average near 9 | 725 | 702 | 958 |
 
-The settling run ends while the slow tail of the filter zero still carries it, so its last error is larger than the final error fitted to the whole response (-29.9 ps at tt). The core's own lock point at the detector inputs in the transistor run lies below the settling run's, because the feedback edge there is the transistor divider's. The first pump-off run counts the ring from 25 to 45 ns, because the ring still creeps after 35 ns and a shorter count left it about 0.2 MHz fast in the closed run (a fitted lock point of -107.5 ps at tt instead of -83.5 ps). At ss_hot the core's errors settle near -163 ps while the behavioural loop settles near -45 ps. That offset has not been traced yet (doc/notes/loop-bench-time.md).
+The settling run ends while the slow tail of the filter zero still carries it, so its last error is larger than the final error fitted to the whole response (-29.9 ps at tt). The core's own lock point at the detector inputs in the transistor run lies below the settling run's, because the feedback edge there is the transistor divider's. At ss_hot the core's errors settle near -163 ps while the behavioural loop settles near -45 ps. That offset has not been traced yet (doc/notes/loop-bench-time.md).
 
 The lock transients are plotted below, each with the model's response to the same step.
 

@@ -29,13 +29,15 @@ The settling run pauses every four reference cycles, counts the cycles in a row 
 
 At tt the loop settles within 100 ps after 0.46 us, as before, and the run ends at cycle 40 instead of 100. The last cycle of the shorter run still carries the slow tail of the filter zero, so settle_final_ps reads -70.1 ps against -27.7 ps at cycle 100, while the final error fitted to the whole response moves only from -27.1 to -29.9 ps.
 
-## 4. Core runs
+## 4. Core run
 
-The bias of the core's ring settles within about 25 ns of release. The first pump-off run counts the ring from 25 to 45 ns, the second ends at 35 ns, and the reference is placed from the first feedback edge after 25 ns. That edge is often later than 35 ns. It is then placed 16 clock edges after the last feedback edge in the run, at that edge's delay from its clock, with clock edges beyond the run at the settled period. At tt the edge placed that way missed by 9 ps (tran_first_ps = -309.0 against -300 aimed for).
+The bias of the core's ring settles within about 25 ns of release. The divider starts from an arbitrary count at the operating point, so two runs of the core at different vctrl do not share it (fb at 9.6, 29.6 and 49.5 ns in one and 24.6 and 44.5 ns in the other, tt). The bench therefore first took three runs of the core: a pump-off run of 45 ns that counted the ring and moved vctrl by the measured gain, a second pump-off run of 35 ns at the new vctrl that found the feedback edges, and the closed run, which repeated the second from release.
 
-The divider starts from an arbitrary count at the operating point, and the two pump-off runs do not share it (fb at 9.6, 29.6 and 49.5 ns in the first and 24.6 and 44.5 ns in the second, tt, before the changes). The reference can therefore only be placed from a pump-off run at the same vctrl as the closed run, and the closed run still starts 25 to 45 ns after release.
+The core now runs once. It is released with the pump off, and ngspice pauses 40 ns after release (`stop when`). The control script counts the divider's input clock from 25 ns to the pause and finds the last feedback edge. It sets the reference period to N times the counted ring period, so that the run starts in frequency lock at the settling run's vctrl instead of moving vctrl, and places the first reference edge 300 ps after the next feedback edge at the detector. A clearing reference edge 0.5 ns after the pause, or 1 ns after the feedback edge before the first one, ends the dn pulse that the pump-off stretch left, and the pump is enabled 2 ns before the first reference edge. Both sources are written with `alter`, and the run resumes for the ten reference cycles. The reference then runs up to 0.12 % off 50 MHz (19.964 ns at tt, 19.997 ns at ss_hot and 20.023 ns at ff_cold).
 
-The ring still creeps by about 0.05 % between 25 and 50 ns after release, so the first run must not be cut as short as the second. With the count over 25 to 35 ns the ring ran about 0.2 MHz faster in the closed run, and the core's fitted lock point moved from -82.2 to -107.5 ps at tt and reached -194.0 ps at ss_hot. Counting to 45 ns costs about 15 CPU s and gives -83.5 ps at tt and -162.9 ps at ss_hot.
+The first version of the single run kept 4.5 ns between the pause and the next feedback edge and otherwise took the edge after it, but it placed the clearing edge after the pause only. At ff_cold the next feedback edge came 4.3 ns after the pause, the skipped edge raised dn with no reference behind it, and the pump drew that dn pulse at pump-on. The error jumped from -313 to +281 ps in one cycle and step_error_pct read 123.7 % (loop bench at ff_cold, schematic). The clearing edge now follows the last feedback edge before the first reference edge, and the run skips an edge only when fewer than 3.5 ns remain.
+
+The simulated time of the core falls from about 315 ns in three runs to about 245 ns in one, or 265 ns where an edge is skipped.
 
 ## 5. Results
 
