@@ -150,6 +150,9 @@ let tlow = 0
 let trise = 0
 let tnext = 0
 let tlast = 0
+let tcut = 0
+let tflag = 0
+let tlong = 0
 
 * source edge times; the receiver is slower than the fb inverter
 let tref  = 1e-9
@@ -178,6 +181,10 @@ while c < 2
 * Static phase error from the charge into the filter at two offsets. At the
 * default tolerance it moves by up to 5 ps with the step limit, at reltol 1e-4
 * by about 1 ps from a 10 to a 50 ps limit.
+* The first run goes on for 3 ns and gives the end of the pulses and the
+* sampler clocks. Every charge is then integrated to 0.3 ns after the pulses,
+* and the later runs stop there, which skips the sampler's own release. The
+* charge after that is worth up to 1.3 ps of error (ff_cold, 0.45 V).
     option reltol=1e-4
     alter rset = 10e6
     alter @vref[pulse] = [ 0 $&vtop $&tref 200p 200p 9.8n 20n ]
@@ -186,10 +193,27 @@ while c < 2
       let tfb = tref + skew - 40e-12 + 80e-12*j
       let tend = tfb + 50e-12
       alter @vfb[pwl] = [ 0 $&vtop $&tfb $&vtop $&tend 0 ]
-      tran 5p 4n 0 50p
+      if tcut > 0
+        tran 5p $&tcut 0 50p
+      else
+        let tlong = tref + 3e-9
+        tran 5p $&tlong 0 50p
+        meas tran tue when v(up)=$&vhalf fall=1
+        meas tran tde when v(dn)=$&vhalf fall=1
+        meas tran tua when v(xwin.ua6)=$&vhalf rise=1 from=$&tref
+        meas tran tda when v(xwin.da6)=$&vhalf rise=1 from=$&tref
+        let tcut = tue + 0.3e-9
+        if tde > tue
+          let tcut = tde + 0.3e-9
+        end
+        let tflag = tua + 0.8e-9
+        if tda > tua
+          let tflag = tda + 0.8e-9
+        end
+      end
       meas tran tr  when v(ref_clk)=$&vhalf rise=1
       meas tran tf  when v(fb)=$&vhalf rise=1
-      meas tran qn  integ i(vq) from=0 to=4n
+      meas tran qn  integ i(vq) from=0 to=$&tcut
       meas tran wup trig v(up) val=$&vhalf rise=1 targ v(up) val=$&vhalf fall=1
       meas tran wdn trig v(dn) val=$&vhalf rise=1 targ v(dn) val=$&vhalf fall=1
       let ph[j] = tf - tr
@@ -253,7 +277,8 @@ print phase_err cur_up cur_dn
 * After two predictions the search bisects what is left, to bound the runs. A
 * side that never flips keeps a 1 s bound, which no limit accepts. The window
 * moves by about 12 ps between the default tolerance and reltol 1e-4, so the
-* tighter one is kept here.
+* tighter one is kept here. Each run stops 0.8 ns after the later sampler
+* clock of the first phase run, when the sampled flag has long settled.
 let guess[0] = 1.227*trst
 let guess[1] = 0.892*trst
 let delta = 0.19*trst
@@ -291,15 +316,16 @@ while side < 2
     let tfb = tref + skew + mid*(1 - 2*side)
     let tend = tfb + 50e-12
     alter @vfb[pwl] = [ 0 $&vtop $&tfb $&vtop $&tend 0 ]
-    tran 5p 3.5n 0 50p
+    let tlong = tflag + 20e-12
+    tran 5p $&tlong 0 50p
     meas tran tr when v(ref_clk)=$&vhalf rise=1
     meas tran tf when v(fb)=$&vhalf rise=1
     if side = 0
-      meas tran flag find v(early) at=3.5n
+      meas tran flag find v(early) at=$&tflag
       meas tran tsa when v(xwin.ua6)=$&vhalf rise=1 from=$&tref
       meas tran tpe when v(up)=$&vhalf fall=1 from=$&tref
     else
-      meas tran flag find v(late) at=3.5n
+      meas tran flag find v(late) at=$&tflag
       meas tran tsa when v(xwin.da6)=$&vhalf rise=1 from=$&tref
       meas tran tpe when v(dn)=$&vhalf fall=1 from=$&tref
     end
