@@ -37,28 +37,50 @@ def run_seconds(folder):
     return max(times) - min(times), "elapsed"
 
 
+def tally(folders):
+    """Seconds, run count and sources for each name, from (name, run folder) pairs."""
+    seconds, runs, kinds = defaultdict(float), defaultdict(int), defaultdict(set)
+    for name, run in folders:
+        value, kind = run_seconds(run)
+        if value is None:
+            continue
+        seconds[name] += value
+        runs[name] += 1
+        kinds[name].add(kind)
+    return seconds, runs, kinds
+
+
+def table(title, seconds, runs, kinds):
+    print(f"{title:<16} {'runs':>5} {'minutes':>9}  source")
+    for name in sorted(runs):
+        print(f"{name:<16} {runs[name]:>5} {seconds[name] / 60:>9.2f}  {', '.join(sorted(kinds[name]))}")
+    print(f"{'total':<16} {sum(runs.values()):>5} {sum(seconds.values()) / 60:>9.2f}")
+
+
 def main(folder):
     spec = Path(folder) / "spec"
     if not spec.is_dir():
         print(f"bench_cpu: no runs under {spec}")
         return 1
-    seconds, runs, kinds = defaultdict(float), defaultdict(int), defaultdict(set)
-    for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
-        for run in sorted(path for path in bench.iterdir() if path.is_dir()):
-            value, kind = run_seconds(run)
-            if value is None:
-                continue
-            seconds[bench.name] += value
-            runs[bench.name] += 1
-            kinds[bench.name].add(kind)
+    benches = [(bench.name, run) for bench in sorted(path for path in spec.iterdir() if path.is_dir())
+               for run in sorted(path for path in bench.iterdir() if path.is_dir())]
+    seconds, runs, kinds = tally(benches)
     if not runs:
         print(f"bench_cpu: no run folders under {spec}")
         return 1
     print("Bench time: CPU where the run reports it (cpu), else the elapsed time of its runs (elapsed).")
-    print(f"{'bench':<12} {'runs':>5} {'minutes':>9}  source")
-    for name in sorted(runs):
-        print(f"{name:<12} {runs[name]:>5} {seconds[name] / 60:>9.2f}  {', '.join(sorted(kinds[name]))}")
-    print(f"{'total':<12} {sum(runs.values()):>5} {sum(seconds.values()) / 60:>9.2f}")
+    table("bench", seconds, runs, kinds)
+
+    # every folder under faults/NAME that holds a bench's log is one run of the planted copy
+    faults = Path(folder) / "faults"
+    planted = [(fault.name, log.parent) for fault in sorted(path for path in faults.glob("*") if path.is_dir())
+               for log in sorted(fault.rglob("*.log")) if log.name in ("run.log", "command.log")] if faults.is_dir() else []
+    if planted:
+        fault_seconds, fault_runs, fault_kinds = tally(planted)
+        print()
+        table("fault", fault_seconds, fault_runs, fault_kinds)
+        print(f"{"whole":<16} {sum(runs.values()) + sum(fault_runs.values()):>5} "
+              f"{(sum(seconds.values()) + sum(fault_seconds.values())) / 60:>9.2f}")
     return 0
 
 
