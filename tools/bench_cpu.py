@@ -79,7 +79,7 @@ def main(folder):
         fault_seconds, fault_runs, fault_kinds = tally(planted)
         print()
         table("fault", fault_seconds, fault_runs, fault_kinds)
-        print(f"{"whole":<16} {sum(runs.values()) + sum(fault_runs.values()):>5} "
+        print(f"{'whole':<16} {sum(runs.values()) + sum(fault_runs.values()):>5} "
               f"{(sum(seconds.values()) + sum(fault_seconds.values())) / 60:>9.2f}")
     return 0
 
