@@ -2,7 +2,7 @@
 * ----------------------------------------------------------------------------
 * Ring taps are pulses with ring-like edges (150 ps at 800 MHz, 300 ps at
 * 400 MHz) behind 500 ohm. Each chain drives the 200 fF clock tree and its
-* own duty detector. The detector pair alone is fed 48 % and 52 % clocks.
+* own duty detector. The detector's decisions are in dcd.sp.
 * ----------------------------------------------------------------------------
 
 .param t8 = 1.25n
@@ -53,17 +53,6 @@ Cd4f div4f 0 10f
 Xo4f vdd 0 out4f b0 b1 b2 b3 b4 fine clk4f obuf
 Cl4f clk4f 0 200f
 
-* detector at 48 % and 52 %, chopped half way
-Vlo  slo 0 pulse(0 0 0.2n 50p 50p 550p 1.25n)
-Vhi  shi 0 pulse(0 0 0.2n 50p 50p 600p 1.25n)
-Rlo  slo clo 50
-Rhi  shi chi 50
-Clo  clo 0 200f
-Chi  chi 0 200f
-Vsw  sw  0 pulse(0 {vdd} 320n 50p 50p 1u 2u)
-Xdlo vdd 0 clo sw dlo dcd
-Xdhi vdd 0 chi sw dhi dcd
-
 .control
 op
 setplot const
@@ -74,7 +63,6 @@ let v80  = 0.8 * vs
 let bad  = 0
 let edge_ps  = -1
 let power_mw = -1
-let dcd_ok   = -1
 
 * ----------------------------------------------------------------------------
 * Trim sweep
@@ -203,38 +191,6 @@ let untrimmed_400_pct   = duty4[16]
 print duty8 duty4 duty4f
 
 * ----------------------------------------------------------------------------
-* Detector decisions at 48 and 52 %, swap low then high
-* ----------------------------------------------------------------------------
-alter @vph8[pulse] = [ 0.05 0.05 0 150p 150p 475p 1.25n ]
-alter @vph4[pulse] = [ 0.05 0.05 0 300p 300p 950p 2.5n ]
-alter @vph4f[pulse] = [ 0.05 0.05 0 300p 300p 950p 2.5n ]
-alter @vlo[pulse] = [ 0 $&vs 0.2n 50p 50p 550p 1.25n ]
-alter @vhi[pulse] = [ 0 $&vs 0.2n 50p 50p 600p 1.25n ]
-tran 25p 345n 0 25p
-let dlo0 = -1
-let dhi0 = -1
-let dlo1 = -1
-let dhi1 = -1
-meas tran dlo0 find v(dlo) at=320n
-meas tran dhi0 find v(dhi) at=320n
-meas tran dlo1 find v(dlo) at=344n
-meas tran dhi1 find v(dhi) at=344n
-if dlo0 < 0 | dhi0 < 0 | dlo1 < 0 | dhi1 < 0
-  let bad = bad + 1
-end
-print dlo0 dhi0 dlo1 dhi1
-let dcd_ok = 0
-if dlo0 < v20
-  if dlo1 < v20
-    if dhi0 > v80
-      if dhi1 > v80
-        let dcd_ok = 1
-      end
-    end
-  end
-end
-
-* ----------------------------------------------------------------------------
 * Figures
 * ----------------------------------------------------------------------------
 if bad > 0
@@ -243,7 +199,7 @@ if bad > 0
 end
 print trim_range_800_pct trim_step_800_pct trim_range_400_pct trim_step_400_pct
 print fine_range_400_pct least_step_800_pct least_step_400_pct
-print edge_ps untrimmed_800_pct untrimmed_400_pct power_mw dcd_ok
+print edge_ps untrimmed_800_pct untrimmed_400_pct power_mw
 * CPU time of this run: the kernel's account of this ngspice process,
 * which tools/bench_cpu.py reads from the log for CI's bench tally
 set cpu_pid = $$

@@ -73,7 +73,7 @@ Every row of `signoff/argyle.toml` and of the included `signoff/argyle.limits.to
 | trim_monotonic_800 | at least 0 % | 0.369 | 0.339 | 0.208 | trim | met |
 | trim_monotonic_400 | at least 0 % | 0.401 | 0.655 | 0.245 | trim | met |
 | clock_edges | at most 80 ps | 63.74 | 74.77 | 56.42 | trim | met |
-| duty_decision | 1 | 1 | 1 | 1 | trim | met |
+| duty_decision | 1 | 1 | 1 | 1 | dcd | met |
 | mode_order_fast | 0 | 0 | 0 | 0 | modechk | met |
 | mode_order_slow | 0 | 0 | 0 | 0 | modechk | met |
 | ring_drift | at most 10 % | 4.44 | 8.77 | 7.98 | ring_drift | met |
@@ -311,7 +311,8 @@ The trim bench (`signoff sim signoff/argyle.toml trim --corner tt`, schematic) g
 | clk_out edge, 20 to 80 %, 200 fF | 63.7 ps | at most 80 ps |
 | duty at code 16, 800 MHz | 50.39 % | printed |
 | restore and obuf power, 800 MHz | 1.36 mW | budget 3.1 mW |
-| dcd decision at 48 % and 52 %, swap low and high | right | right |
+
+The duty detector bench (`signoff sim signoff/argyle.toml dcd --corner C`, schematic) feeds dcd alone with 48 % and 52 % clocks through 50 ohm into 200 fF, swaps its inputs at 320 ns, and finds both decisions right at every corner (row duty_decision).
 
 The step of an RC-starved trim follows the RC product, which moves by about 45 % either way over the corners, so the step and range rows are not yet met at every corner (signoff/pending).
 
@@ -571,7 +572,8 @@ The benches of `signoff/argyle.toml` are listed below.
 | modechk | deck | mode_order_fast, mode_order_slow |
 | reset | command, no corner | logic_reset |
 | logic | command, no corner | logic_bench |
-| trim | deck | trim_range_800, trim_range_400, trim_step_800, trim_step_400, trim_monotonic_800, trim_monotonic_400, clock_edges, duty_decision |
+| trim | deck | trim_range_800, trim_range_400, trim_step_800, trim_step_400, trim_monotonic_800, trim_monotonic_400, clock_edges |
+| dcd | deck | duty_decision |
 
 The decks of `bench/figures.toml` (refrx, modechk_aperture, ring_tinv, ring_floor and preset) give datasheet figures only, hold no row and run outside CI (`make figures`). The tests cover the phase-error measurement, the loop analysis and the schematics, whose nets, sizes and parameters are compared device by device.
 
