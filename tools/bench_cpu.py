@@ -71,10 +71,12 @@ def main(folder):
     print("Bench time: CPU where the run reports it (cpu), else the elapsed time of its runs (elapsed).")
     table("bench", seconds, runs, kinds)
 
-    # every folder under faults/NAME that holds a bench's log is one run of the planted copy
+    # every folder below faults/NAME that holds a bench's log is one run of the
+    # planted copy; the log in faults/NAME itself is signoff's own
     faults = Path(folder) / "faults"
     planted = [(fault.name, log.parent) for fault in sorted(path for path in faults.glob("*") if path.is_dir())
-               for log in sorted(fault.rglob("*.log")) if log.name in ("run.log", "command.log")] if faults.is_dir() else []
+               for log in sorted(fault.rglob("*.log"))
+               if log.name in ("run.log", "command.log") and log.parent != fault] if faults.is_dir() else []
     if planted:
         fault_seconds, fault_runs, fault_kinds = tally(planted)
         print()

@@ -59,4 +59,13 @@ The figures of the loop bench are given in the following table (schematic, `sign
 | locked | 1 | 1 | 1 | 1 |
 | cpu_s | 950 | 725 | 958 | 702 |
 
-At ss_hot the core's errors settle near -170 ps, while the behavioural loop settles near -45 ps. That offset is the core's own and was not examined further here.
+## 6. Offset of the core at ss_hot
+
+At ss_hot the core's errors settle near -180 ps, while the behavioural loop settles near -45 ps (tran_fitted_final_ps = -178.4 against settle_fitted_final_ps = -45.1 in the single-run form, loop bench at ss_hot, schematic). The search for the cause has narrowed it without finding it:
+
+- The detector and pump alone do not carry it. The pfdcp deck run at code 7, the code the table gives band 2, at ss_hot without mismatch gives a static error of -55.1 ps at worst over the control window (`bench/pfdcp.sp` with both codes set to 7, schematic).
+- Nothing leaks from vctrl in the core while the pump is off. Over the 57 ns before pump-on of the ss_hot run, vctrl holds 864.934 mV to within 2 uV.
+- The frequency reference matches the ring. The reference period is the counted ring period times N, so the run starts in frequency lock.
+- The ring's creep is too slow to explain it. Over cycles 5 to 11 the loop moves vctrl, sampled 1 ns before each reference edge, by -738 V/s, which takes about 0.02 uA through C1 and a static error near 25 ps at 16.3 uA.
+
+About 100 ps is still untraced. The core's own feedback edge, which comes from the transistor divider, and the coupling of the running ring and divider into the detector are the parts left to examine.
