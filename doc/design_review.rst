@@ -55,7 +55,7 @@ The plan was reviewed before design began, with findings R1 to R8. A second read
      - moderate
      - The CI budget did not add up, and the duty bench costs several CPU minutes a run.
      - Budget kept as a sum over benches, corners and samples. Faults are aimed at short benches.
-     - CI prints each bench's time (tools/bench_cpu.py), and the command benches print their own cpu_s. The loop bench now takes the two-run form (P2).
+     - CI prints each bench's and each fault's CPU time (tools/bench_cpu.py), from the /proc line that every deck prints and the cpu_s of the command benches. The loop bench now takes the two-run form (P2).
    * - C1
      - serious
      - A band chosen at one temperature has little reach left for later drift. The first-cut ring drifted -8.0 % at -40 C and +10.5 % at 125 C at fixed band and vctrl, against about 2 % of headroom.
@@ -159,8 +159,8 @@ After L1 to L9 the plan changed, and a fresh reading of it gave P1 to P5. Each w
    * - P2
      - serious
      - The CI budget added up to more than its own total, and the whole transistor loop did not finish on a slower host.
-     - The loop takes the specification's two-run form, and the divider and pfdcp benches were cut without fewer samples, ratios or corners.
-     - CI's per-bench tally (tools/bench_cpu.py) and the datasheet's table of bench times (section 11.3). The budget is not yet shown to hold and stands in signoff/pending (ci_cpu_budget).
+     - The loop takes the specification's two-run form, with one run of the core whose reference is written at a pause. The pfdcp, ring, drift, mode-check, start, divider and trim benches were cut without fewer samples, ratios or corners, and every run reports its own CPU time.
+     - CI's per-bench tally of CPU time (tools/bench_cpu.py): 129.9 CPU minutes with the faults in CI's whole run on a host 1.31 times slower than the plan's reference, about 99 minutes there (datasheet section 11.3, doc/notes/ci-cpu-budget.md).
    * - P3
      - moderate
      - The search counted a ring whose plates had not settled, 64 counted cycles resolved only 1.6 %, and band_fail at 12 % lay 0.5 % above half the largest step.

@@ -30,9 +30,9 @@ The table gives each row of the specification with the figure of the named bench
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench | Status |
 |---|---|---|---|---|---|---|
-| range_low | at most 400 MHz | 225.8 | 175.1 | 297.1 | ring | met |
-| range_high | at least 800 MHz | 1733.8 | 1392.8 | 2203.9 | ring | met |
-| band_overlap | at least 10 % | 68.95 | 62.87 | 75.69 | ring | met |
+| range_low | at most 400 MHz | 225.8 | 175.1 | 297.2 | ring | met |
+| range_high | at least 800 MHz | 1732.3 | 1390.8 | 2203.1 | ring | met |
+| band_overlap | at least 10 % | 68.89 | 62.88 | 75.68 | ring | met |
 | primary_mode | 1 | 1 | 1 | 1 | start | met |
 | primary_mode_mismatch | 1 in every sample | 1 | - | - | start | met |
 | divider_ratios | 0 | 0 | 0 | 0 | divider | met |
@@ -45,14 +45,14 @@ The table gives each row of the specification with the figure of the named bench
 | jitter | at most 12 ps | pending | - | - | model | not built |
 | jitter_stretch | at most 9 ps, stretch | pending | - | - | model | not built |
 | reference_spur | at most -35 dBc | -92.48 | -98.95 | -98.97 | model | met |
-| static_phase_error | -80 to 80 ps | -47.72 to -27.21 | -73.24 to -47.65 | -40.07 to -23.37 | pfdcp | met |
+| static_phase_error | -80 to 80 ps | -47.69 to -26.83 | -73.77 to -47.76 | -40.09 to -22.97 | pfdcp | met |
 | duty_trimmed | 48 to 52 % | pending | pending | pending | duty | not built |
 | duty_trimmed_stretch | 49 to 51 %, stretch | pending | pending | pending | duty | not built |
 | duty_untrimmed | printed, stretch | pending | pending | pending | duty | not built |
 | lock_typical | 1 | 1 | - | - | loop | met |
 | lock_every_corner | 1 | 1 | 1 | 1 | loop | met |
-| power | at most 14 mW | 4.93 | - | - | loop | met |
-| model_agreement | at most 20 % | 6.75 | 15.39 | 5.27 | loop | met |
+| power | at most 14 mW | 4.94 | - | - | loop | met |
+| model_agreement | at most 20 % | 6.94 | 10.59 | 5.78 | loop | met |
 | logic_bench | 0 | 0 | - | - | logic | met |
 | logic_reset | 0 | 0 | - | - | reset | met |
 | flow_setup | at least 0 ns | pending | - | - | flow | not built |

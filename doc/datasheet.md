@@ -38,9 +38,9 @@ Every row of `signoff/argyle.toml` and of the included `signoff/argyle.limits.to
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench | Status |
 |---|---|---|---|---|---|---|
-| range_low | at most 400 MHz | 225.8 | 175.1 | 297.1 | ring | met |
-| range_high | at least 800 MHz | 1733.8 | 1392.8 | 2203.9 | ring | met |
-| band_overlap | at least 10 % | 68.95 | 62.87 | 75.69 | ring | met |
+| range_low | at most 400 MHz | 225.8 | 175.1 | 297.2 | ring | met |
+| range_high | at least 800 MHz | 1732.3 | 1390.8 | 2203.1 | ring | met |
+| band_overlap | at least 10 % | 68.89 | 62.88 | 75.68 | ring | met |
 | primary_mode | 1 | 1 | 1 | 1 | start | met |
 | primary_mode_mismatch | 1 in every sample | 1 | - | - | start | met |
 | divider_ratios | 0 | 0 | 0 | 0 | divider | met |
@@ -53,40 +53,40 @@ Every row of `signoff/argyle.toml` and of the included `signoff/argyle.limits.to
 | jitter | at most 12 ps | pending | - | - | model | not built |
 | jitter_stretch | at most 9 ps, stretch | pending | - | - | model | not built |
 | reference_spur | at most -35 dBc | -92.48 | -98.95 | -98.97 | model | met |
-| static_phase_error | -80 to 80 ps | -47.72 to -27.21 | -73.24 to -47.65 | -40.07 to -23.37 | pfdcp | met |
+| static_phase_error | -80 to 80 ps | -47.69 to -26.83 | -73.77 to -47.76 | -40.09 to -22.97 | pfdcp | met |
 | duty_trimmed | 48 to 52 % | pending | pending | pending | duty | not built |
 | duty_trimmed_stretch | 49 to 51 %, stretch | pending | pending | pending | duty | not built |
 | duty_untrimmed | printed, stretch | pending | pending | pending | duty | not built |
 | lock_typical | 1 | 1 | - | - | loop | met |
 | lock_every_corner | 1 | 1 | 1 | 1 | loop | met |
-| power | at most 14 mW | 4.93 | - | - | loop | met |
-| model_agreement | at most 20 % | 6.75 | 15.39 | 5.27 | loop | met |
+| power | at most 14 mW | 4.94 | - | - | loop | met |
+| model_agreement | at most 20 % | 6.94 | 10.59 | 5.78 | loop | met |
 | logic_bench | 0 | 0 | - | - | logic | met |
 | logic_reset | 0 | 0 | - | - | reset | met |
 | flow_setup | at least 0 ns | pending | - | - | flow | not built |
 | flow_hold | at least 0 ns | pending | - | - | flow | not built |
 | flow_route | 0 | pending | - | - | flow | not built |
-| trim_range_800 | at least 6 % | 6.21 | 11.36 | 3.47 | trim | open at ff_cold |
-| trim_range_400 | at least 6 % | 6.39 | 10.87 | 3.89 | trim | open at ff_cold |
-| trim_step_800 | at most 0.5 % | 0.503 | 1.01 | 0.268 | trim | open at tt and ss_hot |
-| trim_step_400 | at most 0.5 % | 0.470 | 0.857 | 0.274 | trim | open at ss_hot |
-| trim_monotonic_800 | at least 0 % | 0.369 | 0.339 | 0.208 | trim | met |
-| trim_monotonic_400 | at least 0 % | 0.401 | 0.655 | 0.245 | trim | met |
-| clock_edges | at most 80 ps | 63.74 | 74.77 | 56.42 | trim | met |
+| trim_range_800 | at least 6 % | 6.22 | 11.36 | 3.51 | trim | open at ff_cold |
+| trim_range_400 | at least 6 % | 6.39 | 10.87 | 3.90 | trim | open at ff_cold |
+| trim_step_800 | at most 0.5 % | 0.502 | 1.01 | 0.266 | trim | open at tt and ss_hot |
+| trim_step_400 | at most 0.5 % | 0.469 | 0.858 | 0.273 | trim | open at ss_hot |
+| trim_monotonic_800 | at least 0 % | 0.368 | 0.341 | 0.211 | trim | met |
+| trim_monotonic_400 | at least 0 % | 0.403 | 0.655 | 0.249 | trim | met |
+| clock_edges | at most 80 ps | 63.74 | 74.77 | 56.44 | trim | met |
 | duty_decision | 1 | 1 | 1 | 1 | dcd | met |
 | mode_order_fast | 0 | 0 | 0 | 0 | modechk | met |
 | mode_order_slow | 0 | 0 | 0 | 0 | modechk | met |
-| ring_drift | at most 10 % | 4.44 | 8.77 | 7.98 | ring_drift | met |
+| ring_drift | at most 10 % | 4.44 | 8.72 | 7.95 | ring_drift | met |
 | bias_lag_typical | at most 6 deg | 2.45 | - | - | bias_step | met |
 | bias_lag_corners | at most 4 deg | - | 2.89 | 1.93 | bias_step | met |
-| band_reach | at least 20 % | 23.64 | 21.38 | 26.25 | ring | met |
+| band_reach | at least 20 % | 23.63 | 21.38 | 26.23 | ring | met |
 | pump_leak | at most 1 nA | 0.002 to 0.103 | 0.002 to 0.103 | 0.002 to 0.103 | leak | met |
 | missing_reference_drop | at most 50 mV | 12.50 | 15.69 | 11.26 | missref | met |
 | missing_reference_flag | 1 | 1 | 1 | 1 | missref | met |
 | lock_window_low | at least 150 ps | 223.3 to 255.6 | 324.5 to 357.3 | 175.5 to 195.4 | pfdcp | met |
 | lock_window_high | at most 300 ps | 268.6 to 299.2 | 373.4 to 414.0 | 213.1 to 234.4 | pfdcp | open at ss_hot |
 | reset_pulse | 150 to 400 ps | 247.6 to 258.3 | 329.4 to 345.5 | 190.4 to 197.4 | pfdcp | met |
-| pump_mismatch | at most 3 % | 0.566 to 2.01 | 0.371 to 2.27 | 0.267 to 2.23 | pfdcp | met |
+| pump_mismatch | at most 3 % | 0.566 to 2.006 | 0.371 to 2.274 | 0.267 to 2.233 | pfdcp | met |
 
 Every figure in the table comes from one whole `signoff run signoff/argyle.toml` of CI (`.ci/run` on a clean clone), and the same figures are given by `signoff sim signoff/argyle.toml BENCH --corner C` for each bench. The pump_leak figures span the four temperature and supply points at each corner, and the pfdcp figures the 8 mismatch samples at the pump table's codes 6 and 8. Every row that is open or not built stands in `signoff/pending`.
 
@@ -193,7 +193,7 @@ tools/ring_modes.py takes the weights and gives the small-signal growth of every
 | 3, 6   | 120, 240  | -0.325 | 0.390     | -0.47 |
 | 4, 5   | 160, 200  |  0.698 | 0.630     |  1.00 (primary) |
 
-The primary mode (node i lagging node i-1 by 200 degrees) grows fastest. With look-back 3 alone the modes k = 1, 2, 4, 5, 7 and 8 grow at one rate, which is the ring split into three three-stage rings. The weight of 0.45 on look-back 1 makes modes 1 and 8 decay and slows modes 2 and 7 to 0.28 of the primary's growth at a frequency near zero, so they are drifts rather than a competing oscillation. Modes 2 and 7 decay once the stage's own output conductance exceeds 0.20 of its transconductance (`python3 tools/ring_modes.py --loss 0.2`). A clean decay of both with g0 = 0 would need a weight above 0.74 on look-back 1, and a weighted J near 1.5. By T_osc = 2 N T_inv / J_eff that costs about 29 % of the speed, which would bring the top of band 0 at ss_hot from 1392.76 MHz to near 995 MHz. An extracted ring at 0.8 of that would miss 800 MHz, so the weights are kept (estimate from the cited relation and the ring bench at ss_hot). The start bench judges the mode after release from reset (section 5.10).
+The primary mode (node i lagging node i-1 by 200 degrees) grows fastest. With look-back 3 alone the modes k = 1, 2, 4, 5, 7 and 8 grow at one rate, which is the ring split into three three-stage rings. The weight of 0.45 on look-back 1 makes modes 1 and 8 decay and slows modes 2 and 7 to 0.28 of the primary's growth at a frequency near zero, so they are drifts rather than a competing oscillation. Modes 2 and 7 decay once the stage's own output conductance exceeds 0.20 of its transconductance (`python3 tools/ring_modes.py --loss 0.2`). A clean decay of both with g0 = 0 would need a weight above 0.74 on look-back 1, and a weighted J near 1.5. By T_osc = 2 N T_inv / J_eff that costs about 29 % of the speed, which would bring the top of band 0 at ss_hot from 1390.82 MHz to near 994 MHz. An extracted ring at 0.8 of that would miss 800 MHz, so the weights are kept (estimate from the cited relation and the ring bench at ss_hot). The start bench judges the mode after release from reset (section 5.10).
 
 ### 5.4 Start and hold
 
@@ -228,25 +228,25 @@ A least-squares fit of two poles to the same tt step gives 81 and 107 MHz and a 
 
 ### 5.6 Tuning at tt
 
-The ring bench (`signoff sim signoff/argyle.toml ring --corner C`, schematic) releases the ring once and keeps it running in one transient. The bias settles for 200 ns at band 15 and vctrl = 0.45 V, and the bench then sweeps the bands from 15 to 0 at 0.45, 0.85 and 1.25 V in turn, so vctrl moves only at the slowest band. Every point is counted over 8 periods after two periods of settling. Band 3 at 0.85 V is counted again at the end, and the change is printed as the creep. Kvco is the secant over the control window of 0.45 to 1.25 V, and the reach is the change from the mid-window frequency to either end of the window.
+The ring bench (`signoff sim signoff/argyle.toml ring --corner C`, schematic) releases the ring once and keeps it running in one transient. The bias settles for 200 ns at band 15 and vctrl = 0.45 V, and the bench then sweeps the bands from 15 to 0 at 0.45, 0.85 and 1.25 V in turn, so vctrl moves only at the slowest band. Every point is counted over 4 periods after one period of settling. Band 3 at 0.85 V is counted again at the end, and the change is printed as the creep. Kvco is the secant over the control window of 0.45 to 1.25 V, and the reach is the change from the mid-window frequency to either end of the window.
 
 The tuning curves of every band at tt are plotted below.
 
 ![Ring tuning curves at tt](plots/tuning_tt.png)
 
-The plot is written by `make tuning` from the ring bench at tt. Band 3, the band nearest 800 MHz, runs at 609.96 MHz at 0.45 V, 831.77 MHz at 0.85 V and 1105.74 MHz at 1.25 V, with Kvco = 619.7 MHz/V. The same band released on its own and counted from 201 ns ran at 833.95 MHz at 0.85 V in an earlier form of the drift bench, so the sweep reads 0.26 % low about 1 us after release. The creep of band 3 over the rest of the sweep is 0.083 % (2.08e12 Hz/s).
+The plot is written by `make tuning` from the ring bench at tt. Band 3, the band nearest 800 MHz, runs at 609.46 MHz at 0.45 V, 831.29 MHz at 0.85 V and 1105.16 MHz at 1.25 V, with Kvco = 619.6 MHz/V. The same band released on its own and counted from 201 ns ran at 833.95 MHz at 0.85 V in an earlier form of the drift bench, so the sweep reads 0.32 % low. The creep of band 3 over the rest of the sweep is 0.071 % (2.95e12 Hz/s).
 
 The gain at mid-window as a share of the band's frequency is given below for every band. The pump table (rtl/pump_table.svh) is generated from these figures by tools/pump_table.py (`make pump-table`), for f_c = 2.0 MHz with R = 18.0 kohm. It gives code 8 to band 0, code 7 to bands 1 and 2, and code 6 to bands 3 to 15.
 
 | Band | Kvco/f (1/V) | Band | Kvco/f (1/V) |
 |------|--------------|------|--------------|
-| 0    | 0.623        | 8    | 0.771 |
+| 0    | 0.622        | 8    | 0.770 |
 | 1    | 0.688        | 9    | 0.773 |
-| 2    | 0.722        | 10   | 0.774 |
+| 2    | 0.721        | 10   | 0.774 |
 | 3    | 0.745        | 11   | 0.776 |
 | 4    | 0.753        | 12   | 0.776 |
 | 5    | 0.762        | 13   | 0.777 |
-| 6    | 0.766        | 14   | 0.778 |
+| 6    | 0.766        | 14   | 0.777 |
 | 7    | 0.770        | 15   | 0.779 |
 
 The largest step between adjacent mid-window frequencies is 19.92 %. Ring and bias draw 3.08 mW at band 3 at mid-window.
@@ -257,11 +257,11 @@ The summary below is from the ring bench at each corner (schematic). Power is th
 
 | Corner  | f_low_mhz | f_high_mhz | overlap_min_pct | reach_min_pct | step_max_pct | power_mw | Band for power | creep_pct | creep_hz_per_s |
 |---------|-----------|------------|-----------------|---------------|--------------|----------|----------------|-----------|----------------|
-| tt      | 225.82    | 1733.85    | 68.95           | 23.64         | 19.92        | 3.08     | 3              | 0.083     | 2.08e12 |
-| ss_hot  | 175.07    | 1392.76    | 62.87           | 21.38         | 21.13        | 2.47     | 2              | 0.085     | 1.35e12 |
-| ff_cold | 297.15    | 2203.86    | 75.69           | 26.25         | 18.68        | 3.98     | 5              | 0.067     | 2.73e12 |
+| tt      | 225.81    | 1732.35    | 68.89           | 23.63         | 19.92        | 3.08     | 3              | 0.071     | 2.95e12 |
+| ss_hot  | 175.08    | 1390.82    | 62.88           | 21.38         | 21.16        | 2.47     | 2              | 0.096     | 2.60e12 |
+| ff_cold | 297.17    | 2203.13    | 75.68           | 26.23         | 18.70        | 3.98     | 5              | 0.113     | 7.46e12 |
 
-The bands cover 400 to 800 MHz at every corner with more than 10 % to spare. At ss_hot the top reaches 1392.76 MHz, so an extracted ring still reaches 800 MHz down to 0.57 of its schematic speed.
+The bands cover 400 to 800 MHz at every corner with more than 10 % to spare. At ss_hot the top reaches 1390.82 MHz, so an extracted ring still reaches 800 MHz down to 0.58 of its schematic speed.
 
 ### 5.8 Drift
 
@@ -269,11 +269,11 @@ The drift bench holds band 3 and vctrl = 0.85 V and runs the ring at -40, 27 and
 
 | Corner  | f at 27 C, 1.80 V (MHz) | drift_temp_pct | drift_vdd_pct | drift_max_pct |
 |---------|-------------------------|----------------|---------------|---------------|
-| tt      | 831.2                   | 2.05           | 2.39          | 4.44 |
-| ss_hot  | 681.0                   | 5.34           | 3.43          | 8.77 |
-| ff_cold | 1039.0                  | 6.67           | 1.31          | 7.98 |
+| tt      | 831.2                   | 2.05           | 2.40          | 4.44 |
+| ss_hot  | 681.0                   | 5.31           | 3.41          | 8.72 |
+| ff_cold | 1038.9                  | 6.64           | 1.31          | 7.95 |
 
-The creep at tt is 0.16 %. A band must reach half its largest adjacent step plus the drift on each side. From the ring and drift benches this is 9.96 + 4.44 = 14.40 % at tt, 10.57 + 8.77 = 19.34 % at ss_hot and 9.34 + 7.98 = 17.32 % at ff_cold, against least reaches of 23.64, 21.38 and 26.25 %.
+The creep at tt is 0.15 %. A band must reach half its largest adjacent step plus the drift on each side. From the ring and drift benches this is 9.96 + 4.44 = 14.40 % at tt, 10.58 + 8.72 = 19.30 % at ss_hot and 9.35 + 7.95 = 17.30 % at ff_cold, against least reaches of 23.63, 21.38 and 26.23 %.
 
 ### 5.9 Mode check
 
@@ -292,7 +292,7 @@ The bench divider (`signoff sim signoff/argyle.toml divider --corner C`, schemat
 | Corner | count_errors | fb delay (ps) | Power at N = 16, 880 MHz (mW) |
 |---|---|---|---|
 | tt | 0 | 110.22 | 0.2044 |
-| ss_hot | 0 | 148.54 | 0.18868 |
+| ss_hot | 0 | 148.51 | 0.18865 |
 | ff_cold | 0 | 85.78 | 0.22174 |
 
 ## 7. Output path
@@ -303,10 +303,10 @@ The trim bench (`signoff sim signoff/argyle.toml trim --corner tt`, schematic) g
 
 | Figure | Value | Limit of the project's own rows |
 |---|---|---|
-| trim range from code 16, 800 MHz, trim5 low | 6.21 % | at least 6 % |
-| largest step, 800 MHz | 0.503 % | at most 0.5 % |
+| trim range from code 16, 800 MHz, trim5 low | 6.22 % | at least 6 % |
+| largest step, 800 MHz | 0.502 % | at most 0.5 % |
 | trim range from code 16, 400 MHz, trim5 high | 6.39 % | at least 6 % |
-| largest step, 400 MHz | 0.470 % | at most 0.5 % |
+| largest step, 400 MHz | 0.469 % | at most 0.5 % |
 | fine range at 400 MHz (trim5 low) | 2.66 % | printed |
 | clk_out edge, 20 to 80 %, 200 fF | 63.7 ps | at most 80 ps |
 | duty at code 16, 800 MHz | 50.39 % | printed |
@@ -527,13 +527,14 @@ The figures of the loop bench are given below (settling run with the behavioural
 | settling run, cycles run | 40 | 56 | 36 |
 | settled within 100 ps after (us) | 0.46 | 0.74 | 0.40 |
 | settling run, last error (ps) | -70.1 | -64.6 | -41.8 |
-| transistor run, first and last error (ps) | -309.0, -77.9 | -306.9, -177.0 | -298.4, -13.5 |
-| transistor run, fitted final error (ps) | -83.5 | -162.9 | -30.1 |
-| power of the core with the 200 fF load (mW) | 4.93 | 4.31 | 6.25 |
-| step_error_pct | 6.75 | 15.39 | 5.27 |
-| CPU time of the bench (s), load average near 9 | 725 | 702 | 958 |
+| transistor run, reference period (ns) | 19.959 | 19.994 | 20.018 |
+| transistor run, first and last error (ps) | -306.2, -74.2 | -312.7, -175.4 | -300.4, -9.0 |
+| transistor run, fitted final error (ps) | -77.9 | -168.2 | -28.6 |
+| power of the core with the 200 fF load (mW) | 4.94 | 4.31 | 6.24 |
+| step_error_pct | 6.94 | 10.59 | 5.78 |
+| CPU time of the bench (s), in CI's whole run | 472 | 486 | 614 |
 
-The settling run ends while the slow tail of the filter zero still carries it, so its last error is larger than the final error fitted to the whole response (-29.9 ps at tt). The core's own lock point at the detector inputs in the transistor run lies below the settling run's, because the feedback edge there is the transistor divider's. At ss_hot the core's errors settle near -163 ps while the behavioural loop settles near -45 ps. That offset has not been traced yet (doc/notes/loop-bench-time.md).
+The settling run ends while the slow tail of the filter zero still carries it, so its last error is larger than the final error fitted to the whole response (-29.9 ps at tt). The core's own lock point at the detector inputs in the transistor run lies below the settling run's, because the feedback edge there is the transistor divider's. At ss_hot the core's errors settle near -170 ps while the behavioural loop settles near -45 ps. The detector and pump at the same code give -55 ps alone, vctrl holds within 2 uV with the pump off, and the ring's creep accounts for about 25 ps, so about 100 ps of that offset is still untraced (doc/notes/loop-bench-time.md, section 6).
 
 The lock transients are plotted below, each with the model's response to the same step.
 
@@ -589,27 +590,23 @@ Each planted fault is a patch that the signoff run applies to a copy, and the na
 
 ### 11.3 Bench times
 
-The time of each bench in CI's whole signoff run on a clean clone is given below, as tools/bench_cpu.py prints it. The loop and model benches measure the CPU time of their simulations (cpu_s), and every other figure is the elapsed time of single-threaded runs, which bounds their CPU time from above. The run shared 8 cores among all benches at once, and the ring bench took 224 s at tt in it, against about 120 s on an idle host of the same kind.
+Every run reports its own CPU time. A deck ends by printing the /proc line of its ngspice process, and the command benches print cpu_s for themselves and the runs they wait for. tools/bench_cpu.py sums them per bench and per planted fault. The table below holds its figures from CI's whole signoff run on a clean clone, on an 8-core host that ran the benches eight at a time.
 
-| Bench | Runs | Minutes | Source |
+| Bench | Runs | CPU minutes | Budget of the plan (CPU minutes) |
 |---|---|---|---|
-| bias_step | 3 | 2.83 | elapsed |
-| divider | 3 | 10.18 | elapsed |
-| leak | 12 | 0.37 | elapsed |
-| logic | 1 | 0.55 | elapsed |
-| loop | 3 | 37.83 | CPU |
-| missref | 3 | 0.79 | elapsed |
-| modechk | 3 | 7.09 | elapsed |
-| model | 3 | 14.00 | CPU |
-| pfdcp | 24 | 33.73 | elapsed |
-| reset | 1 | 0.01 | elapsed |
-| ring | 3 | 12.05 | elapsed |
-| ring_drift | 3 | 8.01 | elapsed |
-| start | 11 | 11.78 | elapsed |
-| trim | 3 | 20.25 | elapsed |
-| total | 76 | 159.46 | |
+| ring, ring_drift, modechk, bias_step | 12 | 20.64 | 8, with bias_step added since |
+| start | 11 | 5.38 | 5 |
+| divider | 3 | 7.97 | 5 |
+| pfdcp, missref | 27 | 30.67 | 12 |
+| trim, dcd | 6 | 6.06 | 20 with the duty bench |
+| leak | 12 | 0.27 | |
+| model | 3 | 15.37 | 12 |
+| loop | 3 | 26.20 | 15 |
+| logic, reset | 2 | 0.41 | 13 with the flow and build |
+| faults (divider, model and logic benches) | 7 | 16.95 | 10 |
+| total | 86 | 129.92 | 110 |
 
-The three faults took 584 s of wall time on top (the divider and model benches at every corner and the logic bench). Scaled by the ring bench's load factor, the deck benches come to about 58 minutes of CPU time on an idle host, and with the loop, model and fault runs the whole is near the 110 CPU minutes of the plan. This is an estimate from elapsed times, not a measurement, so the budget stands open in `signoff/pending` (ci_cpu_budget).
+The plan's budget holds on a host where the ring bench of the first loop took about 70 s at tt. That deck (`bench/ring.sp` at commit 8fb4e34, run with `signoff sim` at tt against the present netlists) took 92 s on this host with one other run beside it, so this host is about 1.31 times slower and the 129.92 minutes come to about 99 minutes there. Run eight at a time the benches also take longer than alone: the present ring bench took 154 s at tt in the CI run against 118 s with one other run beside it, and the pfdcp and trim runs took up to 1.7 times their lone CPU time. Counted from lone runs the whole comes to about 105 minutes on this host and 80 on the reference host. The time-outs are at least three times each run's CPU time on a host twice as slow as this one. The parts and their cuts are in doc/notes/ci-cpu-budget.md.
 
 ### 11.4 Not built
 

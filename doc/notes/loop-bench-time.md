@@ -2,18 +2,18 @@
 
 ## 1. Design
 
-The loop bench measures the blocks that the closed loop at N = 16 needs, runs the behavioural settling run, and then runs ten reference cycles of the whole core. Before the changes below it took 950 CPU s at tt (loop bench at tt, schematic), with about 210 s for the block measurements (160 s of them for 16 bands at five control levels), 189 s for 100 cycles of the settling run and about 550 s for the three runs of the core. The bench now measures only what the loop uses, stops the settling run once it has settled, and shortens the core's pump-off runs.
+The loop bench measures the blocks that the closed loop at N = 16 needs, runs the behavioural settling run, and then runs ten reference cycles of the whole core. Before the changes below it took 950 CPU s at tt (loop bench at tt, schematic), with about 210 s for the block measurements (160 s of them for 16 bands at five control levels), 189 s for 100 cycles of the settling run and about 550 s for the three runs of the core. The bench now measures only what the loop uses, stops the settling run once it has settled, and shortens the core's pump-off runs. It now runs the core once (section 4), and the last column gives the cost of each part from the bench's own cpu_NAME_s figures.
 
 The parts and their cost at tt are given in the following table, in seconds from the file times of the run folders, with the CPU total from the bench's cpu_s (loop bench at tt before and after, schematic, on a shared host). The run after still ended its first pump-off run at 35 ns, and counting it to 45 ns (section 4) adds about 15 s.
 
-| Part | Before (s) | After (s) |
-|---|---|---|
-| Tuning (sweep before, search run after) | 159 | 68 |
-| Pump, filter, detector, divider, output | 55 | 50 |
-| Settling run | 189 | 73 |
-| Two pump-off runs of the core | 162 | 107 |
-| Closed run of the core | 391 | 326 |
-| Whole bench, CPU | 950 | 623 |
+| Part | Before (s) | After (s) | One core run, CI's whole run (CPU s) |
+|---|---|---|---|
+| Tuning (sweep before, search run after) | 159 | 68 | 68 |
+| Pump, filter, detector, divider, output | 55 | 50 | 46 |
+| Settling run | 189 | 73 | 88 |
+| Two pump-off runs of the core | 162 | 107 | none |
+| Closed run of the core | 391 | 326 | 267, with its pump-off start |
+| Whole bench, CPU | 950 | 623 | 472 |
 
 ## 2. Search run
 
@@ -41,23 +41,25 @@ The simulated time of the core falls from about 315 ns in three runs to about 24
 
 ## 5. Results
 
-The figures of the loop bench are given in the following table (schematic, `signoff sim signoff/argyle.toml loop --corner CORNER`). The first column is the bench before these changes, the last three are the bench as it stands. The CPU times were taken on a host loaded with up to nine runs, and the same tt and ff_cold runs took 623 s and 813 s with a shorter first pump-off run at a lighter load.
+The figures of the loop bench are given in the following table (schematic). The first column is the bench with three runs of the core at tt (`signoff sim signoff/argyle.toml loop --corner tt` on a host loaded with up to nine runs), the last three are the single run from CI's whole run on a clean clone, where the host ran eight benches at a time.
 
-| Figure | tt before | tt | ff_cold | ss_hot |
+| Figure | tt, three core runs | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| band, pump code | 3, 6 | 3, 6 | 6, 6 | 2, 7 |
-| vctrl_lock_v | 0.8059 | 0.8050 | 0.9085 | 0.8650 |
-| kvco_mhz_per_v | 745.6 | 743.7 | 776.7 | 599.8 |
-| settle_cycles | 100 | 40 | 36 | 56 |
-| settle_us | 0.46 | 0.46 | 0.40 | 0.74 |
-| settle_final_ps | -27.7 | -70.1 | -41.8 | -64.6 |
-| tran_first_ps | -300.1 | -309.0 | -298.4 | -306.9 |
-| tran_last_ps | -76.1 | -77.9 | -13.5 | -177.0 |
-| tran_fitted_final_ps | -82.2 | -83.5 | -30.1 | -162.9 |
-| step_error_pct | 6.2 | 6.7 | 5.3 | 15.4 |
-| power_mw | 4.93 | 4.93 | 6.25 | 4.31 |
+| band, pump code | 3, 6 | 3, 6 | 2, 7 | 6, 6 |
+| vctrl_lock_v | 0.8050 | 0.8050 | 0.8650 | 0.9085 |
+| kvco_mhz_per_v | 743.7 | 743.7 | 599.8 | 776.7 |
+| settle_cycles | 40 | 40 | 56 | 36 |
+| settle_us | 0.46 | 0.46 | 0.74 | 0.40 |
+| settle_final_ps | -70.1 | -70.1 | -64.6 | -41.8 |
+| tran_ref_period_ns | 20 | 19.959 | 19.994 | 20.018 |
+| tran_first_ps | -309.0 | -306.2 | -312.7 | -300.4 |
+| tran_last_ps | -77.9 | -74.2 | -175.4 | -9.0 |
+| tran_fitted_final_ps | -83.5 | -77.9 | -168.2 | -28.6 |
+| step_error_pct | 6.7 | 6.9 | 10.6 | 5.8 |
+| power_mw | 4.93 | 4.94 | 4.31 | 6.24 |
 | locked | 1 | 1 | 1 | 1 |
-| cpu_s | 950 | 725 | 958 | 702 |
+| cpu_s | 725 | 472 | 486 | 614 |
+| of which the core | about 378 | 267 | 259 | 369 |
 
 ## 6. Offset of the core at ss_hot
 

@@ -1,0 +1,50 @@
+# CI CPU budget
+
+## 1. Failure
+
+The plan's section 7 (Verification) gives CI 110 CPU minutes for every bench, corner, sample and fault together, on a host where the ring bench of the first loop took about 70 s at tt. CI's whole run after the loop's two-run form gave 159.5 minutes by tools/bench_cpu.py. Only the loop and model benches measured their CPU time then, and the rest were elapsed times of runs that shared 8 cores, so the figure could not show the budget either way.
+
+## 2. Measurement
+
+Each deck now ends by printing the /proc line of its own ngspice process, whose user and system times are the run's CPU time (`set cpu_pid = $$` and `shell cat /proc/$cpu_pid/stat`). ngspice's own `rusage` gives no CPU time: its analysis time is wall time, which two runs on one core showed at twice their CPU time. The command benches print cpu_s for themselves and every child they waited for, and the loop and model benches print cpu_NAME_s for each of their ngspice runs. tools/bench_cpu.py sums the runs per bench and per planted fault, and leaves out signoff's own log in each fault's folder.
+
+The first loop's ring deck (`git show 8fb4e34:bench/ring.sp`, run with `signoff sim` at tt against the present netlists) took 92 s on this host with one other run beside it, so this host is about 1.31 times slower than the plan's reference host.
+
+## 3. Cuts
+
+The cuts below keep every sample, corner and row, and each bench's figures within small tolerances of the deck before it (the notes named give the before-and-after tables).
+
+| Bench | Cut | Note |
+|---|---|---|
+| loop | one run of the core instead of three, with the reference written at a pause | loop-bench-time.md |
+| pfdcp | phase and window runs end once their pulses and flags are read | pfdcp-cpu.md |
+| ring, ring_drift, modechk | four counted periods after one of settling, shorter stand-in rings | ring-bench-cpu.md |
+| start, divider | no step limit in the hold before release, counted ratios at the coarser step | divider-start-cpu.md |
+| trim | the detector's 345 ns decision run moved to the dcd bench, without the three trim chains | this note |
+
+The trim deck ran its 32 codes in 77 s at tt and then the detector's decisions for 345 ns with the three output chains still in the matrix. Alone, the detector pair runs the same decisions in 16 s (dlo and dhi equal to four digits), and the trim deck drops from 231 to 79 CPU s at tt (`signoff sim signoff/argyle.toml trim --corner tt` and `dcd --corner tt`, schematic).
+
+## 4. Results
+
+The CPU minutes of CI's whole run on a clean clone, eight runs at a time on this 8-core host, and of lone runs on the same host are given below. The lone figures are from runs with at most one other run beside them (ring, ring_drift, modechk, bias_step, start, divider and pfdcp from the runs in the notes above, trim, dcd, model and loop at tt from `signoff sim` runs, and the loop at ss_hot and ff_cold with up to six other runs).
+
+| Bench | CI run | Lone runs |
+|---|---|---|
+| ring | 8.37 | 5.9 |
+| ring_drift | 6.44 | 5.4 |
+| modechk | 3.23 | 2.4 |
+| bias_step | 2.60 | 2.9 |
+| start | 5.38 | 5.0 |
+| divider | 7.97 | 5.5 |
+| pfdcp | 30.06 | 18 |
+| missref | 0.61 | 0.7 |
+| leak | 0.27 | 0.3 |
+| trim | 5.19 | 4.0, from 79 s at tt |
+| dcd | 0.87 | 0.8 |
+| model | 15.37 | 12.4, from 226 s at tt |
+| loop | 26.20 | 23 |
+| logic, reset | 0.41 | 0.6 |
+| faults | 16.95 | 18.5 |
+| total | 129.92 | about 105 |
+
+On the reference host the CI run's total comes to about 99 minutes and the lone runs' to about 80, both inside the 110 of the plan. Run eight at a time, some benches take far longer than alone (pfdcp and trim up to 1.7 times), which a 2-core CI host will see less of. The loop, pfdcp, divider and model benches are still over their own shares in the plan, and the trim, logic and flow shares carry the difference until the duty bench and the flow are built.
