@@ -606,7 +606,7 @@ Every run reports its own CPU time. A deck ends by printing the /proc line of it
 | faults (divider, model and logic benches) | 7 | 16.95 | 10 |
 | total | 86 | 129.92 | 110 |
 
-The plan's budget holds on a host where the ring bench of the first loop took about 70 s at tt. That deck (`bench/ring.sp` at commit 8fb4e34, run with `signoff sim` at tt against the present netlists) took 92 s on this host with one other run beside it, so this host is about 1.31 times slower and the 129.92 minutes come to about 99 minutes there. Run eight at a time the benches also take longer than alone: the present ring bench took 154 s at tt in the CI run against 118 s with one other run beside it, and the pfdcp and trim runs took up to 1.7 times their lone CPU time. Counted from lone runs the whole comes to about 105 minutes on this host and 80 on the reference host. The time-outs are at least three times each run's CPU time on a host twice as slow as this one. The parts and their cuts are in doc/notes/ci-cpu-budget.md.
+The plan's budget holds on a host where the ring bench of the first loop took about 70 s at tt. That deck (`bench/ring.sp` at commit 8fb4e34, run with `signoff sim` at tt against the present netlists) took 92 s on this host with one other run beside it, so this host is about 1.31 times slower and the 129.92 minutes come to about 99 minutes there. Run eight at a time the benches also take longer than alone: the present ring bench took 154 s at tt in the CI run against 118 s with one other run beside it, and the pfdcp and trim runs took up to 1.7 times their lone CPU time. Counted from lone runs the whole comes to about 105 minutes on this host and 80 on the reference host. Every bench's time-out is at least three times the CPU time of its slowest run in that CI run, on a host twice as slow as this one. The parts and their cuts are in doc/notes/ci-cpu-budget.md.
 
 ### 11.4 Not built
 
