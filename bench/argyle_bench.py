@@ -1168,6 +1168,8 @@ def transistor_run(runner, vdd, band, code, vctrl, receiver):
     times = columns["time"]
     ref, fb = edges(columns, "v(xcore.ref_clk)", vdd), edges(columns, "v(fb)", vdd)
     ref = [edge for edge in ref if edge > pump_on]
+    if len(ref) < TRAN_CYCLES + 1:
+        raise BenchError(f"the transistor run holds {len(ref)} reference edges after pump-on, not {TRAN_CYCLES + 1}")
     period = LOCK_RATIO * ring_period
     cycles = pe.cycle_errors(ref + [ref[-1] + period], fb, period)
     errors = [error for _, error in cycles]

@@ -153,6 +153,7 @@ let tlast = 0
 let tcut = 0
 let tflag = 0
 let tlong = 0
+let tread = 0
 
 * source edge times; the receiver is slower than the fb inverter
 let tref  = 1e-9
@@ -278,7 +279,9 @@ print phase_err cur_up cur_dn
 * side that never flips keeps a 1 s bound, which no limit accepts. The window
 * moves by about 12 ps between the default tolerance and reltol 1e-4, so the
 * tighter one is kept here. Each run stops 0.8 ns after the later sampler
-* clock of the first phase run, when the sampled flag has long settled.
+* clock of the first phase run, when the sampled flag has long settled. On
+* the early side the late edge, and with it the sampler clock, moves with the
+* offset, so the read moves with it.
 let guess[0] = 1.227*trst
 let guess[1] = 0.892*trst
 let delta = 0.19*trst
@@ -316,16 +319,22 @@ while side < 2
     let tfb = tref + skew + mid*(1 - 2*side)
     let tend = tfb + 50e-12
     alter @vfb[pwl] = [ 0 $&vtop $&tfb $&vtop $&tend 0 ]
-    let tlong = tflag + 20e-12
+    let tread = tflag
+    if side = 0
+      if mid > 0
+        let tread = tflag + mid
+      end
+    end
+    let tlong = tread + 20e-12
     tran 5p $&tlong 0 50p
     meas tran tr when v(ref_clk)=$&vhalf rise=1
     meas tran tf when v(fb)=$&vhalf rise=1
     if side = 0
-      meas tran flag find v(early) at=$&tflag
+      meas tran flag find v(early) at=$&tread
       meas tran tsa when v(xwin.ua6)=$&vhalf rise=1 from=$&tref
       meas tran tpe when v(up)=$&vhalf fall=1 from=$&tref
     else
-      meas tran flag find v(late) at=$&tflag
+      meas tran flag find v(late) at=$&tread
       meas tran tsa when v(xwin.da6)=$&vhalf rise=1 from=$&tref
       meas tran tpe when v(dn)=$&vhalf fall=1 from=$&tref
     end

@@ -12,4 +12,4 @@ Every bench ran at once on 8 cores, where a trim run took 6.5 to 7 minutes of el
 
 The trim time-out is 15 minutes, and those of ring, ring_drift and bias_step were raised to at least three times their CPU time on a host twice as slow. The ring_drift row states in its reason that the bench sets its own supply. The second whole run passed with SIGNOFF OPEN.
 
-After the benches were cut, each time-out was checked against the slowest run of each bench in CI's whole run, where the runs share the host eight at a time, at twice that CPU time for a slower host and three times that again. The ring, ring_drift, modechk, divider, pfdcp and model time-outs were raised to 25, 20, 10, 20, 12 and 45 minutes.
+After the benches were cut, each time-out was checked against the slowest run of each bench in CI's whole run, where the runs share the host eight at a time, at twice that CPU time for a slower host and three times that again. The ring, ring_drift, modechk, divider, pfdcp, model, trim and bias_step time-outs were raised to 25, 20, 12, 20, 12, 45, 18 and 10 minutes, the last three after a second whole run.

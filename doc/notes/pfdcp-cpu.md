@@ -18,7 +18,7 @@ The circuit, tolerances, step limits, source waveforms, codes, levels, offsets, 
 |---|---|
 | The first phase run still runs 3 ns past the reference edge and gives the end of the up and dn pulses and the two sampler clocks | the end of the other runs is then known at every corner and sample |
 | Every phase charge is integrated to 0.3 ns after the later pulse end, and the other 11 phase runs stop there | the sampler's clear and release are no longer simulated |
-| Each window run stops 0.8 ns after the later sampler clock of the first phase run and reads its flag there | the flag crosses mid-supply 0.34 ns after the clock at ss_hot, sample 1 |
+| Each window run stops 0.8 ns after the later sampler clock of the first phase run, moved on the early side by the run's offset, and reads its flag there | the flag crosses mid-supply 0.34 ns after the clock at ss_hot, sample 1, and on the early side the sampler clock follows the late fb edge by up to the 500 ps offset |
 
 Cutting the charge integral short moves the phase error by less than the run-to-run spread of the method itself. At ss_hot, sample 1, an integral that ends 0.5 ns after the pulses gave -50.38 ps at code 6 and 0.45 V against -49.93 ps to 4 ns. Across the ends tried (0.2 to 2.4 ns after the pulses at tt, ss_hot and ff_cold) it scattered by up to 1.1 ps, about as much as it does between reltol 1e-4 and 2e-4.
 
@@ -70,3 +70,5 @@ The following were run at tt, sample 1 (code 6, 0.85 V, both phase offsets), at 
 Several cycles in one transient (pause, alter the sources and resume) were not built. Every further cycle needs the reference and fb to fall first and the pump to settle, and those edges and the quiet stretch were estimated to cost about what the 0.35 s operating point saves.
 
 A further cut needs fewer detector cycles or cheaper ones. The phase error and the reset pulse moved by about 1 ps or more with every looser setting tried, the window moves by about 12 ps at the default tolerance (pfdcp operating point note), and the current runs at ff_cold are limited by Newton iterations rather than by the step limit or the tolerance.
+
+The first form read every window run's flag at the same time, 0.8 ns after the first phase run's sampler clock. On the early side the sampler clock follows the late feedback edge, so at the widest offsets it came up to 0.5 ns later and the flag had only about 0.1 ns to settle at ss_hot. The read now moves with the offset on that side. The 16 runs at ss_hot and ff_cold with 8 samples each gave the same figures as before to the last printed digit (`signoff sim signoff/argyle.toml pfdcp --corner C --samples 8`, schematic).
