@@ -160,7 +160,7 @@ After L1 to L9 the plan changed, and a fresh reading of it gave P1 to P5. Each w
      - serious
      - The CI budget added up to more than its own total, and the whole transistor loop did not finish on a slower host.
      - The loop takes the specification's two-run form, with one run of the core whose reference is written at a pause. The pfdcp, ring, drift, mode-check, start, divider and trim benches were cut without fewer samples, ratios or corners, and every run reports its own CPU time.
-     - CI's per-bench tally of CPU time (tools/bench_cpu.py): 132.5 CPU minutes with the faults in CI's whole run (129.9 in the run before it) on a host 1.31 times slower than the plan's reference, about 101 minutes there (datasheet section 11.3, doc/notes/ci-cpu-budget.md).
+     - CI's per-bench tally of CPU time (tools/bench_cpu.py): 128.4 CPU minutes with the faults in CI's whole run (129.9 and 132.5 in two earlier runs) on a host 1.31 times slower than the plan's reference, about 98 minutes there (datasheet section 11.3, doc/notes/ci-cpu-budget.md).
    * - P3
      - moderate
      - The search counted a ring whose plates had not settled, 64 counted cycles resolved only 1.6 %, and band_fail at 12 % lay 0.5 % above half the largest step.

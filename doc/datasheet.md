@@ -532,7 +532,7 @@ The figures of the loop bench are given below (settling run with the behavioural
 | transistor run, fitted final error (ps) | -77.9 | -168.2 | -28.6 |
 | power of the core with the 200 fF load (mW) | 4.94 | 4.31 | 6.24 |
 | step_error_pct | 6.94 | 10.59 | 5.78 |
-| CPU time of the bench (s), in CI's whole run | 539 | 550 | 686 |
+| CPU time of the bench (s), in CI's whole run | 532 | 557 | 663 |
 
 The settling run ends while the slow tail of the filter zero still carries it, so its last error is larger than the final error fitted to the whole response (-29.9 ps at tt). The core's own lock point at the detector inputs in the transistor run lies below the settling run's, because the feedback edge there is the transistor divider's. At ss_hot the core's errors settle near -170 ps while the behavioural loop settles near -45 ps. The detector and pump at the same code give -55 ps alone, vctrl holds within 2 uV with the pump off, and the ring's creep accounts for about 25 ps, so about 100 ps of that offset is still untraced (doc/notes/loop-bench-time.md, section 6).
 
@@ -594,19 +594,19 @@ Every run reports its own CPU time. A deck ends by printing the /proc line of it
 
 | Bench | Runs | CPU minutes | Budget of the plan (CPU minutes) |
 |---|---|---|---|
-| ring, ring_drift, modechk, bias_step | 12 | 22.36 | 8, with bias_step added since |
-| start | 11 | 4.90 | 5 |
-| divider | 3 | 7.93 | 5 |
-| pfdcp, missref | 27 | 25.47 | 12 |
-| trim, dcd | 6 | 7.33 | 20 with the duty bench |
-| leak | 12 | 0.34 | |
-| model | 3 | 13.10 | 12 |
-| loop | 3 | 29.58 | 15 |
-| logic, reset | 2 | 0.55 | 13 with the flow and build |
-| faults (divider, model and logic benches) | 7 | 20.98 | 10 |
-| total | 86 | 132.52 | 110 |
+| ring, ring_drift, modechk, bias_step | 12 | 22.93 | 8, with bias_step added since |
+| start | 11 | 5.39 | 5 |
+| divider | 3 | 7.30 | 5 |
+| pfdcp, missref | 27 | 24.38 | 12 |
+| trim, dcd | 6 | 6.96 | 20 with the duty bench |
+| leak | 12 | 0.30 | |
+| model | 3 | 12.91 | 12 |
+| loop | 3 | 29.21 | 15 |
+| logic, reset | 2 | 0.48 | 13 with the flow and build |
+| faults (divider, model and logic benches) | 7 | 18.59 | 10 |
+| total | 86 | 128.44 | 110 |
 
-The plan's budget holds on a host where the ring bench of the first loop took about 70 s at tt. That deck (`bench/ring.sp` at commit 8fb4e34, run with `signoff sim` at tt against the present netlists) took 92 s on this host with one other run beside it, so this host is about 1.31 times slower and the 132.52 minutes come to about 101 minutes there. The run before it, on the same benches but with lower time-outs, gave 129.92 minutes. Run eight at a time the benches also take longer than alone: the present ring bench took 161 s at tt in the CI run against 118 s with one other run beside it, and the pfdcp and trim runs took up to 1.7 times their lone CPU time. Counted from lone runs the whole comes to about 105 minutes on this host and 80 on the reference host. Every bench's time-out is at least three times the CPU time of its slowest run in that CI run, on a host twice as slow as this one. The parts and their cuts are in doc/notes/ci-cpu-budget.md.
+The plan's budget holds on a host where the ring bench of the first loop took about 70 s at tt. That deck (`bench/ring.sp` at commit 8fb4e34, run with `signoff sim` at tt against the present netlists) took 92 s on this host with one other run beside it, so this host is about 1.31 times slower and the 128.44 minutes come to about 98 minutes there. Two earlier whole runs of the same benches gave 129.92 and 132.52 minutes. Run eight at a time the benches also take longer than alone: the present ring bench took 154 s at tt in the CI run against 118 s with one other run beside it, and the pfdcp and trim runs took up to 1.7 times their lone CPU time. Counted from lone runs the whole comes to about 105 minutes on this host and 80 on the reference host. Every bench's time-out is at least three times the CPU time of its slowest run in that CI run, on a host twice as slow as this one. The parts and their cuts are in doc/notes/ci-cpu-budget.md.
 
 ### 11.4 Not built
 

@@ -26,25 +26,25 @@ The trim deck ran its 32 codes in 77 s at tt and then the detector's decisions f
 
 ## 4. Results
 
-The CPU minutes of CI's whole run on a clean clone at the commit that set the present time-outs, eight runs at a time on this 8-core host, and of lone runs on the same host are given below. The lone figures are from runs with at most one other run beside them (ring, ring_drift, modechk, bias_step, start, divider and pfdcp from the runs in the notes above, trim, dcd, model and loop at tt from `signoff sim` runs, and the loop at ss_hot and ff_cold with up to six other runs).
+The CPU minutes of CI's whole run on a clean clone at the commit that set the present time-outs and the pfdcp window read, eight runs at a time on this 8-core host, and of lone runs on the same host are given below. The lone figures are from runs with at most one other run beside them (ring, ring_drift, modechk, bias_step, start, divider and pfdcp from the runs in the notes above, trim, dcd, model and loop at tt from `signoff sim` runs, and the loop at ss_hot and ff_cold with up to six other runs).
 
 | Bench | CI run | Lone runs |
 |---|---|---|
-| ring | 8.19 | 5.9 |
-| ring_drift | 7.42 | 5.4 |
-| modechk | 3.57 | 2.4 |
-| bias_step | 3.18 | 2.9 |
-| start | 4.90 | 5.0 |
-| divider | 7.93 | 5.5 |
-| pfdcp | 24.67 | 18 |
-| missref | 0.80 | 0.7 |
-| leak | 0.34 | 0.3 |
-| trim | 6.22 | 4.0, from 79 s at tt |
-| dcd | 1.11 | 0.8 |
-| model | 13.10 | 12.4, from 226 s at tt |
-| loop | 29.58 | 23 |
-| logic, reset | 0.55 | 0.6 |
-| faults | 20.98 | 18.5 |
-| total | 132.52 | about 105 |
+| ring | 8.04 | 5.9 |
+| ring_drift | 7.95 | 5.4 |
+| modechk | 3.51 | 2.4 |
+| bias_step | 3.43 | 2.9 |
+| start | 5.39 | 5.0 |
+| divider | 7.30 | 5.5 |
+| pfdcp | 23.51 | 18 |
+| missref | 0.87 | 0.7 |
+| leak | 0.30 | 0.3 |
+| trim | 5.82 | 4.0, from 79 s at tt |
+| dcd | 1.14 | 0.8 |
+| model | 12.91 | 12.4, from 226 s at tt |
+| loop | 29.21 | 23 |
+| logic, reset | 0.48 | 0.6 |
+| faults | 18.59 | 18.5 |
+| total | 128.44 | about 105 |
 
-On the reference host the CI run's total comes to about 101 minutes and the lone runs' to about 80, both inside the 110 of the plan. The whole run before it, with lower time-outs and the same benches, gave 129.92 minutes, so two runs differ by a few minutes with the host's load. Run eight at a time, some benches take far longer than alone (pfdcp and trim up to 1.7 times), which a 2-core CI host will see less of. The loop, pfdcp, divider and model benches are still over their own shares in the plan, and the trim, logic and flow shares carry the difference until the duty bench and the flow are built.
+On the reference host the CI run's total comes to about 98 minutes and the lone runs' to about 80, both inside the 110 of the plan. Two earlier whole runs of the same benches gave 129.92 and 132.52 minutes, so runs differ by a few minutes with the host's load. Run eight at a time, some benches take far longer than alone (pfdcp and trim up to 1.7 times), which a 2-core CI host will see less of. The loop, pfdcp, divider and model benches are still over their own shares in the plan, and the trim, logic and flow shares carry the difference until the duty bench and the flow are built.

@@ -8,12 +8,12 @@ The parts and their cost at tt are given in the following table, in seconds from
 
 | Part | Before (s) | After (s) | One core run, CI's whole run (CPU s) |
 |---|---|---|---|
-| Tuning (sweep before, search run after) | 159 | 68 | 79 |
-| Pump, filter, detector, divider, output | 55 | 50 | 53 |
-| Settling run | 189 | 73 | 108 |
+| Tuning (sweep before, search run after) | 159 | 68 | 76 |
+| Pump, filter, detector, divider, output | 55 | 50 | 52 |
+| Settling run | 189 | 73 | 107 |
 | Two pump-off runs of the core | 162 | 107 | none |
-| Closed run of the core | 391 | 326 | 296, with its pump-off start |
-| Whole bench, CPU | 950 | 623 | 539 |
+| Closed run of the core | 391 | 326 | 294, with its pump-off start |
+| Whole bench, CPU | 950 | 623 | 532 |
 
 ## 2. Search run
 
@@ -58,8 +58,8 @@ The figures of the loop bench are given in the following table (schematic). The 
 | step_error_pct | 6.7 | 6.9 | 10.6 | 5.8 |
 | power_mw | 4.93 | 4.94 | 4.31 | 6.24 |
 | locked | 1 | 1 | 1 | 1 |
-| cpu_s | 725 | 539 | 550 | 686 |
-| of which the core | about 378 | 296 | 292 | 393 |
+| cpu_s | 725 | 532 | 557 | 663 |
+| of which the core | about 378 | 294 | 280 | 365 |
 
 ## 6. Offset of the core at ss_hot
 
