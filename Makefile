@@ -9,7 +9,8 @@ FIGURES  := bench/figures.toml
 
 SOURCES  := $(wildcard design/src/*.spice)
 SCHEMS   := $(patsubst design/src/%.spice,design/%.sch,$(SOURCES))
-NETLISTS := $(patsubst design/src/%.spice,build/netlist/%.spice,$(SOURCES))
+DRAWN    := ring
+NETLISTS := $(patsubst design/src/%.spice,build/netlist/%.spice,$(SOURCES)) $(DRAWN:%=build/netlist/%.spice)
 DEPS     := build/deps.stamp
 LOOPRUNS := build/signoff/argyle.sim.loop/spec/loop
 RINGRUN  := build/signoff/argyle.sim.ring/spec/ring/tt
@@ -37,6 +38,9 @@ design/%.sch: design/src/%.spice tools/schgen.py
 	$(PYTHON) tools/schgen.py $< $@
 
 netlists: $(NETLISTS)
+
+# the ring is drawn by hand, its stage symbol sits beside it
+build/netlist/ring.spice: design/ring_stage.sch design/ring_stage.sym
 
 build/netlist/%.spice: design/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem

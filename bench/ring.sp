@@ -85,10 +85,14 @@ CX1   x1 vss 3f
 * then each sweep steps from band 15 to band 0 at one control voltage, so vctrl
 * moves only at the start of a sweep, at the slowest band. A band change
 * settles for one period and a vctrl change for 20 ns, then four periods of
-* ph0 are counted. Band 3 at 0.85 V is counted again at the end for the creep.
+* ph0 are counted. Band 3 at 0.85 V is counted over 16 periods, and again at
+* the end for the creep. Stage 0's bit 0 and bit 3 plates are read in every
+* counted window, each off in half of the bands, where it must stay inside the
+* rails. A plate that opens while its phase falls dips below vss for under one
+* period after the band change, before the count.
 .control
 set noaskquit
-save v(ph0) v(vdd) vdd#branch
+save v(ph0) v(vdd) vdd#branch v(xring.x0.cb0) v(xring.x0.cb3)
 let flo  = vector(16)
 let fmid = vector(16)
 let fhi  = vector(16)
@@ -114,6 +118,8 @@ let tper = tb - ta
 * never shorter than the new one, and then to four periods of the new one. A
 * lost edge leaves tb at or below ta, so the division fails and the run is
 * void rather than stale.
+let platemin = 100
+let platemax = -100
 let point = 0
 while point < 49
   let sweep = floor(point/16)
@@ -151,18 +157,38 @@ while point < 49
   let tb = 0
   meas tran ta when v(ph0)=$&vhalf rise=1 td=$&tcount
   meas tran tb when v(ph0)=$&vhalf rise=2 td=$&tcount
-  let tend = ta + 4.2*(tb - ta)
+  let periods = 4
+  if k = 3
+    if sweep = 1
+      let periods = 16
+    end
+  end
+  let tend = ta + (periods + 0.2)*(tb - ta)
   delete all
   stop when time > $&tend
   resume
   let ta = 0
   let tb = 0
   meas tran ta when v(ph0)=$&vhalf rise=1 td=$&tcount
-  meas tran tb when v(ph0)=$&vhalf rise=5 td=$&tcount
+  if periods = 16
+    meas tran tb when v(ph0)=$&vhalf rise=17 td=$&tcount
+  else
+    meas tran tb when v(ph0)=$&vhalf rise=5 td=$&tcount
+  end
   if tb <= ta
     let tb = ta
   end
-  let fnow = 4/(tb - ta)
+  let fnow = periods/(tb - ta)
+  let low0 = -100
+  let low3 = -100
+  let high0 = 100
+  let high3 = 100
+  meas tran low0 min v(xring.x0.cb0) from=$&tcount to=$&tb
+  meas tran low3 min v(xring.x0.cb3) from=$&tcount to=$&tb
+  meas tran high0 max v(xring.x0.cb0) from=$&tcount to=$&tb
+  meas tran high3 max v(xring.x0.cb3) from=$&tcount to=$&tb
+  let platemin = min(platemin, min(low0, low3))
+  let platemax = max(platemax, max(high0, high3))
   let tper = 1/fnow
   let tband[k] = tper
   if point = 48
@@ -234,6 +260,7 @@ let power = pmid[best]
 let fearly = fmid[3]
 let creep = 100*(flate - fearly)/fearly
 let creeprate = 1e6*(flate - fearly)/(tlate - tmid[3])
+
 echo f_low_mhz = $&flow
 echo f_high_mhz = $&fhigh
 echo overlap_min_pct = $&overlap
@@ -244,6 +271,8 @@ echo power_mw = $&power
 echo f_b3_late_mhz = $&flate
 echo creep_pct = $&creep
 echo creep_hz_per_s = $&creeprate
+echo plate_min_v = $&platemin
+echo plate_max_v = $&platemax
 * CPU time of this run: the kernel's account of this ngspice process,
 * which tools/bench_cpu.py reads from the log for CI's bench tally
 set cpu_pid = $$

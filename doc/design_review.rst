@@ -136,6 +136,11 @@ The first closed loop on transistors was read netlist by netlist, and short deck
      - ring.sp hung an inv_1 on every tap, the loop bench's oscillator measurement drove 10 fF, lockwin and vbias had no wire loads, and pfdcp stood a source in for the filter and vbias.
      - Every oscillator bench loads the taps with modechk and restore as the core does, with the first stages of the divider and output buffer behind restore (doc/notes/ring-bench-loads.md, doc/notes/loop-oscillator-loads.md). lockwin and vbias carry estimated wire loads. pfdcp has lpf and vbias on vctrl.
      - Ring, drift, bias-step, pfdcp, model and loop benches.
+   * - L9
+     - serious
+     - With its switch off, a band capacitor's bottom plate was held only by the switch's drain junction. At tt, band 6 and 0.85 V, stage 0's off plates swung from -0.41 to 1.33 V and the ring crept by 9.1e11 Hz/s, with the off switch drains forward biased every cycle.
+     - A PMOS hold from every plate to its stage output, gated by the band bit, so an off plate follows its own phase with no DC across the capacitor and an on bit carries no DC. Hold widths follow the bit (0.42 to 1.68 um). Switches of bits 0 and 1 widened to 1 and 1.5 um. A res_xhigh_po hold worked but more than doubled the ring's simulation time (doc/notes/ring-band-plates.md). The ring is drawn as one stage cell placed nine times (doc/notes/ring-stage-schematic.md).
+     - Ring bench at tt (schematic): plate_min_v -0.115 V and plate_max_v 1.798 V over every counted window from one period after each band change. A release at band 6 and 0.85 V counted from 200 to 800 ns gave 8.5e10 Hz/s against 3.7e11 Hz/s with floating plates, and off plates from +0.09 to 1.77 V against a low of -0.38 V.
 
 3. Review of the changed plan
 =============================

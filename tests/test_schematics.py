@@ -12,6 +12,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = sorted((ROOT / "design" / "src").glob("*.spice"))
+DRAWN = ["ring"]
 CELLS = tomllib.loads((ROOT / "signoff" / "argyle.toml").read_text())["library"]["cells"]
 
 SIZES = ("W", "L", "nf", "mult", "MF", "m")
@@ -152,8 +153,10 @@ def differences(source, netlist):
 # Tests
 # -----------------------------------------------------------------------------
 
-def test_every_leaf_has_a_device_list():
-    assert sorted(CELLS) == sorted(path.stem for path in SOURCES)
+def test_every_leaf_has_a_device_list_or_a_drawn_schematic():
+    assert sorted(CELLS) == sorted([path.stem for path in SOURCES] + DRAWN)
+    for name in DRAWN:
+        assert (ROOT / "design" / f"{name}.sch").is_file()
 
 
 @pytest.mark.parametrize("source", SOURCES, ids=[path.stem for path in SOURCES])
@@ -205,3 +208,101 @@ def test_comparison_catches_an_edit(edit, tmp_path):
     name = expected.split(":")[0]
     assert any(expected in problem for problem in problems), "\n".join(problems) or "no difference found"
     assert all(f": {name}:" in problem for problem in problems), "\n".join(problems)
+
+
+# -----------------------------------------------------------------------------
+# The drawn ring: nine stage instances and the stage's own devices
+# -----------------------------------------------------------------------------
+
+RING_PORTS = ["vdd", "vss", "vtail", "vtailp", "band0", "band1", "band2", "band3", "ring_en", "ring_rst",
+              *(f"ph{k}" for k in range(9))]
+STAGE_PORTS = ["vdd", "vss", "vtail", "vtailp", "ring_en", "ring_enb", "rstp", "rstn",
+               "band0", "band1", "band2", "band3", "in1", "in3", "out"]
+
+# model and nets of every stage device, names aside
+STAGE = sorted([
+    ("pfet_01v8", ("pt", "ring_enb", "vdd", "vdd")),
+    ("pfet_01v8", ("ps", "vtailp", "pt", "vdd")),
+    ("pfet_01v8", ("out", "in3", "ps", "vdd")),
+    ("pfet_01v8", ("out", "in1", "ps", "vdd")),
+    ("nfet_01v8_lvt", ("out", "in3", "ns", "vss")),
+    ("nfet_01v8_lvt", ("out", "in1", "ns", "vss")),
+    ("nfet_01v8", ("ns", "vtail", "nt", "vss")),
+    ("nfet_01v8", ("nt", "ring_en", "vss", "vss")),
+    ("pfet_01v8", ("out", "rstp", "vdd", "vdd")),
+    ("nfet_01v8", ("out", "rstn", "vss", "vss")),
+    *(("cap_mim_m3_1", ("out", f"cb{bit}")) for bit in range(4)),
+    *(("nfet_01v8", (f"cb{bit}", f"band{bit}", "vss", "vss")) for bit in range(4)),
+    *(("pfet_01v8", (f"cb{bit}", f"band{bit}", "out", "vdd")) for bit in range(4)),
+])
+
+
+def read_subcircuits(path):
+    """Ports and device lines of every subcircuit in an xschem netlist, the top one included."""
+    text = re.sub(r"(?m)^\*\*(\.subckt|\.ends)", r"\1", path.read_text().replace("\n+", " "))
+    found, inside = {}, None
+    for line in text.splitlines():
+        line = line.strip()
+        if not line or line[0] == "*":
+            continue
+        words = shlex.split(line)
+        if words[0].lower() == ".subckt":
+            inside = words[1]
+            found[inside] = {"ports": words[2:], "devices": {}}
+        elif words[0].lower() == ".ends":
+            inside = None
+        elif inside:
+            name, body = device(words)
+            found[inside]["devices"][name] = body
+    return found
+
+
+@pytest.fixture(scope="module")
+def ring():
+    netlist = ROOT / "build" / "netlist" / "ring.spice"
+    assert netlist.is_file(), "run make netlists first"
+    return read_subcircuits(netlist)
+
+
+def test_ring_is_nine_stages(ring):
+    assert ring["ring"]["ports"] == RING_PORTS
+    stages = {name: body for name, body in ring["ring"]["devices"].items() if body["model"] == "ring_stage"}
+    assert len(stages) == 9
+    others = [body["model"] for body in ring["ring"]["devices"].values() if body["model"] != "ring_stage"]
+    assert sorted(others) == ["nfet_01v8", "nfet_01v8", "pfet_01v8", "pfet_01v8"], "only the enable and reset inverters sit beside the stages"
+
+    outputs = {}
+    for body in stages.values():
+        pins = dict(zip(STAGE_PORTS, body["nets"]))
+        assert len(body["nets"]) == len(STAGE_PORTS)
+        k = int(pins["out"].removeprefix("ph"))
+        outputs[k] = pins
+    assert sorted(outputs) == list(range(9))
+    for k, pins in outputs.items():
+        assert pins["in1"] == f"ph{(k - 1) % 9}", f"stage {k}: look-back 1"
+        assert pins["in3"] == f"ph{(k - 3) % 9}", f"stage {k}: look-back 3"
+        shared = [pins[port] for port in STAGE_PORTS[:6] + STAGE_PORTS[8:12]]
+        assert shared == ["vdd", "vss", "vtail", "vtailp", "ring_en", "ring_enb", "band0", "band1", "band2", "band3"]
+        reset = ("ring_rstb", "vss") if k % 2 == 0 else ("vdd", "ring_rst")
+        assert (pins["rstp"], pins["rstn"]) == reset, f"stage {k}: reset"
+
+
+def test_ring_inverters(ring):
+    devices = [body for body in ring["ring"]["devices"].values() if body["model"] != "ring_stage"]
+    found = sorted((body["model"], tuple(body["nets"])) for body in devices)
+    assert found == sorted([
+        ("pfet_01v8", ("ring_enb", "ring_en", "vdd", "vdd")),
+        ("nfet_01v8", ("ring_enb", "ring_en", "vss", "vss")),
+        ("pfet_01v8", ("ring_rstb", "ring_rst", "vdd", "vdd")),
+        ("nfet_01v8", ("ring_rstb", "ring_rst", "vss", "vss")),
+    ])
+
+
+def test_ring_stage_devices(ring):
+    stage = ring["ring_stage"]
+    assert stage["ports"] == STAGE_PORTS
+    assert sorted((body["model"], tuple(body["nets"])) for body in stage["devices"].values()) == STAGE
+    for name, body in stage["devices"].items():
+        if FET.match(body["model"]):
+            missing = [key for key in JUNCTIONS if key not in body["params"]]
+            assert not missing, f"{name}: no {', '.join(missing)}"

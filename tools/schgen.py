@@ -20,6 +20,7 @@ DEVICES = Path("/usr/local/share/xschem/xschem_library/devices")
 
 FETS = re.compile(r"[np]fet_01v8(_lvt|_hvt)?$")
 PIN_BOX = re.compile(r"^B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\w+)", re.M)
+RULE = re.compile(r"^[-=]+$")
 
 
 # symbol pins
@@ -49,7 +50,9 @@ def read(path):
         if not line:
             continue
         if line.startswith("*"):
-            title.append(line.lstrip("* "))
+            text = line.lstrip("* ")
+            if text and not RULE.match(text):
+                title.append(text)
             continue
         words = line.split()
         if words[0].lower() == ".subckt":
@@ -130,7 +133,8 @@ def main(source, target):
             if pin not in where:
                 sys.exit(f"schgen: {attrs['name']}: symbol has no pin {pin}")
             px, py = where[pin]
-            out.append(f"C {{lab_pin.sym}} {fmt(x + px)} {fmt(y + py)} 0 {1 if px < 0 else 0} {{name=l{index}{pin} lab={net}}}")
+            # lab_pin writes its text to the left of the pin unless flipped
+            out.append(f"C {{lab_pin.sym}} {fmt(x + px)} {fmt(y + py)} 0 {1 if px > 0 else 0} {{name=l{index}{pin} lab={net}}}")
         if note:
             out.append(f"T {{{note}}} {x} {y + 50} 0 0 0.18 0.18 {{layer=8}}")
     Path(target).write_text("\n".join(out) + "\n")

@@ -92,8 +92,8 @@ The folders and files of the project are listed below.
 
 | Path | Contents |
 |---|---|
-| `design/src` | sized device list of each leaf, with the reason for each size |
-| `design` | the xschem leaf schematics, written from the device lists by `tools/schgen.py` |
+| `design/src` | sized device list of each leaf but the ring, with the reason for each size |
+| `design` | the xschem leaf schematics, written from the device lists by `tools/schgen.py`; the ring (`ring.sch`, `ring_stage.sch`) is drawn by hand |
 | `spice` | `argyle_core.spice`, the core above the leaves |
 | `rtl` | the logic in SystemVerilog, with the generated pump table `pump_table.svh` |
 | `model` | the real-number model blocks, its Verilator build and the C++ main |
