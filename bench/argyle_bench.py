@@ -19,6 +19,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
+import jitter
 import loop_analysis as la
 import phase_error as pe
 
@@ -940,6 +941,10 @@ def bench_model(runner, vdd, corner):
     band, code, vctrl, kvco, icp, _ = lock_setup(params, table, codes, LOCK_RATIO)
     spur, ripple, static = measure_spur(runner, vdd, code, vctrl, kvco, params["r_filter"], params["c1"], params["c2"])
     show({"ref_spur_dbc": spur, "ripple_a1_uv": ripple * 1e6, "spur_static_offset_ps": static * 1e12})
+
+    # jitter budget at 800 MHz, judged at the typical corner only
+    if corner == "tt":
+        show(jitter.budget(runner, released_ring(runner, vdd), vdd, params, table, band, code, vctrl, kvco, icp))
 
     # model scenarios
     figures = {}
