@@ -15,7 +15,7 @@ DEPS     := build/deps.stamp
 LOOPRUNS := build/signoff/argyle.sim.loop/spec/loop
 RINGRUN  := build/signoff/argyle.sim.ring/spec/ring/tt
 
-.PHONY: all deps netlists schematics model loop tuning pump-table figures test signoff clean
+.PHONY: all deps netlists layout extracted schematics model loop tuning pump-table figures test signoff clean
 
 all: loop
 
@@ -37,7 +37,7 @@ schematics: $(SCHEMS)
 design/%.sch: design/src/%.spice tools/schgen.py
 	$(PYTHON) tools/schgen.py $< $@
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) layout extracted
 
 # the ring is drawn by hand, its stage symbol sits beside it
 build/netlist/ring.spice: design/ring_stage.sch design/ring_stage.sym
@@ -49,6 +49,25 @@ build/netlist/%.spice: design/%.sch
 
 model:
 	$(MAKE) -C model
+
+# -----------------------------------------------------------------------------
+# Ring core layout
+# -----------------------------------------------------------------------------
+layout: build/layout/ring.gds
+
+build/layout/ring.gds: layout/ring.tcl
+	@mkdir -p build/layout
+	rm -f build/layout/*.mag
+	cd build/layout && HOME="$${HOME:-$$(mktemp -d)}" magic -dnull -noconsole \
+	  -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/ring.tcl </dev/null >magic.log 2>&1
+	@test -s $@
+
+# Magic's extraction with each device's fingers as one instance, for the benches
+extracted: build/layout/ring_merged.spice
+
+build/layout/ring_merged.spice: build/layout/ring.gds build/netlist/ring.spice tools/merge_fingers.py
+	signoff extract signoff/ring.toml ring
+	$(PYTHON) tools/merge_fingers.py build/extracted/ring.spice $@
 
 # -----------------------------------------------------------------------------
 # Typical-corner runs and plots

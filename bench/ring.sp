@@ -76,7 +76,7 @@ CX1   x1 vss 3f
 
 * A truncation tolerance of 2 gives about 46 steps a period at every band,
 * within 0.2 % of a run at 100 steps a period.
-.option method=trap trtol=2
+.option method=trap trtol=2 klu
 
 * -----------------------------------------------------------------------------
 * Sweep: one release, then 16 bands at three control voltages

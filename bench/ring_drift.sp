@@ -72,7 +72,7 @@ CX1   x1 vss 3f
 
 * A truncation tolerance of 2 gives about 46 steps a period, within 0.2 % of
 * a run at 100 steps a period.
-.option method=trap trtol=2
+.option method=trap trtol=2 klu
 
 * -----------------------------------------------------------------------------
 * Sweep: -40, 27 and 125 C, each at 1.80, 1.71, 1.89 and again 1.80 V

@@ -42,7 +42,7 @@ Cok    mode_ok 0 5f
 * filter discharged at power-up
 .ic v(vctrl)=0 v(xlpf.zero)=0
 
-.options method=trap
+.options method=trap klu
 .tran 100p {tstop} uic
 
 * its first rise, 1 ns before release, ends the hold

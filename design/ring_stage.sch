@@ -151,7 +151,7 @@ N 20 100 20 110 {lab=nt}
 N 660 -400 700 -400 {lab=vdd}
 N 700 -400 940 -400 {lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -340 0 0 {name=MSP
-W=48
+W=72
 L=0.15
 nf=1
 mult=1
@@ -164,7 +164,7 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -260 0 0 {name=MHP
-W=64
+W=96
 L=0.3
 nf=1
 mult=1
@@ -177,7 +177,7 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -160 0 0 {name=MP3
-W=10.5
+W=15.75
 L=0.15
 nf=1
 mult=1
@@ -190,7 +190,7 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -160 0 0 {name=MP1
-W=4.5
+W=6.75
 L=0.15
 nf=1
 mult=1
@@ -203,19 +203,6 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -40 0 0 {name=MN3
-W=2.4
-L=0.15
-nf=1
-mult=1
-model=nfet_01v8_lvt
-spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -40 0 0 {name=MN1
 W=3.6
 L=0.15
 nf=1
@@ -228,8 +215,21 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -40 0 0 {name=MN1
+W=5.4
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0}
 C {sky130_fd_pr/nfet_01v8.sym} 0 60 0 0 {name=MFN
-W=32
+W=48
 L=0.3
 nf=1
 mult=1
@@ -242,7 +242,7 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0}
 C {sky130_fd_pr/nfet_01v8.sym} 0 140 0 0 {name=MSN
-W=24
+W=36
 L=0.15
 nf=1
 mult=1
@@ -416,10 +416,10 @@ C {ipin.sym} -300 -440 0 0 {name=p8 lab=in1}
 C {ipin.sym} -300 -100 0 0 {name=p9 lab=in3}
 C {opin.sym} 1700 -100 0 0 {name=p10 lab=out}
 T {ring_en switch, wide to keep the stack fast} -290 -365 0 0 0.2 0.2 {layer=8}
-T {starves the pull-up, 13x the bias diode} -290 -285 0 0 0.2 0.2 {layer=8}
+T {starves the pull-up, 19.5x the bias diode} -290 -285 0 0 0.2 0.2 {layer=8}
 T {PMOS look-back 3, weight 0.35} -290 -185 0 0 0.2 0.2 {layer=8}
 T {NMOS look-back 3, weight 0.2} -290 -65 0 0 0.2 0.2 {layer=8}
-T {starves the pull-down, 13x the bias diode} -290 35 0 0 0.2 0.2 {layer=8}
+T {starves the pull-down, 19.5x the bias diode} -290 35 0 0 0.2 0.2 {layer=8}
 T {ring_en switch} -290 115 0 0 0.2 0.2 {layer=8}
 T {PMOS look-back 1, weight 0.15} 280 -185 0 0 0.2 0.2 {layer=8}
 T {NMOS look-back 1, weight 0.3} 280 -65 0 0 0.2 0.2 {layer=8}
