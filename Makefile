@@ -65,8 +65,8 @@ build/layout/ring.gds: layout/ring.tcl
 # Magic's extraction with each device's fingers as one instance, for the benches
 extracted: build/layout/ring_merged.spice
 
-build/layout/ring_merged.spice: build/layout/ring.gds build/netlist/ring.spice tools/merge_fingers.py
-	signoff extract signoff/ring.toml ring
+build/layout/ring_merged.spice: build/layout/ring.gds build/netlist/ring.spice tools/merge_fingers.py layout/extract.toml
+	signoff extract layout/extract.toml ring
 	$(PYTHON) tools/merge_fingers.py build/extracted/ring.spice $@
 
 # -----------------------------------------------------------------------------

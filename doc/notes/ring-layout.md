@@ -73,7 +73,7 @@ There the bottom plates float in band 0, and the fringe of the MIM units' metal3
 
 ## 6. Netlist for the benches
 
-Magic writes every finger and every MIM unit as its own instance, 373 transistors and 135 MIM units for the ring, against 166 and 36 in the schematic. The ring bench of the main configuration at tt took 617 CPU s on that netlist. `make extracted` runs `signoff extract signoff/ring.toml ring` and tools/merge_fingers.py, which joins fingers that share all four nets, model and length into one instance with nf set to their count and their widths, areas and perimeters summed, and MIM units of one size on the same nets into one instance with m set. Every capacitor of the extraction is kept. Both configurations simulate that netlist (key extracted), and signoff matches it against the schematic.
+Magic writes every finger and every MIM unit as its own instance, 373 transistors and 135 MIM units for the ring, against 166 and 36 in the schematic. The ring bench of the main configuration at tt took 617 CPU s on that netlist. `make extracted` runs `signoff extract layout/extract.toml ring` and tools/merge_fingers.py, which joins fingers that share all four nets, model and length into one instance with nf set to their count and their widths, areas and perimeters summed, and MIM units of one size on the same nets into one instance with m set. Every capacitor of the extraction is kept. Both configurations simulate that netlist (key extracted), and signoff matches it against the schematic.
 
 The table below compares the two netlists at tt (extracted).
 
