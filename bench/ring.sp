@@ -89,10 +89,12 @@ CX1   x1 vss 3f
 * the end for the creep. Stage 0's bit 0 and bit 3 plates are read in every
 * counted window, each off in half of the bands, where it must stay inside the
 * rails. A plate that opens while its phase falls dips below vss for under one
-* period after the band change, before the count.
+* period after the band change, before the count. The mode check on ph0, ph5
+* and ph4 must read the primary mode in every window after the bands and
+* vctrl have stepped with the ring running.
 .control
 set noaskquit
-save v(ph0) v(vdd) vdd#branch v(xring.x0.cb0) v(xring.x0.cb3)
+save v(ph0) v(vdd) vdd#branch v(xring.x0.cb0) v(xring.x0.cb3) v(mode_ok)
 let flo  = vector(16)
 let fmid = vector(16)
 let fhi  = vector(16)
@@ -120,6 +122,7 @@ let tper = tb - ta
 * void rather than stale.
 let platemin = 100
 let platemax = -100
+let okmin = 100
 let point = 0
 while point < 49
   let sweep = floor(point/16)
@@ -188,6 +191,10 @@ while point < 49
   meas tran high0 max v(xring.x0.cb0) from=$&tcount to=$&tb
   meas tran high3 max v(xring.x0.cb3) from=$&tcount to=$&tb
   let platemin = min(platemin, min(low0, low3))
+  let oklow = -100
+  let tok = ta + 0.5*(tb - ta)/periods
+  meas tran oklow min v(mode_ok) from=$&tok to=$&tb
+  let okmin = min(okmin, oklow)
   let platemax = max(platemax, max(high0, high3))
   let tper = 1/fnow
   let tband[k] = tper
@@ -271,6 +278,12 @@ echo power_mw = $&power
 echo f_b3_late_mhz = $&flate
 echo creep_pct = $&creep
 echo creep_hz_per_s = $&creeprate
+let modeok = 0
+if okmin > vhalf
+  let modeok = 1
+end
+echo mode_ok_min_v = $&okmin
+echo mode_steps_ok = $&modeok
 echo plate_min_v = $&platemin
 echo plate_max_v = $&platemax
 * CPU time of this run: the kernel's account of this ngspice process,

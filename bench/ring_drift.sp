@@ -113,7 +113,7 @@ while i < 3
   tran 1p 10u 0 100p
   alter vhb dc = 0
   delete all
-  stop when time > 184n
+  stop when time > 187n
   resume
   let ta = 0
   let tb = 0

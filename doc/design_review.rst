@@ -169,7 +169,7 @@ After L1 to L9 the plan changed, and a fresh reading of it gave P1 to P5. Each w
    * - P3
      - moderate
      - The search counted a ring whose plates had not settled, 64 counted cycles resolved only 1.6 %, and band_fail at 12 % lay 0.5 % above half the largest step.
-     - 16 settling cycles before each count, 128 counted cycles in the last two steps, band_fail above 14 % (18 counts of 128). Holding the off plates across a band change belongs to the band bank fix of L9, which is not built yet.
+     - 16 settling cycles before each count, 128 counted cycles in the last two steps, band_fail above 14 % (18 counts of 128). The off plates are held across a band change by the PMOS holds of L9.
      - Logic bench cases ready_n8 to ready_n16 and band_fail, and the model bench's lock_time row.
    * - P4
      - moderate
@@ -211,3 +211,53 @@ The logic bench and the sequence testbench found the cases below.
      - A reference outage during the band search ends in band_fail with no retry, because the counts of the search are lost.
      - None in the logic. ref_lost and band_fail are both set and sticky, so the bring-up code can see the outage and restart the sequence, which the C bring-up tests are to cover.
      - A scratch run of the model only. The C bring-up tests are not built yet (signoff/pending).
+
+5. Review of the drawn ring and the jitter estimate
+===================================================
+
+The plan's changes for the drawn ring, its extraction and the jitter estimate were read afresh against the specification, which gave D1 to D7. Each is covered as below. Figures marked extracted come from the drawn ring with capacitance extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 25 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - D1
+     - serious
+     - The first drawn ring reached 741 MHz at ss_hot at its fastest band (extracted), so 750 and 800 MHz had no band there. About 43 fF of wiring sat on each phase node beside about 48 fF of devices.
+     - Stage devices widened by 1.5, so the fixed wiring weighs less. Phase tracks stacked in phase order, so neighbours switch together, with the stages in row slots that keep each phase's taps within about 90 um (doc/notes/ring-layout.md).
+     - Row drawn_range_high of signoff/ring.toml and row range_high of the main configuration at every corner (extracted).
+   * - D2
+     - moderate
+     - Capacitance alone leaves out the resistance of gates and straps. With resistance extracted too, the fastest band at ss_hot ran at 755.6 MHz against 848.0 MHz with capacitance alone (ring_core deck, a scratch configuration with parasitics = "rc", the same bias netlist in both runs).
+     - None yet. signoff judges the ring on the capacitance extraction, and its rows are met there. The 11 % lost to resistance stands open in signoff/pending, and the nets that carry it are not traced yet.
+     - The scratch runs above, recorded in doc/notes/ring-layout.md.
+   * - D3
+     - moderate
+     - A band bit switched while the ring runs kicks several phase nodes at once, and the mode after such a step was not checked.
+     - The ring bench reads the mode check (ph0, ph5, ph4) in every counted window after each of its 48 band and vctrl steps, all made with the ring running.
+     - Row mode_after_band_steps (ring bench, every corner, extracted).
+   * - D4
+     - moderate
+     - ring_enb lags ring_en through the inverter that drives the nine header switches, so the snapshot may be lost before the ring starts.
+     - None in the design. The start bench releases the ring through its own inverters, as the sequencer does, with the wiring of the drawn ring.
+     - Rows primary_mode at every corner and primary_mode_mismatch with 8 samples at tt (start bench, extracted).
+   * - D5
+     - minor
+     - Without its estimated wire loads a schematic run of the ring is about 1.9 times too fast.
+     - Every bench of both configurations simulates the extracted ring (keys layout and extracted of the ring). Only a run with --schematic by hand sees the bare schematic.
+     - Every ring figure in the datasheet is marked extracted.
+   * - D6
+     - minor
+     - Twelve bias points and 20 kicks may resolve the ISF and the stage noise too coarsely near the edges.
+     - The kick phases come from a least-squares fit of all nine taps with a drift term, and kicks of 1, 2 and 4 fC gave the ISF within 3.5 % at its peaks and 1.2 % in rms. A run with doubled points was not made.
+     - doc/notes/jitter-budget.md.
+   * - D7
+     - minor
+     - An ideal reference edge would understate the receiver's share.
+     - The receiver is driven through 50 ohm with a 200 ps edge, as in the benches. The reference source's own phase noise is left out, and the budget says so.
+     - Bench model at tt, jitter_reference_ps.

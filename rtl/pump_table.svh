@@ -6,21 +6,21 @@
 
 function automatic logic [4:0] pump_code(input logic [3:0] ring_band);
   case (ring_band)
-    4'd0    : pump_code = 5'd8;   // Kvco/f 0.622 /V
-    4'd1    : pump_code = 5'd7;   // Kvco/f 0.688 /V
-    4'd2    : pump_code = 5'd7;   // Kvco/f 0.721 /V
-    4'd3    : pump_code = 5'd6;   // Kvco/f 0.745 /V
-    4'd4    : pump_code = 5'd6;   // Kvco/f 0.753 /V
-    4'd5    : pump_code = 5'd6;   // Kvco/f 0.762 /V
-    4'd6    : pump_code = 5'd6;   // Kvco/f 0.766 /V
-    4'd7    : pump_code = 5'd6;   // Kvco/f 0.770 /V
-    4'd8    : pump_code = 5'd6;   // Kvco/f 0.770 /V
-    4'd9    : pump_code = 5'd6;   // Kvco/f 0.773 /V
-    4'd10   : pump_code = 5'd6;   // Kvco/f 0.774 /V
-    4'd11   : pump_code = 5'd6;   // Kvco/f 0.776 /V
-    4'd12   : pump_code = 5'd6;   // Kvco/f 0.776 /V
-    4'd13   : pump_code = 5'd6;   // Kvco/f 0.777 /V
-    4'd14   : pump_code = 5'd6;   // Kvco/f 0.777 /V
-    4'd15   : pump_code = 5'd6;   // Kvco/f 0.779 /V
+    4'd0    : pump_code = 5'd7;   // Kvco/f 0.724 /V
+    4'd1    : pump_code = 5'd7;   // Kvco/f 0.736 /V
+    4'd2    : pump_code = 5'd6;   // Kvco/f 0.748 /V
+    4'd3    : pump_code = 5'd6;   // Kvco/f 0.752 /V
+    4'd4    : pump_code = 5'd6;   // Kvco/f 0.766 /V
+    4'd5    : pump_code = 5'd6;   // Kvco/f 0.768 /V
+    4'd6    : pump_code = 5'd6;   // Kvco/f 0.773 /V
+    4'd7    : pump_code = 5'd6;   // Kvco/f 0.773 /V
+    4'd8    : pump_code = 5'd6;   // Kvco/f 0.779 /V
+    4'd9    : pump_code = 5'd6;   // Kvco/f 0.780 /V
+    4'd10   : pump_code = 5'd6;   // Kvco/f 0.784 /V
+    4'd11   : pump_code = 5'd6;   // Kvco/f 0.783 /V
+    4'd12   : pump_code = 5'd6;   // Kvco/f 0.788 /V
+    4'd13   : pump_code = 5'd6;   // Kvco/f 0.788 /V
+    4'd14   : pump_code = 5'd6;   // Kvco/f 0.790 /V
+    4'd15   : pump_code = 5'd6;   // Kvco/f 0.788 /V
   endcase
 endfunction

@@ -85,3 +85,7 @@ The table below compares the two netlists at tt (extracted).
 | ring bench, CPU s | 617 | 302, 251 with KLU |
 
 The ring, drift, bias-step and start decks now select KLU, which gave the same figures to four digits in the ring bench.
+
+## 7. Resistance
+
+signoff judges the ring on capacitance alone. A scratch configuration with parasitics = "rc" ran the ring_core deck at ss_hot at 755.6 MHz, against 848.0 MHz with capacitance alone, both with the same bias netlist (extracted). The resistance costs about 11 % at the fastest band and leaves it short of 800 MHz there. Which nets carry the loss (the gates of the wide fingers, the straps of the output pairs or the phase tracks) was not traced.

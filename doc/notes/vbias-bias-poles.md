@@ -25,3 +25,5 @@ A least-squares fit of two poles to the per-period frequency of a tt step, from 
 ## 4. Attempt that moved the drift
 
 The first version of the fix kept the three floor terms as they were. The 1 um summing copy has about twice the output conductance per unit current of the 2 um one, and its drain follows the supply, so the tail current rose about 0.7 % more for each 5 % supply step. Counted 90 ns after release with light loads, drift_max_pct at ss_hot went from 8.1 % with the previous bias to 9.6 %, against a limit of 10 % (scratch runs of the drift method, schematic). The supply floor resistor was then raised from 75 to about 90 kohm, and the threshold floor (37 to about 34 kohm) and the V-to-I (10.3 to about 9.9 kohm) were strengthened to keep the total, which brought ss_hot back to 8.9 % and ff_cold to 8.0 % in the same scratch runs. The drift testbench, counting from 200 ns with the core's loads, now gives drift_max_pct of 4.4 % at tt, 8.8 % at ss_hot and 8.0 % at ff_cold.
+
+The foot diode and its copy were later rebuilt as series stacks of 0.3 um devices for their flicker noise, and a capacitor across the V-to-I's degeneration now adds a zero (note "vbias noise in the jitter budget").
