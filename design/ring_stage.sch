@@ -284,7 +284,7 @@ C {lab_wire.sym} 20 -300 0 0 {name=l10 lab=pt}
 C {lab_wire.sym} 120 -210 0 0 {name=l11 lab=ps}
 C {lab_wire.sym} 120 10 0 0 {name=l12 lab=ns}
 C {lab_wire.sym} 20 100 0 0 {name=l13 lab=nt}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 -40 0 0 {name=C0 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 -40 0 0 {name=C0 model=cap_mim_m3_1 W=2 L=2.4 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 820 60 0 0 {name=MB0
 W=1
 L=0.15
@@ -314,7 +314,7 @@ sa=0 sb=0 sd=0}
 C {lab_wire.sym} 860 -40 0 0 {name=l17 lab=band0}
 C {lab_wire.sym} 840 10 0 0 {name=l18 lab=cb0}
 C {ipin.sym} 740 60 0 0 {name=p20 lab=band0}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 -40 0 0 {name=C1 model=cap_mim_m3_1 W=2 L=2 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 -40 0 0 {name=C1 model=cap_mim_m3_1 W=2 L=2.4 MF=2 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1060 60 0 0 {name=MB1
 W=1.5
 L=0.15
@@ -344,7 +344,7 @@ sa=0 sb=0 sd=0}
 C {lab_wire.sym} 1100 -40 0 0 {name=l23 lab=band1}
 C {lab_wire.sym} 1080 10 0 0 {name=l24 lab=cb1}
 C {ipin.sym} 980 60 0 0 {name=p21 lab=band1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 -40 0 0 {name=C2 model=cap_mim_m3_1 W=2 L=2 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 -40 0 0 {name=C2 model=cap_mim_m3_1 W=2 L=2.4 MF=4 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 60 0 0 {name=MB2
 W=2
 L=0.15
@@ -374,7 +374,7 @@ sa=0 sb=0 sd=0}
 C {lab_wire.sym} 1340 -40 0 0 {name=l29 lab=band2}
 C {lab_wire.sym} 1320 10 0 0 {name=l30 lab=cb2}
 C {ipin.sym} 1220 60 0 0 {name=p22 lab=band2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 -40 0 0 {name=C3 model=cap_mim_m3_1 W=2 L=2 MF=8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 -40 0 0 {name=C3 model=cap_mim_m3_1 W=2 L=2.4 MF=8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1540 60 0 0 {name=MB3
 W=4
 L=0.15

@@ -429,7 +429,7 @@ set y_top(3) $y_captop
 set y_top(0) $y_captop
 foreach bit {3 0 1 2} {
   set units [lindex $cap_units $bit]
-  set geom [make_device sky130_fd_pr__cap_mim_m3_1 w 2 l 2 nx 1 ny $units]
+  set geom [make_device sky130_fd_pr__cap_mim_m3_1 w 2 l 2.4 nx 1 ny $units]
   set m3y2 -1e9; set m3y1 1e9
   foreach r [dict get $geom metal3] {
     set m3y2 [expr {max($m3y2,[lindex $r 3])}]

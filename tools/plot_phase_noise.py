@@ -13,7 +13,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 
-def main(source, target, run="bench model at tt"):
+def main(source, target, run="bench model at tt, extracted ring"):
     with open(source) as handle:
         rows = list(csv.reader(handle))
     if len(rows) < 3 or rows[0][0] != "offset_hz":
@@ -37,7 +37,7 @@ def main(source, target, run="bench model at tt"):
     axes.set_ylim(bottom=-170)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7, ncol=2)
-    axes.set_title(f"Phase noise at 800 MHz by source, closed loop ({run}, schematic)", fontsize=8)
+    axes.set_title(f"Phase noise at 800 MHz by source, closed loop ({run})", fontsize=8)
     figure.tight_layout()
     figure.savefig(target, dpi=80)
 

@@ -32,7 +32,7 @@ def main(log, target):
     axes.axhspan(400, 800, color="0.92")
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("frequency (MHz)")
-    axes.set_title("Ring tuning curves, ring bench at tt (schematic)")
+    axes.set_title("Ring tuning curves, ring bench at tt (extracted ring)")
     figure.tight_layout()
     figure.savefig(target, dpi=90)
 

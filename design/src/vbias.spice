@@ -19,7 +19,7 @@ XRREF vx vss vss res_high_po_0p35 L=22  $ about 23 kohm, floor of Vgs/R that fal
 
 * summing diode and mirrors
 XMPV vm vm vdd vdd pfet_01v8_lvt W=9 L=0.75 nf=1 mult=1  $ summing diode at 58 % of the foot current, so its white noise is a smaller share
-XMPC vtail vm vdd vdd pfet_01v8_lvt W=15.6 L=0.75 nf=1 mult=1  $ copy at 1.73 to the foot diode, narrow and short to keep the vm pole high
+XMPC vtail vm vdd vdd pfet_01v8_lvt W=16.1 L=0.75 nf=1 mult=1  $ copy at 1.79 to the foot diode, narrow and short to keep the vm pole high; centres the bands between N = 16 at ss_hot and N = 8 at ff_cold
 
 * foot diode, eight 0.3 um devices in series
 XMND1 vtail vtail nd1 vss nfet_01v8 W=60 L=0.3 nf=1 mult=1  $ a series stack of ring-length devices tracks the ring foot, a long device does not
