@@ -186,10 +186,15 @@ def kick_shifts(edges, kicks, period):
     kicks = np.asarray(kicks)
     origin = kicks[0]
     for tap, tap_edges in enumerate(edges):
+        if not len(tap_edges):
+            raise JitterError(f"tap {tap} has no edge in the kicked run")
         for edge in tap_edges:
             if np.any((edge > kicks - 0.1 * period) & (edge < kicks + 1.5 * period)):
                 continue
-            count = round((edge - origin) / period)
+            # counted from the tap's own first edge, so that no tap sits near
+            # half a period from the origin, where the kicks' steps would flip
+            # the rounding
+            count = round((edge - tap_edges[0]) / period)
             row = np.zeros(9 + 2 + len(kicks))
             row[tap] = 1
             row[9], row[10] = count, count * count
