@@ -134,3 +134,19 @@ def test_kick_shifts_recover_known_steps():
     assert fitted == pytest.approx(period, rel=1e-9)
     assert np.allclose(found, steps, atol=1e-17)
     assert residual < 1e-16
+
+
+def test_kick_shifts_with_a_tap_half_a_period_from_the_first_kick():
+    period = 1.246e-9
+    kicks = [6.3e-9 + index * 2.05 * 1.25e-9 for index in range(20)]
+    steps = np.full(20, 0.02 * period)
+    edges = []
+    for tap in range(9):
+        offset = (kicks[0] - 0.49 * period) % period if tap == 4 else tap * period / 9
+        times = offset + period * np.arange(80)
+        times = times + np.array([steps[np.array(kicks) < time].sum() for time in times])
+        edges.append(times)
+    found, fitted, _, residual = jitter.kick_shifts(edges, kicks, period)
+    assert fitted == pytest.approx(period, rel=1e-9)
+    assert np.allclose(found, steps, atol=1e-17)
+    assert residual < 1e-16
