@@ -26,33 +26,33 @@ The divider takes its clock from its own restorer ahead of the duty-trim stage, 
 
 ## 2. Results
 
-The table gives each row of the specification with the figure of the named bench. The model rows come from the model bench, whose parameters are measured on the schematic at the same corner. Every other figure is from the schematic (transistors with estimated wire loads), and none comes from an extracted layout. Ranges are over 8 mismatch samples, and "pending" marks a figure that no run of the present design has given yet. The figures come from one whole `signoff run signoff/argyle.toml` of CI on a clean clone.
+The table gives each row of the specification with the figure of the named bench. The ring core is drawn in Magic, and every bench simulates its extraction with capacitance. The other blocks are schematics with estimated wire loads. The model rows come from the model bench, whose parameters are measured on those netlists at the same corner, so every row that the ring enters is run on the extracted ring. Ranges are over 8 mismatch samples, and "pending" marks a figure that no run of the present design has given yet. The figures come from one whole `signoff run signoff/argyle.toml` of CI on a clean clone.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench | Status |
 |---|---|---|---|---|---|---|
-| range_low | at most 400 MHz | 225.8 | 175.1 | 297.2 | ring | met |
-| range_high | at least 800 MHz | 1732.3 | 1390.8 | 2203.1 | ring | met |
-| band_overlap | at least 10 % | 68.89 | 62.88 | 75.68 | ring | met |
+| range_low | at most 400 MHz | 240.3 | 190.0 | 306.4 | ring | met |
+| range_high | at least 800 MHz | 1093.0 | 887.9 | 1350.2 | ring | met |
+| band_overlap | at least 10 % | 86.16 | 82.72 | 89.38 | ring | met |
 | primary_mode | 1 | 1 | 1 | 1 | start | met |
 | primary_mode_mismatch | 1 in every sample | 1 | - | - | start | met |
 | divider_ratios | 0 | 0 | 0 | 0 | divider | met |
-| bandwidth_low | at least 1.2 MHz | 2.08 | 1.78 | 2.52 | model | met |
-| bandwidth_high | at most 3.0 MHz | 2.36 | 2.18 | 2.86 | model | met |
-| phase_margin | at least 55 deg | 69.50 | 68.84 | 68.58 | model | met |
-| lock_time | at most 40 us | 16.92 | 17.04 | 16.52 | model | met |
+| bandwidth_low | at least 1.2 MHz | 2.20 | 1.56 | 2.57 | model | met |
+| bandwidth_high | at most 3.0 MHz | 2.56 | 2.06 | 2.90 | model | met |
+| phase_margin | at least 55 deg | 69.26 | 69.61 | 68.70 | model | met |
+| lock_time | at most 40 us | 16.70 | 17.14 | 16.42 | model | met |
 | lock_report | at most 32 cycles | 26 | 26 | 26 | model | met |
 | loss_of_lock | at most 8 cycles | 6 | 7 | 6 | model | met |
-| jitter | at most 12 ps | pending | - | - | model | not built |
-| jitter_stretch | at most 9 ps, stretch | pending | - | - | model | not built |
-| reference_spur | at most -35 dBc | -92.48 | -98.95 | -98.97 | model | met |
-| static_phase_error | -80 to 80 ps | -47.69 to -26.83 | -73.77 to -47.76 | -40.09 to -22.97 | pfdcp | met |
+| jitter | at most 12 ps | 9.99 | - | - | model | met |
+| jitter_stretch | at most 9 ps, stretch | 9.99 | - | - | model | missed, stretch |
+| reference_spur | at most -35 dBc | -97.21 | -101.45 | -100.15 | model | met |
+| static_phase_error | -80 to 80 ps | -47.72 to -26.83 | -73.77 to -47.77 | -40.12 to -23.00 | pfdcp | met |
 | duty_trimmed | 48 to 52 % | pending | pending | pending | duty | not built |
 | duty_trimmed_stretch | 49 to 51 %, stretch | pending | pending | pending | duty | not built |
 | duty_untrimmed | printed, stretch | pending | pending | pending | duty | not built |
 | lock_typical | 1 | 1 | - | - | loop | met |
 | lock_every_corner | 1 | 1 | 1 | 1 | loop | met |
-| power | at most 14 mW | 4.94 | - | - | loop | met |
-| model_agreement | at most 20 % | 6.94 | 10.59 | 5.78 | loop | met |
+| power | at most 14 mW | 6.69 | - | - | loop | met |
+| model_agreement | at most 20 % | 6.14 | 2.47 | 5.69 | loop | met |
 | logic_bench | 0 | 0 | - | - | logic | met |
 | logic_reset | 0 | 0 | - | - | reset | met |
 | flow_setup | at least 0 ns | pending | - | - | flow | not built |
@@ -60,6 +60,22 @@ The table gives each row of the specification with the figure of the named bench
 | flow_route | 0 | pending | - | - | flow | not built |
 
 The same figures come from `signoff sim signoff/argyle.toml BENCH --corner C` for each bench. The loop bench takes the specification's two-run form, a settling run with the behavioural oscillator and divider fitted at the corner and then ten reference cycles of the whole core on transistors started in lock. The rows of the project's own are in section 3 of the datasheet, and every open row and every part not built stands in `signoff/pending` with its best figure.
+
+### 2.1 Drawn ring
+
+The ring core (nine stages, each with its 4-bit band bank and plate holds) is drawn by `layout/ring.tcl` and judged alone by `signoff run signoff/ring.toml`: DRC in KLayout and Magic's full rules, LVS, the extracted netlist, and its one row, the fastest band at the top of the control window at every corner. The table below gives that run's figures (extracted).
+
+| Figure | Value |
+|---|---|
+| area | 12501 um2 |
+| DRC errors, LVS | 0, match |
+| drawn_range_high, tt / ss_hot / ff_cold (at least 800 MHz) | 1091.6 / 886.6 / 1348.5 MHz |
+
+![Ring core layout](doc/plots/ring_layout.png)
+
+The phase noise by source at tt, from the jitter estimate of the model bench (section 9.6 of the datasheet), is plotted below.
+
+![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
 
 ## 3. Set-up
 
@@ -70,6 +86,7 @@ The project needs these tools, all present on the machine it was built on.
 | `signoff` | the project's sign-off command, which runs every bench at every corner and judges each row of `signoff/argyle.toml` |
 | ngspice 45 | every circuit simulation |
 | xschem | netlists the leaf schematics |
+| Magic | draws the ring core from its script and extracts it (with KLayout and Netgen inside `signoff`) |
 | SKY130 kit in `$PDK_ROOT` (sky130A) | device models, symbols and standard cells |
 | Verilator and g++ | the model around the logic, and the logic bench |
 | Icarus Verilog | the reset test and the sequence testbench of the logic |
@@ -101,8 +118,9 @@ The folders and files of the project are listed below.
 | `bench/logic` | the self-checking logic bench around the model |
 | `bench/reset` | the Icarus reset test and the sequence testbench of the logic |
 | `bench/figures.toml` | decks behind datasheet figures, run by `make figures` outside CI |
-| `signoff` | `argyle.toml`, the locked `argyle.limits.toml`, and `pending` |
+| `signoff` | `argyle.toml`, `ring.toml` (the drawn ring alone), the locked `argyle.limits.toml` and `ring.limits.toml`, and `pending` |
 | `tests` | tests of the phase-error measurement, the loop analysis and the schematics, test cases, and planted faults |
 | `doc` | datasheet, design review, notes on design failures, plots |
-| `tools` | schematic writer, plot scripts, pump table generator, ring mode analysis, bench time tally |
+| `layout` | `ring.tcl`, the Magic script that draws the ring core, and `extract.toml`, read by `make extracted` |
+| `tools` | schematic writer, plot scripts (tuning, lock, phase noise, layout), pump table generator, ring mode analysis, finger merging of the extraction, bench time tally |
 | `requirements.txt` | Python packages that the scripts and tests import |

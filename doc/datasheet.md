@@ -4,7 +4,7 @@
 
 argyle-loop is an integer-N charge-pump PLL for SKY130 at 1.8 V that multiplies a 50 MHz reference by N = 8 to 16 into one 400 to 800 MHz core clock. A tri-state detector drives a current-steering pump with a 5-bit code into a passive second-order filter. The filter voltage vctrl sets the tail current of a nine-stage multi-path gated ring, whose coarse frequency is one of 16 capacitor bands. A TSPC divider closes the loop, and a current-starved trim stage sets the duty cycle of the output driver. A logic block in SystemVerilog (section 8) starts the ring in its primary mode, searches the band, closes the loop with the pump code of the band, trims the duty cycle and reports lock through a register block.
 
-The loop dynamics are judged on a real-number model of the loop wrapped around the logic (section 9). The model takes its parameters from the schematic blocks, measured by the model bench at the same corner. Every other figure comes from the schematic with estimated wire loads. Each figure names the run that made it and says whether it is from the schematic or the model. No figure here comes from an extracted layout.
+The loop dynamics are judged on a real-number model of the loop wrapped around the logic (section 9). The model takes its parameters from the blocks, measured by the model bench at the same corner. The ring core is drawn in Magic (section 5.11), and every bench simulates its extraction with capacitance. The other blocks are schematics with estimated wire loads. Each figure names the run that made it and says whether it is from the model, the schematic or the extracted ring.
 
 ## 2. Core ports
 
@@ -34,54 +34,55 @@ The core (`spice/argyle_core.spice`) has the following ports. Static codes are C
 
 ## 3. Results
 
-Every row of `signoff/argyle.toml` and of the included `signoff/argyle.limits.toml` is listed below with the figure of the named bench. The rows of the specification come first, then the rows of the project's own. Ranges are over 8 mismatch samples, a dash marks a corner at which the row is not judged, and "pending" marks a figure that no run of the present design has given yet. The model rows come from the model bench, whose parameters are measured on the schematic at the same corner. Every other row is from the schematic.
+Every row of `signoff/argyle.toml` and of the included `signoff/argyle.limits.toml` is listed below with the figure of the named bench. The rows of the specification come first, then the rows of the project's own. Ranges are over 8 mismatch samples, a dash marks a corner at which the row is not judged, and "pending" marks a figure that no run of the present design has given yet. The figures come from CI's whole signoff run on a clean clone. Every bench simulates the extracted ring (section 5.11) with the schematics of the other blocks, so every row that the ring enters is from the extracted ring. The model rows come from the model bench, whose parameters are measured on those netlists at the same corner. The rows of the project's own that the ring does not enter (trim, dcd, leak, missref, pfdcp, divider, modechk) are from the schematic. The jitter rows are the estimate of section 9.6. signoff's own table labels these figures schematic, because the ring's netlist is the project's merged extraction (key extracted) rather than signoff's.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench | Status |
 |---|---|---|---|---|---|---|
-| range_low | at most 400 MHz | 225.8 | 175.1 | 297.2 | ring | met |
-| range_high | at least 800 MHz | 1732.3 | 1390.8 | 2203.1 | ring | met |
-| band_overlap | at least 10 % | 68.89 | 62.88 | 75.68 | ring | met |
+| range_low | at most 400 MHz | 240.3 | 190.0 | 306.4 | ring | met |
+| range_high | at least 800 MHz | 1093.0 | 887.9 | 1350.2 | ring | met |
+| band_overlap | at least 10 % | 86.16 | 82.72 | 89.38 | ring | met |
 | primary_mode | 1 | 1 | 1 | 1 | start | met |
 | primary_mode_mismatch | 1 in every sample | 1 | - | - | start | met |
 | divider_ratios | 0 | 0 | 0 | 0 | divider | met |
-| bandwidth_low | at least 1.2 MHz | 2.08 | 1.78 | 2.52 | model | met |
-| bandwidth_high | at most 3.0 MHz | 2.36 | 2.18 | 2.86 | model | met |
-| phase_margin | at least 55 deg | 69.50 | 68.84 | 68.58 | model | met |
-| lock_time | at most 40 us | 16.92 | 17.04 | 16.52 | model | met |
+| bandwidth_low | at least 1.2 MHz | 2.20 | 1.56 | 2.57 | model | met |
+| bandwidth_high | at most 3.0 MHz | 2.56 | 2.06 | 2.90 | model | met |
+| phase_margin | at least 55 deg | 69.26 | 69.61 | 68.70 | model | met |
+| lock_time | at most 40 us | 16.70 | 17.14 | 16.42 | model | met |
 | lock_report | at most 32 cycles | 26 | 26 | 26 | model | met |
 | loss_of_lock | at most 8 cycles | 6 | 7 | 6 | model | met |
-| jitter | at most 12 ps | pending | - | - | model | not built |
-| jitter_stretch | at most 9 ps, stretch | pending | - | - | model | not built |
-| reference_spur | at most -35 dBc | -92.48 | -98.95 | -98.97 | model | met |
-| static_phase_error | -80 to 80 ps | -47.69 to -26.83 | -73.77 to -47.76 | -40.09 to -22.97 | pfdcp | met |
+| jitter | at most 12 ps | 9.99 | - | - | model | met |
+| jitter_stretch | at most 9 ps, stretch | 9.99 | - | - | model | missed, stretch |
+| reference_spur | at most -35 dBc | -97.21 | -101.45 | -100.15 | model | met |
+| static_phase_error | -80 to 80 ps | -47.72 to -26.83 | -73.77 to -47.77 | -40.12 to -23.00 | pfdcp | met |
 | duty_trimmed | 48 to 52 % | pending | pending | pending | duty | not built |
 | duty_trimmed_stretch | 49 to 51 %, stretch | pending | pending | pending | duty | not built |
 | duty_untrimmed | printed, stretch | pending | pending | pending | duty | not built |
 | lock_typical | 1 | 1 | - | - | loop | met |
 | lock_every_corner | 1 | 1 | 1 | 1 | loop | met |
-| power | at most 14 mW | 4.94 | - | - | loop | met |
-| model_agreement | at most 20 % | 6.94 | 10.59 | 5.78 | loop | met |
+| power | at most 14 mW | 6.69 | - | - | loop | met |
+| model_agreement | at most 20 % | 6.14 | 2.47 | 5.69 | loop | met |
 | logic_bench | 0 | 0 | - | - | logic | met |
 | logic_reset | 0 | 0 | - | - | reset | met |
 | flow_setup | at least 0 ns | pending | - | - | flow | not built |
 | flow_hold | at least 0 ns | pending | - | - | flow | not built |
 | flow_route | 0 | pending | - | - | flow | not built |
-| trim_range_800 | at least 6 % | 6.22 | 11.36 | 3.51 | trim | open at ff_cold |
-| trim_range_400 | at least 6 % | 6.39 | 10.87 | 3.90 | trim | open at ff_cold |
-| trim_step_800 | at most 0.5 % | 0.502 | 1.01 | 0.266 | trim | open at tt and ss_hot |
-| trim_step_400 | at most 0.5 % | 0.469 | 0.858 | 0.273 | trim | open at ss_hot |
-| trim_monotonic_800 | at least 0 % | 0.368 | 0.341 | 0.211 | trim | met |
-| trim_monotonic_400 | at least 0 % | 0.403 | 0.655 | 0.249 | trim | met |
-| clock_edges | at most 80 ps | 63.74 | 74.77 | 56.44 | trim | met |
+| trim_range_800 | at least 6 % | 6.18 | 11.39 | 3.50 | trim | open at ff_cold |
+| trim_range_400 | at least 6 % | 6.23 | 10.64 | 3.83 | trim | open at ff_cold |
+| trim_step_800 | at most 0.5 % | 0.469 | 0.924 | 0.251 | trim | open at ss_hot |
+| trim_step_400 | at most 0.5 % | 0.466 | 0.808 | 0.291 | trim | open at ss_hot |
+| trim_monotonic_800 | at least 0 % | 0.380 | 0.662 | 0.208 | trim | met |
+| trim_monotonic_400 | at least 0 % | 0.383 | 0.648 | 0.237 | trim | met |
+| clock_edges | at most 80 ps | 63.78 | 74.63 | 56.26 | trim | met |
 | duty_decision | 1 | 1 | 1 | 1 | dcd | met |
 | mode_order_fast | 0 | 0 | 0 | 0 | modechk | met |
 | mode_order_slow | 0 | 0 | 0 | 0 | modechk | met |
-| ring_drift | at most 10 % | 4.44 | 8.72 | 7.95 | ring_drift | met |
-| bias_lag_typical | at most 6 deg | 2.45 | - | - | bias_step | met |
-| bias_lag_corners | at most 4 deg | - | 2.89 | 1.93 | bias_step | met |
-| band_reach | at least 20 % | 23.63 | 21.38 | 26.23 | ring | met |
+| ring_drift | at most 10 % | 4.44 | 4.00 | 7.55 | ring_drift | met |
+| bias_lag_typical | at most 6 deg | 1.56 | - | - | bias_step | met |
+| bias_lag_corners | at most 4 deg | - | 2.24 | 1.32 | bias_step | met |
+| band_reach | at least 20 % | 26.35 | 25.15 | 27.92 | ring | met |
+| mode_after_band_steps | 1 | 1 | 1 | 1 | ring | met |
 | pump_leak | at most 1 nA | 0.002 to 0.103 | 0.002 to 0.103 | 0.002 to 0.103 | leak | met |
-| missing_reference_drop | at most 50 mV | 12.50 | 15.69 | 11.26 | missref | met |
+| missing_reference_drop | at most 50 mV | 12.43 | 15.55 | 11.22 | missref | met |
 | missing_reference_flag | 1 | 1 | 1 | 1 | missref | met |
 | lock_window_low | at least 150 ps | 223.3 to 255.6 | 324.5 to 357.3 | 175.5 to 195.4 | pfdcp | met |
 | lock_window_high | at most 300 ps | 268.6 to 299.2 | 373.4 to 414.0 | 213.1 to 234.4 | pfdcp | open at ss_hot |
@@ -129,18 +130,18 @@ The table below gives the range over 8 mismatch samples at each corner, at the t
 
 | Corner | Static phase error (ps) | t_rst (ps) | w, smaller side (ps) | w, larger side (ps) | Up/down mismatch (%) |
 |---|---|---|---|---|---|
-| tt | -47.7 to -27.2 | 247.6 to 258.3 | 223.3 to 255.6 | 268.6 to 299.2 | 0.57 to 2.01 |
-| ss_hot | -73.2 to -47.7 | 329.4 to 345.5 | 324.5 to 357.3 | 373.4 to 414.0 | 0.37 to 2.27 |
-| ff_cold | -40.1 to -23.4 | 190.4 to 197.4 | 175.5 to 195.4 | 213.1 to 234.4 | 0.27 to 2.23 |
+| tt | -47.7 to -26.8 | 247.6 to 258.3 | 223.3 to 255.6 | 268.6 to 299.2 | 0.57 to 2.01 |
+| ss_hot | -73.8 to -47.8 | 329.4 to 345.5 | 324.5 to 357.3 | 373.4 to 414.0 | 0.37 to 2.27 |
+| ff_cold | -40.1 to -23.0 | 190.4 to 197.4 | 175.5 to 195.4 | 213.1 to 234.4 | 0.27 to 2.23 |
 | Limit | -80 to +80 | 150 to 400 | at least 150 | at most 300 | at most 3 |
 
 The static phase error, the reset pulse, the smaller side of the window and the mismatch meet their limits. The static error is most negative at the low code and at vctrl 0.45 to 0.85 V, which points at an excess of up charge from the switch nodes at the dump offset. At ss_hot it comes within 7 ps of the limit. The larger side of the window exceeds 300 ps at ss_hot in every sample, after three recorded attempts (doc/notes/pfdcp-third-attempt.md). The window is set by the detector and the sampler alone, and the sampler's kit delay cells spread by 0.73 to 1.45 times over the corners, close to the factor of two between the window's limits.
 
-The missref bench (`signoff sim signoff/argyle.toml missref --corner C`, schematic) holds the loop at 0.85 V with the pump at code 8, the highest of the pump table, into the filter and the ring bias, and withholds one reference edge with miss_arm high. vctrl falls by 12.5 mV at tt, 15.7 mV at ss_hot and 11.3 mV at ff_cold (CI's whole signoff run), averaged over the next reference period, and miss rises at every corner.
+The missref bench (`signoff sim signoff/argyle.toml missref --corner C`, schematic) holds the loop at 0.85 V with the pump at code 8, the highest of the pump table, into the filter and the ring bias, and withholds one reference edge with miss_arm high. vctrl falls by 12.4 mV at tt, 15.6 mV at ss_hot and 11.2 mV at ff_cold (CI's whole signoff run), averaged over the next reference period, and miss rises at every corner.
 
 ## 5. Oscillator
 
-The oscillator is a nine-stage multi-path gated ring (cell ring) fed by a tail bias (cell vbias). Every stage is an inverting core whose PMOS and NMOS inputs come separately from earlier taps, starved on both sides by a header on vtailp and a foot on vtail, and gated by series switches on ring_en. A 4-bit binary MIM bank at every tap sets one of 16 bands, and vctrl tunes within the band. The ring follows T_osc = 2 N T_inv / J_eff with N = 9, after "Noise Shaping Techniques for Analog and Time to Digital Converters Using Voltage Controlled Oscillators" (Straayer, 2008), section 3.2.1. Every figure in this section is from the schematic with estimated wire loads.
+The oscillator is a nine-stage multi-path gated ring (cell ring) fed by a tail bias (cell vbias). Every stage is an inverting core whose PMOS and NMOS inputs come separately from earlier taps, starved on both sides by a header on vtailp and a foot on vtail, and gated by series switches on ring_en. A 4-bit binary MIM bank at every tap sets one of 16 bands, and vctrl tunes within the band. The ring follows T_osc = 2 N T_inv / J_eff with N = 9, after "Noise Shaping Techniques for Analog and Time to Digital Converters Using Voltage Controlled Oscillators" (Straayer, 2008), section 3.2.1. The ring is one stage cell (ring_stage) placed nine times, in the schematic (design/ring_stage.sch, design/ring.sch) and in the layout. Unless a figure is marked otherwise, the figures of this section are from the extracted ring with vbias from its schematic.
 
 Every oscillator bench loads the taps as the core does. modechk sits on ph0, ph5 and ph4 (mode_ok loaded by 2 fF) and restore on ph3 and ph8. Behind restore, vco_div drives the first flop of the divider's prescaler with the other two clocked flops lumped into 12 fF, and vco_out drives obuf's first ramp stage at code 16 and the inverter behind it.
 
@@ -160,7 +161,7 @@ The ring and its bias have the following ports.
 | vbias | vctrl                    | in        | loop filter voltage, loaded by one gate only |
 | vbias | vtail, vtailp            | out       | foot and header bias, set by the ring's own gates |
 
-The band code sense is that band 0 is the fastest and band 15 the slowest. Each set bit switches 1, 2, 4 or 8 MIM units (2 um by 2 um) onto every tap through an NMOS switch to vss.
+The band code sense is that band 0 is the fastest and band 15 the slowest. Each set bit switches 1, 2, 4 or 8 MIM units (2 um by 2.4 um) onto every tap through an NMOS switch to vss (1, 1.5, 2 and 4 um wide). A PMOS hold from each bottom plate to its tap, gated by the same bit (0.42, 0.42, 0.84 and 1.68 um wide), conducts while the bit is off, so an off plate follows its own tap inside the rails with no DC across the capacitor (doc/notes/ring-band-plates.md). A plate that opens while its tap is falling dips below vss for less than one period after the band change.
 
 ### 5.2 Stage and weights
 
@@ -168,18 +169,18 @@ Each stage takes both of its look-backs J = {1, 3} on both sides. The weights be
 
 | Device | Look-back | Weight | W (um) | L (um) | Model |
 |--------|-----------|--------|--------|--------|-------|
-| PMOS core | 3 | 0.35 | 10.5 | 0.15 | pfet_01v8 |
-| PMOS core | 1 | 0.15 | 4.5  | 0.15 | pfet_01v8 |
-| NMOS core | 3 | 0.20 | 2.4  | 0.15 | nfet_01v8_lvt |
-| NMOS core | 1 | 0.30 | 3.6  | 0.15 | nfet_01v8_lvt |
-| PMOS header (vtailp) | | | 64 | 0.3 | pfet_01v8 |
-| PMOS switch (ring_en complement) | | | 48 | 0.15 | pfet_01v8 |
-| NMOS foot (vtail) | | | 32 | 0.3 | nfet_01v8 |
-| NMOS switch (ring_en) | | | 24 | 0.15 | nfet_01v8 |
+| PMOS core | 3 | 0.35 | 15.75 | 0.15 | pfet_01v8 |
+| PMOS core | 1 | 0.15 | 6.75 | 0.15 | pfet_01v8 |
+| NMOS core | 3 | 0.20 | 3.6  | 0.15 | nfet_01v8_lvt |
+| NMOS core | 1 | 0.30 | 5.4  | 0.15 | nfet_01v8_lvt |
+| PMOS header (vtailp) | | | 96 | 0.3 | pfet_01v8 |
+| PMOS switch (ring_en complement) | | | 72 | 0.15 | pfet_01v8 |
+| NMOS foot (vtail) | | | 48 | 0.3 | nfet_01v8 |
+| NMOS switch (ring_en) | | | 36 | 0.15 | nfet_01v8 |
 
-The weighted J is 0.35 x 3 + 0.15 x 1 + 0.20 x 3 + 0.30 x 1 = 2.1. The core runs at the minimum length because the 1300 MHz top of the band plan could not be reached at 0.3 um. The header and foot, which carry the tail current, use twice the minimum length. The switches sit next to the rails and the header and foot next to the core. With the header outside the switch, the large node between them stored enough charge to feed the fast bands on its own, and vctrl then tuned band 0 by only 6.5 % over the window.
+The weighted J is 0.35 x 3 + 0.15 x 1 + 0.20 x 3 + 0.30 x 1 = 2.1. Every width was raised by 1.5 from the first cut once the drawn ring was extracted, so that the fixed wiring of each tap weighs less against the devices (doc/notes/ring-layout.md). The core runs at the minimum length because the 1300 MHz top of the band plan could not be reached at 0.3 um. The header and foot, which carry the tail current, use twice the minimum length. The switches sit next to the rails and the header and foot next to the core. With the header outside the switch, the large node between them stored enough charge to feed the fast bands on its own, and vctrl then tuned band 0 by only 6.5 % over the window.
 
-The single-stage delay is measured on the same stage wired as a plain ring, with all four core gates of stage i on the tap before it, so that each tap carries the same gate load and band bank. The ring_tinv deck runs both rings at band 3 and vctrl = 0.85 V, each on its own bias and with bare taps (`signoff sim bench/figures.toml ring_tinv --corner tt`, schematic). The plain ring runs at 430.70 MHz (T_inv = 128.99 ps) and the multi-path ring at 858.83 MHz, which gives J_eff = 1.994, or 0.95 of the weighted J.
+The single-stage delay was measured on the first-cut stage (widths of two thirds of the table's) wired as a plain ring, with all four core gates of stage i on the tap before it, so that each tap carries the same gate load and band bank. The ring_tinv deck runs both rings at band 3 and vctrl = 0.85 V, each on its own bias and with bare taps (`signoff sim bench/figures.toml ring_tinv --corner tt`, schematic). The plain ring runs at 430.70 MHz (T_inv = 128.99 ps) and the multi-path ring at 858.83 MHz, which gives J_eff = 1.994, or 0.95 of the weighted J.
 
 ### 5.3 Ring modes
 
@@ -193,7 +194,7 @@ tools/ring_modes.py takes the weights and gives the small-signal growth of every
 | 3, 6   | 120, 240  | -0.325 | 0.390     | -0.47 |
 | 4, 5   | 160, 200  |  0.698 | 0.630     |  1.00 (primary) |
 
-The primary mode (node i lagging node i-1 by 200 degrees) grows fastest. With look-back 3 alone the modes k = 1, 2, 4, 5, 7 and 8 grow at one rate, which is the ring split into three three-stage rings. The weight of 0.45 on look-back 1 makes modes 1 and 8 decay and slows modes 2 and 7 to 0.28 of the primary's growth at a frequency near zero, so they are drifts rather than a competing oscillation. Modes 2 and 7 decay once the stage's own output conductance exceeds 0.20 of its transconductance (`python3 tools/ring_modes.py --loss 0.2`). A clean decay of both with g0 = 0 would need a weight above 0.74 on look-back 1, and a weighted J near 1.5. By T_osc = 2 N T_inv / J_eff that costs about 29 % of the speed, which would bring the top of band 0 at ss_hot from 1390.82 MHz to near 994 MHz. An extracted ring at 0.8 of that would miss 800 MHz, so the weights are kept (estimate from the cited relation and the ring bench at ss_hot). The start bench judges the mode after release from reset (section 5.10).
+The primary mode (node i lagging node i-1 by 200 degrees) grows fastest. With look-back 3 alone the modes k = 1, 2, 4, 5, 7 and 8 grow at one rate, which is the ring split into three three-stage rings. The weight of 0.45 on look-back 1 makes modes 1 and 8 decay and slows modes 2 and 7 to 0.28 of the primary's growth at a frequency near zero, so they are drifts rather than a competing oscillation. Modes 2 and 7 decay once the stage's own output conductance exceeds 0.20 of its transconductance (`python3 tools/ring_modes.py --loss 0.2`). A clean decay of both with g0 = 0 would need a weight above 0.74 on look-back 1, and a weighted J near 1.5. By T_osc = 2 N T_inv / J_eff that costs about 29 % of the speed, which would bring the top of band 0 at ss_hot from 1390.82 MHz to near 994 MHz. An extracted ring at 0.8 of that would miss 800 MHz, so the weights are kept (estimate from the cited relation and the first-cut ring bench at ss_hot, schematic). The start bench judges the mode after release from reset (section 5.10).
 
 ### 5.4 Start and hold
 
@@ -201,79 +202,72 @@ An inverter inside the ring makes the complements of ring_en and ring_rst. With 
 
 ### 5.5 Bias
 
-vbias sums three currents into a summing diode (pfet_01v8_lvt, 32 um by 1 um). The V-to-I is a low-threshold NMOS (4 um by 2 um) on vctrl, degenerated by about 9.9 kohm. A threshold-referenced floor holds one low-threshold gate-source voltage across about 34 kohm through a two-transistor loop, fed by 5.6 uA from vdd. A supply-referenced floor flows through about 90 kohm from vdd into an NMOS diode (8 um by 1 um) and is copied into the sum. The sum is copied at 2.6 times (83.2 um by 1 um) into the foot diode (6.24 um by 0.3 um) at about 120 uA, the foot diode is copied into the header diode (12.48 um by 0.3 um), and the ring's foot and header mirror them at 5.1 times. The bias nodes carry no MIM. The ring's own gates set their poles, and the nodes carry estimated wire loads of 20 fF on vtail and vtailp, 3 fF on the summing node and 1 fF on each floor node.
+vbias sums three currents into a summing diode (pfet_01v8_lvt, 9 um by 0.75 um). The V-to-I is a low-threshold NMOS (6 um by 2 um) on vctrl, degenerated by about 6.9 kohm with 0.5 pF across it, which puts a zero near 45 MHz. A threshold-referenced floor holds one low-threshold gate-source voltage across about 23 kohm through a two-transistor loop, fed by 8 uA from vdd. A supply-referenced floor flows through about 47 kohm from vdd into an NMOS diode (12 um by 1 um) with 14 kohm in its source, and a matched, degenerated copy adds it to the sum. The sum is copied at 1.73 times (15.6 um by 0.75 um) into the foot diode, a series stack of eight NMOS of 60 um by 0.3 um, and a stack of four of 30 um by 0.3 um copies it into the header diode (12.48 um by 0.3 um). The stacks keep the ring's channel length, so they follow the ring's foot over temperature, and their gate area holds down the flicker noise that would move all nine stages at once. A single long diode of the same area did not follow the 0.3 um foot over temperature (doc/notes/vbias-flicker.md). The bias nodes carry no MIM. The ring's own gates set their poles, and the nodes carry estimated wire loads of 20 fF on vtail and vtailp, 3 fF on the summing node and 1 fF on each floor node.
 
-The V-to-I sits below its zero-temperature-coefficient point and rises when hot, the threshold floor falls with the threshold and the resistor, and the supply floor rises with the supply and slightly with temperature, its diode being in weak inversion. At a fixed tail current the ring slows when hot and as the supply rises, because its swing follows the supply, and the terms are weighted so that the tail current rises by about as much in both cases. The floor keeps the ring running with vctrl at 0 V. Band 3 then runs at 603.16 MHz at tt, which is 98.6 % of the 611.55 MHz it runs at with vctrl at 0.45 V (`signoff sim bench/figures.toml ring_floor --corner tt`, schematic).
+The V-to-I sits below its zero-temperature-coefficient point and rises when hot, the threshold floor falls with the threshold and the resistor, and the supply floor rises with the supply and slightly with temperature, its diode being in weak inversion. At a fixed tail current the ring slows when hot and as the supply rises, because its swing follows the supply, and the terms are weighted so that the tail current rises by about as much in both cases. The floor keeps the ring running with vctrl at 0 V. With the first-cut bias and ring, band 3 then ran at 603.16 MHz at tt, which is 98.6 % of the 611.55 MHz it runs at with vctrl at 0.45 V (`signoff sim bench/figures.toml ring_floor --corner tt`, schematic).
 
-At vctrl = 0.85 V the bias draws about 300 uA. Its power is given below (vbias alone, schematic).
+vbias alone draws 0.598 mW at tt, 1.80 V and vctrl = 0.884 V (DC run, schematic), within the plan's 0.6 mW.
 
-| Corner | vctrl (V) | Power (mW) |
-|---|---|---|
-| tt | 0.85 | 0.54 |
-| ss_hot | 0.85 | 0.43 |
-| ff_cold | 0.85 | 0.68 |
-| tt | 1.25 | 0.77 |
+With the first-cut bias and ring, the ring's switching left about 2 mV peak to peak on vtail and vtailp, because the kicks of the nine stages largely cancel. With the loop filter alone on vctrl (pump off), they moved vctrl by less than 0.2 uV peak to peak (scratch run at tt, band 3, schematic).
 
-Without decoupling, the ring's switching leaves about 2 mV peak to peak on vtail and vtailp, because the kicks of the nine stages largely cancel. With the loop filter alone on vctrl (pump off), they move vctrl by less than 0.2 uV peak to peak (scratch run at tt, band 3, schematic).
-
-The bias-step bench runs vbias and the ring at band 3 with the core's tap loads, steps vctrl by 10 mV from 0.85 V 201 ns after release, and measures the delay from vctrl to the ring's frequency. The delay is taken as one pole, and the lag is the phase of that pole at 2 MHz (`signoff sim signoff/argyle.toml bias_step --corner C`, schematic).
+The bias-step bench runs vbias and the ring at band 3 with the core's tap loads, steps vctrl by 10 mV from 0.85 V 201 ns after release, and measures the delay from vctrl to the ring's frequency. The delay is taken as one pole, and the lag is the phase of that pole at 2 MHz (`signoff sim signoff/argyle.toml bias_step --corner C`, extracted ring, CI's whole run).
 
 | Corner  | f (MHz) | Delay (ns) | Pole (MHz) | Lag at 2 MHz (deg) | Limit (deg) |
 |---------|---------|------------|------------|--------------------|-------------|
-| tt      | 833.9   | 3.40       | 46.8       | 2.45               | 6 |
-| ss_hot  | 677.8   | 4.01       | 39.7       | 2.89               | 4 |
-| ff_cold | 1052.0  | 2.69       | 59.3       | 1.93               | 4 |
+| tt      | 642.3 | 2.16 | 73.6 | 1.56 | 6 |
+| ss_hot  | 530.0 | 3.11 | 51.1 | 2.24 | 4 |
+| ff_cold | 781.5 | 1.84 | 86.6 | 1.32 | 4 |
 
-A least-squares fit of two poles to the same tt step gives 81 and 107 MHz and a lag of 2.49 degrees. The model bench fits the poles on its own tuning run (section 9).
+The model bench fits the poles on its own tuning run (section 9).
 
 ### 5.6 Tuning at tt
 
-The ring bench (`signoff sim signoff/argyle.toml ring --corner C`, schematic) releases the ring once and keeps it running in one transient. The bias settles for 200 ns at band 15 and vctrl = 0.45 V, and the bench then sweeps the bands from 15 to 0 at 0.45, 0.85 and 1.25 V in turn, so vctrl moves only at the slowest band. Every point is counted over 4 periods after one period of settling. Band 3 at 0.85 V is counted again at the end, and the change is printed as the creep. Kvco is the secant over the control window of 0.45 to 1.25 V, and the reach is the change from the mid-window frequency to either end of the window.
+The ring bench (`signoff sim signoff/argyle.toml ring --corner C`, extracted ring) releases the ring once and keeps it running in one transient. The bias settles for 200 ns at band 15 and vctrl = 0.45 V, and the bench then sweeps the bands from 15 to 0 at 0.45, 0.85 and 1.25 V in turn, so vctrl moves only at the slowest band. Every point is counted over 4 periods after one period of settling, band 3 at 0.85 V over 16. Band 3 at 0.85 V is counted again at the end, and the change is printed as the creep. Kvco is the secant over the control window of 0.45 to 1.25 V, and the reach is the change from the mid-window frequency to either end of the window.
 
 The tuning curves of every band at tt are plotted below.
 
 ![Ring tuning curves at tt](plots/tuning_tt.png)
 
-The plot is written by `make tuning` from the ring bench at tt. Band 3, the band nearest 800 MHz, runs at 609.46 MHz at 0.45 V, 831.29 MHz at 0.85 V and 1105.16 MHz at 1.25 V, with Kvco = 619.6 MHz/V. The same band released on its own and counted from 201 ns ran at 833.95 MHz at 0.85 V in an earlier form of the drift bench, so the sweep reads 0.32 % low. The creep of band 3 over the rest of the sweep is 0.071 % (2.95e12 Hz/s).
+The plot is written by `make tuning` from the ring bench at tt. Band 0, the band nearest 800 MHz, runs at 616.51 MHz at 0.45 V, 837.07 MHz at 0.85 V and 1092.99 MHz at 1.25 V, with Kvco = 595.6 MHz/V. Band 3 at 0.85 V, counted over 16 periods in the sweep and again at the end, moved by 0.006 % (1.73e+11 Hz/s), mostly the bias still settling 20 ns after vctrl returns from 1.25 V. The mode check read the primary mode in every counted window (mode_ok_min_v = 1.80 V), and stage 0's bit 0 and bit 3 plates stayed between -0.111 and 1.790 V.
 
-The gain at mid-window as a share of the band's frequency is given below for every band. The pump table (rtl/pump_table.svh) is generated from these figures by tools/pump_table.py (`make pump-table`), for f_c = 2.0 MHz with R = 18.0 kohm. It gives code 8 to band 0, code 7 to bands 1 and 2, and code 6 to bands 3 to 15.
+The gain at mid-window as a share of the band's frequency is given below for every band (CI's whole run). The pump table (rtl/pump_table.svh) is generated from the ring bench at tt by tools/pump_table.py (`make pump-table`), for f_c = 2.0 MHz with R = 18.0 kohm. The committed table was generated on the extracted ring before the MIM unit grew to 2 um by 2.4 um, and gives code 7 to bands 0 and 1 and code 6 to bands 2 to 15. The figures below would give code 7 to band 2 as well, one step from the table, and the bandwidth rows hold with the committed table.
 
 | Band | Kvco/f (1/V) | Band | Kvco/f (1/V) |
 |------|--------------|------|--------------|
-| 0    | 0.622        | 8    | 0.770 |
-| 1    | 0.688        | 9    | 0.773 |
-| 2    | 0.721        | 10   | 0.774 |
-| 3    | 0.745        | 11   | 0.776 |
-| 4    | 0.753        | 12   | 0.776 |
-| 5    | 0.762        | 13   | 0.777 |
-| 6    | 0.766        | 14   | 0.777 |
-| 7    | 0.770        | 15   | 0.779 |
+| 0    | 0.712        | 8    | 0.774 |
+| 1    | 0.727        | 9    | 0.775 |
+| 2    | 0.741        | 10   | 0.778 |
+| 3    | 0.745        | 11   | 0.777 |
+| 4    | 0.761        | 12   | 0.783 |
+| 5    | 0.764        | 13   | 0.782 |
+| 6    | 0.768        | 14   | 0.784 |
+| 7    | 0.768        | 15   | 0.782 |
 
-The largest step between adjacent mid-window frequencies is 19.92 %. Ring and bias draw 3.08 mW at band 3 at mid-window.
+The largest step between adjacent mid-window frequencies is 10.43 %. Ring and bias draw 4.55 mW at band 0 at mid-window.
 
 ### 5.7 Corners
 
-The summary below is from the ring bench at each corner (schematic). Power is that of ring and bias at mid-window in the band nearest 800 MHz.
+The summary below is from the ring bench at each corner (extracted ring, CI's whole run). Power is that of ring and bias at mid-window in the band nearest 800 MHz.
 
 | Corner  | f_low_mhz | f_high_mhz | overlap_min_pct | reach_min_pct | step_max_pct | power_mw | Band for power | creep_pct | creep_hz_per_s |
 |---------|-----------|------------|-----------------|---------------|--------------|----------|----------------|-----------|----------------|
-| tt      | 225.81    | 1732.35    | 68.89           | 23.63         | 19.92        | 3.08     | 3              | 0.071     | 2.95e12 |
-| ss_hot  | 175.08    | 1390.82    | 62.88           | 21.38         | 21.16        | 2.47     | 2              | 0.096     | 2.60e12 |
-| ff_cold | 297.17    | 2203.13    | 75.68           | 26.23         | 18.70        | 3.98     | 5              | 0.113     | 7.46e12 |
+| tt      | 240.31 | 1092.99 | 86.16 | 26.35 | 10.43 | 4.55 | 0 | 0.006 | 1.73e+11 |
+| ss_hot  | 189.97 | 887.90 | 82.72 | 25.15 | 11.30 | 3.54 | 0 | -0.014 | -2.60e+11 |
+| ff_cold | 306.37 | 1350.21 | 89.38 | 27.92 | 9.31 | 5.96 | 3 | 0.021 | 8.62e+11 |
 
-The bands cover 400 to 800 MHz at every corner with more than 10 % to spare. At ss_hot the top reaches 1390.82 MHz, so an extracted ring still reaches 800 MHz down to 0.58 of its schematic speed.
+The bands of the extracted ring cover 400 to 800 MHz at every corner. At ss_hot the top reaches 887.90 MHz.
 
 ### 5.8 Drift
 
-The drift bench holds band 3 and vctrl = 0.85 V and runs the ring at -40, 27 and 125 C and at 1.71, 1.80 and 1.89 V, at the process and parasitic corner under test, whose own temperature and supply the sweep replaces. The ring is released once for each temperature at 1.80 V. The bias settles for 180 ns at band 15, band 3 is counted from 201 ns, and the supply then steps to 1.71 and 1.89 V with 20 ns to settle and returns to 1.80 V for the creep. drift_temp_pct is the largest change from -40 to 125 C at any one supply, and drift_vdd_pct the largest change for one 5 % supply step at any one temperature, both as a share of the frequency at 27 C and 1.80 V. drift_max_pct is their sum. The table below holds the figures of `signoff sim signoff/argyle.toml ring_drift --corner C` (schematic).
+The drift bench holds band 3 and vctrl = 0.85 V and runs the ring at -40, 27 and 125 C and at 1.71, 1.80 and 1.89 V, at the process and parasitic corner under test, whose own temperature and supply the sweep replaces. The ring is released once for each temperature at 1.80 V. The bias settles for 180 ns at band 15, band 3 is counted from 201 ns, and the supply then steps to 1.71 and 1.89 V with 20 ns to settle and returns to 1.80 V for the creep. drift_temp_pct is the largest change from -40 to 125 C at any one supply, and drift_vdd_pct the largest change for one 5 % supply step at any one temperature, both as a share of the frequency at 27 C and 1.80 V. drift_max_pct is their sum. The table below holds the figures of `signoff sim signoff/argyle.toml ring_drift --corner C` (extracted ring, CI's whole run).
 
 | Corner  | f at 27 C, 1.80 V (MHz) | drift_temp_pct | drift_vdd_pct | drift_max_pct |
 |---------|-------------------------|----------------|---------------|---------------|
-| tt      | 831.2                   | 2.05           | 2.40          | 4.44 |
-| ss_hot  | 681.0                   | 5.31           | 3.41          | 8.72 |
-| ff_cold | 1038.9                  | 6.64           | 1.31          | 7.95 |
+| tt      | 642.3 | 3.18 | 1.26 | 4.44 |
+| ss_hot  | 541.2 | 1.53 | 2.46 | 4.00 |
+| ff_cold | 776.7 | 6.04 | 1.51 | 7.55 |
 
-The creep at tt is 0.15 %. A band must reach half its largest adjacent step plus the drift on each side. From the ring and drift benches this is 9.96 + 4.44 = 14.40 % at tt, 10.58 + 8.72 = 19.30 % at ss_hot and 9.35 + 7.95 = 17.30 % at ff_cold, against least reaches of 23.63, 21.38 and 26.23 %.
+A band must reach half its largest adjacent step plus the drift on each side. From the ring and drift benches this is 5.21 + 4.44 = 9.65 % at tt, 5.65 + 4.00 = 9.65 % at ss_hot, 4.66 + 7.55 = 12.20 % at ff_cold, against least reaches of 26.35, 25.15, 27.92 %.
 
 ### 5.9 Mode check
 
@@ -281,7 +275,26 @@ modechk samples ph5 and ph4 on each rising edge of ph0 and raises mode_ok when p
 
 ### 5.10 Start from reset
 
-The start bench begins at power-up with the filter at 0 V, band 8 and pump code 7. vc_preset is high from reset, and ring_rst is held with ring_en low for 32 reference cycles (640 ns), after which both change together. The ring is released in the primary mode at tt, nominal and in all 8 mismatch samples, judged both by mode_ok and by the order of the nine tap edges (`signoff sim signoff/argyle.toml start --corner tt`, schematic). The ss_hot and ff_cold figures of the present bias come from CI's whole signoff run.
+The start bench begins at power-up with the filter at 0 V, band 8 and pump code 7. vc_preset is high from reset, and ring_rst is held with ring_en low for 32 reference cycles (640 ns), after which both change together. The ring is released in the primary mode at tt, nominal and in all 8 mismatch samples, judged both by mode_ok and by the order of the nine tap edges (`signoff sim signoff/argyle.toml start --corner tt`, extracted ring). The ss_hot and ff_cold figures of the present bias come from CI's whole signoff run.
+
+### 5.11 Layout
+
+The ring core is drawn by layout/ring.tcl in Magic with the kit's device generators (`make layout`, which writes build/layout/ring.gds). The stage is drawn once as the cell ring_stage, 14.5 um wide and about 87 um tall, and placed nine times in a row, with the enable and reset inverters and every port label in a 5 um column at the left. From the top, a stage holds the vdd rail, the pull-up row in one n-well, the bias and enable lanes, a channel of nine phase tracks on metal2, the pull-down row, the vss rail, the MIM bank in two columns with the output bar on metal4, the PMOS holds, the band lanes and the band switches. Stage k drives track k and takes tracks k-1 and k-3 through vias placed by the top cell. The stages sit in row slots 0, 1, 2, 3, 7, 8, 5, 6, 4 and the tracks are stacked in phase order (0, 2, 4, 6, 8, 1, 3, 5, 7), so that neighbouring tracks switch nearly together, and every track has the same length (doc/notes/ring-layout.md).
+
+![Ring core layout](plots/ring_layout.png)
+
+The plot is written by tools/plot_layout.py from the GDS. signoff/ring.toml judges the drawn core alone. Its figures from CI's whole run are given below.
+
+| Check or row | Result |
+|---|---|
+| drc, KLayout deck and Magic's full rules | 0 errors |
+| lvs | match |
+| area (ring.area_um2) | 12501 um2 |
+| wiring capacitance (ring.wiring_fF) | 1718 fF |
+| drawn_range_high, tt / ss_hot / ff_cold | 1091.6 / 886.6 / 1348.5 MHz (at least 800) |
+| planted fault ring_lookback_wire | caught (LVS fails) |
+
+Magic writes each finger and each MIM unit as its own instance. `make extracted` takes Magic's extraction (`signoff extract`) and joins the fingers of each device, and the units of each bit, into one instance with every capacitor kept (tools/merge_fingers.py). Both configurations simulate that netlist. It gave the same frequencies within 0.4 % at half the simulation time. On the schematic the ring_core deck gives 1899.2 MHz at tt and 1521.5 MHz at ss_hot, so the drawn core runs at about 0.57 of its schematic. With resistance extracted as well, the fastest band at ss_hot fell from 848.0 to 755.6 MHz in a scratch run, which stands open in signoff/pending.
 
 ## 6. Divider
 
@@ -297,20 +310,20 @@ The bench divider (`signoff sim signoff/argyle.toml divider --corner C`, schemat
 
 ## 7. Output path
 
-restore converts two ring taps to full CMOS through two-inverter paths, each first stage 0.42/1.2 um so that a tap sees about 2.5 fF. The ring is starved on both sides and its taps swing nearly rail to rail, so the restorer sets its threshold by sizing and needs no replica bias, and vbias has no vrep output. obuf trims the duty cycle with two identical RC-starved stages of 5-bit MIM banks, the second taking the complement code, and drives the 200 fF load through a tapered driver. A fixed-time trim sized for 800 MHz covers only half its range at 400 MHz, so trim5 selects a second ramp path that doubles the step for low ratios (doc/notes/obuf-trim-range.md). dcd filters clk_out and its complement in two-pole RC integrators and compares them in a chopped comparator whose output is corrected for the swap.
+restore converts two ring taps to full CMOS through two-inverter paths, each first stage 0.42/1.2 um so that a tap sees about 2.5 fF. The ring is starved on both sides and its taps swing nearly rail to rail, so the restorer sets its threshold by sizing and needs no replica bias, and vbias has no vrep output. obuf trims the duty cycle with two identical RC-starved stages of 5-bit MIM banks, the second taking the complement code, each unit held by a PMOS to its ramp node while its switch is off, as in the ring (doc/notes/obuf-trim-plates.md), and drives the 200 fF load through a tapered driver. A fixed-time trim sized for 800 MHz covers only half its range at 400 MHz, so trim5 selects a second ramp path that doubles the step for low ratios (doc/notes/obuf-trim-range.md). dcd filters clk_out and its complement in two-pole RC integrators and compares them in a chopped comparator whose output is corrected for the swap.
 
-The trim bench (`signoff sim signoff/argyle.toml trim --corner tt`, schematic) gives the figures below at tt.
+The trim bench (`signoff sim signoff/argyle.toml trim --corner tt`, schematic, CI's whole run) gives the figures below at tt.
 
 | Figure | Value | Limit of the project's own rows |
 |---|---|---|
-| trim range from code 16, 800 MHz, trim5 low | 6.22 % | at least 6 % |
-| largest step, 800 MHz | 0.502 % | at most 0.5 % |
-| trim range from code 16, 400 MHz, trim5 high | 6.39 % | at least 6 % |
-| largest step, 400 MHz | 0.469 % | at most 0.5 % |
-| fine range at 400 MHz (trim5 low) | 2.66 % | printed |
-| clk_out edge, 20 to 80 %, 200 fF | 63.7 ps | at most 80 ps |
-| duty at code 16, 800 MHz | 50.39 % | printed |
-| restore and obuf power, 800 MHz | 1.36 mW | budget 3.1 mW |
+| trim range from code 16, 800 MHz, trim5 low | 6.18 % | at least 6 % |
+| largest step, 800 MHz | 0.469 % | at most 0.5 % |
+| trim range from code 16, 400 MHz, trim5 high | 6.23 % | at least 6 % |
+| largest step, 400 MHz | 0.466 % | at most 0.5 % |
+| fine range at 400 MHz (trim5 low) | 2.60 % | printed |
+| clk_out edge, 20 to 80 %, 200 fF | 63.8 ps | at most 80 ps |
+| duty at code 16, 800 MHz | 50.34 % | printed |
+| restore and obuf power, 800 MHz | 1.37 mW | budget 3.1 mW |
 
 The duty detector bench (`signoff sim signoff/argyle.toml dcd --corner C`, schematic) feeds dcd alone with 48 % and 52 % clocks through 50 ohm into 200 fF, swaps its inputs at 320 ns, and finds both decisions right at every corner (row duty_decision).
 
@@ -460,35 +473,35 @@ Every name in the parameter file is required. The model bench (`signoff sim sign
 
 ### 9.4 Model bench
 
-The model bench computes the sampled-loop gain and margin at every ratio from 8 to 16, with the band that the logic's search would choose at the preset level and the table's code for that band. It estimates the reference spur from the first harmonic of the pump current at the zero-charge offset through the measured filter, at N = 16. It then runs the model from reset to lock at every ratio and a 1 % frequency step of each sign at N = 16. The figures at each corner are given below (model, parameters measured on the schematic at the same corner).
+The model bench computes the sampled-loop gain and margin at every ratio from 8 to 16, with the band that the logic's search would choose at the preset level and the table's code for that band. It estimates the reference spur from the first harmonic of the pump current at the zero-charge offset through the measured filter, at N = 16. It then runs the model from reset to lock at every ratio and a 1 % frequency step of each sign at N = 16. The figures at each corner are given below (model, parameters measured at the same corner on the extracted ring and the schematics of the other blocks, CI's whole run).
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| bandwidth_min_mhz | 2.077 | 1.785 | 2.524 |
-| bandwidth_max_mhz | 2.361 | 2.184 | 2.855 |
-| phase_margin_min_deg | 69.5 | 68.8 | 68.6 |
-| fc at N = 16 (MHz) | 2.361 | 2.020 | 2.602 |
-| phase margin at N = 16 (deg) | 69.5 | 69.5 | 68.9 |
-| band and code at N = 16 | 3, 6 | 2, 7 | 6, 6 |
-| lock_time_max_us | 16.92 | 17.04 | 16.52 |
+| bandwidth_min_mhz | 2.202 | 1.556 | 2.573 |
+| bandwidth_max_mhz | 2.557 | 2.058 | 2.903 |
+| phase_margin_min_deg | 69.3 | 69.6 | 68.7 |
+| fc at N = 16 (MHz) | 2.334 | 1.556 | 2.640 |
+| phase margin at N = 16 (deg) | 69.8 | 70.9 | 69.1 |
+| band and code at N = 16 | 1, 7 | 0, 7 | 3, 6 |
+| lock_time_max_us | 16.70 | 17.14 | 16.42 |
 | lock_report_max_cycles | 26 | 26 | 26 |
 | lol_flag_max_cycles | 6 | 7 | 6 |
-| ref_spur_dbc | -92.5 | -99.0 | -99.0 |
-| ripple A1 (uV) | 3.19 | 1.90 | 1.45 |
-| bias poles, double pole fit (MHz) | 91.1 | 71.9 | 108.8 |
-| r_filter (kohm) | 18.04 | 21.61 | 15.07 |
+| ref_spur_dbc | -97.2 | -101.5 | -100.1 |
+| ripple A1 (uV) | 2.15 | 1.87 | 1.26 |
+| bias poles, double pole fit (MHz) | 132.5 | 99.8, 99.8 | 170.2 |
+| r_filter (kohm) | 18.12 | 21.68 | 15.14 |
 | c1 (pF) | 27.95 | 31.37 | 24.72 |
-| c2 (pF) | 0.613 | 0.685 | 0.548 |
+| c2 (pF) | 0.637 | 0.709 | 0.570 |
 | t_rst (ps) | 272 | 347 | 206 |
 | t_window (ps) | 272 | 375 | 209 |
 | t_window early, late (ps) | 255, 288 | 352, 398 | 180, 238 |
 | t_div (ps) | 79.6 | 101.4 | 63.5 |
 | t_refrx (ps) | 101.8 | 124.1 | 85.3 |
 | vc_preset (V) | 0.875 | 0.847 | 0.898 |
-| duty_untrimmed (%) | 50.39 | 49.29 | 50.86 |
-| trim_step (%) | 0.414 | 0.802 | 0.230 |
-| trim_step_low (%) | 0.428 | 0.723 | 0.257 |
-| dcd_offset (%) | -1.09 | -1.94 | -0.51 |
+| duty_untrimmed (%) | 50.24 | 49.25 | 50.65 |
+| trim_step (%) | 0.411 | 0.811 | 0.228 |
+| trim_step_low (%) | 0.418 | 0.710 | 0.255 |
+| dcd_offset (%) | -1.00 | -1.90 | -0.44 |
 
 ### 9.5 Logic bench
 
@@ -508,6 +521,30 @@ The logic bench (bench/logic/logic_bench.cpp, run by `sh bench/logic/run_logic.s
 
 All 18 cases pass (failures = 0, model). With the same parameter file the model locks at N = 16 in 16.44 us, reports lock 26 cycles after the phase settles, and flags loss of lock 6 and 5 cycles after a +1 % and a -1 % step.
 
+### 9.6 Jitter estimate
+
+Integrated jitter from 10 kHz to 25 MHz at 800 MHz is an estimate built from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. No jitter of a noiseless transient is read as random jitter. bench/jitter.py runs inside the model bench at tt only, where the row applies (doc/notes/jitter-budget.md).
+
+The ring's impulse sensitivity comes from 20 charge kicks of 2 fC into ph0 in one transient of the settled ring at the band and vctrl for 800 MHz, each read from a least-squares fit of the edges of all nine taps. The stage's device noise comes from .noise at 12 points of one cycle, with the ring held at the transient's voltages, and is combined with the ISF cyclostationarily over the nine stages. The bias lines are referred to frequency through gains measured with small current steps on vtail and vtailp. The pump, the filter and the bias are read by .noise at their operating points, and the receiver, detector, divider and output edges from the noise current into each switching node at its crossing over the current that slews it. The receiver is driven through 50 ohm with a 200 ps edge, and the reference source itself is ideal. The loop's transfer functions come from the block parameters measured at the corner: the ring and bias are shaped by 1/(1 + G), the pump, receiver, detector and divider by N G/(1 + G), and the output buffer is added outside the loop.
+
+The shares from CI's whole run at tt (model bench, extracted ring) are given below.
+
+| Source | Jitter (ps) | Plan (ps) |
+|---|---|---|
+| ring devices | 2.33 | 7, with the bias |
+| vbias (vtail and vtailp) | 9.38 | 7, with the ring |
+| pump current | 1.25 | 3, with the filter |
+| filter and idle pump | 1.83 | 3, with the pump |
+| reference receiver | 0.05 | 2 |
+| detector (up and dn) | 0.06 | 2, with the divider |
+| divider and restorer | 0.35 | 2, with the detector |
+| output buffer and restorer | 1.20 | 1 |
+| total, root-sum-square (jitter_rms_ps) | 9.99 | 8 |
+
+The phase noise by source at tt is plotted below (tools/plot_phase_noise.py, from the table that the model bench writes at tt).
+
+![Phase noise by source at tt](plots/phase_noise_tt.png)
+
 ## 10. Closed loop
 
 The loop bench (`signoff sim signoff/argyle.toml loop --corner C`, the command `python3 bench/argyle_bench.py loop` with every leaf in its cell list) takes the specification's two-run form. It first measures on the leaves what the loop at N = 16 needs: one tuning run that emulates the logic's band search at the preset level and then counts the kept band at five control levels, the bias poles, the pump at the table's code, the filter, the detector's reset pulse and window, the divider and receiver delays and the output path. The parts and their cost are in doc/notes/loop-bench-time.md.
@@ -516,25 +553,25 @@ The settling run works at N = 16 with the oscillator and divider behavioural (be
 
 The transistor run then takes the whole core (`spice/argyle_core.spice`) with the 200 fF load for ten reference cycles, started in lock at the final vctrl of the settling run. A bench switch holds vctrl at that level through the operating point and opens 0.5 ns later, because the operating point of the whole core drops the initial condition at ff_cold. The core runs once. It is released with the pump off, and ngspice pauses 40 ns after release, counts the ring from 25 ns on and finds the last feedback edge. The reference period is then set to N times the counted ring period, so that the run starts in frequency lock, and the first reference edge is placed 300 ps after the next feedback edge at the detector, with the pump enabled 2 ns before it. The run shows the right count when every feedback period holds N VCO periods, and the right sign when the error shrinks towards zero. locked is 1 when the settling run has locked and the transistor run shows both. Power is the mean supply power of the whole core over the ten cycles. step_error compares each run with the model's response to the same step, about a final error fitted to each run, and gives the larger difference as a share of the step.
 
-The figures of the loop bench are given below (settling run with the behavioural oscillator and divider, transistor run on the schematic, `signoff sim signoff/argyle.toml loop --corner C`).
+The figures of the loop bench are given below (settling run with the behavioural oscillator and divider, transistor run on the extracted ring and the schematics of the other blocks, `signoff sim signoff/argyle.toml loop --corner C`, CI's whole run).
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | locked | 1 | 1 | 1 |
-| band, pump code | 3, 6 | 2, 7 | 6, 6 |
-| vctrl at lock (V) | 0.805 | 0.865 | 0.909 |
-| Kvco of the band at lock (MHz/V) | 743.7 | 599.8 | 776.7 |
-| settling run, cycles run | 40 | 56 | 36 |
-| settled within 100 ps after (us) | 0.46 | 0.74 | 0.40 |
-| settling run, last error (ps) | -70.1 | -64.6 | -41.8 |
-| transistor run, reference period (ns) | 19.959 | 19.994 | 20.018 |
-| transistor run, first and last error (ps) | -306.2, -74.2 | -312.7, -175.4 | -300.4, -9.0 |
-| transistor run, fitted final error (ps) | -77.9 | -168.2 | -28.6 |
-| power of the core with the 200 fF load (mW) | 4.94 | 4.31 | 6.24 |
-| step_error_pct | 6.94 | 10.59 | 5.78 |
-| CPU time of the bench (s), in CI's whole run | 532 | 557 | 663 |
+| band, pump code | 1, 7 | 0, 7 | 3, 6 |
+| vctrl at lock (V) | 0.913 | 1.036 | 0.874 |
+| Kvco of the band at lock (MHz/V) | 639.2 | 451.7 | 782.4 |
+| settling run, cycles run | 36 | 52 | 36 |
+| settled within 100 ps after (us) | 0.38 | 0.68 | 0.38 |
+| settling run, last error (ps) | -68.2 | -54.9 | -44.0 |
+| transistor run, reference period (ns) | 20.017 | 20.005 | 20.016 |
+| transistor run, first and last error (ps) | -301.1, -16.9 | -302.3, -28.3 | -299.4, 2.7 |
+| transistor run, fitted final error (ps) | -27.1 | -31.5 | -14.7 |
+| power of the core with the 200 fF load (mW) | 6.69 | 5.76 | 8.20 |
+| step_error_pct | 6.14 | 2.47 | 5.69 |
+| CPU time of the bench (s), in CI's whole run | 541 | 520 | 673 |
 
-The settling run ends while the slow tail of the filter zero still carries it, so its last error is larger than the final error fitted to the whole response (-29.9 ps at tt). The core's own lock point at the detector inputs in the transistor run lies below the settling run's, because the feedback edge there is the transistor divider's. At ss_hot the core's errors settle near -170 ps while the behavioural loop settles near -45 ps. The detector and pump at the same code give -55 ps alone, vctrl holds within 2 uV with the pump off, and the ring's creep accounts for about 25 ps, so about 100 ps of that offset is still untraced (doc/notes/loop-bench-time.md, section 6).
+The settling run ends while the slow tail of the filter zero still carries it, so its last error is larger than the final error fitted to the whole response (-24.6 ps at tt). The core's own lock point at the detector inputs in the transistor run lies below the settling run's, because the feedback edge there is the transistor divider's. With the schematic ring and the first-cut bias the core's errors at ss_hot settled near -170 ps against -45 ps in the behavioural loop, about 100 ps of it untraced (doc/notes/loop-bench-time.md, section 6). With the drawn ring and the reworked bias the fitted final error at ss_hot is -31.5 ps, and the cause of the earlier offset was not traced.
 
 The lock transients are plotted below, each with the model's response to the same step.
 
@@ -552,20 +589,20 @@ The loop was first closed with behavioural fixtures for every leaf (`bench/fixtu
 
 ## 11. Verification status
 
-CI (`.ci/run`) installs make, patch, g++, Icarus and Verilator and the Python packages of requirements.txt, netlists every leaf, runs `make test`, and then runs `signoff run signoff/argyle.toml` whole. That run simulates every bench at tt, ss_hot and ff_cold with the mismatch samples and temperature and supply points that its rows ask for, runs the logic and reset benches once, and replants every fault. CI then prints each bench's time (`tools/bench_cpu.py`) and `signoff/pending`.
+CI (`.ci/run`) installs make, patch, g++, Icarus and Verilator and the Python packages of requirements.txt, netlists every leaf, draws and extracts the ring core, runs `make test`, and then runs `signoff run` whole on signoff/argyle.toml and signoff/ring.toml. That run simulates every bench at tt, ss_hot and ff_cold with the mismatch samples and temperature and supply points that its rows ask for, runs the logic and reset benches once, and replants every fault. CI then prints each bench's time (`tools/bench_cpu.py`) and `signoff/pending`.
 
 ### 11.1 Benches
 
-The benches of `signoff/argyle.toml` are listed below.
+The benches of `signoff/argyle.toml` are listed below. signoff/ring.toml has one bench, ring (bench/ring_core.sp), for its row drawn_range_high, beside its DRC, LVS and extraction checks.
 
 | Bench | Kind | Rows |
 |---|---|---|
-| ring | deck | range_low, range_high, band_overlap, band_reach |
+| ring | deck | range_low, range_high, band_overlap, band_reach, mode_after_band_steps |
 | bias_step | deck | bias_lag_typical, bias_lag_corners |
 | start | deck, 8 samples at tt | primary_mode, primary_mode_mismatch |
 | divider | deck | divider_ratios |
 | pfdcp | deck, 8 samples | static_phase_error, reset_pulse, lock_window_low, lock_window_high, pump_mismatch |
-| model | command | bandwidth_low, bandwidth_high, phase_margin, lock_time, lock_report, loss_of_lock, reference_spur |
+| model | command | bandwidth_low, bandwidth_high, phase_margin, lock_time, lock_report, loss_of_lock, reference_spur, and at tt jitter and jitter_stretch |
 | loop | command | lock_typical, lock_every_corner, power, model_agreement |
 | missref | deck | missing_reference_drop, missing_reference_flag |
 | leak | deck, -40 and 125 C, 1.71 and 1.89 V | pump_leak |
@@ -587,36 +624,36 @@ Each planted fault is a patch that the signoff run applies to a copy, and the na
 | div_swallow_bit | the divider's swallow gate takes ratio1 in place of ratio0 | divider_ratios |
 | logic_ratio_bound | the RATIO range check takes 17 | logic_bench (case bad_ratio) |
 | lpf_c1_units | C1 has 4 units in place of 16, about 7 pF | phase_margin (bench model) |
+| ring_lookback_wire (signoff/ring.toml) | the look-back 3 via of every stage lands on track k-2 in place of k-3 in layout/ring.tcl | lvs |
 
 ### 11.3 Bench times
 
-Every run reports its own CPU time. A deck ends by printing the /proc line of its ngspice process, and the command benches print cpu_s for themselves and the runs they wait for. tools/bench_cpu.py sums them per bench and per planted fault. The table below holds its figures from CI's whole signoff run on a clean clone, on an 8-core host that ran the benches eight at a time.
+Every run reports its own CPU time. A deck ends by printing the /proc line of its ngspice process, and the command benches print cpu_s for themselves and the runs they wait for. tools/bench_cpu.py sums them per bench and per planted fault. The table below holds its figures from CI's whole signoff runs of both configurations on a clean clone, on an 8-core host that ran the benches eight at a time, with every bench on the extracted ring.
 
 | Bench | Runs | CPU minutes | Budget of the plan (CPU minutes) |
 |---|---|---|---|
-| ring, ring_drift, modechk, bias_step | 12 | 22.93 | 8, with bias_step added since |
-| start | 11 | 5.39 | 5 |
-| divider | 3 | 7.30 | 5 |
-| pfdcp, missref | 27 | 24.38 | 12 |
-| trim, dcd | 6 | 6.96 | 20 with the duty bench |
-| leak | 12 | 0.30 | |
-| model | 3 | 12.91 | 12 |
-| loop | 3 | 29.21 | 15 |
-| logic, reset | 2 | 0.48 | 13 with the flow and build |
-| faults (divider, model and logic benches) | 7 | 18.59 | 10 |
-| total | 86 | 128.44 | 110 |
+| ring, ring_drift, modechk, bias_step | 12 | 22.89 | 8, with bias_step added since |
+| start | 11 | 3.42 | 5 |
+| divider | 3 | 5.44 | 5 |
+| pfdcp, missref | 27 | 23.53 | 12 |
+| trim, dcd | 6 | 6.73 | 20 with the duty bench |
+| leak | 12 | 0.23 | |
+| model, with the jitter estimate at tt | 3 | 17.16 | 12 |
+| loop | 3 | 28.90 | 15 |
+| logic, reset | 2 | 0.41 | 13 with the flow and build |
+| faults of signoff/argyle.toml (divider, model and logic benches) | 7 | 20.00 | 10 |
+| ring_core of signoff/ring.toml | 3 | 2.86 | 10, the drawn ring configuration |
+| total | 89 | 131.57 | 110 |
 
-The plan's budget holds on a host where the ring bench of the first loop took about 70 s at tt. That deck (`bench/ring.sp` at commit 8fb4e34, run with `signoff sim` at tt against the present netlists) took 92 s on this host with one other run beside it, so this host is about 1.31 times slower and the 128.44 minutes come to about 98 minutes there. Two earlier whole runs of the same benches gave 129.92 and 132.52 minutes. Run eight at a time the benches also take longer than alone: the present ring bench took 154 s at tt in the CI run against 118 s with one other run beside it, and the pfdcp and trim runs took up to 1.7 times their lone CPU time. Counted from lone runs the whole comes to about 105 minutes on this host and 80 on the reference host. Every bench's time-out is at least three times the CPU time of its slowest run in that CI run, on a host twice as slow as this one. The parts and their cuts are in doc/notes/ci-cpu-budget.md.
+The plan's budget holds on a host where the ring bench of the first loop took about 70 s at tt. That deck (`bench/ring.sp` at commit 8fb4e34, run with `signoff sim` at tt against the netlists of the time) took 92 s on this host with one other run beside it, so this host is about 1.31 times slower and the 131.57 minutes come to about 100 minutes there. The extracted ring alone would have cost far more: Magic writes every finger and MIM unit as its own instance, and the ring bench took 617 CPU s at tt on that netlist against 251 s on the merged netlist with KLU (doc/notes/ring-layout.md). Every bench's time-out is at least three times the CPU time of its slowest run in this CI run on a host twice as slow as this one (ring 3.74, ring_drift 2.95, bias_step 1.35, model 6.84 and loop 11.21 CPU minutes at their slowest corner). The parts and their earlier cuts are in doc/notes/ci-cpu-budget.md.
 
 ### 11.4 Not built
 
 The parts below are not built yet, and each stands in `signoff/pending`:
 
-- the jitter budget from ISF kicks and .noise at bias points, which needs the drawn ring
 - the duty bench with the trim search at 800 MHz and at N = 8, every corner with mismatch
 - the stock OpenROAD flow for the logic at slow and fast corners with a 5 % derate
 - the C bring-up code under Verilator through DPI, with its failing band-search test
-- the ring core with its band banks drawn in Magic, extracted, judged in a configuration of kind analog and put back into the loop, and the layout fault
 - the model case of lock with the band chosen at one temperature extreme and held to the other
 - the crossing runs of each block's shortest bench
 - the fine duty-cycle loop from two ring phases

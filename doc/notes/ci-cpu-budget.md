@@ -48,3 +48,7 @@ The CPU minutes of CI's whole run on a clean clone at the commit that set the pr
 | total | 128.44 | about 105 |
 
 On the reference host the CI run's total comes to about 98 minutes and the lone runs' to about 80, both inside the 110 of the plan. Two earlier whole runs of the same benches gave 129.92 and 132.52 minutes, so runs differ by a few minutes with the host's load. Run eight at a time, some benches take far longer than alone (pfdcp and trim up to 1.7 times), which a 2-core CI host will see less of. The loop, pfdcp, divider and model benches are still over their own shares in the plan, and the trim, logic and flow shares carry the difference until the duty bench and the flow are built.
+
+## Drawn ring
+
+With the drawn ring extracted in every bench, CI's whole runs gave 128.71 CPU minutes for signoff/argyle.toml (benches 108.71, faults 20.00) and 2.86 for signoff/ring.toml, 131.57 in all on this host, about 100 on the reference host. Magic's netlist writes each finger and MIM unit as an instance (373 transistors and 135 MIM units against 166 and 36 in the schematic), which more than doubled the ring bench. tools/merge_fingers.py joins them, and the ring, drift, bias-step and start decks select KLU. The model bench grew by the jitter estimate at tt (about 2 CPU minutes) and the loop bench by the extracted ring in its core run.

@@ -67,7 +67,7 @@ The diodes were made small when the MIM capacitors left the bias nodes to raise 
 - The edge terms assume independent nodes and a constant slewing current over each transition, and the span may hold nodes beside the path.
 - The pump's on-noise is scaled by the reset pulse's duty, and its switching is not modelled.
 - The loop is continuous. Sampling is ignored, which is small below 25 MHz against f_ref = 50 MHz.
-- Every figure here is from the schematic. The extracted ring will run slower and move the ISF, the bias gains and the lock point.
+- The figures of section 2 are from the schematic. Section 6 gives the figures on the extracted ring with the reworked bias (doc/notes/vbias-flicker.md).
 
 ## 5. Failures met while building the bench
 
@@ -78,3 +78,21 @@ The first fit counted periods from the edge times themselves, so the period abso
 The output buffer held at its input's trip level settled with its output on a rail, and the detector and divider have dynamic nodes that no DC level can hold at mid-edge. Holding every node of the block at the moment of each crossing serves all paths the same way.
 
 The estimate adds about 120 CPU s to bench model at tt (settling 32 s, kicks 46 s, edges 29 s, noise 9 s and the script itself) in the run of section 2, whose whole CPU time was 372 s. An earlier run of the same settling, kick and noise decks, on an earlier version of the ring's schematic and a loaded host, took 184 s without the edges, so a slow host or a slower ring can take the estimate past 4 CPU minutes.
+
+With the larger MIM unit the kick fit failed in CI's model bench at tt: the fitted period came out at 1224.02 ps against 1246 ps between edges, the residual at 103.7 ps, and jitter_rms_ps at 545.8 ps. Each edge's period count was rounded from the first kick, and one tap's edges sat near half a period from it, so the kicks' small steps flipped the rounding between its edges. Each tap's count now starts at its own first edge. The same kicked run then fits with a residual of 3.4 fs.
+
+## 6. Figures on the extracted ring
+
+With the drawn ring in the loop and vbias reworked for its flicker noise, CI's whole run gave the shares below at tt (model bench, extracted ring).
+
+| Source | Share (ps) |
+|---|---:|
+| ring devices | 2.33 |
+| vbias (vtail and vtailp) | 9.38 |
+| pump current | 1.25 |
+| filter and idle pump | 1.83 |
+| reference receiver | 0.05 |
+| detector (up and dn) | 0.06 |
+| divider and restorer | 0.35 |
+| output buffer and restorer | 1.20 |
+| total (jitter_rms_ps) | 9.99 |

@@ -71,3 +71,5 @@ At ss_hot the core's errors settle near -180 ps, while the behavioural loop sett
 - The ring's creep is too slow to explain it. Over cycles 5 to 11 the loop moves vctrl, sampled 1 ns before each reference edge, by -738 V/s, which takes about 0.02 uA through C1 and a static error near 25 ps at 16.3 uA.
 
 About 100 ps is still untraced. The core's own feedback edge, which comes from the transistor divider, and the coupling of the running ring and divider into the detector are the parts left to examine.
+
+With the drawn ring in the loop and the reworked bias, CI's whole run gave fitted final errors of -27.1, -31.5 and -14.7 ps at tt, ss_hot and ff_cold for the transistor run (extracted ring). The offset of about -170 ps at ss_hot did not appear again, and its cause was not traced.

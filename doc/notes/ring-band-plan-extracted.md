@@ -14,11 +14,11 @@ The MIM unit grew from 2 um by 2 um to 2 um by 2.4 um in the schematic and the l
 
 ## 4. Runs
 
-The table below is from the ring bench and the ring_core deck after the fix (extracted, this host).
+The table below is from CI's whole run after the fix (ring bench, ring_core deck and model bench, extracted).
 
 | Figure | Before | After |
 |---|---|---|
-| ring_core f_high_mhz at ss_hot | 884.96 (ring bench) | @@SS@@ |
-| band 15 at 0.85 V at ff_cold (MHz) | 466.0 | @@FF85@@ |
-| band 15 at the preset level at ff_cold (MHz, interpolated) | 488.7 | @@FFP@@ |
+| ring_core f_high_mhz at ss_hot | 884.96 (ring bench) | 886.62 |
+| band 15 at 0.85 V at ff_cold (MHz) | 466.0 | 429.6 |
+| band 15 at the preset level at ff_cold (MHz, interpolated) | 488.7 | 450.7 at 0.898 V |
 | DRC and LVS of the drawn ring | pass | pass, area 12501 um2 |
