@@ -58,3 +58,5 @@ The capacitor raises the bias gain at 50 MHz from about 0.57 to about 0.8 of its
 
 - ring_drift at ss_hot gives no value with the extracted ring, with attempt 1 and also with the previous bias in a scratch rerun of the same deck, because ph0 stops crossing mid-supply after release at one of the three temperatures. This belongs to the ring or its testbench, not to the bias.
 - jitter_bias_ps is still the largest term. The rest is white noise of the summing mirror, the header diode and the stack segments, which falls only with more current than the plan's 0.6 mW or a higher overdrive in the header diode.
+
+After the MIM unit of the band bank grew to 2 um by 2.4 um, the copy to the foot diode was raised from 15.6 to 16.1 um (1.79 times), so that the band search finds a band at N = 16 at ss_hot and at N = 8 at ff_cold (doc/notes/ring-band-plan-extracted.md). CI's whole run then gave jitter_rms_ps = 9.99 ps at tt, 9.38 ps of it from vbias, and bias lags of 1.56, 2.24 and 1.32 degrees at tt, ss_hot and ff_cold (extracted ring).
