@@ -121,32 +121,29 @@ def test_missing_waveform_fails(tmp_path):
         jitter.read_columns(garbled)
 
 
-def test_kick_shifts_recover_known_steps():
-    period = 1.25e-9
-    kicks = [6.3e-9 + index * 3.04 * period for index in range(20)]
-    steps = 1e-13 * np.sin(np.arange(20))
+def kicked_edges(period, kicks, steps, offsets):
+    """Rising edges of nine taps at the given offsets, each moved by the
+    steps of the kicks before it."""
     edges = []
-    for tap in range(9):
-        times = tap * period / 9 + period * np.arange(80)
-        times = times + np.array([steps[np.array(kicks) < time].sum() for time in times])
-        edges.append(times)
-    found, fitted, _, residual = jitter.kick_shifts(edges, kicks, period)
-    assert fitted == pytest.approx(period, rel=1e-9)
-    assert np.allclose(found, steps, atol=1e-17)
-    assert residual < 1e-16
-
-
-def test_kick_shifts_with_a_tap_half_a_period_from_the_first_kick():
-    period = 1.246e-9
-    kicks = [6.3e-9 + index * 2.05 * 1.25e-9 for index in range(20)]
-    steps = np.full(20, 0.02 * period)
-    edges = []
-    for tap in range(9):
-        offset = (kicks[0] - 0.49 * period) % period if tap == 4 else tap * period / 9
+    for offset in offsets:
         times = offset + period * np.arange(80)
         times = times + np.array([steps[np.array(kicks) < time].sum() for time in times])
         edges.append(times)
-    found, fitted, _, residual = jitter.kick_shifts(edges, kicks, period)
+    return edges
+
+
+@pytest.mark.parametrize("half", [False, True])
+def test_kick_shifts_recover_known_steps(half):
+    """With half set, one tap sits half a period from the first kick, where a
+    count rounded from the kick would flip with the steps."""
+    period = 1.246e-9 if half else 1.25e-9
+    spacing = 2.05 * 1.25e-9 if half else 3.04 * period
+    kicks = [6.3e-9 + index * spacing for index in range(20)]
+    steps = np.full(20, 0.02 * period) if half else 1e-13 * np.sin(np.arange(20))
+    offsets = [tap * period / 9 for tap in range(9)]
+    if half:
+        offsets[4] = (kicks[0] - 0.49 * period) % period
+    found, fitted, _, residual = jitter.kick_shifts(kicked_edges(period, kicks, steps, offsets), kicks, period)
     assert fitted == pytest.approx(period, rel=1e-9)
     assert np.allclose(found, steps, atol=1e-17)
     assert residual < 1e-16
