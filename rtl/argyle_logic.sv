@@ -51,6 +51,7 @@ module argyle_logic (
   logic                      ref_rst_n;
   logic                      fb_rst_n;
   logic                      lock_rst_n;
+  logic                      ref_present;
   logic                      ref_lost_fb;
   logic                      ref_lost_ref;
   logic [FB_COUNT_WIDTH-1:0] fb_gray;
@@ -83,6 +84,7 @@ module argyle_logic (
   logic                      auto_band_run;
   logic                      auto_duty_run;
   logic                      busy;
+  logic                      loop_pump_en;
   logic                      locked;
   logic                      lol_set;
   logic                      mode_fault;
@@ -114,6 +116,13 @@ module argyle_logic (
     .rst_n  (lock_rst_n)
   );
 
+  // The same loss for the sequencer and the status, taken as data
+  reset_sync u_loss_reset (
+    .clk    (ref_clk),
+    .arst_n (rst_n && !ref_lost_fb),
+    .rst_n  (ref_present)
+  );
+
   // ---------------------------------------------------------------------------
   // fb domain
   // ---------------------------------------------------------------------------
@@ -142,9 +151,15 @@ module argyle_logic (
     .clk (ref_clk), .rst_n (ref_rst_n), .d (fb_gray), .q (fb_gray_ref)
   );
 
-  sync2 u_ref_lost_sync (
-    .clk (ref_clk), .rst_n (ref_rst_n), .d (ref_lost_fb), .q (ref_lost_ref)
-  );
+  // One flop, not two. ref_present falls only while ref_clk is stopped, or at
+  // worst as it restarts, and stays low for at least two edges after the
+  // return, so the first edge samples it settled. A second stage would let
+  // the search or the trim finish on a count that the outage spoiled before
+  // the sequencer sees the loss.
+  always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+    if (!ref_rst_n) ref_lost_ref <= 1'b0;
+    else            ref_lost_ref <= !ref_present;
+  end
 
   sync2 u_early_sync (
     .clk (ref_clk), .rst_n (ref_rst_n), .d (early), .q (early_ref)
@@ -180,6 +195,7 @@ module argyle_logic (
     .auto_duty     (auto_duty),
     .restart       (restart),
     .ratio_setting (ratio_setting),
+    .ratio         (ratio),
     .band_setting  (band_setting),
     .pump_setting  (pump_setting),
     .pump_override (pump_override),
@@ -216,6 +232,7 @@ module argyle_logic (
     .auto_duty     (auto_duty),
     .ratio_setting (ratio_setting),
     .mode_ok       (mode_ok_ref),
+    .ref_lost      (ref_lost_ref),
     .locked        (locked),
     .search_done   (search_done),
     .search_fail   (search_fail),
@@ -229,7 +246,7 @@ module argyle_logic (
     .ring_rst      (ring_rst),
     .ring_en       (ring_en),
     .vc_preset     (vc_preset),
-    .pump_en       (pump_en),
+    .pump_en       (loop_pump_en),
     .busy          (busy),
     .mode_fault    (mode_fault),
     .band_fail     (band_fail),
@@ -259,7 +276,7 @@ module argyle_logic (
   ) u_lock_detect (
     .clk     (ref_clk),
     .rst_n   (lock_rst_n),
-    .enable  (pump_en),
+    .enable  (loop_pump_en),
     .early   (early_ref),
     .late    (late_ref),
     .locked  (locked),
@@ -292,8 +309,15 @@ module argyle_logic (
   assign icp       = pump_override ? pump_setting : table_code;
   assign trim      = auto_duty_run ? {ratio <= 5'd11, trim_code} : duty_setting;
   // The missing-reference flag stays armed through an outage, while the
-  // reference-loss clear has already dropped locked, so the pump stays off.
+  // reference-loss clear has already dropped locked.
   assign miss_arm  = locked || ref_lost_fb;
   assign clk_ready = locked && !busy;
+
+  // The loss turns the pump off in every state without waiting for ref_clk,
+  // which is stopped. Both inputs are flop outputs, so pump_en moves once per
+  // edge of either clock. Edges of both clocks at one instant can leave a
+  // runt of about a gate delay, which the pump turns into a few fC, well
+  // under a millivolt on the filter.
+  assign pump_en   = loop_pump_en && !ref_lost_fb;
 
 endmodule

@@ -27,6 +27,7 @@ module regs (
   output logic [5:0]  duty_setting,
 
   // values in use
+  input  logic [4:0]  ratio,
   input  logic [3:0]  band,
   input  logic [4:0]  icp,
   input  logic [5:0]  trim,
@@ -155,7 +156,7 @@ module regs (
     if (sel && !write) begin
       case (addr)
         ADDR_CTRL:   rdata = {13'd0, auto_duty, auto_band, run_enable};
-        ADDR_RATIO:  rdata = {11'd0, ratio_setting};
+        ADDR_RATIO:  rdata = {11'd0, ratio};
         ADDR_BAND:   rdata = {12'd0, band};
         ADDR_PUMP:   rdata = {pump_override, 10'd0, icp};
         ADDR_DUTY:   rdata = {10'd0, trim};

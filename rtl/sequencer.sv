@@ -21,6 +21,7 @@ module sequencer #(
 
   // block status
   input  logic       mode_ok,
+  input  logic       ref_lost,
   input  logic       locked,
   input  logic       search_done,
   input  logic       search_fail,
@@ -77,7 +78,9 @@ module sequencer #(
   logic [OOL_WIDTH-1:0]     ool_count;
 
   logic                     loop_closed;
+  logic                     starting;
   logic                     user_start;
+  logic                     outage_restart;
   logic                     hold_end;
   logic                     mode_end;
   logic                     ool_timeout;
@@ -90,17 +93,23 @@ module sequencer #(
   // ---------------------------------------------------------------------------
   // Events
   // ---------------------------------------------------------------------------
-  assign loop_closed  = (state == CLOSE) || (state == TRIM) || (state == RUN);
-  assign user_start   = run_enable && (restart || state == OFF);
-  assign hold_end     = (state == HOLD) && (timer == (short_hold ? REHOLD_LAST : HOLD_LAST));
-  assign mode_end     = (state == MODE) && (timer == MODE_LAST);
+  assign loop_closed    = (state == CLOSE) || (state == TRIM) || (state == RUN);
+  assign starting       = (state == HOLD) || (state == MODE) || (state == SEARCH)
+                          || (state == CLOSE) || (state == TRIM);
+  assign user_start     = run_enable && (restart || state == OFF);
+  assign hold_end       = (state == HOLD) && (timer == (short_hold ? REHOLD_LAST : HOLD_LAST));
+  assign mode_end       = (state == MODE) && (timer == MODE_LAST);
 
-  assign ool_timeout  = loop_closed && !locked && (ool_count == OOL_LIMIT);
-  assign lock_give_up = ool_timeout && (lock_restarts == RESTART_MAX || !auto_band_run);
-  assign lock_restart = ool_timeout && !lock_give_up;
-  assign begin_run    = user_start || lock_restart;
-  assign steady       = run_enable && !begin_run;
-  assign mode_retry   = steady && mode_end && !mode_ok && (mode_restarts != RESTART_MAX);
+  // The search and trim timers stop with the reference while the ring runs
+  // on, so a loss before the end of the trim starts the run again.
+  assign outage_restart = run_enable && starting && ref_lost && !user_start;
+
+  assign ool_timeout    = loop_closed && !locked && (ool_count == OOL_LIMIT) && !outage_restart;
+  assign lock_give_up   = ool_timeout && (lock_restarts == RESTART_MAX || !auto_band_run);
+  assign lock_restart   = ool_timeout && !lock_give_up;
+  assign begin_run      = user_start || lock_restart || outage_restart;
+  assign steady         = run_enable && !begin_run;
+  assign mode_retry     = steady && mode_end && !mode_ok && (mode_restarts != RESTART_MAX);
 
   // ---------------------------------------------------------------------------
   // Next state
@@ -179,15 +188,21 @@ module sequencer #(
       if (begin_run) begin
         short_hold    <= 1'b0;
         mode_restarts <= '0;
-        ratio         <= ratio_setting;
-        auto_band_run <= auto_band;
-        auto_duty_run <= auto_duty;
         mode_fault    <= 1'b0;
         band_fail     <= 1'b0;
         lock_fail     <= 1'b0;
-        if (user_start) lock_restarts <= '0;
-        else            lock_restarts <= lock_restarts + 1'b1;
       end
+
+      // Settings are taken only at a software start. Automatic restarts keep
+      // the ratio and modes in use.
+      if (user_start) begin
+        ratio         <= ratio_setting;
+        auto_band_run <= auto_band;
+        auto_duty_run <= auto_duty;
+        lock_restarts <= '0;
+      end
+
+      if (lock_restart) lock_restarts <= lock_restarts + 1'b1;
 
       // failures
       if (mode_retry) begin

@@ -58,7 +58,9 @@ module ring_stub (
     f_target  = ratio * F_REF;
     reachable = !split && !stuck
                 && f_target >= f_mid * (1.0 - REACH) && f_target <= f_mid * (1.0 + REACH);
-    if (vc_preset || !pump_en)  f_ring = f_mid;
+    // With the pump off and the preset open, vctrl and the frequency hold.
+    if (vc_preset)              f_ring = f_mid;
+    else if (!pump_en)          f_ring = f_ring;
     else if (reachable)         f_ring = f_target;
     else if (f_target > f_mid)  f_ring = f_mid * (1.0 + REACH);
     else                        f_ring = f_mid * (1.0 - REACH);

@@ -5,8 +5,11 @@
 
 module tb_sequence;
 
-  localparam real REF_HALF   = 10.0;
-  localparam int  MAX_CYCLES = 4000;
+  localparam real REF_HALF    = 10.0;
+  localparam int  MAX_CYCLES  = 4000;
+  localparam real OUTAGE_NS   = 2000.0;
+  localparam int  PUMP_EDGES  = 5;        // fb edges from the loss to pump off
+  localparam int  CYCLE_LIMIT = 200000;
 
   localparam logic [2:0] CTRL   = 3'd0;
   localparam logic [2:0] RATIO  = 3'd1;
@@ -27,6 +30,14 @@ module tb_sequence;
   localparam int BUSY       = 7;
   localparam int BAD_RATIO  = 8;
   localparam int CLK_READY  = 9;
+
+  // sequencer states
+  localparam int S_HOLD   = 1;
+  localparam int S_MODE   = 2;
+  localparam int S_SEARCH = 3;
+  localparam int S_CLOSE  = 4;
+  localparam int S_TRIM   = 5;
+  localparam int S_RUN    = 6;
 
   logic        ref_clk = 1'b0;
   logic        rst_n;
@@ -70,6 +81,19 @@ module tb_sequence;
 
   always @(posedge ring_rst) ring_resets++;
   always @(posedge swap)     swap_seen++;
+
+  // fb edges while the reference is stopped, and the last one after which
+  // the pump was still enabled
+  int          outage_edges  = 0;
+  int          pump_on_edges = 0;
+
+  always @(posedge fb) begin
+    if (!ref_running) begin
+      outage_edges++;
+      #0.05;
+      if (pump_en) pump_on_edges = outage_edges;
+    end
+  end
 
   // ring hold lengths in reference cycles
   always @(posedge ref_clk) begin
@@ -150,7 +174,7 @@ module tb_sequence;
     logic [15:0] status;
     wait_idle(cycles);
     bus_read(STATUS, status);
-    $display("%s: N = %0d, band %0d, trim %0d/%0d, icp %0d, %0d cycles (%.2f us)",
+    $display("  info    %s: N = %0d, band %0d, trim %0d/%0d, icp %0d, %0d cycles (%.2f us)",
              name, n, band, trim[5], trim[4:0], icp, cycles, cycles * 2 * REF_HALF / 1000.0);
     check($sformatf("%s band is the nearest (%0d)", name, nearest_band(n)), band == nearest_band(n));
     check($sformatf("%s locked and clock ready", name),
@@ -169,6 +193,78 @@ module tb_sequence;
     holds       = 0;
     bus_write(CTRL, ctrl | 16'h0018);
     repeat (4) @(posedge ref_clk);
+  endtask
+
+  task automatic wait_state(input int state);
+    int cycles;
+    cycles = 0;
+    while (dut.u_sequencer.state != state && cycles < MAX_CYCLES) begin
+      @(posedge ref_clk);
+      cycles++;
+    end
+  endtask
+
+  // Stops the reference after an edge, with ref_clk held at that level, while
+  // the stand-in ring runs on.
+  task automatic outage(input bit high, input string name);
+    if (high) @(posedge ref_clk);
+    else      @(negedge ref_clk);
+    #1;
+    outage_edges  = 0;
+    pump_on_edges = 0;
+    ref_running   = 1'b0;
+    #(OUTAGE_NS);
+    check($sformatf("%s: pump off within %0d fb edges (on after %0d of %0d)",
+                    name, PUMP_EDGES, pump_on_edges, outage_edges),
+          (ring_rst || outage_edges > PUMP_EDGES) && pump_on_edges < PUMP_EDGES && !pump_en);
+    ref_running = 1'b1;
+  endtask
+
+  // Runs an outage once the sequencer has spent a number of cycles in a
+  // state, then checks the run that follows the return.
+  task automatic outage_in(input int state, input int delay, input bit high, input bit auto_band,
+                           input int n, input string name);
+    int          cycles;
+    int          resets;
+    int          expected;
+    int          at_state;
+    logic [15:0] status;
+    string       label;
+
+    restart_with(auto_band ? 16'h0007 : 16'h0005);
+    wait_state(state);
+    repeat (delay) @(posedge ref_clk);
+    resets   = ring_resets;
+    at_state = dut.u_sequencer.state;
+    expected = (at_state == S_HOLD || at_state == S_RUN) ? 0 : 1;
+    label    = $sformatf("%s (state %0d), reference stopped %s", name, at_state, high ? "high" : "low");
+    outage(high, label);
+    wait_idle(cycles);
+    if (at_state == S_RUN) wait_locked(cycles);
+    bus_read(STATUS, status);
+    check($sformatf("%s: ready after the return", label),
+          status[LOCKED] && status[CLK_READY] && !status[BUSY] && clk_ready);
+    check($sformatf("%s: %0d ring reset on the return", label, ring_resets - resets),
+          ring_resets - resets == expected);
+    check($sformatf("%s: no band_fail, lock_fail or mode_fault", label),
+          !status[BAND_FAIL] && !status[LOCK_FAIL] && !status[MODE_FAULT]);
+    check($sformatf("%s: no lock restart counted", label), dut.u_sequencer.lock_restarts == 0);
+    check($sformatf("%s: band %0d and ratio %0d in use", label, band, ratio),
+          band == (auto_band ? nearest_band(n) : 4'(dut.u_regs.band_setting)) && ratio == n[4:0]);
+
+    // The ring is held in the hold, so fb is still and no loss is seen.
+    if (at_state == S_HOLD) begin
+      check($sformatf("%s: ref_lost clear, no fb edge while the ring is held", label),
+            !status[REF_LOST] && outage_edges == 0);
+    end else begin
+      check($sformatf("%s: ref_lost set after the return", label), status[REF_LOST]);
+      repeat (20) @(posedge ref_clk);
+      bus_read(STATUS, status);
+      check($sformatf("%s: ref_lost held until clear_status", label), status[REF_LOST]);
+    end
+    bus_write(CTRL, auto_band ? 16'h0017 : 16'h0015);
+    bus_read(STATUS, status);
+    check($sformatf("%s: clear_status clears ref_lost", label), !status[REF_LOST]);
   endtask
 
   // ---------------------------------------------------------------------------
@@ -212,6 +308,8 @@ module tb_sequence;
     bus_read(RATIO, value);
     check("ratio with stray upper bits refused", value == 16'd8);
     bus_write(CTRL, 16'h0017);
+    restart_with(16'h0007);
+    run_to_lock(8, "restart after refused ratios");
 
     // loss of lock, relock without restart
     ring_resets = 0;
@@ -320,6 +418,81 @@ module tb_sequence;
           value[DUTY_FAIL] && trim[4:0] == 5'd31 && value[LOCKED]);
     ring.duty_ideal = 11.0;
 
+    // ratio written while locked
+    bus_write(RATIO, 16'd8);
+    bus_read(RATIO, value);
+    check($sformatf("ratio 8 written while locked at 16: RATIO reads %0d, divider at %0d", value, ratio),
+          value == 16'd16 && ratio == 5'd16 && dut.locked);
+    ring_resets = 0;
+    ring.disturb = 1'b1;
+    cycles = 0;
+    while (ring_resets == 0 && cycles < MAX_CYCLES) begin
+      @(posedge ref_clk);
+      cycles++;
+    end
+    ring.disturb = 1'b0;
+    check($sformatf("live out-of-lock restarts the ring after %0d cycles", cycles),
+          ring_resets == 1 && cycles > 240 && cycles < 260);
+    wait_state(S_SEARCH);
+    repeat (100) @(posedge ref_clk);
+    outage(1'b1, "outage in the search after the automatic restart");
+    wait_idle(cycles);
+    bus_read(RATIO, value);
+    check($sformatf("after both automatic restarts: divider at %0d, RATIO reads %0d", ratio, value),
+          dut.locked && clk_ready && ratio == 5'd16 && value == 16'd16 && band == nearest_band(16));
+    bus_write(CTRL, 16'h0017);
+    restart_with(16'h0007);
+    bus_read(RATIO, value);
+    check($sformatf("software start takes the waiting ratio: RATIO reads %0d", value), value == 16'd8);
+    run_to_lock(8, "ratio taken at the software start");
+
+    // reference outages
+    bus_write(RATIO, 16'd16);
+    outage_in(S_HOLD,    10,  1'b1, 1'b1, 16, "outage in the hold");
+    outage_in(S_HOLD,    10,  1'b0, 1'b1, 16, "outage in the hold");
+    outage_in(S_MODE,    3,   1'b1, 1'b1, 16, "outage in the mode check");
+    outage_in(S_MODE,    3,   1'b0, 1'b1, 16, "outage in the mode check");
+    outage_in(S_HOLD,    96,  1'b1, 1'b1, 16, "outage 100 cycles after start");
+    outage_in(S_HOLD,    96,  1'b0, 1'b1, 16, "outage 100 cycles after start");
+    outage_in(S_HOLD,    346, 1'b1, 1'b1, 16, "outage 350 cycles after start");
+    outage_in(S_HOLD,    346, 1'b0, 1'b1, 16, "outage 350 cycles after start");
+    outage_in(S_SEARCH,  450, 1'b1, 1'b1, 16, "outage in the last search step");
+    outage_in(S_CLOSE,   10,  1'b1, 1'b1, 16, "outage in lock detection");
+    outage_in(S_CLOSE,   10,  1'b0, 1'b1, 16, "outage in lock detection");
+    outage_in(S_CLOSE,   10,  1'b0, 1'b0, 16, "outage in lock detection, fixed band");
+    outage_in(S_TRIM,    100, 1'b1, 1'b1, 16, "outage in the trim");
+    outage_in(S_TRIM,    100, 1'b0, 1'b1, 16, "outage in the trim");
+    outage_in(S_RUN,     50,  1'b1, 1'b1, 16, "outage while locked");
+    outage_in(S_RUN,     50,  1'b0, 1'b1, 16, "outage while locked");
+
+    // four outages in one run, each in the search
+    restart_with(16'h0007);
+    for (int i = 0; i < 4; i++) begin
+      wait_state(S_SEARCH);
+      repeat (100) @(posedge ref_clk);
+      outage(i[0], $sformatf("outage %0d of four in the search", i + 1));
+    end
+    wait_idle(cycles);
+    bus_read(STATUS, value);
+    check($sformatf("four outages in the search: ready after %0d ring resets", ring_resets),
+          value[LOCKED] && value[CLK_READY] && !value[BUSY] && ring_resets == 5);
+    check("four outages in the search: no band_fail or lock_fail, no lock restart counted",
+          !value[BAND_FAIL] && !value[LOCK_FAIL] && dut.u_sequencer.lock_restarts == 0);
+    bus_write(CTRL, 16'h0017);
+
+    // outage while the loop relocks
+    ring_resets = 0;
+    ring.disturb = 1'b1;
+    wait (!dut.locked);
+    ring.disturb = 1'b0;
+    repeat (2) @(posedge ref_clk);
+    outage(1'b0, "outage while relocking");
+    wait_locked(cycles);
+    bus_read(STATUS, value);
+    check($sformatf("outage while relocking: relock in %0d cycles, no ring reset", cycles),
+          value[LOCKED] && value[CLK_READY] && ring_resets == 0 && value[REF_LOST]);
+    bus_write(CTRL, 16'h0017);
+
     // ratio waits for a restart
     bus_write(RATIO, 16'd12);
     repeat (4) @(posedge ref_clk);
@@ -340,7 +513,7 @@ module tb_sequence;
 
   // cycle limit
   initial begin
-    repeat (60000) @(posedge ref_clk);
+    repeat (CYCLE_LIMIT) @(posedge ref_clk);
     $display("sequence testbench: cycle limit reached");
     $fatal(1);
   end
