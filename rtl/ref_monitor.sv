@@ -69,7 +69,9 @@ module ref_monitor #(
   // reference edge. The first stage still has all of an fb period but the
   // compare to settle (6 ns at the fastest fb). Three empty intervals are
   // enough, because reference edges are at most half a period apart and
-  // three fb periods are longer than that at every band and ratio.
+  // three fb periods are longer than that at every band and ratio. The first
+  // two fb edges after reset only fill the stages, so a count that was
+  // already running is not taken for a stopped one.
   always_ff @(posedge fb or negedge fb_rst_n) begin
     if (!fb_rst_n) begin
       code_first  <= '0;
