@@ -95,6 +95,13 @@ module tb_sequence;
     end
   end
 
+  // most lock restarts counted since the last clear
+  int          restarts_seen = 0;
+
+  always @(posedge ref_clk) begin
+    if (dut.u_sequencer.lock_restarts > restarts_seen) restarts_seen = dut.u_sequencer.lock_restarts;
+  end
+
   // ring hold lengths in reference cycles
   always @(posedge ref_clk) begin
     if (ring_rst) begin
@@ -232,6 +239,7 @@ module tb_sequence;
     string       label;
 
     restart_with(auto_band ? 16'h0007 : 16'h0005);
+    restarts_seen = 0;
     wait_state(state);
     repeat (delay) @(posedge ref_clk);
     resets   = ring_resets;
@@ -248,7 +256,7 @@ module tb_sequence;
           ring_resets - resets == expected);
     check($sformatf("%s: no band_fail, lock_fail or mode_fault", label),
           !status[BAND_FAIL] && !status[LOCK_FAIL] && !status[MODE_FAULT]);
-    check($sformatf("%s: no lock restart counted", label), dut.u_sequencer.lock_restarts == 0);
+    check($sformatf("%s: no lock restart counted", label), restarts_seen == 0);
     check($sformatf("%s: band %0d and ratio %0d in use", label, band, ratio),
           band == (auto_band ? nearest_band(n) : 4'(dut.u_regs.band_setting)) && ratio == n[4:0]);
 
@@ -433,6 +441,7 @@ module tb_sequence;
     ring.disturb = 1'b0;
     check($sformatf("live out-of-lock restarts the ring after %0d cycles", cycles),
           ring_resets == 1 && cycles > 240 && cycles < 260);
+    restarts_seen = 0;
     wait_state(S_SEARCH);
     repeat (100) @(posedge ref_clk);
     outage(1'b1, "outage in the search after the automatic restart");
@@ -440,6 +449,8 @@ module tb_sequence;
     bus_read(RATIO, value);
     check($sformatf("after both automatic restarts: divider at %0d, RATIO reads %0d", ratio, value),
           dut.locked && clk_ready && ratio == 5'd16 && value == 16'd16 && band == nearest_band(16));
+    check($sformatf("one lock restart counted (%0d), none for the outage", restarts_seen),
+          restarts_seen == 1);
     bus_write(CTRL, 16'h0017);
     restart_with(16'h0007);
     bus_read(RATIO, value);
@@ -467,6 +478,7 @@ module tb_sequence;
 
     // four outages in one run, each in the search
     restart_with(16'h0007);
+    restarts_seen = 0;
     for (int i = 0; i < 4; i++) begin
       wait_state(S_SEARCH);
       repeat (100) @(posedge ref_clk);
@@ -477,7 +489,7 @@ module tb_sequence;
     check($sformatf("four outages in the search: ready after %0d ring resets", ring_resets),
           value[LOCKED] && value[CLK_READY] && !value[BUSY] && ring_resets == 5);
     check("four outages in the search: no band_fail or lock_fail, no lock restart counted",
-          !value[BAND_FAIL] && !value[LOCK_FAIL] && dut.u_sequencer.lock_restarts == 0);
+          !value[BAND_FAIL] && !value[LOCK_FAIL] && restarts_seen == 0);
     bus_write(CTRL, 16'h0017);
 
     // outage while the loop relocks
