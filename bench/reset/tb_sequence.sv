@@ -213,14 +213,14 @@ module tb_sequence;
 
   // Stops the reference after an edge, with ref_clk held at that level, while
   // the stand-in ring runs on.
-  task automatic outage(input bit high, input string name);
+  task automatic outage(input bit high, input real length, input string name);
     if (high) @(posedge ref_clk);
     else      @(negedge ref_clk);
     #1;
     outage_edges  = 0;
     pump_on_edges = 0;
     ref_running   = 1'b0;
-    #(OUTAGE_NS);
+    #(length);
     check($sformatf("%s: pump off within %0d fb edges (on after %0d of %0d)",
                     name, PUMP_EDGES, pump_on_edges, outage_edges),
           (ring_rst || outage_edges > PUMP_EDGES) && pump_on_edges < PUMP_EDGES && !pump_en);
@@ -230,7 +230,7 @@ module tb_sequence;
   // Runs an outage once the sequencer has spent a number of cycles in a
   // state, then checks the run that follows the return.
   task automatic outage_in(input int state, input int delay, input bit high, input bit auto_band,
-                           input int n, input string name);
+                           input int n, input real length, input string name);
     int          cycles;
     int          resets;
     int          expected;
@@ -246,7 +246,7 @@ module tb_sequence;
     at_state = dut.u_sequencer.state;
     expected = (at_state == S_HOLD || at_state == S_RUN) ? 0 : 1;
     label    = $sformatf("%s (state %0d), reference stopped %s", name, at_state, high ? "high" : "low");
-    outage(high, label);
+    outage(high, length, label);
     wait_idle(cycles);
     if (at_state == S_RUN) wait_locked(cycles);
     bus_read(STATUS, status);
@@ -444,7 +444,7 @@ module tb_sequence;
     restarts_seen = 0;
     wait_state(S_SEARCH);
     repeat (100) @(posedge ref_clk);
-    outage(1'b1, "outage in the search after the automatic restart");
+    outage(1'b1, OUTAGE_NS, "outage in the search after the automatic restart");
     wait_idle(cycles);
     bus_read(RATIO, value);
     check($sformatf("after both automatic restarts: divider at %0d, RATIO reads %0d", ratio, value),
@@ -459,22 +459,25 @@ module tb_sequence;
 
     // reference outages
     bus_write(RATIO, 16'd16);
-    outage_in(S_HOLD,    10,  1'b1, 1'b1, 16, "outage in the hold");
-    outage_in(S_HOLD,    10,  1'b0, 1'b1, 16, "outage in the hold");
-    outage_in(S_MODE,    3,   1'b1, 1'b1, 16, "outage in the mode check");
-    outage_in(S_MODE,    3,   1'b0, 1'b1, 16, "outage in the mode check");
-    outage_in(S_HOLD,    96,  1'b1, 1'b1, 16, "outage 100 cycles after start");
-    outage_in(S_HOLD,    96,  1'b0, 1'b1, 16, "outage 100 cycles after start");
-    outage_in(S_HOLD,    346, 1'b1, 1'b1, 16, "outage 350 cycles after start");
-    outage_in(S_HOLD,    346, 1'b0, 1'b1, 16, "outage 350 cycles after start");
-    outage_in(S_SEARCH,  450, 1'b1, 1'b1, 16, "outage in the last search step");
-    outage_in(S_CLOSE,   10,  1'b1, 1'b1, 16, "outage in lock detection");
-    outage_in(S_CLOSE,   10,  1'b0, 1'b1, 16, "outage in lock detection");
-    outage_in(S_CLOSE,   10,  1'b0, 1'b0, 16, "outage in lock detection, fixed band");
-    outage_in(S_TRIM,    100, 1'b1, 1'b1, 16, "outage in the trim");
-    outage_in(S_TRIM,    100, 1'b0, 1'b1, 16, "outage in the trim");
-    outage_in(S_RUN,     50,  1'b1, 1'b1, 16, "outage while locked");
-    outage_in(S_RUN,     50,  1'b0, 1'b1, 16, "outage while locked");
+    outage_in(S_HOLD,    10,  1'b1, 1'b1, 16, OUTAGE_NS, "outage in the hold");
+    outage_in(S_HOLD,    10,  1'b0, 1'b1, 16, OUTAGE_NS, "outage in the hold");
+    outage_in(S_MODE,    3,   1'b1, 1'b1, 16, OUTAGE_NS, "outage in the mode check");
+    outage_in(S_MODE,    3,   1'b0, 1'b1, 16, OUTAGE_NS, "outage in the mode check");
+    outage_in(S_HOLD,    96,  1'b1, 1'b1, 16, OUTAGE_NS, "outage 100 cycles after start");
+    outage_in(S_HOLD,    96,  1'b0, 1'b1, 16, OUTAGE_NS, "outage 100 cycles after start");
+    outage_in(S_HOLD,    346, 1'b1, 1'b1, 16, OUTAGE_NS, "outage 350 cycles after start");
+    outage_in(S_HOLD,    346, 1'b0, 1'b1, 16, OUTAGE_NS, "outage 350 cycles after start");
+    outage_in(S_SEARCH,  450, 1'b1, 1'b1, 16, OUTAGE_NS, "outage in the last search step");
+    outage_in(S_CLOSE,   10,  1'b1, 1'b1, 16, OUTAGE_NS, "outage in lock detection");
+    outage_in(S_CLOSE,   10,  1'b0, 1'b1, 16, OUTAGE_NS, "outage in lock detection");
+    outage_in(S_CLOSE,   10,  1'b0, 1'b0, 16, OUTAGE_NS, "outage in lock detection, fixed band");
+    outage_in(S_TRIM,    100, 1'b1, 1'b1, 16, OUTAGE_NS, "outage in the trim");
+    outage_in(S_TRIM,    100, 1'b0, 1'b1, 16, OUTAGE_NS, "outage in the trim");
+    outage_in(S_RUN,     50,  1'b1, 1'b1, 16, OUTAGE_NS, "outage while locked");
+    outage_in(S_RUN,     50,  1'b0, 1'b1, 16, OUTAGE_NS, "outage while locked");
+    outage_in(S_SEARCH,  60,  1'b1, 1'b1, 16, 150.0,     "outage of 150 ns in the search");
+    outage_in(S_SEARCH,  60,  1'b0, 1'b1, 16, 150.0,     "outage of 150 ns in the search");
+    outage_in(S_SEARCH,  60,  1'b0, 1'b1, 16, 20000.0,   "outage of 20 us in the search");
 
     // four outages in one run, each in the search
     restart_with(16'h0007);
@@ -482,7 +485,7 @@ module tb_sequence;
     for (int i = 0; i < 4; i++) begin
       wait_state(S_SEARCH);
       repeat (100) @(posedge ref_clk);
-      outage(i[0], $sformatf("outage %0d of four in the search", i + 1));
+      outage(i[0], OUTAGE_NS, $sformatf("outage %0d of four in the search", i + 1));
     end
     wait_idle(cycles);
     bus_read(STATUS, value);
@@ -498,7 +501,7 @@ module tb_sequence;
     wait (!dut.locked);
     ring.disturb = 1'b0;
     repeat (2) @(posedge ref_clk);
-    outage(1'b0, "outage while relocking");
+    outage(1'b0, OUTAGE_NS, "outage while relocking");
     wait_locked(cycles);
     bus_read(STATUS, value);
     check($sformatf("outage while relocking: relock in %0d cycles, no ring reset", cycles),

@@ -12,4 +12,4 @@ ref_clk stops with the reference, so the search's timer and its mark stop too, w
 
 ## 3. Fix
 
-A second reset synchroniser (u_loss_reset) is cleared from the fb-domain loss flag, like the lock detector's, and one ref_clk flop samples its output. The synchroniser is cleared while ref_clk is stopped and releases only two ref_clk edges after the flag falls, so the first edge after the return always sees the loss. The flop feeds the sequencer and the sticky ref_lost bit. In HOLD, MODE, SEARCH, CLOSE and TRIM the sequencer then restarts from the hold with the ring reset and vctrl preset. This restart keeps the ratio and modes in use and counts neither as a lock restart nor as band_fail. A single flop is used, not two, so the sequencer sees the loss on the same edge as a search or trim that ends on the spoiled count, and the restart takes priority. An outage in the hold is not seen at all, because the fb domain is held with the ring and fb is still, and the hold simply resumes. After the fix the testbench passes all 273 checks, among them outages in the hold, the mode check, the search (100 and 350 cycles after start, and the last step), lock detection (auto_band 1 and 0), the trim and in lock, each with the reference stopped high and low, and four outages in one search.
+A second reset synchroniser (u_loss_reset) is cleared from the fb-domain loss flag, like the lock detector's, and one ref_clk flop samples its output. The synchroniser is cleared while ref_clk is stopped and releases only two ref_clk edges after the flag falls, so the first edge after the return always sees the loss. The flop feeds the sequencer and the sticky ref_lost bit. In HOLD, MODE, SEARCH, CLOSE and TRIM the sequencer then restarts from the hold with the ring reset and vctrl preset. This restart keeps the ratio and modes in use and counts neither as a lock restart nor as band_fail. A single flop is used, not two, so the sequencer sees the loss on the same edge as a search or trim that ends on the spoiled count, and the restart takes priority. An outage in the hold is not seen at all, because the fb domain is held with the ring and fb is still, and the hold simply resumes. After the fix the testbench passes all 301 checks. They cover 2 us outages in the hold, the mode check, the search (100 and 350 cycles after start, and the last step), lock detection (auto_band 1 and 0), the trim and in lock, with the reference stopped high and low, outages of 150 ns and 20 us in the search, and four outages in one search.
