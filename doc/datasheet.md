@@ -331,7 +331,7 @@ The step of an RC-starved trim follows the RC product, which moves by about 45 %
 
 ## 8. Logic
 
-The logic (rtl/, top argyle_logic) runs on the reference clock and drives every static input of the core. It holds the register block (regs), the sequencer, the band search (band_search), the duty trim (duty_trim), the lock detector (lock_detect), the reference monitor (ref_monitor), the pump table (pump_table with rtl/pump_table.svh), a Gray counter of fb edges for the search (gray_counter), and the synchronisers sync2 and reset_sync. Verilator lints it clean, and Yosys (read_slang, synth) maps it to 975 cells with 200 flip-flops and no latch.
+The logic (rtl/, top argyle_logic) runs on the reference clock and drives every static input of the core. It holds the register block (regs), the sequencer, the band search (band_search), the duty trim (duty_trim), the lock detector (lock_detect), the reference monitor (ref_monitor), the pump table (pump_table with rtl/pump_table.svh), a Gray counter of fb edges for the search (gray_counter), and the synchronisers sync2 and reset_sync. Verilator lints it clean, and Yosys (read_slang, synth) maps it to 1039 cells with 226 flip-flops and no latch (the run of the logic after the outage restart, the RATIO read back and the pump-off on reference loss).
 
 ### 8.1 Ports
 
@@ -347,7 +347,8 @@ The logic has the following ports.
 | fb | in | divided clock from the core |
 | early, late, mode_ok, dcd_out | in | core flags, synchronised into ref_clk |
 | ratio[4:0], band[3:0], icp[4:0], trim[5:0] | out | core codes in use |
-| pump_en, vc_preset, ring_en, ring_rst, miss_arm, swap | out | core controls |
+| pump_en | out | the sequencer's pump enable, off at once on reference loss |
+| vc_preset, ring_en, ring_rst, miss_arm, swap | out | core controls |
 | clk_ready | out | locked and not busy |
 
 ### 8.2 Registers
@@ -357,7 +358,7 @@ The registers are 16 bits wide and are listed below.
 | Addr | Register | Read | Write | Reset |
 |---|---|---|---|---|
 | 0 | CTRL | [0] enable, [1] auto_band, [2] auto_duty, [3] and [4] read 0 | [2:0] as read, [3] restart and [4] clear_status act for one cycle | 0x0007 |
-| 1 | RATIO | [4:0] N | taken only if the whole word is 8 to 16, else kept and bad_ratio set | 16 |
+| 1 | RATIO | [4:0] ratio in use | a whole word of 8 to 16 is kept as the next ratio, any other value is refused and sets bad_ratio | 16 |
 | 2 | BAND | band in use | [3:0] band for auto_band 0 | 8 |
 | 3 | PUMP | [4:0] icp in use, [15] override | [4:0] code, [15] override | code 7, override 0 |
 | 4 | DUTY | [5:0] trim in use | [5:0] trim for auto_duty 0 | 16 |
@@ -365,7 +366,7 @@ The registers are 16 bits wide and are listed below.
 | 6 | ID | 0xA61C | none | 0xA61C |
 | 7 | none | 0 | none | 0 |
 
-A new ratio, auto_band and auto_duty take effect at the next start, which is a restart, an enable, or a restart of the sequencer on lock timeout. lol, ref_lost and bad_ratio are sticky until clear_status. ref_lost reads 1 in the cycles in which the synchronised loss flag is set, before the sticky bit follows.
+A written ratio, auto_band and auto_duty take effect only at a software start, which is the restart bit or enable set from 0. Automatic restarts, after a lock timeout or a reference outage, keep the settings in use, so RATIO always reads the ratio that the divider runs at. lol, ref_lost and bad_ratio are sticky until clear_status. ref_lost reads 1 from the first reference edge after an outage.
 
 ### 8.3 Sequence
 
@@ -382,7 +383,7 @@ The sequencer starts in HOLD from reset and moves through the states below. Coun
 | STOP | ring running, pump off, vc_preset 1, busy 0 | stays until restart |
 | OFF | as HOLD, busy 0 | while enable is 0 |
 
-The band search starts at band 8 and moves by 4, 2 and 1 towards the target count, then counts the other band of the final bracket and keeps the nearer. Every count waits 16 cycles for the plates to settle and then counts fb edges over 64 cycles in the first three steps and 128 cycles in the last two. band_fail is set when the kept band's error exceeds 18 counts of 128 (14 %). The duty trim makes two passes of 5 successive-approximation decisions of 16 cycles each, the first with swap 0 and the second with swap 1, and uses the rounded mean of the two codes, which cancels the detector's offset. duty_fail is set when that code is 0 or 31. trim5 is high for N of 11 or less. The pump code comes from the table by band (code 8 for band 0, 7 for bands 1 and 2, 6 for bands 3 to 15) unless PUMP[15] selects the written code.
+The band search starts at band 8 and moves by 4, 2 and 1 towards the target count, then counts the other band of the final bracket and keeps the nearer. Every count waits 16 cycles for the plates to settle and then counts fb edges over 64 cycles in the first three steps and 128 cycles in the last two. band_fail is set when the kept band's error exceeds 18 counts of 128 (14 %). The duty trim makes two passes of 5 successive-approximation decisions of 16 cycles each, the first with swap 0 and the second with swap 1, and uses the rounded mean of the two codes, which cancels the detector's offset. duty_fail is set when that code is 0 or 31. trim5 is high for N of 11 or less. A reference loss seen in HOLD, MODE, SEARCH, CLOSE or TRIM restarts the run from HOLD once the reference returns, with the ring reset and vctrl preset, because the search and trim timers stop with the reference while the ring runs on. This restart keeps the ratio and modes in use and counts neither as a lock restart nor as band_fail. During HOLD the fb domain is held with the ring, so an outage there is not seen and the hold resumes. The pump code comes from the table by band (code 8 for band 0, 7 for bands 1 and 2, 6 for bands 3 to 15) unless PUMP[15] selects the written code.
 
 ### 8.4 Lock and loss of lock
 
@@ -396,6 +397,8 @@ The lock detector follows early and late, synchronised into ref_clk, while the p
 | restart from HOLD | more than 240 cycles with locked 0 in CLOSE, TRIM or RUN |
 | lock_fail | at the fourth timeout (after 3 restarts), or at the first with auto_band 0, then STOP |
 | ref_lost | four fb edges without a reference edge, sticky until clear_status |
+| pump_en low | on the fourth fb edge without a reference edge, in every state, until fb sees reference edges again |
+| restart from HOLD after an outage | a reference loss in HOLD to TRIM, once the reference returns, counted as neither a lock restart nor band_fail |
 | miss_arm | locked, or the live reference-loss flag |
 | clk_ready | locked and busy 0 |
 
@@ -408,17 +411,17 @@ The logic has two clock domains, ref_clk and fb. The crossings are listed below.
 | Signal | From | To | Method |
 |---|---|---|---|
 | fb edge count, 10 bits | fb | ref_clk | Gray count, sync2 |
-| reference edge count, 4 bits | ref_clk (falling edge) | fb | Gray count, sync2 |
-| reference-loss flag | fb | ref_clk | sync2, and asynchronous clear of the lock detector through reset_sync |
+| reference edge counts, 2 x 4 bits | ref_clk (rising and falling edges) | fb | Gray counts, compared at the first sampling stage |
+| reference-loss flag | fb | ref_clk | asynchronous clear of the lock detector and of the loss flag (reset_sync each), the latter sampled by one flop for the sequencer and STATUS |
 | early, late, mode_ok, dcd_out | core | ref_clk | sync2 each |
 | rst_n | pad | ref_clk | reset_sync |
 | rst_n or ring_rst | ref_clk | fb | reset_sync, so the fb domain is held with the ring |
 
-The reference count is Gray-coded rather than a toggle because fb can run at a third of the reference during the band search. The first fb edge after the fb domain's reset only takes a sample.
+The reference counts are Gray-coded rather than toggles because fb can run at a third of the reference during the band search. Both edges are counted, so a reference stopped high or low is seen from its last edge, and the compare reads the first sampling stage so that the loss rises on the fourth fb edge with no reference edge. The first stage still has an fb period less the compare to settle, and three fb periods exceed the longest gap between reference edges at every band and ratio. The first two fb edges after the fb domain's reset only fill the stages. The loss flag reaches the sequencer through one flop, not two: it is asserted only while ref_clk is stopped and stays low for at least two edges after the return, and a second stage would let the search or trim finish on a count that the outage spoiled.
 
 ### 8.6 Reset test
 
-The reset bench (`signoff sim signoff/argyle.toml reset`, Icarus) runs two copies of the logic. One sees known values on every input, and the other sees unknown values on fb and the asynchronous core flags, as the held ring and the analog blocks give no defined level during reset and the hold. It checks every output port of both copies in reset and during the ring hold, reads every register of both during the hold, and checks the ports and registers of the driven copy again in the band search. It reports unknown_outputs = 0 of 604 checked bits. The directed sequence testbench (`bench/reset/run_sequence.sh`, Icarus, with a stand-in ring) passes all of its 104 checks.
+The reset bench (`signoff sim signoff/argyle.toml reset`, Icarus) runs two copies of the logic. One sees known values on every input, and the other sees unknown values on fb and the asynchronous core flags, as the held ring and the analog blocks give no defined level during reset and the hold. It checks every output port of both copies in reset and during the ring hold, reads every register of both during the hold, and checks the ports and registers of the driven copy again in the band search. It reports unknown_outputs = 0 of 604 checked bits. The directed sequence testbench (`signoff sim signoff/argyle.toml sequence`, Icarus, with a stand-in ring, row logic_sequence) passes all of its 301 checks. Beyond start-up, restarts and the registers, it stops the reference for 150 ns, 2 us and 20 us, held high and held low, in the hold, the mode check, the search (100 and 350 cycles after start, and in the last step), lock detection, the trim and in lock, and four times in one search, and each run ends in ready with band_fail and lock_fail clear. It checks that pump_en falls by the fifth fb edge of every outage, and that a ratio written in lock is read back as the ratio in use, kept through a lock restart and an outage restart and taken at the restart bit.
 
 ## 9. Model
 
