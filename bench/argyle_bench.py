@@ -60,6 +60,10 @@ PFD_INPUT      = "4f"
 WINDOW_OFFSETS = [60e-12 + 30e-12 * index for index in range(14)]
 WINDOW_SKEW    = 150e-12
 WINDOW_PERIOD  = 4e-9
+MISS_CYCLES    = 4
+MISS_WITHHELD  = 2
+MISS_FB_HIGH   = 1.25e-9
+MISS_MID_FALL  = 0.15e-9
 SPUR_OFFSET    = 40e-12
 
 SETTLE_MAX     = 120
@@ -515,7 +519,7 @@ Rref ref_src ref_in 50
 Vfb fb_src 0 {clock(fb_edges, vdd, WINDOW_PERIOD / 2, 100e-12)}
 Rfb fb_src fb 200
 {instance('xrefrx', 'refrx', runner.ports['refrx'], {'vss': '0'})}
-{instance('xpfd', 'pfd', runner.ports['pfd'], {'vss': '0', 'miss_arm': '0'})}
+{instance('xpfd', 'pfd', runner.ports['pfd'], {'vss': '0', 'fb_mid': 'vdd', 'miss_arm': '0'})}
 {instance('xwin', 'lockwin', runner.ports['lockwin'], {'vss': '0'})}
 Cup up 0 {PFD_INPUT}
 Cdn dn 0 {PFD_INPUT}
@@ -568,6 +572,56 @@ def measure_detector(runner, vdd):
         if flag not in thresholds:
             raise BenchError(f"{flag[2:-1]} never changes over the offsets tried")
     return reset, thresholds["v(early)"], thresholds["v(late)"], receiver
+
+
+def miss_deck(runner, vdd, save):
+    """The flag armed and the third reference edge withheld, with fb high for
+    a ring period and fb_mid timed as the divider gives it at N = 16."""
+    base = 2e-9
+    ref_edges = [base + index * PERIOD for index in range(MISS_CYCLES) if index != MISS_WITHHELD]
+    fb_edges = [base + WINDOW_SKEW + index * PERIOD for index in range(MISS_CYCLES)]
+    mid = [(0, 0)]
+    for edge in fb_edges:
+        if len(mid) > 1:
+            mid.append((edge + MISS_MID_FALL, 0))
+        mid.append((edge + PERIOD / 2, vdd))
+    stop = base + (MISS_CYCLES - 1) * PERIOD + 2e-9
+    nodes = {"vss": "0", "miss_arm": "vdd"}
+    return f"""Vdd vdd 0 {vdd}
+Vref ref_src 0 {clock(ref_edges, vdd, PERIOD / 2, 200e-12)}
+Rref ref_src ref_in 50
+Vfb fb_src 0 {clock(fb_edges, vdd, MISS_FB_HIGH, 100e-12)}
+Rfb fb_src fb 200
+Vmid fb_mid 0 {pwl(mid, edge=100e-12)}
+{instance('xrefrx', 'refrx', runner.ports['refrx'], nodes)}
+{instance('xpfd', 'pfd', runner.ports['pfd'], nodes)}
+{instance('xwin', 'lockwin', runner.ports['lockwin'], nodes)}
+Cup up 0 {PFD_INPUT}
+Cdn dn 0 {PFD_INPUT}
+.options method=trap klu
+.control
+{SAVE}
+tran 2p {stop:.5e} 0 40p
+wrdata {save} v(ref_clk) v(fb) v(dn) v(miss)
+.endc""", base + MISS_WITHHELD * PERIOD
+
+
+def measure_miss(runner, vdd):
+    """Miss delay and end of the cut dn pulse, both from dn's rise after the
+    withheld edge."""
+    save = runner.folder / "miss.txt"
+    deck, withheld = miss_deck(runner, vdd, save)
+    runner.run("miss", deck)
+    columns = read_columns(save)
+    after = withheld - 1e-9
+    dn_rise = [edge for edge in edges(columns, "v(dn)", vdd) if edge > after]
+    if not dn_rise:
+        raise BenchError("miss run: no dn pulse after the withheld edge")
+    miss_rise = [edge for edge in edges(columns, "v(miss)", vdd) if edge > dn_rise[0]]
+    dn_fall = [edge for edge in edges(columns, "v(dn)", vdd, falling=True) if edge > dn_rise[0]]
+    if not miss_rise or not dn_fall or miss_rise[0] > withheld + PERIOD / 2:
+        raise BenchError("miss run: miss not raised, or dn not cut, after the withheld edge")
+    return miss_rise[0] - dn_rise[0], dn_fall[0] - dn_rise[0]
 
 
 def divider_deck(runner, vdd, save):
@@ -681,7 +735,7 @@ def spur_deck(runner, vdd, code, vctrl, offsets, save):
     ref_edges = [2e-9 + index * PERIOD for index in range(len(offsets))]
     fb_edges = [edge + offset for edge, offset in zip(ref_edges, offsets)]
     stop = 2e-9 + len(offsets) * PERIOD
-    nodes = {"vss": "0", "miss_arm": "0", "pump_en": "vdd", "vc_preset": "0"}
+    nodes = {"vss": "0", "fb_mid": "vdd", "miss_arm": "0", "pump_en": "vdd", "vc_preset": "0"}
     return f"""Vdd vdd 0 {vdd}
 Vref ref_src 0 {clock(ref_edges, vdd, PERIOD / 2, 100e-12)}
 Rref ref_src ref_clk 200
@@ -751,6 +805,7 @@ def measure(runner, vdd, corner):
     up, down = measure_pump(runner, vdd)
     r_filter, c1, c2, preset = measure_filter(runner, vdd)
     reset, early, late, receiver = measure_detector(runner, vdd)
+    t_miss, t_miss_dn = measure_miss(runner, vdd)
     divider = measure_divider(runner, vdd)
     output = measure_output(runner, vdd)
     params = {"corner": corner, "vdd": vdd, "f_ref": F_REF, "vctrl_points": CONTROL_POINTS}
@@ -762,6 +817,7 @@ def measure(runner, vdd, corner):
     for code, current in enumerate(down):
         params[f"icp_dn_{code}"] = current
     params.update({"r_filter": r_filter, "c1": c1, "c2": c2, "t_rst": reset, "t_window": (early + late) / 2,
+                   "t_miss": t_miss, "t_miss_dn": t_miss_dn,
                    "t_div": divider, "t_refrx": receiver, "vc_preset": preset, **output,
                    # the ring's split mode is not simulated; this is the plan's linear-mode estimate
                    "split_ratio": 1.4})
@@ -777,6 +833,7 @@ def measure_loop(runner, vdd, corner):
     table, poles, searched, count_error = measure_search(runner, vdd, preset)
     up, down = measure_pump(runner, vdd)
     reset, early, late, receiver = measure_detector(runner, vdd)
+    t_miss, t_miss_dn = measure_miss(runner, vdd)
     divider = measure_divider(runner, vdd)
     output = measure_output(runner, vdd)
     params = {"corner": corner, "vdd": vdd, "f_ref": F_REF, "vctrl_points": CONTROL_POINTS}
@@ -788,6 +845,7 @@ def measure_loop(runner, vdd, corner):
     for code, current in enumerate(down):
         params[f"icp_dn_{code}"] = current
     params.update({"r_filter": r_filter, "c1": c1, "c2": c2, "t_rst": reset, "t_window": (early + late) / 2,
+                   "t_miss": t_miss, "t_miss_dn": t_miss_dn,
                    "t_div": divider, "t_refrx": receiver, "vc_preset": preset, **output, "split_ratio": 1.4})
     residual = 1 - la.pole_response([LEVEL_SETTLE], [2 * math.pi * pole for pole in poles])[0]
     extra = {"t_window_early": early, "t_window_late": late, "tuning_settle_residual_pct": 100 * residual,
@@ -984,7 +1042,7 @@ def settle_deck(runner, vdd, params, table, band, code, vctrl, save):
     arrival = first + 100e-12 + params["t_refrx"] + SETTLE_ERROR
     lead = (F_REF * (arrival - params["t_div"])) % 1
     stop = ref_edges[-1] + 2e-9
-    nodes = {"vss": "0", "miss_arm": "0", "pump_en": "vdd", "vc_preset": "0"}
+    nodes = {"vss": "0", "fb_mid": "vdd", "miss_arm": "0", "pump_en": "vdd", "vc_preset": "0"}
     return f"""Vdd vdd 0 {vdd}
 Vref ref_src 0 {clock(ref_edges, vdd, PERIOD / 2, 200e-12)}
 Rref ref_src ref_in 50

@@ -24,16 +24,18 @@ er2   ratio2 0 sel2 0 {vdd}
 er3   ratio3 0 sel3 0 {vdd}
 er4   ratio4 0 sel4 0 {vdd}
 
-* divider and its load, the detector clock pin and route
-xdut  vdd_d 0 vco_div ratio0 ratio1 ratio2 ratio3 ratio4 fb div
+* divider and its loads, the detector's clock and fb_mid pins and routes
+xdut  vdd_d 0 vco_div ratio0 ratio1 ratio2 ratio3 ratio4 fb fb_mid div
 xload fb vdd vdd 0 0 vdd vdd qload sky130_fd_sc_hd__dfrtp_1
 cfb   fb 0 5f
+xmid  fb_mid vdd 0 0 vdd vdd mload sky130_fd_sc_hd__nand2b_1
+cmid  fb_mid 0 5f
 
 * KLU is about a fifth faster here, and the bench runs no .noise
 .options method=trap klu
 
 .control
-save v(fb) v(vco_div) v(vdd) i(vdiv)
+save v(fb) v(fb_mid) v(vco_div) v(vdd) i(vdiv)
 
 * loop state lives in the const plot so that every tran plot sees it
 setplot const
@@ -54,6 +56,7 @@ let tcount = tin/25
 let tstart = 4e-9
 let nper   = 4
 let errors = 0
+let mid_errors = 0
 let delay  = -1
 let power  = -1
 let ratio  = 8
@@ -95,6 +98,8 @@ while ratio le 16
   let bad     = 0
   let tlast   = -1
   let tfirst  = -1
+  let midbad  = 0
+  let midfrac = -1
   let k = 1
   while k le edges
     meas tran tedge when v(fb)=$&vth rise=$&k
@@ -103,6 +108,23 @@ while ratio le 16
         let periods = periods + 1
         if abs(tedge - tlast - ratio*tin) gt 0.1*tin
           let bad = bad + 1
+        end
+
+        * fb_mid rises at 40 to 60 % of the period and falls just after
+        * the next fb edge, within a quarter period
+        let per   = tedge - tlast
+        let trise = -1
+        let tfall = -1
+        meas tran trise when v(fb_mid)=$&vth rise=1 td=$&tlast
+        if trise gt tlast
+          meas tran tfall when v(fb_mid)=$&vth fall=1 td=$&trise
+        end
+        let midfrac = (trise - tlast)/per
+        if midfrac lt 0.4 | midfrac gt 0.6
+          let midbad = 1
+        end
+        if tfall lt tedge | tfall gt tedge + 0.25*per
+          let midbad = 1
         end
       else
         let tfirst = tedge
@@ -117,7 +139,12 @@ while ratio le 16
     let bad = bad + nper - periods
   end
   let errors = errors + bad
-  echo "ratio $&ratio: $&periods periods, $&bad wrong"
+  if periods lt nper
+    let midbad = 1
+  end
+  let mid_errors = mid_errors + midbad
+  let midpct = 100*midfrac
+  echo "ratio $&ratio: $&periods periods, $&bad wrong, fb_mid rise at $&midpct % of the period, $&midbad wrong"
 
   * delay and power at N = 16
   if ratio eq 16
@@ -135,6 +162,7 @@ while ratio le 16
 end
 
 echo "count_errors = $&errors"
+echo "mid_errors = $&mid_errors"
 echo "fb_delay_ps = $&delay"
 echo "power_mw = $&power"
 * CPU time of this run: the kernel's account of this ngspice process,

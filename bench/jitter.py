@@ -511,7 +511,7 @@ def edge_deck(ports, vdd, t_refrx):
     ref_edge = 1e-9
     fb_edge = ref_edge + t_refrx + EDGE_OFFSET
     stop = 2e-9 + 1.5 * EDGE_RATIO * period
-    detector = {"vss": "0", "ref_clk": "eref_clk", "fb": "efb_in", "miss_arm": "0", "up": "eup", "upb": "eupb",
+    detector = {"vss": "0", "ref_clk": "eref_clk", "fb": "efb_in", "fb_mid": "vdd", "miss_arm": "0", "up": "eup", "upb": "eupb",
                 "dn": "edn", "dnb": "ednb", "miss": "emiss"}
     nodes = {
         "xerx": ("refrx", {"vss": "0", "ref_in": "eref_in", "ref_clk": "eref_clk"}),
@@ -519,7 +519,7 @@ def edge_deck(ports, vdd, t_refrx):
         "xewin": ("lockwin", {"vss": "0", "up": "eup", "dn": "edn", "early": "eearly", "late": "elate"}),
         "xerestore": ("restore", {"vss": "0", "ph_a": "etap_in", "ph_b": "etap_in", "vco_div": "ediv",
                                   "vco_out": "eout"}),
-        "xediv": ("div", {"vss": "0", "vco_div": "ediv", "fb": "efb",
+        "xediv": ("div", {"vss": "0", "vco_div": "ediv", "fb": "efb", "fb_mid": "efb_mid",
                           **{f"ratio{bit}": "vdd" if EDGE_RATIO >> bit & 1 else "0" for bit in range(5)}}),
         "xeobuf": ("obuf", {"vss": "0", "vco_out": "eout", "clk_out": "eclk", "trim5": "0",
                             **{f"trim{bit}": "vdd" if 16 >> bit & 1 else "0" for bit in range(5)}}),

@@ -43,7 +43,7 @@ Cfbw   fb     0 2f
 Cfbl   fb     0 5f
 
 * detector, window, pump, filter and ring bias
-Xpfd   vdd 0 ref_clk fb marm up upb dn dnb miss pfd
+Xpfd   vdd 0 ref_clk fb vdd marm up upb dn dnb miss pfd
 Xwin   vdd 0 up dn early late lockwin
 Xcp    vdd 0 up upb dn dnb icp0 icp1 icp2 icp3 icp4 pen miss vcpre vcp cp
 Vq     vcp    vctrl 0

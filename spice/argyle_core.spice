@@ -13,7 +13,7 @@
 
 * reference path and detector
 xrefrx   vdd vss ref_in ref_clk                             refrx
-xpfd     vdd vss ref_clk fb miss_arm up upb dn dnb miss     pfd
+xpfd     vdd vss ref_clk fb fb_mid miss_arm up upb dn dnb miss  pfd
 xlockwin vdd vss up dn early late                           lockwin
 
 * pump and filter
@@ -28,7 +28,7 @@ xmodechk vdd vss ph0 ph5 ph4 mode_ok                        modechk
 
 * restorers, divider and output
 xrestore vdd vss ph3 ph8 vco_div vco_out                    restore
-xdiv     vdd vss vco_div ratio0 ratio1 ratio2 ratio3 ratio4 fb  div
+xdiv     vdd vss vco_div ratio0 ratio1 ratio2 ratio3 ratio4 fb fb_mid  div
 xobuf    vdd vss vco_out trim0 trim1 trim2 trim3 trim4 trim5 clk_out  obuf
 xdcd     vdd vss clk_out swap dcd_out                       dcd
 .ends argyle_core

@@ -1,7 +1,7 @@
 * -----------------------------------------------------------------------------
 * div.spice   TSPC 2/3 prescaler, divide-by-P counter, retimed fb
 * -----------------------------------------------------------------------------
-.subckt div vdd vss vco_div ratio0 ratio1 ratio2 ratio3 ratio4 fb
+.subckt div vdd vss vco_div ratio0 ratio1 ratio2 ratio3 ratio4 fb fb_mid
 
 * prescaler flop 1, next q1 = nor(q1, q2 and sw)
 XMP11 p1a e1 vdd vdd pfet_01v8 W=1.26 L=0.15 nf=1 mult=1 $ series pair with clock, 1.5x the NMOS
@@ -28,8 +28,8 @@ XMN29 n2b y2 vss vss nfet_01v8 W=0.64 L=0.15 nf=1 mult=1 $ one gate load
 * q1b and counter clock
 XMP31 q1b q1 vdd vdd pfet_01v8 W=1.26 L=0.15 nf=1 mult=1 $ drives the gate and the clock inverter
 XMN32 q1b q1 vss vss nfet_01v8 W=0.64 L=0.15 nf=1 mult=1 $ drives the gate and the clock inverter
-XMP33 pck q1b vdd vdd pfet_01v8 W=2.52 L=0.15 nf=2 mult=1 $ four counter clock pins and their wire
-XMN34 pck q1b vss vss nfet_01v8 W=1.26 L=0.15 nf=2 mult=1 $ four counter clock pins and their wire
+XMP33 pck q1b vdd vdd pfet_01v8 W=2.52 L=0.15 nf=2 mult=1 $ five counter clock pins and their wire
+XMN34 pck q1b vss vss nfet_01v8 W=1.26 L=0.15 nf=2 mult=1 $ five counter clock pins and their wire
 
 * e1 = not(q1b and (q2b or swb))
 XMP41 e1 q1b vdd vdd pfet_01v8 W=1.26 L=0.15 nf=1 mult=1 $ single pull-up on the fast path
@@ -74,6 +74,16 @@ XUM2 d2 ratio3 tc vss vss vdd vdd n2 sky130_fd_sc_hd__mux2_1 $ reload on termina
 XUTN s2 s0 s1 vss vss vdd vdd tcn sky130_fd_sc_hd__nor3b_1 $ next state is 1
 XUSW ratio0 tc vss vss vdd vdd swb sky130_fd_sc_hd__nand2_1 $ odd ratio swallows one clock in the terminal cycle
 
+* fb_mid, from about half the count until the fb edge
+XUH0 ratio0 ratio1 vss vss vdd vdd hab sky130_fd_sc_hd__and2b_1 $ ratio 10 sets at count 4, ratio 11 at count 3
+XUH1 ratio2 hab vss vss vdd vdd hy sky130_fd_sc_hd__or2_1 $ ratios 10, 12 and 13 set at count 4
+XUH5 ratio3 ratio2 ratio1 ratio4 vss vss vdd vdd hv sky130_fd_sc_hd__a31o_1 $ ratios 14 to 16 set at count 5
+XUH2 s0b hy hv vss vss vdd vdd hu sky130_fd_sc_hd__a21o_1 $ count 4 or 5 as the ratio sets
+XUH3 s1 hu vss vss vdd vdd ht sky130_fd_sc_hd__nor2b_1 $ counts 4 and 5
+XUH4 s1 ht s2 vss vss vdd vdd hd sky130_fd_sc_hd__mux2_1 $ counts 2 and 3 always, count 1 clears it at the reload
+XUHM pck hd vss vss vdd vdd hmid sky130_fd_sc_hd__dfxtp_1 $ registered, falls one flop delay after the reload
+XUHO hmid fbb vss vss vdd vdd fb_mid sky130_fd_sc_hd__and2_1 $ falls with the fb edge, hmid is low before fb falls
+
 * wire loads
 CWCK vco_div vss 4f
 CWQ1 q1 vss 2f
@@ -87,4 +97,6 @@ CWSW swb vss 2f
 CWDR dr vss 1f
 CWFB fbb vss 1f
 CWO fb vss 2f
+CWHM hmid vss 1f
+CWHF fb_mid vss 2f
 .ends
