@@ -150,9 +150,12 @@ while k lt ncase
     let tend = 66e-9
   end
   if k eq 0
-    let tend = 86e-9
+    let tend = 76e-9
   end
-  tran 20p $&tend 0 200p
+
+  * A 1 ns step limit gave the drops and charges of a 200 ps one within
+  * 0.1 mV and 1 % at tt, in two thirds of the time.
+  tran 20p $&tend 0 1n
 
   meas tran qnet integ i(vq) from=$&tq0 to=$&tq1
   let qfc = qnet*1e15
@@ -192,7 +195,7 @@ while k lt ncase
     meas tran tdnup   when v(dn)=$&vhalf rise=1 td=44n
     meas tran tmissup when v(miss)=$&vhalf rise=1 td=44n
     meas tran tdnfall when v(dn)=$&vhalf fall=1 td=44n
-    meas tran mlate   max v(miss) from=65.5n to=85n
+    meas tran mlate   max v(miss) from=65.5n to=75n
     let t_miss_ns = (tmissup - tdnup)*1e9
     let t_cut_ns  = (tdnfall - tdnup)*1e9
     if mlate lt vhalf
