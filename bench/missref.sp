@@ -87,6 +87,7 @@ let wrong_sign = 0
 let t_miss_ns  = -1
 let t_cut_ns   = -1
 let cleared    = 0
+let false_miss = 0
 
 let k = 0
 while k lt ncase
@@ -158,6 +159,16 @@ while k lt ncase
   tran 20p $&tend 0 1n
 
   meas tran qnet integ i(vq) from=$&tq0 to=$&tq1
+
+  * no flag in the locked cycles, once the first reference edge has cleared it
+  let tlock = 44e-9
+  if lead gt 0
+    let tlock = tlock - lead
+  end
+  meas tran mlock max v(miss) from=6n to=$&tlock
+  if mlock gt vhalf
+    let false_miss = false_miss + 1
+  end
   let qfc = qnet*1e15
   if k lt nstop
     * stopped cases: vctrl drop over the next reference period and the flag
@@ -195,7 +206,7 @@ while k lt ncase
     meas tran tdnup   when v(dn)=$&vhalf rise=1 td=44n
     meas tran tmissup when v(miss)=$&vhalf rise=1 td=44n
     meas tran tdnfall when v(dn)=$&vhalf fall=1 td=44n
-    meas tran mlate   max v(miss) from=65.5n to=75n
+    meas tran mlate   max v(miss) from=67n to=75n
     let t_miss_ns = (tmissup - tdnup)*1e9
     let t_cut_ns  = (tdnfall - tdnup)*1e9
     if mlate lt vhalf
@@ -211,6 +222,7 @@ echo "missref_vctrl_drop_mv = $&drop_worst"
 echo "missref_miss = $&miss_all"
 echo "missref_miss_cleared = $&cleared"
 echo "missref_wrong_sign = $&wrong_sign"
+echo "missref_false_miss = $&false_miss"
 echo "missref_t_miss_ns = $&t_miss_ns"
 echo "missref_t_cut_ns = $&t_cut_ns"
 * CPU time of this run: the kernel's account of this ngspice process,

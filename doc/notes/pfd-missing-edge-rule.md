@@ -1,0 +1,76 @@
+# pfd missing-edge rule
+
+## 1. Failure
+
+With miss_arm high, the missing-reference flag of the detector left the wrong charge in two of the cases that the design review named. The missref bench (schematic, pump at code 8 into the filter and the ring bias at 0.85 V, fb at N = 16 timing) gave the figures below at tt on the former detector.
+
+- A reference stopped high held the flag clear through its level, so dn stayed set after the next fb edge. vctrl fell by 209.3 mV over the next reference period and miss never rose.
+- With fb leading by 1.5, 3 and 8 ns the flag cut dn, the reference edge then set up, and up stayed high until the next fb edge. The net charge over two periods was +758, +691 and +475 fC, against -25 and -33 fC for leads of 0.5 and 1 ns.
+
+## 2. Cause
+
+The flag was cleared by the level of ref_clk rather than by its edge, and nothing told the detector which half of the fb period a late reference edge fell in. A reference edge after the cut therefore opened a full-period up pulse of the wrong sign. Holding only the up side in reset until the next fb edge would drop the reference edge that comes just before fb after a single missing edge, which chains the misses.
+
+## 3. Fix
+
+The rule is now as follows, with miss_arm high.
+
+1. miss is set when dn is still high a fixed delay after its rise (o21ai_2, inv_1 and clkdlybuf4s50, as before).
+2. miss is cleared by a pulse made from the rising edge of ref_clk (inv_1, clkdlybuf4s25 and an a21oi_1 that also holds the flop clear while miss_arm is low).
+3. While miss is set the pump is off and dn is reset. The reset is also held while miss is set and fb_mid is low, so a reference edge in the first half of the fb period only clears the flag. One in the second half sets up as usual and clears the flag.
+
+fb_mid is a new output of the divider and a new input of the detector. It rises at the counter edge nearest half the period and falls one gate delay after the next fb edge, so a reference edge just before fb still counts as the second half. The detector's first reset inverter became a nand2_1 of the o21ai output and a nand2b_1 of miss and fb_mid.
+
+The divider decodes the count with six kit cells (and2b, or2, a31o, a21o, nor2b and mux2) and registers it on the counter clock. The flop sets at count 3 for ratios 8, 9 and 11, at count 4 for 10, 12 and 13, and at count 5 for 14 to 16, and clears at the reload. An and2 with fbb ends fb_mid at the fb edge, about 0.08 ns after fb at tt, because the flop clears before fb falls.
+
+## 4. Results
+
+Each figure is from `signoff sim signoff/argyle.toml missref --corner C` (schematic). The net charge is the pump's output current integrated over two periods from the first moved edge, positive into vctrl. The case of the withheld edge followed by fb 0.2 ns late integrates the two periods after the withheld one.
+
+The stopped cases at tt are given below, before and after the change.
+
+| Case | Drop before (mV) | miss before | Drop after (mV) | miss after |
+|---|---|---|---|---|
+| one edge withheld | 12.53 | 1 | 12.78 | 1 |
+| reference stopped high | 209.3 | 0 | 12.78 | 1 |
+| reference stopped low | 12.51 | 1 | 12.78 | 1 |
+
+The phase-error cases at tt are given below, with fb's lead positive.
+
+| fb lead | Net charge before (fC) | Net charge after (fC) |
+|---|---|---|
+| 0.5 ns | -24.7 | -24.4 |
+| 1 ns | -32.6 | -35.0 |
+| 1.5 ns | +758.0 | -34.1 |
+| 3 ns | +690.7 | -34.2 |
+| 8 ns | +475.0 | -33.9 |
+| -1.5 ns | +70.8 | +70.3 |
+| -0.2 ns after a withheld edge | +7.6 | +6.1 |
+
+The figures of the new detector at each corner are given below.
+
+| Corner | missref_vctrl_drop_mv | missref_miss | missref_wrong_sign | missref_t_miss_ns | missref_t_cut_ns | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | 12.78 | 1 | 0 | 0.750 | 0.945 | 71 |
+| ss_hot | 15.32 | 1 | 0 | 1.000 | 1.377 | 72 |
+| ff_cold | 11.97 | 1 | 0 | 0.566 | 0.764 | 97 |
+
+Before the change, missref_wrong_sign was 3 and missref_miss was 0 at tt, with the flag set 0.705 ns after dn's rise and dn cut at 0.942 ns. A lead of more than half a period is read as a lag, as in any tri-state detector.
+
+The detector and pump bench at nominal (`signoff sim signoff/argyle.toml pfdcp --corner C --samples 0`, miss_arm low) moved as follows.
+
+| Corner | t_rst (ps) | w, w_max (ps) | Static phase error (ps) | Mismatch (%) |
+|---|---|---|---|---|
+| tt before | 251.1 | 240.7, 291.1 | -36.2 | 0.450 |
+| tt after | 255.5 | 247.0, 284.8 | -34.5 | 0.448 |
+| ss_hot before | 334.1 | 341.9, 396.7 | -57.1 | 0.904 |
+| ss_hot after | 339.7 | 338.8, 390.6 | -55.7 | 0.881 |
+
+The divider bench (`signoff sim signoff/argyle.toml divider --corner C`) checks fb_mid at every ratio it counts. The rise at 880 MHz falls between 43.9 and 58.1 % of the period at tt and between 43.5 and 59.4 % at ss_hot, with ratio 11 the latest. The 20 ns period of the loop puts ratio 11 near 57 %.
+
+| Corner | count_errors | mid_errors | fb delay (ps) | Power at N = 16 (mW) | CPU (s) |
+|---|---|---|---|---|---|
+| tt | 0 | 0 | 116.40 | 0.224 | 251 |
+| ss_hot | 0 | 0 | 156.19 | 0.206 | 207 |
+
+The fb delay grew by 6 to 8 ps and the power by 0.02 mW, from the fb_mid gates on fbb and the counter clock.
