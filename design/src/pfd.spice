@@ -29,19 +29,19 @@ XMDO dn   qdb     vdd vdd pfet_01v8 W=8 L=0.15 nf=2 mult=1             $ dn driv
 XMDN dn   qdb     vss vss nfet_01v8 W=4 L=0.15 nf=1 mult=1             $ dn driver
 XMDB dnb  dn      vdd vdd pfet_01v8 W=6 L=0.15 nf=2 mult=1             $ dnb driver
 XMDA dnb  dn      vss vss nfet_01v8 W=3 L=0.15 nf=1 mult=1             $ dnb driver
-XURQ up miss dn vss vss vdd vdd rstb sky130_fd_sc_hd__o21ai_2           $ reset on up and dn, or on dn with miss
-XURH fb_mid miss vss vss vdd vdd holdb sky130_fd_sc_hd__nand2b_1           $ miss in the first half of the fb period
-XURA rstb holdb vss vss vdd vdd rsa sky130_fd_sc_hd__nand2_1               $ reset delay, and reset held while holdb is low
+XURQ up miss dn vss vss vdd vdd rstb sky130_fd_sc_hd__o21ai_2            $ reset on up and dn, or on dn with miss
+XURH fb_mid miss vss vss vdd vdd holdb sky130_fd_sc_hd__nand2b_1         $ miss in the first half of the fb period
+XURA rstb holdb vss vss vdd vdd rsa sky130_fd_sc_hd__nand2_1             $ reset delay, and reset held while holdb is low
 XURB rsa vss vss vdd vdd rsc sky130_fd_sc_hd__inv_1                      $ reset delay
 XURI rsc vss vss vdd vdd rst sky130_fd_sc_hd__inv_4                      $ reset driver
 XUMA dn vss missb vss vss vdd vdd md3 sky130_fd_sc_hd__o21ai_2           $ copy of the reset gate, no clock while miss is set
 XUMJ md3 vss vss vdd vdd md4 sky130_fd_sc_hd__inv_1                      $ restores polarity
-XUMK md4 vss vss vdd vdd md5 sky130_fd_sc_hd__clkdlybuf4s50_1           $ outlasts the widest lock window, short enough to spare vctrl
-XUMF md5 dn mrb vss vss vdd vdd miss missb sky130_fd_sc_hd__dfrbp_1        $ dn still high late means a missing reference edge
+XUMK md4 vss vss vdd vdd md5 sky130_fd_sc_hd__clkdlybuf4s50_1            $ outlasts the widest lock window, short enough to spare vctrl
+XUMF md5 dn mrb vss vss vdd vdd miss missb sky130_fd_sc_hd__dfrbp_1      $ dn still high late means a missing reference edge
 XUAI miss_arm vss vss vdd vdd armb sky130_fd_sc_hd__inv_1                $ arm
-XURE ref_clk vss vss vdd vdd refb sky130_fd_sc_hd__inv_1                   $ reference edge pulse
-XURF refb vss vss vdd vdd refdb sky130_fd_sc_hd__clkdlybuf4s25_1          $ pulse width, long enough to clear the flop at ss_hot
-XUMR ref_clk refdb armb vss vss vdd vdd mrb sky130_fd_sc_hd__a21oi_1      $ miss cleared by a reference edge, held clear while disarmed
+XURE ref_clk vss vss vdd vdd refb sky130_fd_sc_hd__inv_1                 $ reference edge pulse
+XURF refb vss vss vdd vdd refdb sky130_fd_sc_hd__clkdlybuf4s25_1         $ pulse width, long enough to clear the flop at ss_hot
+XUMR ref_clk refdb armb vss vss vdd vdd mrb sky130_fd_sc_hd__a21oi_1     $ miss cleared by a reference edge, held clear while disarmed
 CW1  up vss 3f                                                          $ route to pump and window
 CW2  dn vss 3f                                                          $ route to pump and window
 CW3  upb vss 2f                                                         $ route to pump
