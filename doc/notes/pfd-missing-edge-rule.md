@@ -51,9 +51,9 @@ The figures of the new detector at each corner are given below.
 
 | Corner | missref_vctrl_drop_mv | missref_miss | missref_wrong_sign | missref_t_miss_ns | missref_t_cut_ns | CPU (s) |
 |---|---|---|---|---|---|---|
-| tt | 12.78 | 1 | 0 | 0.750 | 0.945 | 71 |
-| ss_hot | 15.32 | 1 | 0 | 1.000 | 1.377 | 72 |
-| ff_cold | 11.97 | 1 | 0 | 0.566 | 0.764 | 97 |
+| tt | 12.78 | 1 | 0 | 0.750 | 0.945 | 68 |
+| ss_hot | 15.32 | 1 | 0 | 1.000 | 1.377 | 69 |
+| ff_cold | 11.97 | 1 | 0 | 0.566 | 0.764 | 79 |
 
 Before the change, missref_wrong_sign was 3 and missref_miss was 0 at tt, with the flag set 0.705 ns after dn's rise and dn cut at 0.942 ns. A lead of more than half a period is read as a lag, as in any tri-state detector.
 
@@ -65,6 +65,7 @@ The detector and pump bench at nominal (`signoff sim signoff/argyle.toml pfdcp -
 | tt after | 255.5 | 247.0, 284.8 | -34.5 | 0.448 |
 | ss_hot before | 334.1 | 341.9, 396.7 | -57.1 | 0.904 |
 | ss_hot after | 339.7 | 338.8, 390.6 | -55.7 | 0.881 |
+| ff_cold after | 196.5 | 190.3, 219.5 | -27.2 | 0.364 |
 
 The divider bench (`signoff sim signoff/argyle.toml divider --corner C`) checks fb_mid at every ratio it counts. The rise at 880 MHz falls between 43.9 and 58.1 % of the period at tt and between 43.5 and 59.4 % at ss_hot, with ratio 11 the latest. The 20 ns period of the loop puts ratio 11 near 57 %.
 
@@ -74,3 +75,5 @@ The divider bench (`signoff sim signoff/argyle.toml divider --corner C`) checks 
 | ss_hot | 0 | 0 | 156.19 | 0.206 | 207 |
 
 The fb delay grew by 6 to 8 ps and the power by 0.02 mW, from the fb_mid gates on fbb and the counter clock.
+
+The model bench's detector measurement now adds a run with miss armed and one reference edge withheld (refrx, pfd and lockwin, fb_mid from an ideal source). At tt it gives t_miss = 0.690 ns and t_miss_dn = 0.951 ns from dn's rise (`signoff sim signoff/argyle.toml model --corner tt`, schematic), a little shorter than the missref figures, whose dn also drives the pump.
