@@ -67,13 +67,26 @@ The detector and pump bench at nominal (`signoff sim signoff/argyle.toml pfdcp -
 | ss_hot after | 339.7 | 338.8, 390.6 | -55.7 | 0.881 |
 | ff_cold after | 196.5 | 190.3, 219.5 | -27.2 | 0.364 |
 
-The divider bench (`signoff sim signoff/argyle.toml divider --corner C`) checks fb_mid at every ratio it counts. The rise at 880 MHz falls between 43.9 and 58.1 % of the period at tt and between 43.5 and 59.4 % at ss_hot, with ratio 11 the latest. The 20 ns period of the loop puts ratio 11 near 57 %.
+With 8 mismatch samples (`signoff sim signoff/argyle.toml pfdcp --corner C`) the rows read as follows. The added detector devices take their own draws, so every sample after them differs from the former set.
+
+| Row | tt | ss_hot |
+|---|---|---|
+| static_phase_error (ps) | -44.91 to 23.16 | -71.26 to 30.76 |
+| lock_window_low (ps) | 221.8 to 267.2 | 313.5 to 387.1 |
+| lock_window_high (ps) | 269.7 to 298.6 | 366.3 to 413.0 |
+| reset_pulse (ps) | 247.4 to 260.7 | 328.7 to 348.1 |
+| pump_mismatch (%) | 0.711 to 1.811 | 0.385 to 1.780 |
+
+lock_window_high at ss_hot stays open, as before the change (373.4 to 414.0 ps in CI's whole run). The positive static phase errors are the worst of six codes and levels in samples whose error changes sign from 0.45 to 1.25 V.
+
+The divider bench (`signoff sim signoff/argyle.toml divider --corner C`) checks fb_mid at every ratio it counts. The rise at 880 MHz falls between 43.9 and 58.1 % of the period at tt, 43.5 and 59.4 % at ss_hot and 42.1 and 57.5 % at ff_cold, with ratio 11 the latest. The 20 ns period of the loop puts ratio 11 near 57 %.
 
 | Corner | count_errors | mid_errors | fb delay (ps) | Power at N = 16 (mW) | CPU (s) |
 |---|---|---|---|---|---|
 | tt | 0 | 0 | 116.40 | 0.224 | 251 |
 | ss_hot | 0 | 0 | 156.19 | 0.206 | 207 |
+| ff_cold | 0 | 0 | 91.09 | 0.244 | 155 |
 
-The fb delay grew by 6 to 8 ps and the power by 0.02 mW, from the fb_mid gates on fbb and the counter clock.
+The fb delay grew by 5 to 8 ps and the power by 0.02 mW against the figures of the datasheet, from the fb_mid gates on fbb and the counter clock.
 
 The model bench's detector measurement now adds a run with miss armed and one reference edge withheld (refrx, pfd and lockwin, fb_mid from an ideal source). At tt it gives t_miss = 0.690 ns and t_miss_dn = 0.951 ns from dn's rise (`signoff sim signoff/argyle.toml model --corner tt`, schematic), a little shorter than the missref figures, whose dn also drives the pump.
