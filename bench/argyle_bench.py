@@ -606,8 +606,9 @@ def measure_divider(runner, vdd):
 # -----------------------------------------------------------------------------
 # Output path: duty, trim steps and the detector offset
 # -----------------------------------------------------------------------------
-OUTPUT_CHAINS = [("mid", 800e6, TRIM_MID, 0), ("low", 800e6, 0, 0), ("high", 800e6, 31, 0),
-                 ("slow_low", 400e6, 0, 1), ("slow_high", 400e6, 31, 1)]
+OUTPUT_CHAINS = [("mid", 800e6, TRIM_MID, 0), ("mid_swap", 800e6, TRIM_MID, 0), ("low", 800e6, 0, 0),
+                 ("high", 800e6, 31, 0), ("slow_low", 400e6, 0, 1), ("slow_high", 400e6, 31, 1)]
+DETECTORS     = [("xdcd", "mid", "0"), ("xdcd_swap", "mid_swap", "vdd")]
 
 
 def output_deck(runner, vdd, save):
@@ -626,15 +627,18 @@ def output_deck(runner, vdd, save):
                   f"Cd_{name} div_{name} 0 {DIV_INPUT}",
                   instance(f"xo_{name}", "obuf", runner.ports["obuf"], nodes),
                   f"Cl_{name} clk_{name} 0 {CLOCK_LOAD}"]
-    lines.append(instance("xdcd", "dcd", runner.ports["dcd"], {"vss": "0", "clk_out": "clk_mid", "swap": "0"}))
+    # one detector in each chopper state, each on a chain of its own
+    for detector, chain, swap in DETECTORS:
+        lines.append(instance(detector, "dcd", runner.ports["dcd"], {"vss": "0", "clk_out": f"clk_{chain}", "swap": swap}))
     stop = 0.3e-9 + 6 / 400e6
     probes = " ".join(f"v(clk_{name})" for name, *_ in OUTPUT_CHAINS)
+    probes += "".join(f" v({detector}.ck_p) v({detector}.ck_c)" for detector, *_ in DETECTORS)
     return "\n".join(lines) + f"""
 .options method=trap klu
 .control
 {SAVE}
 tran 2p {stop:.5e} 0 {RING_STEP:.4e}
-wrdata {save} {probes} v(xdcd.ck_p) v(xdcd.ck_c)
+wrdata {save} {probes}
 .endc"""
 
 
@@ -651,27 +655,38 @@ def duty(columns, name, vdd, cycles):
     return 100 * float(np.mean(values)), rises[-cycles - 1], rises[-1]
 
 
+def sensed_duty(times, true_copy, complement, start, stop, vdd):
+    """Duty (%) that the detector's integrators see over whole periods from
+    start to stop: the mean of the true copy against the complement."""
+    span = (times >= start) & (times <= stop)
+    high = np.trapezoid(true_copy[span], times[span])
+    low = np.trapezoid(complement[span], times[span])
+    return 50 + 100 * (high - low) / (2 * vdd * (stop - start))
+
+
 def measure_output(runner, vdd):
+    """Duty of each chain, trim steps, and the detector's offset. The offset
+    is sensed minus real duty, so the detector flips at a real duty of 50 -
+    dcd_offset. The comparator's own offset is chopped away, which leaves the
+    mean of the two chopper states."""
     save = runner.folder / "output.txt"
     runner.run("output", output_deck(runner, vdd, save))
     columns = read_columns(save)
     found = {name: duty(columns, f"v(clk_{name})", vdd, 3 if name.startswith("slow") else 5)
              for name, *_ in OUTPUT_CHAINS}
-    mid, start, stop = found["mid"]
 
-    # The detector's own path sets its residual offset once the comparator's
-    # offset is chopped away: the sensed duty is the mean of its two inputs.
-    times = columns["time"]
-    span = (times >= start) & (times <= stop)
-    high = np.trapezoid(columns["v(xdcd.ck_p)"][span], times[span])
-    low = np.trapezoid(columns["v(xdcd.ck_c)"][span], times[span])
-    sensed = 50 + 100 * (high - low) / (2 * vdd * (stop - start))
+    offsets = []
+    for detector, chain, _ in DETECTORS:
+        real, start, stop = found[chain]
+        sensed = sensed_duty(columns["time"], columns[f"v({detector}.ck_p)"], columns[f"v({detector}.ck_c)"],
+                             start, stop, vdd)
+        offsets.append(sensed - real)
     return {
-        "duty_untrimmed": mid,
+        "duty_untrimmed": found["mid"][0],
         "trim_step": (found["high"][0] - found["low"][0]) / 31,
         "trim_step_low": (found["slow_high"][0] - found["slow_low"][0]) / 31,
-        "dcd_offset": sensed - mid,
-    }
+        "dcd_offset": float(np.mean(offsets)),
+    }, {"dcd_offset_swap_low": offsets[0], "dcd_offset_swap_high": offsets[1]}
 
 
 # -----------------------------------------------------------------------------
@@ -752,7 +767,7 @@ def measure(runner, vdd, corner):
     r_filter, c1, c2, preset = measure_filter(runner, vdd)
     reset, early, late, receiver = measure_detector(runner, vdd)
     divider = measure_divider(runner, vdd)
-    output = measure_output(runner, vdd)
+    output, chopper = measure_output(runner, vdd)
     params = {"corner": corner, "vdd": vdd, "f_ref": F_REF, "vctrl_points": CONTROL_POINTS}
     for band in range(la.BANDS):
         params[f"band_f_{band}"] = table.rows[band]
@@ -766,7 +781,7 @@ def measure(runner, vdd, corner):
                    # the ring's split mode is not simulated; this is the plan's linear-mode estimate
                    "split_ratio": 1.4})
     residual = 1 - la.pole_response([LEVEL_SETTLE], [2 * math.pi * pole for pole in poles])[0]
-    extra = {"t_window_early": early, "t_window_late": late, "tuning_settle_residual_pct": 100 * residual}
+    extra = {"t_window_early": early, "t_window_late": late, "tuning_settle_residual_pct": 100 * residual, **chopper}
     return params, table, extra
 
 
@@ -778,7 +793,7 @@ def measure_loop(runner, vdd, corner):
     up, down = measure_pump(runner, vdd)
     reset, early, late, receiver = measure_detector(runner, vdd)
     divider = measure_divider(runner, vdd)
-    output = measure_output(runner, vdd)
+    output, chopper = measure_output(runner, vdd)
     params = {"corner": corner, "vdd": vdd, "f_ref": F_REF, "vctrl_points": CONTROL_POINTS}
     for band, row in table.rows.items():
         params[f"band_f_{band}"] = row
@@ -791,7 +806,7 @@ def measure_loop(runner, vdd, corner):
                    "t_div": divider, "t_refrx": receiver, "vc_preset": preset, **output, "split_ratio": 1.4})
     residual = 1 - la.pole_response([LEVEL_SETTLE], [2 * math.pi * pole for pole in poles])[0]
     extra = {"t_window_early": early, "t_window_late": late, "tuning_settle_residual_pct": 100 * residual,
-             **{f"search_f{band}_mhz": frequency / 1e6 for band, frequency in searched.items()}}
+             **chopper, **{f"search_f{band}_mhz": frequency / 1e6 for band, frequency in searched.items()}}
     return params, table, extra, count_error
 
 
@@ -950,6 +965,9 @@ def bench_model(runner, vdd, corner):
     figures = {}
     model_figures(runner, params_path, figures)
     show(figures)
+
+    # the logic bench's cases on the same parameters
+    show(logic_cases(runner, params_path))
     show(runner.cpu_figures())
 
 
@@ -968,6 +986,29 @@ def model_figures(runner, params_path, figures):
         figures[f"lol_{'plus' if sign > 0 else 'minus'}_cycles"] = flags[-1]
     figures.update({"lock_time_max_us": max(lock_times), "lock_report_max_cycles": max(reports),
                     "lol_flag_max_cycles": max(flags)})
+
+
+def logic_cases(runner, params_path):
+    """Each case of the logic bench as a 0/1 figure (1 passed) and the count
+    of failed cases. A failed case's reasons go to the log. A model that stops,
+    or a summary that does not agree with its case lines, fails the bench."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    found = run_model(runner, [f"+params={params_path}", "+scenario=logic"], "model_logic")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    text = (runner.folder / "model_logic.log").read_text()
+    cases = re.findall(r"(?m)^case (\w+)\s+(pass|FAIL)\b", text)
+    reasons = re.findall(r"(?m)^failed (\w+): (.*)$", text)
+    count = model_figure(found, "cases", "the logic cases")
+    failures = model_figure(found, "failures", "the logic cases")
+    failed = [name for name, verdict in cases if verdict == "FAIL"]
+    if not cases or len(cases) != count or len(failed) != failures or [name for name, _ in reasons] != failed:
+        raise BenchError("the logic cases' summary does not agree with their case lines; see model_logic.log")
+    for name, why in reasons:
+        print(f"logic case {name} failed: {why}", file=sys.stderr, flush=True)
+    figures = {"logic_failures": failures, "logic_cases": count}
+    figures.update({f"logic_case_{name}": int(verdict == "pass") for name, verdict in cases})
+    figures["cpu_logic_s"] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return figures
 
 
 # -----------------------------------------------------------------------------

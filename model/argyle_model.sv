@@ -29,6 +29,7 @@ module argyle_model
 
   // disturbances
   input  logic        ref_enable,
+  input  logic        ref_stop_high,
   input  real         ref_advance,
   input  real         ring_scale,
   input  logic        force_split,
@@ -65,6 +66,7 @@ module argyle_model
   output logic        ring_en,
   output logic        ring_rst,
   output logic        miss_arm,
+  output logic        miss,
   output logic        swap,
   output logic        clk_ready,
   output logic        locked
@@ -144,15 +146,16 @@ module argyle_model
   real  t_ref_rise, t_ref_fall;
 
   model_refsrc u_refsrc (
-    .tick    (tick),
-    .t_now   (t_now),
-    .h       (h),
-    .enable  (ref_enable),
-    .advance (ref_advance),
-    .rise    (src_rise),
-    .t_rise  (t_src_rise),
-    .fall    (src_fall),
-    .t_fall  (t_src_fall)
+    .tick      (tick),
+    .t_now     (t_now),
+    .h         (h),
+    .enable    (ref_enable),
+    .stop_high (ref_stop_high),
+    .advance   (ref_advance),
+    .rise      (src_rise),
+    .t_rise    (t_src_rise),
+    .fall      (src_fall),
+    .t_fall    (t_src_fall)
   );
 
   model_refrx u_refrx (
@@ -174,7 +177,9 @@ module argyle_model
   // ---------------------------------------------------------------------------
   logic fb_rise, fb_fall;
   real  t_fb_rise, t_fb_fall;
-  logic up, dn, miss;
+  logic fb_mid, mid_rise, mid_fall;
+  real  t_mid_rise, t_mid_fall;
+  logic up, dn;
   real  up_time, dn_time;
   logic up_rise, up_fall, dn_rise, dn_fall;
   real  t_up_rise, t_up_fall, t_dn_rise, t_dn_fall;
@@ -184,13 +189,15 @@ module argyle_model
     .tick        (tick),
     .t_now       (t_now),
     .h           (h),
-    .ref_level   (ref_clk),
     .ref_rise    (ref_rise),
     .t_ref_rise  (t_ref_rise),
-    .ref_fall    (ref_fall),
-    .t_ref_fall  (t_ref_fall),
     .fb_rise     (fb_rise),
     .t_fb_rise   (t_fb_rise),
+    .fb_mid      (fb_mid),
+    .mid_rise    (mid_rise),
+    .t_mid_rise  (t_mid_rise),
+    .mid_fall    (mid_fall),
+    .t_mid_fall  (t_mid_fall),
     .miss_arm    (miss_arm),
     .up          (up),
     .dn          (dn),
@@ -302,7 +309,12 @@ module argyle_model
     .rise       (fb_rise),
     .t_rise     (t_fb_rise),
     .fall       (fb_fall),
-    .t_fall     (t_fb_fall)
+    .t_fall     (t_fb_fall),
+    .fb_mid     (fb_mid),
+    .mid_rise   (mid_rise),
+    .t_mid_rise (t_mid_rise),
+    .mid_fall   (mid_fall),
+    .t_mid_fall (t_mid_fall)
   );
 
   model_duty u_duty (

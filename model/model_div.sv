@@ -15,7 +15,12 @@ module model_div
   output logic       rise,
   output real        t_rise,
   output logic       fall,
-  output real        t_fall
+  output real        t_fall,
+  output logic       fb_mid,
+  output logic       mid_rise,
+  output real        t_mid_rise,
+  output logic       mid_fall,
+  output real        t_mid_fall
 );
 
   real        t_div;
@@ -23,6 +28,8 @@ module model_div
   logic       pulse_open;
   real        pending_rise;
   real        pending_fall;
+  real        pending_mid_rise;
+  real        pending_mid_fall;
   logic [3:0] prescale;
   int         divide_by;
 
@@ -33,6 +40,9 @@ module model_div
     pending_rise = NONE;
     pending_fall = NONE;
     fb           = 1'b0;
+    pending_mid_rise = NONE;
+    pending_mid_fall = NONE;
+    fb_mid           = 1'b0;
   end
 
   // N = 2P + S with P = ratio[3:1] (000 counts as 8) and S = ratio[0],
@@ -45,7 +55,15 @@ module model_div
   assign fall   = due(pending_fall, t_now);
   assign t_fall = pending_fall;
 
-  // fb rises t_div after every Nth VCO edge and falls one VCO period later
+  assign mid_rise   = due(pending_mid_rise, t_now);
+  assign t_mid_rise = pending_mid_rise;
+  assign mid_fall   = due(pending_mid_fall, t_now);
+  assign t_mid_fall = pending_mid_fall;
+
+  // fb rises t_div after every Nth VCO edge and falls one VCO period later.
+  // fb_mid marks the second half of the period for the detector's miss
+  // flag: it rises at the mid-count, N/2 VCO edges after fb, and falls
+  // with fb one VCO period after the next fb edge.
   always @(posedge tick) begin
     if (rise) begin
       pending_rise <= NONE;
@@ -55,14 +73,23 @@ module model_div
       pending_fall <= NONE;
       fb           <= 1'b0;
     end
+    if (mid_rise) begin
+      pending_mid_rise <= NONE;
+      fb_mid           <= 1'b1;
+    end
+    if (mid_fall) begin
+      pending_mid_fall <= NONE;
+      fb_mid           <= 1'b0;
+    end
 
     if (preload) begin
       count      <= 0;
       pulse_open <= 1'b0;
     end else if (vco_rise) begin
       if (pulse_open) begin
-        pending_fall <= t_vco_rise + t_div;
-        pulse_open   <= 1'b0;
+        pending_fall     <= t_vco_rise + t_div;
+        pending_mid_fall <= t_vco_rise + t_div;
+        pulse_open       <= 1'b0;
       end
       if (count + 1 >= divide_by) begin
         count        <= 0;
@@ -71,6 +98,7 @@ module model_div
       end else begin
         count <= count + 1;
       end
+      if (count + 1 == divide_by / 2) pending_mid_rise <= t_vco_rise + t_div;
     end
   end
 

@@ -30,9 +30,10 @@ module model_duty
   assign duty = duty_untrimmed + duty_error
               + real'(int'(trim[4:0]) - 16) * (trim[5] ? trim_step_low : trim_step);
 
-  // The swap is corrected inside the detector, so only the residual offset
-  // after chopping is left in the decision.
+  // The detector senses duty + dcd_offset (the bench's sensed minus real
+  // duty, the mean of its two chopper states) and decides high above 50 %,
+  // so it flips at a real duty of 50 - dcd_offset.
   always @(posedge tick)
-    if (running) dcd_out <= duty > 50.0 + dcd_offset;
+    if (running) dcd_out <= duty + dcd_offset > 50.0;
 
 endmodule

@@ -28,6 +28,7 @@ Harness::Harness(double step_s)
     top.bypass_icp = 7;
     top.bypass_trim = 16;
     top.ref_enable = 1;
+    top.ref_stop_high = 0;
     top.ref_advance = 0.0;
     top.ring_scale = 1.0;
     top.force_split = 0;
@@ -149,15 +150,21 @@ double Harness::error_of(long cycle) const
     return cycle_errors[static_cast<size_t>(cycle)];
 }
 
-// control voltage at which a band runs at the frequency, from the same
-// linear table as the ring block
+// control voltage at which a band runs at the frequency, on the same spline
+// as the ring block, by bisection
 double lock_voltage(int band, double frequency)
 {
     const auto& points = model_params().list("vctrl_points");
     const auto& table = model_params().list("band_f_" + std::to_string(band));
-    size_t last = points.size() - 2;
-    size_t index = 0;
-    while (index < last && frequency > table[index + 1]) ++index;
-    return points[index] + (frequency - table[index]) * (points[index + 1] - points[index])
-                               / (table[index + 1] - table[index]);
+    std::vector<double> curvature = spline_curvature(points, table);
+    double low = points.front() - 1.0;
+    double high = points.back() + 1.0;
+    for (int iteration = 0; iteration < 60; ++iteration) {
+        double middle = 0.5 * (low + high);
+        if (spline_value(points, table, curvature, middle) < frequency)
+            low = middle;
+        else
+            high = middle;
+    }
+    return 0.5 * (low + high);
 }

@@ -8,6 +8,7 @@
 #include <fstream>
 #include <map>
 #include <string>
+#include <vector>
 
 #include "model_harness.h"
 #include "model_params.h"
@@ -163,6 +164,66 @@ int scenario_step(const Arguments& arguments)
     return 0;
 }
 
+// The ring's frequency at each +vctrl= voltage of band +band=, read from the
+// ring block held at that voltage, and its slope from 1 mV either side.
+int scenario_tuning(const Arguments& arguments)
+{
+    long band = arguments.number("band");
+    if (band < 0 || band > 15) throw RunError("+band= must be 0 to 15");
+    std::vector<double> voltages;
+    std::string list = arguments.text("vctrl");
+    for (size_t start = 0; start <= list.size();) {
+        size_t comma = list.find(',', start);
+        std::string word = list.substr(start, comma == std::string::npos ? std::string::npos : comma - start);
+        char* end = nullptr;
+        double value = std::strtod(word.c_str(), &end);
+        if (word.empty() || *end) throw RunError("+vctrl= is not a list of numbers");
+        voltages.push_back(value);
+        if (comma == std::string::npos) break;
+        start = comma + 1;
+    }
+
+    Harness harness(time_step(arguments));
+    auto& top = harness.top();
+    top.bypass = 1;
+    top.bypass_band = static_cast<uint8_t>(band);
+    top.preload = 1;
+    auto frequency_at = [&](double v) {
+        top.preload_v = v;
+        harness.step();
+        return top.freq;
+    };
+
+    constexpr double DELTA_V = 1e-3;
+    for (double v : voltages) {
+        double f = frequency_at(v);
+        double slope = (frequency_at(v + DELTA_V) - frequency_at(v - DELTA_V)) / (2 * DELTA_V);
+        std::printf("tuning %ld %.6f %.9e %.9e\n", band, v, f, slope);
+    }
+    return 0;
+}
+
+// The duty detector's decision on the duty that +trim= and +duty_error= give
+int scenario_duty(const Arguments& arguments)
+{
+    long code = arguments.number("trim");
+    if (code < 0 || code > 63) throw RunError("+trim= must be 0 to 63");
+
+    Harness harness(time_step(arguments));
+    auto& top = harness.top();
+    top.bypass = 1;
+    top.bypass_trim = static_cast<uint8_t>(code);
+    top.duty_error = arguments.has("duty_error") ? arguments.real("duty_error") : 0.0;
+    top.preload = 1;
+    top.preload_v = model_params().get("vc_preset");
+    harness.step();
+    top.preload = 0;
+    harness.run_time(1e-9);
+    std::printf("duty_pct = %.4f\n", top.duty);
+    std::printf("dcd_out = %d\n", static_cast<int>(top.dcd_out));
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -170,6 +231,7 @@ int main(int argc, char** argv)
     Verilated::commandArgs(argc, argv);
     Arguments arguments(argc, argv);
     int status = 1;
+    bool logic_run = false;
 
     try {
         ModelParams params;
@@ -183,10 +245,16 @@ int main(int argc, char** argv)
             status = scenario_lol(arguments);
         else if (scenario == "step")
             status = scenario_step(arguments);
+        else if (scenario == "tuning")
+            status = scenario_tuning(arguments);
+        else if (scenario == "duty")
+            status = scenario_duty(arguments);
         else if (scenario == "logic") {
-            // failed cases are a figure for the bench row; the exit status
-            // reports only a run that could not finish or a failed check
+            // Failed cases are a figure for the bench row, and a case's
+            // failed model checks are among its misses, so the exit status
+            // reports only a run that could not finish.
             logic_bench();
+            logic_run = true;
             status = 0;
         }
         else
@@ -197,6 +265,6 @@ int main(int argc, char** argv)
     }
 
     std::printf("checks_failed = %d\n", check_failures());
-    if (check_failures() > 0) status = 1;
+    if (check_failures() > 0 && !logic_run) status = 1;
     return status;
 }

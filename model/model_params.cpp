@@ -47,6 +47,7 @@ std::vector<Required> required_names(size_t points)
         {"vdd", 1},      {"f_ref", 1},     {"vctrl_points", 0}, {"bias_poles_hz", 0},
         {"r_filter", 1}, {"c1", 1},        {"c2", 1},           {"t_rst", 1},
         {"t_window", 1}, {"t_div", 1},     {"t_refrx", 1},      {"vc_preset", 1},
+        {"t_miss", 1},   {"t_miss_dn", 1},
         {"duty_untrimmed", 1}, {"trim_step", 1}, {"trim_step_low", 1},
         {"dcd_offset", 1},     {"split_ratio", 1},
     };
@@ -196,6 +197,61 @@ bool load_params(const std::string& path, ModelParams& params)
 }
 
 void set_model_params(const ModelParams& params) { active = params; }
+
+// -----------------------------------------------------------------------------
+// Band spline
+// -----------------------------------------------------------------------------
+// Tridiagonal solve for the inner second derivatives, the end ones held at 0
+std::vector<double> spline_curvature(const std::vector<double>& points, const std::vector<double>& values)
+{
+    size_t count = points.size();
+    std::vector<double> curvature(count, 0.0);
+    if (count < 3) return curvature;
+
+    std::vector<double> diagonal(count, 1.0), upper(count, 0.0), right(count, 0.0);
+    for (size_t i = 1; i + 1 < count; ++i) {
+        double left_width = points[i] - points[i - 1];
+        double right_width = points[i + 1] - points[i];
+        double lower = left_width;
+        diagonal[i] = 2.0 * (left_width + right_width);
+        upper[i] = right_width;
+        right[i] = 6.0 * ((values[i + 1] - values[i]) / right_width - (values[i] - values[i - 1]) / left_width);
+
+        // forward elimination against the row above
+        double factor = lower / diagonal[i - 1];
+        diagonal[i] -= factor * upper[i - 1];
+        right[i] -= factor * right[i - 1];
+    }
+    for (size_t i = count - 2; i >= 1; --i) {
+        curvature[i] = (right[i] - upper[i] * curvature[i + 1]) / diagonal[i];
+        if (i == 1) break;
+    }
+    return curvature;
+}
+
+double spline_value(const std::vector<double>& points, const std::vector<double>& values,
+                    const std::vector<double>& curvature, double v, double* slope)
+{
+    size_t last = points.size() - 1;
+    if (v < points[0] || v > points[last]) {
+        size_t end = v < points[0] ? 0 : last;
+        double end_slope = 0.0;
+        spline_value(points, values, curvature, points[end], &end_slope);
+        if (slope) *slope = end_slope;
+        return values[end] + end_slope * (v - points[end]);
+    }
+
+    size_t i = 0;
+    while (i < last - 1 && v > points[i + 1]) ++i;
+    double width = points[i + 1] - points[i];
+    double a = (points[i + 1] - v) / width;
+    double b = (v - points[i]) / width;
+    if (slope)
+        *slope = (values[i + 1] - values[i]) / width
+               + width / 6.0 * ((1.0 - 3.0 * a * a) * curvature[i] + (3.0 * b * b - 1.0) * curvature[i + 1]);
+    return a * values[i] + b * values[i + 1]
+         + ((a * a * a - a) * curvature[i] + (b * b * b - b) * curvature[i + 1]) * width * width / 6.0;
+}
 const ModelParams& model_params() { return active; }
 int check_failures() { return failures; }
 
@@ -211,6 +267,12 @@ double model_param(const char* name, int index)
 }
 
 int model_param_count(const char* name) { return static_cast<int>(active.list(name).size()); }
+
+double model_band_curvature(const char* name, int index)
+{
+    if (!active.values.count(name) && is_band_name(name)) return std::nan("");
+    return spline_curvature(active.list("vctrl_points"), active.list(name)).at(static_cast<size_t>(index));
+}
 
 void model_check_failed(const char* what, double time_s)
 {

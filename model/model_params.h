@@ -24,3 +24,10 @@ const ModelParams& model_params();
 
 // Failed model checks, counted over every model built in this process.
 int check_failures();
+
+// Natural cubic spline through a band table, as the loop analysis fits it:
+// second derivatives at the points, then value and slope at v. Past the end
+// points the spline goes on straight with its end slope.
+std::vector<double> spline_curvature(const std::vector<double>& points, const std::vector<double>& values);
+double spline_value(const std::vector<double>& points, const std::vector<double>& values,
+                    const std::vector<double>& curvature, double v, double* slope = nullptr);

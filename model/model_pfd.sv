@@ -8,13 +8,15 @@ module model_pfd
   input  logic tick,
   input  real  t_now,
   input  real  h,
-  input  logic ref_level,
   input  logic ref_rise,
   input  real  t_ref_rise,
-  input  logic ref_fall,
-  input  real  t_ref_fall,
   input  logic fb_rise,
   input  real  t_fb_rise,
+  input  logic fb_mid,
+  input  logic mid_rise,
+  input  real  t_mid_rise,
+  input  logic mid_fall,
+  input  real  t_mid_fall,
   input  logic miss_arm,
   output logic up,
   output logic dn,
@@ -33,16 +35,11 @@ module model_pfd
   output real  error
 );
 
-  // The missing-reference flop samples dn 1.75 t_rst after it rises, and a
-  // flagged dn pulse ends 4.1 t_rst after its rise. Both follow the reset
-  // path, and give the 0.45 ns sample and 1.04 ns pulse of the missref run
-  // at tt.
-  localparam real MISS_SAMPLE = 1.75;
-  localparam real MISS_PULSE  = 4.1;
-
-  typedef enum int {EV_NONE, EV_REF_RISE, EV_REF_FALL, EV_FB_RISE, EV_RESET, EV_MISS} event_t;
+  typedef enum int {EV_NONE, EV_REF_RISE, EV_FB_RISE, EV_RESET, EV_MISS} event_t;
 
   real  t_rst;
+  real  t_miss;
+  real  t_miss_dn;
 
   // state at the start of the step
   real  up_since;
@@ -56,14 +53,16 @@ module model_pfd
   real  up_since_n, dn_since_n, reset_due_n, miss_due_n;
   logic reset_pair_n;
 
-  logic   ref_high;
-  logic   pending_ref_rise, pending_ref_fall, pending_fb;
+  logic   second_half;
+  logic   pending_ref_rise, pending_fb;
   real    cursor;
   real    t_event;
   event_t kind;
 
   initial begin
     t_rst      = model_param("t_rst", 0);
+    t_miss     = model_param("t_miss", 0);
+    t_miss_dn  = model_param("t_miss_dn", 0);
     up         = 1'b0;
     dn         = 1'b0;
     miss       = 1'b0;
@@ -86,11 +85,10 @@ module model_pfd
     reset_due_n  = reset_due;
     reset_pair_n = reset_pair;
     miss_due_n   = miss_due;
-    ref_high     = ref_level;
 
     pending_ref_rise = ref_rise;
-    pending_ref_fall = ref_fall;
     pending_fb       = fb_rise;
+    second_half      = 1'b0;
 
     up_time     = 0.0;
     dn_time     = 0.0;
@@ -112,9 +110,6 @@ module model_pfd
       if (pending_ref_rise && t_ref_rise < t_event) begin
         kind = EV_REF_RISE;  t_event = t_ref_rise;
       end
-      if (pending_ref_fall && t_ref_fall < t_event) begin
-        kind = EV_REF_FALL;  t_event = t_ref_fall;
-      end
       if (pending_fb && t_fb_rise < t_event) begin
         kind = EV_FB_RISE;   t_event = t_fb_rise;
       end
@@ -133,27 +128,30 @@ module model_pfd
       cursor = t_event;
 
       case (kind)
+        // A reference edge clears the miss flag. Inside the first half of
+        // the period after the fb edge that raised it, it does nothing else.
         EV_REF_RISE: begin
           pending_ref_rise = 1'b0;
-          ref_high         = 1'b1;
-          miss_n           = 1'b0;
-          if (!up_n) begin
-            up_n       = 1'b1;
-            up_since_n = t_event;
-            up_rise    = 1'b1;
-            t_up_rise  = t_event;
-            if (dn_n && reset_due_n < 0.0) begin
-              reset_due_n  = t_event + t_rst;
-              reset_pair_n = 1'b1;
+          second_half = level_at(fb_mid, mid_rise, t_mid_rise, mid_fall, t_mid_fall, t_event);
+          if (miss_n && !second_half) begin
+            miss_n = 1'b0;
+          end else begin
+            miss_n = 1'b0;
+            if (!up_n) begin
+              up_n       = 1'b1;
+              up_since_n = t_event;
+              up_rise    = 1'b1;
+              t_up_rise  = t_event;
+              // a pending cut of dn gives way to the pair's reset
+              if (dn_n) begin
+                reset_due_n  = t_event + t_rst;
+                reset_pair_n = 1'b1;
+              end
             end
           end
         end
 
-        EV_REF_FALL: begin
-          pending_ref_fall = 1'b0;
-          ref_high         = 1'b0;
-        end
-
+        // With the flag set, every dn pulse is cut and the pump stays off.
         EV_FB_RISE: begin
           pending_fb = 1'b0;
           if (!dn_n) begin
@@ -167,10 +165,10 @@ module model_pfd
                 reset_pair_n = 1'b1;
               end
             end else if (miss_n) begin
-              reset_due_n  = t_event + t_rst;
+              reset_due_n  = t_event + t_miss_dn;
               reset_pair_n = 1'b0;
             end else if (miss_arm) begin
-              miss_due_n = t_event + MISS_SAMPLE * t_rst;
+              miss_due_n = t_event + t_miss;
             end
           end
         end
@@ -196,12 +194,14 @@ module model_pfd
           miss_due_n   = NONE;
         end
 
+        // dn still high t_miss after its rise: the flag is set and dn is
+        // cut t_miss_dn after its rise, unless a pair's reset is due
         EV_MISS: begin
           miss_due_n = NONE;
-          if (dn_n && !up_n && !ref_high && miss_arm) begin
+          if (dn_n && miss_arm) begin
             miss_n = 1'b1;
             if (reset_due_n < 0.0) begin
-              reset_due_n  = dn_since_n + MISS_PULSE * t_rst;
+              reset_due_n  = dn_since_n + t_miss_dn;
               reset_pair_n = 1'b0;
             end
           end
@@ -213,6 +213,7 @@ module model_pfd
 
     if (up_n && !miss_n) up_time += t_now - cursor;
     if (dn_n && !miss_n) dn_time += t_now - cursor;
+    if (!miss_arm) miss_n = 1'b0;
   end
 
   always @(posedge tick) begin

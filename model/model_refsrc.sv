@@ -9,6 +9,7 @@ module model_refsrc
   input  real  t_now,
   input  real  h,
   input  logic enable,
+  input  logic stop_high,
   input  real  advance,
   output logic rise,
   output real  t_rise,
@@ -30,14 +31,17 @@ module model_refsrc
     level      = 1'b0;
   end
 
-  // Edges sit on a fixed grid k T, moved earlier by advance. A missing
-  // reference drops rising edges only, so the receiver output stays low.
+  // Edges sit on a fixed grid k T, moved earlier by advance. A reference
+  // stopped low drops rising edges, so it stays low after its next fall. One
+  // stopped high drops falling edges, so it stays high after its next rise.
+  // Once enabled again the grid resumes with the first edge that changes the
+  // level.
   always_comb begin
     t_next_rise = real'(rise_index) * period - advance;
     t_next_fall = real'(fall_index) * period + 0.5 * period - advance;
-    rise   = enable && t_next_rise <= t_now;
+    rise   = !level && (enable || stop_high) && t_next_rise <= t_now;
     t_rise = t_next_rise > t_now - h ? t_next_rise : t_now - h;
-    fall   = level && t_next_fall <= t_now;
+    fall   = level && (enable || !stop_high) && t_next_fall <= t_now;
     t_fall = t_next_fall > t_now - h ? t_next_fall : t_now - h;
   end
 

@@ -28,6 +28,7 @@ module model_ring
   int   point_count;
   real  points [MAX_POINTS];
   real  band_f [16][MAX_POINTS];
+  real  band_m [16][MAX_POINTS];
   real  split_ratio;
 
   real  phase;
@@ -40,8 +41,10 @@ module model_ring
       $fatal(1, "vctrl_points needs 2 to %0d values", MAX_POINTS);
     for (int i = 0; i < point_count; i++) points[i] = model_param("vctrl_points", i);
     for (int b = 0; b < 16; b++)
-      for (int i = 0; i < point_count; i++)
+      for (int i = 0; i < point_count; i++) begin
         band_f[b][i] = model_param($sformatf("band_f_%0d", b), i);
+        band_m[b][i] = model_band_curvature($sformatf("band_f_%0d", b), i);
+      end
     split_ratio = model_param("split_ratio", 0);
     phase   = 0.0;
     running = 1'b0;
@@ -52,16 +55,37 @@ module model_ring
   // ---------------------------------------------------------------------------
   // Band table
   // ---------------------------------------------------------------------------
-  // f(band, v) is linear between the table's control voltages and follows the
-  // end segments outside them. The floor of a quarter of the lowest entry
-  // stands for the bias floor that keeps the ring running near 0 V.
+  // f(band, v) is the natural cubic spline through the table, the curve that
+  // the loop analysis takes its slopes from, with second derivatives from
+  // the C++ side. Past the end points it goes on straight with the end
+  // slope. The floor of a quarter of the lowest entry stands for the bias
+  // floor that keeps the ring running near 0 V.
   function automatic real band_freq(int b, real v);
     int  i;
+    int  last;
+    real width;
+    real a;
+    real w;
     real f;
-    i = 0;
-    while (i < point_count - 2 && v > points[i + 1]) i++;
-    f = band_f[b][i] + (v - points[i]) * (band_f[b][i + 1] - band_f[b][i])
-                                       / (points[i + 1] - points[i]);
+    last = point_count - 1;
+    if (v < points[0] || v > points[last]) begin
+      i     = v < points[0] ? 0 : last - 1;
+      width = points[i + 1] - points[i];
+      if (v < points[0])
+        f = band_f[b][0] + (v - points[0])
+            * ((band_f[b][1] - band_f[b][0]) / width - width * band_m[b][1] / 6.0);
+      else
+        f = band_f[b][last] + (v - points[last])
+            * ((band_f[b][last] - band_f[b][last - 1]) / width + width * band_m[b][last - 1] / 6.0);
+    end else begin
+      i = 0;
+      while (i < last - 1 && v > points[i + 1]) i++;
+      width = points[i + 1] - points[i];
+      a = (points[i + 1] - v) / width;
+      w = (v - points[i]) / width;
+      f = a * band_f[b][i] + w * band_f[b][i + 1]
+          + ((a * a * a - a) * band_m[b][i] + (w * w * w - w) * band_m[b][i + 1]) * width * width / 6.0;
+    end
     if (f < 0.25 * band_f[b][0]) f = 0.25 * band_f[b][0];
     return f;
   endfunction

@@ -21,6 +21,11 @@ constexpr double   LOCK_TIME_MAX  = 40e-6;
 constexpr long     REPORT_MAX     = 32;        // cycles
 constexpr long     LOL_MAX        = 8;         // cycles
 constexpr long     RELOCK_MAX     = 240;       // cycles
+constexpr long     RETURN_LIMIT   = 2000;      // cycles, the 40 us of a lock from the hold
+constexpr double   OUTAGE_S       = 2e-6;
+constexpr long     INTO_TRIM      = 40;        // cycles after locked first rises
+constexpr long     RESTART_WAIT   = 600;       // cycles
+constexpr double   MISS_DROP_MAX  = 0.050;     // V, vctrl averaged over a reference period
 constexpr double   WINDOW_LOW     = 0.45;
 constexpr double   WINDOW_HIGH    = 1.25;
 constexpr uint16_t CHIP_ID        = 0xA61C;
@@ -51,6 +56,41 @@ uint16_t poll_status(Harness& harness, const std::function<bool(uint16_t)>& done
     uint16_t status = harness.read(REG_STATUS);
     while (!done(status) && harness.cycle() - start < limit) status = harness.read(REG_STATUS);
     return status;
+}
+
+// Reset and program the ratio as lock_from_reset does; the software start is
+// the reset's release at N = 16 and the restart write otherwise.
+void start_run(Harness& harness, int ratio)
+{
+    harness.reset();
+    harness.run_cycles(4);
+    if (ratio != 16) {
+        harness.write(REG_RATIO, static_cast<uint16_t>(ratio));
+        harness.write(REG_CTRL, CTRL_RUN | CTRL_RESTART);
+    }
+}
+
+// Polls STATUS until the clock is ready or the sequence has stopped on a fault
+uint16_t wait_ready(Harness& harness, long limit)
+{
+    return poll_status(
+        harness,
+        [](uint16_t value) {
+            return (value & ST_CLK_READY) || (!(value & ST_BUSY) && (value & (ST_BAND_FAIL | ST_LOCK_FAIL | ST_MODE_FAULT)));
+        },
+        limit);
+}
+
+// mean of vctrl over the next reference period, by time steps
+double mean_vctrl(Harness& harness)
+{
+    long steps = std::lround(harness.ref_period() / harness.top().h);
+    double sum = 0.0;
+    for (long index = 0; index < steps; ++index) {
+        harness.step();
+        sum += harness.top().vctrl;
+    }
+    return sum / static_cast<double>(steps);
 }
 
 // ---------------------------------------------------------------------------
@@ -252,6 +292,136 @@ void status_after_outage(Harness& harness, Misses& misses)
     }
 }
 
+enum class Moment { AT_CYCLE, IN_TRIM, LOCKED };
+
+// A 2 us outage with the reference stopped high or low, then the run is
+// expected to reach clk_ready again with ref_lost held until clear_status.
+void outage(Harness& harness, Misses& misses, int ratio, Moment moment, long start_cycles, bool stopped_high)
+{
+    auto& top = harness.top();
+    start_run(harness, ratio);
+    if (moment == Moment::AT_CYCLE) {
+        harness.run_cycles(start_cycles);
+        misses.expect(!top.clk_ready, "clock ready before the outage");
+    } else if (moment == Moment::IN_TRIM) {
+        bool locked = harness.run_until([&] { return top.locked != 0; }, LOCK_LIMIT);
+        misses.expect(locked, "no lock before the outage");
+        if (!locked) return;
+        harness.run_cycles(INTO_TRIM);
+        misses.expect(!top.clk_ready, "trim over before the outage");
+    } else {
+        bool ready = harness.run_until([&] { return top.clk_ready != 0; }, LOCK_LIMIT);
+        misses.expect(ready, "clk_ready not reached before the outage");
+        if (!ready) return;
+        harness.run_cycles(50);
+    }
+
+    top.disturbed = 1;
+    top.ref_stop_high = stopped_high;
+    top.ref_enable = 0;
+    harness.run_time(OUTAGE_S);
+    top.ref_enable = 1;
+    harness.run_cycles(2);
+
+    uint16_t status = wait_ready(harness, RETURN_LIMIT);
+    misses.expect(status & ST_CLK_READY, "clock not ready within " + std::to_string(RETURN_LIMIT)
+                                             + " cycles of the return, STATUS " + hex(status));
+    misses.expect(!(status & ST_BAND_FAIL), "band_fail after the outage, STATUS " + hex(status));
+    misses.expect(!(status & ST_LOCK_FAIL), "lock_fail after the outage, STATUS " + hex(status));
+    misses.expect(status & ST_REF_LOST, "ref_lost not held after the return, STATUS " + hex(status));
+    if (status & ST_CLK_READY) top.disturbed = 0;
+
+    harness.write(REG_CTRL, CTRL_RUN | CTRL_CLEAR_STATUS);
+    status = harness.read(REG_STATUS);
+    misses.expect(!(status & ST_REF_LOST), "ref_lost not cleared by clear_status, STATUS " + hex(status));
+}
+
+// A ratio written while locked is held back until a software start, through
+// an automatic restart too; RATIO reads the ratio in use.
+void ratio_while_locked(Harness& harness, Misses& misses)
+{
+    auto& top = harness.top();
+    LockResult lock = lock_from_reset(harness, 16, LOCK_LIMIT);
+    misses.expect(lock.ready, "clk_ready not reached at N = 16");
+    if (!lock.ready) return;
+
+    harness.write(REG_RATIO, 8);
+    uint16_t ratio = harness.read(REG_RATIO);
+    misses.expect(ratio == 16, "RATIO reads " + std::to_string(ratio) + " while 16 is in use");
+    harness.run_cycles(50);
+    misses.expect(top.ratio == 16 && top.clk_ready, "divider or lock changed by the write");
+
+    // A ring 40 % fast is beyond the band's reach, so the loop restarts
+    // from the band search by itself.
+    bool held = true;
+    int releases = top.ring_releases;
+    top.ring_scale = 1.4;
+    top.disturbed = 1;
+    bool restarted = harness.run_until(
+        [&] {
+            held = held && top.ratio == 16;
+            return top.ring_releases > releases;
+        },
+        RESTART_WAIT);
+    misses.expect(restarted, "no automatic restart within " + std::to_string(RESTART_WAIT) + " cycles");
+    if (!restarted) return;
+    bool ready = harness.run_until(
+        [&] {
+            held = held && top.ratio == 16;
+            return top.clk_ready != 0;
+        },
+        RETURN_LIMIT);
+    misses.expect(ready, "clk_ready not reached after the automatic restart");
+    misses.expect(held, "divider left 16 before a software start");
+    ratio = harness.read(REG_RATIO);
+    misses.expect(ratio == 16, "RATIO reads " + std::to_string(ratio) + " after the automatic restart");
+
+    // the software start takes the new ratio
+    top.ring_scale = 1.0;
+    harness.write(REG_CTRL, CTRL_RUN | CTRL_RESTART);
+    ready = harness.run_until([&] { return top.clk_ready != 0 && top.ratio == 8; }, RETURN_LIMIT);
+    misses.expect(ready && top.ratio == 8, "N = 8 not taken and ready after the software start, divider at "
+                                               + std::to_string(top.ratio));
+    ratio = harness.read(REG_RATIO);
+    misses.expect(ratio == 8, "RATIO reads " + std::to_string(ratio) + " after the software start");
+}
+
+// One reference edge withheld in lock: the miss flag holds the pump off, so
+// lock holds and vctrl barely moves.
+void withheld_edge(Harness& harness, Misses& misses)
+{
+    auto& top = harness.top();
+    LockResult lock = lock_from_reset(harness, 16, LOCK_LIMIT);
+    misses.expect(lock.ready, "clk_ready not reached before the withheld edge");
+    if (!lock.ready) return;
+    harness.run_cycles(50);
+    misses.expect(top.miss_arm, "miss_arm low in lock");
+
+    double before = mean_vctrl(harness);
+    harness.run_cycles(1);
+    top.ref_stop_high = 0;
+    top.ref_enable = 0;
+    harness.run_time(harness.ref_period());
+    top.ref_enable = 1;
+    double after = mean_vctrl(harness);
+
+    char text[96];
+    std::snprintf(text, sizeof text, "vctrl moved %.1f mV over the period after the withheld edge",
+                  (after - before) * 1e3);
+    misses.expect(std::fabs(after - before) <= MISS_DROP_MAX, text);
+
+    bool kept = true;
+    harness.run_until(
+        [&] {
+            kept = kept && top.locked;
+            return false;
+        },
+        100);
+    misses.expect(kept, "locked fell after the withheld edge");
+    uint16_t status = harness.read(REG_STATUS);
+    misses.expect((status & ST_LOCKED) && !(status & ST_LOL), "lock lost after the withheld edge, STATUS " + hex(status));
+}
+
 struct Case {
     std::string name;
     std::function<void(Harness&, Misses&)> body;
@@ -261,7 +431,7 @@ struct Case {
 
 int logic_bench()
 {
-    const std::vector<Case> cases = {
+    std::vector<Case> cases = {
         {"ready_n8",            [](Harness& h, Misses& m) { ready_at(h, m, 8); }},
         {"ready_n9",            [](Harness& h, Misses& m) { ready_at(h, m, 9); }},
         {"ready_n10",           [](Harness& h, Misses& m) { ready_at(h, m, 10); }},
@@ -280,7 +450,26 @@ int logic_bench()
         {"duty_fail",           duty_out_of_range},
         {"fixed_wrong_band",    fixed_wrong_band},
         {"status_after_outage", status_after_outage},
+        {"ratio_while_locked",  ratio_while_locked},
+        {"withheld_edge",       withheld_edge},
     };
+
+    // outages at set cycles from the start, in the trim and in lock
+    const std::vector<long> starts = {45, 100, 200, 350, 500};
+    for (int ratio : {8, 16}) {
+        for (bool high : {false, true}) {
+            std::string tail = std::string("_") + (high ? "high" : "low");
+            std::string head = "outage_n" + std::to_string(ratio) + "_";
+            for (long start : starts)
+                cases.push_back({head + "c" + std::to_string(start) + tail, [=](Harness& h, Misses& m) {
+                                     outage(h, m, ratio, Moment::AT_CYCLE, start, high);
+                                 }});
+            cases.push_back({head + "trim" + tail,
+                             [=](Harness& h, Misses& m) { outage(h, m, ratio, Moment::IN_TRIM, 0, high); }});
+            cases.push_back({head + "locked" + tail,
+                             [=](Harness& h, Misses& m) { outage(h, m, ratio, Moment::LOCKED, 0, high); }});
+        }
+    }
 
     std::vector<std::string> failed;
     for (const auto& entry : cases) {
@@ -297,7 +486,8 @@ int logic_bench()
         misses.expect(checks == 0, std::to_string(checks) + " model checks failed");
 
         double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
-        std::printf("case %-20s %s  (%.1f s)\n", entry.name.c_str(), misses.list.empty() ? "pass" : "FAIL", seconds);
+        std::printf("case %-22s %s  (%.1f s)\n", entry.name.c_str(), misses.list.empty() ? "pass" : "FAIL", seconds);
+        std::fflush(stdout);
         if (misses.list.empty()) continue;
 
         std::string line = entry.name + ":";
@@ -306,6 +496,7 @@ int logic_bench()
         failed.push_back(line);
     }
 
+    std::printf("cases = %zu\n", cases.size());
     std::printf("failures = %zu\n", failed.size());
     for (const auto& line : failed) std::printf("failed %s\n", line.c_str());
     return static_cast<int>(failed.size());
