@@ -964,6 +964,7 @@ def bench_model(runner, vdd, corner):
     # model scenarios
     figures = {}
     model_figures(runner, params_path, figures)
+    figures["model_kvco_diff_max_pct"] = model_kvco_difference(runner, params_path, params, table, codes)
     show(figures)
 
     # the logic bench's cases on the same parameters
@@ -986,6 +987,22 @@ def model_figures(runner, params_path, figures):
         figures[f"lol_{'plus' if sign > 0 else 'minus'}_cycles"] = flags[-1]
     figures.update({"lock_time_max_us": max(lock_times), "lock_report_max_cycles": max(reports),
                     "lol_flag_max_cycles": max(flags)})
+
+
+def model_kvco_difference(runner, params_path, params, table, codes):
+    """Largest difference (%) between the ring block's slope and the loop
+    analysis's at each ratio's lock point."""
+    worst = 0.0
+    for ratio in la.RATIOS:
+        band, _, vctrl, kvco, _, _ = lock_setup(params, table, codes, ratio)
+        run_model(runner, [f"+params={params_path}", "+scenario=tuning", f"+band={band}", f"+vctrl={vctrl:.6f}"],
+                  f"model_tuning_N{ratio}")
+        text = (runner.folder / f"model_tuning_N{ratio}.log").read_text()
+        match = re.search(r"(?m)^tuning \d+ \S+ (\S+) (\S+)$", text)
+        if not match:
+            raise BenchError(f"the model printed no tuning line; see model_tuning_N{ratio}.log")
+        worst = max(worst, 100 * abs(float(match[2]) / kvco - 1))
+    return worst
 
 
 def logic_cases(runner, params_path):

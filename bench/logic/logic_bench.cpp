@@ -351,11 +351,12 @@ void ratio_while_locked(Harness& harness, Misses& misses)
     harness.run_cycles(50);
     misses.expect(top.ratio == 16 && top.clk_ready, "divider or lock changed by the write");
 
-    // A ring 40 % fast is beyond the band's reach, so the loop restarts
-    // from the band search by itself.
+    // The ring slowed to a fifth cannot reach the target at any vctrl, so
+    // the loop restarts from the band search by itself. The ring is set
+    // right again once it has been released.
     bool held = true;
     int releases = top.ring_releases;
-    top.ring_scale = 1.4;
+    top.ring_scale = 0.2;
     top.disturbed = 1;
     bool restarted = harness.run_until(
         [&] {
@@ -365,6 +366,7 @@ void ratio_while_locked(Harness& harness, Misses& misses)
         RESTART_WAIT);
     misses.expect(restarted, "no automatic restart within " + std::to_string(RESTART_WAIT) + " cycles");
     if (!restarted) return;
+    top.ring_scale = 1.0;
     bool ready = harness.run_until(
         [&] {
             held = held && top.ratio == 16;
@@ -377,7 +379,6 @@ void ratio_while_locked(Harness& harness, Misses& misses)
     misses.expect(ratio == 16, "RATIO reads " + std::to_string(ratio) + " after the automatic restart");
 
     // the software start takes the new ratio
-    top.ring_scale = 1.0;
     harness.write(REG_CTRL, CTRL_RUN | CTRL_RESTART);
     ready = harness.run_until([&] { return top.clk_ready != 0 && top.ratio == 8; }, RETURN_LIMIT);
     misses.expect(ready && top.ratio == 8, "N = 8 not taken and ready after the software start, divider at "
@@ -469,6 +470,17 @@ int logic_bench()
             cases.push_back({head + "locked" + tail,
                              [=](Harness& h, Misses& m) { outage(h, m, ratio, Moment::LOCKED, 0, high); }});
         }
+    }
+
+    // +case=NAME runs one case alone
+    std::string only = Verilated::commandArgsPlusMatch("case=");
+    if (!only.empty()) {
+        only = only.substr(only.find('=') + 1);
+        std::vector<Case> chosen;
+        for (const auto& entry : cases)
+            if (entry.name == only) chosen.push_back(entry);
+        if (chosen.empty()) throw RunError("no case " + only);
+        cases = chosen;
     }
 
     std::vector<std::string> failed;

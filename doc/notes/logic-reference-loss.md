@@ -4,7 +4,7 @@
 
 miss_arm first followed locked. The reference-loss clear drops locked about four fb edges into an outage, so the detector's missing-reference flag was disarmed while dn stayed high, and the pump would have pulled vctrl down for the rest of the outage (sequence testbench, bench/reset/run_sequence.sh).
 
-The reference monitor first compared a reference toggle sampled on fb. The logic bench raised ref_lost with the reference running in cases ready_n8, ready_n15 and ready_n16 (`sh bench/logic/run_logic.sh`, model with tests/cases/model_params_tt.txt).
+The reference monitor first compared a reference toggle sampled on fb. The logic bench raised ref_lost with the reference running in cases ready_n8, ready_n15 and ready_n16 (logic scenario of the model, on the parameter file then typed from the tt schematic figures).
 
 ## 2. Causes
 

@@ -62,7 +62,9 @@ The binary takes `+params=FILE`, `+scenario=NAME` and the arguments below, print
 | lock | ratio | lock_time_us (rst_n release to clk_ready), lock_report_cycles, band, icp, trim, vctrl_v, status |
 | lol | ratio, sign | lol_cycles from a 1 % step of the ring frequency to the fall of the lock flag, status |
 | step | ratio, band, icp, step_ps, cycles, out | settled and final errors, with `cycle error_ps` written to FILE for each reference cycle of the loop closed on the forced codes |
-| logic | none | the logic bench (section 7) |
+| logic | case (optional) | the logic bench (section 7), or the one case named |
+| tuning | band, vctrl (a list) | the ring block's frequency and its slope from 1 mV either side at each voltage |
+| duty | trim, duty_error | the duty and the detector's decision |
 
 In the lock scenario the ratio is written to RATIO and a restart to CTRL four cycles after rst_n rises, as software would, and lock_report_cycles counts from the first cycle of the unbroken run of cycles inside the window to the cycle in which the lock flag rises. The lock bound is 4000 cycles.
 
@@ -70,7 +72,7 @@ In the step scenario the logic is held in reset and the codes are forced. The fi
 
 ## 6. Results at tt
 
-The figures below come from the model with tests/cases/model_params_tt.txt, which was typed from the tt schematic figures, and the logic with the pump table generated from the ring bench at tt (code 6 for bands 3, 5 and 10).
+The figures below come from the model with a parameter file typed from the tt schematic figures of that time, since removed, and the logic with the pump table generated from the ring bench at tt (code 6 for bands 3, 5 and 10).
 
 | Run | Figure |
 |---|---|
@@ -90,7 +92,7 @@ The error crosses zero between cycles 7 and 8 and undershoots by 11 % (-110.1 ps
 
 ## 7. Logic bench
 
-The logic bench (bench/logic/logic_bench.cpp, `+scenario=logic`) runs every case on a new model, drives the register bus as software does, and counts a case as failed when any of its expectations or any model check fails. It prints one line for each case, then `failures = N` and one line for each failed case with its reasons. The runner bench/logic/run_logic.sh builds the model and runs the bench with tests/cases/model_params_tt.txt.
+The logic bench (bench/logic/logic_bench.cpp, `+scenario=logic`) runs every case on a new model, drives the register bus as software does, and counts a case as failed when any of its expectations or any model check fails. It prints one line for each case, then `cases = N`, `failures = N` and one line for each failed case with its reasons. It first ran from a parameter file typed from the tt schematic figures. It now runs inside the model bench at every corner, on the file that the bench has just measured, and the bench prints `logic_failures` and one 0/1 figure for each case.
 
 | Case | Stimulus | Expected |
 |---|---|---|
@@ -104,7 +106,7 @@ The logic bench (bench/logic/logic_bench.cpp, `+scenario=logic`) runs every case
 | fixed_wrong_band | BAND 15 with auto_band 0 | lock_fail, no lock, busy low, one release and no restart over 1000 cycles |
 | status_after_outage | reference stopped 2 us from lock | ten STATUS reads after the return show no lock and show ref_lost |
 
-The bench run of `sh bench/logic/run_logic.sh` gives `failures = 3` (model). The cases ready_n8, ready_n15 and ready_n16 fail because STATUS reads 0x0211, with ref_lost set although the reference never stopped. Every other case passes, and no model check fails.
+The first run of the logic scenario on the typed file gave `failures = 3` (model). The cases ready_n8, ready_n15 and ready_n16 fail because STATUS reads 0x0211, with ref_lost set although the reference never stopped. Every other case passes, and no model check fails.
 
 ## 8. Run times
 
