@@ -320,6 +320,7 @@ void outage(Harness& harness, Misses& misses, int ratio, Moment moment, long sta
     top.ref_stop_high = stopped_high;
     top.ref_enable = 0;
     harness.run_time(OUTAGE_S);
+    misses.expect(!top.pump_en, "pump still enabled at the end of the outage");
     top.ref_enable = 1;
     harness.run_cycles(2);
 
