@@ -235,9 +235,12 @@ void bad_ratio(Harness& harness, Misses& misses)
 
 void duty_out_of_range(Harness& harness, Misses& misses)
 {
-    // 7 % above 50 is beyond the 5.6 % the trim reaches down at 800 MHz
+    // 2 % beyond what code 0 reaches down from the detector's flip at 800 MHz,
+    // from the parameters of the run
+    const auto& params = model_params();
     auto& top = harness.top();
-    top.duty_error = 7.0;
+    top.duty_error = 50.0 - params.get("dcd_offset") - params.get("duty_untrimmed")
+                   + 16.0 * params.get("trim_step") + 2.0;
     harness.reset();
     harness.run_cycles(4);
 
