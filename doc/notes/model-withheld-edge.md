@@ -6,7 +6,7 @@ The logic case withheld_edge (one reference edge withheld in lock at N = 16, mis
 
 ## 2. Cause
 
-The pump runs on dn from its rise until the miss flag is set t_miss later, so the loop takes a charge of Idn t_miss of the wrong kind for a missing edge. Its pulse through the filter resistor moves the next fb edge by about Kvco Idn R t_miss VCO periods. At ff_cold (band 3, code 6, 22.6 uA, 15.1 kohm, 782 MHz/V) that shift is the largest and the window the narrowest of the three corners, which is the trap of the design review, Q1.
+The pump runs on dn from its rise until the miss flag is set t_miss later, so a missing edge leaves a charge of Idn t_miss that no phase error called for. Its pulse through the filter resistor moves the next fb edge by about Kvco Idn R t_miss VCO periods. At ff_cold (band 3, code 6, 22.6 uA, 15.1 kohm, 782 MHz/V) that shift is the largest and the window the narrowest of the three corners, which is the trap of the design review, Q1.
 
 ## 3. Fix
 
