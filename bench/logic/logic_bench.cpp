@@ -132,7 +132,7 @@ void ready_at(Harness& harness, Misses& misses, int ratio)
 
 void no_band(Harness& harness, Misses& misses)
 {
-    // A ring at half its schematic speed leaves 800 MHz 18 % above band 0.
+    // A ring at half its speed leaves 800 MHz above band 0 at mid-window.
     auto& top = harness.top();
     top.ring_scale = 0.5;
     harness.reset();
@@ -253,7 +253,7 @@ void duty_out_of_range(Harness& harness, Misses& misses)
 
 void fixed_wrong_band(Harness& harness, Misses& misses)
 {
-    // band 15 tops out near 400 MHz, half the target at N = 16
+    // band 15, the slowest, runs below 800 MHz at the top of the window
     auto& top = harness.top();
     harness.reset();
     harness.run_cycles(4);
