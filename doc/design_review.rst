@@ -261,3 +261,63 @@ The plan's changes for the drawn ring, its extraction and the jitter estimate we
      - An ideal reference edge would understate the receiver's share.
      - The receiver is driven through 50 ohm with a 200 ps edge, as in the benches. The reference source's own phase noise is left out, and the budget says so.
      - Bench model at tt, jitter_reference_ps.
+
+6. Review of the drawn ring, the logic and the model
+====================================================
+
+The landing of the logic, the model, the loop at every corner and the drawn ring was read again as netlists and waveforms, which gave E1 to E12, and a fresh reading of the plan changed for them gave Q1 to Q5. The rows below are those built here. E3, the circuit half of E6, E7, E8, E11 and E12 belong to later parts: the ring with resistance stands in signoff/pending (ring_gate_resistance), and the duty bench (duty_bench) carries the detector's path offset. Figures marked schematic come from the blocks' schematics with the extracted ring where the ring enters, and figures marked model from the model on the parameters that the model bench measured at the corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 25 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - E1
+     - serious
+     - The missing-reference flag was held clear by the level of ref_clk. A reference that stopped high left dn set by the next fb edge for good: in the missref bench at tt with the old detector, vctrl fell 209.3 mV over the next period and miss stayed low (schematic).
+     - The flag is cleared only by a pulse made from each rising edge of ref_clk, and its flip-flop gets no clock while it is set, so the cut dn pulse cannot clear it. The model's reference source stops high as well as low.
+     - missref bench at every corner, reference stopped high and stopped low, rows missing_reference_drop and missing_reference_flag. The model's outage cases, each with the reference held high and held low.
+   * - E2
+     - serious
+     - While armed, the check folded the detector. With fb 1.5, 3 and 8 ns ahead of the reference, the late reference edge opened an up pulse of most of a period, and the net charge over two periods was +758, +691 and +475 fC at tt (old detector, schematic), the wrong sign.
+     - The divider has a new output fb_mid, high from its mid-count until just after the next fb edge. While the flag is set the detector is held in reset when fb_mid is low, so a reference edge in the first half of the period only clears the flag, and one in the second half sets up as usual. The detector saturates with the right sign. The model's detector follows the same rule with the measured t_miss and t_miss_dn.
+     - Row missref_wrong_sign (fb 0.5, 1, 1.5, 3 and 8 ns ahead and 1.5 ns behind) at every corner. Row divider_mid_count (fb_mid between 40 and 60 % of the period at every ratio).
+   * - Q1
+     - serious
+     - Holding the up side in reset until the next fb edge drops the reference edge that follows a single missing edge, because the cut dn pulse delays the next fb edge by about 0.2 ns, and the misses then chain until lock falls.
+     - fb_mid falls only just after the fb edge, so a reference edge 0.2 ns ahead of fb counts as the second half and sets up.
+     - missref case of one withheld edge followed by fb 0.2 ns late (counted in missref_wrong_sign). Logic case withheld_edge in bench model at every corner (no loss of lock).
+   * - Q4
+     - moderate
+     - Outside lock miss_arm is low, so a reference lost while the loop relocks drained vctrl. In the sequence testbench pump_en stayed high for all 100 fb edges of a 2 us outage in lock detection, the trim, in lock and while relocking.
+     - pump_en is the sequencer's enable and not the fb-domain loss flag, which now counts both reference edges and rises on the fourth fb edge with no reference edge.
+     - Row logic_sequence (pump_en low by the fifth fb edge of every outage, reference stopped high and low, in every state). Logic outage cases in bench model.
+   * - E4
+     - serious
+     - The logic bench ran around the model from a parameter file typed for the old schematic ring, and on the model bench's own tt file the same binary failed 9 of 18 cases.
+     - The logic bench's cases run inside bench model at every corner on the parameters that it has just measured. The typed file, its runner and the bench of its own are removed. Cases that fail stay in as listed misses.
+     - Row logic_bench (model.logic_failures) at tt, ss_hot and ff_cold. It stands in signoff/pending while the circuit half of E6 is open.
+   * - E5
+     - serious
+     - A 2 us outage during the band search, 100 cycles after start at N = 16, ended in a false band_fail (STATUS 0x0014, busy 0, no ready), because the search's timer stopped with the reference while the fb count ran on.
+     - A reference loss seen while busy (hold to trim) restarts the run from the hold once the reference returns. That restart keeps the ratio and modes in use and counts neither as a lock restart nor as band_fail, and ref_lost stays set until clear_status.
+     - Row logic_sequence (outages of 150 ns, 2 us and 20 us in every busy state, four in one search). Logic cases outage_nN_cS_L in bench model (N = 8 and 16, 45 to 500 cycles after start, in the trim and in lock, reference held high and low).
+   * - E6 (model)
+     - serious
+     - The model flipped the duty detector at 50 + dcd_offset where the circuit flips at 50 - dcd_offset.
+     - Sign mended, and the offset is the mean of the detector's two chopper states, each measured on its own chain. The circuit's path offset is left to the duty bench.
+     - tests/test_model_blocks.py, with offsets of both signs on clocks of known duty. Logic cases ready_n8 to ready_n16, which miss at ss_hot (duty after trim 51.4 to 51.7 %, model) until the circuit half is mended.
+   * - E9
+     - moderate
+     - RATIO read back the value written. Writing 8 while locked at 16 left the divider at 16 and read 8, and the next automatic restart moved the output to 400 MHz.
+     - RATIO reads the ratio in use. A written ratio, auto_band and auto_duty are taken only at a software start, and automatic restarts keep those in use.
+     - Row logic_sequence, and logic case ratio_while_locked in bench model at every corner.
+   * - E10
+     - moderate
+     - The model ring interpolated its band table linearly while the margin rows used spline slopes, so the model's Kvco differed by -7.2 to +7.8 %.
+     - The model ring evaluates the natural cubic spline of the loop analysis, with second derivatives computed once from the table.
+     - tests/test_model_blocks.py on a typed table, and model_kvco_diff_max_pct in bench model (0.0004 % at tt).
