@@ -93,7 +93,7 @@ Every figure in the table comes from one whole `signoff run signoff/argyle.toml`
 
 ## 4. Detector, pump and filter
 
-The reference receiver (refrx) is two CMOS inverters behind the 50 ohm source, with a delay of 102 ps rising and 114 ps falling and 4.2 uW at tt into the detector's input (`signoff sim bench/figures.toml refrx --corner tt`, schematic). The detector (pfd) stores each edge in a single-phase dynamic state stage of 2 to 8 um devices behind mid-threshold input inverters, and resets both through an o21ai_2, two inv_1 and an inv_4. Kit flip-flops were tried first and dropped, because the timing mismatch of their small internal devices set most of the phase-error spread (doc/notes/pfd-timing-mismatch.md). Once miss_arm is high, a flip-flop clocked a clkdlybuf4s50 delay after dn rises raises miss if dn is still high, which clears dn and gates the pump off until the next reference edge.
+The reference receiver (refrx) is two CMOS inverters behind the 50 ohm source, with a delay of 102 ps rising and 114 ps falling and 4.2 uW at tt into the detector's input (`signoff sim bench/figures.toml refrx --corner tt`, schematic). The detector (pfd) stores each edge in a single-phase dynamic state stage of 2 to 8 um devices behind mid-threshold input inverters, and resets both through an o21ai_2, two inv_1 and an inv_4. Kit flip-flops were tried first and dropped, because the timing mismatch of their small internal devices set most of the phase-error spread (doc/notes/pfd-timing-mismatch.md). Once miss_arm is high, a flip-flop clocked a clkdlybuf4s50 delay after dn rises raises miss if dn is still high. miss gates the pump off and resets dn, and while miss is set and the divider's fb_mid is low the detector is held in reset, so a reference edge in the first half of the fb period only clears the flag, and one in the second half sets up as usual. A pulse from each rising edge of ref_clk clears miss, never the level of ref_clk, so a reference stopped high is caught like one stopped low, and the flip-flop gets no clock while miss is set (doc/notes/pfd-missing-edge-rule.md).
 
 The pump (cp) steers cascoded mirrors of a unit current of vdd/6 over a 28 kohm res_high_po_1p41, the filter's resistor type, so Icp R holds over the resistor corner and Icp follows the supply. The 5-bit code (icp0 to icp4) gives Icp = 2.5 uA x (code + 1), from 2.5 to 80 uA. Every mirror device is one 2.5 uA unit (PMOS W = 32 um, L = 2 um, NMOS W = 12 um, L = 2 um). Each code bit switches 1, 2, 4, 8 or 16 units, and one unit is always on. The PMOS reference holds 4 units and the NMOS reference 16, and each reference carries an always-on copy of the code switch so that both sides of every mirror see the same switch drop. The NMOS cascode gate offset (XRCN) was lengthened from 8.25 to 10.25 um to give the NMOS mirrors drain headroom at ss_hot. The output cascodes are sized for the references' current density at code 7, so at code 31 the PMOS cascode leaves saturation at vctrl = 1.25 V and the mismatch reaches 5.7 % at ss_hot (scratch operating-point deck, schematic, nominal). The pump table uses codes 6 to 8.
 
@@ -121,6 +121,8 @@ The leak bench holds vctrl at 0.45, 0.85 and 1.25 V with the pump idle, enabled 
 | 125 C | 0.103 | 0.103 |
 
 The former transmission gate passed 1185 nA at vctrl = 0.45 V and 555 nA at 0.85 V at ff, 125 C and 1.71 V in the same bench (schematic).
+
+The filter bench (`signoff sim signoff/argyle.toml lpf --corner C`, schematic) drives vctrl with an AC current, the idle pump and the ring bias on the node, and gives the filter's phase lead over an integrator at the plan's f_c of 2 MHz, which the phase-margin sum needs to be at least 68 degrees (55 for the margin, 7.2 for the sampling delay and 6 for the bias): 73.2 degrees at tt, 72.9 at ss_hot and 72.1 at ff_cold, with a zero of 331, 246 and 448 kHz.
 
 The lock window sampler (lockwin) clocks a copy of the detector stage on up and on dn, delays it through kit delay cells, and samples the other pulse to give early and late. Its nets carry estimated wire loads of 1 to 5 fF. The filter (lpf) is 18.0 kohm of res_high_po_1p41 in series with 28 pF of cap_mim_m3_1, and 0.52 pF of MIM with 25 fF of estimated wiring on vctrl.
 
@@ -298,9 +300,9 @@ Magic writes each finger and each MIM unit as its own instance. `make extracted`
 
 ## 6. Divider
 
-The divider is a TSPC 2/3 prescaler clocked by vco_div, followed by a 3-bit down counter of kit cells that runs at half the clock or less, and a TSPC retiming flop on vco_div. N = 2P + S, where P = ratio[3:1] (000 counts as 8) and S = ratio0, so ratio4 is not needed inside the cell. The fb pulse is one VCO period wide and its rising edge follows a vco_div edge by a fixed delay. The divider has no reset and falls into its counting cycle from any power-up state.
+The divider is a TSPC 2/3 prescaler clocked by vco_div, followed by a 3-bit down counter of kit cells that runs at half the clock or less, and a TSPC retiming flop on vco_div. N = 2P + S, where P = ratio[3:1] (000 counts as 8) and S = ratio0, and ratio4 selects the half-count point for N = 16. The output fb_mid, to the detector, is set by a flop on the counter clock at the count nearest half the period (count 3, 4 or 5 by ratio) and cleared at the reload, gated with fbb so that it falls one gate delay after the next fb edge. A reference edge just ahead of fb therefore still falls in the second half. The fb pulse is one VCO period wide and its rising edge follows a vco_div edge by a fixed delay. The divider has no reset and falls into its counting cycle from any power-up state.
 
-The bench divider (`signoff sim signoff/argyle.toml divider --corner C`, schematic) clocks the cell at 880 MHz through two kit inverters and counts 4 output periods at every ratio from 8 to 16, from the first fb edge after 4 ns.
+The bench divider (`signoff sim signoff/argyle.toml divider --corner C`, schematic) clocks the cell at 880 MHz through two kit inverters and counts 4 output periods at every ratio from 8 to 16, from the first fb edge after 4 ns. It also counts the ratios whose fb_mid does not rise at 40 to 60 % of the period or does not fall within a quarter period after the next fb edge (mid_errors, row divider_mid_count). fb_mid rises at 43.9 to 58.1 % at tt, 43.5 to 59.4 % at ss_hot and 42.1 to 57.5 % at ff_cold over the ratios, the latest at N = 11.
 
 | Corner | count_errors | fb delay (ps) | Power at N = 16, 880 MHz (mW) |
 |---|---|---|---|
@@ -433,20 +435,20 @@ Each block follows the relation below.
 
 | Block | Module | Relation |
 |---|---|---|
-| reference | model_refsrc | rising edges at k / f_ref, moved by a phase step and dropped while the reference is missing |
+| reference | model_refsrc | edges on the grid k / f_ref, moved by a phase step; stopped low, it drops rising edges and stays low after its next fall, and stopped high, it drops falling edges and stays high after its next rise |
 | receiver | model_refrx | ref_clk is the reference delayed by t_refrx |
 | detector | model_pfd | up rises on ref_clk and dn on fb, both clear t_rst after the later edge |
-| missing reference | model_pfd | with miss_arm high, dn still high 1.75 t_rst after its rise sets miss, which ends the pulse at 4.1 t_rst and holds the pump off until the next reference edge |
+| missing reference | model_pfd | with miss_arm high, dn still high t_miss after its rise sets miss, and dn ends t_miss_dn after its rise; the pump is off while miss is set; a reference edge clears miss, and sets up too only while fb_mid is high; with miss_arm low miss is held clear |
 | lock window | model_lockwin | late or early when up or dn is still high t_rst + w after its rise |
 | pump | model_cp | mean current over the step, (Iup(code) t_up - Idn(code) t_dn) / h |
 | filter | model_lpf | R, C1 and C2 with a trapezoidal step, both nodes held inside 0 V and vdd |
 | bias | model_vbias | one or two real poles from vctrl to the ring's control |
-| ring | model_ring | f = F(band, v) from the band table, or split_ratio times that in the split mode |
+| ring | model_ring | f = F(band, v), the natural cubic spline through the band table that the loop analysis uses, or split_ratio times that in the split mode |
 | mode check | model_modechk | mode_ok = primary mode |
-| divider | model_div | N = 2P + S as in the cell, fb rises t_div after every Nth ring edge |
-| duty path | model_duty | duty = duty_untrimmed + (code - 16) x step, with trim_step or trim_step_low by trim5, and dcd_out from duty against 50 % + dcd_offset |
+| divider | model_div | N = 2P + S as in the cell, fb rises t_div after every Nth ring edge, and fb_mid rises t_div after the (N/2)th ring edge and falls with fb |
+| duty path | model_duty | duty = duty_untrimmed + (code - 16) x step, with trim_step or trim_step_low by trim5, and dcd_out high when duty + dcd_offset is above 50 %, so the detector flips at 50 % - dcd_offset as the circuit does |
 
-The ring starts in its primary mode only when it is released from the held snapshot. Any other start, or a start with the split mode forced, runs in the split mode with mode_ok low. Below the lowest control voltage of the table F follows the end segment down to a quarter of the band's lowest entry, which stands for the bias floor.
+The ring starts in its primary mode only when it is released from the held snapshot. Any other start, or a start with the split mode forced, runs in the split mode with mode_ok low. Outside the table F goes on straight with the spline's end slope, below the window down to a quarter of the band's lowest entry, which stands for the bias floor. Above the window no curve is measured, so the model ring keeps rising there, where the circuit's bias chain saturates.
 
 ### 9.2 Time step and checks
 
@@ -456,11 +458,13 @@ Time advances in fixed steps of 5 ps, and every edge between blocks carries its 
 |---|---|
 | mode | a ring release starts the primary mode unless the split mode is forced, a forced split mode sees no release after the fourth, and the pump is never enabled on a ring in the split mode |
 | lock | while the logic's lock flag is set and no disturbance is applied, every cycle's phase error lies within the window w |
+
+In the logic bench a failed check counts as a miss of the case that ran.
 | release | ring_rst never falls while vctrl is outside 0.45 to 1.25 V |
 
 ### 9.3 Parameters
 
-Every name in the parameter file is required. The model bench (`signoff sim signoff/argyle.toml model --corner C`) measures each parameter on the schematic at the corner under test, as listed below, and writes the file that its own model runs read. The logic bench reads tests/cases/model_params_tt.txt, which was typed from tt schematic figures.
+Every name in the parameter file is required. The model bench (`signoff sim signoff/argyle.toml model --corner C`) measures each parameter on the schematic at the corner under test, as listed below, and writes the file that its own model runs read. The logic bench reads the same file inside the model bench.
 
 | Parameter | Measured on | Method |
 |---|---|---|
@@ -471,7 +475,8 @@ Every name in the parameter file is required. The model bench (`signoff sim sign
 | vc_preset | cp with the preset on, lpf and vbias | operating point |
 | t_rst, t_window, t_refrx | refrx from 50 ohm, pfd and lockwin | reset pulse of coincident edges, early and late thresholds over offsets of 60 to 450 ps, receiver delay |
 | t_div | div at 800 MHz, N = 8 | delay from vco_div to fb |
-| duty_untrimmed, trim_step, trim_step_low, dcd_offset | restore, obuf into 200 fF, and dcd | duty at codes 0, 16 and 31 at 800 MHz and codes 0 and 31 at 400 MHz with trim5 high, and the sensed duty of dcd |
+| t_miss, t_miss_dn | refrx, pfd and lockwin with miss_arm high, one reference edge withheld, fb_mid from an ideal source | delay from dn's rise to the miss flag, and to the end of the cut dn pulse |
+| duty_untrimmed, trim_step, trim_step_low, dcd_offset | restore, obuf into 200 fF, and dcd | duty at codes 0, 16 and 31 at 800 MHz and codes 0 and 31 at 400 MHz with trim5 high, and the sensed minus the real duty of one detector in each chopper state, each on a chain of its own, averaged (dcd_offset) |
 | split_ratio | not measured | 1.4, the plan's estimate of the split mode |
 
 ### 9.4 Model bench
@@ -508,7 +513,7 @@ The model bench computes the sampled-loop gain and margin at every ratio from 8 
 
 ### 9.5 Logic bench
 
-The logic bench (bench/logic/logic_bench.cpp, run by `sh bench/logic/run_logic.sh` and by `signoff sim signoff/argyle.toml logic`) closes the logic around the model with tests/cases/model_params_tt.txt. It runs every case on a new model, drives the register bus as software does, and counts a case as failed when any expectation or any model check fails. The cases are listed below.
+The logic bench (bench/logic/logic_bench.cpp, `+scenario=logic`) closes the logic around the model inside the model bench, at every corner, on the parameters just measured there, and prints logic_failures and a 0 or 1 for each case (row logic_bench). It runs every case on a new model, drives the register bus as software does, and counts a case as failed when any expectation or any model check fails. The cases are listed below.
 
 | Case | Stimulus | Expected |
 |---|---|---|
@@ -518,11 +523,16 @@ The logic bench (bench/logic/logic_bench.cpp, run by `sh bench/logic/run_logic.s
 | ref_outage | reference stopped 5 us from lock | relock within 240 cycles without a ring restart, ref_lost set until clear_status |
 | frequency_step_up, frequency_step_down | 1 % ring frequency step from lock | lock flag falls within 8 cycles, lol set |
 | bad_ratio | RATIO written with 17 | RATIO keeps 16, bad_ratio set, the divider keeps 16 after a restart |
-| duty_fail | duty 7 % above its typed value | duty_fail, still locked, trim code 0 |
+| duty_fail | duty set 2 % beyond what code 0 reaches from 50 % - dcd_offset | duty_fail, still locked, trim code 0 |
 | fixed_wrong_band | BAND 15 with auto_band 0 | lock_fail, no lock, one release and no restart |
 | status_after_outage | reference stopped 2 us from lock | STATUS reads after the return show no lock and show ref_lost |
+| outage_nN_cS_L (N = 8, 16; S = 45, 100, 200, 350, 500 cycles after the software start; L = low, high) | reference stopped for 2 us at level L | pump_en low at the end of the outage, clk_ready within 2000 cycles of the return, no band_fail or lock_fail, ref_lost read as 1 and then 0 after clear_status |
+| outage_nN_trim_L | the same outage 40 cycles after locked first rises | the same |
+| outage_nN_locked_L | the same outage 50 cycles after clk_ready | the same |
+| ratio_while_locked | 8 written in lock at 16, ring slowed to a fifth until the automatic restart releases it, then a software start | RATIO reads 16 and the divider stays at 16 through the restart to clk_ready, then N = 8 and RATIO reads 8 after the software start |
+| withheld_edge | one reference edge withheld in lock, miss_arm high | vctrl moves at most 50 mV averaged over a reference period, locked holds for 100 cycles, no lol |
 
-All 18 cases pass (failures = 0, model). With the same parameter file the model locks at N = 16 in 16.44 us, reports lock 26 cycles after the phase settles, and flags loss of lock 6 and 5 cycles after a +1 % and a -1 % step.
+The bench runs 48 cases at each corner (model, on the parameters measured at that corner). In the runs of `signoff sim signoff/argyle.toml model --corner C` after the logic's outage restart, RATIO read back and pump-off on reference loss were built, every case passed at tt. At ss_hot ready_n8 to ready_n16 miss, because the trim aims at 50 % less the detector's path offset of -1.90 % and ends at 51.4 to 51.7 %, outside the case's 1 % (the circuit half of E6, section 6 of the design review). At ff_cold fixed_wrong_band misses: band 15 reaches 800 MHz near 1.7 V on the model ring's straight extrapolation above the window, which no measured curve bounds, so the loop locks where lock_fail is expected (doc/notes/logic-fixed-band-case.md). The row logic_bench stands in signoff/pending with these figures.
 
 ### 9.6 Jitter estimate
 
