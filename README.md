@@ -88,7 +88,7 @@ The project needs these tools, all present on the machine it was built on.
 | xschem | netlists the leaf schematics |
 | Magic | draws the ring core from its script and extracts it (with KLayout and Netgen inside `signoff`) |
 | SKY130 kit in `$PDK_ROOT` (sky130A) | device models, symbols and standard cells |
-| Verilator and g++ | the model around the logic, and the logic bench |
+| Verilator and g++ | the model around the logic, with the logic bench's cases |
 | Icarus Verilog | the reset test and the sequence testbench of the logic |
 | Python 3 | the bench script, plots and tests, with the packages of `requirements.txt` |
 
@@ -115,8 +115,8 @@ The folders and files of the project are listed below.
 | `rtl` | the logic in SystemVerilog, with the generated pump table `pump_table.svh` |
 | `model` | the real-number model blocks, its Verilator build and the C++ main |
 | `bench` | ngspice block benches, the bench script `argyle_bench.py` (benches model and loop) with its loop analysis and phase-error measurement, and the fixtures of the loop's settling run and first closing |
-| `bench/logic` | the self-checking logic bench around the model |
-| `bench/reset` | the Icarus reset test and the sequence testbench of the logic |
+| `bench/logic` | the self-checking logic bench around the model, run inside bench model at every corner |
+| `bench/reset` | the Icarus reset test and the sequence testbench of the logic (benches reset and sequence) |
 | `bench/figures.toml` | decks behind datasheet figures, run by `make figures` outside CI |
 | `signoff` | `argyle.toml`, `ring.toml` (the drawn ring alone), the locked `argyle.limits.toml` and `ring.limits.toml`, and `pending` |
 | `tests` | tests of the phase-error measurement, the loop analysis and the schematics, test cases, and planted faults |
