@@ -9,7 +9,7 @@ The blocks and the signals between them are drawn below.
 ```
 ref_in -50R- refrx -> pfd -> up/dn -> cp[icp[4:0]] -> vctrl (lpf) -> vbias -> ring[band[3:0]] -> restore -+-> vco_out -> obuf[trim[5:0]] -+-> clk_out (200 fF)
                        ^                                                                                  |                               '-> dcd -> dcd_out
-                       '------------------------------------------------ fb <- div[ratio[4:0]] <- vco_div '
+                       '---------------------------------------- fb, fb_mid <- div[ratio[4:0]] <- vco_div '
               pfd -> lockwin -> early/late            ring taps ph0, ph4, ph5 -> modechk -> mode_ok
 
               +----------------------------------------------+
