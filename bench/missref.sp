@@ -70,10 +70,12 @@ let vhalf = 0.5*vtop
 setplot const
 
 * cases: 0 withheld edge, 1 stopped high, 2 stopped low, 3 to 8 fb moved by
-* lead from the 45 ns edge, 9 withheld edge then fb 0.2 ns late
+* lead from the 45 ns edge, 9 withheld edge then fb 0.2 ns late, 10 to 13
+* short lead runs that only watch the flag
 let nstop   = 3
-let ncase   = 10
-let leads   = 0*vector(10)
+let nfull   = 10
+let ncase   = 14
+let leads   = 0*vector(14)
 let leads[3] = 0.5e-9
 let leads[4] = 1.0e-9
 let leads[5] = 1.5e-9
@@ -81,11 +83,18 @@ let leads[6] = 3.0e-9
 let leads[7] = 8.0e-9
 let leads[8] = -1.5e-9
 let leads[9] = -0.2e-9
+let leads[10] = 0.3e-9
+let leads[11] = 0.7e-9
+let leads[12] = 0.9e-9
+let leads[13] = 1.2e-9
+let lflag   = 0*vector(14)
 let drop_worst = -1e3
 let miss_all   = 1
 let wrong_sign = 0
 let t_miss_ns  = -1
 let t_cut_ns   = -1
+let lock_lead_ps = -1e3
+let dn_lock_ns   = -1
 let cleared    = 0
 let false_miss = 0
 
@@ -153,12 +162,17 @@ while k lt ncase
   if k eq 0
     let tend = 76e-9
   end
+  if k ge nfull
+    let tend = 50e-9
+  end
 
   * A 1 ns step limit gave the drops and charges of a 200 ps one within
   * 0.1 mV and 1 % at tt, in two thirds of the time.
   tran 20p $&tend 0 1n
 
-  meas tran qnet integ i(vq) from=$&tq0 to=$&tq1
+  if k lt nfull
+    meas tran qnet integ i(vq) from=$&tq0 to=$&tq1
+  end
 
   * no flag in the locked cycles, once the first reference edge has cleared it
   let tlock = 44e-9
@@ -169,36 +183,50 @@ while k lt ncase
   if mlock gt vhalf
     let false_miss = false_miss + 1
   end
-  let qfc = qnet*1e15
-  if k lt nstop
-    * stopped cases: vctrl drop over the next reference period and the flag
-    meas tran vbefore avg v(vctrl) from=25n to=45n
-    meas tran vafter  avg v(vctrl) from=45n to=65n
-    meas tran mpeak   max v(miss)  from=45n to=56n
-    let drop = 1000*(vbefore - vafter)
-    let flag = 0
-    if mpeak gt vhalf
-      let flag = 1
+
+  * flag after the moved edges
+  if lead gt 0
+    meas tran mlead max v(miss) from=$&tq0 to=$&tend
+    if mlead gt vhalf
+      let lflag[k] = 1
     end
-    if drop gt drop_worst
-      let drop_worst = drop
-    end
-    if flag lt miss_all
-      let miss_all = flag
-    end
-    echo "case $&k: drop $&drop mV, miss $&flag, net charge $&qfc fC"
+  end
+
+  let lead_ns = lead*1e9
+  let fl = lflag[k]
+  if k ge nfull
+    echo "case $&k: fb lead $&lead_ns ns, miss $&fl"
   else
-    * phase-error cases: net charge must carry the sign of the error
-    let bad = 0
-    if lead gt 0 & qnet gt 0
-      let bad = 1
+    let qfc = qnet*1e15
+    if k lt nstop
+      * stopped cases: vctrl drop over the next reference period and the flag
+      meas tran vbefore avg v(vctrl) from=25n to=45n
+      meas tran vafter  avg v(vctrl) from=45n to=65n
+      meas tran mpeak   max v(miss)  from=45n to=56n
+      let drop = 1000*(vbefore - vafter)
+      let flag = 0
+      if mpeak gt vhalf
+        let flag = 1
+      end
+      if drop gt drop_worst
+        let drop_worst = drop
+      end
+      if flag lt miss_all
+        let miss_all = flag
+      end
+      echo "case $&k: drop $&drop mV, miss $&flag, net charge $&qfc fC"
+    else
+      * phase-error cases: net charge must carry the sign of the error
+      let bad = 0
+      if lead gt 0 & qnet gt 0
+        let bad = 1
+      end
+      if lead lt 0 & qnet lt 0
+        let bad = 1
+      end
+      let wrong_sign = wrong_sign + bad
+      echo "case $&k: fb lead $&lead_ns ns, net charge $&qfc fC, wrong sign $&bad, miss $&fl"
     end
-    if lead lt 0 & qnet lt 0
-      let bad = 1
-    end
-    let wrong_sign = wrong_sign + bad
-    let lead_ns = lead*1e9
-    echo "case $&k: fb lead $&lead_ns ns, net charge $&qfc fC, wrong sign $&bad"
   end
 
   * flag timing and clearing on the withheld edge
@@ -212,11 +240,38 @@ while k lt ncase
     if mlate lt vhalf
       let cleared = 1
     end
+
+    * locked cycle at 25 ns: fb's lead on the reference and dn's width
+    meas tran tdnlk  when v(dn)=$&vhalf rise=1 td=24n
+    meas tran tuplk  when v(up)=$&vhalf rise=1 td=24n
+    meas tran tdnlkf when v(dn)=$&vhalf fall=1 td=24n
+    let lock_lead_ps = (tuplk - tdnlk)*1e12
+    let dn_lock_ns   = (tdnlkf - tdnlk)*1e9
   end
 
   destroy all
   let k = k + 1
 end
+
+* largest lead below the smallest one that raised the flag
+let lead_flag = 1
+let j = 3
+while j lt ncase
+  if lflag[j] gt 0 & leads[j] lt lead_flag
+    let lead_flag = leads[j]
+  end
+  let j = j + 1
+end
+let lead_free = 0
+let j = 3
+while j lt ncase
+  if leads[j] gt lead_free & leads[j] lt lead_flag
+    let lead_free = leads[j]
+  end
+  let j = j + 1
+end
+let lead_free_ns = lead_free*1e9
+let lead_flag_ns = lead_flag*1e9
 
 echo "missref_vctrl_drop_mv = $&drop_worst"
 echo "missref_miss = $&miss_all"
@@ -225,6 +280,10 @@ echo "missref_wrong_sign = $&wrong_sign"
 echo "missref_false_miss = $&false_miss"
 echo "missref_t_miss_ns = $&t_miss_ns"
 echo "missref_t_cut_ns = $&t_cut_ns"
+echo "missref_lead_free_ns = $&lead_free_ns"
+echo "missref_lead_flag_ns = $&lead_flag_ns"
+echo "missref_lock_lead_ps = $&lock_lead_ps"
+echo "missref_dn_lock_ns = $&dn_lock_ns"
 * CPU time of this run: the kernel's account of this ngspice process,
 * which tools/bench_cpu.py reads from the log for CI's bench tally
 set cpu_pid = $$

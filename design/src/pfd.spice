@@ -36,8 +36,11 @@ XURB rsa vss vss vdd vdd rsc sky130_fd_sc_hd__inv_1                      $ reset
 XURI rsc vss vss vdd vdd rst sky130_fd_sc_hd__inv_4                      $ reset driver
 XUMA dn vss missb vss vss vdd vdd md3 sky130_fd_sc_hd__o21ai_2           $ copy of the reset gate, no clock while miss is set
 XUMJ md3 vss vss vdd vdd md4 sky130_fd_sc_hd__inv_1                      $ restores polarity
-XUMK md4 vss vss vdd vdd md5 sky130_fd_sc_hd__clkdlybuf4s50_1            $ outlasts the widest lock window, short enough to spare vctrl
-XUMF md5 dn mrb vss vss vdd vdd miss missb sky130_fd_sc_hd__dfrbp_1      $ dn still high late means a missing reference edge
+XUMK md4 vss vss vdd vdd md5 sky130_fd_sc_hd__clkdlybuf4s50_1            $ sample delay
+XUML md5 vss vss vdd vdd md6 sky130_fd_sc_hd__clkdlybuf4s50_1            $ sample delay
+XUMM md6 vss vss vdd vdd md7 sky130_fd_sc_hd__clkdlybuf4s25_1            $ sample delay
+XUMN md7 vss vss vdd vdd md8 sky130_fd_sc_hd__clkdlybuf4s15_1            $ lets a 0.9 ns fb lead pass at ss_hot, under 1.1 ns at ff_cold
+XUMF md8 dn mrb vss vss vdd vdd miss missb sky130_fd_sc_hd__dfrbp_1      $ dn still high late means a missing reference edge
 XUAI miss_arm vss vss vdd vdd armb sky130_fd_sc_hd__inv_1                $ arm
 XURE ref_clk vss vss vdd vdd refb sky130_fd_sc_hd__inv_1                 $ reference edge pulse
 XURF refb vss vss vdd vdd refdb sky130_fd_sc_hd__clkdlybuf4s25_1         $ pulse width, long enough to clear the flop at ss_hot
