@@ -70,12 +70,12 @@ let vhalf = 0.5*vtop
 setplot const
 
 * cases: 0 withheld edge, 1 stopped high, 2 stopped low, 3 to 8 fb moved by
-* lead from the 45 ns edge, 9 withheld edge then fb 0.2 ns late, 10 to 13
+* lead from the 45 ns edge, 9 withheld edge then fb 0.2 ns late, 10 to 15
 * short lead runs that only watch the flag
 let nstop   = 3
 let nfull   = 10
-let ncase   = 14
-let leads   = 0*vector(14)
+let ncase   = 16
+let leads   = 0*vector(16)
 let leads[3] = 0.5e-9
 let leads[4] = 1.0e-9
 let leads[5] = 1.5e-9
@@ -87,16 +87,18 @@ let leads[10] = 0.3e-9
 let leads[11] = 0.7e-9
 let leads[12] = 0.9e-9
 let leads[13] = 1.2e-9
-let lflag   = 0*vector(14)
-let drop_worst = -1e3
-let miss_all   = 1
-let wrong_sign = 0
-let t_miss_ns  = -1
-let t_cut_ns   = -1
+let leads[14] = 0.6e-9
+let leads[15] = 0.8e-9
+let lflag   = 0*vector(16)
+let drop_worst   = -1e3
+let miss_all     = 1
+let wrong_sign   = 0
+let t_miss_ns    = -1
+let t_cut_ns     = -1
 let lock_lead_ps = -1e3
 let dn_lock_ns   = -1
-let cleared    = 0
-let false_miss = 0
+let cleared      = 0
+let false_miss   = 0
 
 let k = 0
 while k lt ncase
