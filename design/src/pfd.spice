@@ -43,7 +43,8 @@ XUMN md7 vss vss vdd vdd md8 sky130_fd_sc_hd__clkdlybuf4s15_1            $ lets 
 XUMF md8 dn mrb vss vss vdd vdd miss missb sky130_fd_sc_hd__dfrbp_1      $ dn still high late means a missing reference edge
 XUAI miss_arm vss vss vdd vdd armb sky130_fd_sc_hd__inv_1                $ arm
 XURE ref_clk vss vss vdd vdd refb sky130_fd_sc_hd__inv_1                 $ reference edge pulse
-XURF refb vss vss vdd vdd refdb sky130_fd_sc_hd__clkdlybuf4s25_1         $ pulse width, long enough to clear the flop at ss_hot
+XURF refb vss vss vdd vdd refdc sky130_fd_sc_hd__clkdlybuf4s50_1         $ clear pulse width
+XURG refdc vss vss vdd vdd refdb sky130_fd_sc_hd__clkdlybuf4s50_1        $ clear pulse covers the sample once the reference edge is in
 XUMR ref_clk refdb armb vss vss vdd vdd mrb sky130_fd_sc_hd__a21oi_1     $ miss cleared by a reference edge, held clear while disarmed
 CW1  up vss 3f                                                          $ route to pump and window
 CW2  dn vss 3f                                                          $ route to pump and window
