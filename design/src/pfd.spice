@@ -39,12 +39,12 @@ XUMJ md3 vss vss vdd vdd md4 sky130_fd_sc_hd__inv_1                      $ resto
 XUMK md4 vss vss vdd vdd md5 sky130_fd_sc_hd__clkdlybuf4s50_1            $ sample delay
 XUML md5 vss vss vdd vdd md6 sky130_fd_sc_hd__clkdlybuf4s50_1            $ sample delay
 XUMM md6 vss vss vdd vdd md7 sky130_fd_sc_hd__clkdlybuf4s25_1            $ sample delay
-XUMN md7 vss vss vdd vdd md8 sky130_fd_sc_hd__clkdlybuf4s15_1            $ lets a 0.9 ns fb lead pass at ss_hot, under 1.1 ns at ff_cold
+XUMN md7 vss vss vdd vdd md8 sky130_fd_sc_hd__clkdlybuf4s15_1            $ sample at 1.95 ns (ss_hot) outlasts a 1 % step, 1.10 ns (ff_cold) bounds the charge
 XUMF md8 dn mrb vss vss vdd vdd miss missb sky130_fd_sc_hd__dfrbp_1      $ dn still high late means a missing reference edge
 XUAI miss_arm vss vss vdd vdd armb sky130_fd_sc_hd__inv_1                $ arm
 XURE ref_clk vss vss vdd vdd refb sky130_fd_sc_hd__inv_1                 $ reference edge pulse
-XURF refb vss vss vdd vdd refdc sky130_fd_sc_hd__clkdlybuf4s50_1         $ clear pulse width
-XURG refdc vss vss vdd vdd refdb sky130_fd_sc_hd__clkdlybuf4s50_1        $ clear pulse covers the sample once the reference edge is in
+XURF refb vss vss vdd vdd refdc sky130_fd_sc_hd__clkdlybuf4s50_1         $ clear pulse
+XURG refdc vss vss vdd vdd refdb sky130_fd_sc_hd__clkdlybuf4s50_1        $ clear pulse spans the sample when the reference edge came first
 XUMR ref_clk refdb armb vss vss vdd vdd mrb sky130_fd_sc_hd__a21oi_1     $ miss cleared by a reference edge, held clear while disarmed
 CW1  up vss 3f                                                          $ route to pump and window
 CW2  dn vss 3f                                                          $ route to pump and window
