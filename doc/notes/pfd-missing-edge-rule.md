@@ -15,8 +15,8 @@ The flag was cleared by the level of ref_clk rather than by its edge, and nothin
 
 The rule is now as follows, with miss_arm high.
 
-1. miss is set when dn is still high a fixed delay after its rise (o21ai_2, inv_1 and clkdlybuf4s50, as before).
-2. miss is cleared by a pulse made from the rising edge of ref_clk (inv_1, clkdlybuf4s25 and an a21oi_1 that also holds the flop clear while miss_arm is low).
+1. miss is set when dn is still high a fixed delay after its rise (o21ai_2, inv_1 and four delay cells, section 5).
+2. miss is cleared by a pulse made from the rising edge of ref_clk (inv_1, two clkdlybuf4s50 and an a21oi_1 that also holds the flop clear while miss_arm is low).
 3. While miss is set the pump is off and dn is reset. The reset is also held while miss is set and fb_mid is low, so a reference edge in the first half of the fb period only clears the flag. One in the second half sets up as usual and clears the flag.
 
 fb_mid is a new output of the divider and a new input of the detector. It rises at the counter edge nearest half the period and falls one gate delay after the next fb edge, so a reference edge just before fb still counts as the second half. The detector's first reset inverter became a nand2_1 of the o21ai output and a nand2b_1 of miss and fb_mid.
@@ -25,7 +25,7 @@ The divider decodes the count with six kit cells (and2b, or2, a31o, a21o, nor2b 
 
 ## 4. Results
 
-Each figure is from `signoff sim signoff/argyle.toml missref --corner C` (schematic). The net charge is the pump's output current integrated over two periods from the first moved edge, positive into vctrl. The case of the withheld edge followed by fb 0.2 ns late integrates the two periods after the withheld one.
+Each figure is from `signoff sim signoff/argyle.toml missref --corner C` (schematic). The net charge is the pump's output current integrated over two periods from the first moved edge, positive into vctrl. The case of the withheld edge followed by fb 0.2 ns late integrates the two periods after the withheld one. The figures of this section were taken with the first sample delay and clear pulse, and section 5 gives those of the present detector.
 
 The stopped cases at tt are given below, before and after the change.
 
@@ -47,7 +47,7 @@ The phase-error cases at tt are given below, with fb's lead positive.
 | -1.5 ns | +70.8 | +70.3 |
 | -0.2 ns after a withheld edge | +7.6 | +6.1 |
 
-The figures of the new detector at each corner are given below.
+The figures of the new detector at each corner are given below, with the single clkdlybuf4s50 sample delay and the clkdlybuf4s25 clear pulse that section 5 replaced.
 
 | Corner | missref_vctrl_drop_mv | missref_miss | missref_wrong_sign | missref_t_miss_ns | missref_t_cut_ns | CPU (s) |
 |---|---|---|---|---|---|---|
@@ -90,3 +90,40 @@ The divider bench (`signoff sim signoff/argyle.toml divider --corner C`) checks 
 The fb delay grew by 5 to 8 ps and the power by 0.02 mW against the figures of the datasheet, from the fb_mid gates on fbb and the counter clock.
 
 The model bench's detector measurement now adds a run with miss armed and one reference edge withheld (refrx, pfd and lockwin, fb_mid from an ideal source). At tt it gives t_miss = 0.690 ns and t_miss_dn = 0.951 ns from dn's rise (`signoff sim signoff/argyle.toml model --corner tt`, schematic), a little shorter than the missref figures, whose dn also drives the pump.
+
+## 5. Sample delay and lock margin
+
+### 5.1 Failure
+
+With the single clkdlybuf4s50 the flop sampled dn 0.75 ns after its rise at tt, 1.00 ns at ss_hot and 0.566 ns at ff_cold, while a locked dn pulse is 0.29 ns wide at tt and 0.38 ns at ss_hot. Since the flag is no longer held clear while ref_clk is high, an fb lead of a few tenths of a nanosecond raised it in lock and dropped the next period's correction. Such leads lie inside the lock window (0.22 to 0.41 ns over the corners) and the static phase error with mismatch (-71 ps at ss_hot). A 1 % frequency step peaks at 0.6 ns at tt and 0.86 ns at ss_hot, and must not raise the flag either.
+
+The missref bench now runs four more short cases at fb leads of 0.3, 0.6, 0.7 and 0.8 ns that only watch the flag, besides the 0.5, 1, 1.5, 3 and 8 ns cases. It prints missref_lead_free_ns, the largest lead below the smallest one that raised the flag (missref_lead_flag_ns). With the single delay cell at tt the flag rose at a 0.3 ns lead, so missref_lead_free_ns was 0.
+
+### 5.2 Cause
+
+The flop sets for any lead beyond the sample delay less the locked dn width and its own setup time. A reference edge holds the flop clear only for the width of its clear pulse, which covered the sample in a narrow band of leads (0.5 and 0.7 ns at tt, flag-free between flagged 0.3 and 0.9 ns).
+
+### 5.3 Fix
+
+The sample delay is now two clkdlybuf4s50, a clkdlybuf4s25 and a clkdlybuf4s15. The plan's bounds are above 1.3 ns at the slow corner, so that a 1 % step passes, and below 1.1 ns at the fast corner, which limits the charge before the cut. The fast bound sets the length (1.099 ns at ff_cold).
+
+The clear pulse is two clkdlybuf4s50 in place of one clkdlybuf4s25. It then outlasts the gap between the end of a locked dn pulse and the sample, so a reference edge that arrives before the sample holds the flop clear through it. The flag rises only when no reference edge has come by the sample, and larger leads are read by the detector as usual. The sample chain and the clear pulse are outside the reset path.
+
+### 5.4 Results
+
+Each figure is from `signoff sim signoff/argyle.toml missref --corner C` (schematic). The first rows of the table below are the single-cell delay at tt and the four-cell delay with the former clear pulse, and the last rows are the present detector.
+
+| Detector | Corner | t_miss (ns) | t_cut (ns) | Locked dn (ns) | Lead free (ns) | First flagged lead (ns) | false_miss | Drop (mV) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| one delay cell | tt | 0.750 | 0.945 | - | 0 | 0.3 | 0 | 12.78 | 127 |
+| four cells, former pulse | tt | 1.412 | 1.732 | 0.288 | 0.7 | 0.9 | 0 | 24.36 | 126 |
+| four cells, former pulse | ss_hot | 1.954 | 2.300 | 0.379 | 0.9 | 1.0 | 0 | 27.98 | 132 |
+| four cells, former pulse | ff_cold | 1.099 | 1.304 | 0.222 | 0.5 | 0.6 | 0 | 22.04 | 179 |
+| present | tt | 1.412 | 1.732 | 0.288 | 1.2 | 1.5 | 0 | 24.36 | 95 |
+| present | ss_hot | 1.945 | 2.312 | 0.379 | 1.5 | 3 | 0 | 28.28 | 87 |
+| present | ff_cold | 1.099 | 1.304 | 0.222 | 1.0 | 1.2 | 0 | 22.04 | 183 |
+
+The runs of the first row and of the four-cell rows at tt and ss_hot had no 0.6 and 0.8 ns cases. In the bench's locked cycles fb leads the reference by 22 ps at tt, 18 ps at ss_hot and 15 ps at ff_cold (missref_lock_lead_ps), which the leads above do not include.
+
+Every present row keeps missref_miss = 1, missref_miss_cleared = 1 and missref_wrong_sign = 0. The drop of vctrl after a withheld edge about doubles with the longer sample, against a limit of 50 mV. The aim of no flag up to the lock window's larger side plus 0.3 ns (0.60 ns at tt, 0.71 ns at ss_hot and 0.52 ns at ff_cold, from the window figures of section 4) and past the 1 % step is met at every corner.
+
