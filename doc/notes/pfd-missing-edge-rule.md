@@ -127,3 +127,23 @@ The runs of the first row and of the four-cell rows at tt and ss_hot had no 0.6 
 
 Every present row keeps missref_miss = 1, missref_miss_cleared = 1 and missref_wrong_sign = 0. The drop of vctrl after a withheld edge about doubles with the longer sample, against a limit of 50 mV. The aim of no flag up to the lock window's larger side plus 0.3 ns (0.60 ns at tt, 0.71 ns at ss_hot and 0.52 ns at ff_cold, from the window figures of section 4) and past the 1 % step is met at every corner.
 
+With 8 mismatch samples at ss_hot (`signoff sim signoff/argyle.toml missref --corner ss_hot --samples 8`) every sample gives missref_false_miss = 0, missref_lead_free_ns = 1.5, missref_lead_flag_ns = 3, missref_miss = 1 and missref_wrong_sign = 0. The delays of each sample are given below.
+
+| Sample | t_miss (ns) | t_cut (ns) | Drop (mV) | CPU (s) |
+|---|---|---|---|---|
+| nominal | 1.945 | 2.312 | 28.28 | 177 |
+| 1 | 1.992 | 2.361 | 29.68 | 165 |
+| 2 | 1.979 | 2.393 | 28.60 | 167 |
+| 3 | 1.956 | 2.289 | 28.09 | 154 |
+| 4 | 1.927 | 2.314 | 27.93 | 157 |
+| 5 | 1.968 | 2.353 | 28.68 | 165 |
+| 6 | 1.957 | 2.329 | 28.19 | 213 |
+| 7 | 1.912 | 2.312 | 28.24 | 182 |
+| 8 | 1.965 | 2.343 | 28.60 | 141 |
+
+The CPU times of that run are higher than those of the single runs above, because its nine runs shared a loaded host. The missref time-out is 24 minutes.
+
+The detector and pump bench at tt nominal (`signoff sim signoff/argyle.toml pfdcp --corner tt --samples 0`, miss_arm low) gives t_rst = 255.5 ps, w = 247.0 ps, w_max = 284.8 ps, a static phase error of -34.5 ps and 0.448 % mismatch in 108 s of CPU, the figures of section 4 within 0.1 ps, because neither the sample chain nor the clear pulse is in the reset path.
+
+The loop bench at tt (`signoff sim signoff/argyle.toml loop --corner tt`, extracted ring and the schematics of the other blocks) met lock_typical (1), power (6.718 mW) and model_agreement (5.654 %) in 705 s of CPU. Its transistor run holds miss_arm low, so the flag itself is judged only by the missref bench. The bench's detector measurement gives t_miss = 1.363 ns and t_miss_dn = 1.650 ns from dn's rise at tt. The detector of the loop model (model_pfd) still samples dn 1.75 t_rst after its rise and ends a flagged pulse at 4.1 t_rst, against 4.98 and 6.03 t_rst (t_rst = 273.7 ps) from that measurement.
+
