@@ -95,9 +95,9 @@ The model bench's detector measurement now adds a run with miss armed and one re
 
 ### 5.1 Failure
 
-With the single clkdlybuf4s50 the flop sampled dn 0.75 ns after its rise at tt, 1.00 ns at ss_hot and 0.566 ns at ff_cold, while a locked dn pulse is 0.29 ns wide at tt and 0.38 ns at ss_hot. Since the flag is no longer held clear while ref_clk is high, an fb lead of a few tenths of a nanosecond raised it in lock and dropped the next period's correction. Such leads lie inside the lock window (0.22 to 0.41 ns over the corners) and the static phase error with mismatch (-71 ps at ss_hot). A 1 % frequency step peaks at 0.6 ns at tt and 0.86 ns at ss_hot, and must not raise the flag either.
+With the single clkdlybuf4s50 the flop sampled dn 0.75 ns after its rise at tt, 1.00 ns at ss_hot and 0.566 ns at ff_cold, while a locked dn pulse is 0.29 ns wide at tt and 0.38 ns at ss_hot. Since the flag is no longer held clear while ref_clk is high, an fb lead of a few tenths of a nanosecond raised it in lock and dropped the next period's correction. Such leads lie inside the lock window (0.22 to 0.41 ns over the corners) and the static phase error with mismatch (-71 ps at ss_hot). A 1 % frequency step peaks at 0.6 ns at tt and 0.86 ns at ss_hot (the plan, section 5), and must not raise the flag either.
 
-The missref bench now runs four more short cases at fb leads of 0.3, 0.6, 0.7 and 0.8 ns that only watch the flag, besides the 0.5, 1, 1.5, 3 and 8 ns cases. It prints missref_lead_free_ns, the largest lead below the smallest one that raised the flag (missref_lead_flag_ns). With the single delay cell at tt the flag rose at a 0.3 ns lead, so missref_lead_free_ns was 0.
+The missref bench now runs six more short cases at fb leads of 0.3, 0.6, 0.7, 0.8, 0.9 and 1.2 ns that only watch the flag, besides the 0.5, 1, 1.5, 3 and 8 ns cases. It prints missref_lead_free_ns, the largest lead below the smallest one that raised the flag (missref_lead_flag_ns). With the single delay cell at tt the flag rose at a 0.3 ns lead, so missref_lead_free_ns was 0.
 
 ### 5.2 Cause
 
@@ -105,9 +105,9 @@ The flop sets for any lead beyond the sample delay less the locked dn width and 
 
 ### 5.3 Fix
 
-The sample delay is now two clkdlybuf4s50, a clkdlybuf4s25 and a clkdlybuf4s15. The plan's bounds are above 1.3 ns at the slow corner, so that a 1 % step passes, and below 1.1 ns at the fast corner, which limits the charge before the cut. The fast bound sets the length (1.099 ns at ff_cold).
+The sample delay is now two clkdlybuf4s50, a clkdlybuf4s25 and a clkdlybuf4s15. The plan (section 5) bounds the delay above 1.3 ns at the slow corner, so that a 1 % step passes, and below 1.1 ns at the fast corner, which limits the charge before the cut. The fast bound sets the length (1.099 ns at ff_cold).
 
-The clear pulse is two clkdlybuf4s50 in place of one clkdlybuf4s25. It then outlasts the gap between the end of a locked dn pulse and the sample, so a reference edge that arrives before the sample holds the flop clear through it. The flag rises only when no reference edge has come by the sample, and larger leads are read by the detector as usual. The sample chain and the clear pulse are outside the reset path.
+The clear pulse is two clkdlybuf4s50 in place of one clkdlybuf4s25. It then outlasts the gap between the end of a locked dn pulse and the sample, so a reference edge that arrives before the sample holds the flop clear through it. The flag rises only when no reference edge has come by the sample, and any lead whose reference edge comes earlier is read by the tri-state detector as usual. The sample chain and the clear pulse are outside the reset path.
 
 ### 5.4 Results
 
@@ -123,7 +123,7 @@ Each figure is from `signoff sim signoff/argyle.toml missref --corner C` (schema
 | present | ss_hot | 1.945 | 2.312 | 0.379 | 1.5 | 3 | 0 | 28.28 | 87 |
 | present | ff_cold | 1.099 | 1.304 | 0.222 | 1.0 | 1.2 | 0 | 22.04 | 183 |
 
-The runs of the first row and of the four-cell rows at tt and ss_hot had no 0.6 and 0.8 ns cases. In the bench's locked cycles fb leads the reference by 22 ps at tt, 18 ps at ss_hot and 15 ps at ff_cold (missref_lock_lead_ps), which the leads above do not include.
+The runs of the first row and of the four-cell rows at tt and ss_hot had no 0.6 and 0.8 ns cases, and the locked dn width of the first row was not printed by its run. In the bench's locked cycles fb leads the reference by 22 ps at tt, 18 ps at ss_hot and 15 ps at ff_cold (missref_lock_lead_ps), which the leads above do not include.
 
 Every present row keeps missref_miss = 1, missref_miss_cleared = 1 and missref_wrong_sign = 0. The drop of vctrl after a withheld edge about doubles with the longer sample, against a limit of 50 mV. The aim of no flag up to the lock window's larger side plus 0.3 ns (0.60 ns at tt, 0.71 ns at ss_hot and 0.52 ns at ff_cold, from the window figures of section 4) and past the 1 % step is met at every corner.
 
