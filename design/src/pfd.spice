@@ -37,9 +37,7 @@ XURI rsc vss vss vdd vdd rst sky130_fd_sc_hd__inv_4                      $ reset
 XUMA dn vss missb vss vss vdd vdd md3 sky130_fd_sc_hd__o21ai_2           $ copy of the reset gate, no clock while miss is set
 XUMJ md3 vss vss vdd vdd md4 sky130_fd_sc_hd__inv_1                      $ restores polarity
 XUMK md4 vss vss vdd vdd md5 sky130_fd_sc_hd__clkdlybuf4s50_1            $ sample delay
-XUML md5 vss vss vdd vdd md6 sky130_fd_sc_hd__clkdlybuf4s50_1            $ sample delay
-XUMM md6 vss vss vdd vdd md7 sky130_fd_sc_hd__clkdlybuf4s25_1            $ sample delay
-XUMN md7 vss vss vdd vdd md8 sky130_fd_sc_hd__clkdlybuf4s15_1            $ sample at 1.95 ns (ss_hot) outlasts a 1 % step, 1.10 ns (ff_cold) bounds the charge
+XUMN md5 vss vss vdd vdd md8 sky130_fd_sc_hd__clkdlybuf4s15_1            $ sample past a 1 % step at ss_hot, short enough at ff_cold that a lone missing edge keeps lock
 XUMF md8 dn mrb vss vss vdd vdd miss missb sky130_fd_sc_hd__dfrbp_1      $ dn still high late means a missing reference edge
 XUAI miss_arm vss vss vdd vdd armb sky130_fd_sc_hd__inv_1                $ arm
 XURE ref_clk vss vss vdd vdd refb sky130_fd_sc_hd__inv_1                 $ reference edge pulse

@@ -145,5 +145,37 @@ The CPU times of that run are higher than those of the single runs above, becaus
 
 The detector and pump bench at tt nominal (`signoff sim signoff/argyle.toml pfdcp --corner tt --samples 0`, miss_arm low) gives t_rst = 255.5 ps, w = 247.0 ps, w_max = 284.8 ps, a static phase error of -34.5 ps and 0.448 % mismatch in 108 s of CPU, the figures of section 4 within 0.1 ps, because neither the sample chain nor the clear pulse is in the reset path.
 
-The loop bench at tt (`signoff sim signoff/argyle.toml loop --corner tt`, extracted ring and the schematics of the other blocks) met lock_typical (1), power (6.718 mW) and model_agreement (5.654 %) in 705 s of CPU. Its transistor run holds miss_arm low, so the flag itself is judged only by the missref bench. The bench's detector measurement gives t_miss = 1.363 ns and t_miss_dn = 1.650 ns from dn's rise at tt. The detector of the loop model (model_pfd) still samples dn 1.75 t_rst after its rise and ends a flagged pulse at 4.1 t_rst, against 4.98 and 6.03 t_rst (t_rst = 273.7 ps) from that measurement.
+The loop bench at tt (`signoff sim signoff/argyle.toml loop --corner tt`, extracted ring and the schematics of the other blocks) met lock_typical (1), power (6.718 mW) and model_agreement (5.654 %) in 705 s of CPU. Its transistor run holds miss_arm low, so the flag itself is judged only by the missref bench. The bench's detector measurement gives t_miss = 1.363 ns and t_miss_dn = 1.650 ns from dn's rise at tt. The model's detector reads t_miss and t_miss_dn from the parameter file that the model bench measures at each corner.
 
+
+## 6. Sample delay against the kick of a lone missing edge
+
+### 6.1 Failure
+
+With the four-cell sample delay of section 5, the model's logic case withheld_edge (one reference edge withheld in lock, miss_arm high) lost lock at tt and ff_cold. The dn current that flows until the flag rises kicks vctrl through the filter resistor, so the next fb edge comes late by about (Kvco/f) Icp R t_miss, about 0.22 t_miss at these codes, and at 1.41 ns (tt) and 1.10 ns (ff_cold) that lateness reached the lock window in two cycles in a row.
+
+### 6.2 Cause
+
+The plan bounds the sample delay from both sides: above a 1 % step's peak error at the slow corner, and short at the fast corner so that the charge before the cut stays small. The model run below, on the parameter files that the model bench measured at each corner, with t_miss swept and t_miss_dn at 1.2 t_miss, shows where the fast side of the bound lies (model, logic case withheld_edge).
+
+| Corner | t_miss that keeps lock (ns) | t_miss that loses it (ns) |
+|---|---|---|
+| tt | 0.6 to 1.1 | 1.2 and longer |
+| ss_hot | 0.6 to 1.95 | none tried |
+| ff_cold | 0.6 to 0.7 | 0.8 and longer |
+
+### 6.3 Fix
+
+The sample delay is one clkdlybuf4s50_1 and one clkdlybuf4s15_1 after the reset-gate copy and its inverter. The clear pulse of two clkdlybuf4s50_1 from section 5 stays, so the flag still means that no reference edge came by the sample.
+
+### 6.4 Results
+
+The missref bench (`signoff sim signoff/argyle.toml missref --corner C`, schematic) gives the figures below. The lock-lead aim is the window's larger side plus 0.3 ns (0.60, 0.71 and 0.52 ns), and the 1 % step peaks at 0.86 ns at ss_hot.
+
+| Corner | t_miss (ns) | t_cut (ns) | Largest flag-free lead (ns) | First flagged lead (ns) | false_miss | Worst drop (mV) | wrong_sign |
+|---|---|---|---|---|---|---|---|
+| tt | 0.846 | 1.078 | 0.8 | 0.9 | 0 | 15.14 | 0 |
+| ss_hot | 1.146 | 1.523 | 1.0 | 1.2 | 0 | 17.24 | 0 |
+| ff_cold | 0.691 | 0.898 | 0.6 | 0.7 | 0 | 14.11 | 0 |
+
+With these delays and t_miss_dn set to the t_cut above, withheld_edge keeps lock at every corner on the same parameter files (model). At ff_cold the margin is thin: 0.72 ns with 0.93 ns loses lock there. The model bench measures both delays itself at each corner, so CI's whole run judges the case on its own figures.
