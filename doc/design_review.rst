@@ -321,3 +321,13 @@ The landing of the logic, the model, the loop at every corner and the drawn ring
      - The model ring interpolated its band table linearly while the margin rows used spline slopes, so the model's Kvco differed by -7.2 to +7.8 %.
      - The model ring evaluates the natural cubic spline of the loop analysis, with second derivatives computed once from the table.
      - tests/test_model_blocks.py on a typed table, and model_kvco_diff_max_pct in bench model (0.0004 % at tt).
+   * - F1
+     - serious
+     - Found while building E1. Once the flag is cleared only by reference edges, its flip-flop samples dn in lock too. It sampled 0.75 ns after dn's rise at tt, and a locked dn pulse is about 0.29 ns wide, so an fb lead above about 0.16 ns, inside the lock window, raised miss in lock and dropped the next correction.
+     - The clear pulse from each reference edge is two clkdlybuf4s50 long and spans the sample whenever the reference edge came first, so the flag means that no reference edge came by the sample. The sample delay was lengthened (F2 bounds it).
+     - missref bench: missref_false_miss 0, and the largest flag-free fb lead is 0.8, 1.0 and 0.6 ns at tt, ss_hot and ff_cold (schematic), above the window's larger side plus 0.3 ns and above the 1 % step's 0.86 ns at ss_hot.
+   * - F2
+     - serious
+     - Found while mending F1. The dn current that flows until the flag rises kicks vctrl through the filter resistor, so the next fb edge comes late by about 0.22 t_miss. With a sample delay of 1.41 ns at tt and 1.10 ns at ff_cold, one withheld edge lost lock in the model at both corners.
+     - Sample delay of one clkdlybuf4s50 and one clkdlybuf4s15: 0.85 ns at tt, 1.15 ns at ss_hot and 0.69 ns at ff_cold (schematic). A model sweep on the measured parameter files keeps lock up to 1.1 ns at tt and 0.7 ns at ff_cold, so the fast corner's margin is thin.
+     - Logic case withheld_edge in bench model at every corner, on the delays that the model bench measures itself; the missref bench's lead figures of F1.
