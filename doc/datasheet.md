@@ -602,7 +602,7 @@ The loop was first closed with behavioural fixtures for every leaf (`bench/fixtu
 
 ## 11. Verification status
 
-CI (`.ci/run`) installs make, patch, g++, Icarus and Verilator and the Python packages of requirements.txt, netlists every leaf, draws and extracts the ring core, runs `make test`, and then runs `signoff run` whole on signoff/argyle.toml and signoff/ring.toml. That run simulates every bench at tt, ss_hot and ff_cold with the mismatch samples and temperature and supply points that its rows ask for, runs the logic and reset benches once, and replants every fault. CI then prints each bench's time (`tools/bench_cpu.py`) and `signoff/pending`.
+CI (`.ci/run`) installs make, patch, g++, Icarus and Verilator and the Python packages of requirements.txt, netlists every leaf, draws and extracts the ring core, runs `make test`, and then runs `signoff run` whole on signoff/argyle.toml and signoff/ring.toml. That run simulates every bench at tt, ss_hot and ff_cold with the mismatch samples and temperature and supply points that its rows ask for, runs the reset and sequence benches once, and replants every fault. CI then prints each bench's time (`tools/bench_cpu.py`) and `signoff/pending`.
 
 ### 11.1 Benches
 
@@ -613,16 +613,17 @@ The benches of `signoff/argyle.toml` are listed below. signoff/ring.toml has one
 | ring | deck | range_low, range_high, band_overlap, band_reach, mode_after_band_steps |
 | bias_step | deck | bias_lag_typical, bias_lag_corners |
 | start | deck, 8 samples at tt | primary_mode, primary_mode_mismatch |
-| divider | deck | divider_ratios |
+| divider | deck | divider_ratios, divider_mid_count |
 | pfdcp | deck, 8 samples | static_phase_error, reset_pulse, lock_window_low, lock_window_high, pump_mismatch |
-| model | command | bandwidth_low, bandwidth_high, phase_margin, lock_time, lock_report, loss_of_lock, reference_spur, and at tt jitter and jitter_stretch |
+| model | command | bandwidth_low, bandwidth_high, phase_margin, lock_time, lock_report, loss_of_lock, reference_spur, logic_bench, and at tt jitter and jitter_stretch |
 | loop | command | lock_typical, lock_every_corner, power, model_agreement |
-| missref | deck | missing_reference_drop, missing_reference_flag |
+| missref | deck | missing_reference_drop, missing_reference_flag, missref_wrong_sign, missref_false_miss |
+| lpf | deck | filter_lead |
 | leak | deck, -40 and 125 C, 1.71 and 1.89 V | pump_leak |
 | ring_drift | deck | ring_drift |
 | modechk | deck | mode_order_fast, mode_order_slow |
 | reset | command, no corner | logic_reset |
-| logic | command, no corner | logic_bench |
+| sequence | command, no corner | logic_sequence |
 | trim | deck | trim_range_800, trim_range_400, trim_step_800, trim_step_400, trim_monotonic_800, trim_monotonic_400, clock_edges |
 | dcd | deck | duty_decision |
 
@@ -635,8 +636,8 @@ Each planted fault is a patch that the signoff run applies to a copy, and the na
 | Fault | Change | Row that must fail |
 |---|---|---|
 | div_swallow_bit | the divider's swallow gate takes ratio1 in place of ratio0 | divider_ratios |
-| logic_ratio_bound | the RATIO range check takes 17 | logic_bench (case bad_ratio) |
-| lpf_c1_units | C1 has 4 units in place of 16, about 7 pF | phase_margin (bench model) |
+| logic_ratio_bound | the RATIO range check takes 17 | logic_sequence (the refused ratio 17 and the software start after it) |
+| lpf_c1_units | C1 has 4 units in place of 16, about 7 pF | filter_lead (bench lpf, 50.4 degrees at tt against 68) |
 | ring_lookback_wire (signoff/ring.toml) | the look-back 3 via of every stage lands on track k-2 in place of k-3 in layout/ring.tcl | lvs |
 
 ### 11.3 Bench times
