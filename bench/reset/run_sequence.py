@@ -9,15 +9,11 @@ Run from the project's root. The build goes to $SIGNOFF_DIR when signoff runs
 the bench, and to build/sequence otherwise. Every line of the simulation log
 must be a check, a note or the summary; anything else stops the bench.
 """
-import os
 import re
-import resource
-import shutil
-import subprocess
 import sys
-from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[2]
+from icarus import ROOT, IcarusError, cpu_seconds, simulate
+
 BENCH = ROOT / "bench" / "reset"
 TESTBENCH = [BENCH / "ring_stub.sv", BENCH / "tb_sequence.sv"]
 
@@ -34,44 +30,10 @@ def fail(message):
 
 
 def main():
-    # tools and sources
-    iverilog = shutil.which("iverilog")
-    if not iverilog:
-        fail("iverilog not found")
-    vvp = Path(iverilog).resolve().parent / "vvp"
-    if not vvp.is_file():
-        fail(f"vvp not found beside {iverilog}")
-
-    sources = sorted((ROOT / "rtl").glob("*.sv"))
-    if not sources:
-        fail("no sources in rtl/")
-    for path in TESTBENCH:
-        if not path.is_file():
-            fail(f"missing {path}")
-
-    work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "sequence")
-    work.mkdir(parents=True, exist_ok=True)
-    image = work / "tb_sequence.vvp"
-    if image.exists():
-        image.unlink()
-
-    # compile
-    compile_cmd = [iverilog, "-g2012", "-Wall", "-Wno-timescale", "-I", str(ROOT / "rtl"),
-                   "-s", "tb_sequence", "-o", str(image)]
-    compile_cmd += [str(path) for path in TESTBENCH + sources]
-    result = subprocess.run(compile_cmd, capture_output=True, text=True)
-    (work / "compile.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or not image.is_file():
-        sys.stderr.write(result.stdout + result.stderr)
-        fail(f"compile failed (exit {result.returncode})")
-
-    # simulate
-    result = subprocess.run([str(vvp), "-n", str(image)], capture_output=True, text=True, cwd=work)
-    log = result.stdout + result.stderr
-    (work / "sequence.log").write_text(log)
-    if result.returncode != 0:
-        sys.stderr.write(log)
-        fail(f"simulation failed (exit {result.returncode})")
+    try:
+        log = simulate("tb_sequence", TESTBENCH, "sequence")
+    except IcarusError as error:
+        fail(str(error))
 
     # every line accounted for
     passed, failed, summaries, unparsed = 0, [], [], []
@@ -102,8 +64,7 @@ def main():
         print(line)
     print(f"checks = {checks}")
     print(f"failures = {failures}")
-    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime:.2f}")
+    print(f"cpu_s = {cpu_seconds():.2f}")
 
 
 if __name__ == "__main__":
