@@ -73,3 +73,16 @@ At ss_hot the core's errors settle near -180 ps, while the behavioural loop sett
 About 100 ps is still untraced. The core's own feedback edge, which comes from the transistor divider, and the coupling of the running ring and divider into the detector are the parts left to examine.
 
 With the drawn ring in the loop and the reworked bias, CI's whole run gave fitted final errors of -27.1, -31.5 and -14.7 ps at tt, ss_hot and ff_cold for the transistor run (extracted ring). The offset of about -170 ps at ss_hot did not appear again, and its cause was not traced.
+
+## 7. Cuts tried in the loop bench, none kept
+
+The cuts below were tried against the loop bench at tt and ff_cold (`signoff sim signoff/argyle.toml loop`, extracted ring, on a host loaded with up to ten runs). Before them the bench took 828 CPU s at tt (search 161, settling run 133, core 421) and 1158 s at ff_cold (search 201, settling run 160, core 622). The loads made CPU figures of the same deck differ by up to a factor of two, so time points are compared as well.
+
+- The curve's four later levels, which change vctrl on the kept band without a band switch, settled for 20 ns instead of 40 ns. The bias residual at 20 ns is 1e-4 % at tt, 5e-3 % at ss_hot and 1e-6 % at ff_cold. The search run fell from 18863 to 15663 time points at tt (simulated 389 ns against 469 ns). The four points moved by 8 to 71 ppm at tt (up to 0.063 MHz) and by up to 19 ppm at ff_cold, vctrl_lock_v by -57 uV at tt and -6 uV at ff_cold. The settling run and core run moved as much as any other change would move them: at tt tran_last_ps went from -14.9 to -8.8, tran_fitted_final_ps from -31.3 to -25.2, tran_ref_period_ns from 20.0197 to 20.0181, power_mw from 6.711 to 6.710 and step_error_pct from 5.13 to 5.11. At ff_cold vctrl_settled_v moved from 0.873336 to 0.873353 V, and the core's operating point then failed (section 8). Not kept.
+- The search run without the step limit (`set nostepsizelimit`, the limit given as the tran step) up to 15 ns before the bias step, the first count and each level's count. The steps there grew to about 92 ps and the run fell to 11766 time points at tt, but the bias poles moved by 1.5 % (132.49 to 134.46 MHz), the curve's 0.45 V point by -264 ppm and the search's counts by up to 23 ppm. Not kept.
+- The core run without the step limit up to 15 ns after release. The run fell from 10207 to 9887 time points, the counted ring period moved by -24 ppm and the ten errors by up to 3 ps. Not kept.
+- The settling run at a step limit of 200 ps and 500 ps instead of 100 ps. The first error moved by up to 18 ps and later ones by up to 15 ps, settle_cycles went from 36 to 40 at 200 ps and settle_final_ps from -61.4 to -51.5 and -52.7 ps, so the run's errors are not converged in the step and step_error_pct would move with it. Not kept.
+
+## 8. Operating point of the core at ff_cold
+
+At ff_cold the whole core's operating point fails dynamic gmin stepping, true gmin stepping and source stepping at every vctrl tried, and only ngspice's transient operating point (its last fallback) finds it. That fallback succeeded at vctrl = 0.873336 V (the bench's own value before section 7) and 0.873360 V and failed at 0.873345 V and 0.873353 V with `Transient op failed, timestep too small` at node xcore.xobuf.xmsa4's drain (the core deck with a 0.2 ns run, ff_cold, extracted ring). The loop bench at ff_cold therefore passes or stops on the last digits of the settled vctrl, and any change upstream of the core run, in the search, the settling run or the blocks, can stop it. The failed homotopies also cost 56 to 76 CPU s at each attempt. A start that converges, for example a nodeset of the output path's internal nodes, would make the bench robust at ff_cold and save most of that time, but it moves the core run's start and was not tried here.
