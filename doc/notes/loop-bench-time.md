@@ -85,4 +85,4 @@ The cuts below were tried against the loop bench at tt and ff_cold (`signoff sim
 
 ## 8. Operating point of the core at ff_cold
 
-At ff_cold the whole core's operating point fails dynamic gmin stepping, true gmin stepping and source stepping at every vctrl tried, and only ngspice's transient operating point (its last fallback) finds it. That fallback succeeded at vctrl = 0.873336 V (the bench's own value before section 7) and 0.873360 V and failed at 0.873345 V and 0.873353 V with `Transient op failed, timestep too small` at node xcore.xobuf.xmsa4's drain (the core deck with a 0.2 ns run, ff_cold, extracted ring). The loop bench at ff_cold therefore passes or stops on the last digits of the settled vctrl, and any change upstream of the core run, in the search, the settling run or the blocks, can stop it. The failed homotopies also cost 56 to 76 CPU s at each attempt. A start that converges, for example a nodeset of the output path's internal nodes, would make the bench robust at ff_cold and save most of that time, but it moves the core run's start and was not tried here.
+At ff_cold the whole core's operating point fails dynamic gmin stepping, true gmin stepping and source stepping at every vctrl tried, and only ngspice's transient operating point (its last fallback) finds it. That fallback succeeded at vctrl = 0.873336 V (the bench's own value before section 7) and 0.873360 V and failed at 0.873345 V and 0.873353 V with `Transient op failed, timestep too small` at node xcore.xobuf.xmsa4's drain (the core deck with a 0.2 ns run, ff_cold, extracted ring). The loop bench at ff_cold therefore passes or stops on the last digits of the settled vctrl, and any change upstream of the core run, in the search, the settling run or the blocks, can stop it. The 0.2 ns deck alone took 56 to 76 CPU s at ff_cold, most of it in the operating point. A start that converges, for example a nodeset of the output path's internal nodes, would make the bench robust at ff_cold and save most of that time, but it moves the core run's start and was not tried here.
