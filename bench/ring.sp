@@ -84,9 +84,10 @@ CX1   x1 vss 3f
 * The ring runs in one transient. It settles for 200 ns at band 15 and 0.45 V,
 * then each sweep steps from band 15 to band 0 at one control voltage, so vctrl
 * moves only at the start of a sweep, at the slowest band. A band change
-* settles for one period and a vctrl change for 20 ns, then four periods of
-* ph0 are counted. Band 3 at 0.85 V is counted over 16 periods, and again at
-* the end for the creep. Stage 0's bit 0 and bit 3 plates are read in every
+* settles for one period and a vctrl change for 20 ns, then three periods of
+* ph0 are counted from its next crossing. The first sweep starts at the
+* settled point, so it settles for one period only. Band 3 at 0.85 V is
+* counted over 16 periods, and again at the end for the creep. Stage 0's bit 0 and bit 3 plates are read in every
 * counted window, each off in half of the bands, where it must stay inside the
 * rails. A plate that opens while its phase falls dips below vss for under one
 * period after the band change, before the count. The mode check on ph0, ph5
@@ -117,9 +118,10 @@ meas tran tb when v(ph0)=$&vhalf rise=2 td=180n
 let tper = tb - ta
 
 * Each count runs first for two periods at the last period measured, which is
-* never shorter than the new one, and then to four periods of the new one. A
-* lost edge leaves tb at or below ta, so the division fails and the run is
-* void rather than stale.
+* never shorter than the new one, and then to three periods of the new one.
+* A count starts at the first crossing of ph0 either way and ends at the
+* same crossing three periods on. A lost edge leaves tb at or below ta, so
+* the division fails and the run is void rather than stale.
 let platemin = 100
 let platemax = -100
 let okmin = 100
@@ -141,7 +143,9 @@ while point < 49
   let vnow = window[sweep]
   if point - 16*floor(point/16) = 0
     alter vc dc = $&vnow
-    let settle = 20e-9
+    if point > 0
+      let settle = 20e-9
+    end
   end
   let bit0 = vsup*(k - 2*floor(k/2))
   let bit1 = vsup*(floor(k/2) - 2*floor(k/4))
@@ -158,9 +162,9 @@ while point < 49
   resume
   let ta = 0
   let tb = 0
-  meas tran ta when v(ph0)=$&vhalf rise=1 td=$&tcount
-  meas tran tb when v(ph0)=$&vhalf rise=2 td=$&tcount
-  let periods = 4
+  meas tran ta when v(ph0)=$&vhalf cross=1 td=$&tcount
+  meas tran tb when v(ph0)=$&vhalf cross=3 td=$&tcount
+  let periods = 3
   if k = 3
     if sweep = 1
       let periods = 16
@@ -172,11 +176,11 @@ while point < 49
   resume
   let ta = 0
   let tb = 0
-  meas tran ta when v(ph0)=$&vhalf rise=1 td=$&tcount
+  meas tran ta when v(ph0)=$&vhalf cross=1 td=$&tcount
   if periods = 16
-    meas tran tb when v(ph0)=$&vhalf rise=17 td=$&tcount
+    meas tran tb when v(ph0)=$&vhalf cross=33 td=$&tcount
   else
-    meas tran tb when v(ph0)=$&vhalf rise=5 td=$&tcount
+    meas tran tb when v(ph0)=$&vhalf cross=7 td=$&tcount
   end
   if tb <= ta
     let tb = ta
