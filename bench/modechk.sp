@@ -76,9 +76,11 @@ XD8d   n8 0 0 vdd vdd d8d sky130_fd_sc_hd__buf_1
 .options method=trap
 .tran 12p 12n uic
 
-* Two runs: bare nodes for the fastest ring, 270 fF for the slowest. Each
-* lasts 1000 times its step, about 20 periods at tt. The ring starts in its
-* primary order, so it has settled by mid-run, where its frequency is counted.
+* Two runs: bare nodes for the fastest ring, 270 fF for the slowest, each with
+* its step limit near a fiftieth of its period at tt. The ring starts in its
+* primary order, so it has settled by 500 steps, about 10 periods at tt, where
+* its frequency is counted over two periods. The run then stops 3.6 periods
+* on, by the period read before the count, and the checks are read there.
 .control
 set noaskquit
 let cnode = vector(2)
@@ -92,13 +94,23 @@ while j < 2
   let c = cnode[j]
   let s = fstep[j]
   let tlen = 50*s*20
+  let tmid = 0.5*tlen
+  let tlook = 0.25*tlen
   alterparam cn = $&c
   reset
+  delete all
+  stop when time > $&tmid
   tran $&s $&tlen uic
   let vh = 0.5*v(vdd)[0]
-  let tend = time[length(time)-1]
-  let tmid = 0.5*tend
-  let tsamp = tend - 2*s
+  let p0 = 0
+  let p1 = 0
+  meas tran p0 when v(n0)=vh rise=1 td=tlook
+  meas tran p1 when v(n0)=vh rise=2 td=tlook
+  let tend = tmid + 3.6*(p1 - p0)
+  delete all
+  stop when time > $&tend
+  resume
+  let tsamp = time[length(time)-1] - 2*s
   let t0 = -1
   let t2 = -1
   meas tran t0 when v(n0)=vh rise=1 td=tmid
