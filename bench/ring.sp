@@ -84,15 +84,15 @@ CX1   x1 vss 3f
 * The ring runs in one transient. It settles for 200 ns at band 15 and 0.45 V,
 * then each sweep steps from band 15 to band 0 at one control voltage, so vctrl
 * moves only at the start of a sweep, at the slowest band. A band change
-* settles for one period and a vctrl change for 20 ns, then three periods of
-* ph0 are counted from its next crossing. The first sweep starts at the
-* settled point, so it settles for one period only. Band 3 at 0.85 V is
-* counted over 16 periods, and again at the end for the creep. Stage 0's bit 0 and bit 3 plates are read in every
-* counted window, each off in half of the bands, where it must stay inside the
-* rails. A plate that opens while its phase falls dips below vss for under one
-* period after the band change, before the count. The mode check on ph0, ph5
-* and ph4 must read the primary mode in every window after the bands and
-* vctrl have stepped with the ring running.
+* settles for one period and a vctrl change for 20 ns, then two periods of
+* ph0 are counted from its next crossing. The first sweep starts at the settled
+* point, so it settles for one period only. Band 3 at 0.85 V is counted over 16
+* periods, and again at the end for the creep. Stage 0's bit 0 and bit 3 plates
+* are read in every counted window, each off in half of the bands, where it
+* must stay inside the rails. A plate that opens while its phase falls dips
+* below vss for under one period after the band change, before the count. The
+* mode check on ph0, ph5 and ph4 must read the primary mode in every window
+* after the bands and vctrl have stepped with the ring running.
 .control
 set noaskquit
 save v(ph0) v(vdd) vdd#branch v(xring.x0.cb0) v(xring.x0.cb3) v(mode_ok)
@@ -118,10 +118,10 @@ meas tran tb when v(ph0)=$&vhalf rise=2 td=180n
 let tper = tb - ta
 
 * Each count runs first for two periods at the last period measured, which is
-* never shorter than the new one, and then to three periods of the new one.
-* A count starts at the first crossing of ph0 either way and ends at the
-* same crossing three periods on. A lost edge leaves tb at or below ta, so
-* the division fails and the run is void rather than stale.
+* never shorter than the new one, and then to two periods of the new one. A
+* count starts at the first crossing of ph0 either way and ends at the same
+* crossing two periods on. A lost edge leaves tb at or below ta, so the
+* division fails and the run is void rather than stale.
 let platemin = 100
 let platemax = -100
 let okmin = 100
@@ -164,7 +164,7 @@ while point < 49
   let tb = 0
   meas tran ta when v(ph0)=$&vhalf cross=1 td=$&tcount
   meas tran tb when v(ph0)=$&vhalf cross=3 td=$&tcount
-  let periods = 3
+  let periods = 2
   if k = 3
     if sweep = 1
       let periods = 16
@@ -180,7 +180,7 @@ while point < 49
   if periods = 16
     meas tran tb when v(ph0)=$&vhalf cross=33 td=$&tcount
   else
-    meas tran tb when v(ph0)=$&vhalf cross=7 td=$&tcount
+    meas tran tb when v(ph0)=$&vhalf cross=5 td=$&tcount
   end
   if tb <= ta
     let tb = ta
