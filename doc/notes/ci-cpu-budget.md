@@ -21,6 +21,7 @@ The cuts below keep every sample, corner and row, and each bench's figures withi
 | ring, ring_drift, modechk | four counted periods after one of settling, shorter stand-in rings | ring-bench-cpu.md |
 | start, divider | no step limit in the hold before release, counted ratios at the coarser step | divider-start-cpu.md |
 | trim | the detector's 345 ns decision run moved to the dcd bench, without the three trim chains | this note |
+| ring, modechk | two counted periods from the first crossing of ph0, stand-in rings stopped after their count | Oscillator benches: second CPU cut |
 
 The trim deck ran its 32 codes in 77 s at tt and then the detector's decisions for 345 ns with the three output chains still in the matrix. Alone, the detector pair runs the same decisions in 16 s (dlo and dhi equal to four digits), and the trim deck drops from 231 to 79 CPU s at tt (`signoff sim signoff/argyle.toml trim --corner tt` and `dcd --corner tt`, schematic).
 
