@@ -61,6 +61,8 @@ The second pair of ring runs gave every figure of both decks equal to the first 
 | tt | 4.7 | 217.6 | 168.1 | 0.77 |
 | ff_cold | 2.9 | 188.4 | 143.0 | 0.76 |
 
+Both decks were also run side by side at ss_hot. The ring bench's band frequencies moved by 0.23 % at most, f_low_mhz from 189.970 to 189.959, f_high_mhz from 887.902 to 888.021, overlap_min_pct from 82.723 to 82.717, reach_min_pct from 25.147 to 25.109 and step_max_pct from 11.298 to 11.237, and mode_steps_ok stayed 1. It took 109.3 s against 140.8 s (0.78). The mode check read no order error in either run, f_fast_mhz moved from 1286.27 to 1285.81 and f_slow_mhz from 232.022 to 232.027, and it took 30.8 s against 39.5 s (0.78).
+
 The unchanged bias-step deck took 84.7 s at tt (lag_deg 1.5568) and 94.5 s at ff_cold (lag_deg 1.3229). The drift deck took 162.8 s at tt and 211.7 s at ff_cold (drift_max_pct 4.4380 and 7.5475).
 
 ## 5. Tried and not kept
@@ -77,4 +79,4 @@ The creep counts at the end of the ring and drift benches (band 3 at 0.85 V, and
 
 ## 6. Time-outs
 
-Each time-out is at least six times the slowest CPU time of its bench in CI's last whole run, scaled for a changed deck by the larger of its new-over-old ratios in the runs side by side. The ring's 6.2 minutes come to 4.8 at 0.77, which calls for 29 minutes, and its time-out is 30. The mode check's 1.9 minutes come to 1.3 at 0.71 and call for 8 minutes, and its time-out stays at 12. The drift bench (5.4 minutes) gets 33 minutes and the bias-step bench (2.6 minutes) 16. The slowest runs here of the decks as they now stand took 3.0 CPU minutes (ring), 3.5 (ring_drift), 1.6 (bias_step) and 1.0 (modechk), all at ff_cold, well under a sixth of these time-outs.
+Each time-out is at least six times the slowest CPU time of its bench in CI's last whole run, scaled for a changed deck by the larger of its new-over-old ratios in the runs side by side. The ring's 6.2 minutes come to 4.8 at 0.78, which calls for 29 minutes, and its time-out is 30. The mode check's 1.9 minutes come to 1.5 at 0.78 and call for 9 minutes, and its time-out stays at 12. The drift bench (5.4 minutes) gets 33 minutes and the bias-step bench (2.6 minutes) 16. The slowest runs here of the decks as they now stand took 3.0 CPU minutes (ring), 3.5 (ring_drift), 1.6 (bias_step) and 1.0 (modechk), all at ff_cold, well under a sixth of these time-outs.
