@@ -61,7 +61,7 @@ The second pair of ring runs gave every figure of both decks equal to the first 
 | tt | 4.7 | 217.6 | 168.1 | 0.77 |
 | ff_cold | 2.9 | 188.4 | 143.0 | 0.76 |
 
-Both decks were also run side by side at ss_hot. The ring bench's band frequencies moved by 0.23 % at most, f_low_mhz from 189.970 to 189.959, f_high_mhz from 887.902 to 888.021, overlap_min_pct from 82.723 to 82.717, reach_min_pct from 25.147 to 25.109 and step_max_pct from 11.298 to 11.237, and mode_steps_ok stayed 1. It took 109.3 s against 140.8 s (0.78). The mode check read no order error in either run, f_fast_mhz moved from 1286.27 to 1285.81 and f_slow_mhz from 232.022 to 232.027, and it took 30.8 s against 39.5 s (0.78).
+Both decks were also run side by side at ss_hot. The ring bench's band frequencies moved by 0.16 % at most and its gains by 0.23 %, f_low_mhz from 189.970 to 189.959, f_high_mhz from 887.902 to 888.021, overlap_min_pct from 82.723 to 82.717, reach_min_pct from 25.147 to 25.109 and step_max_pct from 11.298 to 11.237, and mode_steps_ok stayed 1. It took 109.3 s against 140.8 s (0.78). The mode check read no order error in either run, f_fast_mhz moved from 1286.27 to 1285.81 and f_slow_mhz from 232.022 to 232.027, and it took 30.8 s against 39.5 s (0.78).
 
 The unchanged bias-step deck took 84.7 s at tt (lag_deg 1.5568) and 94.5 s at ff_cold (lag_deg 1.3229). The drift deck took 162.8 s at tt and 211.7 s at ff_cold (drift_max_pct 4.4380 and 7.5475).
 
