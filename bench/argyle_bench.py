@@ -1019,30 +1019,33 @@ def bench_model(runner, vdd, corner):
     if corner == "tt":
         show(jitter.budget(runner, released_ring(runner, vdd), vdd, params, table, band, code, vctrl, kvco, icp))
 
+    # the logic bench's cases on the same parameters, with the lock and
+    # loss-of-lock figures of its ready and frequency-step cases
+    cases, found = logic_cases(runner, params_path)
+
     # model scenarios
     figures = {}
-    model_figures(runner, params_path, figures)
+    model_figures(found, figures)
     figures["model_kvco_diff_max_pct"] = model_kvco_difference(runner, params_path, params, table, codes)
     show(figures)
-
-    # the logic bench's cases on the same parameters
-    show(logic_cases(runner, params_path))
+    show(cases)
     show(runner.cpu_figures())
 
 
-def model_figures(runner, params_path, figures):
+def model_figures(found, figures):
+    """Lock time and report cycles at each ratio and the loss-of-lock cycles,
+    as the logic run's ready_nN and frequency_step cases print them. Those
+    cases run lock_from_reset and lol_after_step as the lock and lol
+    scenarios do, on the same time step, so separate runs would repeat them."""
     lock_times, reports = [], []
     for ratio in la.RATIOS:
-        found = run_model(runner, [f"+params={params_path}", "+scenario=lock", f"+ratio={ratio}"], f"model_lock_N{ratio}")
-        lock_times.append(model_figure(found, "lock_time_us", f"lock N = {ratio}"))
-        reports.append(model_figure(found, "lock_report_cycles", f"lock N = {ratio}"))
+        lock_times.append(model_figure(found, f"lock_time_n{ratio}_us", "the logic cases"))
+        reports.append(model_figure(found, f"lock_report_n{ratio}_cycles", "the logic cases"))
         figures[f"lock_time_N{ratio}_us"] = lock_times[-1]
     flags = []
-    for sign in (1, -1):
-        found = run_model(runner, [f"+params={params_path}", "+scenario=lol", "+ratio=16", f"+sign={sign}"],
-                          f"model_lol_{'plus' if sign > 0 else 'minus'}")
-        flags.append(model_figure(found, "lol_cycles", f"lol sign {sign}"))
-        figures[f"lol_{'plus' if sign > 0 else 'minus'}_cycles"] = flags[-1]
+    for side in ("plus", "minus"):
+        flags.append(model_figure(found, f"lol_{side}_cycles", "the logic cases"))
+        figures[f"lol_{side}_cycles"] = flags[-1]
     figures.update({"lock_time_max_us": max(lock_times), "lock_report_max_cycles": max(reports),
                     "lol_flag_max_cycles": max(flags)})
 
@@ -1083,7 +1086,7 @@ def logic_cases(runner, params_path):
     figures = {"logic_failures": failures, "logic_cases": count}
     figures.update({f"logic_case_{name}": int(verdict == "pass") for name, verdict in cases})
     figures["cpu_logic_s"] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    return figures
+    return figures, found
 
 
 # -----------------------------------------------------------------------------

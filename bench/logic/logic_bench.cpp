@@ -102,6 +102,9 @@ void ready_at(Harness& harness, Misses& misses, int ratio)
     LockResult lock = lock_from_reset(harness, ratio, LOCK_LIMIT);
     misses.expect(lock.ready, "clk_ready not reached within " + std::to_string(LOCK_LIMIT) + " cycles");
     if (!lock.ready) return;
+    // the model bench's lock figures, from the same run as the lock scenario
+    std::printf("lock_time_n%d_us = %.3f\n", ratio, lock.lock_time_s * 1e6);
+    std::printf("lock_report_n%d_cycles = %ld\n", ratio, lock.report_cycles);
 
     uint16_t status = harness.read(REG_STATUS);
     misses.expect((status & ST_LOCKED) && (status & ST_CLK_READY) && !(status & ST_BUSY),
@@ -208,6 +211,8 @@ void frequency_step(Harness& harness, Misses& misses, int sign)
     harness.run_cycles(16);
 
     long cycles = lol_after_step(harness, 1.0 + 0.01 * sign, 100);
+    // the model bench's loss-of-lock figure, from the same run as the lol scenario
+    if (cycles >= 0) std::printf("lol_%s_cycles = %ld\n", sign > 0 ? "plus" : "minus", cycles);
     misses.expect(cycles >= 0 && cycles <= LOL_MAX, "locked fell " + std::to_string(cycles) + " cycles after the step");
     uint16_t status = harness.read(REG_STATUS);
     misses.expect(status & ST_LOL, "lol not set, STATUS " + hex(status));
