@@ -50,6 +50,8 @@ STEP_SETTLE    = 120e-9
 STEP_WATCH     = 40e-9
 SEARCH_COUNT   = 5.5e-9
 RING_STEP      = 25e-12
+TUNING_STEP    = 100e-12
+TUNING_TRTOL   = 1
 EDGE           = 50e-12
 
 CLOCK_LOAD     = "200f"
@@ -248,10 +250,12 @@ def tuning_deck(runner, vdd, changes, stop, save):
 Vctrl vctrl 0 {vctrl}
 {bits}
 {released_ring(runner, vdd)}
-.options method=trap klu
+* The truncation error sets the step, about 55 to 90 a period in every band
+* at tt; a fixed 25 ps step gave 37 at the fastest and 150 at the slowest.
+.options method=trap klu trtol={TUNING_TRTOL}
 .control
 {SAVE}
-tran 5p {stop:.5e} 0 {RING_STEP:.4e}
+tran 5p {stop:.5e} 0 {TUNING_STEP:.4e}
 wrdata {save} {' '.join(f'v(ph{tap})' for tap in range(9))}
 .endc"""
 
