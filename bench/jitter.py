@@ -127,7 +127,7 @@ def settle_deck(ring, vdd, vctrl, band, save):
     return f"""{ring_deck(ring, vdd, vctrl, band)}
 Itail 0 vtail {step(tail)}
 Iheader vtailp 0 {step(header)}
-.options method=trap
+.options method=trap klu
 .control
 set filetype=binary
 {SAVE}
@@ -156,7 +156,7 @@ def isf_deck(ring, vdd, vctrl, band, period, state, save):
     return f"""{ring_deck(ring, vdd, vctrl, band)}
 {initial}
 Ikick 0 ph0 pwl({' '.join(points)})
-.options method=trap
+.options method=trap klu
 .control
 {SAVE}
 tran 1p {stop:.6e} 0 {period / STEPS:.4e}
@@ -532,7 +532,7 @@ def edge_deck(ports, vdd, t_refrx):
              "Ceup eup 0 4f", "Cedn edn 0 4f", "Cefb efb 0 4f", "Celk eclk 0 200f"]
     lines += [call(name, cell, ports[cell], mapping) for name, (cell, mapping) in nodes.items()]
     return "\n".join(lines) + f"""
-.options method=trap
+.options method=trap klu
 .control
 set filetype=binary
 tran 1p {stop:.5e} 0 20p
