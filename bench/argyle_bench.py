@@ -250,8 +250,8 @@ def tuning_deck(runner, vdd, changes, stop, save):
 Vctrl vctrl 0 {vctrl}
 {bits}
 {released_ring(runner, vdd)}
-* The truncation error sets the step, about 55 to 90 a period in every band
-* at tt; a fixed 25 ps step gave 37 at the fastest and 150 at the slowest.
+* The truncation error sets the step, 54 to 89 a period over the bands at tt
+* and ff_cold. A fixed 25 ps step gave 30 in the fastest band and 150 in the slowest.
 .options method=trap klu trtol={TUNING_TRTOL}
 .control
 {SAVE}
