@@ -111,7 +111,7 @@ The CPU seconds of each run are given in the following table. cpu_model_runs_s h
 
 The bench took 571 CPU s at tt against 813 s, and 648 s at ff_cold against 727 s. At tt the tuning run took 298 s against 378 s with 34693 time points against 38718. At ff_cold it took 394 s against 435 s, although it wrote 43893 time points against 38766, because the fast corner's ring now gets at least 55 steps a period in its fastest bands where the fixed step gave it 30. The jitter estimate took 92 s against 185 s. Its settling, kick and edge runs took 29, 35 and 14 s against 69, 72 and 27 s.
 
-Part of the difference is the host's load. The detector, miss, pump, filter, divider, output and spur runs did not change and took 36 s less at tt and 29 s less at ff_cold in the later runs. The logic run did not change either and took 10 s less at tt and 13 s more at ff_cold. Taking those runs out, the changes saved about 200 s at tt and about 60 s at ff_cold. ss_hot was not run. Its ring is the slowest of the three corners, so the tuning run should save more time points there than at tt.
+Part of the difference is the host's load. The detector, miss, pump, filter, divider, output and spur runs did not change and took 36 s less at tt and 29 s less at ff_cold in the later runs. The logic run did not change either and took 10 s less at tt and 13 s more at ff_cold. Taking those runs out, the changes saved about 200 s at tt and about 60 s at ff_cold. The old bench was not run at ss_hot. The new bench there (`--corner ss_hot`, from 10:11 UTC, alone) took 331 CPU s against 607 s in CI's last whole run, with 167 s in the tuning run at 26815 time points and 52 to 85 steps a period over the bands. It gave bandwidth_min_mhz = 1.5566, bandwidth_max_mhz = 2.0589, phase_margin_min_deg = 69.6079, lock_time_max_us = 17.32, lock_report_max_cycles = 26, lol_flag_max_cycles = 6 and ref_spur_dbc = -99.891. logic_failures was 9 there, because ready_n8 to ready_n16 read a duty of 51.38 to 51.69 % after the trim. The model's duty follows only duty_untrimmed, trim_step, trim_step_low and dcd_offset (dcd_offset = -1.90 % there), which come from the output run, and that run did not change, so the old bench gives the same failures at ss_hot.
 
 The slowest run after the change took 648 CPU s (ff_cold). Six times that is 65 minutes, above the bench's time-out of 60 minutes, which was 4.4 times the 813 s of the old bench at tt. The time-out is raised to 70 minutes, 6.5 times the slowest run here.
 
