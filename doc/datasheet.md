@@ -224,7 +224,7 @@ The model bench fits the poles on its own tuning run (section 9).
 
 ### 5.6 Tuning at tt
 
-The ring bench (`signoff sim signoff/argyle.toml ring --corner C`, extracted ring) releases the ring once and keeps it running in one transient. The bias settles for 200 ns at band 15 and vctrl = 0.45 V, and the bench then sweeps the bands from 15 to 0 at 0.45, 0.85 and 1.25 V in turn, so vctrl moves only at the slowest band. Every point is counted over 4 periods after one period of settling, band 3 at 0.85 V over 16. Band 3 at 0.85 V is counted again at the end, and the change is printed as the creep. Kvco is the secant over the control window of 0.45 to 1.25 V, and the reach is the change from the mid-window frequency to either end of the window.
+The ring bench (`signoff sim signoff/argyle.toml ring --corner C`, extracted ring) releases the ring once and keeps it running in one transient. The bias settles for 200 ns at band 15 and vctrl = 0.45 V, and the bench then sweeps the bands from 15 to 0 at 0.45, 0.85 and 1.25 V in turn, so vctrl moves only at the slowest band. Every point is counted over 2 periods from the first crossing of ph0 after one period of settling, band 3 at 0.85 V over 16, and the first sweep starts at the settled point, more than 200 ns after release (doc/notes/ring-benches-cpu.md). Band 3 at 0.85 V is counted again at the end, and the change is printed as the creep. Kvco is the secant over the control window of 0.45 to 1.25 V, and the reach is the change from the mid-window frequency to either end of the window.
 
 The tuning curves of every band at tt are plotted below.
 
@@ -273,7 +273,7 @@ A band must reach half its largest adjacent step plus the drift on each side. Fr
 
 ### 5.9 Mode check
 
-modechk samples ph5 and ph4 on each rising edge of ph0 and raises mode_ok when ph5 is high and ph4 low, which is the order of the primary mode, where node i lags node i-1 by 200 degrees. The clock passes a buf_1 and each data tap an inv_1 ahead of two sky130_fd_sc_hd__dfxtp_1, which centres the flip-flops' decision on the ph0 edge. An aperture sweep in 2.5 degree steps gives the smallest margin over the four tap edges as 75 degrees at 1300 MHz and 77.5 degrees at 290 MHz at tt and ss_hot, and 77.5 degrees at both frequencies at ff_cold (`signoff sim bench/figures.toml modechk_aperture --corner C`, schematic). The bench modechk drives the cell from a stand-in ring of kit inverters and reads the primary order as 1 and the split, reversed and third-harmonic orders as 0.
+modechk samples ph5 and ph4 on each rising edge of ph0 and raises mode_ok when ph5 is high and ph4 low, which is the order of the primary mode, where node i lags node i-1 by 200 degrees. The clock passes a buf_1 and each data tap an inv_1 ahead of two sky130_fd_sc_hd__dfxtp_1, which centres the flip-flops' decision on the ph0 edge. An aperture sweep in 2.5 degree steps gives the smallest margin over the four tap edges as 75 degrees at 1300 MHz and 77.5 degrees at 290 MHz at tt and ss_hot, and 77.5 degrees at both frequencies at ff_cold (`signoff sim bench/figures.toml modechk_aperture --corner C`, schematic). The bench modechk drives the cell from a stand-in ring of kit inverters and reads the primary order as 1 and the split, reversed and third-harmonic orders as 0. Each stand-in ring runs 500 steps, is counted over two periods, and stops 3.6 periods later, where the checks are read.
 
 ### 5.10 Start from reset
 
