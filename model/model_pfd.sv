@@ -194,11 +194,13 @@ module model_pfd
           miss_due_n   = NONE;
         end
 
-        // dn still high t_miss after its rise: the flag is set and dn is
-        // cut t_miss_dn after its rise, unless a pair's reset is due
+        // dn still high t_miss after its rise with no reference edge since:
+        // the flag is set and dn is cut t_miss_dn after its rise. A
+        // reference edge before the sample holds the flop clear, as the
+        // circuit's clear pulse spans the sample.
         EV_MISS: begin
           miss_due_n = NONE;
-          if (dn_n && miss_arm) begin
+          if (dn_n && !up_n && miss_arm) begin
             miss_n = 1'b1;
             if (reset_due_n < 0.0) begin
               reset_due_n  = dn_since_n + t_miss_dn;

@@ -438,7 +438,7 @@ Each block follows the relation below.
 | reference | model_refsrc | edges on the grid k / f_ref, moved by a phase step; stopped low, it drops rising edges and stays low after its next fall, and stopped high, it drops falling edges and stays high after its next rise |
 | receiver | model_refrx | ref_clk is the reference delayed by t_refrx |
 | detector | model_pfd | up rises on ref_clk and dn on fb, both clear t_rst after the later edge |
-| missing reference | model_pfd | with miss_arm high, dn still high t_miss after its rise sets miss, and dn ends t_miss_dn after its rise; the pump is off while miss is set; a reference edge clears miss, and sets up too only while fb_mid is high; with miss_arm low miss is held clear |
+| missing reference | model_pfd | with miss_arm high, dn still high t_miss after its rise with no reference edge since sets miss, and dn ends t_miss_dn after its rise; the pump is off while miss is set; a reference edge clears miss, and sets up too only while fb_mid is high; with miss_arm low miss is held clear |
 | lock window | model_lockwin | late or early when up or dn is still high t_rst + w after its rise |
 | pump | model_cp | mean current over the step, (Iup(code) t_up - Idn(code) t_dn) / h |
 | filter | model_lpf | R, C1 and C2 with a trapezoidal step, both nodes held inside 0 V and vdd |
