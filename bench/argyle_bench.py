@@ -1237,7 +1237,10 @@ Vset vset 0 {vctrl:.6f}
 Sset vset vctrl sethold 0 sethold
 .model sethold sw(vt=0.5 vh=0 ron=1 roff=1e13)
 .ic v(vctrl)={vctrl:.6f} {ics}
-.options method=trap klu
+* With the .ic above, gmin stepping failed at ss_hot for some settled levels,
+* and the fallback start then crawled through the transient for over half an
+* hour. 1 Tohm from every node to ground (under 2 pA) lets gmin stepping close.
+.options method=trap klu rshunt=1e12
 .control
 {SAVE}
 
