@@ -532,7 +532,7 @@ def edge_deck(ports, vdd, t_refrx):
              "Ceup eup 0 4f", "Cedn edn 0 4f", "Cefb efb 0 4f", "Celk eclk 0 200f"]
     lines += [call(name, cell, ports[cell], mapping) for name, (cell, mapping) in nodes.items()]
     return "\n".join(lines) + f"""
-.options method=trap klu
+.options method=trap
 .control
 set filetype=binary
 tran 1p {stop:.5e} 0 20p
