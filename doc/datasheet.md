@@ -642,24 +642,25 @@ Each planted fault is a patch that the signoff run applies to a copy, and the na
 
 ### 11.3 Bench times
 
-Every run reports its own CPU time. A deck ends by printing the /proc line of its ngspice process, and the command benches print cpu_s for themselves and the runs they wait for. tools/bench_cpu.py sums them per bench and per planted fault. The table below holds its figures from CI's whole signoff runs of both configurations on a clean clone, on an 8-core host that ran the benches eight at a time, with every bench on the extracted ring.
+Every run reports its own CPU time. A deck ends by printing the /proc line of its ngspice process, and the command benches print cpu_s for themselves and the runs they wait for. tools/bench_cpu.py sums them per bench and per planted fault. CI's budget scales with the CPU time of the fixed ring deck of the project's host-speed tool: 200 CPU minutes where that deck takes 74 s. On the 8-core host of the runs below it took 63.38 to 63.86 s, so the budget there is 171 CPU minutes.
 
-| Bench | Runs | CPU minutes | Budget of the plan (CPU minutes) |
-|---|---|---|---|
-| ring, ring_drift, modechk, bias_step | 12 | 22.89 | 8, with bias_step added since |
-| start | 11 | 3.42 | 5 |
-| divider | 3 | 5.44 | 5 |
-| pfdcp, missref | 27 | 23.53 | 12 |
-| trim, dcd | 6 | 6.73 | 20 with the duty bench |
-| leak | 12 | 0.23 | |
-| model, with the jitter estimate at tt | 3 | 17.16 | 12 |
-| loop | 3 | 28.90 | 15 |
-| logic, reset | 2 | 0.41 | 13 with the flow and build |
-| faults of signoff/argyle.toml (divider, model and logic benches) | 7 | 20.00 | 10 |
-| ring_core of signoff/ring.toml | 3 | 2.86 | 10, the drawn ring configuration |
-| total | 89 | 131.57 | 110 |
+The table below gives the tally before and after the cuts, both from whole signoff runs on clean clones on that host, eight runs at a time. The first run came after the detector's missing-edge rule, the logic's outage rules and the logic cases in bench model were built and the C1 fault was aimed at the filter bench, with two or three other simulations beside it at times. The second run followed the cuts of the ring, mode check and model benches (doc/notes/ring-benches-cpu.md, doc/notes/model-bench-cpu.md). In it the loop bench's core run at ss_hot crawled for 27 CPU minutes from a poor start and the model bench stopped at tt (doc/notes/loop-core-start.md), so those two runs are replaced in the after column by `signoff sim` reruns of the mended benches at those corners (843 and 669 CPU s), made with the loop bench at the other corners beside them. The loop bench found no cut that held its figures (doc/notes/loop-bench-time.md, section 7).
 
-The plan's budget holds on a host where the ring bench of the first loop took about 70 s at tt. That deck (`bench/ring.sp` at commit 8fb4e34, run with `signoff sim` at tt against the netlists of the time) took 92 s on this host with one other run beside it, so this host is about 1.31 times slower and the 131.57 minutes come to about 100 minutes there. The extracted ring alone would have cost far more: Magic writes every finger and MIM unit as its own instance, and the ring bench took 617 CPU s at tt on that netlist against 251 s on the merged netlist with KLU (doc/notes/ring-layout.md). Every bench's time-out is at least three times the CPU time of its slowest run in this CI run on a host twice as slow as this one (ring 3.74, ring_drift 2.95, bias_step 1.35, model 6.84 and loop 11.21 CPU minutes at their slowest corner). The parts and their earlier cuts are in doc/notes/ci-cpu-budget.md.
+| Bench | Runs | Before the cuts (CPU minutes) | After the cuts (CPU minutes) | Share of the plan on this host (CPU minutes) |
+|---|---|---|---|---|
+| ring, ring_drift, modechk, bias_step | 12 | 40.18 | 22.79 | 25.7 |
+| start | 11 | 5.43 | 3.94 | 4.3 |
+| divider | 3 | 13.59 | 9.31 | 5.1 |
+| pfdcp, missref, leak, lpf | 42 | 42.01 | 40.30 | 21.4 |
+| trim, dcd | 6 | 10.53 | 7.66 | 21.4 with the duty bench |
+| model, with the logic cases and the jitter estimate at tt | 3 | 35.66 | 27.67 | 21.4 |
+| loop | 3 | 45.94 | 41.18 | 25.7 |
+| reset, sequence | 2 | 0.05 | 0.04 | 6.8 with the flow |
+| faults of signoff/argyle.toml (divider, sequence and filter benches) | 7 | 9.73 | 10.11 | 17.1 |
+| ring_core of signoff/ring.toml | 3 | 4.25 | 5.07 | 5.1 |
+| total | 92 | 207.37 | 168.37 | 171, with 17.1 held back |
+
+Moving the C1 fault from the model bench to the filter bench took its rerun from about 17 to 0.06 CPU minutes, and it is already counted in the before column. The tally after the cuts is 2.6 CPU minutes under the budget. The time of a run moves by several percent with the host's load (the same ring deck took 188 and 416 CPU s in two runs half an hour apart), so the margin is thin, and pfdcp, the loop and the divider remain over their shares of the plan. Every bench's time-out is at least six times the CPU of its slowest run here, which is three times on a host twice as slow.
 
 ### 11.4 Not built
 
