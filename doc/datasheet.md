@@ -658,9 +658,9 @@ The table below gives the tally before and after the cuts, both from whole signo
 | reset, sequence | 2 | 0.05 | 0.04 | 6.8 with the flow |
 | faults of signoff/argyle.toml (divider, sequence and filter benches) | 7 | 9.73 | 10.11 | 17.1 |
 | ring_core of signoff/ring.toml | 3 | 4.25 | 5.07 | 5.1 |
-| total | 92 | 207.37 | 168.37 | 171, with 17.1 held back |
+| total | 92 | 207.37 | 168.07 | 171, with 17.1 held back |
 
-Moving the C1 fault from the model bench to the filter bench took its rerun from about 17 to 0.06 CPU minutes, and it is already counted in the before column. The tally after the cuts is 2.6 CPU minutes under the budget. The time of a run moves by several percent with the host's load (the same ring deck took 188 and 416 CPU s in two runs half an hour apart), so the margin is thin, and pfdcp, the loop and the divider remain over their shares of the plan. Every bench's time-out is at least six times the CPU of its slowest run here, which is three times on a host twice as slow.
+Moving the C1 fault from the model bench to the filter bench took its rerun from about 17 to 0.06 CPU minutes, and it is already counted in the before column. The tally after the cuts is 2.9 CPU minutes under the budget. The time of a run moves by several percent with the host's load (the same ring deck took 188 and 416 CPU s in two runs half an hour apart), so the margin is thin, and pfdcp, the loop and the divider remain over their shares of the plan. Every bench's time-out is at least six times the CPU of its slowest run here, which is three times on a host twice as slow.
 
 ### 11.4 Not built
 
