@@ -139,7 +139,7 @@ The table below gives the range over 8 mismatch samples at each corner, at the t
 
 The static phase error, the reset pulse, the smaller side of the window and the mismatch meet their limits. The static error is most negative at the low code and at vctrl 0.45 to 0.85 V, which points at an excess of up charge from the switch nodes at the dump offset. At ss_hot it comes within 7 ps of the limit. The larger side of the window exceeds 300 ps at ss_hot in every sample, after three recorded attempts (doc/notes/pfdcp-third-attempt.md). The window is set by the detector and the sampler alone, and the sampler's kit delay cells spread by 0.73 to 1.45 times over the corners, close to the factor of two between the window's limits.
 
-The missref bench (`signoff sim signoff/argyle.toml missref --corner C`, schematic) holds the loop at 0.85 V with the pump at code 8, the highest of the pump table, into the filter and the ring bias, and withholds one reference edge with miss_arm high. vctrl falls by 12.4 mV at tt, 15.6 mV at ss_hot and 11.2 mV at ff_cold (CI's whole signoff run), averaged over the next reference period, and miss rises at every corner.
+The missref bench (`signoff sim signoff/argyle.toml missref --corner C`, schematic) holds vctrl at 0.85 V with the pump at code 8, the highest of the pump table, into the filter and the ring bias, with miss_arm high and fb and fb_mid from ideal sources with the divider's timing at N = 16. With one reference edge withheld, the reference stopped high, or the reference stopped low, vctrl falls by at most 15.14 mV at tt, 17.24 mV at ss_hot and 14.11 mV at ff_cold, averaged over the next reference period, and miss rises in every case. With fb 0.5, 1, 1.5, 3 or 8 ns ahead of the reference, 1.5 ns behind it, or 0.2 ns late after a withheld edge, the net pump charge over the next two periods has the sign of the phase error at every corner (missref_wrong_sign 0), and no flag rises in the locked cycles (missref_false_miss 0). The flag's sample comes 0.85 ns after dn rises at tt, 1.15 ns at ss_hot and 0.69 ns at ff_cold, and fb may lead by 0.8, 1.0 and 0.6 ns without raising it. These figures are from CI's whole signoff run on a clean clone, except the sample delays and leads, which are from `signoff sim` runs of the same deck.
 
 ## 5. Oscillator
 
