@@ -132,12 +132,12 @@ The table below gives the range over 8 mismatch samples at each corner, at the t
 
 | Corner | Static phase error (ps) | t_rst (ps) | w, smaller side (ps) | w, larger side (ps) | Up/down mismatch (%) |
 |---|---|---|---|---|---|
-| tt | -47.7 to -26.8 | 247.6 to 258.3 | 223.3 to 255.6 | 268.6 to 299.2 | 0.57 to 2.01 |
-| ss_hot | -73.8 to -47.8 | 329.4 to 345.5 | 324.5 to 357.3 | 373.4 to 414.0 | 0.37 to 2.27 |
-| ff_cold | -40.1 to -23.0 | 190.4 to 197.4 | 175.5 to 195.4 | 213.1 to 234.4 | 0.27 to 2.23 |
+| tt | -52.4 to -22.0 | 247.3 to 260.5 | 228.2 to 259.1 | 264.8 to 302.0 | 0.59 to 2.43 |
+| ss_hot | -82.8 to -38.8 | 328.5 to 348.2 | 329.1 to 369.6 | 361.1 to 426.6 | 0.55 to 1.84 |
+| ff_cold | -42.4 to -14.8 | 191.0 to 199.4 | 180.9 to 201.9 | 208.9 to 236.8 | 0.40 to 2.24 |
 | Limit | -80 to +80 | 150 to 400 | at least 150 | at most 300 | at most 3 |
 
-The static phase error, the reset pulse, the smaller side of the window and the mismatch meet their limits. The static error is most negative at the low code and at vctrl 0.45 to 0.85 V, which points at an excess of up charge from the switch nodes at the dump offset. At ss_hot it comes within 7 ps of the limit. The larger side of the window exceeds 300 ps at ss_hot in every sample, after three recorded attempts (doc/notes/pfdcp-third-attempt.md). The window is set by the detector and the sampler alone, and the sampler's kit delay cells spread by 0.73 to 1.45 times over the corners, close to the factor of two between the window's limits.
+The reset pulse, the smaller side of the window and the mismatch meet their limits. The detector's missing-edge cells changed every sample's mismatch draw, and with the new draw sample 4 at ss_hot gives a static phase error of -82.8 ps against -80 ps, and the larger side of the window reaches 302.0 ps at tt and 426.6 ps at ss_hot. The nominal static error at ss_hot is -55.7 ps, so the systematic offset between the reference and feedback input paths leaves about 24 ps for mismatch there, and both rows stand in signoff/pending. The larger side of the window exceeded 300 ps at ss_hot in every sample before, after three recorded attempts (doc/notes/pfdcp-third-attempt.md). The window is set by the detector and the sampler alone, and the sampler's kit delay cells spread by 0.73 to 1.45 times over the corners, close to the factor of two between the window's limits.
 
 The missref bench (`signoff sim signoff/argyle.toml missref --corner C`, schematic) holds vctrl at 0.85 V with the pump at code 8, the highest of the pump table, into the filter and the ring bias, with miss_arm high and fb and fb_mid from ideal sources with the divider's timing at N = 16. With one reference edge withheld, the reference stopped high, or the reference stopped low, vctrl falls by at most 15.14 mV at tt, 17.24 mV at ss_hot and 14.11 mV at ff_cold, averaged over the next reference period, and miss rises in every case. With fb 0.5, 1, 1.5, 3 or 8 ns ahead of the reference, 1.5 ns behind it, or 0.2 ns late after a withheld edge, the net pump charge over the next two periods has the sign of the phase error at every corner (missref_wrong_sign 0), and no flag rises in the locked cycles (missref_false_miss 0). The flag's sample comes 0.85 ns after dn rises at tt, 1.15 ns at ss_hot and 0.69 ns at ff_cold, and fb may lead by 0.8, 1.0 and 0.6 ns without raising it. These figures are from CI's whole signoff run on a clean clone, except the sample delays and leads, which are from `signoff sim` runs of the same deck.
 
