@@ -26,34 +26,34 @@ The divider takes its clock from its own restorer ahead of the duty-trim stage, 
 
 ## 2. Results
 
-The table gives each row of the specification with the figure of the named bench. The ring core is drawn in Magic, and every bench simulates its extraction with capacitance. The other blocks are schematics with estimated wire loads. The model rows come from the model bench, whose parameters are measured on those netlists at the same corner, so every row that the ring enters is run on the extracted ring. Ranges are over 8 mismatch samples, and "pending" marks a figure that no run of the present design has given yet. The figures come from one whole `signoff run signoff/argyle.toml` of CI on a clean clone.
+The table gives each row of the specification with the figure of the named bench. The ring core is drawn in Magic, and every bench simulates its extraction with capacitance. The other blocks are schematics with estimated wire loads. The model rows come from the model bench, whose parameters are measured on those netlists at the same corner, so every row that the ring enters is run on the extracted ring. Ranges are over 8 mismatch samples, and "pending" marks a figure that no run of the present design has given yet. The figures come from one whole `signoff run signoff/argyle.toml` of CI on a clean clone, except the loop rows and the model rows at tt. In that run the loop bench's core run at ss_hot crawled from a poor start and the model bench stopped at tt in its jitter edge run; both were mended (doc/notes/loop-core-start.md), and those rows come from `signoff sim` runs of the mended benches at each corner (loop) and at tt (model). The model rows at ss_hot and ff_cold are from the whole run.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench | Status |
 |---|---|---|---|---|---|---|
 | range_low | at most 400 MHz | 240.3 | 190.0 | 306.4 | ring | met |
-| range_high | at least 800 MHz | 1093.0 | 887.9 | 1350.2 | ring | met |
-| band_overlap | at least 10 % | 86.16 | 82.72 | 89.38 | ring | met |
+| range_high | at least 800 MHz | 1093.5 | 888.0 | 1351.9 | ring | met |
+| band_overlap | at least 10 % | 86.21 | 82.72 | 89.42 | ring | met |
 | primary_mode | 1 | 1 | 1 | 1 | start | met |
 | primary_mode_mismatch | 1 in every sample | 1 | - | - | start | met |
 | divider_ratios | 0 | 0 | 0 | 0 | divider | met |
-| bandwidth_low | at least 1.2 MHz | 2.20 | 1.56 | 2.57 | model | met |
+| bandwidth_low | at least 1.2 MHz | 2.21 | 1.56 | 2.58 | model | met |
 | bandwidth_high | at most 3.0 MHz | 2.56 | 2.06 | 2.90 | model | met |
-| phase_margin | at least 55 deg | 69.26 | 69.61 | 68.70 | model | met |
-| lock_time | at most 40 us | 16.70 | 17.14 | 16.42 | model | met |
+| phase_margin | at least 55 deg | 69.24 | 69.61 | 68.70 | model | met |
+| lock_time | at most 40 us | 16.60 | 17.32 | 16.42 | model | met |
 | lock_report | at most 32 cycles | 26 | 26 | 26 | model | met |
-| loss_of_lock | at most 8 cycles | 6 | 7 | 6 | model | met |
-| jitter | at most 12 ps | 9.99 | - | - | model | met |
-| jitter_stretch | at most 9 ps, stretch | 9.99 | - | - | model | missed, stretch |
-| reference_spur | at most -35 dBc | -97.21 | -101.45 | -100.15 | model | met |
-| static_phase_error | -80 to 80 ps | -47.72 to -26.83 | -73.77 to -47.77 | -40.12 to -23.00 | pfdcp | met |
+| loss_of_lock | at most 8 cycles | 6 | 6 | 6 | model | met |
+| jitter | at most 12 ps | 9.98 | - | - | model | met |
+| jitter_stretch | at most 9 ps, stretch | 9.98 | - | - | model | missed, stretch |
+| reference_spur | at most -35 dBc | -97.46 | -99.89 | -95.83 | model | met |
+| static_phase_error | -80 to 80 ps | -52.41 to -22.03 | -82.76 to -38.78 | -42.39 to -14.75 | pfdcp | missed at ss_hot, pending |
 | duty_trimmed | 48 to 52 % | pending | pending | pending | duty | not built |
 | duty_trimmed_stretch | 49 to 51 %, stretch | pending | pending | pending | duty | not built |
 | duty_untrimmed | printed, stretch | pending | pending | pending | duty | not built |
 | lock_typical | 1 | 1 | - | - | loop | met |
 | lock_every_corner | 1 | 1 | 1 | 1 | loop | met |
-| power | at most 14 mW | 6.69 | - | - | loop | met |
-| model_agreement | at most 20 % | 6.14 | 2.47 | 5.69 | loop | met |
-| logic_bench | 0 | 0 | - | - | logic | met |
+| power | at most 14 mW | 6.72 | - | - | loop | met |
+| model_agreement | at most 20 % | 4.96 | 5.34 | 5.07 | loop | met |
+| logic_bench | 0 | 0 | 9 | 1 | model | missed at ss_hot and ff_cold, pending |
 | logic_reset | 0 | 0 | - | - | reset | met |
 | flow_setup | at least 0 ns | pending | - | - | flow | not built |
 | flow_hold | at least 0 ns | pending | - | - | flow | not built |

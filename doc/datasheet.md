@@ -39,29 +39,29 @@ Every row of `signoff/argyle.toml` and of the included `signoff/argyle.limits.to
 | Row | Limit | tt | ss_hot | ff_cold | Bench | Status |
 |---|---|---|---|---|---|---|
 | range_low | at most 400 MHz | 240.3 | 190.0 | 306.4 | ring | met |
-| range_high | at least 800 MHz | 1093.0 | 887.9 | 1350.2 | ring | met |
-| band_overlap | at least 10 % | 86.16 | 82.72 | 89.38 | ring | met |
+| range_high | at least 800 MHz | 1093.5 | 888.0 | 1351.9 | ring | met |
+| band_overlap | at least 10 % | 86.21 | 82.72 | 89.42 | ring | met |
 | primary_mode | 1 | 1 | 1 | 1 | start | met |
 | primary_mode_mismatch | 1 in every sample | 1 | - | - | start | met |
 | divider_ratios | 0 | 0 | 0 | 0 | divider | met |
-| bandwidth_low | at least 1.2 MHz | 2.20 | 1.56 | 2.57 | model | met |
+| bandwidth_low | at least 1.2 MHz | 2.21 | 1.56 | 2.58 | model | met |
 | bandwidth_high | at most 3.0 MHz | 2.56 | 2.06 | 2.90 | model | met |
-| phase_margin | at least 55 deg | 69.26 | 69.61 | 68.70 | model | met |
-| lock_time | at most 40 us | 16.70 | 17.14 | 16.42 | model | met |
+| phase_margin | at least 55 deg | 69.24 | 69.61 | 68.70 | model | met |
+| lock_time | at most 40 us | 16.60 | 17.32 | 16.42 | model | met |
 | lock_report | at most 32 cycles | 26 | 26 | 26 | model | met |
-| loss_of_lock | at most 8 cycles | 6 | 7 | 6 | model | met |
-| jitter | at most 12 ps | 9.99 | - | - | model | met |
-| jitter_stretch | at most 9 ps, stretch | 9.99 | - | - | model | missed, stretch |
-| reference_spur | at most -35 dBc | -97.21 | -101.45 | -100.15 | model | met |
-| static_phase_error | -80 to 80 ps | -47.72 to -26.83 | -73.77 to -47.77 | -40.12 to -23.00 | pfdcp | met |
+| loss_of_lock | at most 8 cycles | 6 | 6 | 6 | model | met |
+| jitter | at most 12 ps | 9.98 | - | - | model | met |
+| jitter_stretch | at most 9 ps, stretch | 9.98 | - | - | model | missed, stretch |
+| reference_spur | at most -35 dBc | -97.46 | -99.89 | -95.83 | model | met |
+| static_phase_error | -80 to 80 ps | -52.41 to -22.03 | -82.76 to -38.78 | -42.39 to -14.75 | pfdcp | missed at ss_hot, pending |
 | duty_trimmed | 48 to 52 % | pending | pending | pending | duty | not built |
 | duty_trimmed_stretch | 49 to 51 %, stretch | pending | pending | pending | duty | not built |
 | duty_untrimmed | printed, stretch | pending | pending | pending | duty | not built |
 | lock_typical | 1 | 1 | - | - | loop | met |
 | lock_every_corner | 1 | 1 | 1 | 1 | loop | met |
-| power | at most 14 mW | 6.69 | - | - | loop | met |
-| model_agreement | at most 20 % | 6.14 | 2.47 | 5.69 | loop | met |
-| logic_bench | 0 | 0 | - | - | logic | met |
+| power | at most 14 mW | 6.72 | - | - | loop | met |
+| model_agreement | at most 20 % | 4.96 | 5.34 | 5.07 | loop | met |
+| logic_bench | 0 | 0 | 9 | 1 | model | missed at ss_hot and ff_cold, pending |
 | logic_reset | 0 | 0 | - | - | reset | met |
 | flow_setup | at least 0 ns | pending | - | - | flow | not built |
 | flow_hold | at least 0 ns | pending | - | - | flow | not built |
@@ -79,17 +79,22 @@ Every row of `signoff/argyle.toml` and of the included `signoff/argyle.limits.to
 | ring_drift | at most 10 % | 4.44 | 4.00 | 7.55 | ring_drift | met |
 | bias_lag_typical | at most 6 deg | 1.56 | - | - | bias_step | met |
 | bias_lag_corners | at most 4 deg | - | 2.24 | 1.32 | bias_step | met |
-| band_reach | at least 20 % | 26.35 | 25.15 | 27.92 | ring | met |
+| band_reach | at least 20 % | 26.34 | 25.11 | 27.90 | ring | met |
 | mode_after_band_steps | 1 | 1 | 1 | 1 | ring | met |
 | pump_leak | at most 1 nA | 0.002 to 0.103 | 0.002 to 0.103 | 0.002 to 0.103 | leak | met |
-| missing_reference_drop | at most 50 mV | 12.43 | 15.55 | 11.22 | missref | met |
+| missing_reference_drop | at most 50 mV | 15.14 | 17.24 | 14.11 | missref | met |
 | missing_reference_flag | 1 | 1 | 1 | 1 | missref | met |
-| lock_window_low | at least 150 ps | 223.3 to 255.6 | 324.5 to 357.3 | 175.5 to 195.4 | pfdcp | met |
-| lock_window_high | at most 300 ps | 268.6 to 299.2 | 373.4 to 414.0 | 213.1 to 234.4 | pfdcp | open at ss_hot |
-| reset_pulse | 150 to 400 ps | 247.6 to 258.3 | 329.4 to 345.5 | 190.4 to 197.4 | pfdcp | met |
-| pump_mismatch | at most 3 % | 0.566 to 2.006 | 0.371 to 2.274 | 0.267 to 2.233 | pfdcp | met |
+| missref_wrong_sign | 0 | 0 | 0 | 0 | missref | met |
+| missref_false_miss | 0 | 0 | 0 | 0 | missref | met |
+| filter_lead | at least 68 deg | 73.21 | 72.86 | 72.08 | lpf | met |
+| divider_mid_count | 0 | 0 | 0 | 0 | divider | met |
+| logic_sequence | 0 | 0 | - | - | sequence | met |
+| lock_window_low | at least 150 ps | 228.2 to 259.1 | 329.1 to 369.6 | 180.9 to 201.9 | pfdcp | met |
+| lock_window_high | at most 300 ps | 264.8 to 302.0 | 361.1 to 426.6 | 208.9 to 236.8 | pfdcp | open at tt and ss_hot |
+| reset_pulse | 150 to 400 ps | 247.3 to 260.5 | 328.5 to 348.2 | 191.0 to 199.4 | pfdcp | met |
+| pump_mismatch | at most 3 % | 0.589 to 2.43 | 0.550 to 1.84 | 0.404 to 2.24 | pfdcp | met |
 
-Every figure in the table comes from one whole `signoff run signoff/argyle.toml` of CI (`.ci/run` on a clean clone), and the same figures are given by `signoff sim signoff/argyle.toml BENCH --corner C` for each bench. The pump_leak figures span the four temperature and supply points at each corner, and the pfdcp figures the 8 mismatch samples at the pump table's codes 6 and 8. Every row that is open or not built stands in `signoff/pending`.
+Every figure in the table comes from one whole `signoff run signoff/argyle.toml` of CI (`.ci/run` on a clean clone), except the loop rows and the model rows at tt, which come from `signoff sim` runs of those benches after the core start and the jitter edge run were mended (doc/notes/loop-core-start.md).toml` of CI (`.ci/run` on a clean clone), and the same figures are given by `signoff sim signoff/argyle.toml BENCH --corner C` for each bench. The pump_leak figures span the four temperature and supply points at each corner, and the pfdcp figures the 8 mismatch samples at the pump table's codes 6 and 8. Every row that is open or not built stands in `signoff/pending`.
 
 ## 4. Detector, pump and filter
 
