@@ -94,7 +94,7 @@ Every row of `signoff/argyle.toml` and of the included `signoff/argyle.limits.to
 | reset_pulse | 150 to 400 ps | 247.3 to 260.5 | 328.5 to 348.2 | 191.0 to 199.4 | pfdcp | met |
 | pump_mismatch | at most 3 % | 0.589 to 2.43 | 0.550 to 1.84 | 0.404 to 2.24 | pfdcp | met |
 
-Every figure in the table comes from one whole `signoff run signoff/argyle.toml` of CI (`.ci/run` on a clean clone), except the loop rows and the model rows at tt, which come from `signoff sim` runs of those benches after the core start and the jitter edge run were mended (doc/notes/loop-core-start.md).toml` of CI (`.ci/run` on a clean clone), and the same figures are given by `signoff sim signoff/argyle.toml BENCH --corner C` for each bench. The pump_leak figures span the four temperature and supply points at each corner, and the pfdcp figures the 8 mismatch samples at the pump table's codes 6 and 8. Every row that is open or not built stands in `signoff/pending`.
+Every figure in the table comes from one whole `signoff run signoff/argyle.toml` of CI (`.ci/run` on a clean clone), except the loop rows and the model rows at tt, which come from `signoff sim` runs of those benches after the core start and the jitter edge run were mended (doc/notes/loop-core-start.md). The same figures are given by `signoff sim signoff/argyle.toml BENCH --corner C` for each bench. The pump_leak figures span the four temperature and supply points at each corner, and the pfdcp figures the 8 mismatch samples at the pump table's codes 6 and 8. Every row that is open or not built stands in `signoff/pending`.
 
 ## 4. Detector, pump and filter
 
