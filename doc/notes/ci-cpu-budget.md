@@ -53,3 +53,7 @@ On the reference host the CI run's total comes to about 98 minutes and the lone 
 ## Drawn ring
 
 With the drawn ring extracted in every bench, CI's whole runs gave 128.71 CPU minutes for signoff/argyle.toml (benches 108.71, faults 20.00) and 2.86 for signoff/ring.toml, 131.57 in all on this host, about 100 on the reference host. Magic's netlist writes each finger and MIM unit as an instance (373 transistors and 135 MIM units against 166 and 36 in the schematic), which more than doubled the ring bench. tools/merge_fingers.py joins them, and the ring, drift, bias-step and start decks select KLU. The model bench grew by the jitter estimate at tt (about 2 CPU minutes) and the loop bench by the extracted ring in its core run.
+
+## Host-speed budget
+
+The budget now follows the fixed ring deck of the project's host-speed tool: 200 CPU minutes where it takes 74 s. On this session's 8-core host it took 63.38 to 63.86 s, so the budget is 171 CPU minutes. The first whole run after the detector's missing-edge rule, the logic's outage rules and the logic cases in bench model tallied 207.37 CPU minutes, with the C1 fault already moved from the model bench (about 17 minutes a rerun) to the filter bench (0.06). The cuts of the ring and mode check decks (doc/notes/ring-benches-cpu.md) and of the model bench (doc/notes/model-bench-cpu.md) brought the next whole run to 168.07 CPU minutes, counting the loop bench at ss_hot and the model bench at tt from their reruns after doc/notes/loop-core-start.md. The loop bench found no cut that held its figures (doc/notes/loop-bench-time.md, section 7). The per-bench table is in section 11.3 of the datasheet.
