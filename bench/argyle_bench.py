@@ -506,6 +506,24 @@ def measure_filter(runner, vdd):
 # -----------------------------------------------------------------------------
 # Detector, window, receiver, divider
 # -----------------------------------------------------------------------------
+def detector_front(runner, vdd, ref_edges, ref_high, fb_edges, fb_high, pfd_nodes, extra=None):
+    """Reference through 50 ohm into the receiver, fb through 200 ohm, the
+    detector and the window, with the pump's pin loads on up and dn."""
+    lines = [f"Vdd vdd 0 {vdd}",
+             f"Vref ref_src 0 {clock(ref_edges, vdd, ref_high, 200e-12)}",
+             "Rref ref_src ref_in 50",
+             f"Vfb fb_src 0 {clock(fb_edges, vdd, fb_high, 100e-12)}",
+             "Rfb fb_src fb 200"]
+    if extra:
+        lines.append(extra)
+    lines += [instance("xrefrx", "refrx", runner.ports["refrx"], pfd_nodes),
+              instance("xpfd", "pfd", runner.ports["pfd"], pfd_nodes),
+              instance("xwin", "lockwin", runner.ports["lockwin"], pfd_nodes),
+              f"Cup up 0 {PFD_INPUT}",
+              f"Cdn dn 0 {PFD_INPUT}"]
+    return "\n".join(lines)
+
+
 def detector_deck(runner, vdd, save):
     """Two edges together for the reset pulse, then fb ahead of and behind the
     reference by each offset in turn, one pair every WINDOW_PERIOD."""
@@ -517,16 +535,8 @@ def detector_deck(runner, vdd, save):
     # fb's source leads by the receiver's delay, so the offsets centre on zero at the detector
     fb_edges = [edge + WINDOW_SKEW + offset for edge, offset in zip(ref_edges, offsets)]
     stop = base + len(offsets) * WINDOW_PERIOD
-    return f"""Vdd vdd 0 {vdd}
-Vref ref_src 0 {clock(ref_edges, vdd, WINDOW_PERIOD / 2, 200e-12)}
-Rref ref_src ref_in 50
-Vfb fb_src 0 {clock(fb_edges, vdd, WINDOW_PERIOD / 2, 100e-12)}
-Rfb fb_src fb 200
-{instance('xrefrx', 'refrx', runner.ports['refrx'], {'vss': '0'})}
-{instance('xpfd', 'pfd', runner.ports['pfd'], {'vss': '0', 'fb_mid': 'vdd', 'miss_arm': '0'})}
-{instance('xwin', 'lockwin', runner.ports['lockwin'], {'vss': '0'})}
-Cup up 0 {PFD_INPUT}
-Cdn dn 0 {PFD_INPUT}
+    return f"""{detector_front(runner, vdd, ref_edges, WINDOW_PERIOD / 2, fb_edges, WINDOW_PERIOD / 2,
+                                  {'vss': '0', 'fb_mid': 'vdd', 'miss_arm': '0'})}
 .options method=trap klu
 .control
 {SAVE}
@@ -590,18 +600,8 @@ def miss_deck(runner, vdd, save):
             mid.append((edge + MISS_MID_FALL, 0))
         mid.append((edge + PERIOD / 2, vdd))
     stop = base + (MISS_CYCLES - 1) * PERIOD + 2e-9
-    nodes = {"vss": "0", "miss_arm": "vdd"}
-    return f"""Vdd vdd 0 {vdd}
-Vref ref_src 0 {clock(ref_edges, vdd, PERIOD / 2, 200e-12)}
-Rref ref_src ref_in 50
-Vfb fb_src 0 {clock(fb_edges, vdd, MISS_FB_HIGH, 100e-12)}
-Rfb fb_src fb 200
-Vmid fb_mid 0 {pwl(mid, edge=100e-12)}
-{instance('xrefrx', 'refrx', runner.ports['refrx'], nodes)}
-{instance('xpfd', 'pfd', runner.ports['pfd'], nodes)}
-{instance('xwin', 'lockwin', runner.ports['lockwin'], nodes)}
-Cup up 0 {PFD_INPUT}
-Cdn dn 0 {PFD_INPUT}
+    return f"""{detector_front(runner, vdd, ref_edges, PERIOD / 2, fb_edges, MISS_FB_HIGH,
+                                  {"vss": "0", "miss_arm": "vdd"}, f"Vmid fb_mid 0 {pwl(mid, edge=100e-12)}")}
 .options method=trap klu
 .control
 {SAVE}
