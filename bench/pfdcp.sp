@@ -137,11 +137,11 @@ let wide = vector(2)
 let mlo = 0
 let mhi = 0
 let lo0 = -100e-12
-let step = 600e-12/64
+let step = 750e-12/80
 let delta = 0
 let guess = vector(2)
 let klo = 0
-let khi = 64
+let khi = 80
 let kk = 0
 let xs = 0
 let tries = 0
@@ -269,8 +269,8 @@ end
 print phase_err cur_up cur_dn
 
 * Lock window: the offset at which early, then late, is first set, at the low
-* code and mid-window, on the 9.375 ps grid over -100 to 500 ps that a
-* six-step bisection would use. The offset is read back at the detector inputs.
+* code and mid-window, on the 9.375 ps grid over -100 to 650 ps that a
+* seven-step bisection would use. The offset is read back at the detector inputs.
 * Each run predicts the flip from the sampler's margin (sample clock less the
 * falling up or dn, about 0.19 t_rst of it being flip-flop setup) and the next
 * run tests the grid point beside it, until two neighbours differ. That is the
@@ -303,7 +303,7 @@ alter @vref[pulse] = [ 0 $&vtop $&tref 200p 200p 9.8n 20n ]
 let side = 0
 while side < 2
   let klo = 0
-  let khi = 64
+  let khi = 80
   let mlo = -1
   let mhi = 1
   let kk = floor((guess[side] - lo0)/step + 0.5)

@@ -5,7 +5,7 @@
 .subckt lockwin vdd vss up dn early late
 XUUC up vdd uclr vss vss vdd vdd ua1 sky130_fd_sc_hd__dfrtp_1             $ holds the edge however short up is
 XUUD ua1 vss vss vdd vdd ua7 sky130_fd_sc_hd__clkdlybuf4s15_1           $ window delay, gates alone so it scales as the reset pulse does
-XUUE ua7 vss vss vdd vdd ua2 sky130_fd_sc_hd__clkdlybuf4s18_1           $ window delay
+XUUE ua7 vss vss vdd vdd ua2 sky130_fd_sc_hd__clkdlybuf4s15_1           $ window delay, short because the reference side of the detector is slowed
 XUU1 ua2 vss vss vdd vdd ua3 sky130_fd_sc_hd__inv_1                       $ window delay
 XUU2 ua3 vss vss vdd vdd ua6 sky130_fd_sc_hd__inv_1                       $ sample clock
 XUUR ua6 vss vss vdd vdd uclr sky130_fd_sc_hd__inv_1                      $ clears the flip-flop once the sample is taken

@@ -49,4 +49,5 @@ CW2  dn vss 3f                                                          $ route 
 CW3  upb vss 2f                                                         $ route to pump
 CW4  dnb vss 2f                                                         $ route to pump
 CW5  rst vss 2f                                                         $ reset route
+XMUD vss rcb vss vss nfet_01v8 W=1.4 L=0.5 nf=1 mult=1             $ gate load slows the reference side by about 25 ps at ss_hot, centring the static phase error
 .ends
