@@ -642,11 +642,12 @@ Cfb fb 0 {PFD_INPUT}
 .control
 {SAVE}
 tran 2p {stop:.5e} 0 {RING_STEP:.4e}
-wrdata {save} v(vco_div) v(fb)
+wrdata {save} v(vco_div) v(fb) v(fb_mid)
 .endc"""
 
 
 def measure_divider(runner, vdd):
+    """Delay from vco_div to fb, and from fb's rise to fb_mid's fall."""
     save = runner.folder / "divider.txt"
     runner.run("divider", divider_deck(runner, vdd, save))
     columns = read_columns(save)
@@ -658,7 +659,14 @@ def measure_divider(runner, vdd):
             delays.append(output - before[-1])
     if not delays:
         raise BenchError("no divider output edge after its first")
-    return delays[-1]
+    mid_falls = []
+    for fall in edges(columns, "v(fb_mid)", vdd, falling=True):
+        before = [edge for edge in outputs if edge < fall]
+        if before:
+            mid_falls.append(fall - before[-1])
+    if not mid_falls:
+        raise BenchError("no fb_mid fall after an fb edge")
+    return delays[-1], mid_falls[-1]
 
 
 # -----------------------------------------------------------------------------
@@ -825,7 +833,7 @@ def measure(runner, vdd, corner):
     r_filter, c1, c2, preset = measure_filter(runner, vdd)
     reset, early, late, receiver = measure_detector(runner, vdd)
     t_miss, t_miss_dn = measure_miss(runner, vdd)
-    divider = measure_divider(runner, vdd)
+    divider, mid_fall = measure_divider(runner, vdd)
     output, chopper = measure_output(runner, vdd)
     params = {"corner": corner, "vdd": vdd, "f_ref": F_REF, "vctrl_points": CONTROL_POINTS}
     for band in range(la.BANDS):
@@ -837,7 +845,7 @@ def measure(runner, vdd, corner):
         params[f"icp_dn_{code}"] = current
     params.update({"r_filter": r_filter, "c1": c1, "c2": c2, "t_rst": reset, "t_window": (early + late) / 2,
                    "t_miss": t_miss, "t_miss_dn": t_miss_dn,
-                   "t_div": divider, "t_refrx": receiver, "vc_preset": preset, **output,
+                   "t_div": divider, "t_mid_delay": mid_fall, "t_refrx": receiver, "vc_preset": preset, **output,
                    # the ring's split mode is not simulated; this is the plan's linear-mode estimate
                    "split_ratio": 1.4})
     residual = 1 - la.pole_response([LEVEL_SETTLE], [2 * math.pi * pole for pole in poles])[0]
@@ -853,7 +861,7 @@ def measure_loop(runner, vdd, corner):
     up, down = measure_pump(runner, vdd)
     reset, early, late, receiver = measure_detector(runner, vdd)
     t_miss, t_miss_dn = measure_miss(runner, vdd)
-    divider = measure_divider(runner, vdd)
+    divider, mid_fall = measure_divider(runner, vdd)
     output, chopper = measure_output(runner, vdd)
     params = {"corner": corner, "vdd": vdd, "f_ref": F_REF, "vctrl_points": CONTROL_POINTS}
     for band, row in table.rows.items():
@@ -865,7 +873,7 @@ def measure_loop(runner, vdd, corner):
         params[f"icp_dn_{code}"] = current
     params.update({"r_filter": r_filter, "c1": c1, "c2": c2, "t_rst": reset, "t_window": (early + late) / 2,
                    "t_miss": t_miss, "t_miss_dn": t_miss_dn,
-                   "t_div": divider, "t_refrx": receiver, "vc_preset": preset, **output, "split_ratio": 1.4})
+                   "t_div": divider, "t_mid_delay": mid_fall, "t_refrx": receiver, "vc_preset": preset, **output, "split_ratio": 1.4})
     residual = 1 - la.pole_response([LEVEL_SETTLE], [2 * math.pi * pole for pole in poles])[0]
     extra = {"t_window_early": early, "t_window_late": late, "tuning_settle_residual_pct": 100 * residual,
              **chopper, **{f"search_f{band}_mhz": frequency / 1e6 for band, frequency in searched.items()}}

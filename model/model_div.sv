@@ -24,6 +24,7 @@ module model_div
 );
 
   real        t_div;
+  real        t_mid_delay;
   int         count;
   logic       pulse_open;
   real        pending_rise;
@@ -35,6 +36,7 @@ module model_div
 
   initial begin
     t_div        = model_param("t_div", 0);
+    t_mid_delay  = model_param("t_mid_delay", 0);
     count        = 0;
     pulse_open   = 1'b0;
     pending_rise = NONE;
@@ -63,7 +65,8 @@ module model_div
   // fb rises t_div after every Nth VCO edge and falls one VCO period later.
   // fb_mid marks the second half of the period for the detector's miss
   // flag: it rises at the mid-count, N/2 VCO edges after fb, and falls
-  // with fb one VCO period after the next fb edge.
+  // t_mid_delay after the next fb edge, as the cell's and2 of the
+  // registered mid-count and fb's complement gives it.
   always @(posedge tick) begin
     if (rise) begin
       pending_rise <= NONE;
@@ -88,13 +91,13 @@ module model_div
     end else if (vco_rise) begin
       if (pulse_open) begin
         pending_fall     <= t_vco_rise + t_div;
-        pending_mid_fall <= t_vco_rise + t_div;
         pulse_open       <= 1'b0;
       end
       if (count + 1 >= divide_by) begin
         count        <= 0;
         pending_rise <= t_vco_rise + t_div;
         pulse_open   <= 1'b1;
+        pending_mid_fall <= t_vco_rise + t_div + t_mid_delay;
       end else begin
         count <= count + 1;
       end

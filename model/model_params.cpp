@@ -47,7 +47,7 @@ std::vector<Required> required_names(size_t points)
         {"vdd", 1},      {"f_ref", 1},     {"vctrl_points", 0}, {"bias_poles_hz", 0},
         {"r_filter", 1}, {"c1", 1},        {"c2", 1},           {"t_rst", 1},
         {"t_window", 1}, {"t_div", 1},     {"t_refrx", 1},      {"vc_preset", 1},
-        {"t_miss", 1},   {"t_miss_dn", 1},
+        {"t_miss", 1},   {"t_miss_dn", 1}, {"t_mid_delay", 1},
         {"duty_untrimmed", 1}, {"trim_step", 1}, {"trim_step_low", 1},
         {"dcd_offset", 1},     {"split_ratio", 1},
     };

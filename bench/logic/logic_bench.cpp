@@ -93,6 +93,16 @@ double mean_vctrl(Harness& harness)
     return sum / static_cast<double>(steps);
 }
 
+// Lock from reset at N = 16, then run settle cycles. A lock that never
+// reaches clk_ready is a miss named after the case's next step.
+bool ready_at_16(Harness& harness, Misses& misses, const std::string& before, long settle)
+{
+    LockResult lock = lock_from_reset(harness, 16, LOCK_LIMIT);
+    misses.expect(lock.ready, "clk_ready not reached " + before);
+    if (lock.ready && settle > 0) harness.run_cycles(settle);
+    return lock.ready;
+}
+
 // ---------------------------------------------------------------------------
 // Cases
 // ---------------------------------------------------------------------------
@@ -177,10 +187,7 @@ void split_mode(Harness& harness, Misses& misses)
 void ref_outage(Harness& harness, Misses& misses)
 {
     auto& top = harness.top();
-    LockResult lock = lock_from_reset(harness, 16, LOCK_LIMIT);
-    misses.expect(lock.ready, "clk_ready not reached before the outage");
-    if (!lock.ready) return;
-    harness.run_cycles(50);
+    if (!ready_at_16(harness, misses, "before the outage", 50)) return;
     int releases = top.ring_releases;
 
     top.disturbed = 1;
@@ -205,10 +212,7 @@ void ref_outage(Harness& harness, Misses& misses)
 
 void frequency_step(Harness& harness, Misses& misses, int sign)
 {
-    LockResult lock = lock_from_reset(harness, 16, LOCK_LIMIT);
-    misses.expect(lock.ready, "clk_ready not reached before the step");
-    if (!lock.ready) return;
-    harness.run_cycles(16);
+    if (!ready_at_16(harness, misses, "before the step", 16)) return;
 
     long cycles = lol_after_step(harness, 1.0 + 0.01 * sign, 100);
     // the model bench's loss-of-lock figure, from the same run as the lol scenario
@@ -280,10 +284,7 @@ void fixed_wrong_band(Harness& harness, Misses& misses)
 void status_after_outage(Harness& harness, Misses& misses)
 {
     auto& top = harness.top();
-    LockResult lock = lock_from_reset(harness, 16, LOCK_LIMIT);
-    misses.expect(lock.ready, "clk_ready not reached before the outage");
-    if (!lock.ready) return;
-    harness.run_cycles(50);
+    if (!ready_at_16(harness, misses, "before the outage", 50)) return;
 
     top.disturbed = 1;
     top.ref_enable = 0;
@@ -350,9 +351,7 @@ void outage(Harness& harness, Misses& misses, int ratio, Moment moment, long sta
 void ratio_while_locked(Harness& harness, Misses& misses)
 {
     auto& top = harness.top();
-    LockResult lock = lock_from_reset(harness, 16, LOCK_LIMIT);
-    misses.expect(lock.ready, "clk_ready not reached at N = 16");
-    if (!lock.ready) return;
+    if (!ready_at_16(harness, misses, "at N = 16", 0)) return;
 
     harness.write(REG_RATIO, 8);
     uint16_t ratio = harness.read(REG_RATIO);
@@ -401,10 +400,7 @@ void ratio_while_locked(Harness& harness, Misses& misses)
 void withheld_edge(Harness& harness, Misses& misses)
 {
     auto& top = harness.top();
-    LockResult lock = lock_from_reset(harness, 16, LOCK_LIMIT);
-    misses.expect(lock.ready, "clk_ready not reached before the withheld edge");
-    if (!lock.ready) return;
-    harness.run_cycles(50);
+    if (!ready_at_16(harness, misses, "before the withheld edge", 50)) return;
     misses.expect(top.miss_arm, "miss_arm low in lock");
 
     double before = mean_vctrl(harness);

@@ -45,7 +45,7 @@ The table gives each row of the specification with the figure of the named bench
 | jitter | at most 12 ps | 9.98 | - | - | model | met |
 | jitter_stretch | at most 9 ps, stretch | 9.98 | - | - | model | missed, stretch |
 | reference_spur | at most -35 dBc | -97.46 | -99.89 | -95.83 | model | met |
-| static_phase_error | -80 to 80 ps | -52.41 to -22.03 | -82.76 to -38.78 | -42.39 to -14.75 | pfdcp | missed at ss_hot, pending |
+| static_phase_error | -80 to 80 ps | -45.20 to 36.12 | -63.78 to 46.52 | -33.73 to 20.16 | pfdcp | met |
 | duty_trimmed | 48 to 52 % | pending | pending | pending | duty | not built |
 | duty_trimmed_stretch | 49 to 51 %, stretch | pending | pending | pending | duty | not built |
 | duty_untrimmed | printed, stretch | pending | pending | pending | duty | not built |

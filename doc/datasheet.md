@@ -53,7 +53,7 @@ Every row of `signoff/argyle.toml` and of the included `signoff/argyle.limits.to
 | jitter | at most 12 ps | 9.98 | - | - | model | met |
 | jitter_stretch | at most 9 ps, stretch | 9.98 | - | - | model | missed, stretch |
 | reference_spur | at most -35 dBc | -97.46 | -99.89 | -95.83 | model | met |
-| static_phase_error | -80 to 80 ps | -52.41 to -22.03 | -82.76 to -38.78 | -42.39 to -14.75 | pfdcp | missed at ss_hot, pending |
+| static_phase_error | -80 to 80 ps | -45.20 to 36.12 | -63.78 to 46.52 | -33.73 to 20.16 | pfdcp | met |
 | duty_trimmed | 48 to 52 % | pending | pending | pending | duty | not built |
 | duty_trimmed_stretch | 49 to 51 %, stretch | pending | pending | pending | duty | not built |
 | duty_untrimmed | printed, stretch | pending | pending | pending | duty | not built |
@@ -82,23 +82,23 @@ Every row of `signoff/argyle.toml` and of the included `signoff/argyle.limits.to
 | band_reach | at least 20 % | 26.34 | 25.11 | 27.90 | ring | met |
 | mode_after_band_steps | 1 | 1 | 1 | 1 | ring | met |
 | pump_leak | at most 1 nA | 0.002 to 0.103 | 0.002 to 0.103 | 0.002 to 0.103 | leak | met |
-| missing_reference_drop | at most 50 mV | 15.14 | 17.24 | 14.11 | missref | met |
+| missing_reference_drop | at most 50 mV | 14.83 | 17.18 | 13.73 | missref | met |
 | missing_reference_flag | 1 | 1 | 1 | 1 | missref | met |
 | missref_wrong_sign | 0 | 0 | 0 | 0 | missref | met |
 | missref_false_miss | 0 | 0 | 0 | 0 | missref | met |
 | filter_lead | at least 68 deg | 73.21 | 72.86 | 72.08 | lpf | met |
 | divider_mid_count | 0 | 0 | 0 | 0 | divider | met |
 | logic_sequence | 0 | 0 | - | - | sequence | met |
-| lock_window_low | at least 150 ps | 228.2 to 259.1 | 329.1 to 369.6 | 180.9 to 201.9 | pfdcp | met |
-| lock_window_high | at most 300 ps | 264.8 to 302.0 | 361.1 to 426.6 | 208.9 to 236.8 | pfdcp | open at tt and ss_hot |
-| reset_pulse | 150 to 400 ps | 247.3 to 260.5 | 328.5 to 348.2 | 191.0 to 199.4 | pfdcp | met |
-| pump_mismatch | at most 3 % | 0.589 to 2.43 | 0.550 to 1.84 | 0.404 to 2.24 | pfdcp | met |
+| lock_window_low | at least 150 ps | 233.8 to 269.7 | 320.5 to 377.6 | 187.7 to 213.4 | pfdcp | met |
+| lock_window_high | at most 300 ps | 241.8 to 280.8 | 341.4 to 400.8 | 193.9 to 218.2 | pfdcp | open at ss_hot |
+| reset_pulse | 150 to 400 ps | 247.1 to 260.5 | 328.1 to 348.0 | 190.6 to 199.1 | pfdcp | met |
+| pump_mismatch | at most 3 % | 0.43 to 2.02 | 0.39 to 2.15 | 0.25 to 2.27 | pfdcp | met |
 
 Every figure in the table comes from one whole `signoff run signoff/argyle.toml` of CI (`.ci/run` on a clean clone), except the loop rows and the model rows at tt, which come from `signoff sim` runs of those benches after the core start and the jitter edge run were mended (doc/notes/loop-core-start.md). The same figures are given by `signoff sim signoff/argyle.toml BENCH --corner C` for each bench. The pump_leak figures span the four temperature and supply points at each corner, and the pfdcp figures the 8 mismatch samples at the pump table's codes 6 and 8. Every row that is open or not built stands in `signoff/pending`.
 
 ## 4. Detector, pump and filter
 
-The reference receiver (refrx) is two CMOS inverters behind the 50 ohm source, with a delay of 102 ps rising and 114 ps falling and 4.2 uW at tt into the detector's input (`signoff sim bench/figures.toml refrx --corner tt`, schematic). The detector (pfd) stores each edge in a single-phase dynamic state stage of 2 to 8 um devices behind mid-threshold input inverters, and resets both through an o21ai_2, two inv_1 and an inv_4. Kit flip-flops were tried first and dropped, because the timing mismatch of their small internal devices set most of the phase-error spread (doc/notes/pfd-timing-mismatch.md). Once miss_arm is high, a flip-flop clocked a clkdlybuf4s50 delay after dn rises raises miss if dn is still high. miss gates the pump off and resets dn, and while miss is set and the divider's fb_mid is low the detector is held in reset, so a reference edge in the first half of the fb period only clears the flag, and one in the second half sets up as usual. A pulse from each rising edge of ref_clk clears miss, never the level of ref_clk, so a reference stopped high is caught like one stopped low, and the flip-flop gets no clock while miss is set (doc/notes/pfd-missing-edge-rule.md).
+The reference receiver (refrx) is two CMOS inverters behind the 50 ohm source, with a delay of 102 ps rising and 114 ps falling and 4.2 uW at tt into the detector's input (`signoff sim bench/figures.toml refrx --corner tt`, schematic). The detector (pfd) stores each edge in a single-phase dynamic state stage of 2 to 8 um devices behind mid-threshold input inverters, and resets both through an o21ai_2, two inv_1 and an inv_4. An NMOS gate load (1.4 by 0.5 um) on the reference side's first inverter slows that side so that the static phase error centres on zero over the control window (doc/notes/pfdcp-static-error-centre.md). Kit flip-flops were tried first and dropped, because the timing mismatch of their small internal devices set most of the phase-error spread (doc/notes/pfd-timing-mismatch.md). Once miss_arm is high, a flip-flop clocked a clkdlybuf4s50 delay after dn rises raises miss if dn is still high. miss gates the pump off and resets dn, and while miss is set and the divider's fb_mid is low the detector is held in reset, so a reference edge in the first half of the fb period only clears the flag, and one in the second half sets up as usual. A pulse from each rising edge of ref_clk clears miss, never the level of ref_clk, so a reference stopped high is caught like one stopped low, and the flip-flop gets no clock while miss is set (doc/notes/pfd-missing-edge-rule.md).
 
 The pump (cp) steers cascoded mirrors of a unit current of vdd/6 over a 28 kohm res_high_po_1p41, the filter's resistor type, so Icp R holds over the resistor corner and Icp follows the supply. The 5-bit code (icp0 to icp4) gives Icp = 2.5 uA x (code + 1), from 2.5 to 80 uA. Every mirror device is one 2.5 uA unit (PMOS W = 32 um, L = 2 um, NMOS W = 12 um, L = 2 um). Each code bit switches 1, 2, 4, 8 or 16 units, and one unit is always on. The PMOS reference holds 4 units and the NMOS reference 16, and each reference carries an always-on copy of the code switch so that both sides of every mirror see the same switch drop. The NMOS cascode gate offset (XRCN) was lengthened from 8.25 to 10.25 um to give the NMOS mirrors drain headroom at ss_hot. The output cascodes are sized for the references' current density at code 7, so at code 31 the PMOS cascode leaves saturation at vctrl = 1.25 V and the mismatch reaches 5.7 % at ss_hot (scratch operating-point deck, schematic, nominal). The pump table uses codes 6 to 8.
 
@@ -131,20 +131,20 @@ The filter bench (`signoff sim signoff/argyle.toml lpf --corner C`, schematic) d
 
 The lock window sampler (lockwin) clocks a copy of the detector stage on up and on dn, delays it through kit delay cells, and samples the other pulse to give early and late. Its nets carry estimated wire loads of 1 to 5 fF. The filter (lpf) is 18.0 kohm of res_high_po_1p41 in series with 28 pF of cap_mim_m3_1, and 0.52 pF of MIM with 25 fF of estimated wiring on vctrl.
 
-The pfdcp bench (`signoff sim signoff/argyle.toml pfdcp --corner C --samples 8`, schematic) runs the detector, the lock window and the pump into the filter with the ring bias on vctrl, and takes fb through a copy of the divider's output stage. It sets vctrl to 0.45, 0.85 and 1.25 V and finds the reference-to-feedback offset at which the net pump charge per cycle is zero, at each end of the table's codes (now 6 and 8). CI's whole signoff run will replace these figures.
+The pfdcp bench (`signoff sim signoff/argyle.toml pfdcp --corner C --samples 8`, schematic) runs the detector, the lock window and the pump into the filter with the ring bias on vctrl, and takes fb through a copy of the divider's output stage. It sets vctrl to 0.45, 0.85 and 1.25 V and finds the reference-to-feedback offset at which the net pump charge per cycle is zero, at each end of the table's codes (now 6 and 8).
 
 The table below gives the range over 8 mismatch samples at each corner, at the table's codes 6 and 8, from CI's whole signoff run.
 
 | Corner | Static phase error (ps) | t_rst (ps) | w, smaller side (ps) | w, larger side (ps) | Up/down mismatch (%) |
 |---|---|---|---|---|---|
-| tt | -52.4 to -22.0 | 247.3 to 260.5 | 228.2 to 259.1 | 264.8 to 302.0 | 0.59 to 2.43 |
-| ss_hot | -82.8 to -38.8 | 328.5 to 348.2 | 329.1 to 369.6 | 361.1 to 426.6 | 0.55 to 1.84 |
-| ff_cold | -42.4 to -14.8 | 191.0 to 199.4 | 180.9 to 201.9 | 208.9 to 236.8 | 0.40 to 2.24 |
+| tt | -45.2 to +36.1 | 247.1 to 260.5 | 233.8 to 269.7 | 241.8 to 280.8 | 0.43 to 2.02 |
+| ss_hot | -63.8 to +46.5 | 328.1 to 348.0 | 320.5 to 377.6 | 341.4 to 400.8 | 0.39 to 2.15 |
+| ff_cold | -33.7 to +20.2 | 190.6 to 199.1 | 187.7 to 213.4 | 193.9 to 218.2 | 0.25 to 2.27 |
 | Limit | -80 to +80 | 150 to 400 | at least 150 | at most 300 | at most 3 |
 
-The reset pulse, the smaller side of the window and the mismatch meet their limits. The detector's missing-edge cells changed every sample's mismatch draw, and with the new draw sample 4 at ss_hot gives a static phase error of -82.8 ps against -80 ps, and the larger side of the window reaches 302.0 ps at tt and 426.6 ps at ss_hot. The nominal static error at ss_hot is -55.7 ps, so the systematic offset between the reference and feedback input paths leaves about 24 ps for mismatch there, and both rows stand in signoff/pending. The larger side of the window exceeded 300 ps at ss_hot in every sample before, after three recorded attempts (doc/notes/pfdcp-third-attempt.md). The window is set by the detector and the sampler alone, and the sampler's kit delay cells spread by 0.73 to 1.45 times over the corners, close to the factor of two between the window's limits.
+The static phase error, the reset pulse, the smaller side of the window and the mismatch meet their limits. The error at zero charge follows vctrl, from its most negative at 0.45 V to its most positive at 1.25 V, by about 60 ps at ss_hot; with the detector's missing-edge cells it sat wholly on the negative side (-82.8 to -38.8 ps at ss_hot, one sample past -80 ps), and an NMOS gate load on the reference input inverter's output now slows the reference side so that the spread centres on zero (doc/notes/pfdcp-static-error-centre.md). The same delay widens the early side of the window, so the window sampler's up side takes a clkdlybuf4s15 in place of its clkdlybuf4s18. The larger side of the window meets 300 ps at tt and ff_cold and reaches 400.8 ps at ss_hot, where it exceeded 300 ps in every sample before, after three recorded attempts (doc/notes/pfdcp-third-attempt.md); the row stands in signoff/pending. The window is set by the detector and the sampler alone, and the sampler's kit delay cells spread by 0.73 to 1.45 times over the corners, close to the factor of two between the window's limits.
 
-The missref bench (`signoff sim signoff/argyle.toml missref --corner C`, schematic) holds vctrl at 0.85 V with the pump at code 8, the highest of the pump table, into the filter and the ring bias, with miss_arm high and fb and fb_mid from ideal sources with the divider's timing at N = 16. With one reference edge withheld, the reference stopped high, or the reference stopped low, vctrl falls by at most 15.14 mV at tt, 17.24 mV at ss_hot and 14.11 mV at ff_cold, averaged over the next reference period, and miss rises in every case. With fb 0.5, 1, 1.5, 3 or 8 ns ahead of the reference, 1.5 ns behind it, or 0.2 ns late after a withheld edge, the net pump charge over the next two periods has the sign of the phase error at every corner (missref_wrong_sign 0), and no flag rises in the locked cycles (missref_false_miss 0). The flag's sample comes 0.85 ns after dn rises at tt, 1.15 ns at ss_hot and 0.69 ns at ff_cold, and fb may lead by 0.8, 1.0 and 0.6 ns without raising it. These figures are from CI's whole signoff run on a clean clone, except the sample delays and leads, which are from `signoff sim` runs of the same deck.
+The missref bench (`signoff sim signoff/argyle.toml missref --corner C`, schematic) holds vctrl at 0.85 V with the pump at code 8, the highest of the pump table, into the filter and the ring bias, with miss_arm high and fb and fb_mid from ideal sources with the divider's timing at N = 16. With one reference edge withheld, the reference stopped high, or the reference stopped low, vctrl falls by at most 14.83 mV at tt, 17.18 mV at ss_hot and 13.73 mV at ff_cold, averaged over the next reference period, and miss rises in every case. With fb 0.5, 1, 1.5, 3 or 8 ns ahead of the reference, 1.5 ns behind it, or 0.2 ns late after a withheld edge, the net pump charge over the next two periods has the sign of the phase error at every corner (missref_wrong_sign 0), and no flag rises in the locked cycles (missref_false_miss 0). The flag's sample comes 0.85 ns after dn rises at tt, 1.16 ns at ss_hot and 0.69 ns at ff_cold, and fb may lead by 0.8, 1.0 and 0.6 ns without raising it. These figures are from CI's whole signoff run on a clean clone.
 
 ## 5. Oscillator
 
@@ -450,7 +450,7 @@ Each block follows the relation below.
 | bias | model_vbias | one or two real poles from vctrl to the ring's control |
 | ring | model_ring | f = F(band, v), the natural cubic spline through the band table that the loop analysis uses, or split_ratio times that in the split mode |
 | mode check | model_modechk | mode_ok = primary mode |
-| divider | model_div | N = 2P + S as in the cell, fb rises t_div after every Nth ring edge, and fb_mid rises t_div after the (N/2)th ring edge and falls with fb |
+| divider | model_div | N = 2P + S as in the cell, fb rises t_div after every Nth ring edge, and fb_mid rises t_div after the (N/2)th ring edge and falls t_mid_delay after the next fb rise |
 | duty path | model_duty | duty = duty_untrimmed + (code - 16) x step, with trim_step or trim_step_low by trim5, and dcd_out high when duty + dcd_offset is above 50 %, so the detector flips at 50 % - dcd_offset as the circuit does |
 
 The ring starts in its primary mode only when it is released from the held snapshot. Any other start, or a start with the split mode forced, runs in the split mode with mode_ok low. Outside the table F goes on straight with the spline's end slope, below the window down to a quarter of the band's lowest entry, which stands for the bias floor. Above the window no curve is measured, so the model ring keeps rising there, where the circuit's bias chain saturates.
@@ -479,7 +479,7 @@ Every name in the parameter file is required. The model bench (`signoff sim sign
 | r_filter, c1, c2 | lpf with the idle pump and vbias | AC impedance of vctrl fitted with R, C1 and C2 |
 | vc_preset | cp with the preset on, lpf and vbias | operating point |
 | t_rst, t_window, t_refrx | refrx from 50 ohm, pfd and lockwin | reset pulse of coincident edges, early and late thresholds over offsets of 60 to 450 ps, receiver delay |
-| t_div | div at 800 MHz, N = 8 | delay from vco_div to fb |
+| t_div, t_mid_delay | div at 800 MHz, N = 8 | delay from vco_div to fb, and from fb's rise to fb_mid's fall |
 | t_miss, t_miss_dn | refrx, pfd and lockwin with miss_arm high, one reference edge withheld, fb_mid from an ideal source | delay from dn's rise to the miss flag, and to the end of the cut dn pulse |
 | duty_untrimmed, trim_step, trim_step_low, dcd_offset | restore, obuf into 200 fF, and dcd | duty at codes 0, 16 and 31 at 800 MHz and codes 0 and 31 at 400 MHz with trim5 high, and the sensed minus the real duty of one detector in each chopper state, each on a chain of its own, averaged (dcd_offset) |
 | split_ratio | not measured | 1.4, the plan's estimate of the split mode |
@@ -509,6 +509,7 @@ The model bench computes the sampled-loop gain and margin at every ratio from 8 
 | t_window (ps) | 272 | 375 | 209 |
 | t_window early, late (ps) | 255, 288 | 352, 398 | 180, 238 |
 | t_div (ps) | 79.6 | 101.4 | 63.5 |
+| t_mid_delay (ps) | pending | pending | pending |
 | t_refrx (ps) | 101.8 | 124.1 | 85.3 |
 | vc_preset (V) | 0.875 | 0.847 | 0.898 |
 | duty_untrimmed (%) | 50.24 | 49.25 | 50.65 |
