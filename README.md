@@ -39,12 +39,12 @@ The table gives each row of the specification with the figure of the named bench
 | bandwidth_low | at least 1.2 MHz | 2.21 | 1.56 | 2.58 | model | met |
 | bandwidth_high | at most 3.0 MHz | 2.56 | 2.06 | 2.90 | model | met |
 | phase_margin | at least 55 deg | 69.24 | 69.61 | 68.70 | model | met |
-| lock_time | at most 40 us | 16.60 | 17.32 | 16.42 | model | met |
+| lock_time | at most 40 us | 16.62 | 17.34 | 16.44 | model | met |
 | lock_report | at most 32 cycles | 26 | 26 | 26 | model | met |
-| loss_of_lock | at most 8 cycles | 6 | 6 | 6 | model | met |
+| loss_of_lock | at most 8 cycles | 6 | 6 | 5 | model | met |
 | jitter | at most 12 ps | 9.98 | - | - | model | met |
 | jitter_stretch | at most 9 ps, stretch | 9.98 | - | - | model | missed, stretch |
-| reference_spur | at most -35 dBc | -97.46 | -99.89 | -95.83 | model | met |
+| reference_spur | at most -35 dBc | -96.67 | -91.31 | -96.74 | model | met |
 | static_phase_error | -80 to 80 ps | -45.20 to 36.12 | -63.78 to 46.52 | -33.73 to 20.16 | pfdcp | met |
 | duty_trimmed | 48 to 52 % | pending | pending | pending | duty | not built |
 | duty_trimmed_stretch | 49 to 51 %, stretch | pending | pending | pending | duty | not built |
@@ -52,7 +52,7 @@ The table gives each row of the specification with the figure of the named bench
 | lock_typical | 1 | 1 | - | - | loop | met |
 | lock_every_corner | 1 | 1 | 1 | 1 | loop | met |
 | power | at most 14 mW | 6.72 | - | - | loop | met |
-| model_agreement | at most 20 % | 4.96 | 5.34 | 5.07 | loop | met |
+| model_agreement | at most 20 % | 5.80 | 4.62 | 5.73 | loop | met |
 | logic_bench | 0 | 0 | 9 | 1 | model | missed at ss_hot and ff_cold, pending |
 | logic_reset | 0 | 0 | - | - | reset | met |
 | flow_setup | at least 0 ns | pending | - | - | flow | not built |

@@ -47,12 +47,12 @@ Every row of `signoff/argyle.toml` and of the included `signoff/argyle.limits.to
 | bandwidth_low | at least 1.2 MHz | 2.21 | 1.56 | 2.58 | model | met |
 | bandwidth_high | at most 3.0 MHz | 2.56 | 2.06 | 2.90 | model | met |
 | phase_margin | at least 55 deg | 69.24 | 69.61 | 68.70 | model | met |
-| lock_time | at most 40 us | 16.60 | 17.32 | 16.42 | model | met |
+| lock_time | at most 40 us | 16.62 | 17.34 | 16.44 | model | met |
 | lock_report | at most 32 cycles | 26 | 26 | 26 | model | met |
-| loss_of_lock | at most 8 cycles | 6 | 6 | 6 | model | met |
+| loss_of_lock | at most 8 cycles | 6 | 6 | 5 | model | met |
 | jitter | at most 12 ps | 9.98 | - | - | model | met |
 | jitter_stretch | at most 9 ps, stretch | 9.98 | - | - | model | missed, stretch |
-| reference_spur | at most -35 dBc | -97.46 | -99.89 | -95.83 | model | met |
+| reference_spur | at most -35 dBc | -96.67 | -91.31 | -96.74 | model | met |
 | static_phase_error | -80 to 80 ps | -45.20 to 36.12 | -63.78 to 46.52 | -33.73 to 20.16 | pfdcp | met |
 | duty_trimmed | 48 to 52 % | pending | pending | pending | duty | not built |
 | duty_trimmed_stretch | 49 to 51 %, stretch | pending | pending | pending | duty | not built |
@@ -60,7 +60,7 @@ Every row of `signoff/argyle.toml` and of the included `signoff/argyle.limits.to
 | lock_typical | 1 | 1 | - | - | loop | met |
 | lock_every_corner | 1 | 1 | 1 | 1 | loop | met |
 | power | at most 14 mW | 6.72 | - | - | loop | met |
-| model_agreement | at most 20 % | 4.96 | 5.34 | 5.07 | loop | met |
+| model_agreement | at most 20 % | 5.80 | 4.62 | 5.73 | loop | met |
 | logic_bench | 0 | 0 | 9 | 1 | model | missed at ss_hot and ff_cold, pending |
 | logic_reset | 0 | 0 | - | - | reset | met |
 | flow_setup | at least 0 ns | pending | - | - | flow | not built |
@@ -490,27 +490,28 @@ The model bench computes the sampled-loop gain and margin at every ratio from 8 
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| bandwidth_min_mhz | 2.202 | 1.556 | 2.573 |
-| bandwidth_max_mhz | 2.557 | 2.058 | 2.903 |
-| phase_margin_min_deg | 69.3 | 69.6 | 68.7 |
-| fc at N = 16 (MHz) | 2.334 | 1.556 | 2.640 |
-| phase margin at N = 16 (deg) | 69.8 | 70.9 | 69.1 |
+| bandwidth_min_mhz | 2.208 | 1.557 | 2.578 |
+| bandwidth_max_mhz | 2.563 | 2.059 | 2.902 |
+| phase_margin_min_deg | 69.2 | 69.6 | 68.7 |
+| fc at N = 16 (MHz) | 2.343 | 1.557 | 2.648 |
+| phase margin at N = 16 (deg) | 69.8 | 70.9 | 69.0 |
 | band and code at N = 16 | 1, 7 | 0, 7 | 3, 6 |
-| lock_time_max_us | 16.70 | 17.14 | 16.42 |
+| lock_time_max_us | 16.62 | 17.34 | 16.44 |
 | lock_report_max_cycles | 26 | 26 | 26 |
-| lol_flag_max_cycles | 6 | 7 | 6 |
-| ref_spur_dbc | -97.2 | -101.5 | -100.1 |
-| ripple A1 (uV) | 2.15 | 1.87 | 1.26 |
-| bias poles, double pole fit (MHz) | 132.5 | 99.8, 99.8 | 170.2 |
+| lol_flag_max_cycles | 6 | 6 | 5 |
+| ref_spur_dbc | -96.7 | -91.3 | -96.7 |
+| ripple A1 (uV) | 2.28 | 6.02 | 1.86 |
+| bias poles, double pole fit (MHz) | 131.6 | 99.5 | 169.7 |
 | r_filter (kohm) | 18.12 | 21.68 | 15.14 |
 | c1 (pF) | 27.95 | 31.37 | 24.72 |
 | c2 (pF) | 0.637 | 0.709 | 0.570 |
-| t_rst (ps) | 272 | 347 | 206 |
-| t_window (ps) | 272 | 375 | 209 |
-| t_window early, late (ps) | 255, 288 | 352, 398 | 180, 238 |
-| t_div (ps) | 79.6 | 101.4 | 63.5 |
-| t_mid_delay (ps) | pending | pending | pending |
-| t_refrx (ps) | 101.8 | 124.1 | 85.3 |
+| t_rst (ps) | 268 | 350 | 210 |
+| t_window (ps) | 256 | 345 | 195 |
+| t_window early, late (ps) | 252, 261 | 348, 342 | 178, 212 |
+| t_div (ps) | 83.6 | 107.0 | 67.9 |
+| t_mid_delay (ps) | 78.1 | 122.6 | 53.8 |
+| t_miss, t_miss_dn (ns) | 0.81, 1.07 | 1.10, 1.47 | 0.63, 0.82 |
+| t_refrx (ps) | 105.1 | 127.7 | 88.0 |
 | vc_preset (V) | 0.875 | 0.847 | 0.898 |
 | duty_untrimmed (%) | 50.24 | 49.25 | 50.65 |
 | trim_step (%) | 0.411 | 0.811 | 0.228 |
@@ -580,17 +581,18 @@ The figures of the loop bench are given below (settling run with the behavioural
 | band, pump code | 1, 7 | 0, 7 | 3, 6 |
 | vctrl at lock (V) | 0.913 | 1.036 | 0.874 |
 | Kvco of the band at lock (MHz/V) | 639.2 | 451.7 | 782.4 |
-| settling run, cycles run | 36 | 52 | 36 |
-| settled within 100 ps after (us) | 0.38 | 0.68 | 0.38 |
-| settling run, last error (ps) | -68.2 | -54.9 | -44.0 |
-| transistor run, reference period (ns) | 20.017 | 20.005 | 20.016 |
-| transistor run, first and last error (ps) | -301.1, -16.9 | -302.3, -28.3 | -299.4, 2.7 |
-| transistor run, fitted final error (ps) | -27.1 | -31.5 | -14.7 |
-| power of the core with the 200 fF load (mW) | 6.69 | 5.76 | 8.20 |
-| step_error_pct | 6.14 | 2.47 | 5.69 |
-| CPU time of the bench (s), in CI's whole run | 541 | 520 | 673 |
+| settling run, cycles run | 32 | 24 | 32 |
+| settled within 100 ps after (us) | 0.26 | 0.16 | 0.32 |
+| settling run, last error (ps) | -46.3 | -92.7 | -38.6 |
+| settling run, fitted final error (ps) | -6.4 | -6.2 | -0.6 |
+| transistor run, reference period (ns) | 20.021 | 19.991 | 20.018 |
+| transistor run, first and last error (ps) | -304.6, 3.3 | -300.0, 4.5 | -296.6, 11.9 |
+| transistor run, fitted final error (ps) | -14.6 | 18.6 | -4.4 |
+| power of the core with the 200 fF load (mW) | 6.72 | 5.78 | 8.23 |
+| step_error_pct | 5.80 | 4.62 | 5.73 |
+| CPU time of the bench (s), in CI's whole run | 759 | 717 | 1165 |
 
-The settling run ends while the slow tail of the filter zero still carries it, so its last error is larger than the final error fitted to the whole response (-24.6 ps at tt). The core's own lock point at the detector inputs in the transistor run lies below the settling run's, because the feedback edge there is the transistor divider's. With the schematic ring and the first-cut bias the core's errors at ss_hot settled near -170 ps against -45 ps in the behavioural loop, about 100 ps of it untraced (doc/notes/loop-bench-time.md, section 6). With the drawn ring and the reworked bias the fitted final error at ss_hot is -31.5 ps, and the cause of the earlier offset was not traced.
+The settling run ends while the slow tail of the filter zero still carries it, so its last error is larger than the final error fitted to the whole response. The core's own lock point at the detector inputs in the transistor run lies below the settling run's, because the feedback edge there is the transistor divider's. With the schematic ring and the first-cut bias the core's errors at ss_hot settled near -170 ps against -45 ps in the behavioural loop, about 100 ps of it untraced (doc/notes/loop-bench-time.md, section 6). With the drawn ring, the reworked bias and the detector's reference-side gate load the fitted final error at ss_hot is +18.6 ps, and the cause of the earlier offset was not traced.
 
 The lock transients are plotted below, each with the model's response to the same step.
 
@@ -667,6 +669,8 @@ The table below gives the tally before and after the cuts, both from whole signo
 | total | 92 | 207.37 | 168.07 | 171, with 17.1 held back |
 
 Moving the C1 fault from the model bench to the filter bench took its rerun from about 17 to 0.06 CPU minutes, and it is already counted in the before column. The tally after the cuts is 2.9 CPU minutes under the budget. The time of a run moves by several percent with the host's load (the same ring deck took 188 and 416 CPU s in two runs half an hour apart), so the margin is thin, and pfdcp, the loop and the divider remain over their shares of the plan. Every bench's time-out is at least six times the CPU of its slowest run here, which is three times on a host twice as slow.
+
+Three later whole runs on clean clones, after the detector's reference-side gate load, gave the same figure for every row and tallied 186.85 CPU minutes eight runs at a time, 185.54 two at a time and 235.21 at most four at a time, against budgets of 133 to 158, 191 to 217 and 189 to 213 CPU minutes from host-speed run just after each. The host's speed changed by up to two times within the session, so only the second run is shown within its budget, and the budget is not shown to hold (doc/notes/ci-cpu-budget.md, section "Runs at a time, and the host's speed"). Per bench, the last run gave pfdcp 53.16, loop 51.17, model 35.49, ring_drift 14.93, divider 13.55, ring 12.53, the divider fault 12.38 and trim 9.44 CPU minutes. CI now signs off at most four runs at a time.
 
 ### 11.4 Not built
 

@@ -57,3 +57,19 @@ With the drawn ring extracted in every bench, CI's whole runs gave 128.71 CPU mi
 ## Host-speed budget
 
 The budget now follows the fixed ring deck of the project's host-speed tool: 200 CPU minutes where it takes 74 s. On this session's 8-core host it took 63.38 to 63.86 s, so the budget is 171 CPU minutes. The first whole run after the detector's missing-edge rule, the logic's outage rules and the logic cases in bench model tallied 207.37 CPU minutes, with the C1 fault already moved from the model bench (about 17 minutes a rerun) to the filter bench (0.06). The cuts of the ring and mode check decks (doc/notes/ring-benches-cpu.md) and of the model bench (doc/notes/model-bench-cpu.md) brought the next whole run to 168.07 CPU minutes, counting the loop bench at ss_hot and the model bench at tt from their reruns after doc/notes/loop-core-start.md. The loop bench found no cut that held its figures (doc/notes/loop-bench-time.md, section 7). The per-bench table is in section 11.3 of the datasheet.
+
+## Runs at a time, and the host's speed
+
+After the detector's reference-side gate load (doc/notes/pfdcp-static-error-centre.md), CI's whole run on a clean clone, eight runs at a time as before (12:41 to 13:17), tallied 186.85 CPU minutes (182.89 for signoff/argyle.toml with its faults, 3.96 for signoff/ring.toml). host-speed, run three times on the idle host just after it, gave 49.12 to 58.29 s, a budget of 133 to 158 CPU minutes, so that run was over.
+
+The divider bench at tt took 248.7 CPU s in that run, 144.2 s alone ten minutes after it (`signoff sim signoff/argyle.toml divider --corner tt -j 1`) and 148.5 s in the next whole run, two at a time, started ten minutes later still. Eight runs at a time on this 8-core host therefore raised a run's CPU time by about 1.7 times. Three hours later the same bench took 283.8 s three at a time (`--corner tt,ss_hot,ff_cold -j 3`) and 283.0 s alone, so three runs at a time cost nothing extra. CI now signs off at most four runs at a time (`signoff run -j`, the host's cores up to four).
+
+The host's own speed moved far more. The divider at tt alone went from 144.2 s at 13:28 to 283.0 s at 16:40, while host-speed went from 49 to 59 s (12:21 and 13:20) to 70 to 79 s (15:20 and 16:48), so host-speed followed the slowdown of these benches only in part (1.35 against 1.96 times).
+
+| Whole run on a clean clone | Runs at a time | Tally (CPU minutes) | host-speed next to it (s) | Budget (CPU minutes) | Wall time |
+|---|---|---|---|---|---|
+| after the gate load, 12:41 to 13:17 | 8 | 186.85 | 49.12 to 58.29, after | 133 to 158 | 37 minutes |
+| after the model's t_mid_delay, 13:36 to 15:19 | 2 | 185.54 | 70.71 to 80.23, after | 191 to 217 | 103 minutes |
+| at most four at a time, 15:24 to 16:37 | 4 | 235.21 | 69.84 to 78.73, after | 189 to 213 | 73 minutes |
+
+Only the second run is within the budget that host-speed gave beside it. The figures of every row were the same in all three runs. The budget is not shown to hold: the runs differ by up to 1.3 times with the host's speed alone, and the margin needs cuts of the largest benches (pfdcp, the loop and the model bench, 53, 51 and 35 CPU minutes in the last run) rather than another measurement.
