@@ -87,6 +87,9 @@ CX1   x1 vss 3f
 * step, is its delay Tf. The delay of vctrl itself is taken off, and the rest
 * is read as one pole.
 .control
+* one thread: ngspice otherwise runs the kit models' loop on a second OpenMP
+* thread that spins, adding about a third to the CPU time with no change to the result
+set num_threads=1
 set noaskquit
 save v(ph0) v(vdd) v(vctrl)
 let tstep = 202e-9

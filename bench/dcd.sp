@@ -23,6 +23,9 @@ Xdlo vdd 0 clo sw dlo dcd
 Xdhi vdd 0 chi sw dhi dcd
 
 .control
+* one thread: ngspice otherwise runs the kit models' loop on a second OpenMP
+* thread that spins, adding about a third to the CPU time with no change to the result
+set num_threads=1
 tran 25p 345n 0 25p
 let vs  = v(vdd)[0]
 let v20 = 0.2 * vs

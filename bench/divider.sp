@@ -35,6 +35,9 @@ cmid  fb_mid 0 5f
 .options method=trap klu
 
 .control
+* one thread: ngspice otherwise runs the kit models' loop on a second OpenMP
+* thread that spins, adding about a third to the CPU time with no change to the result
+set num_threads=1
 save v(fb) v(fb_mid) v(vco_div) v(vdd) i(vdiv)
 
 * loop state lives in the const plot so that every tran plot sees it

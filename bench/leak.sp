@@ -25,6 +25,9 @@ Xcp    vdd 0 up upb dn dnb icp0 icp1 icp2 icp3 icp4 pen miss vcpre vctrl cp
 Vvc    vctrl  0 0.85
 
 .control
+* one thread: ngspice otherwise runs the kit models' loop on a second OpenMP
+* thread that spins, adding about a third to the CPU time with no change to the result
+set num_threads=1
 let vtop   = @vdd[dc]
 let levels = vector(3)
 let levels[0] = 0.45

@@ -29,6 +29,9 @@ Rhold  vhold  vctrl 1e9
 Iac    0 vctrl dc 0 ac 1
 
 .control
+* one thread: ngspice otherwise runs the kit models' loop on a second OpenMP
+* thread that spins, adding about a third to the CPU time with no change to the result
+set num_threads=1
 ac dec 50 10k 300meg
 
 * capacitance from the integrator region, where the zero and pole are far

@@ -63,6 +63,9 @@ Xbias  vdd 0 vctrl vtail vtailp vbias
 .ic v(vctrl)=0.85 v(xlpf.zero)=0.85 v(xpfd.qub)={vdd} v(xpfd.qdb)={vdd} v(xwin.ua1)=0 v(xwin.da1)=0
 .options method=trap
 .control
+* one thread: ngspice otherwise runs the kit models' loop on a second OpenMP
+* thread that spins, adding about a third to the CPU time with no change to the result
+set num_threads=1
 let vtop  = @vdd[dc]
 let vhalf = 0.5*vtop
 

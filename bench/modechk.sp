@@ -82,6 +82,9 @@ XD8d   n8 0 0 vdd vdd d8d sky130_fd_sc_hd__buf_1
 * its frequency is counted over two periods. The run then stops 3.6 periods
 * on, by the period read before the count, and the checks are read there.
 .control
+* one thread: ngspice otherwise runs the kit models' loop on a second OpenMP
+* thread that spins, adding about a third to the CPU time with no change to the result
+set num_threads=1
 set noaskquit
 let cnode = vector(2)
 let cnode[0] = 0

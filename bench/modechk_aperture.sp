@@ -26,6 +26,9 @@ Cok    mode_ok 0 5f
 
 .options method=trap
 .control
+* one thread: ngspice otherwise runs the kit models' loop on a second OpenMP
+* thread that spins, adding about a third to the CPU time with no change to the result
+set num_threads=1
 set noaskquit
 
 * Each tap edge is moved towards the tclk edge by shifting its whole tap, in

@@ -102,6 +102,9 @@ Rset   vset   vctrl 10e6
 
 .options method=trap klu
 .control
+* one thread: ngspice otherwise runs the kit models' loop on a second OpenMP
+* thread that spins, adding about a third to the CPU time with no change to the result
+set num_threads=1
 let vtop   = @vdd[dc]
 let vhalf  = 0.5*vtop
 let codes  = vector(2)

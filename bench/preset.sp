@@ -31,6 +31,9 @@ Xbias  vdd 0 vctrl vtail vtailp vbias
 
 .options method=trap
 .control
+* one thread: ngspice otherwise runs the kit models' loop on a second OpenMP
+* thread that spins, adding about a third to the CPU time with no change to the result
+set num_threads=1
 tran 1n 3u 0 2n
 
 * settled when within 5 mV of the level at the end of the run

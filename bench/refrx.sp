@@ -19,6 +19,9 @@ Xpfd   vdd 0 ref_clk fb vdd 0 up upb dn dnb miss pfd
 
 .options method=trap
 .control
+* one thread: ngspice otherwise runs the kit models' loop on a second OpenMP
+* thread that spins, adding about a third to the CPU time with no change to the result
+set num_threads=1
 tran 2p 66n 0 5p
 
 * third edges, clear of the start

@@ -94,6 +94,9 @@ CX1   x1 vss 3f
 * mode check on ph0, ph5 and ph4 must read the primary mode in every window
 * after the bands and vctrl have stepped with the ring running.
 .control
+* one thread: ngspice otherwise runs the kit models' loop on a second OpenMP
+* thread that spins, adding about a third to the CPU time with no change to the result
+set num_threads=1
 set noaskquit
 save v(ph0) v(vdd) vdd#branch v(xring.x0.cb0) v(xring.x0.cb3) v(mode_ok)
 let flo  = vector(16)

@@ -86,6 +86,9 @@ CX1   x1 vss 3f
 * Count: four periods of ph0 from 200 ns after release
 * -----------------------------------------------------------------------------
 .control
+* one thread: ngspice otherwise runs the kit models' loop on a second OpenMP
+* thread that spins, adding about a third to the CPU time with no change to the result
+set num_threads=1
 set noaskquit
 save v(ph0) v(vdd)
 tran 1p 212n 0 100p

@@ -84,6 +84,9 @@ CX1   x1 vss 3f
 * The temperature option is set after every reset, because reset restores the
 * deck's own temperature.
 .control
+* one thread: ngspice otherwise runs the kit models' loop on a second OpenMP
+* thread that spins, adding about a third to the CPU time with no change to the result
+set num_threads=1
 set noaskquit
 save v(ph0)
 let heat = vector(3)

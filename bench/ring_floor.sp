@@ -76,6 +76,9 @@ CX1   x1 vss 3f
 * Count at 0 V after 200 ns, then at 0.45 V after 20 ns more
 * -----------------------------------------------------------------------------
 .control
+* one thread: ngspice otherwise runs the kit models' loop on a second OpenMP
+* thread that spins, adding about a third to the CPU time with no change to the result
+set num_threads=1
 set noaskquit
 save v(ph0) v(vdd)
 stop when time > 200n

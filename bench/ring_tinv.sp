@@ -213,6 +213,9 @@ CW8 ph8 vss 5f
 * T_osc = 2 N T_inv / J with N = 9, so the plain ring (J = 1) gives T_inv and
 * the ratio of the two frequencies is J_eff. The weighted J of the stage is 2.1.
 .control
+* one thread: ngspice otherwise runs the kit models' loop on a second OpenMP
+* thread that spins, adding about a third to the CPU time with no change to the result
+set num_threads=1
 set noaskquit
 save v(ph0) v(pp0) v(vdd)
 stop when time > 200n

@@ -50,6 +50,9 @@ Vtick  tick   0  pulse(0 1 {trel-1n} 25p 25p 0 50p)
 Rtick  tick   0  1k
 
 .control
+* one thread: ngspice otherwise runs the kit models' loop on a second OpenMP
+* thread that spins, adding about a third to the CPU time with no change to the result
+set num_threads=1
 set noaskquit
 
 * The hold before release only charges the filter through the preset, so

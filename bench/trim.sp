@@ -54,6 +54,9 @@ Xo4f vdd 0 out4f b0 b1 b2 b3 b4 fine clk4f obuf
 Cl4f clk4f 0 200f
 
 .control
+* one thread: ngspice otherwise runs the kit models' loop on a second OpenMP
+* thread that spins, adding about a third to the CPU time with no change to the result
+set num_threads=1
 op
 setplot const
 let vs   = op1.v(vdd)
