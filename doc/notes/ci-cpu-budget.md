@@ -73,3 +73,26 @@ The host's own speed moved far more. The divider at tt alone went from 144.2 s a
 | at most four at a time, 15:24 to 16:37 | 4 | 235.21 | 69.84 to 78.73, after | 189 to 213 | 73 minutes |
 
 Only the second run is within the budget that host-speed gave beside it. The figures of every row were the same in all three runs. The budget is not shown to hold: the runs differ by up to 1.3 times with the host's speed alone, and the margin needs cuts of the largest benches (pfdcp, the loop and the model bench, 53, 51 and 35 CPU minutes in the last run) rather than another measurement.
+
+## One ngspice thread
+
+The deck benches ran ngspice with two threads. The kit's transistor models are evaluated in an OpenMP loop, and ngspice starts two OpenMP threads unless `num_threads` says otherwise. The project's .spiceinit sets one thread, but only the model and loop benches copy it into their run folders, and signoff runs every deck from a folder of its own with an empty HOME in CI. The second thread spun beside the first for most of each run. The pfdcp deck at tt, sample 1, alone on this host, took 91.7 CPU s (user and system) in 53 s of wall time with two threads, and 67.5 CPU s in 68 s with one, with every printed figure equal to the last digit. Every deck now sets `num_threads=1` at the top of its control block.
+
+The table below compares the deck benches at tt in CI's whole run at 6d63460 (four runs at a time) with `signoff sim signoff/argyle.toml ring ring_drift divider start bias_step modechk trim missref dcd pfdcp leak lpf --corner tt -j 4` after the change, schematic with the extracted ring. The two runs were three hours apart, so the ratios carry the host's drift as well. All 77 row figures at tt that both runs gave are equal.
+
+| Bench | Runs | CPU s, two threads | CPU s, one thread | Ratio |
+|---|---|---|---|---|
+| ring | 1 | 236.8 | 161.4 | 0.68 |
+| ring_drift | 1 | 295.0 | 206.8 | 0.70 |
+| divider | 1 | 270.1 | 174.9 | 0.65 |
+| start | 9 | 261.9 | 161.5 | 0.62 |
+| bias_step | 1 | 124.7 | 65.6 | 0.53 |
+| trim | 1 | 189.3 | 120.9 | 0.64 |
+| missref | 1 | 169.9 | 116.9 | 0.69 |
+| modechk | 1 | 54.1 | 42.4 | 0.78 |
+| pfdcp | 8 | 938.3 | 765.2 | 0.82 |
+| dcd | 1 | 25.7 | 21.6 | 0.84 |
+| leak | 4 | 8.1 | 6.2 | 0.77 |
+| lpf | 1 | 1.6 | 1.2 | 0.75 |
+
+The second thread also explains much of the contention seen eight runs at a time, when sixteen threads shared the eight cores.
