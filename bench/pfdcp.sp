@@ -59,46 +59,72 @@ Rset   vset   vctrl 10e6
 * cleared, so the first edge pair is a clean cycle and needs no lead-in.
 .ic v(xpfd.qub)={vdd} v(xpfd.qdb)={vdd} v(xwin.ua1)=0 v(xwin.da1)=0
 
-* The nodesets hold the operating point at tt, vctrl 0.85 V and code 6, and
-* let Newton converge in about 40 iterations instead of 500 with gmin stepping.
-* Nodes that follow the code bits are left out, because a wrong code there
-* sends the solver back to gmin stepping. The flip-flops behind early and late
-* are bistable, and the sampled window moves by one to two search steps with
-* the other state, so their inner nodes are set to the state gmin stepping
-* finds.
-.nodeset v(dn)=0         v(dnb)={vdd}    v(early)=0      v(fb)=0         v(fbb)={vdd}
-.nodeset v(late)=0       v(miss)=0       v(ref_clk)=0    v(ref_in)=0     v(up)=0
-.nodeset v(upb)={vdd}    v(vctrl)=0.850  v(vtail)=0.850  v(vtailp)=0.594
-.nodeset v(xpfd.armb)={vdd} v(xpfd.fc)=0       v(xpfd.fcb)={vdd}  v(xpfd.md3)={vdd}
-.nodeset v(xpfd.md4)=0      v(xpfd.md5)=0      v(xpfd.mrb)=0      v(xpfd.nd)={vdd}
-.nodeset v(xpfd.nu)={vdd}   v(xpfd.qdb)={vdd}  v(xpfd.qub)={vdd}  v(xpfd.rc)=0
-.nodeset v(xpfd.rcb)={vdd}  v(xpfd.rsa)=0      v(xpfd.rsc)={vdd}  v(xpfd.rst)=0
-.nodeset v(xpfd.rstb)={vdd} v(xpfd.xd)=1.475   v(xpfd.xu)=1.475   v(xrx.mid)={vdd}
-.nodeset v(xwin.da1)=0      v(xwin.da2)=0      v(xwin.da3)={vdd}  v(xwin.da6)=0
-.nodeset v(xwin.da7)=0      v(xwin.dclr)={vdd} v(xwin.ua1)=0      v(xwin.ua2)=0
-.nodeset v(xwin.ua3)={vdd}  v(xwin.ua6)=0      v(xwin.ua7)=0      v(xwin.uclr)={vdd}
-.nodeset v(xcp.a1)=1.281          v(xcp.atail)=0.347       v(xcp.bd1)=0.753
-.nodeset v(xcp.bout)=1.119        v(xcp.btail)=1.518       v(xcp.dc)={vdd}
-.nodeset v(xcp.de)=0              v(xcp.div1)=1.051        v(xcp.dng)=0
-.nodeset v(xcp.dngb)={vdd}        v(xcp.en)={vdd}          v(xcp.enb)=0
-.nodeset v(xcp.na0)=0.272         v(xcp.nm)=0.279          v(xcp.nref)=0.587
-.nodeset v(xcp.nrs)=0.256         v(xcp.nrx)=0.262         v(xcp.pa0)=1.319
-.nodeset v(xcp.pbot)=0            v(xcp.penb)=0            v(xcp.pm)=1.280
-.nodeset v(xcp.pns)=1.319         v(xcp.pnx)=1.283         v(xcp.pref)=0.742
-.nodeset v(xcp.prs)=1.290         v(xcp.prx)=1.250         v(xcp.ptop)={vdd}
-.nodeset v(xcp.sn)=0.763          v(xcp.sp)=1.087          v(xcp.ua)=0
-.nodeset v(xcp.ub)={vdd}          v(xcp.upg)=0             v(xcp.upgb)={vdd}
-.nodeset v(xcp.vcn)=1.045         v(xcp.vcp)=0.394         v(xcp.vdump)=0.856
-.nodeset v(xcp.vfrac)=0.303       v(xcp.xrbt.x0.rb)={vdd}  v(xcp.xrcn.x0.rb)=1.016
-.nodeset v(xcp.xrcp.x0.rb)=0.735  v(xcp.xrd1.x0.rb)={vdd}  v(xcp.xrd2.x0.rb)=1.047
-.nodeset v(xcp.xrd3.x0.rb)=0.299  v(xcp.xrpa.x0.rb)={vdd}  v(xcp.xrpb.x0.rb)=0
-.nodeset v(xcp.xrset.x0.rb)=0.299 v(xcp.xset)=0.301
-.nodeset v(xbias.deg)=0.141         v(xbias.vm)=1.114          v(xbias.vx)=0.612
-.nodeset v(xbias.vy)=1.363          v(xbias.vz)=0.680          v(xbias.xrbi.x0.rb)={vdd}
-.nodeset v(xbias.xrdeg.x0.rb)=0.130 v(xbias.xrfl.x0.rb)={vdd}  v(xbias.xrref.x0.rb)=0.599
-.nodeset v(xlpf.xr1.x0.rb)=0.850    v(xlpf.zero)=0.850
-.nodeset v(xwin.xuuf.a_1059_315#)={vdd} v(xwin.xuuf.a_891_413#)=0 v(xwin.xuuf.a_1017_47#)=0 v(xwin.xuuf.a_975_413#)=0.49
-.nodeset v(xwin.xudf.a_1059_315#)={vdd} v(xwin.xudf.a_891_413#)=0 v(xwin.xudf.a_1017_47#)=0 v(xwin.xudf.a_975_413#)=0.49
+* The nodesets hold every node of the operating point at tt (sample 1), vctrl
+* 0.85 V and code 6, as the sign-off's ngspice mode (hsa) solves it. Newton then
+* converges in about 15 iterations, where a partial set fell back on dynamic
+* gmin stepping (about 440) at every operating point. The nodes that follow the
+* code bits are left out, because a wrong code there sends the solver back to
+* gmin stepping. The flip-flops behind early and late are bistable, and the
+* sampled window moves by one to two search steps with the other state, so
+* their inner nodes hold the state gmin stepping finds.
+.nodeset v(dn)=0          v(dnb)={vdd}     v(early)=0       v(fb)=0
+.nodeset v(fbb)={vdd}     v(late)=0        v(miss)=0        v(ref_clk)=0
+.nodeset v(ref_in)=0      v(up)=0          v(upb)={vdd}     v(vcp)=0.850
+.nodeset v(vctrl)=0.850   v(vtail)=0.856   v(vtailp)=0.586  v(xrx.mid)={vdd}
+.nodeset v(xpfd.armb)={vdd}             v(xpfd.fc)=0                   v(xpfd.fcb)={vdd}              v(xpfd.holdb)={vdd}
+.nodeset v(xpfd.md3)={vdd}              v(xpfd.md4)=0                  v(xpfd.md5)=0                  v(xpfd.md8)=0
+.nodeset v(xpfd.missb)={vdd}            v(xpfd.mrb)=0                  v(xpfd.nd)={vdd}               v(xpfd.nu)={vdd}
+.nodeset v(xpfd.qdb)={vdd}              v(xpfd.qub)={vdd}              v(xpfd.rc)=0                   v(xpfd.rcb)={vdd}
+.nodeset v(xpfd.refb)={vdd}             v(xpfd.refdb)={vdd}            v(xpfd.refdc)={vdd}            v(xpfd.rsa)=0
+.nodeset v(xpfd.rsc)={vdd}              v(xpfd.rst)=0                  v(xpfd.rstb)={vdd}             v(xpfd.xd)=1.478
+.nodeset v(xpfd.xu)=1.478               v(xpfd.xuma.a_112_297#)={vdd}  v(xpfd.xuma.a_29_47#)=1.393    v(xpfd.xumf.a_1108_47#)=0
+.nodeset v(xpfd.xumf.a_1217_47#)=0      v(xpfd.xumf.a_1270_413#)=0.510 v(xpfd.xumf.a_1283_21#)={vdd}  v(xpfd.xumf.a_1462_47#)=0.004
+.nodeset v(xpfd.xumf.a_1847_47#)=0      v(xpfd.xumf.a_193_47#)=0       v(xpfd.xumf.a_27_47#)={vdd}    v(xpfd.xumf.a_448_47#)={vdd}
+.nodeset v(xpfd.xumf.a_543_47#)={vdd}   v(xpfd.xumf.a_639_47#)=0.021   v(xpfd.xumf.a_651_413#)={vdd}  v(xpfd.xumf.a_761_289#)=0
+.nodeset v(xpfd.xumf.a_805_47#)=0.003   v(xpfd.xumk.a_27_47#)={vdd}    v(xpfd.xumk.a_283_47#)=0       v(xpfd.xumk.a_390_47#)={vdd}
+.nodeset v(xpfd.xumn.a_27_47#)={vdd}    v(xpfd.xumn.a_282_47#)=0       v(xpfd.xumn.a_394_47#)={vdd}   v(xpfd.xumr.a_113_297#)={vdd}
+.nodeset v(xpfd.xumr.a_199_47#)=0       v(xpfd.xura.a_113_47#)=0       v(xpfd.xurf.a_27_47#)=0        v(xpfd.xurf.a_283_47#)={vdd}
+.nodeset v(xpfd.xurf.a_390_47#)=0       v(xpfd.xurg.a_27_47#)=0        v(xpfd.xurg.a_283_47#)={vdd}   v(xpfd.xurg.a_390_47#)=0
+.nodeset v(xpfd.xurh.a_206_47#)=0.014   v(xpfd.xurh.a_27_93#)=0        v(xpfd.xurq.a_112_297#)={vdd}  v(xpfd.xurq.a_29_47#)=0.027
+.nodeset v(xwin.da1)=0                  v(xwin.da2)=0                  v(xwin.da3)={vdd}              v(xwin.da6)=0
+.nodeset v(xwin.da7)=0                  v(xwin.dclr)={vdd}             v(xwin.ua1)=0                  v(xwin.ua2)=0
+.nodeset v(xwin.ua3)={vdd}              v(xwin.ua6)=0                  v(xwin.ua7)=0                  v(xwin.uclr)={vdd}
+.nodeset v(xwin.xudc.a_1108_47#)=0      v(xwin.xudc.a_1217_47#)=0      v(xwin.xudc.a_1270_413#)=0.484 v(xwin.xudc.a_1283_21#)={vdd}
+.nodeset v(xwin.xudc.a_1462_47#)=0      v(xwin.xudc.a_193_47#)=0       v(xwin.xudc.a_27_47#)={vdd}    v(xwin.xudc.a_448_47#)=0
+.nodeset v(xwin.xudc.a_543_47#)=0       v(xwin.xudc.a_639_47#)=0       v(xwin.xudc.a_651_413#)=1.799  v(xwin.xudc.a_761_289#)={vdd}
+.nodeset v(xwin.xudc.a_805_47#)=0       v(xwin.xudd.a_27_47#)={vdd}    v(xwin.xudd.a_282_47#)=0       v(xwin.xudd.a_394_47#)={vdd}
+.nodeset v(xwin.xude.a_244_47#)=0       v(xwin.xude.a_27_47#)={vdd}    v(xwin.xude.a_355_47#)={vdd}   v(xwin.xudf.a_1017_47#)=0
+.nodeset v(xwin.xudf.a_1059_315#)={vdd} v(xwin.xudf.a_193_47#)=0       v(xwin.xudf.a_27_47#)={vdd}    v(xwin.xudf.a_381_47#)={vdd}
+.nodeset v(xwin.xudf.a_466_413#)={vdd}  v(xwin.xudf.a_561_413#)={vdd}  v(xwin.xudf.a_592_47#)=0.007   v(xwin.xudf.a_634_159#)=0
+.nodeset v(xwin.xudf.a_891_413#)=0      v(xwin.xudf.a_975_413#)=0.509  v(xwin.xuuc.a_1108_47#)=0      v(xwin.xuuc.a_1217_47#)=0
+.nodeset v(xwin.xuuc.a_1270_413#)=0.476 v(xwin.xuuc.a_1283_21#)={vdd}  v(xwin.xuuc.a_1462_47#)=0      v(xwin.xuuc.a_193_47#)=0
+.nodeset v(xwin.xuuc.a_27_47#)={vdd}    v(xwin.xuuc.a_448_47#)=0       v(xwin.xuuc.a_543_47#)=0       v(xwin.xuuc.a_639_47#)=0
+.nodeset v(xwin.xuuc.a_651_413#)=1.799  v(xwin.xuuc.a_761_289#)={vdd}  v(xwin.xuuc.a_805_47#)=0       v(xwin.xuud.a_27_47#)={vdd}
+.nodeset v(xwin.xuud.a_282_47#)=0       v(xwin.xuud.a_394_47#)={vdd}   v(xwin.xuue.a_27_47#)={vdd}    v(xwin.xuue.a_282_47#)=0
+.nodeset v(xwin.xuue.a_394_47#)={vdd}   v(xwin.xuuf.a_1017_47#)=0      v(xwin.xuuf.a_1059_315#)={vdd} v(xwin.xuuf.a_193_47#)=0
+.nodeset v(xwin.xuuf.a_27_47#)={vdd}    v(xwin.xuuf.a_381_47#)={vdd}   v(xwin.xuuf.a_466_413#)={vdd}  v(xwin.xuuf.a_561_413#)={vdd}
+.nodeset v(xwin.xuuf.a_592_47#)=0.010   v(xwin.xuuf.a_634_159#)=0      v(xwin.xuuf.a_891_413#)=0      v(xwin.xuuf.a_975_413#)=0.504
+.nodeset v(xcp.a1)=1.281              v(xcp.atail)=0.347           v(xcp.bd1)=0.752             v(xcp.bout)=1.117
+.nodeset v(xcp.btail)=1.520           v(xcp.dc)={vdd}              v(xcp.de)=0                  v(xcp.div1)=1.053
+.nodeset v(xcp.dng)=0                 v(xcp.dngb)={vdd}            v(xcp.en)={vdd}              v(xcp.enb)=0
+.nodeset v(xcp.nm)=0.281              v(xcp.nref)=0.587            v(xcp.nrs)=0.271             v(xcp.nrx)=0.277
+.nodeset v(xcp.pbot)=0                v(xcp.penb)=0                v(xcp.pm)=1.283              v(xcp.pns)=1.322
+.nodeset v(xcp.pnx)=1.286             v(xcp.pref)=0.741            v(xcp.prs)=1.292             v(xcp.prx)=1.251
+.nodeset v(xcp.ptop)={vdd}            v(xcp.sn)=0.764              v(xcp.sp)=1.090              v(xcp.ua)=0
+.nodeset v(xcp.ub)={vdd}              v(xcp.upg)=0                 v(xcp.upgb)={vdd}            v(xcp.vcn)=1.058
+.nodeset v(xcp.vcp)=0.394             v(xcp.vdump)=0.858           v(xcp.vfrac)=0.306           v(xcp.xrbt.x0.rb)=1.796
+.nodeset v(xcp.xrcn.x0.rb)=1.026      v(xcp.xrcp.x0.rb)=0.733      v(xcp.xrd1.x0.rb)=1.796      v(xcp.xrd2.x0.rb)=1.048
+.nodeset v(xcp.xrd3.x0.rb)=0.301      v(xcp.xrpa.x0.rb)={vdd}      v(xcp.xrpb.x0.rb)=0          v(xcp.xrset.x0.rb)=0.298
+.nodeset v(xcp.xset)=0.301            v(xcp.xuen.a_109_297#)={vdd} v(xcp.xuga.a_109_297#)=0.488 v(xcp.xugb.a_113_47#)=0
+.nodeset v(xcp.xugc.a_113_47#)=0      v(xcp.xuge.a_145_75#)=0      v(xcp.xuge.a_59_75#)={vdd}   v(xcp.xuld.a_27_297#)=1.797
+.nodeset v(xcp.xule.a_27_297#)={vdd}  v(xcp.xulu.a_27_47#)=0.019   v(xcp.xulv.a_27_47#)=0
+.nodeset v(xbias.deg)=0.145         v(xbias.fs)=0.247          v(xbias.nc1)=0.109         v(xbias.nc2)=0.061
+.nodeset v(xbias.nc3)=0.027         v(xbias.nd1)=0.146         v(xbias.nd2)=0.106         v(xbias.nd3)=0.079
+.nodeset v(xbias.nd4)=0.059         v(xbias.nd5)=0.042         v(xbias.nd6)=0.026         v(xbias.nd7)=0.013
+.nodeset v(xbias.vm)=0.916          v(xbias.vx)=0.614          v(xbias.vy)=1.361          v(xbias.vz)=0.979
+.nodeset v(xbias.xrbi.x0.rb)=1.793  v(xbias.xrdeg.x0.rb)=0.129 v(xbias.xrfl.x0.rb)=1.785  v(xbias.xrref.x0.rb)=0.593
+.nodeset v(xbias.xrsf.x0.rb)=0.235  v(xbias.xrsz.x0.rb)=0.235  v(xbias.zs)=0.250          v(xlpf.xr1.x0.rb)=0.850
+.nodeset v(xlpf.zero)=0.850
 
 .options method=trap klu
 .control
