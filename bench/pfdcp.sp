@@ -131,6 +131,9 @@ Rset   vset   vctrl 10e6
 * one thread: ngspice otherwise runs the kit models' loop on a second OpenMP
 * thread that spins, adding about a third to the CPU time with no change to the result
 set num_threads=1
+* Only the vectors that the measures read are kept. Storing all 1595 node and
+* device vectors of every run took about 8 % of the CPU time.
+save v(up) v(dn) v(ref_clk) v(fb) i(vq) v(early) v(late) v(xwin.ua6) v(xwin.da6)
 let vtop   = @vdd[dc]
 let vhalf  = 0.5*vtop
 let codes  = vector(2)
@@ -180,7 +183,8 @@ let trise = 0
 let tnext = 0
 let tlast = 0
 let tcut = 0
-let tflag = 0
+let clku = 0
+let clkd = 0
 let tlong = 0
 let tread = 0
 
@@ -236,10 +240,8 @@ while c < 2
         if tde > tue
           let tcut = tde + 0.3e-9
         end
-        let tflag = tua + 0.8e-9
-        if tda > tua
-          let tflag = tda + 0.8e-9
-        end
+        let clku = tua
+        let clkd = tda
       end
       meas tran tr  when v(ref_clk)=$&vhalf rise=1
       meas tran tf  when v(fb)=$&vhalf rise=1
@@ -304,13 +306,16 @@ print phase_err cur_up cur_dn
 * falling up or dn, about 0.19 t_rst of it being flip-flop setup) and the next
 * run tests the grid point beside it, until two neighbours differ. That is the
 * bisection's own bracket, found in two or three runs a side instead of six.
-* After two predictions the search bisects what is left, to bound the runs. A
+* After four predictions the search bisects what is left, to bound the runs. A
 * side that never flips keeps a 1 s bound, which no limit accepts. The window
 * moves by about 12 ps between the default tolerance and reltol 1e-4, so the
-* tighter one is kept here. Each run stops 0.8 ns after the later sampler
-* clock of the first phase run, when the sampled flag has long settled. On
-* the early side the late edge, and with it the sampler clock, moves with the
-* offset, so the read moves with it.
+* tighter one is kept here.
+* Each run stops 0.8 ns after its own sample clock, when the flag has long
+* settled (next to the flip at ss_hot it crossed mid-supply up to 0.43 ns
+* after the clock). The up side's clock follows the reference edge, which is
+* fixed, and the dn side's follows the fb edge, which moves with the offset,
+* so the stop is placed from the first phase run's clocks. A run whose own
+* clock comes later than that is run on to 0.8 ns after it.
 let guess[0] = 1.227*trst
 let guess[1] = 0.892*trst
 let delta = 0.19*trst
@@ -348,14 +353,22 @@ while side < 2
     let tfb = tref + skew + mid*(1 - 2*side)
     let tend = tfb + 50e-12
     alter @vfb[pwl] = [ 0 $&vtop $&tfb $&vtop $&tend 0 ]
-    let tread = tflag
-    if side = 0
-      if mid > 0
-        let tread = tflag + mid
-      end
+    let tread = clku + 0.8e-9
+    if side = 1
+      let tread = clkd + 0.8e-9 + 40e-12 - mid
     end
     let tlong = tread + 20e-12
     tran 5p $&tlong 0 50p
+    if side = 0
+      meas tran tsa when v(xwin.ua6)=$&vhalf rise=1 from=$&tref
+    else
+      meas tran tsa when v(xwin.da6)=$&vhalf rise=1 from=$&tref
+    end
+    if tread < tsa + 0.75e-9
+      let tread = tsa + 0.8e-9
+      let tlong = tread + 20e-12
+      tran 5p $&tlong 0 50p
+    end
     meas tran tr when v(ref_clk)=$&vhalf rise=1
     meas tran tf when v(fb)=$&vhalf rise=1
     if side = 0
@@ -379,7 +392,7 @@ while side < 2
       let kk = floor((xs - lo0)/step) + 1
     end
     let tries = tries + 1
-    if tries > 2
+    if tries > 4
       let kk = floor(0.5*(klo + khi))
     end
   end
