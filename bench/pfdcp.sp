@@ -268,6 +268,8 @@ while c < 2
 * Pump currents with vctrl held: up for 5 ns from the reference edge at 1 ns,
 * then dn from a second fb edge at 8 ns to the end of the run. The current still creeps by about
 * 1 % a ns while the dump node slews, so both are read over the same stretch.
+* A 200 ps step limit moves the currents by under 0.02 % against 100 ps, about
+* the scatter between 35 and 100 ps, and saves a tenth of the iterations.
     option reltol=1e-3
     alter rset = 100
     let tfb = tref + 5e-9
@@ -278,7 +280,7 @@ while c < 2
     let tlast = tfb + 2.05e-9
     alter @vref[pulse] = [ 0 $&vtop $&tref 200p 200p 4.8n 12n ]
     alter @vfb[pwl] = [ 0 $&vtop $&tfb $&vtop $&tend 0 $&tlow 0 $&trise $&vtop $&tnext $&vtop $&tlast 0 ]
-    tran 5p 12.7n 0 100p
+    tran 5p 12.7n 0 200p
     meas tran tr when v(ref_clk)=$&vhalf rise=1
     meas tran tf when v(fb)=$&vhalf rise=2
     let x = tr + 4.5e-9
