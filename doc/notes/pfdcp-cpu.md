@@ -72,3 +72,91 @@ Several cycles in one transient (pause, alter the sources and resume) were not b
 A further cut needs fewer detector cycles or cheaper ones. The phase error and the reset pulse moved by about 1 ps or more with every looser setting tried, the window moves by about 12 ps at the default tolerance (pfdcp operating point note), and the current runs at ff_cold are limited by Newton iterations rather than by the step limit or the tolerance.
 
 The first form read every window run's flag at the same time, 0.8 ns after the first phase run's sampler clock. On the early side the sampler clock follows the late feedback edge, so at the widest offsets it came up to 0.5 ns later and the flag had only about 0.1 ns to settle at ss_hot. The read now moves with the offset on that side. The 16 runs at ss_hot and ff_cold with 8 samples each gave the same figures as before to the last printed digit (`signoff sim signoff/argyle.toml pfdcp --corner C --samples 8`, schematic).
+
+## 6. Second cut
+
+### 6.1 Cause
+
+A run still took 101 to 166 CPU s at the three corners (samples 1 and 2, two runs of the bench at a time on a shared host), and about a third of its Newton iterations went into operating points. Every one of the 23 operating points fell back on dynamic gmin stepping, about 440 iterations each at tt (10,800 of 31,800 iterations at tt, sample 1, and 15,800 of 43,000 at ff_cold, sample 1).
+
+The sign-off runs ngspice in its HSPICE compatibility mode (`ngbehavior=hsa` in the `.spiceinit` it writes for each run). In that mode the operating point differs from that of the default mode by up to 19 mV on the pump's bias nodes, and the 112 nodesets no longer helped at all. A copy of the deck at tt, sample 1, code 6 and 0.85 V, run with the sign-off's `.spiceinit`, needed 442 iterations for its first operating point with the nodesets and 437 without them, and 97 with them in the default mode. The old set also left out about half of the nodes, among them those of the missing-edge cells and of the ring bias.
+
+Each transient also kept all 1595 node and device vectors, of which the measures read nine.
+
+### 6.2 Fix
+
+The circuit, tolerances, source waveforms, codes, levels, offsets and the grid of the window search are unchanged. The changes are listed below.
+
+| Change | Effect |
+|---|---|
+| Nodesets on all 228 nodes of the operating point at tt, sample 1, code 6 and 0.85 V as the hsa mode solves it, except the source nodes and the nodes that follow the code bits | every operating point at tt, ss_hot and ff_cold (samples 1 and 2, both codes, the three levels, both source resistances) converges in 10 to 31 iterations with no gmin stepping. The solution agrees with the gmin-stepped one within the Newton tolerance (at most 44 uV at reltol 1e-4 and 0.6 mV at 1e-3, on high-impedance nodes), with every flip-flop in the same state |
+| `save` of the nine vectors that the measures read | 7.5 % less CPU time at tt, sample 1, with the same iterations and the same figures to the last printed digit |
+| Each window run stops 0.8 ns after its own sample clock (ua6 early, da6 late) instead of 0.8 ns after the later of the two, and a run whose clock comes later runs on | the read lands 0.80 to 0.81 ns after the clock in every run. Next to the flip at ss_hot the flag crossed mid-supply up to 0.43 ns after its clock. The saving is small (15 to 50 iterations a run) |
+| The window search bisects after four predictions instead of two | ss_hot, sample 1 takes seven window runs instead of eight. Any order of runs ends in the same bracket, so both sides are unchanged |
+| 200 ps step limit in the six current runs instead of 100 ps | a tenth fewer iterations in those runs (640 at tt, 1,200 at ff_cold, sample 1). The currents move by at most 0.02 % and the mismatch by at most 0.03 points (tt, sample 2). That is 1 % of the 3 % limit, though above the 0.014-point spread of the mismatch between step limits of 35, 50, 70 and 100 ps at ff_cold, sample 1 |
+
+### 6.3 Result
+
+The figures before and after at tt are given in the following table, from `signoff sim signoff/argyle.toml pfdcp --corner tt --samples 2 -j 1` (schematic), the old deck before the nodesets and the new deck after all five changes.
+
+| Figure | Sample 1, old | Sample 1, new | Sample 2, old | Sample 2, new |
+|---|---|---|---|---|
+| phase_error_ps | -18.7081 | -18.7066 | -17.3826 | -17.3832 |
+| phase_error_low_ps | -18.1317 | -18.1297 | -17.3826 | -17.3832 |
+| phase_error_high_ps | -18.7081 | -18.7066 | -16.682 | -16.6826 |
+| t_rst_ps | 252.286 | 252.286 | 252.034 | 252.034 |
+| w_ps | 233.77 | 233.77 | 242.716 | 242.716 |
+| w_max_ps | 241.806 | 241.806 | 270.466 | 270.466 |
+| w_early_ps | 241.806 | 241.806 | 242.716 | 242.716 |
+| w_late_ps | 233.77 | 233.77 | 270.466 | 270.466 |
+| mismatch_pct | 0.427673 | 0.436782 | 0.663396 | 0.693195 |
+| icp_up_low_ua | 17.9498 | 17.9487 | 17.8748 | 17.8721 |
+| icp_dn_low_ua | 17.9569 | 17.9596 | 17.8664 | 17.8676 |
+| icp_up_high_ua | 23.1912 | 23.1894 | 23.0586 | 23.0565 |
+| icp_dn_high_ua | 23.1382 | 23.1403 | 23.088 | 23.0897 |
+
+The same command at ss_hot and ff_cold gave the figures below. The window sides and t_rst came out equal to the last printed digit at all three corners.
+
+| Figure | ss_hot 1, old | new | ss_hot 2, old | new | ff_cold 1, old | new | ff_cold 2, old | new |
+|---|---|---|---|---|---|---|---|---|
+| phase_error_ps | -37.8328 | -37.8326 | -39.8034 | -39.8028 | -12.3391 | -12.3392 | -12.4167 | -12.4168 |
+| phase_error_low_ps | -35.1925 | -35.232 | -39.8034 | -39.8028 | -12.3391 | -12.3392 | -12.4167 | -12.4168 |
+| phase_error_high_ps | -37.8328 | -37.8326 | -34.9326 | -34.9333 | -11.9022 | -11.9021 | -9.09246 | -9.09249 |
+| t_rst_ps | 334.886 | 334.886 | 334.639 | 334.639 | 194.348 | 194.348 | 194.125 | 194.125 |
+| w_early_ps | 342.868 | 342.868 | 334.589 | 334.589 | 193.907 | 193.907 | 194.693 | 194.693 |
+| w_late_ps | 320.481 | 320.481 | 375.704 | 375.704 | 187.704 | 187.704 | 215.025 | 215.025 |
+| mismatch_pct | 1.16713 | 1.19311 | 0.391323 | 0.375285 | 0.247088 | 0.266244 | 0.264813 | 0.282022 |
+| icp_up_low_ua | 14.2454 | 14.2469 | 14.1916 | 14.1919 | 22.5431 | 22.5432 | 22.453 | 22.4525 |
+| icp_dn_low_ua | 14.2166 | 14.2154 | 14.1734 | 14.1745 | 22.5319 | 22.5284 | 22.3937 | 22.3961 |
+| icp_up_high_ua | 18.3982 | 18.3994 | 18.3025 | 18.3031 | 29.147 | 29.1474 | 28.9765 | 28.9757 |
+| icp_dn_high_ua | 18.2739 | 18.2724 | 18.259 | 18.2599 | 29.0751 | 29.0699 | 28.9945 | 28.9988 |
+
+The phase error moved by at most 0.04 ps (ss_hot, sample 1, code 6, from the operating point) and by at most 0.002 ps elsewhere. The mismatch moved by 0.009 to 0.030 points and the currents by at most 0.018 %, all from the current runs' step limit.
+
+The Newton iterations and CPU time of a run are given in the following table. Both decks ran side by side on the same host, with ngspice and the sign-off's `.spiceinit` on the deck and header that `signoff sim` wrote for each corner and sample, the old deck and the new one each with `rusage` after every transient. The iteration count is the steadier measure, because the host was shared (load average 4 to 7) and its speed drifted during the work. At ff_cold, sample 2 the pair was run twice.
+
+| Corner, sample | Iterations, old | Iterations, new | New/old | CPU old (s) | CPU new (s) | New/old |
+|---|---|---|---|---|---|---|
+| tt, 1 | 31,780 | 20,372 | 64 % | 140.5 | 81.5 | 58 % |
+| tt, 2 | 33,901 | 21,285 | 63 % | 141.4 | 81.5 | 58 % |
+| ss_hot, 1 | 31,093 | 20,549 | 66 % | 133.7 | 78.0 | 58 % |
+| ss_hot, 2 | 34,157 | 21,760 | 64 % | 141.3 | 79.9 | 57 % |
+| ff_cold, 1 | 42,976 | 26,713 | 62 % | 164.1 | 95.6 | 58 % |
+| ff_cold, 2 | 39,717 | 26,359 | 66 % | 134.7, 126.7 | 95.7, 63.8 | 71 %, 50 % |
+
+The operating points now take 308 to 724 iterations a run instead of 8,500 to 15,800. A new run also spends about 10 % less CPU per iteration than an old one (0.88 to 0.94 in the pairs other than ff_cold, sample 2), nearly all of it from storing nine vectors instead of 1595. From the iterations and that factor a run takes 56 to 60 % of the old CPU time, with ss_hot, sample 1 and ff_cold, sample 2 at about 60 %. The two pairs at ff_cold, sample 2 show how far a single pair can scatter on this host. The `signoff sim` runs of section 6.3 took 72.7 and 80.1 s at tt, 73.4 and 80.9 s at ss_hot and 98.0 and 95.1 s at ff_cold, against 123.4 and 131.4, 125.9 and 139.1, and 143.6 and 165.5 s for the old deck, under other loads. The bench's time-out of 16 minutes stays more than six times the slowest of these runs.
+
+### 6.4 Tried and not kept
+
+The following were run on the current runs alone (all six, or to 4 ns for one of them) at tt, sample 1 and ff_cold, sample 1, with ngspice on the deck that `signoff sim` wrote for that corner and sample, and not kept:
+
+- device bypass, which moved the currents by up to 0.5 % (17.99 to 18.07 uA),
+- gear integration, which saved 3 % of the iterations at ff_cold and cost 38 % more at tt,
+- trtol 14 or 28, which saved 12 or 20 % at tt and cost 15 or 17 % more at ff_cold,
+- the reference held high through the current runs, with no falling edge at 6 ns, which saved 3 % at tt and cost 5.5 % more at ff_cold,
+- the fb falling edge 0.3 or 1.4 ns after the end of the up pulse instead of 0.95 ns, which cost 7 or 3 % more at ff_cold,
+- step limits of 35, 50 or 70 ps, which changed the iterations by -2 to +4 %,
+- rshunt 1e10 or 1e12 and chgtol 1e-15, which saved at most 3 %,
+- a 250 ps step limit, which saved about as much as 200 ps and moved the mismatch by 0.03 points already at tt, sample 1.
+
+At ff_cold the current runs take 43 % of the iterations, about 1,900 a run against 1,100 at tt. Their steps there grow to 60 to 85 ps while the sampler's flip-flops switch after each pulse edge, and many steps are rejected and retried about eight times shorter. Every transient also costs about 0.3 s of CPU besides its iterations (ten extra transients of 20 ps took 3.2 s more at tt, sample 1), so fewer and longer transients would save more. None was built, for the reasons given in section 5.
