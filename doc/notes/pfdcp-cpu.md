@@ -95,6 +95,8 @@ The circuit, tolerances, source waveforms, codes, levels, offsets and the grid o
 | The window search bisects after four predictions instead of two | ss_hot, sample 1 takes seven window runs instead of eight. Any order of runs ends in the same bracket, so both sides are unchanged |
 | 200 ps step limit in the six current runs instead of 100 ps | a tenth fewer iterations in those runs (640 at tt, 1,200 at ff_cold, sample 1). The currents move by at most 0.02 % and the mismatch by at most 0.03 points (tt, sample 2). That is 1 % of the 3 % limit, though above the 0.014-point spread of the mismatch between step limits of 35, 50, 70 and 100 ps at ff_cold, sample 1 |
 
+Section 5 has the early side's sample clock following the late fb edge. In the window sampler the up side's clock (ua6) is a delayed copy of the rising up, which follows the reference edge, and only the dn side's clock (da6) follows fb, so each read is now placed from its own side's clock.
+
 ### 6.3 Result
 
 The figures before and after at tt are given in the following table, from `signoff sim signoff/argyle.toml pfdcp --corner tt --samples 2 -j 1` (schematic), the old deck before the nodesets and the new deck after all five changes.
