@@ -16,7 +16,7 @@ BENCH_CPP := $(ROOT)/bench/logic/logic_bench.cpp
 # Plain -O2 for every host; -march=native is never used. Benches may build
 # at the same time, so the Verilator run holds a lock on the build folder.
 CFLAGS    := -O2 -std=c++17 -I$(ROOT)/model
-VFLAGS    := --cc --exe --build -j $(JOBS) --assert -O3 --x-assign fast --x-initial fast \
+VFLAGS    := --cc --exe --build -j $(JOBS) --savable --assert -O3 --x-assign fast --x-initial fast \
              -Wno-fatal -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL -Wno-REALCVT \
              --top-module argyle_model -I$(ROOT)/rtl -CFLAGS "$(CFLAGS)" -LDFLAGS "-O2" -MAKEFLAGS "OPT_FAST=-O2 OPT_SLOW=-O1 OPT_GLOBAL=-O2"
 

@@ -76,7 +76,7 @@ module argyle_model
 
   initial step_count = 0;
 
-  always @(posedge tick) step_count <= step_count + 1;
+  always @(edge tick) step_count <= step_count + 1;
 
   assign t_now = real'(step_count + 1) * h;
 

@@ -41,7 +41,7 @@ module model_checks
 
   assign split_closed = running && !primary && pump_en;
 
-  always @(posedge tick) begin
+  always @(edge tick) begin
     running_q      <= running;
     ring_rst_q     <= ring_rst;
     split_closed_q <= split_closed;

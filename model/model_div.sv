@@ -67,7 +67,7 @@ module model_div
   // flag: it rises at the mid-count, N/2 VCO edges after fb, and falls
   // t_mid_delay after the next fb edge, as the cell's and2 of the
   // registered mid-count and fb's complement gives it.
-  always @(posedge tick) begin
+  always @(edge tick) begin
     if (rise) begin
       pending_rise <= NONE;
       fb           <= 1'b1;

@@ -33,7 +33,7 @@ module model_duty
   // The detector senses duty + dcd_offset (the bench's sensed minus real
   // duty, the mean of its two chopper states) and decides high above 50 %,
   // so it flips at a real duty of 50 - dcd_offset.
-  always @(posedge tick)
+  always @(edge tick)
     if (running) dcd_out <= duty + dcd_offset > 50.0;
 
 endmodule

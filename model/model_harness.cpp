@@ -3,10 +3,77 @@
 // -----------------------------------------------------------------------------
 #include "model_harness.h"
 
+#include <algorithm>
 #include <cmath>
+#include <cstring>
 #include <limits>
 
 #include "model_params.h"
+#include "verilated_save.h"
+
+namespace {
+
+// Verilator's save and restore streams, held in memory
+class MemorySave final : public VerilatedSerialize {
+public:
+    explicit MemorySave(std::vector<uint8_t>& bytes) : bytes(bytes)
+    {
+        m_isOpen = true;
+        header();
+    }
+    ~MemorySave() override { close(); }
+
+    void close() override
+    {
+        if (!m_isOpen) return;
+        trailer();
+        flush();
+        m_isOpen = false;
+    }
+    void flush() override
+    {
+        bytes.insert(bytes.end(), m_bufp, m_cp);
+        m_cp = m_bufp;
+    }
+
+private:
+    std::vector<uint8_t>& bytes;
+};
+
+class MemoryRestore final : public VerilatedDeserialize {
+public:
+    explicit MemoryRestore(const std::vector<uint8_t>& bytes) : bytes(bytes)
+    {
+        m_isOpen = true;
+        m_endp = m_bufp;
+        header();
+    }
+    ~MemoryRestore() override { close(); }
+
+    void close() override
+    {
+        if (!m_isOpen) return;
+        trailer();
+        m_isOpen = false;
+    }
+    void fill() override
+    {
+        size_t kept = static_cast<size_t>(m_endp - m_cp);
+        std::memmove(m_bufp, m_cp, kept);
+        m_cp = m_bufp;
+        m_endp = m_bufp + kept;
+        size_t count = std::min(bufferSize() - kept, bytes.size() - position);
+        std::memcpy(m_endp, bytes.data() + position, count);
+        m_endp += count;
+        position += count;
+    }
+
+private:
+    const std::vector<uint8_t>& bytes;
+    size_t position = 0;
+};
+
+}  // namespace
 
 Harness::Harness(double step_s)
     : context(std::make_unique<VerilatedContext>()),
@@ -43,15 +110,30 @@ Harness::Harness(double step_s)
     // at the first reference edge, so the checks wait for rst_n to rise.
     top.rst_n = 0;
     top.eval();
+    rst_n_seen = 0;
 }
 
-Harness::~Harness() { model->final(); }
+// Verilator reaches a scope's context through the thread's context, which is
+// the last model's built. A run started from a shared run's state outlives
+// the shared run, so the thread's context is set back before the model is
+// used again or destroyed.
+Harness::~Harness()
+{
+    Verilated::threadContextp(context.get());
+    model->final();
+}
 
 bool Harness::step()
 {
     auto& top = *model;
-    top.tick = 0;
-    top.eval();
+
+    // Every block steps on either edge of tick, so a step is one eval. A
+    // changed rst_n is evaluated first, to clear the logic's flops before
+    // the step as the reset tree does.
+    if (top.rst_n != rst_n_seen) {
+        top.eval();
+        rst_n_seen = top.rst_n;
+    }
 
     // the detector reports a pair t_rst after the later edge, so the
     // reference edge of the pair is the latest one counted
@@ -63,7 +145,7 @@ bool Harness::step()
     }
 
     bool was_high = top.ref_clk;
-    top.tick = 1;
+    top.tick = !top.tick;
     top.eval();
     bool rose = top.ref_clk && !was_high;
     if (rose) ++ref_cycles;
@@ -141,6 +223,33 @@ uint16_t Harness::read(uint8_t address)
     top.enable = 0;
     if (!ready) throw RunError("ready low in an access phase");
     return data;
+}
+
+Harness::Snapshot Harness::save()
+{
+    Snapshot snapshot;
+    {
+        MemorySave stream(snapshot.model);
+        stream << *model;
+    }
+    snapshot.ref_cycles = ref_cycles;
+    snapshot.locked_flag = locked_flag;
+    snapshot.rst_n_seen = rst_n_seen;
+    snapshot.cycle_errors = cycle_errors;
+    return snapshot;
+}
+
+void Harness::restore(const Snapshot& snapshot)
+{
+    Verilated::threadContextp(context.get());
+    {
+        MemoryRestore stream(snapshot.model);
+        stream >> *model;
+    }
+    ref_cycles = snapshot.ref_cycles;
+    locked_flag = snapshot.locked_flag;
+    rst_n_seen = snapshot.rst_n_seen;
+    cycle_errors = snapshot.cycle_errors;
 }
 
 double Harness::error_of(long cycle) const

@@ -37,6 +37,15 @@ struct RunError : std::runtime_error {
 
 class Harness {
 public:
+    // the whole state of a run, for other runs to start from
+    struct Snapshot {
+        std::vector<uint8_t> model;
+        long ref_cycles = 0;
+        bool locked_flag = false;
+        uint8_t rst_n_seen = 0;
+        std::vector<double> cycle_errors;
+    };
+
     explicit Harness(double step_s);
     ~Harness();
 
@@ -74,6 +83,9 @@ public:
     void clear_locked_seen() { locked_flag = false; }
     const std::vector<double>& errors() const { return cycle_errors; }
 
+    Snapshot save();
+    void restore(const Snapshot& snapshot);
+
 private:
     void next_cycle();
 
@@ -82,6 +94,7 @@ private:
     double period;
     long ref_cycles = 0;
     bool locked_flag = false;
+    uint8_t rst_n_seen = 1;
     std::vector<double> cycle_errors;
 };
 

@@ -36,7 +36,7 @@ module model_lockwin
     late      = 1'b0;
   end
 
-  always @(posedge tick) begin
+  always @(edge tick) begin
     if (due(up_sample, t_now)) begin
       late      <= level_at(up, up_rise, t_up_rise, up_fall, t_up_fall, up_sample);
       up_sample <= NONE;

@@ -66,7 +66,7 @@ module model_lpf
     vc1_next   = (m11 * r2 - m21 * r1) / det;
   end
 
-  always @(posedge tick) begin
+  always @(edge tick) begin
     if (preload) begin
       vctrl <= preload_v;
       vc1   <= preload_v;

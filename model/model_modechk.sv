@@ -11,7 +11,7 @@ module model_modechk (
 
   initial mode_ok = 1'b0;
 
-  always @(posedge tick)
+  always @(edge tick)
     if (vco_rise) mode_ok <= primary;
 
 endmodule

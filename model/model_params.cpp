@@ -17,6 +17,7 @@ namespace {
 
 ModelParams active;
 int failures = 0;
+std::vector<std::string>* captured = nullptr;
 
 // name and the number of values it must hold (0 for any count of at least one)
 struct Required {
@@ -274,8 +275,24 @@ double model_band_curvature(const char* name, int index)
     return spline_curvature(active.list("vctrl_points"), active.list(name)).at(static_cast<size_t>(index));
 }
 
+void capture_checks(std::vector<std::string>* log) { captured = log; }
+
+void replay_checks(const std::vector<std::string>& log, size_t count)
+{
+    for (size_t index = 0; index < count && index < log.size(); ++index) {
+        ++failures;
+        std::printf("%s\n", log[index].c_str());
+    }
+}
+
 void model_check_failed(const char* what, double time_s)
 {
+    char line[512];
+    std::snprintf(line, sizeof line, "CHECK FAILED at %.4f us: %s", time_s * 1e6, what);
+    if (captured) {
+        captured->push_back(line);
+        return;
+    }
     ++failures;
-    std::printf("CHECK FAILED at %.4f us: %s\n", time_s * 1e6, what);
+    std::printf("%s\n", line);
 }

@@ -25,6 +25,12 @@ const ModelParams& model_params();
 // Failed model checks, counted over every model built in this process.
 int check_failures();
 
+// While a log is set, failed checks go to it, neither printed nor counted.
+// A run started from a shared run's state replays the checks that the shared
+// run failed on its way there, so they count as the run's own.
+void capture_checks(std::vector<std::string>* log);
+void replay_checks(const std::vector<std::string>& log, size_t count);
+
 // Natural cubic spline through a band table, as the loop analysis fits it:
 // second derivatives at the points, then value and slope at v. Past the end
 // points the spline goes on straight with its end slope.

@@ -218,7 +218,7 @@ module model_pfd
     if (!miss_arm) miss_n = 1'b0;
   end
 
-  always @(posedge tick) begin
+  always @(edge tick) begin
     up         <= up_n;
     dn         <= dn_n;
     miss       <= miss_n;

@@ -34,7 +34,7 @@ module model_refrx
   assign fall   = due(pending_fall, t_now);
   assign t_fall = pending_fall;
 
-  always @(posedge tick) begin
+  always @(edge tick) begin
     if (rise) begin
       pending_rise <= NONE;
       ref_clk      <= 1'b1;

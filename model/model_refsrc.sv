@@ -45,7 +45,7 @@ module model_refsrc
     t_fall = t_next_fall > t_now - h ? t_next_fall : t_now - h;
   end
 
-  always @(posedge tick) begin
+  always @(edge tick) begin
     if (t_next_rise <= t_now) rise_index <= rise_index + 1;
     if (t_next_fall <= t_now) fall_index <= fall_index + 1;
     if (rise)      level <= 1'b1;

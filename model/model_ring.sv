@@ -102,7 +102,7 @@ module model_ring
     t_rise    = rise ? t_now - h + (1.0 - phase) / freq : NONE;
   end
 
-  always @(posedge tick) begin
+  always @(edge tick) begin
     if (preload) begin
       phase   <= preload_phase;
       running <= 1'b1;

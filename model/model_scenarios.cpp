@@ -8,7 +8,7 @@
 
 #include "model_params.h"
 
-LockResult lock_from_reset(Harness& harness, int ratio, long limit)
+LockResult lock_from_reset(Harness& harness, int ratio, long limit, const std::function<void()>& each_cycle)
 {
     auto& top = harness.top();
     LockResult result;
@@ -26,6 +26,7 @@ LockResult lock_from_reset(Harness& harness, int ratio, long limit)
     bool locked = top.locked;
     result.ready = harness.run_until(
         [&] {
+            if (each_cycle) each_cycle();
             if (top.locked && !locked) result.lock_cycle = harness.cycle() - 1;
             locked = top.locked;
             return top.clk_ready != 0;

@@ -3,6 +3,7 @@
 // -----------------------------------------------------------------------------
 #pragma once
 
+#include <functional>
 #include <vector>
 
 #include "model_harness.h"
@@ -22,7 +23,10 @@ struct StepResult {
 };
 
 // Reset, program the ratio as software does, and run to clk_ready.
-LockResult lock_from_reset(Harness& harness, int ratio, long limit);
+// each_cycle is called at every cycle tested for clk_ready, the first one
+// before any cycle has run.
+LockResult lock_from_reset(Harness& harness, int ratio, long limit,
+                           const std::function<void()>& each_cycle = nullptr);
 
 // Steps the ring frequency by scale just after a reference edge and returns
 // the reference cycles until locked falls, or -1 after limit cycles.

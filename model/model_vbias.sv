@@ -32,7 +32,7 @@ module model_vbias
 
   assign v_ring = v2;
 
-  always @(posedge tick) begin
+  always @(edge tick) begin
     if (preload) begin
       v1 <= preload_v;
       v2 <= preload_v;

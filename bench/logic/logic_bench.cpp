@@ -5,6 +5,7 @@
 #include <cmath>
 #include <cstdio>
 #include <functional>
+#include <map>
 #include <string>
 #include <vector>
 
@@ -58,16 +59,109 @@ uint16_t poll_status(Harness& harness, const std::function<bool(uint16_t)>& done
     return status;
 }
 
-// Reset and program the ratio as lock_from_reset does; the software start is
-// the reset's release at N = 16 and the restart write otherwise.
-void start_run(Harness& harness, int ratio)
+// ---------------------------------------------------------------------------
+// Shared starts
+// ---------------------------------------------------------------------------
+// Most cases start with the same lock from reset at N = 8 or 16, or stop
+// part of the way through it. One run a ratio goes through that start once
+// and keeps the model's state at each point where a case takes over. A case
+// restores that state, and the checks failed and any stop met on the way
+// count against it as if it had run the start itself.
+const std::vector<long> OUTAGE_STARTS = {45, 100, 200, 350, 500};   // cycles after the start
+
+struct Start {
+    bool taken = false;
+    bool reached = false;          // the start's condition held within its limit
+    Harness::Snapshot state;
+    size_t checks = 0;             // failed checks of the shared run up to here
+    std::string stopped;           // why the shared run stopped before here
+};
+
+struct SharedRun {
+    LockResult lock;
+    Start ready;                   // lock_from_reset's end
+    Start trim;                    // INTO_TRIM cycles after locked first rose
+    std::map<long, Start> cycles;  // cycles after the start
+    std::vector<std::string> checks;
+};
+
+SharedRun& shared_run(int ratio)
 {
-    harness.reset();
-    harness.run_cycles(4);
-    if (ratio != 16) {
-        harness.write(REG_RATIO, static_cast<uint16_t>(ratio));
-        harness.write(REG_CTRL, CTRL_RUN | CTRL_RESTART);
+    static std::map<int, SharedRun> runs;
+    auto found = runs.find(ratio);
+    if (found != runs.end()) return found->second;
+
+    SharedRun& run = runs[ratio];
+    for (long count : OUTAGE_STARTS) run.cycles[count];
+    capture_checks(&run.checks);
+
+    Harness harness(STEP_S);
+    auto& top = harness.top();
+    auto take = [&](Start& start, bool reached) {
+        start.taken = true;
+        start.reached = reached;
+        start.state = harness.save();
+        start.checks = run.checks.size();
+    };
+
+    // Cycles are counted as lock_from_reset tests them, from the end of its
+    // start. The trim outage waits up to LOCK_LIMIT cycles for locked.
+    long count = 0;
+    long locked_at = -1;
+    auto observe = [&] {
+        auto mark = run.cycles.find(count);
+        if (mark != run.cycles.end()) take(mark->second, true);
+        if (!run.trim.taken) {
+            if (locked_at < 0 && top.locked) locked_at = count;
+            if (locked_at >= 0 && count == locked_at + INTO_TRIM)
+                take(run.trim, true);
+            else if (locked_at < 0 && count == LOCK_LIMIT)
+                take(run.trim, false);
+        }
+        ++count;
+    };
+    auto open = [&] {
+        bool any = !run.ready.taken || !run.trim.taken;
+        for (const auto& mark : run.cycles) any = any || !mark.second.taken;
+        return any;
+    };
+
+    try {
+        run.lock = lock_from_reset(harness, ratio, LOCK_LIMIT, observe);
+        take(run.ready, run.lock.ready);
+        while (open()) {
+            harness.run_cycles(1);
+            observe();
+        }
+    } catch (const RunError& error) {
+        std::vector<Start*> starts = {&run.ready, &run.trim};
+        for (auto& mark : run.cycles) starts.push_back(&mark.second);
+        for (Start* start : starts) {
+            if (start->taken) continue;
+            start->taken = true;
+            start->checks = run.checks.size();
+            start->stopped = error.what();
+        }
     }
+    capture_checks(nullptr);
+    return run;
+}
+
+// Takes over the shared run's state; false where its condition never held.
+bool resume(Harness& harness, const SharedRun& run, const Start& start)
+{
+    replay_checks(run.checks, start.checks);
+    if (!start.stopped.empty()) throw RunError(start.stopped);
+    harness.restore(start.state);
+    return start.reached;
+}
+
+// lock_from_reset at the ratio, from the shared run
+LockResult shared_lock(Harness& harness, int ratio)
+{
+    const SharedRun& run = shared_run(ratio);
+    resume(harness, run, run.ready);
+    return run.lock;
 }
 
 // Polls STATUS until the clock is ready or the sequence has stopped on a fault
@@ -97,7 +191,7 @@ double mean_vctrl(Harness& harness)
 // reaches clk_ready is a miss named after the case's next step.
 bool ready_at_16(Harness& harness, Misses& misses, const std::string& before, long settle)
 {
-    LockResult lock = lock_from_reset(harness, 16, LOCK_LIMIT);
+    LockResult lock = shared_lock(harness, 16);
     misses.expect(lock.ready, "clk_ready not reached " + before);
     if (lock.ready && settle > 0) harness.run_cycles(settle);
     return lock.ready;
@@ -109,7 +203,7 @@ bool ready_at_16(Harness& harness, Misses& misses, const std::string& before, lo
 void ready_at(Harness& harness, Misses& misses, int ratio)
 {
     auto& top = harness.top();
-    LockResult lock = lock_from_reset(harness, ratio, LOCK_LIMIT);
+    LockResult lock = shared_lock(harness, ratio);
     misses.expect(lock.ready, "clk_ready not reached within " + std::to_string(LOCK_LIMIT) + " cycles");
     if (!lock.ready) return;
     // the model bench's lock figures, from the same run as the lock scenario
@@ -308,18 +402,17 @@ enum class Moment { AT_CYCLE, IN_TRIM, LOCKED };
 void outage(Harness& harness, Misses& misses, int ratio, Moment moment, long start_cycles, bool stopped_high)
 {
     auto& top = harness.top();
-    start_run(harness, ratio);
+    const SharedRun& run = shared_run(ratio);
     if (moment == Moment::AT_CYCLE) {
-        harness.run_cycles(start_cycles);
+        resume(harness, run, run.cycles.at(start_cycles));
         misses.expect(!top.clk_ready, "clock ready before the outage");
     } else if (moment == Moment::IN_TRIM) {
-        bool locked = harness.run_until([&] { return top.locked != 0; }, LOCK_LIMIT);
+        bool locked = resume(harness, run, run.trim);
         misses.expect(locked, "no lock before the outage");
         if (!locked) return;
-        harness.run_cycles(INTO_TRIM);
         misses.expect(!top.clk_ready, "trim over before the outage");
     } else {
-        bool ready = harness.run_until([&] { return top.clk_ready != 0; }, LOCK_LIMIT);
+        bool ready = resume(harness, run, run.ready);
         misses.expect(ready, "clk_ready not reached before the outage");
         if (!ready) return;
         harness.run_cycles(50);
@@ -461,7 +554,7 @@ int logic_bench()
     };
 
     // outages at set cycles from the start, in the trim and in lock
-    const std::vector<long> starts = {45, 100, 200, 350, 500};
+    const std::vector<long>& starts = OUTAGE_STARTS;
     for (int ratio : {8, 16}) {
         for (bool high : {false, true}) {
             std::string tail = std::string("_") + (high ? "high" : "low");
