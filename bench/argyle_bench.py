@@ -44,6 +44,7 @@ FIRST_COUNT    = 201e-9
 POINT_SETTLE   = 3e-9
 POINT_COUNT    = [10e-9, 7e-9, 5.5e-9, 4.5e-9, 4.5e-9]
 LEVEL_SETTLE   = 40e-9
+TUNING_SETTLE  = 20e-9
 STEP_BAND      = 8
 STEP_SIZE      = 0.04
 STEP_SETTLE    = 120e-9
@@ -211,7 +212,9 @@ option numdgt=9"""
 def tuning_schedule():
     """Band and vctrl changes in time, and the counting window of each point.
     The bias step comes first, where the ring is still settling its plates,
-    which move its frequency far slower than the bias poles."""
+    which move its frequency far slower than the bias poles. A level change
+    waits TUNING_SETTLE, some twelve time constants of the slowest bias pole
+    measured (ss_hot)."""
     changes = [(0.0, VCTRL_MID - STEP_SIZE / 2, STEP_BAND)]
     step_time = RELEASE + STEP_SETTLE
     changes.append((step_time, VCTRL_MID + STEP_SIZE / 2, STEP_BAND))
@@ -222,7 +225,7 @@ def tuning_schedule():
         for position, band in enumerate(order):
             changes.append((moment, vctrl, band))
             if position == 0:
-                moment = max(moment + LEVEL_SETTLE, FIRST_COUNT if index == 0 else 0.0)
+                moment = max(moment + TUNING_SETTLE, FIRST_COUNT if index == 0 else 0.0)
             # faster bands need fewer nanoseconds for a whole period on every tap
             count = POINT_COUNT[index] * (0.4 + 0.6 * band / (la.BANDS - 1))
             windows[(band, index)] = (moment + POINT_SETTLE, moment + POINT_SETTLE + count)
@@ -255,6 +258,7 @@ Vctrl vctrl 0 {vctrl}
 .options method=trap klu trtol={TUNING_TRTOL}
 .control
 {SAVE}
+save {' '.join(f'v(ph{tap})' for tap in range(9))}
 tran 5p {stop:.5e} 0 {TUNING_STEP:.4e}
 wrdata {save} {' '.join(f'v(ph{tap})' for tap in range(9))}
 .endc"""
@@ -848,7 +852,7 @@ def measure(runner, vdd, corner):
                    "t_div": divider, "t_mid_delay": mid_fall, "t_refrx": receiver, "vc_preset": preset, **output,
                    # the ring's split mode is not simulated; this is the plan's linear-mode estimate
                    "split_ratio": 1.4})
-    residual = 1 - la.pole_response([LEVEL_SETTLE], [2 * math.pi * pole for pole in poles])[0]
+    residual = 1 - la.pole_response([TUNING_SETTLE], [2 * math.pi * pole for pole in poles])[0]
     extra = {"t_window_early": early, "t_window_late": late, "tuning_settle_residual_pct": 100 * residual, **chopper}
     return params, table, extra
 

@@ -159,6 +159,7 @@ Ikick 0 ph0 pwl({' '.join(points)})
 .options method=trap klu
 .control
 {SAVE}
+save {probes} v(vtail) v(vtailp)
 tran 1p {stop:.6e} 0 {period / STEPS:.4e}
 wrdata {save} {probes} v(vtail) v(vtailp)
 .endc"""
