@@ -125,3 +125,138 @@ The following cuts were weighed or run and not kept.
 - The counting windows (1.8 to 3 periods of the band) and the 3 ns settle after each band change were left as they are. The settle was set in the note on the loop bench's ring settling after a band change, where a 1 ns settle read 0.4 % low, and the windows already hold only about two periods.
 - The logic cases were left as they are. In the runs above the time of each case follows its lock from reset (1.3 to 2.6 s of wall time each), and the fixed waits in the cases (200 quiet cycles after a lock, 300 to 1000 cycles that check that a stopped sequence stays stopped, 100 cycles after a withheld edge) are checks, not waits that a poll could end. The 8.2 s of fixed_wrong_band at ff_cold is its poll running to its limit of 4000 cycles while the case fails. Sharing one lock from reset between the cases that start from it would need saving and restoring the Verilated model, and a model check that fails during the shared lock would then count against one case only.
 - KLU was not tried in the pump, filter or noise runs. The noise runs must not use it.
+
+## 6. Second cut
+
+CI's last whole run, four runs at a time, gave the model bench 810, 528 and 792 CPU s at tt, ss_hot and ff_cold. The tuning run took 394, 283 and 496 s of that, the logic cases 136 to 138 s, the spur run 19 to 30 s and the jitter estimate at tt 150 s.
+
+### 6.1 Causes
+
+The model was evaluated twice in each 5 ps step, once with tick low to take in the inputs that the C++ side had set and once with tick high for the step itself. Verilator evaluates its input-combinational region on every eval, and nearly every real-number block lands in it, because t_now follows from the input h. So each step ran the whole combinational part of the model three times. A callgrind count of one case (`+case=split_mode` at tt) gave 3.90e9 instructions, of which the input region took 31 % even after the change below.
+
+Of the 48 logic cases, 32 begin with the same lock from reset at N = 8 or 16, or with part of it: ready_n8 and ready_n16, the six cases that lock at N = 16 before their disturbance, and the 24 outage cases, which take over 45 to 500 cycles after the start, 40 cycles into the trim or at clk_ready. Each ran that start itself.
+
+The tuning run settles 40 ns after each of its four later control level changes. The bias poles measured at the three corners are 99.5, 132 and 170 MHz (ss_hot, tt and ff_cold), so 40 ns is 25 or more time constants.
+
+### 6.2 Changes
+
+The changes below keep every corner, case, check, row and limit, the circuit and the ring's schedule other than the level settle.
+
+| Change | Where | Effect on figures |
+|---|---|---|
+| Every model block steps on either edge of tick, and the harness toggles tick once a step, so a step is one eval. A changed rst_n is evaluated first, as before, because it reaches the logic's asynchronous resets. | model sources, model_harness | none (bit for bit) |
+| The model is built with --savable, and the harness saves and restores its whole state in memory. The logic bench runs the lock from reset once for each ratio and keeps the state at each point where a case takes over. A case restores it, and the failed model checks and any stop of the shared run up to that point are replayed into the case. | model Makefile, model_harness, model_params, model_scenarios, logic_bench | none (bit for bit) |
+| The tuning run settles 20 ns after each later control level change (TUNING_SETTLE), which leaves 5e-5 of a step at the ss_hot poles. The first level keeps its first count at 201 ns. | bench model, tuning_schedule | band table within 0.04 % |
+| The tuning run and the kick run of the jitter estimate keep only the vectors they write. | tuning_deck, jitter.py | none (waveforms byte for byte) |
+
+The model harness sets the thread's Verilator context back to its own before it restores or destroys a model. Verilator finds a scope's context through the thread's context, and with a shared run and a case alive in one thread the destroyed shared run's context was left there, which hung the first case's model at its destruction.
+
+The model changes were checked with a build that also prints, for each case, a hash of its cycle errors and its final vctrl, freq and time. The old and the new model gave identical logs, apart from each case's wall time, for all 48 cases on two sets of parameter files at tt, ss_hot and ff_cold (0, 9 and 1 failures): those of earlier model bench runs and those of the old runs in section 6.3. The step, tuning and duty scenarios printed the same lines on the tt file, and tests/ passes. The shared starts cut the model's time steps in the logic run from 2.206e8 to 1.564e8 at tt, 2.244e8 to 1.587e8 at ss_hot and 2.227e8 to 1.618e8 at ff_cold (a build that counts them, on the old runs' parameter files), and one eval a step cut the instructions of a step by a third (3.90e9 to 2.62e9 for split_mode).
+
+The level settle was tried first as scratch runs of the tuning deck at each corner, on the baseline runs' decks with only the settle changed. The table below gives the largest and mean move of the 80 band frequencies and the time points written.
+
+| Corner | Largest move | Mean move | Time points, 40 ns | Time points, 20 ns |
+|---|---|---|---|---|
+| tt | 0.029 % | 0.005 % | 34693 | 31429 |
+| ss_hot | 0.040 % | 0.007 % | 26815 | 24355 |
+| ff_cold | 0.021 % | 0.004 % | 43893 | 39804 |
+
+The bias poles did not move, because the step and its watch come before the first level. The moves have both signs within every level, so they are mostly the scatter of a different step sequence. The first band counted after a level change moved by at most 0.022 % at tt and ff_cold, but by 0.012 to 0.040 % and each time upward at ss_hot, where part of it may be left from the change.
+
+### 6.3 Result
+
+The runs below are `signoff sim signoff/argyle.toml model --corner C -j 1 --out DIR` on this host, schematic with the extracted ring. The old bench ran at tt from 18:31 UTC, at ff_cold from 18:56 and at ss_hot from 19:18, and the new one at tt and ff_cold side by side from 19:38 and at ss_hot from 19:49, with the host's load average between 5 and 7 throughout. The figures that a row reads, and those that moved most, are given in the following table.
+
+| Figure | tt, before | tt, after | ss_hot, before | ss_hot, after | ff_cold, before | ff_cold, after |
+|---|---|---|---|---|---|---|
+| bandwidth_min_mhz | 2.20795 | 2.20709 | 1.5566 | 1.55674 | 2.57798 | 2.57558 |
+| bandwidth_max_mhz | 2.56306 | 2.56351 | 2.0589 | 2.05851 | 2.90208 | 2.90278 |
+| phase_margin_min_deg | 69.2351 | 69.2339 | 69.6079 | 69.6093 | 68.6975 | 68.6964 |
+| fc_N8_mhz | 2.30996 | 2.31029 | 1.94905 | 1.94989 | 2.90208 | 2.90278 |
+| fc_N9_mhz | 2.25485 | 2.25387 | 1.96597 | 1.96707 | 2.62928 | 2.62855 |
+| fc_N10_mhz | 2.28572 | 2.28498 | 1.87475 | 1.87576 | 2.62946 | 2.62889 |
+| fc_N11_mhz | 2.33219 | 2.33162 | 1.95741 | 1.95688 | 2.60056 | 2.60104 |
+| fc_N12_mhz | 2.26414 | 2.26431 | 1.74728 | 1.74898 | 2.66788 | 2.66485 |
+| fc_N13_mhz | 2.23433 | 2.23458 | 2.01408 | 2.01205 | 2.57798 | 2.57558 |
+| fc_N14_mhz | 2.20795 | 2.20709 | 2.0589 | 2.05851 | 2.66762 | 2.66688 |
+| fc_N15_mhz | 2.56306 | 2.56351 | 1.81133 | 1.80829 | 2.64032 | 2.64133 |
+| fc_N16_mhz | 2.34272 | 2.34257 | 1.5566 | 1.55674 | 2.6477 | 2.64682 |
+| pm_N8_deg | 69.8215 | 69.8209 | 69.9744 | 69.9718 | 68.6975 | 68.6964 |
+| pm_N9_deg | 69.928 | 69.9298 | 69.9204 | 69.9169 | 69.0631 | 69.0638 |
+| pm_N10_deg | 69.8694 | 69.8709 | 70.1999 | 70.197 | 69.0629 | 69.0635 |
+| pm_N11_deg | 69.7762 | 69.7774 | 69.9478 | 69.9495 | 69.0917 | 69.0912 |
+| pm_N12_deg | 69.9107 | 69.9103 | 70.5369 | 70.5329 | 69.0214 | 69.0248 |
+| pm_N13_deg | 69.9654 | 69.965 | 69.7619 | 69.7687 | 69.1127 | 69.1148 |
+| pm_N14_deg | 70.0117 | 70.0131 | 69.6079 | 69.6093 | 69.0217 | 69.0225 |
+| pm_N15_deg | 69.2351 | 69.2339 | 70.3761 | 70.3841 | 69.0515 | 69.0504 |
+| pm_N16_deg | 69.7543 | 69.7546 | 70.8925 | 70.8923 | 69.0436 | 69.0446 |
+| lock_time_N8_us | 16.56 | 16.54 | 16.14 | 16.18 | 13.46 | 13.44 |
+| lock_time_N9_us | 16.6 | 16.64 | 15.92 | 15.94 | 15.84 | 15.96 |
+| lock_time_N10_us | 16.36 | 16.32 | 16.74 | 16.72 | 16.08 | 16.06 |
+| lock_time_N11_us | 16.52 | 16.52 | 17.2 | 17.2 | 16.28 | 16.28 |
+| lock_time_N12_us | 16.24 | 16.24 | 16.78 | 16.78 | 16.28 | 16.28 |
+| lock_time_N13_us | 16.28 | 16.28 | 16.82 | 16.84 | 16.44 | 16.42 |
+| lock_time_N14_us | 16.42 | 16.42 | 15.56 | 15.56 | 16.44 | 16.44 |
+| lock_time_N15_us | 16.62 | 16.62 | 17 | 17.02 | 15.68 | 15.68 |
+| lock_time_N16_us | 16.38 | 16.38 | 17.34 | 17.36 | 16 | 16.02 |
+| lock_time_max_us | 16.62 | 16.64 | 17.34 | 17.36 | 16.44 | 16.44 |
+| lock_report_max_cycles | 26 | 26 | 26 | 26 | 26 | 26 |
+| lol_plus_cycles | 6 | 6 | 6 | 6 | 5 | 5 |
+| lol_minus_cycles | 6 | 6 | 6 | 6 | 5 | 5 |
+| lol_flag_max_cycles | 6 | 6 | 6 | 6 | 5 | 5 |
+| ref_spur_dbc | -96.6679 | -96.6693 | -91.3122 | -91.314 | -96.7436 | -96.7458 |
+| ripple_a1_uv | 2.27532 | 2.2751 | 6.02013 | 6.0183 | 1.85567 | 1.85584 |
+| spur_static_offset_ps | -14.0475 | -14.0474 | -16.9808 | -16.987 | -9.42821 | -9.42775 |
+| jitter_rms_ps | 9.98144 | 10.0288 |  |  |  |  |
+| jitter_ring_ps | 2.39479 | 2.41487 |  |  |  |  |
+| jitter_bias_ps | 9.34511 | 9.3906 |  |  |  |  |
+| isf_vctrl_v | 0.797054 | 0.796996 |  |  |  |  |
+| isf_rms | 0.573884 | 0.578054 |  |  |  |  |
+| isf_dc | -0.0534683 | -0.0530374 |  |  |  |  |
+| isf_fit_residual_fs | 6.79238 | 7.36421 |  |  |  |  |
+| bias_gain_tail_mhz_per_v | 2482.94 | 2572.27 |  |  |  |  |
+| bias_gain_header_mhz_per_v | -2457.55 | -2433.64 |  |  |  |  |
+| logic_failures | 0 | 0 | 9 | 9 | 1 | 1 |
+| logic_cases | 48 | 48 | 48 | 48 | 48 | 48 |
+| bias_poles_hz_0 | 1.31625e+08 | 1.31625e+08 | 9.94849e+07 | 9.94849e+07 | 1.69654e+08 | 1.69654e+08 |
+| bias_poles_hz_1 | 1.31627e+08 | 1.31627e+08 | 9.94899e+07 | 9.94899e+07 | 1.69655e+08 | 1.69655e+08 |
+| model_kvco_diff_max_pct | 0.000662607 | 0.000516623 | 0.000751441 | 0.000777527 | 0.000540268 | 0.000536207 |
+| tuning_settle_residual_pct | 1.46438e-11 | 0.000114963 | 3.59732e-08 | 0.00502189 | 0 | 1.22968e-06 |
+
+The band table moved by at most 0.029 % at tt, 0.040 % at ss_hot and 0.022 % at ff_cold, as in the scratch runs, which wrote the same time points as the bench, and the bias poles not at all. The unity-gain frequencies moved by at most 0.044 % at tt, 0.17 % at ss_hot (N = 15) and 0.11 % at ff_cold (N = 12), and Kvco at the lock points by at most 0.18 %, because a spline's slope moves more than its values. The margins moved by less than 0.01 degrees. All 48 logic_case figures are equal before and after at every corner. The loss-of-lock and report cycles did not move, and the lock times moved by up to 0.76 % (N = 9 at ff_cold, 15.84 to 15.96 us), far less than the spread that section 4 gives for a table change of this size. tuning_settle_residual_pct reports the residual at the new settle (1.1e-4 % at tt).
+
+The jitter estimate moved by 0.47 % (jitter_rms_ps 9.981 to 10.029 ps), its bias gains by 3.6 and 1.0 % and its ISF fit residual by 8 %. These follow the band table alone: the kick run's band and level come from the table (isf_vctrl_v 0.797054 to 0.796996 V), and bench/jitter.py alone with `--params` on the old run's parameter file and the new code gave a kick waveform byte for byte equal to the old run's and every jitter figure equal to the old run's to the sixth digit. Section 4 gives the same spread of these figures for a table change and for the solver.
+
+The CPU seconds of each run are given below. The host's load moved runs that did not change by up to half between the two sets (the divider run at ff_cold and the jitter edge run at tt), so the time points and model steps above are the firmer measure.
+
+| Run | tt, before | tt, after | ss_hot, before | ss_hot, after | ff_cold, before | ff_cold, after |
+|---|---:|---:|---:|---:|---:|---:|
+| cpu_tuning_s | 385 | 311 | 310 | 253 | 613 | 438 |
+| cpu_logic_s | 152 | 65 | 103 | 79 | 158 | 58 |
+| cpu_spur_s | 20 | 20 | 22 | 23 | 33 | 22 |
+| cpu_pump_s | 11 | 14 | 13 | 14 | 23 | 20 |
+| cpu_filter_s | 3 | 3 | 3 | 3 | 3 | 3 |
+| cpu_detector_s | 33 | 41 | 40 | 38 | 53 | 41 |
+| cpu_miss_s | 15 | 15 | 18 | 19 | 31 | 29 |
+| cpu_divider_s | 10 | 13 | 10 | 14 | 15 | 8 |
+| cpu_output_s | 18 | 17 | 13 | 15 | 18 | 13 |
+| cpu_jitter_settle_s | 34 | 46 |  |  |  |  |
+| cpu_jitter_isf_s | 81 | 55 |  |  |  |  |
+| cpu_jitter_edges_s | 40 | 22 |  |  |  |  |
+| cpu_jitter_ring_noise_s | 4 | 3 |  |  |  |  |
+| cpu_jitter_loop_noise_s | 8 | 8 |  |  |  |  |
+| cpu_s | 833 | 646 | 535 | 460 | 952 | 638 |
+
+The bench took 646 CPU s at tt against 833 s, 460 s at ss_hot against 535 s and 638 s at ff_cold against 952 s. The old run at ff_cold met the heaviest load, and its unchanged spur run took 33 s against 22 s. By the measures that do not depend on the load, the tuning run writes 9.2 to 9.4 % fewer time points at every corner, and the logic run does about half the model's work before (27 to 29 % fewer steps, each with a third fewer instructions). On the tallies of CI's last whole run that comes to about 109 s at tt (13 %), 97 s at ss_hot (18 %) and 117 s at ff_cold (15 %), short of a cut of 30 %. The rest of the bench's time is the tuning run's schedule of counts, band settles and the 201 ns before the first count, the block measurements and, at tt, the jitter estimate. Section 6.4 gives what was tried in them.
+
+The slowest run here took 646 CPU s. Six times that is 65 minutes, within the bench's time-out of 85 minutes, which is left as it is.
+
+### 6.4 Tried and not kept
+
+- Device bypass in the tuning run (`option bypass=1`) cut the load time of a 60 ns scratch run by about a quarter but moved the ring's frequency by 1.2 %.
+- A larger transient iteration limit (itl4 = 20 and 50) left the 60 ns scratch run's iterations and rejected points exactly as they were, so the rejected points (28 %) come from the truncation error and not from Newton failures.
+- A step ceiling of 200 or 500 ps in the spur run, in place of 50 ps, took 2241 and 1802 iterations against 4737, but read ref_spur_dbc at -82.8 and -76.4 dBc against -96.7 dBc at tt. The spur is the small remainder of the pump's charge balance, and the coarser current waveform does not hold it.
+- trtol set at a pause of the tuning run (`stop when`, `option trtol=7`, `resume`) did not change the step after the resume, so the settling parts of the run cannot take a coarser step inside one transient.
+- -O3 for the model's C++ took 2.3 % fewer instructions than -O2 (callgrind, split_mode) and was left out.
+- The model's input-combinational region still runs once a step. Only a model whose real-number blocks read no top-level input could drop it, and the bypass codes, the ring scale and the reference controls are all read combinationally inside the step.
+- The jitter estimate's settling run was not started from the tuning run's end. It would move the ISF figures, and the tuning run would have to write every node's last value.
