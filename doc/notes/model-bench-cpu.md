@@ -151,7 +151,7 @@ The changes below keep every corner, case, check, row and limit, the circuit and
 
 The model harness sets the thread's Verilator context back to its own before it restores or destroys a model. Verilator finds a scope's context through the thread's context, and with a shared run and a case alive in one thread the destroyed shared run's context was left there, which hung the first case's model at its destruction.
 
-The model changes were checked with a build that also prints, for each case, a hash of its cycle errors and its final vctrl, freq and time. The old and the new model gave identical logs, apart from each case's wall time, for all 48 cases on two sets of parameter files at tt, ss_hot and ff_cold (0, 9 and 1 failures): those of earlier model bench runs and those of the old runs in section 6.3. The step, tuning and duty scenarios printed the same lines on the tt file, and tests/ passes. The shared starts cut the model's time steps in the logic run from 2.206e8 to 1.564e8 at tt, 2.244e8 to 1.587e8 at ss_hot and 2.227e8 to 1.618e8 at ff_cold (a build that counts them, on the old runs' parameter files), and one eval a step cut the instructions of a step by a third (3.90e9 to 2.62e9 for split_mode).
+The model changes were checked with a build that also prints, for each case, a hash of its cycle errors and its final vctrl, freq and time. The old and the new model gave identical logs, apart from each case's wall time, for all 48 cases on two sets of parameter files at tt, ss_hot and ff_cold (0, 9 and 1 failures): those of earlier model bench runs and those of the old runs in section 6.3. The planted fault in the register block's ratio bound (tests/faults/logic_ratio_bound.patch) gave identical logs too at tt, with bad_ratio failing in both. The step, tuning and duty scenarios printed the same lines on the tt file, and tests/ passes. The shared starts cut the model's time steps in the logic run from 2.206e8 to 1.564e8 at tt, 2.244e8 to 1.587e8 at ss_hot and 2.227e8 to 1.618e8 at ff_cold (a build that counts them, on the old runs' parameter files), and one eval a step cut the instructions of a step by a third (3.90e9 to 2.62e9 for split_mode).
 
 The level settle was tried first as scratch runs of the tuning deck at each corner, on the baseline runs' decks with only the settle changed. The table below gives the largest and mean move of the 80 band frequencies and the time points written.
 
