@@ -40,128 +40,188 @@ cmid  fb_mid 0 5f
 set num_threads=1
 save v(fb) v(fb_mid) v(vco_div) v(vdd) i(vdiv)
 
-* loop state lives in the const plot so that every tran plot sees it
+* loop state lives in the const plot, beside the transient's own vectors
 setplot const
 
-* The counter reloads from the ratio bits once every output period, so its
-* state repeats each period and four periods prove the ratio. They are taken
-* from the first fb edge after 4 ns, when the 2 ns supply ramp is over and
-* the divider already counts. That edge comes at most one period after 4 ns,
-* so the last counted edge comes by 4 ns plus five periods, and the run ends
-* a tenth of a period later.
-* Steps of tin/50 hold the delay within 1 ps of a tin/100 run, where tin/25
-* moves it by 7 ps. Only N = 16 gives the delay and power, so the other
-* ratios, which are only counted, run at tin/25 and need about 30 % fewer
-* Newton iterations.
+* One transient runs the ratios in turn from a single supply ramp. The
+* counter reloads from the ratio bits once every output period, so its state
+* repeats each period, and three whole periods from the fb edge at which a
+* ratio took over prove it. N = 16 runs first, from the ramp, at steps of
+* tin/50, which hold the delay within 1 ps of a tin/100 run. Its first
+* counted edge is the first after 4 ns, when the 2 ns ramp is over. Ratios
+* 8 to 15 are only counted, so they run with the step limit lifted and the
+* step is left to the truncation error.
 let tin    = 1136.36e-12
 let tfine  = tin/50
-let tcount = tin/25
 let tstart = 4e-9
-let nper   = 4
-let errors = 0
-let mid_errors = 0
-let delay  = -1
-let power  = -1
-let ratio  = 8
+let nper   = 3
+let order  = vector(9) + 7
+let order[0] = 16
+let runs   = length(order)
+let starts = vector(runs + 1)
+let tbound = tstart + (nper + 1.1)*runs*16*tin
 
-while ratio le 16
+* N = 16 from the supply ramp
+let ratio = order[0]
+let bit0 = ratio - 2*floor(ratio/2)
+let bit1 = floor(ratio/2) - 2*floor(ratio/4)
+let bit2 = floor(ratio/4) - 2*floor(ratio/8)
+let bit3 = floor(ratio/8) - 2*floor(ratio/16)
+let bit4 = floor(ratio/16)
+alter vsel0 dc = $&bit0
+alter vsel1 dc = $&bit1
+alter vsel2 dc = $&bit2
+alter vsel3 dc = $&bit3
+alter vsel4 dc = $&bit4
+let tprobe = tstart + (ratio + 0.5)*tin
+stop when time > $&tprobe
+tran $&tfine $&tbound uic
+let vth = v(vdd)[0]/2
 
-  * ratio bits
-  let bit0 = ratio - 2*floor(ratio/2)
-  let bit1 = floor(ratio/2) - 2*floor(ratio/4)
-  let bit2 = floor(ratio/4) - 2*floor(ratio/8)
-  let bit3 = floor(ratio/8) - 2*floor(ratio/16)
-  let bit4 = floor(ratio/16)
-  alter vsel0 dc = $&bit0
+* first rising fb edge after 4 ns, on the samples
+let high  = v(fb) gt vth
+let count = length(high)
+let rises = ((high[1,count-1] - high[0,count-2]) gt 0.5) * (time[1,count-1] gt tstart)
+let t0 = tprobe
+if mean(rises) gt 0
+  let t0 = vecmin(rises*time[1,count-1] + (1 - rises)*tbound)
+end
+
+* The counter loads the count bits (ratio1 to ratio4) at the reload that
+* ends a period, and the swallow bit (ratio0) acts in the pck cycle before
+* it. Each change therefore comes in two steps: the count bits 3.4 input
+* periods before the expected fb edge, when the count is 2 and neither the
+* reload mux nor the fb_mid decoder reads them, and the swallow bit one
+* input period after it, once tc has fallen.
+let run = 0
+while run lt runs - 1
+  let starts[run] = t0
+  let ratio  = order[run]
+  let next   = order[run + 1]
+  let tedge  = t0 + nper*ratio*tin
+  let tcount = tedge - 3.4*tin
+  let tswap  = tedge + tin
+
+  let bit1 = floor(next/2) - 2*floor(next/4)
+  let bit2 = floor(next/4) - 2*floor(next/8)
+  let bit3 = floor(next/8) - 2*floor(next/16)
+  let bit4 = floor(next/16)
+  delete all
+  stop when time > $&tcount
+  resume
   alter vsel1 dc = $&bit1
   alter vsel2 dc = $&bit2
   alter vsel3 dc = $&bit3
   alter vsel4 dc = $&bit4
 
-  * every ratio starts from a supply ramp with its nodes at 0 V, which also
-  * spares the operating point, whose dynamic nodes float when the clock is low
-  let tstep = tcount
-  if ratio eq 16
-    let tstep = tfine
-  end
-  let tstop = tstart + (nper + 1.1)*ratio*tin
-  tran $&tstep $&tstop 0 $&tstep uic
+  let bit0 = next - 2*floor(next/2)
+  delete all
+  stop when time > $&tswap
+  resume
+  alter vsel0 dc = $&bit0
+  set nostepsizelimit
 
-  * rising fb edges, counted on the samples
-  let vth   = v(vdd)[0]/2
+  * last rising fb edge since half an input period before the expected
+  * one, or the expected time where the edge is missing
   let high  = v(fb) gt vth
   let count = length(high)
-  let upper = high[1,count-1]
-  let lower = high[0,count-2]
-  let rises = (upper - lower) gt 0.5
+  let rises = ((high[1,count-1] - high[0,count-2]) gt 0.5) * (time[1,count-1] gt tedge - 0.5*tin)
+  let t0 = tedge
+  if mean(rises) gt 0
+    let t0 = vecmax(rises*time[1,count-1])
+  end
+  let run = run + 1
+end
+let starts[runs - 1] = t0
+let tend = t0 + (nper + 0.1)*order[runs - 1]*tin
+delete all
+stop when time > $&tend
+resume
+let starts[runs] = tend
+
+* rising fb edges, counted on the samples of each ratio's span
+let high    = v(fb) gt vth
+let count   = length(high)
+let upper   = high[1,count-1]
+let lower   = high[0,count-2]
+let moments = time[1,count-1]
+let errors  = 0
+let mid_errors = 0
+let delay   = -1
+let power   = -1
+let run     = 0
+while run lt runs
+  let ratio = order[run]
+  let tfrom = starts[run] - 0.5*tin
+  let tto   = starts[run + 1] + 0.5*tin
+  let span  = (moments gt tfrom) * (moments lt tto)
+  let rises = ((upper - lower) gt 0.5) * span
   let edges = floor(mean(rises)*length(rises) + 0.5)
 
-  * periods after the start window
   let periods = 0
   let bad     = 0
   let tlast   = -1
   let tfirst  = -1
+  let tquiet  = -1
   let midbad  = 0
   let midfrac = -1
   let k = 1
   while k le edges
-    meas tran tedge when v(fb)=$&vth rise=$&k
-    if tedge gt tstart
-      if tlast gt 0
-        let periods = periods + 1
-        if abs(tedge - tlast - ratio*tin) gt 0.1*tin
-          let bad = bad + 1
-        end
-
-        * fb_mid rises at 40 to 60 % of the period and falls just after
-        * the next fb edge, within a quarter period
-        let per   = tedge - tlast
-        let trise = -1
-        let tfall = -1
-        meas tran trise when v(fb_mid)=$&vth rise=1 td=$&tlast
-        if trise gt tlast
-          meas tran tfall when v(fb_mid)=$&vth fall=1 td=$&trise
-        end
-        let midfrac = (trise - tlast)/per
-        if midfrac lt 0.4 | midfrac gt 0.6
-          let midbad = 1
-        end
-        if tfall lt tedge | tfall gt tedge + 0.25*per
-          let midbad = 1
-        end
-      else
-        let tfirst = tedge
+    meas tran tedge when v(fb)=$&vth rise=$&k td=$&tfrom
+    if tlast gt 0
+      let periods = periods + 1
+      if abs(tedge - tlast - ratio*tin) gt 0.1*tin
+        let bad = bad + 1
       end
-      let tlast = tedge
+
+      * fb_mid rises at 40 to 60 % of the period and falls just after
+      * the next fb edge, within a quarter period
+      let per   = tedge - tlast
+      let trise = -1
+      let tfall = -1
+      meas tran trise when v(fb_mid)=$&vth rise=1 td=$&tlast
+      if trise gt tlast
+        meas tran tfall when v(fb_mid)=$&vth fall=1 td=$&trise
+      end
+      let midfrac = (trise - tlast)/per
+      if midfrac lt 0.4 | midfrac gt 0.6
+        let midbad = 1
+      end
+      if tfall lt tedge | tfall gt tedge + 0.25*per
+        let midbad = 1
+      end
+    else
+      let tfirst = tedge
     end
+    if periods eq nper - 1
+      let tquiet = tedge
+    end
+    let tlast = tedge
     let k = k + 1
   end
 
   * a stopped or slow output leaves periods uncounted
   if periods lt nper
     let bad = bad + nper - periods
-  end
-  let errors = errors + bad
-  if periods lt nper
     let midbad = 1
   end
+  let errors = errors + bad
   let mid_errors = mid_errors + midbad
   let midpct = 100*midfrac
   echo "ratio $&ratio: $&periods periods, $&bad wrong, fb_mid rise at $&midpct % of the period, $&midbad wrong"
 
-  * delay and power at N = 16
+  * delay and power at N = 16, the power over the periods before the
+  * count bits of the next ratio change
   if ratio eq 16
-    if periods gt 0
+    if tquiet gt 0
       meas tran tclock when v(vco_div)=$&vth rise=10
       let since = tlast - tclock
       let delay = (since - tin*floor(since/tin))*1e12
-      meas tran isupply avg i(vdiv) from=$&tfirst to=$&tlast
+      meas tran isupply avg i(vdiv) from=$&tfirst to=$&tquiet
       let power = -isupply*v(vdd)[0]*1e3
     end
   end
-
-  destroy all
-  let ratio = ratio + 1
+  let run = run + 1
 end
 
 echo "count_errors = $&errors"
