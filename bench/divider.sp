@@ -40,19 +40,17 @@ cmid  fb_mid 0 5f
 set num_threads=1
 save v(fb) v(fb_mid) v(vco_div) v(vdd) i(vdiv)
 
-* loop state lives in the const plot, beside the transient's own vectors
+* loop state lives in the const plot, beside each transient's own vectors
 setplot const
 
-* One transient runs the ratios in turn from a single supply ramp. The
-* counter reloads from the ratio bits once every output period, so its state
-* repeats each period, and three whole periods from the fb edge at which a
-* ratio took over prove it. N = 16 runs first, from the ramp, at steps of
-* tin/50, which hold the delay within 1 ps of a tin/100 run. Its first
-* counted edge is the first after 4 ns, when the 2 ns ramp is over. Ratios
-* 8 to 15 are only counted, so they run with the step limit lifted and the
-* step is left to the truncation error.
+* The counter reloads from the ratio bits once every output period, so its
+* state repeats each period, and three whole periods from the fb edge at
+* which a ratio took over prove it. Two transients run the ratios from a
+* supply ramp each: N = 16 alone at steps of tin/50, which hold the delay
+* within 1 ps of a tin/100 run, and ratios 8 to 15 in turn at tin/25, as
+* they are only counted. The first counted edge of each is the first after
+* 4 ns, when the 2 ns ramp is over.
 let tin    = 1136.36e-12
-let tfine  = tin/50
 let tstart = 4e-9
 let nper   = 3
 let order  = vector(9) + 7
@@ -60,168 +58,178 @@ let order[0] = 16
 let runs   = length(order)
 let starts = vector(runs + 1)
 let tbound = tstart + (nper + 1.1)*runs*16*tin
+let errors = 0
+let mid_errors = 0
+let delay  = -1
+let power  = -1
 
-* N = 16 from the supply ramp
-let ratio = order[0]
-let bit0 = ratio - 2*floor(ratio/2)
-let bit1 = floor(ratio/2) - 2*floor(ratio/4)
-let bit2 = floor(ratio/4) - 2*floor(ratio/8)
-let bit3 = floor(ratio/8) - 2*floor(ratio/16)
-let bit4 = floor(ratio/16)
-alter vsel0 dc = $&bit0
-alter vsel1 dc = $&bit1
-alter vsel2 dc = $&bit2
-alter vsel3 dc = $&bit3
-alter vsel4 dc = $&bit4
-let tprobe = tstart + (ratio + 0.5)*tin
-stop when time > $&tprobe
-tran $&tfine $&tbound uic
-let vth = v(vdd)[0]/2
+let phase = 0
+while phase lt 2
+  let first = 0
+  let final = 0
+  let tstep = tin/50
+  if phase eq 1
+    let first = 1
+    let final = runs - 1
+    let tstep = tin/25
+  end
 
-* first rising fb edge after 4 ns, on the samples
-let high  = v(fb) gt vth
-let count = length(high)
-let rises = ((high[1,count-1] - high[0,count-2]) gt 0.5) * (time[1,count-1] gt tstart)
-let t0 = tprobe
-if mean(rises) gt 0
-  let t0 = vecmin(rises*time[1,count-1] + (1 - rises)*tbound)
-end
-
-* The counter loads the count bits (ratio1 to ratio4) at the reload that
-* ends a period, and the swallow bit (ratio0) acts in the pck cycle before
-* it. Each change therefore comes in two steps: the count bits 3.4 input
-* periods before the expected fb edge, when the count is 2 and neither the
-* reload mux nor the fb_mid decoder reads them, and the swallow bit one
-* input period after it, once tc has fallen.
-let run = 0
-while run lt runs - 1
-  let starts[run] = t0
-  let ratio  = order[run]
-  let next   = order[run + 1]
-  let tedge  = t0 + nper*ratio*tin
-  let tcount = tedge - 3.4*tin
-  let tswap  = tedge + tin
-
-  let bit1 = floor(next/2) - 2*floor(next/4)
-  let bit2 = floor(next/4) - 2*floor(next/8)
-  let bit3 = floor(next/8) - 2*floor(next/16)
-  let bit4 = floor(next/16)
-  delete all
-  stop when time > $&tcount
-  resume
+  * the first ratio from the supply ramp
+  let ratio = order[first]
+  let bit0 = ratio - 2*floor(ratio/2)
+  let bit1 = floor(ratio/2) - 2*floor(ratio/4)
+  let bit2 = floor(ratio/4) - 2*floor(ratio/8)
+  let bit3 = floor(ratio/8) - 2*floor(ratio/16)
+  let bit4 = floor(ratio/16)
+  alter vsel0 dc = $&bit0
   alter vsel1 dc = $&bit1
   alter vsel2 dc = $&bit2
   alter vsel3 dc = $&bit3
   alter vsel4 dc = $&bit4
-
-  let bit0 = next - 2*floor(next/2)
+  let tprobe = tstart + (ratio + 0.5)*tin
   delete all
-  stop when time > $&tswap
-  resume
-  alter vsel0 dc = $&bit0
-  set nostepsizelimit
+  stop when time > $&tprobe
+  tran $&tstep $&tbound 0 $&tstep uic
+  let vth = v(vdd)[0]/2
 
-  * last rising fb edge since half an input period before the expected
-  * one, or the expected time where the edge is missing
+  * first rising fb edge after 4 ns, on the samples
   let high  = v(fb) gt vth
   let count = length(high)
-  let rises = ((high[1,count-1] - high[0,count-2]) gt 0.5) * (time[1,count-1] gt tedge - 0.5*tin)
-  let t0 = tedge
+  let rises = ((high[1,count-1] - high[0,count-2]) gt 0.5) * (time[1,count-1] gt tstart)
+  let t0 = tprobe
   if mean(rises) gt 0
-    let t0 = vecmax(rises*time[1,count-1])
+    let t0 = vecmin(rises*time[1,count-1] + (1 - rises)*tbound)
   end
-  let run = run + 1
-end
-let starts[runs - 1] = t0
-let tend = t0 + (nper + 0.1)*order[runs - 1]*tin
-delete all
-stop when time > $&tend
-resume
-let starts[runs] = tend
 
-* rising fb edges, counted on the samples of each ratio's span
-let high    = v(fb) gt vth
-let count   = length(high)
-let upper   = high[1,count-1]
-let lower   = high[0,count-2]
-let moments = time[1,count-1]
-let errors  = 0
-let mid_errors = 0
-let delay   = -1
-let power   = -1
-let run     = 0
-while run lt runs
-  let ratio = order[run]
-  let tfrom = starts[run] - 0.5*tin
-  let tto   = starts[run + 1] + 0.5*tin
-  let span  = (moments gt tfrom) * (moments lt tto)
-  let rises = ((upper - lower) gt 0.5) * span
-  let edges = floor(mean(rises)*length(rises) + 0.5)
+  * The counter loads the count bits (ratio1 to ratio4) at the reload that
+  * ends a period, and the swallow bit (ratio0) acts in the pck cycle
+  * before it. Each change therefore comes in two steps: the count bits
+  * 3.4 input periods before the expected fb edge, when the count is 2 and
+  * neither the reload mux nor the fb_mid decoder reads them, and the
+  * swallow bit one input period after it, once tc has fallen.
+  let run = first
+  while run lt final
+    let starts[run] = t0
+    let ratio  = order[run]
+    let next   = order[run + 1]
+    let tedge  = t0 + nper*ratio*tin
+    let tcount = tedge - 3.4*tin
+    let tswap  = tedge + tin
 
-  let periods = 0
-  let bad     = 0
-  let tlast   = -1
-  let tfirst  = -1
-  let tquiet  = -1
-  let midbad  = 0
-  let midfrac = -1
-  let k = 1
-  while k le edges
-    meas tran tedge when v(fb)=$&vth rise=$&k td=$&tfrom
-    if tlast gt 0
-      let periods = periods + 1
-      if abs(tedge - tlast - ratio*tin) gt 0.1*tin
-        let bad = bad + 1
-      end
+    let bit1 = floor(next/2) - 2*floor(next/4)
+    let bit2 = floor(next/4) - 2*floor(next/8)
+    let bit3 = floor(next/8) - 2*floor(next/16)
+    let bit4 = floor(next/16)
+    delete all
+    stop when time > $&tcount
+    resume
+    alter vsel1 dc = $&bit1
+    alter vsel2 dc = $&bit2
+    alter vsel3 dc = $&bit3
+    alter vsel4 dc = $&bit4
 
-      * fb_mid rises at 40 to 60 % of the period and falls just after
-      * the next fb edge, within a quarter period
-      let per   = tedge - tlast
-      let trise = -1
-      let tfall = -1
-      meas tran trise when v(fb_mid)=$&vth rise=1 td=$&tlast
-      if trise gt tlast
-        meas tran tfall when v(fb_mid)=$&vth fall=1 td=$&trise
-      end
-      let midfrac = (trise - tlast)/per
-      if midfrac lt 0.4 | midfrac gt 0.6
-        let midbad = 1
-      end
-      if tfall lt tedge | tfall gt tedge + 0.25*per
-        let midbad = 1
-      end
-    else
-      let tfirst = tedge
+    let bit0 = next - 2*floor(next/2)
+    delete all
+    stop when time > $&tswap
+    resume
+    alter vsel0 dc = $&bit0
+
+    * last rising fb edge since half an input period before the expected
+    * one, or the expected time where the edge is missing
+    let high  = v(fb) gt vth
+    let count = length(high)
+    let rises = ((high[1,count-1] - high[0,count-2]) gt 0.5) * (time[1,count-1] gt tedge - 0.5*tin)
+    let t0 = tedge
+    if mean(rises) gt 0
+      let t0 = vecmax(rises*time[1,count-1])
     end
-    if periods eq nper - 1
-      let tquiet = tedge
+    let run = run + 1
+  end
+  let starts[final] = t0
+  let tend = t0 + (nper + 0.1)*order[final]*tin
+  delete all
+  stop when time > $&tend
+  resume
+  let starts[final + 1] = tend
+
+  * rising fb edges, counted on the samples of each ratio's span
+  let high    = v(fb) gt vth
+  let count   = length(high)
+  let upper   = high[1,count-1]
+  let lower   = high[0,count-2]
+  let moments = time[1,count-1]
+  let run     = first
+  while run le final
+    let ratio = order[run]
+    let tfrom = starts[run] - 0.5*tin
+    let tto   = starts[run + 1] + 0.5*tin
+    let span  = (moments gt tfrom) * (moments lt tto)
+    let rises = ((upper - lower) gt 0.5) * span
+    let edges = floor(mean(rises)*length(rises) + 0.5)
+
+    let periods = 0
+    let bad     = 0
+    let tlast   = -1
+    let tfirst  = -1
+    let midbad  = 0
+    let midfrac = -1
+    let k = 1
+    while k le edges
+      meas tran tedge when v(fb)=$&vth rise=$&k td=$&tfrom
+      if tlast gt 0
+        let periods = periods + 1
+        if abs(tedge - tlast - ratio*tin) gt 0.1*tin
+          let bad = bad + 1
+        end
+
+        * fb_mid rises at 40 to 60 % of the period and falls just after
+        * the next fb edge, within a quarter period
+        let per   = tedge - tlast
+        let trise = -1
+        let tfall = -1
+        meas tran trise when v(fb_mid)=$&vth rise=1 td=$&tlast
+        if trise gt tlast
+          meas tran tfall when v(fb_mid)=$&vth fall=1 td=$&trise
+        end
+        let midfrac = (trise - tlast)/per
+        if midfrac lt 0.4 | midfrac gt 0.6
+          let midbad = 1
+        end
+        if tfall lt tedge | tfall gt tedge + 0.25*per
+          let midbad = 1
+        end
+      else
+        let tfirst = tedge
+      end
+      let tlast = tedge
+      let k = k + 1
     end
-    let tlast = tedge
-    let k = k + 1
+
+    * a stopped or slow output leaves periods uncounted
+    if periods lt nper
+      let bad = bad + nper - periods
+      let midbad = 1
+    end
+    let errors = errors + bad
+    let mid_errors = mid_errors + midbad
+    let midpct = 100*midfrac
+    echo "ratio $&ratio: $&periods periods, $&bad wrong, fb_mid rise at $&midpct % of the period, $&midbad wrong"
+
+    * delay and power at N = 16
+    if ratio eq 16
+      if periods gt 0
+        meas tran tclock when v(vco_div)=$&vth rise=10
+        let since = tlast - tclock
+        let delay = (since - tin*floor(since/tin))*1e12
+        meas tran isupply avg i(vdiv) from=$&tfirst to=$&tlast
+        let power = -isupply*v(vdd)[0]*1e3
+      end
+    end
+    let run = run + 1
   end
 
-  * a stopped or slow output leaves periods uncounted
-  if periods lt nper
-    let bad = bad + nper - periods
-    let midbad = 1
-  end
-  let errors = errors + bad
-  let mid_errors = mid_errors + midbad
-  let midpct = 100*midfrac
-  echo "ratio $&ratio: $&periods periods, $&bad wrong, fb_mid rise at $&midpct % of the period, $&midbad wrong"
-
-  * delay and power at N = 16, the power over the periods before the
-  * count bits of the next ratio change
-  if ratio eq 16
-    if tquiet gt 0
-      meas tran tclock when v(vco_div)=$&vth rise=10
-      let since = tlast - tclock
-      let delay = (since - tin*floor(since/tin))*1e12
-      meas tran isupply avg i(vdiv) from=$&tfirst to=$&tquiet
-      let power = -isupply*v(vdd)[0]*1e3
-    end
-  end
-  let run = run + 1
+  destroy all
+  let phase = phase + 1
 end
 
 echo "count_errors = $&errors"
