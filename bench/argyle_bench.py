@@ -67,6 +67,9 @@ MISS_WITHHELD  = 2
 MISS_FB_HIGH   = 1.25e-9
 MISS_MID_FALL  = 0.15e-9
 SPUR_OFFSET    = 40e-12
+PACE_LEAD      = 50e-12
+MISS_SETTLE    = (2.5e-9, 0.6e-9)
+DIVIDER_EDGES  = 16
 
 SETTLE_MAX     = 120
 SETTLE_BATCH   = 4
@@ -422,6 +425,8 @@ def pump_deck(runner, vdd):
         lines += ["op", f"let up{code} = i(vhup)", f"let dn{code} = -i(vhdn)",
                   f'echo "icp_up_{code} = $&up{code}"', f'echo "icp_dn_{code} = $&dn{code}"']
         alters.append("\n".join(lines))
+    # every code's operating point ends in gmin stepping, so noopiter skips
+    # the hundred Newton iterations that fail before it
     return f"""Vdd vdd 0 {vdd}
 {levels('icp', 0, width, vdd)}
 Vhup vhold_up 0 {VCTRL_MID}
@@ -430,7 +435,7 @@ Vhdn vhold_dn 0 {VCTRL_MID}
 Rhdn vhold_dn vcdn 1
 {up}
 {down}
-.options klu
+.options klu noopiter
 .control
 {chr(10).join(alters)}
 .endc"""
@@ -501,6 +506,47 @@ def measure_filter(runner, vdd):
     if error > 0.05:
         raise BenchError(f"the filter's response departs {100 * error:.1f} % from R, C1 and C2")
     return float(r_filter), float(c1), float(c2), preset
+
+
+# -----------------------------------------------------------------------------
+# Paced transients
+# -----------------------------------------------------------------------------
+def ramps(source):
+    """(start, end, rising) of each ramp of a PWL source's text."""
+    values = [float(word) for word in source[source.index("(") + 1:source.rindex(")")].split()]
+    points = list(zip(values[0::2], values[1::2]))
+    return [(start, end, high > low) for (start, low), (end, high) in zip(points, points[1:]) if high != low]
+
+
+def ramp_windows(source, after_rise, after_fall, lead=PACE_LEAD):
+    return [(start - lead, end + (after_rise if rising else after_fall)) for start, end, rising in ramps(source)]
+
+
+def paced_tran(step, stop, windows):
+    """Control lines for a transient held to step within the windows and let
+    run to stop/50 between them, where nothing switches. ngspice takes the
+    step limit afresh on every resume, from nostepsizelimit when the tran
+    line gives no limit of its own. The stimulus ramps are breakpoints, so a
+    lifted step never runs past the start of the next window's ramp."""
+    merged = []
+    for start, end in sorted(windows):
+        start, end = max(start, 0.0), min(end, stop)
+        if start >= end:
+            continue
+        if merged and start <= merged[-1][1]:
+            merged[-1][1] = max(merged[-1][1], end)
+        else:
+            merged.append([start, end])
+
+    lifted = not merged or merged[0][0] > 0
+    lines = ["set nostepsizelimit"] if lifted else []
+    run = f"tran {step:.4e} {stop:.5e}"
+    for moment in [moment for window in merged for moment in window if 0 < moment < stop]:
+        lines += [f"stop when time > {moment:.6e}", run]
+        lifted = not lifted
+        lines += ["set nostepsizelimit" if lifted else "unset nostepsizelimit", "delete all"]
+        run = "resume"
+    return "\n".join(lines + [run, "unset nostepsizelimit"])
 
 
 # -----------------------------------------------------------------------------
@@ -600,12 +646,15 @@ def miss_deck(runner, vdd, save):
             mid.append((edge + MISS_MID_FALL, 0))
         mid.append((edge + PERIOD / 2, vdd))
     stop = base + (MISS_CYCLES - 1) * PERIOD + 2e-9
+    windows = (ramp_windows(clock(ref_edges, vdd, PERIOD / 2, 200e-12), *MISS_SETTLE)
+               + ramp_windows(clock(fb_edges, vdd, MISS_FB_HIGH, 100e-12), *MISS_SETTLE)
+               + ramp_windows(pwl(mid, edge=100e-12), *MISS_SETTLE))
     return f"""{detector_front(runner, vdd, ref_edges, PERIOD / 2, fb_edges, MISS_FB_HIGH,
                                   {"vss": "0", "miss_arm": "vdd"}, f"Vmid fb_mid 0 {pwl(mid, edge=100e-12)}")}
 .options method=trap klu
 .control
 {SAVE}
-tran 2p {stop:.5e} 0 40p
+{paced_tran(40e-12, stop, windows)}
 wrdata {save} v(ref_clk) v(fb) v(dn) v(miss)
 .endc""", base + MISS_WITHHELD * PERIOD
 
@@ -630,7 +679,7 @@ def measure_miss(runner, vdd):
 
 def divider_deck(runner, vdd, save):
     period = 1 / 800e6
-    edges_at = [1e-9 + index * period for index in range(22)]
+    edges_at = [1e-9 + index * period for index in range(DIVIDER_EDGES)]
     stop = edges_at[-1] + period
     return f"""Vdd vdd 0 {vdd}
 Vclk clk_src 0 {clock(edges_at, vdd, period / 2, 60e-12)}
