@@ -43,16 +43,17 @@ save v(fb) v(fb_mid) v(vco_div) v(vdd) i(vdiv)
 * loop state lives in the const plot, beside each transient's own vectors
 setplot const
 
-* The counter reloads from the ratio bits once every output period, so its
-* state repeats each period, and three whole periods from the fb edge at
-* which a ratio took over prove it. Two transients run the ratios from a
-* supply ramp each: N = 16 alone at steps of tin/50, which hold the delay
-* within 1 ps of a tin/100 run, and ratios 8 to 15 in turn at tin/25, as
-* they are only counted. The first counted edge of each is the first after
-* 4 ns, when the 2 ns ramp is over.
+* The counter reloads from the ratio bits once every output period, so two
+* whole periods prove a ratio: the first runs from the reload that took its
+* bits, the second from the state the first left, which shows that state
+* repeats. Two transients run the ratios, each from a supply ramp: N = 16
+* alone at steps of tin/50, which hold the delay within 1 ps of a tin/100
+* run, and ratios 8 to 15 in turn at tin/25, as they are only counted. The
+* first counted edge of each is the first after 4 ns, when the 2 ns ramp
+* is over.
 let tin    = 1136.36e-12
 let tstart = 4e-9
-let nper   = 3
+let nper   = 2
 let order  = vector(9) + 7
 let order[0] = 16
 let runs   = length(order)
