@@ -69,7 +69,6 @@ MISS_MID_FALL  = 0.15e-9
 SPUR_OFFSET    = 40e-12
 PACE_LEAD      = 50e-12
 MISS_SETTLE    = (2.5e-9, 0.6e-9)
-DIVIDER_EDGES  = 16
 
 SETTLE_MAX     = 120
 SETTLE_BATCH   = 4
@@ -679,7 +678,7 @@ def measure_miss(runner, vdd):
 
 def divider_deck(runner, vdd, save):
     period = 1 / 800e6
-    edges_at = [1e-9 + index * period for index in range(DIVIDER_EDGES)]
+    edges_at = [1e-9 + index * period for index in range(22)]
     stop = edges_at[-1] + period
     return f"""Vdd vdd 0 {vdd}
 Vclk clk_src 0 {clock(edges_at, vdd, period / 2, 60e-12)}
