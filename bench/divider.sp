@@ -38,7 +38,6 @@ cmid  fb_mid 0 5f
 * one thread: ngspice otherwise runs the kit models' loop on a second OpenMP
 * thread that spins, adding about a third to the CPU time with no change to the result
 set num_threads=1
-save v(fb) v(fb_mid) v(vco_div) v(vdd) i(vdiv)
 
 * loop state lives in the const plot, beside each transient's own vectors
 setplot const
@@ -88,7 +87,11 @@ while phase lt 2
   alter vsel3 dc = $&bit3
   alter vsel4 dc = $&bit4
   let tprobe = tstart + (ratio + 0.5)*tin
+
+  * delete all clears the save list with the breakpoints, so it is given
+  * again before each transient
   delete all
+  save v(fb) v(fb_mid) v(vco_div) v(vdd) i(vdiv)
   stop when time > $&tprobe
   tran $&tstep $&tbound 0 $&tstep uic
   let vth = v(vdd)[0]/2
