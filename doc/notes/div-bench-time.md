@@ -46,4 +46,6 @@ The table below compares the old and new decks, each run with `signoff sim signo
 
 The fb_mid rise of every ratio, as a fraction of its period, came out within 0.0004 points of the old deck at all three corners, the closest to a bound being 59.3606 % at N = 11 and ss_hot. The power falls by about 0.1 % because at tt the first counted period at N = 16 draws 0.4 % less than the ones after it and now carries half the mean instead of a quarter. At tt a copy of the new deck with an `rusage` line needed 50,064 Newton iterations against 115,411 for a copy of the old deck, so the cut does not depend on the load on the machine. The CPU time of the three corners fell from 786 s to 362 s. The planted fault reruns the same deck at the three corners, so its share falls in the same proportion.
 
+The deck gives its save list again before each transient, because `delete all`, which clears the pause of the previous transient, clears the save list as well, and the transient would otherwise keep every node. This changed no figure, and the deck then took 107.2, 100.8 and 112.3 CPU s at tt, ss_hot and ff_cold, single runs on the loaded machine.
+
 With the swallow gate wired to ratio1 (the planted divider fault), `signoff sim signoff/argyle.toml divider --corner tt -j 1` on a patched copy reported `count_errors = 8` and `mid_errors = 5`, from ratios 9 to 14, and the row divider_ratios missed its limit.
