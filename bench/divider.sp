@@ -38,35 +38,44 @@ cmid  fb_mid 0 5f
 * one thread: ngspice otherwise runs the kit models' loop on a second OpenMP
 * thread that spins, adding about a third to the CPU time with no change to the result
 set num_threads=1
-save v(fb) v(fb_mid) v(vco_div) v(vdd) i(vdiv)
 
-* loop state lives in the const plot so that every tran plot sees it
+* loop state lives in the const plot, beside each transient's own vectors
 setplot const
 
-* The counter reloads from the ratio bits once every output period, so its
-* state repeats each period and four periods prove the ratio. They are taken
-* from the first fb edge after 4 ns, when the 2 ns supply ramp is over and
-* the divider already counts. That edge comes at most one period after 4 ns,
-* so the last counted edge comes by 4 ns plus five periods, and the run ends
-* a tenth of a period later.
-* Steps of tin/50 hold the delay within 1 ps of a tin/100 run, where tin/25
-* moves it by 7 ps. Only N = 16 gives the delay and power, so the other
-* ratios, which are only counted, run at tin/25 and need about 30 % fewer
-* Newton iterations.
+* The counter reloads from the ratio bits once every output period, so two
+* whole periods prove a ratio: the first runs from the reload that took its
+* bits, the second from the state the first left, which shows that state
+* repeats. Two transients run the ratios, each from a supply ramp: N = 16
+* alone at steps of tin/50, which hold the delay within 1 ps of a tin/100
+* run, and ratios 8 to 15 in turn at tin/25, as they are only counted. The
+* first counted edge of each is the first after 4 ns, when the 2 ns ramp
+* is over.
 let tin    = 1136.36e-12
-let tfine  = tin/50
-let tcount = tin/25
 let tstart = 4e-9
-let nper   = 4
+let nper   = 2
+let order  = vector(9) + 7
+let order[0] = 16
+let runs   = length(order)
+let starts = vector(runs + 1)
+let tbound = tstart + (nper + 1.1)*runs*16*tin
 let errors = 0
 let mid_errors = 0
 let delay  = -1
 let power  = -1
-let ratio  = 8
 
-while ratio le 16
+let phase = 0
+while phase lt 2
+  let first = 0
+  let final = 0
+  let tstep = tin/50
+  if phase eq 1
+    let first = 1
+    let final = runs - 1
+    let tstep = tin/25
+  end
 
-  * ratio bits
+  * the first ratio from the supply ramp
+  let ratio = order[first]
   let bit0 = ratio - 2*floor(ratio/2)
   let bit1 = floor(ratio/2) - 2*floor(ratio/4)
   let bit2 = floor(ratio/4) - 2*floor(ratio/8)
@@ -77,36 +86,100 @@ while ratio le 16
   alter vsel2 dc = $&bit2
   alter vsel3 dc = $&bit3
   alter vsel4 dc = $&bit4
+  let tprobe = tstart + (ratio + 0.5)*tin
 
-  * every ratio starts from a supply ramp with its nodes at 0 V, which also
-  * spares the operating point, whose dynamic nodes float when the clock is low
-  let tstep = tcount
-  if ratio eq 16
-    let tstep = tfine
-  end
-  let tstop = tstart + (nper + 1.1)*ratio*tin
-  tran $&tstep $&tstop 0 $&tstep uic
+  * delete all clears the save list with the breakpoints, so it is given
+  * again before each transient
+  delete all
+  save v(fb) v(fb_mid) v(vco_div) v(vdd) i(vdiv)
+  stop when time > $&tprobe
+  tran $&tstep $&tbound 0 $&tstep uic
+  let vth = v(vdd)[0]/2
 
-  * rising fb edges, counted on the samples
-  let vth   = v(vdd)[0]/2
+  * first rising fb edge after 4 ns, on the samples
   let high  = v(fb) gt vth
   let count = length(high)
-  let upper = high[1,count-1]
-  let lower = high[0,count-2]
-  let rises = (upper - lower) gt 0.5
-  let edges = floor(mean(rises)*length(rises) + 0.5)
+  let rises = ((high[1,count-1] - high[0,count-2]) gt 0.5) * (time[1,count-1] gt tstart)
+  let t0 = tprobe
+  if mean(rises) gt 0
+    let t0 = vecmin(rises*time[1,count-1] + (1 - rises)*tbound)
+  end
 
-  * periods after the start window
-  let periods = 0
-  let bad     = 0
-  let tlast   = -1
-  let tfirst  = -1
-  let midbad  = 0
-  let midfrac = -1
-  let k = 1
-  while k le edges
-    meas tran tedge when v(fb)=$&vth rise=$&k
-    if tedge gt tstart
+  * The counter loads the count bits (ratio1 to ratio4) at the reload that
+  * ends a period, and the swallow bit (ratio0) acts in the pck cycle
+  * before it. Each change therefore comes in two steps: the count bits
+  * 3.4 input periods before the expected fb edge, when the count is 2 and
+  * neither the reload mux nor the fb_mid decoder reads them, and the
+  * swallow bit one input period after it, once tc has fallen.
+  let run = first
+  while run lt final
+    let starts[run] = t0
+    let ratio  = order[run]
+    let next   = order[run + 1]
+    let tedge  = t0 + nper*ratio*tin
+    let tcount = tedge - 3.4*tin
+    let tswap  = tedge + tin
+
+    let bit1 = floor(next/2) - 2*floor(next/4)
+    let bit2 = floor(next/4) - 2*floor(next/8)
+    let bit3 = floor(next/8) - 2*floor(next/16)
+    let bit4 = floor(next/16)
+    delete all
+    stop when time > $&tcount
+    resume
+    alter vsel1 dc = $&bit1
+    alter vsel2 dc = $&bit2
+    alter vsel3 dc = $&bit3
+    alter vsel4 dc = $&bit4
+
+    let bit0 = next - 2*floor(next/2)
+    delete all
+    stop when time > $&tswap
+    resume
+    alter vsel0 dc = $&bit0
+
+    * last rising fb edge since half an input period before the expected
+    * one, or the expected time where the edge is missing
+    let high  = v(fb) gt vth
+    let count = length(high)
+    let rises = ((high[1,count-1] - high[0,count-2]) gt 0.5) * (time[1,count-1] gt tedge - 0.5*tin)
+    let t0 = tedge
+    if mean(rises) gt 0
+      let t0 = vecmax(rises*time[1,count-1])
+    end
+    let run = run + 1
+  end
+  let starts[final] = t0
+  let tend = t0 + (nper + 0.1)*order[final]*tin
+  delete all
+  stop when time > $&tend
+  resume
+  let starts[final + 1] = tend
+
+  * rising fb edges, counted on the samples of each ratio's span
+  let high    = v(fb) gt vth
+  let count   = length(high)
+  let upper   = high[1,count-1]
+  let lower   = high[0,count-2]
+  let moments = time[1,count-1]
+  let run     = first
+  while run le final
+    let ratio = order[run]
+    let tfrom = starts[run] - 0.5*tin
+    let tto   = starts[run + 1] + 0.5*tin
+    let span  = (moments gt tfrom) * (moments lt tto)
+    let rises = ((upper - lower) gt 0.5) * span
+    let edges = floor(mean(rises)*length(rises) + 0.5)
+
+    let periods = 0
+    let bad     = 0
+    let tlast   = -1
+    let tfirst  = -1
+    let midbad  = 0
+    let midfrac = -1
+    let k = 1
+    while k le edges
+      meas tran tedge when v(fb)=$&vth rise=$&k td=$&tfrom
       if tlast gt 0
         let periods = periods + 1
         if abs(tedge - tlast - ratio*tin) gt 0.1*tin
@@ -133,35 +206,34 @@ while ratio le 16
         let tfirst = tedge
       end
       let tlast = tedge
+      let k = k + 1
     end
-    let k = k + 1
-  end
 
-  * a stopped or slow output leaves periods uncounted
-  if periods lt nper
-    let bad = bad + nper - periods
-  end
-  let errors = errors + bad
-  if periods lt nper
-    let midbad = 1
-  end
-  let mid_errors = mid_errors + midbad
-  let midpct = 100*midfrac
-  echo "ratio $&ratio: $&periods periods, $&bad wrong, fb_mid rise at $&midpct % of the period, $&midbad wrong"
-
-  * delay and power at N = 16
-  if ratio eq 16
-    if periods gt 0
-      meas tran tclock when v(vco_div)=$&vth rise=10
-      let since = tlast - tclock
-      let delay = (since - tin*floor(since/tin))*1e12
-      meas tran isupply avg i(vdiv) from=$&tfirst to=$&tlast
-      let power = -isupply*v(vdd)[0]*1e3
+    * a stopped or slow output leaves periods uncounted
+    if periods lt nper
+      let bad = bad + nper - periods
+      let midbad = 1
     end
+    let errors = errors + bad
+    let mid_errors = mid_errors + midbad
+    let midpct = 100*midfrac
+    echo "ratio $&ratio: $&periods periods, $&bad wrong, fb_mid rise at $&midpct % of the period, $&midbad wrong"
+
+    * delay and power at N = 16
+    if ratio eq 16
+      if periods gt 0
+        meas tran tclock when v(vco_div)=$&vth rise=10
+        let since = tlast - tclock
+        let delay = (since - tin*floor(since/tin))*1e12
+        meas tran isupply avg i(vdiv) from=$&tfirst to=$&tlast
+        let power = -isupply*v(vdd)[0]*1e3
+      end
+    end
+    let run = run + 1
   end
 
   destroy all
-  let ratio = ratio + 1
+  let phase = phase + 1
 end
 
 echo "count_errors = $&errors"
