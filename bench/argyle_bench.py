@@ -49,7 +49,6 @@ STEP_SIZE      = 0.04
 STEP_SETTLE    = 120e-9
 STEP_WATCH     = 40e-9
 SEARCH_COUNT   = 5.5e-9
-CURVE_SETTLE   = 20e-9
 RING_STEP      = 25e-12
 TUNING_STEP    = 100e-12
 TUNING_TRTOL   = 1
@@ -77,7 +76,6 @@ TRAN_CYCLES    = 10
 TRAN_ERROR     = 300e-12
 OPEN_SETTLED   = 25e-9
 OPEN_PAUSE     = 40e-9
-CORE_START     = "optran 0 0 0 100n 10u 0"
 
 
 class BenchError(RuntimeError):
@@ -292,9 +290,8 @@ def search_deck(runner, vdd, preset, save):
     high = VCTRL_MID + STEP_SIZE / 2
     target = LOCK_RATIO * F_REF
     first = max(step_time + STEP_WATCH + LEVEL_SETTLE, FIRST_COUNT)
-    settles = [LEVEL_SETTLE] + [CURVE_SETTLE] * (len(CONTROL_POINTS) - 1)
     longest = (first + 5 * (POINT_SETTLE + SEARCH_COUNT + 1e-9)
-               + sum(settle + POINT_SETTLE + count + 1e-9 for settle, count in zip(settles, POINT_COUNT)))
+               + sum(LEVEL_SETTLE + POINT_SETTLE + count + 1e-9 for count in POINT_COUNT))
     bits = "\n".join(f"Vband{bit} band{bit} 0 dc {vdd * (STEP_BAND >> bit & 1)}" for bit in range(4))
     lines = []
 
@@ -341,12 +338,11 @@ def search_deck(runner, vdd, preset, save):
             lines += [f"let open_at = now + {POINT_SETTLE}", f"let close_at = open_at + {SEARCH_COUNT}"]
             pause_at("$&close_at")
 
-    # kept band over the control points; only the first level follows a band
-    # switch, whose plates settle far slower than the bias poles
+    # kept band over the control points
     lines.append('echo "kept $&kept"')
     for index, vctrl in enumerate(CONTROL_POINTS):
         switch("$&kept", vctrl)
-        lines += [f"let open_at = now + {settles[index] + POINT_SETTLE}",
+        lines += [f"let open_at = now + {LEVEL_SETTLE + POINT_SETTLE}",
                   f"let close_at = open_at + {POINT_COUNT[index]} * (0.4 + 0.6 * kept / {la.BANDS - 1})"]
         pause_at("$&close_at")
         lines.append(f'echo "curve {index} band $&kept start $&open_at stop $&close_at"')
@@ -880,9 +876,8 @@ def measure_loop(runner, vdd, corner):
                    "t_miss": t_miss, "t_miss_dn": t_miss_dn,
                    "t_div": divider, "t_mid_delay": mid_fall, "t_refrx": receiver, "vc_preset": preset, **output, "split_ratio": 1.4})
     residual = 1 - la.pole_response([LEVEL_SETTLE], [2 * math.pi * pole for pole in poles])[0]
-    curve = 1 - la.pole_response([CURVE_SETTLE], [2 * math.pi * pole for pole in poles])[0]
     extra = {"t_window_early": early, "t_window_late": late, "tuning_settle_residual_pct": 100 * residual,
-             "curve_settle_residual_pct": 100 * curve, **chopper, **{f"search_f{band}_mhz": frequency / 1e6 for band, frequency in searched.items()}}
+             **chopper, **{f"search_f{band}_mhz": frequency / 1e6 for band, frequency in searched.items()}}
     return params, table, extra, count_error
 
 
@@ -1258,11 +1253,6 @@ Sset vset vctrl sethold 0 sethold
 .options method=trap klu rshunt=1e12
 .control
 {SAVE}
-
-* The operating point comes from ngspice's transient start alone. Newton and
-* gmin stepping fail at ff_cold and true gmin stepping takes 2300 iterations
-* at tt, while the transient start closes at every corner in about 1000.
-{CORE_START}
 
 * pump off while the bias and the ring settle
 stop when time > {OPEN_PAUSE:.4e}
