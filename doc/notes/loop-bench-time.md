@@ -89,7 +89,7 @@ At ff_cold the whole core's operating point fails dynamic gmin stepping, true gm
 
 ## 9. Operating point, curve settle and solver bypass
 
-The cuts below were tried against the loop bench at tt and ff_cold (`signoff sim signoff/argyle.toml loop --corner C -j 1`, extracted ring), with two loop runs and other benches sharing the host. The bench before them took the CPU seconds in the following table, from its cpu_NAME_s figures, with the time points taken from the runs' waveform files.
+The cuts below were tried against the loop bench at tt and ff_cold (`signoff sim signoff/argyle.toml loop --corner C -j 1`, extracted ring), with two loop runs and other benches sharing the host. The bench before them took the CPU seconds in the following table, from its cpu_NAME_s figures, with the accepted time points taken from the runs' waveform files.
 
 | Part | tt (CPU s) | tt time points | ff_cold (CPU s) | ff_cold time points |
 |---|---|---|---|---|
@@ -99,7 +99,7 @@ The cuts below were tried against the loop bench at tt and ff_cold (`signoff sim
 | Block measurements | 99.3 | | 123.7 | |
 | Whole bench | 938.9 | | 1234.0 | |
 
-The block decks are unchanged between runs, and they took 8 to 11 % more CPU in the second pair of runs than in the first, so the host's speed moved by as much as some of the cuts. Iterations and time points from ngspice's `rusage all` are therefore given beside the CPU. Every run takes four to six Newton iterations a time point (4.6 in the search run, 3.9 at tt and 5.3 at ff_cold in the settling run, 5.1 at tt and 6.5 at ff_cold in the core run), and the core costs about 7 ms an iteration.
+The block decks are unchanged between runs, and they took 8 to 11 % more CPU in the second pair of runs than in the first, so the host's speed moved by as much as some of the cuts. Iterations and time points from ngspice's `rusage all` are therefore given beside the CPU. Every run takes four to six Newton iterations for each time point that ngspice tries, accepted or rejected (4.6 in the search run, 3.9 at tt and 5.3 at ff_cold in the settling run, 5.1 at tt and 6.5 at ff_cold in the core run), and the core costs about 7 ms an iteration.
 
 The core's operating point was measured alone with the core deck cut to a 0.2 ns run. Its cost with each start is given in the following table (total iterations of the deck, about 40 of them in the transient, and ngspice's analysis time). The ss_hot deck is the tt deck with the ss_hot models and 1.71 V.
 
@@ -109,14 +109,14 @@ The core's operating point was measured alone with the core deck cut to a 0.2 ns
 | Transient start alone (`optran 0 0 0 100n 10u 0`) | 971, 10.6 s | 1019, 10.0 s | 1289, 16.4 s |
 | Source stepping skipped (`optran 1 1 0 100n 10u 0`) | | | 6053, 58.0 s, transient start |
 
-- The transient start alone closed at every corner, and at ff_cold also at the two levels that had stopped the bench in section 8 (0.873345 V and 0.873353 V, 1747 and 1214 iterations). Its state is not a DC solution, though. At tt up and dn start at 0.12 and 0.14 V and an internal node of the duty detector at -0.26 V. With the same settled vctrl as the bench, the core run at tt moved tran_last_ps from 3.3 to 12.7 ps, tran_fitted_final_ps from -14.6 to -4.3 ps, step_error_tran_pct from 2.60 to 3.05 and tran_ref_period_ns from 20.0210 to 20.0173 (10540 time points and 53828 iterations). At a settled vctrl 12 uV lower (0.913268 V) the core run crawled and had used 31 CPU minutes when it was stopped, against about 9 for a normal run. Not kept.
+- The transient start alone closed at every corner, and at ff_cold also at the two levels that had stopped the bench in section 8 (0.873345 V and 0.873353 V, 1747 and 1214 iterations). Its state is not a DC solution, though. At tt up and dn start at 0.12 and 0.14 V and an internal node of the duty detector at -0.26 V. With the same settled vctrl as the bench, the core run at tt moved tran_last_ps from 3.3 to 12.7 ps, tran_fitted_final_ps from -14.6 to -4.3 ps, step_error_tran_pct from 2.60 to 3.05 and tran_ref_period_ns from 20.0210 to 20.0173 (10134 accepted time points and 53828 iterations). At a settled vctrl 12 uV lower (0.913268 V) the core run crawled and had used 31 CPU minutes when it was stopped, against about 9 for a normal run. Not kept.
 - With source stepping skipped the transient start at ff_cold began from the failed gmin iterate and left an internal node of the detector at 11.8 V. Not kept.
 - Nodesets at the tt operating point, scaled to 1.89 V, did not let Newton or dynamic gmin stepping close at ff_cold, neither on the 55 nodes of the output buffer and duty detector nor on every node of the core. Neither did a shunt of 10 Gohm or 1 Gohm instead of 1 Tohm.
 - `option gminsteps=10` at tt replaced dynamic and true gmin stepping by spice3 gmin stepping, which failed, and source stepping, which closed in 1447 iterations. That is another start again, so it was not taken further.
 - Solver bypass (`bypass=1`) on the settling deck at tt gave 21523 time points and 85551 iterations, with "Too many iterations without convergence", and the run went on to cycle 84 instead of 32. Not kept.
 
-The curve's four later levels were settled for 20 ns again (section 7), together with the transient start. The search run fell from 18863 to 15685 time points at tt and from 18992 to 15845 at ff_cold, and its CPU from 212.1 to 174.0 s at ff_cold. At tt kvco_mhz_per_v moved from 639.195 to 639.460 and vctrl_lock_v by -57 uV. The settling run's errors then moved by at most 4.1 ps a cycle, but its undershoot lies at -101 ps against the 100 ps lock window, so the run found its 16 cycles one batch earlier. settle_cycles went from 32 to 28, settle_us from 0.26 to 0.24 and settle_final_ps from -46.3 to -60.5. At ff_cold vctrl_lock_v moved by -6 uV and the settling errors by up to 6.5 ps. With both changes the ff_cold bench took 1117 CPU s against 1234 (core 639.6 s against 757.5 s), tran_first_ps moved from -296.6 to -301.3, tran_last_ps from 11.9 to 16.2, step_error_pct from 5.73 to 5.04 and power_mw from 8.2293 to 8.2269. Not kept, because the settling run's stop and its last-cycle figures move by a batch.
+The curve's four later levels were settled for 20 ns again (section 7), together with the transient start. The search run fell from 18863 to 15663 accepted time points at tt and from 18992 to 15785 at ff_cold, and its CPU from 212.1 to 174.0 s at ff_cold. At tt kvco_mhz_per_v moved from 639.195 to 639.460 and vctrl_lock_v by -57 uV. The settling run's errors then moved by at most 4.1 ps a cycle, but its undershoot lies at -101 ps against the 100 ps lock window, so the run found its 16 cycles one batch earlier. settle_cycles went from 32 to 28, settle_us from 0.26 to 0.24 and settle_final_ps from -46.3 to -60.5. At ff_cold vctrl_lock_v moved by -6 uV and the settling errors by up to 6.5 ps. With both changes the ff_cold bench took 1117 CPU s against 1234 (core 639.6 s against 757.5 s), tran_first_ps moved from -296.6 to -301.3, tran_last_ps from 11.9 to 16.2, step_error_pct from 5.73 to 5.04 and power_mw from 8.2293 to 8.2269. Not kept, because the settling run's stop and its last-cycle figures move by a batch.
 
 The search, settling and core decks now end with `rusage all`, so that their iterations and time points can be compared where the host's load differs. Nothing else in the bench changed, and the core run at ff_cold still passes or stops on the last digits of the settled vctrl (section 8). The start alone moves the core's figures by about 10 ps and its counted ring period by 185 ppm at tt, so a cut of the core that changes its start is measured against that.
 
-The bench's time-out must be at least six times the CPU of its slowest run. CI's whole run took 1276 CPU s at ff_cold (127.6 minutes at six times) and the run before the cuts above 1234 s, so the time-out was raised from 120 to 130 minutes.
+The bench's time-out must be at least six times the CPU of its slowest run. CI's whole run took 1276 CPU s at ff_cold and the bench with the rusage lines 1313 s on this host (131.3 minutes at six times), so the time-out was raised from 120 to 135 minutes.
