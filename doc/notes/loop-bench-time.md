@@ -111,12 +111,24 @@ The core's operating point was measured alone with the core deck cut to a 0.2 ns
 
 - The transient start alone closed at every corner, and at ff_cold also at the two levels that had stopped the bench in section 8 (0.873345 V and 0.873353 V, 1747 and 1214 iterations). Its state is not a DC solution, though. At tt up and dn start at 0.12 and 0.14 V and an internal node of the duty detector at -0.26 V. With the same settled vctrl as the bench, the core run at tt moved tran_last_ps from 3.3 to 12.7 ps, tran_fitted_final_ps from -14.6 to -4.3 ps, step_error_tran_pct from 2.60 to 3.05 and tran_ref_period_ns from 20.0210 to 20.0173 (10134 accepted time points and 53828 iterations). At a settled vctrl 12 uV lower (0.913268 V) the core run crawled and had used 31 CPU minutes when it was stopped, against about 9 for a normal run. Not kept.
 - With source stepping skipped the transient start at ff_cold began from the failed gmin iterate and left an internal node of the detector at 11.8 V. Not kept.
-- Nodesets at the tt operating point, scaled to 1.89 V, did not let Newton or dynamic gmin stepping close at ff_cold, neither on the 55 nodes of the output buffer and duty detector nor on every node of the core. Neither did a shunt of 10 Gohm or 1 Gohm instead of 1 Tohm.
+- Nodesets at the tt operating point, scaled to 1.89 V, did not let Newton or dynamic gmin stepping close at ff_cold, neither on the 58 nodes of the output buffer and duty detector nor on all 567 nodes of the core outside the filter. Neither did a shunt of 10 Gohm or 1 Gohm instead of 1 Tohm.
 - `option gminsteps=10` at tt replaced dynamic and true gmin stepping by spice3 gmin stepping, which failed, and source stepping, which closed in 1447 iterations. That is another start again, so it was not taken further.
 - Solver bypass (`bypass=1`) on the settling deck at tt gave 21523 time points and 85551 iterations, with "Too many iterations without convergence", and the run went on to cycle 84 instead of 32. Not kept.
 
 The curve's four later levels were settled for 20 ns again (section 7), together with the transient start. The search run fell from 18863 to 15663 accepted time points at tt and from 18992 to 15785 at ff_cold, and its CPU from 212.1 to 174.0 s at ff_cold. At tt kvco_mhz_per_v moved from 639.195 to 639.460 and vctrl_lock_v by -57 uV. The settling run's errors then moved by at most 4.1 ps a cycle, but its undershoot lies at -101 ps against the 100 ps lock window, so the run found its 16 cycles one batch earlier. settle_cycles went from 32 to 28, settle_us from 0.26 to 0.24 and settle_final_ps from -46.3 to -60.5. At ff_cold vctrl_lock_v moved by -6 uV and the settling errors by up to 6.5 ps. With both changes the ff_cold bench took 1117 CPU s against 1234 (core 639.6 s against 757.5 s), tran_first_ps moved from -296.6 to -301.3, tran_last_ps from 11.9 to 16.2, step_error_pct from 5.73 to 5.04 and power_mw from 8.2293 to 8.2269. Not kept, because the settling run's stop and its last-cycle figures move by a batch.
 
+The core run at tt with a step limit of 50 ps instead of 25 ps, from the bench's own start, took 6183 accepted time points and 44372 iterations against 10202 and 54213, and 402 s of analysis against 611 s. The counted ring ran 0.40 % slow (tran_ref_period_ns 20.1008 against 20.0210), the ten errors moved by up to 22 ps and tran_fitted_final_ps went from -14.6 to -29.9 ps. The ring is not resolved at that step, so it was not kept.
+
 The search, settling and core decks now end with `rusage all`, so that their iterations and time points can be compared where the host's load differs. Nothing else in the bench changed, and the core run at ff_cold still passes or stops on the last digits of the settled vctrl (section 8). The start alone moves the core's figures by about 10 ps and its counted ring period by 185 ppm at tt, so a cut of the core that changes its start is measured against that.
+
+The bench with the rusage lines was run once at each corner (`signoff sim signoff/argyle.toml loop --corner C -j 1`, extracted ring). At tt and ff_cold every figure it prints equals the run before to the last printed digit, and the core took the same 10202 and 10616 accepted time points. Its CPU is given in the following table, beside the run before on this host (CI's whole run at ss_hot) and the block decks, whose own CPU shows how the host's speed moved.
+
+| Corner | Whole, before (CPU s) | Whole, after (CPU s) | Block decks, before | Block decks, after |
+|---|---|---|---|---|
+| tt | 938.9 | 968.0 | 99.3 | 108.1 |
+| ss_hot | 853 (CI) | 825.4 | about 95 (CI) | 99.0 |
+| ff_cold | 1234.0 | 1312.7 | 123.7 | 143.1 |
+
+At ss_hot the bench locked with step_error_pct = 4.62, power_mw = 5.783, tran_first_ps = -300.0, tran_last_ps = 4.5 and tran_fitted_final_ps = 18.6 (band 0, code 7, vctrl_settled_v = 1.03662).
 
 The bench's time-out must be at least six times the CPU of its slowest run. CI's whole run took 1276 CPU s at ff_cold and the bench with the rusage lines 1313 s on this host (131.3 minutes at six times), so the time-out was raised from 120 to 135 minutes.
