@@ -101,7 +101,7 @@ The cuts below were tried against the loop bench at tt and ff_cold (`signoff sim
 
 The block decks are unchanged between runs, and they took 8 to 11 % more CPU in the second pair of runs than in the first, so the host's speed moved by as much as some of the cuts. Iterations and time points from ngspice's `rusage all` are therefore given beside the CPU. Every run takes four to six Newton iterations for each time point that ngspice tries, accepted or rejected (4.6 in the search run, 3.9 at tt and 5.3 at ff_cold in the settling run, 5.1 at tt and 6.5 at ff_cold in the core run), and the core costs about 7 ms an iteration.
 
-The core's operating point was measured alone with the core deck cut to a 0.2 ns run. Its cost with each start is given in the following table (total iterations of the deck, about 40 of them in the transient, and ngspice's analysis time). The ss_hot deck is the tt deck with the ss_hot models and 1.71 V.
+The core's operating point was measured alone with the core deck cut to a 0.2 ns run. Its cost with each start is given in the following table (total iterations of the deck, about 40 of them in the transient, and ngspice's analysis time). The ss_hot deck is the tt deck with the ss_hot models, 1.71 V and vctrl = 0.865 V.
 
 | Start | tt | ss_hot | ff_cold |
 |---|---|---|---|
