@@ -363,6 +363,7 @@ Vlevel vctrl vstep dc 0
 {SAVE}
 {control}
 wrdata {save} {' '.join(f'v(ph{tap})' for tap in range(9))}
+rusage all
 .endc""", step_time
 
 
@@ -1217,6 +1218,7 @@ while cycle < {SETTLE_MAX}
 end
 echo "settle_stop $&cycle"
 wrdata {save} v(ref_clk) v(fb) v(vctrl)
+rusage all
 .endc"""
 
 
@@ -1344,6 +1346,7 @@ delete all
 stop when time > $&stop_at
 resume
 wrdata {save} v(xcore.ref_clk) v(fb) v(xcore.vco_div) v(vctrl) i(vdd)
+rusage all
 .endc"""
 
 
