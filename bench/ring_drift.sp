@@ -83,6 +83,7 @@ CX1   x1 vss 3f
 * each count of four periods, and the last count at 1.80 V gives the creep.
 * The temperature option is set after every reset, because reset restores the
 * deck's own temperature.
+* delete all also clears the save list, so v(ph0) is named again before each run.
 .control
 * one thread: ngspice otherwise runs the kit models' loop on a second OpenMP
 * thread that spins, adding about a third to the CPU time with no change to the result
@@ -112,6 +113,7 @@ while i < 3
   alter @vrs[pwl] = [ 0 1.8 1n 1.8 1.05n 0 ]
   alter vhb dc = 1.8
   delete all
+  save v(ph0)
   stop when time > 180n
   tran 1p 10u 0 100p
   alter vhb dc = 0
