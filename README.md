@@ -38,14 +38,14 @@ The table gives each row of the specification with the figure of the named bench
 | divider_ratios | 0 | 0 | 0 | 0 | divider | met |
 | bandwidth_low | at least 1.2 MHz | 2.21 | 1.56 | 2.58 | model | met |
 | bandwidth_high | at most 3.0 MHz | 2.56 | 2.06 | 2.90 | model | met |
-| phase_margin | at least 55 deg | 69.24 | 69.61 | 68.70 | model | met |
-| lock_time | at most 40 us | 16.62 | 17.34 | 16.44 | model | met |
+| phase_margin | at least 55 deg | 69.23 | 69.61 | 68.70 | model | met |
+| lock_time | at most 40 us | 16.64 | 17.36 | 16.44 | model | met |
 | lock_report | at most 32 cycles | 26 | 26 | 26 | model | met |
 | loss_of_lock | at most 8 cycles | 6 | 6 | 5 | model | met |
-| jitter | at most 12 ps | 9.98 | - | - | model | met |
-| jitter_stretch | at most 9 ps, stretch | 9.98 | - | - | model | missed, stretch |
-| reference_spur | at most -35 dBc | -96.67 | -91.31 | -96.74 | model | met |
-| static_phase_error | -80 to 80 ps | -45.20 to 36.12 | -63.78 to 46.52 | -33.73 to 20.16 | pfdcp | met |
+| jitter | at most 12 ps | 10.03 | - | - | model | met |
+| jitter_stretch | at most 9 ps, stretch | 10.03 | - | - | model | missed, stretch |
+| reference_spur | at most -35 dBc | -96.67 | -91.31 | -96.75 | model | met |
+| static_phase_error | -80 to 80 ps | -45.20 to 36.12 | -63.78 to 46.42 | -33.73 to 20.15 | pfdcp | met |
 | duty_trimmed | 48 to 52 % | pending | pending | pending | duty | not built |
 | duty_trimmed_stretch | 49 to 51 %, stretch | pending | pending | pending | duty | not built |
 | duty_untrimmed | printed, stretch | pending | pending | pending | duty | not built |

@@ -46,14 +46,14 @@ Every row of `signoff/argyle.toml` and of the included `signoff/argyle.limits.to
 | divider_ratios | 0 | 0 | 0 | 0 | divider | met |
 | bandwidth_low | at least 1.2 MHz | 2.21 | 1.56 | 2.58 | model | met |
 | bandwidth_high | at most 3.0 MHz | 2.56 | 2.06 | 2.90 | model | met |
-| phase_margin | at least 55 deg | 69.24 | 69.61 | 68.70 | model | met |
-| lock_time | at most 40 us | 16.62 | 17.34 | 16.44 | model | met |
+| phase_margin | at least 55 deg | 69.23 | 69.61 | 68.70 | model | met |
+| lock_time | at most 40 us | 16.64 | 17.36 | 16.44 | model | met |
 | lock_report | at most 32 cycles | 26 | 26 | 26 | model | met |
 | loss_of_lock | at most 8 cycles | 6 | 6 | 5 | model | met |
-| jitter | at most 12 ps | 9.98 | - | - | model | met |
-| jitter_stretch | at most 9 ps, stretch | 9.98 | - | - | model | missed, stretch |
-| reference_spur | at most -35 dBc | -96.67 | -91.31 | -96.74 | model | met |
-| static_phase_error | -80 to 80 ps | -45.20 to 36.12 | -63.78 to 46.52 | -33.73 to 20.16 | pfdcp | met |
+| jitter | at most 12 ps | 10.03 | - | - | model | met |
+| jitter_stretch | at most 9 ps, stretch | 10.03 | - | - | model | missed, stretch |
+| reference_spur | at most -35 dBc | -96.67 | -91.31 | -96.75 | model | met |
+| static_phase_error | -80 to 80 ps | -45.20 to 36.12 | -63.78 to 46.42 | -33.73 to 20.15 | pfdcp | met |
 | duty_trimmed | 48 to 52 % | pending | pending | pending | duty | not built |
 | duty_trimmed_stretch | 49 to 51 %, stretch | pending | pending | pending | duty | not built |
 | duty_untrimmed | printed, stretch | pending | pending | pending | duty | not built |
@@ -92,7 +92,7 @@ Every row of `signoff/argyle.toml` and of the included `signoff/argyle.limits.to
 | lock_window_low | at least 150 ps | 233.8 to 269.7 | 320.5 to 377.6 | 187.7 to 213.4 | pfdcp | met |
 | lock_window_high | at most 300 ps | 241.8 to 280.8 | 341.4 to 400.8 | 193.9 to 218.2 | pfdcp | open at ss_hot |
 | reset_pulse | 150 to 400 ps | 247.1 to 260.5 | 328.1 to 348.0 | 190.6 to 199.1 | pfdcp | met |
-| pump_mismatch | at most 3 % | 0.43 to 2.02 | 0.39 to 2.15 | 0.25 to 2.27 | pfdcp | met |
+| pump_mismatch | at most 3 % | 0.44 to 2.00 | 0.38 to 2.21 | 0.27 to 2.27 | pfdcp | met |
 
 Every figure in the table comes from one whole `signoff run signoff/argyle.toml` of CI (`.ci/run` on a clean clone), except the loop rows and the model rows at tt, which come from `signoff sim` runs of those benches after the core start and the jitter edge run were mended (doc/notes/loop-core-start.md). The same figures are given by `signoff sim signoff/argyle.toml BENCH --corner C` for each bench. The pump_leak figures span the four temperature and supply points at each corner, and the pfdcp figures the 8 mismatch samples at the pump table's codes 6 and 8. Every row that is open or not built stands in `signoff/pending`.
 
@@ -137,9 +137,9 @@ The table below gives the range over 8 mismatch samples at each corner, at the t
 
 | Corner | Static phase error (ps) | t_rst (ps) | w, smaller side (ps) | w, larger side (ps) | Up/down mismatch (%) |
 |---|---|---|---|---|---|
-| tt | -45.2 to +36.1 | 247.1 to 260.5 | 233.8 to 269.7 | 241.8 to 280.8 | 0.43 to 2.02 |
-| ss_hot | -63.8 to +46.5 | 328.1 to 348.0 | 320.5 to 377.6 | 341.4 to 400.8 | 0.39 to 2.15 |
-| ff_cold | -33.7 to +20.2 | 190.6 to 199.1 | 187.7 to 213.4 | 193.9 to 218.2 | 0.25 to 2.27 |
+| tt | -45.2 to +36.1 | 247.1 to 260.5 | 233.8 to 269.7 | 241.8 to 280.8 | 0.44 to 2.00 |
+| ss_hot | -63.8 to +46.4 | 328.1 to 348.0 | 320.5 to 377.6 | 341.4 to 400.8 | 0.38 to 2.21 |
+| ff_cold | -33.7 to +20.2 | 190.6 to 199.1 | 187.7 to 213.4 | 193.9 to 218.2 | 0.27 to 2.27 |
 | Limit | -80 to +80 | 150 to 400 | at least 150 | at most 300 | at most 3 |
 
 The static phase error, the reset pulse, the smaller side of the window and the mismatch meet their limits. The error at zero charge follows vctrl, from its most negative at 0.45 V to its most positive at 1.25 V, by about 60 ps at ss_hot; with the detector's missing-edge cells it sat wholly on the negative side (-82.8 to -38.8 ps at ss_hot, one sample past -80 ps), and an NMOS gate load on the reference input inverter's output now slows the reference side so that the spread centres on zero (doc/notes/pfdcp-static-error-centre.md). The same delay widens the early side of the window, so the window sampler's up side takes a clkdlybuf4s15 in place of its clkdlybuf4s18. The larger side of the window meets 300 ps at tt and ff_cold and reaches 400.8 ps at ss_hot, where it exceeded 300 ps in every sample before, after three recorded attempts (doc/notes/pfdcp-third-attempt.md); the row stands in signoff/pending. The window is set by the detector and the sampler alone, and the sampler's kit delay cells spread by 0.73 to 1.45 times over the corners, close to the factor of two between the window's limits.
@@ -490,13 +490,13 @@ The model bench computes the sampled-loop gain and margin at every ratio from 8 
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| bandwidth_min_mhz | 2.208 | 1.557 | 2.578 |
-| bandwidth_max_mhz | 2.563 | 2.059 | 2.902 |
+| bandwidth_min_mhz | 2.207 | 1.557 | 2.576 |
+| bandwidth_max_mhz | 2.564 | 2.059 | 2.903 |
 | phase_margin_min_deg | 69.2 | 69.6 | 68.7 |
-| fc at N = 16 (MHz) | 2.343 | 1.557 | 2.648 |
+| fc at N = 16 (MHz) | 2.343 | 1.557 | 2.647 |
 | phase margin at N = 16 (deg) | 69.8 | 70.9 | 69.0 |
 | band and code at N = 16 | 1, 7 | 0, 7 | 3, 6 |
-| lock_time_max_us | 16.62 | 17.34 | 16.44 |
+| lock_time_max_us | 16.64 | 17.36 | 16.44 |
 | lock_report_max_cycles | 26 | 26 | 26 |
 | lol_flag_max_cycles | 6 | 6 | 5 |
 | ref_spur_dbc | -96.7 | -91.3 | -96.7 |
@@ -551,15 +551,15 @@ The shares from CI's whole run at tt (model bench, extracted ring) are given bel
 
 | Source | Jitter (ps) | Plan (ps) |
 |---|---|---|
-| ring devices | 2.33 | 7, with the bias |
-| vbias (vtail and vtailp) | 9.38 | 7, with the ring |
+| ring devices | 2.41 | 7, with the bias |
+| vbias (vtail and vtailp) | 9.39 | 7, with the ring |
 | pump current | 1.25 | 3, with the filter |
 | filter and idle pump | 1.83 | 3, with the pump |
 | reference receiver | 0.05 | 2 |
-| detector (up and dn) | 0.06 | 2, with the divider |
-| divider and restorer | 0.35 | 2, with the detector |
-| output buffer and restorer | 1.20 | 1 |
-| total, root-sum-square (jitter_rms_ps) | 9.99 | 8 |
+| detector (up and dn) | 0.07 | 2, with the divider |
+| divider and restorer | 0.36 | 2, with the detector |
+| output buffer and restorer | 1.23 | 1 |
+| total, root-sum-square (jitter_rms_ps) | 10.03 | 8 |
 
 The phase noise by source at tt is plotted below (tools/plot_phase_noise.py, from the table that the model bench writes at tt).
 
@@ -590,7 +590,7 @@ The figures of the loop bench are given below (settling run with the behavioural
 | transistor run, fitted final error (ps) | -14.6 | 18.6 | -4.4 |
 | power of the core with the 200 fF load (mW) | 6.72 | 5.78 | 8.23 |
 | step_error_pct | 5.80 | 4.62 | 5.73 |
-| CPU time of the bench (s), in CI's whole run | 759 | 717 | 1165 |
+| CPU time of the bench (s), in CI's whole run | 873 | 772 | 1149 |
 
 The settling run ends while the slow tail of the filter zero still carries it, so its last error is larger than the final error fitted to the whole response. The core's own lock point at the detector inputs in the transistor run lies below the settling run's, because the feedback edge there is the transistor divider's. With the schematic ring and the first-cut bias the core's errors at ss_hot settled near -170 ps against -45 ps in the behavioural loop, about 100 ps of it untraced (doc/notes/loop-bench-time.md, section 6). With the drawn ring, the reworked bias and the detector's reference-side gate load the fitted final error at ss_hot is +18.6 ps, and the cause of the earlier offset was not traced.
 

@@ -22,7 +22,7 @@ No corner, row, limit, case or check changed, and the circuit, the ring's schedu
 |---|---|---|
 | The tuning run takes trtol = 1 and a 100 ps step ceiling in place of the 25 ps ceiling | bench model, tuning_deck | the truncation error then sets the step by the period, 54 to 89 steps a period over the bands at tt and ff_cold |
 | The ready and frequency-step cases print lock_time_nN_us, lock_report_nN_cycles and lol_plus_cycles or lol_minus_cycles, and bench model reads them from the logic run in place of the eleven separate model runs | bench/logic/logic_bench.cpp, bench model, model_figures and logic_cases | the same runs were made twice |
-| The jitter estimate's settling, kick and edge transients select KLU | bench/jitter.py | KLU is kept out of the .noise runs, as before |
+| The jitter estimate's settling, kick and edge transients select KLU | bench/jitter.py | KLU is kept out of the .noise runs, as before. The edge transient later went back to the default solver, because its start with KLU left the divider without an edge in CI's whole run |
 | The model bench's time-out is 70 minutes in place of 60 | signoff/argyle.toml | six times the slowest run after the change is 65 minutes (section 4) |
 
 A lock that does not reach clk_ready, or a loss of lock not flagged within 100 cycles, now leaves its figure unprinted, and bench model stops with an error naming the missing figure, as it did when the separate lock run failed. The separate loss-of-lock run waited up to 200 cycles, against 100 in the case, and both are far beyond the row's 8 cycles.

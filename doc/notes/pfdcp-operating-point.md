@@ -54,7 +54,7 @@ The changes and what each moved are listed below.
 
 | Change | Effect |
 |---|---|
-| `.nodeset` on 104 nodes from the operating point at tt, vctrl 0.85 V and code 6 | an operating point takes about 40 iterations instead of about 550 with dynamic gmin stepping. None of the runs at tt and ss_hot fell back on gmin stepping, nor 6 of the 8 samples at ff_cold |
+| `.nodeset` on 104 nodes from the operating point at tt, vctrl 0.85 V and code 6 | an operating point takes about 40 iterations instead of about 550 with dynamic gmin stepping. None of the runs at tt and ss_hot fell back on gmin stepping, nor 6 of the 8 samples at ff_cold. This held in ngspice's default mode only. Under the sign-off's HSPICE compatibility mode every operating point still fell back on gmin stepping, and the nodesets of section 6 of the pfdcp CPU note replace these |
 | The inner nodes of the two sampler flip-flops (dfxtp) set to the state that gmin stepping finds | without them Newton lands in the other state of the bistable cell, and the window moved by one to two search steps (240.65 to 231.43 ps, 291.14 to 272.54 ps at tt) |
 | Window search from a prediction instead of a six-step bisection | four or five runs instead of twelve for the same bracket on the same 9.375 ps grid, so both sides are unchanged as long as the flag is monotonic in the offset |
 | fb from a PWL source | the current runs no longer simulate fb edges at 10, 11 and 12 ns, which the former pulse made every 2 ns |
