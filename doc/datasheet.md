@@ -672,6 +672,25 @@ Moving the C1 fault from the model bench to the filter bench took its rerun from
 
 Three later whole runs on clean clones, after the detector's reference-side gate load, gave the same figure for every row and tallied 186.85 CPU minutes eight runs at a time, 185.54 two at a time and 235.21 at most four at a time, against budgets of 133 to 158, 191 to 217 and 189 to 213 CPU minutes from host-speed run just after each. The host's speed changed by up to two times within the session, so only the second run is shown within its budget, and the budget is not shown to hold (doc/notes/ci-cpu-budget.md, section "Runs at a time, and the host's speed"). Per bench, the last run gave pfdcp 53.16, loop 51.17, model 35.49, ring_drift 14.93, divider 13.55, ring 12.53, the divider fault 12.38 and trim 9.44 CPU minutes. CI now signs off at most four runs at a time.
 
+The decks then ran ngspice on two threads, because only the model and loop benches copied the project's .spiceinit into their run folders. With one thread a deck takes a quarter to a third less CPU for the same figures. With that change and cuts of the pfdcp, divider, model and drift benches (doc/notes/ci-cpu-budget.md, section "Cuts of the largest benches"), two whole runs of one commit on clean clones, four at a time, tallied 166.79 and 150.25 CPU minutes with every row figure equal between them. The table below gives the second run by bench beside the run at 6d63460.
+
+| Bench | Runs | 6d63460 (CPU minutes) | After the cuts (CPU minutes) |
+|---|---|---|---|
+| pfdcp | 24 | 53.16 | 24.65 |
+| loop | 3 | 51.17 | 41.09 |
+| model | 3 | 35.49 | 25.07 |
+| ring, ring_drift, modechk, bias_step | 12 | 37.01 | 26.90 |
+| divider | 3 | 13.55 | 4.65 |
+| trim, dcd | 6 | 10.79 | 8.58 |
+| missref, leak, lpf | 18 | 9.54 | 6.78 |
+| start | 11 | 5.87 | 4.99 |
+| reset, sequence | 2 | 0.06 | 0.05 |
+| faults of signoff/argyle.toml | 7 | 12.50 | 3.60 |
+| ring_core of signoff/ring.toml | 3 | 6.08 | 3.91 |
+| total | 92 | 235.21 | 150.25 |
+
+host-speed, run every six minutes beside the second run, read 50.21 to 70.56 s (budgets of 136 to 191 CPU minutes, 164 at the mean reading), and 54.45 and 51.45 s on the idle host just after it (147 and 139). The tally is within the mean budget beside the run and 2 to 8 % over the idle readings after it, so the budget is still not shown to hold with margin and stands in signoff/pending. The loop bench is the largest share and found no cut that held its figures (doc/notes/loop-bench-time.md, section 9).
+
 ### 11.4 Not built
 
 The parts below are not built yet, and each stands in `signoff/pending`:

@@ -96,3 +96,57 @@ The table below compares the deck benches at tt in CI's whole run at 6d63460 (fo
 | lpf | 1 | 1.6 | 1.2 | 0.75 |
 
 The second thread also explains much of the contention seen eight runs at a time, when sixteen threads shared the eight cores.
+
+## Cuts of the largest benches
+
+The cuts below keep every corner, sample, row, case and check. Each note named gives the bench's figures before and after at every corner.
+
+| Bench | Cut | Note |
+|---|---|---|
+| every deck | one ngspice thread, as above | this note |
+| pfdcp | nodesets on every node of the operating point as the sign-off's compatibility mode solves it, so no operating point falls back on gmin stepping; nine stored vectors; window runs read from their own sample clock; the current runs' step limit 200 ps | pfdcp-cpu.md, section 6 |
+| divider, and the div_swallow_bit fault | ratios 8 to 15 in one transient, their bits changed at pauses where nothing reads them; two counted periods a ratio | div-bench-time.md, section 4 |
+| model | one evaluation of the model a time step; the logic cases start from saved states of the shared lock from reset; the tuning run's level settle 20 ns | model-bench-cpu.md, section 6 |
+| model, loop (block runs) | the pump codes skip the direct Newton attempt that always failed; the missing-edge run lifts its step limit away from the edges | block-runs-cpu.md |
+| ring_drift | v(ph0) named again after each `delete all`, which had cleared the save list | this note |
+
+The loop bench found no cut that held its figures (loop-bench-time.md, section 9). Its time-out is now 135 minutes, six times the slowest run seen at ff_cold.
+
+## Result
+
+CI's whole run on a clean clone at aad82f7, four runs at a time (20:30 to 21:20), tallied 162.56 CPU minutes for signoff/argyle.toml with its faults and 4.23 for signoff/ring.toml, 166.79 in all, against 235.21 in the run at 6d63460 with the same settings. Every row figure that the cuts could move stayed within the tolerances of the notes above (bandwidth and lock time by at most 0.1 %, jitter_rms_ps from 9.981 to 10.029 ps through the band table, the static phase error by at most 0.1 ps and the pump mismatch by at most 0.06 points), and the loop bench's figures were equal. The table below compares the two runs, which came hours apart on a host whose speed drifts, so the ratios carry that drift as well.
+
+| Bench | Runs | 6d63460 (CPU minutes) | aad82f7 (CPU minutes) | Ratio |
+|---|---|---|---|---|
+| pfdcp | 24 | 53.16 | 27.24 | 0.51 |
+| loop | 3 | 51.17 | 46.57 | 0.91 |
+| model | 3 | 35.49 | 26.92 | 0.76 |
+| ring_drift | 3 | 14.93 | 11.72 | 0.78 |
+| divider | 3 | 13.55 | 5.76 | 0.43 |
+| ring | 3 | 12.53 | 10.19 | 0.81 |
+| trim | 3 | 9.44 | 7.30 | 0.77 |
+| missref | 3 | 9.05 | 7.78 | 0.86 |
+| bias_step | 3 | 6.55 | 5.63 | 0.86 |
+| start | 11 | 5.87 | 5.18 | 0.88 |
+| modechk | 3 | 3.00 | 3.18 | 1.06 |
+| dcd, leak, lpf, reset, sequence | 20 | 1.90 | 1.91 | 1.01 |
+| faults | 7 | 12.50 | 3.18 | 0.25 |
+| ring_core of signoff/ring.toml | 3 | 6.08 | 4.23 | 0.70 |
+| total | 92 | 235.21 | 166.79 | 0.71 |
+
+host-speed took 53.40 s on the idle host just before that run and 57.69 and 51.51 s just after it, budgets of 139 to 156 CPU minutes, against which the run is over.
+
+A second whole run of the same commit on a clean clone, four runs at a time (21:23 to 22:06), gave every row figure equal to the first and tallied 146.34 CPU minutes for signoff/argyle.toml with its faults and 3.91 for signoff/ring.toml, 150.25 in all. host-speed ran every six minutes beside it, as a fifth process on the eight cores, and once on the idle host just after each run. Its readings are given below.
+
+| When | host-speed (s) | Budget (CPU minutes) |
+|---|---|---|
+| 21:28, beside CI | 70.56 | 191 |
+| 21:34, beside CI | 60.13 | 163 |
+| 21:40, beside CI | 50.21 | 136 |
+| 21:46, beside CI | 67.86 | 183 |
+| 21:52, beside CI | 58.76 | 159 |
+| 21:58, beside CI | 61.20 | 165 |
+| 22:04, as CI ended | 55.39 | 150 |
+| 22:07 and 22:08, idle | 54.45, 51.45 | 147, 139 |
+
+The second run is within the mean of the readings beside it (60.6 s, 164 CPU minutes) and over the idle readings after it by 2 to 8 %. The readings moved by 1.4 times within forty minutes, and the two whole runs of one commit differed by 11 %, so the cuts brought the tally from 1.10 to 1.24 times its budget to 0.92 to 1.08 times, and the budget is still not shown to hold with margin. The loop bench is now the largest share (41 to 47 CPU minutes) and the one left to cut.
