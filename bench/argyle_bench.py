@@ -251,6 +251,7 @@ def tuning_deck(runner, vdd, changes, stop, save):
     vctrl = pwl([(moment, level) for moment, level, _ in changes])
     bits = "\n".join(f"Vband{bit} band{bit} 0 " + pwl([(moment, vdd * (band >> bit & 1)) for moment, _, band in changes])
                      for bit in range(4))
+    taps = " ".join(f"v(ph{tap})" for tap in range(9))
     return f"""Vdd vdd 0 {vdd}
 Vctrl vctrl 0 {vctrl}
 {bits}
@@ -260,9 +261,9 @@ Vctrl vctrl 0 {vctrl}
 .options method=trap klu trtol={TUNING_TRTOL}
 .control
 {SAVE}
-save {' '.join(f'v(ph{tap})' for tap in range(9))}
+save {taps}
 tran 5p {stop:.5e} 0 {TUNING_STEP:.4e}
-wrdata {save} {' '.join(f'v(ph{tap})' for tap in range(9))}
+wrdata {save} {taps}
 .endc"""
 
 
