@@ -93,15 +93,37 @@ module argyle_model
   logic       logic_ring_rst;
   logic       logic_miss_arm;
 
+  logic        bus_sel;
+  logic        bus_enable;
+  logic        bus_write;
+  logic [2:0]  bus_addr;
+  logic [15:0] bus_wdata;
+
+  // the harness ports and the software calls share the register bus
+  model_bus u_bus (
+    .port_sel    (sel),
+    .port_enable (enable),
+    .port_write  (write),
+    .port_addr   (addr),
+    .port_wdata  (wdata),
+    .sel         (bus_sel),
+    .enable      (bus_enable),
+    .write       (bus_write),
+    .addr        (bus_addr),
+    .wdata       (bus_wdata),
+    .rdata       (rdata),
+    .ready       (ready)
+  );
+
   argyle_logic u_logic (
     .ref_clk   (ref_clk),
     .rst_n     (rst_n),
     .fb        (fb),
-    .sel       (sel),
-    .enable    (enable),
-    .write     (write),
-    .addr      (addr),
-    .wdata     (wdata),
+    .sel       (bus_sel),
+    .enable    (bus_enable),
+    .write     (bus_write),
+    .addr      (bus_addr),
+    .wdata     (bus_wdata),
     .rdata     (rdata),
     .ready     (ready),
     .early     (early),

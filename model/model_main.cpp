@@ -10,6 +10,7 @@
 #include <string>
 #include <vector>
 
+#include "bringup_test.h"
 #include "model_harness.h"
 #include "model_params.h"
 #include "model_scenarios.h"
@@ -254,6 +255,12 @@ int main(int argc, char** argv)
             // failed model checks are among its misses, so the exit status
             // reports only a run that could not finish.
             logic_bench();
+            logic_run = true;
+            status = 0;
+        }
+        else if (scenario == "bringup") {
+            // the C bring-up cases, counted as the logic cases are
+            bringup_tests();
             logic_run = true;
             status = 0;
         }
