@@ -15,7 +15,7 @@ DEPS     := build/deps.stamp
 LOOPRUNS := build/signoff/argyle.sim.loop/spec/loop
 RINGRUN  := build/signoff/argyle.sim.ring/spec/ring/tt
 
-.PHONY: all deps netlists layout extracted schematics model loop tuning pump-table figures test signoff clean
+.PHONY: all deps netlists layout extracted schematics model loop tuning pump-table figures test sw-test signoff clean
 
 all: loop
 
@@ -47,8 +47,12 @@ build/netlist/%.spice: design/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlist $< >/dev/null
 	@test -s $@
 
-model:
+model: sw/argyle_regs.h
 	$(MAKE) -C model
+
+# the C register map follows the logic's register block
+sw/argyle_regs.h: rtl/regs.sv tools/regmap.py
+	$(PYTHON) tools/regmap.py rtl/regs.sv $@
 
 # -----------------------------------------------------------------------------
 # Ring core layout
@@ -96,6 +100,11 @@ figures: deps netlists
 # -----------------------------------------------------------------------------
 test: deps netlists model
 	$(PYTHON) -m pytest -q tests
+
+# the C bring-up cases on the typed parameter set, then the header and build checks
+sw-test: deps model
+	build/model/argyle_model +params=tests/cases/model_typed_small.txt +scenario=bringup
+	$(PYTHON) -m pytest -q tests/test_bringup.py -k "not typed"
 
 signoff: deps netlists model
 	signoff run $(CONFIG)

@@ -1088,6 +1088,7 @@ def bench_model(runner, vdd, corner):
     # the logic bench's cases on the same parameters, with the lock and
     # loss-of-lock figures of its ready and frequency-step cases
     cases, found = logic_cases(runner, params_path)
+    cases.update(bringup_cases(runner, params_path))
 
     # model scenarios
     figures = {}
@@ -1153,6 +1154,28 @@ def logic_cases(runner, params_path):
     figures.update({f"logic_case_{name}": int(verdict == "pass") for name, verdict in cases})
     figures["cpu_logic_s"] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     return figures, found
+
+
+def bringup_cases(runner, params_path):
+    """The C bring-up code's cases on the same parameters, each as a 0/1
+    figure, with c_failures and c_cases, checked as the logic cases are."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    found = run_model(runner, [f"+params={params_path}", "+scenario=bringup"], "model_bringup")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    text = (runner.folder / "model_bringup.log").read_text()
+    cases = re.findall(r"(?m)^case (\w+)\s+(pass|FAIL)\b", text)
+    reasons = re.findall(r"(?m)^failed (\w+): (.*)$", text)
+    count = model_figure(found, "c_cases", "the bring-up cases")
+    failures = model_figure(found, "c_failures", "the bring-up cases")
+    failed = [name for name, verdict in cases if verdict == "FAIL"]
+    if not cases or len(cases) != count or len(failed) != failures or [name for name, _ in reasons] != failed:
+        raise BenchError("the bring-up cases' summary does not agree with their case lines; see model_bringup.log")
+    for name, why in reasons:
+        print(f"bring-up case {name} failed: {why}", file=sys.stderr, flush=True)
+    figures = {"c_failures": failures, "c_cases": count}
+    figures.update({f"c_case_{name}": int(verdict == "pass") for name, verdict in cases})
+    figures["cpu_bringup_s"] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return figures
 
 
 # -----------------------------------------------------------------------------
