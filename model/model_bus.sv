@@ -57,8 +57,8 @@ module model_bus (
     ready_out = ready && !silent;
   endfunction
 
-  // The interconnect stops answering: ready is withheld from software while
-  // the logic itself is untouched.
+  // The interconnect stops answering: software's accesses no longer reach
+  // the logic and ready is withheld from them. The logic is untouched.
   function void argyle_bus_silence(input bit on);
     silent = on;
   endfunction
@@ -67,10 +67,13 @@ module model_bus (
   // Bus to the logic
   // ---------------------------------------------------------------------------
   // Software owns the bus while its select is high, the harness otherwise.
-  assign sel    = soft_sel ? 1'b1        : port_sel;
-  assign enable = soft_sel ? soft_enable : port_enable;
-  assign write  = soft_sel ? soft_write  : port_write;
-  assign addr   = soft_sel ? soft_addr   : port_addr;
-  assign wdata  = soft_sel ? soft_wdata  : port_wdata;
+  logic soft_owns;
+
+  assign soft_owns = soft_sel && !silent;
+  assign sel       = soft_owns ? 1'b1        : port_sel;
+  assign enable    = soft_owns ? soft_enable : port_enable;
+  assign write     = soft_owns ? soft_write  : port_write;
+  assign addr      = soft_owns ? soft_addr   : port_addr;
+  assign wdata     = soft_owns ? soft_wdata  : port_wdata;
 
 endmodule

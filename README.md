@@ -88,7 +88,7 @@ The project needs these tools, all present on the machine it was built on.
 | xschem | netlists the leaf schematics |
 | Magic | draws the ring core from its script and extracts it (with KLayout and Netgen inside `signoff`) |
 | SKY130 kit in `$PDK_ROOT` (sky130A) | device models, symbols and standard cells |
-| Verilator and g++ | the model around the logic, with the logic bench's cases |
+| Verilator and g++ | the model around the logic, with the logic bench's cases and the C bring-up code |
 | Icarus Verilog | the reset test and the sequence testbench of the logic |
 | Python 3 | the bench script, plots and tests, with the packages of `requirements.txt` |
 
@@ -99,6 +99,7 @@ make              # installs the Python packages, builds the netlists and the mo
 make test         # installs the Python packages, builds the netlists and the model, and runs the tests
 make figures      # runs the decks behind datasheet figures that CI does not run
 make pump-table   # runs the ring bench at tt and regenerates rtl/pump_table.svh
+make sw-test      # builds the model with the C bring-up code and runs its cases on the typed parameter set
 ```
 
 `make signoff` runs `signoff run signoff/argyle.toml` whole. `.ci/run` installs the tools it uses and the Python packages, runs `make test`, signs off every configuration in `signoff/`, and prints `signoff/pending` and each bench's time. The times are CPU times: each deck bench ends by printing its ngspice process's own line from /proc, and the command benches print cpu_s for themselves and the runs they wait for. Only a run whose last line is `SIGNOFF PASS` is signed off. While items stand in `signoff/pending` the verdict is at best `SIGNOFF OPEN`.
@@ -114,6 +115,7 @@ The folders and files of the project are listed below.
 | `spice` | `argyle_core.spice`, the core above the leaves |
 | `rtl` | the logic in SystemVerilog, with the generated pump table `pump_table.svh` |
 | `model` | the real-number model blocks, its Verilator build and the C++ main |
+| `sw` | the C bring-up code, its register map `argyle_regs.h` generated from `rtl/regs.sv` by `tools/regmap.py`, and its cases on the model |
 | `bench` | ngspice block benches, the bench script `argyle_bench.py` (benches model and loop) with its loop analysis and phase-error measurement, and the fixtures of the loop's settling run and first closing |
 | `bench/logic` | the self-checking logic bench around the model, run inside bench model at every corner |
 | `bench/reset` | the Icarus reset test and the sequence testbench of the logic (benches reset and sequence) |
@@ -122,5 +124,22 @@ The folders and files of the project are listed below.
 | `tests` | tests of the phase-error measurement, the loop analysis and the schematics, test cases, and planted faults |
 | `doc` | datasheet, design review, notes on design failures, plots |
 | `layout` | `ring.tcl`, the Magic script that draws the ring core, and `extract.toml`, read by `make extracted` |
-| `tools` | schematic writer, plot scripts (tuning, lock, phase noise, layout), pump table generator, ring mode analysis, finger merging of the extraction, bench time tally |
+| `tools` | schematic writer, plot scripts (tuning, lock, phase noise, layout), pump table generator, register map generator, ring mode analysis, finger merging of the extraction, bench time tally |
 | `requirements.txt` | Python packages that the scripts and tests import |
+
+## 5. Bring-up software
+
+The bring-up code (`sw/argyle_bringup.c`) is plain C, built with g++ into the model. It reaches the chip only through a HAL of three calls (read16, write16 and a wait of a number of reference periods), so the same code can run on the SoC's processor. The register bus is clocked by the reference, so a stopped reference stops the bus. Every access is therefore bounded by 8 reference periods of the caller's own time, and every wait by a count of reads. The sequence of `argyle_bringup()` is given below, with the error code that each step can return.
+
+| Step | Register access | Polled | Bound | Error |
+|---|---|---|---|---|
+| 1. Check the ratio | none | none | none | ratio_range for N outside 8 to 16 |
+| 2. Identify the chip | read ID | none | 8 periods | bus_timeout, id |
+| 3. Clear sticky bits | write CTRL 0x0017 (enable, auto_band, auto_duty, clear_status) | none | 8 periods | bus_timeout |
+| 4. Program the ratio | write RATIO N, read STATUS | bad_ratio | 8 periods each | bad_ratio, bus_timeout |
+| 5. Start | write CTRL 0x000f (enable, auto_band, auto_duty, restart) | none | 8 periods | bus_timeout |
+| 6. Wait for the clock | read STATUS every 8 periods | locked 1 and busy 0, or mode_fault, band_fail or lock_fail with busy 0 | 500 reads, 64 timed-out reads in a row | mode_fault, band_fail, lock_fail, duty_fail, ready_timeout, bus_timeout |
+| 7. Reference loss | write CTRL 0x0017 when ref_lost reads 1, then back to step 6 | ref_lost | as step 6 | as step 6 |
+| 8. Read back | read RATIO | none | 8 periods | bus_timeout |
+
+A read that times out in step 6 is taken as a stopped reference, and the logic restarts or relocks by itself once the reference returns. duty_fail is reported when the clock is ready with the trim at the end of its range. `make sw-test` builds the model and runs the code's cases on the typed parameter set `tests/cases/model_typed_small.txt`, which gives no figure of the specification. The same cases run inside the model bench at every corner on the parameters measured there (row c_bringup), and section 8.7 of the datasheet lists them with their results.
