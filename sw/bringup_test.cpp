@@ -19,8 +19,19 @@
 #include "model_params.h"
 #include "svdpi.h"
 
+// The harness keeps its own copy of the register map for the logic bench.
+static_assert(REG_CTRL == ARGYLE_REG_CTRL && REG_RATIO == ARGYLE_REG_RATIO && REG_STATUS == ARGYLE_REG_STATUS
+                  && REG_ID == ARGYLE_REG_ID,
+              "the harness's addresses differ from argyle_regs.h");
+static_assert(ST_LOCKED == ARGYLE_STATUS_LOCKED && ST_BUSY == ARGYLE_STATUS_BUSY && ST_REF_LOST == ARGYLE_STATUS_REF_LOST
+                  && ST_BAD_RATIO == ARGYLE_STATUS_BAD_RATIO && ST_BAND_FAIL == ARGYLE_STATUS_BAND_FAIL
+                  && ST_DUTY_FAIL == ARGYLE_STATUS_DUTY_FAIL && ST_MODE_FAULT == ARGYLE_STATUS_MODE_FAULT
+                  && ST_LOCK_FAIL == ARGYLE_STATUS_LOCK_FAIL && ST_LOL == ARGYLE_STATUS_LOL,
+              "the harness's STATUS bits differ from argyle_regs.h");
+
 namespace {
 
+constexpr int    STALE_RATIO   = 12;       // this run starts with bad_ratio left set
 constexpr double STEP_S        = 5e-12;
 constexpr double OUTAGE_S      = 2e-6;
 constexpr double LOCK_TIME_MAX = 40e-6;
@@ -206,6 +217,7 @@ struct SharedRun {
     int error = -1;
     argyle_report report = {};
     double time_s = 0.0;
+    bool stale = false;            // bad_ratio was set before the call
     Start search;
     Start trim;
     Start ready;
@@ -235,6 +247,10 @@ SharedRun& shared_run(int ratio)
         argyle_hal hal = bus.hal();
         harness.reset();
         harness.run_cycles(4);
+        if (ratio == STALE_RATIO) {
+            harness.write(REG_RATIO, 17);
+            run.stale = (harness.read(REG_STATUS) & ST_BAD_RATIO) != 0;
+        }
 
         long cycles = 0;
         long locked_at = -1;
@@ -298,6 +314,7 @@ void ready_at(Harness& harness, Misses& misses, int ratio)
     if (run.error != ARGYLE_OK) return;
 
     std::printf("bringup_time_n%d_us = %.3f\n", ratio, run.time_s * 1e6);
+    if (ratio == STALE_RATIO) misses.expect(run.stale, "bad_ratio not set by a write of 17 before the call");
     misses.expect(run.time_s <= LOCK_TIME_MAX, "ready " + microseconds(run.time_s) + " after the start call");
     misses.expect(run.report.ratio == static_cast<unsigned>(ratio),
                   "RATIO read " + std::to_string(run.report.ratio) + " at ready");

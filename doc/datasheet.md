@@ -89,6 +89,7 @@ Every row of `signoff/argyle.toml` and of the included `signoff/argyle.limits.to
 | filter_lead | at least 68 deg | 73.21 | 72.86 | 72.08 | lpf | met |
 | divider_mid_count | 0 | 0 | 0 | 0 | divider | met |
 | logic_sequence | 0 | 0 | - | - | sequence | met |
+| c_bringup | 0 | CB_TT | CB_SS | CB_FF | model | CB_STATUS |
 | lock_window_low | at least 150 ps | 233.8 to 269.7 | 320.5 to 377.6 | 187.7 to 213.4 | pfdcp | met |
 | lock_window_high | at most 300 ps | 241.8 to 280.8 | 341.4 to 400.8 | 193.9 to 218.2 | pfdcp | open at ss_hot |
 | reset_pulse | 150 to 400 ps | 247.1 to 260.5 | 328.1 to 348.0 | 190.6 to 199.1 | pfdcp | met |
@@ -430,6 +431,53 @@ The reference counts are Gray-coded rather than toggles because fb can run at a 
 
 The reset bench (`signoff sim signoff/argyle.toml reset`, Icarus) runs two copies of the logic. One sees known values on every input, and the other sees unknown values on fb and the asynchronous core flags, as the held ring and the analog blocks give no defined level during reset and the hold. It checks every output port of both copies in reset and during the ring hold, reads every register of both during the hold, and checks the ports and registers of the driven copy again in the band search. It reports unknown_outputs = 0 of 604 checked bits. The directed sequence testbench (`signoff sim signoff/argyle.toml sequence`, Icarus, with a stand-in ring, row logic_sequence) passes all of its 301 checks. Beyond start-up, restarts and the registers, it stops the reference for 150 ns, 2 us and 20 us, held high and held low, in the hold, the mode check, the search (100 and 350 cycles after start, and in the last step), lock detection, the trim and in lock, and four times in one search, and each run ends in ready with band_fail and lock_fail clear. It checks that pump_en falls by the fifth fb edge of every outage, and that a ratio written in lock is read back as the ratio in use, kept through a lock restart and an outage restart and taken at the restart bit.
 
+### 8.7 Bring-up code
+
+The bring-up code (sw/argyle_bringup.c and argyle_bringup.h) is plain C, compiled by gcc as C99 and by g++, and built with g++ into the model. It reaches the chip only through a HAL of three calls: read16 and write16, each given a bound in reference periods and returning non-zero when the bus has not answered within it, and wait_cycles, which waits for the time of a number of reference periods on the caller's own timer. The register addresses, bits, field widths, ratio bounds and ID come from sw/argyle_regs.h, which tools/regmap.py generates from rtl/regs.sv. The calls are listed below.
+
+| Call | Action |
+|---|---|
+| argyle_bringup | argyle_start, then argyle_wait_ready |
+| argyle_start | refuses a ratio outside 8 to 16, reads ID, clears the sticky bits, programs the ratio and starts a run with auto_band and auto_duty |
+| argyle_set_ratio | writes RATIO and reads STATUS for bad_ratio, with no start |
+| argyle_launch | writes CTRL with restart |
+| argyle_wait_ready | reads STATUS every 8 reference periods until locked is 1 and busy is 0, or the run stops on a fault |
+| argyle_check | one STATUS read of a running clock, and argyle_wait_ready when it is not ready or shows ref_lost or lol |
+| argyle_read_ratio | reads RATIO, the ratio in use |
+
+The register bus is clocked by the reference, so a stopped reference stops the bus. Every access is bounded by 8 reference periods, of which it needs 2. argyle_wait_ready takes a timed-out STATUS read as a stopped reference, waits and reads again, and returns bus_timeout after 64 timed-out reads in a row (about 22 us). When STATUS shows ref_lost, it writes clear_status and goes on polling while the logic restarts or relocks by itself. It gives up with ready_timeout after 500 reads, over twice the 40 us lock time. The error codes are listed below.
+
+| Code | Name | Returned when |
+|---|---|---|
+| 0 | ok | locked is 1 and busy is 0 |
+| 1 | ratio_range | the ratio is outside 8 to 16, before any bus access |
+| 2 | bad_ratio | STATUS shows bad_ratio after RATIO was written |
+| 3 | bus_timeout | an access outside the wait was not answered within its bound, or 64 STATUS reads in a row timed out |
+| 4 | id | ID does not read 0xA61C |
+| 5 | band_fail | busy is 0 with band_fail |
+| 6 | duty_fail | the clock is ready with duty_fail |
+| 7 | mode_fault | busy is 0 with mode_fault |
+| 8 | lock_fail | busy is 0 with lock_fail |
+| 9 | ready_timeout | neither ready nor stopped after 500 STATUS reads |
+| 10 | argument | no HAL or no report |
+
+The cases (sw/bringup_test.cpp, `+scenario=bringup`) run the code against the logic closed around the model inside the model bench, at every corner on the parameters measured there (row c_bringup), and print c_failures and a 0 or 1 for each case. The HAL of the cases drives the model's bus block (model_bus) through the DPI-C functions that it exports and steps the model through the harness between calls. An access drives the setup phase up to a reference edge and then the access phase up to an edge with ready, within its bound of model time, and a wait runs the model for its time whatever the reference does. The cases at one ratio share one bring-up from reset, whose model state is kept between accesses 200 cycles after the start call (band search), 40 cycles after locked first rises (trim) and at ready. A case restores that state and calls the code from there, which holds no state between calls. The model checks failed on the shared run count against each case that starts from it. The cases are listed below.
+
+| Case | Stimulus | Expected |
+|---|---|---|
+| ready_n8, ready_n12, ready_n16 | argyle_bringup from reset, at N = 12 with bad_ratio left set by a write of 17 before the call | ok within 40 us of the call, RATIO read as N, no timed-out access, STATUS locked and idle with no fault or sticky bit |
+| band_fail | ring at half its speed | band_fail |
+| split_mode | split mode forced at every release | mode_fault |
+| duty_fail | duty set 2 % beyond what code 0 reaches | duty_fail, with the loop locked |
+| lock_fail | reference moved 2 ns every 12 cycles, so lock is never held for 24 cycles | lock_fail after a start and three restarts |
+| ratio_refused | argyle_start and argyle_set_ratio at 0, 7, 17, 31 and 65544 | ratio_range each time, no bus access, bad_ratio clear |
+| silent_start | the model's bus withholds ready and the access | bus_timeout within 9 reference periods, no write completed, RATIO unchanged |
+| silent_wait | the same, from the band search at N = 16 | bus_timeout after 64 timed-out reads, within 64 x 17 reference periods |
+| ratio_waits | 8 written at ready at N = 16, then argyle_launch | RATIO reads 16 and the divider stays at 16 for 50 cycles, then ok with RATIO and the divider at 8 |
+| outage_nN_M_L (N = 8, 16; M = search, trim, locked; L = low, high) | reference stopped at level L for 2 us, 5 cycles after the kept state; in lock argyle_check is called 0.5 us into the outage | ok after the reference returns, ref_lost seen and cleared, at least one timed-out read, STATUS locked and idle with ref_lost clear, the divider at N |
+
+RESULTS_PLACEHOLDER
+
 ## 9. Model
 
 The model (model/) is a set of real-number SystemVerilog blocks wrapped around argyle_logic in the top argyle_model and built with Verilator and g++ (`make model`). A C++ main reads a parameter file, runs one scenario and prints `name = value` lines.
@@ -452,6 +500,7 @@ Each block follows the relation below.
 | mode check | model_modechk | mode_ok = primary mode |
 | divider | model_div | N = 2P + S as in the cell, fb rises t_div after every Nth ring edge, and fb_mid rises t_div after the (N/2)th ring edge and falls t_mid_delay after the next fb rise |
 | duty path | model_duty | duty = duty_untrimmed + (code - 16) x step, with trim_step or trim_step_low by trim5, and dcd_out high when duty + dcd_offset is above 50 %, so the detector flips at 50 % - dcd_offset as the circuit does |
+| register bus | model_bus | the harness's ports and software's DPI-C calls (argyle_bus_drive, argyle_bus_sample, argyle_bus_silence) share the bus, software owning it while its select is high; silenced, software's accesses reach neither the logic nor ready |
 
 The ring starts in its primary mode only when it is released from the held snapshot. Any other start, or a start with the split mode forced, runs in the split mode with mode_ok low. Outside the table F goes on straight with the spline's end slope, below the window down to a quarter of the band's lowest entry, which stands for the bias floor. Above the window no curve is measured, so the model ring keeps rising there, where the circuit's bias chain saturates.
 
@@ -623,7 +672,7 @@ The benches of `signoff/argyle.toml` are listed below. signoff/ring.toml has one
 | start | deck, 8 samples at tt | primary_mode, primary_mode_mismatch |
 | divider | deck | divider_ratios, divider_mid_count |
 | pfdcp | deck, 8 samples | static_phase_error, reset_pulse, lock_window_low, lock_window_high, pump_mismatch |
-| model | command | bandwidth_low, bandwidth_high, phase_margin, lock_time, lock_report, loss_of_lock, reference_spur, logic_bench, and at tt jitter and jitter_stretch |
+| model | command | bandwidth_low, bandwidth_high, phase_margin, lock_time, lock_report, loss_of_lock, reference_spur, logic_bench, c_bringup, and at tt jitter and jitter_stretch |
 | loop | command | lock_typical, lock_every_corner, power, model_agreement |
 | missref | deck | missing_reference_drop, missing_reference_flag, missref_wrong_sign, missref_false_miss |
 | lpf | deck | filter_lead |
@@ -635,7 +684,7 @@ The benches of `signoff/argyle.toml` are listed below. signoff/ring.toml has one
 | trim | deck | trim_range_800, trim_range_400, trim_step_800, trim_step_400, trim_monotonic_800, trim_monotonic_400, clock_edges |
 | dcd | deck | duty_decision |
 
-The decks of `bench/figures.toml` (refrx, modechk_aperture, ring_tinv, ring_floor and preset) give datasheet figures only, hold no row and run outside CI (`make figures`). The tests cover the phase-error measurement, the loop analysis and the schematics, whose nets, sizes and parameters are compared device by device.
+The decks of `bench/figures.toml` (refrx, modechk_aperture, ring_tinv, ring_floor and preset) give datasheet figures only, hold no row and run outside CI (`make figures`). The tests cover the phase-error measurement, the loop analysis and the schematics, whose nets, sizes and parameters are compared device by device. They also check that sw/argyle_regs.h is the generator's output for rtl/regs.sv and that the generator refuses a garbled or missing definition, that the bring-up code compiles as C99 and with g++, and that its cases run on the typed parameter set with a summary that agrees with their case lines.
 
 ### 11.2 Faults
 
@@ -697,7 +746,6 @@ The parts below are not built yet, and each stands in `signoff/pending`:
 
 - the duty bench with the trim search at 800 MHz and at N = 8, every corner with mismatch
 - the stock OpenROAD flow for the logic at slow and fast corners with a 5 % derate
-- the C bring-up code under Verilator through DPI, with its failing band-search test
 - the model case of lock with the band chosen at one temperature extreme and held to the other
 - the crossing runs of each block's shortest bench
 - the fine duty-cycle loop from two ring phases
