@@ -89,13 +89,13 @@ Every row of `signoff/argyle.toml` and of the included `signoff/argyle.limits.to
 | filter_lead | at least 68 deg | 73.21 | 72.86 | 72.08 | lpf | met |
 | divider_mid_count | 0 | 0 | 0 | 0 | divider | met |
 | logic_sequence | 0 | 0 | - | - | sequence | met |
-| c_bringup | 0 | CB_TT | CB_SS | CB_FF | model | CB_STATUS |
+| c_bringup | 0 | 0 | 0 | 0 | model | met |
 | lock_window_low | at least 150 ps | 233.8 to 269.7 | 320.5 to 377.6 | 187.7 to 213.4 | pfdcp | met |
 | lock_window_high | at most 300 ps | 241.8 to 280.8 | 341.4 to 400.8 | 193.9 to 218.2 | pfdcp | open at ss_hot |
 | reset_pulse | 150 to 400 ps | 247.1 to 260.5 | 328.1 to 348.0 | 190.6 to 199.1 | pfdcp | met |
 | pump_mismatch | at most 3 % | 0.44 to 2.00 | 0.38 to 2.21 | 0.27 to 2.27 | pfdcp | met |
 
-Every figure in the table comes from one whole `signoff run signoff/argyle.toml` of CI (`.ci/run` on a clean clone), except the loop rows and the model rows at tt, which come from `signoff sim` runs of those benches after the core start and the jitter edge run were mended (doc/notes/loop-core-start.md). The same figures are given by `signoff sim signoff/argyle.toml BENCH --corner C` for each bench. The pump_leak figures span the four temperature and supply points at each corner, and the pfdcp figures the 8 mismatch samples at the pump table's codes 6 and 8. Every row that is open or not built stands in `signoff/pending`.
+Every figure in the table comes from one whole `signoff run signoff/argyle.toml` of CI (`.ci/run` on a clean clone), except c_bringup (section 8.7), the loop rows and the model rows at tt, which come from `signoff sim` runs of those benches after the core start and the jitter edge run were mended (doc/notes/loop-core-start.md). The same figures are given by `signoff sim signoff/argyle.toml BENCH --corner C` for each bench. The pump_leak figures span the four temperature and supply points at each corner, and the pfdcp figures the 8 mismatch samples at the pump table's codes 6 and 8. Every row that is open or not built stands in `signoff/pending`.
 
 ## 4. Detector, pump and filter
 
@@ -476,7 +476,16 @@ The cases (sw/bringup_test.cpp, `+scenario=bringup`) run the code against the lo
 | ratio_waits | 8 written at ready at N = 16, then argyle_launch | RATIO reads 16 and the divider stays at 16 for 50 cycles, then ok with RATIO and the divider at 8 |
 | outage_nN_M_L (N = 8, 16; M = search, trim, locked; L = low, high) | reference stopped at level L for 2 us, 5 cycles after the kept state; in lock argyle_check is called 0.5 us into the outage | ok after the reference returns, ref_lost seen and cleared, at least one timed-out read, STATUS locked and idle with ref_lost clear, the divider at N |
 
-RESULTS_PLACEHOLDER
+The results below come from `signoff sim signoff/argyle.toml model --corner C` runs at tt, ss_hot and ff_cold (model, on the parameters that the bench measured at each corner as in section 9.4). Every one of the 23 cases passed at each corner, so c_failures is 0. The time from the call to ready is given below for the ready cases, with the CPU time of the whole set of cases (cpu_bringup_s) and of the whole model bench (cpu_s).
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| c_failures of c_cases | 0 of 23 | 0 of 23 | 0 of 23 |
+| call to ready at N = 8, 12, 16 (us) | 16.68, 16.48, 16.68 | 16.48, 17.08, 17.68 | 13.88, 16.48, 16.28 |
+| cpu_bringup_s (s) | 26.0 | 30.9 | 25.0 |
+| cpu_s of the model bench (s) | 539.5 | 365.8 | 530.5 |
+
+No case reaches the bad_ratio, id or ready_timeout returns. The code writes only ratios that the logic accepts, the model's ID is the chip's, and every run in the cases either reaches ready or stops on a fault well within 500 reads.
 
 ## 9. Model
 
