@@ -15,7 +15,7 @@ DEPS     := build/deps.stamp
 LOOPRUNS := build/signoff/argyle.sim.loop/spec/loop
 RINGRUN  := build/signoff/argyle.sim.ring/spec/ring/tt
 
-.PHONY: all deps netlists layout extracted schematics model loop tuning pump-table figures test signoff clean
+.PHONY: all deps netlists layout extracted schematics model loop tuning pump-table figures flow test signoff clean
 
 all: loop
 
@@ -90,6 +90,12 @@ figures: deps netlists
 	for bench in refrx preset ring_tinv ring_floor modechk_aperture; do \
 	  signoff sim $(FIGURES) $$bench --corner tt || exit 1; \
 	done
+
+# -----------------------------------------------------------------------------
+# Stock OpenROAD flow of the logic, sky130hd
+# -----------------------------------------------------------------------------
+flow:
+	$(PYTHON) flow/run_flow.py
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off
