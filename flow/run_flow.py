@@ -51,10 +51,12 @@ def single(pattern, text, what):
 
 
 def tools():
-    flow_home = Path(os.environ.get("FLOW_HOME", ""))
-    pdk_root = Path(os.environ.get("PDK_ROOT", ""))
-    if not (flow_home / "Makefile").is_file():
-        fail("FLOW_HOME does not hold the flow's Makefile")
+    for name in ("FLOW_HOME", "PDK_ROOT"):
+        if not os.environ.get(name):
+            fail(f"{name} is not set")
+    flow_home, pdk_root = Path(os.environ["FLOW_HOME"]), Path(os.environ["PDK_ROOT"])
+    if not (flow_home / "platforms" / PLATFORM / "config.mk").is_file():
+        fail(f"FLOW_HOME holds no {PLATFORM} platform")
     for tool in ("make", "yosys", "openroad"):
         if not shutil.which(tool):
             fail(f"{tool} not found")

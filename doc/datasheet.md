@@ -430,6 +430,54 @@ The reference counts are Gray-coded rather than toggles because fb can run at a 
 
 The reset bench (`signoff sim signoff/argyle.toml reset`, Icarus) runs two copies of the logic. One sees known values on every input, and the other sees unknown values on fb and the asynchronous core flags, as the held ring and the analog blocks give no defined level during reset and the hold. It checks every output port of both copies in reset and during the ring hold, reads every register of both during the hold, and checks the ports and registers of the driven copy again in the band search. It reports unknown_outputs = 0 of 604 checked bits. The directed sequence testbench (`signoff sim signoff/argyle.toml sequence`, Icarus, with a stand-in ring, row logic_sequence) passes all of its 301 checks. Beyond start-up, restarts and the registers, it stops the reference for 150 ns, 2 us and 20 us, held high and held low, in the hold, the mode check, the search (100 and 350 cycles after start, and in the last step), lock detection, the trim and in lock, and four times in one search, and each run ends in ready with band_fail and lock_fail clear. It checks that pump_en falls by the fifth fb edge of every outage, and that a ratio written in lock is read back as the ratio in use, kept through a lock restart and an outage restart and taken at the restart bit.
 
+### 8.7 Layout in the stock flow
+
+The logic is placed and routed by the stock OpenROAD flow (OpenROAD-flow-scripts, platform sky130hd) from flow/config.mk and flow/constraint.sdc, with synthesis in Yosys through read_slang (`make flow`, or the flow bench `signoff sim signoff/argyle.toml flow`). The flow repairs and times two corners, slow (ss_100C_1v60) and fast (ff_n40C_1v95), with a 5 % early and late derate and a hold margin of 0.1 ns. After the clock trees are built, the SDC is read again so that the port delays count from the mean clock arrival at the registers, and the timing is repaired on that. The figures below are from the flow's routed layout, timed by flow/report.tcl on the parasitics that OpenRCX extracted in the flow's final step, with both corners in one session.
+
+The clocks and port budgets are listed below.
+
+| Clock or ports | Constraint |
+|---|---|
+| ref_clk | 20 ns |
+| fb | 5 ns, the fastest fb measured (band 0 at the top of the window at ff_cold, 5.9 ns at N = 8) with 18 % to spare (doc/notes/logic-flow-fb-period.md) |
+| sel, enable, write, addr, wdata | input delay 8 ns (40 % of ref_clk) at most, 0.5 ns at least |
+| rdata, ready | output delay 8 ns at most, 0 ns at least |
+| early, late, mode_ok, dcd_out | input delay 10 ns against ref_clk at most, 0 ns at least, which bounds the route to the first synchroniser stage |
+| outputs to the core | output delay 1 ns against ref_clk at most, 0 ns at least |
+| paths between ref_clk and fb | 5 ns on the data path (set_max_delay -ignore_clock_latency), no hold check |
+| rst_n | 5 ns on the data path, no hold check |
+
+The bound on the crossings keeps the bits of each Gray count within one fb period of each other, and it also holds the reference-loss flag's asynchronous clears and the pump_en and miss_arm outputs, which the flag drives. Every register input and output port is constrained.
+
+The layout's size and cells are given below, without fill, decap and tap cells.
+
+| Figure | Value |
+|---|---|
+| die | 165.4 um by 165.4 um (27365 um2) |
+| cell area | 12676 um2 |
+| cells | 1128 |
+| flip-flops | 231 (5737 um2) |
+| combinational cells, repair buffers included | 857 (6172 um2) |
+| clock buffers and inverters | 40 (767 um2) |
+| tap cells | 324 |
+| violations after detailed routing | 0 |
+| antenna violations | 0 |
+
+The worst path of each clock at each corner is given below. Each path is the worst among those that the clock captures.
+
+| Corner | Clock | Check | Start point | End point | Slack (ns) |
+|---|---|---|---|---|---|
+| slow | ref_clk | setup | addr[0] | rdata[1] | 0.934 |
+| slow | ref_clk | hold | u_ref_reset.rst_n | u_duty_sync.meta (RESET_B, removal) | 0.392 |
+| slow | fb | setup | u_fb_counter.count[0] | u_fb_counter.count[9] | 0.309 |
+| slow | fb | hold | u_fb_reset.rst_n | u_ref_monitor.code_second[2] (RESET_B, removal) | 0.208 |
+| fast | ref_clk | setup | addr[0] | rdata[4] | 2.987 |
+| fast | ref_clk | hold | u_ref_reset.rst_n | u_duty_sync.meta (RESET_B, removal) | 0.171 |
+| fast | fb | setup | u_fb_counter.count[0] | u_fb_counter.count[9] | 3.540 |
+| fast | fb | hold | u_fb_reset.rst_n | u_ref_monitor.code_second[2] (RESET_B, removal) | 0.108 |
+
+The worst setup slack over both corners is 0.309 ns and the worst hold slack 0.108 ns. The setup path of ref_clk is the combinational read from the address to the read data, which has 4 ns between the two port budgets. The setup path of fb is the ripple of the 10-bit fb count at the slow corner, which is held to the fast ring's fastest fb. The figures are from `signoff sim signoff/argyle.toml flow`, which took 1227 CPU s (11 min 52 s on two cores, with other simulations on the host). Global and detailed routing took 251 and 870 CPU s of that, and each spent about 4 CPU minutes on pin access. A run of `make flow` on the same commit gave the same figures in 1309 CPU s.
+
 ## 9. Model
 
 The model (model/) is a set of real-number SystemVerilog blocks wrapped around argyle_logic in the top argyle_model and built with Verilator and g++ (`make model`). A C++ main reads a parameter file, runs one scenario and prints `name = value` lines.
@@ -632,6 +680,7 @@ The benches of `signoff/argyle.toml` are listed below. signoff/ring.toml has one
 | modechk | deck | mode_order_fast, mode_order_slow |
 | reset | command, no corner | logic_reset |
 | sequence | command, no corner | logic_sequence |
+| flow | command, no corner, the stock flow's slow and fast corners | flow_setup, flow_hold, flow_route |
 | trim | deck | trim_range_800, trim_range_400, trim_step_800, trim_step_400, trim_monotonic_800, trim_monotonic_400, clock_edges |
 | dcd | deck | duty_decision |
 
@@ -696,7 +745,6 @@ host-speed, run every six minutes beside the second run, read 50.21 to 70.56 s (
 The parts below are not built yet, and each stands in `signoff/pending`:
 
 - the duty bench with the trim search at 800 MHz and at N = 8, every corner with mismatch
-- the stock OpenROAD flow for the logic at slow and fast corners with a 5 % derate
 - the C bring-up code under Verilator through DPI, with its failing band-search test
 - the model case of lock with the band chosen at one temperature extreme and held to the other
 - the crossing runs of each block's shortest bench
