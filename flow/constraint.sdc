@@ -1,6 +1,7 @@
 # -----------------------------------------------------------------------------
 # constraint.sdc   clocks, ports and crossings of the logic
 # -----------------------------------------------------------------------------
+# Port delays count from the mean clock arrival once the tree is built.
 source /opt/signoff/sdc.tcl
 
 set ref_period 20.0
@@ -23,6 +24,7 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
   set_propagated_clock [all_clocks]
 }
 
+# 5 % derate, cells and nets
 set_timing_derate -early 0.95
 set_timing_derate -late  1.05
 
@@ -77,9 +79,9 @@ set_output_delay {*}$ref_clock -min 0.0 $core_outputs
 # Crossings
 # -----------------------------------------------------------------------------
 # Every path between ref_clk and fb ends in a synchroniser, a compare of Gray
-# counts or an asynchronous clear. The bits of a Gray count must land within
-# one fb period, so each crossing gets that bound on its data path and no hold
-# check.
+# counts, an asynchronous clear, or pump_en and miss_arm, which the loss flag
+# drives. The bits of a Gray count must land within one fb period, so each
+# crossing gets that bound on its data path and no hold check.
 set_max_delay -ignore_clock_latency $fb_period -from [get_clocks ref_clk] -to [get_clocks fb]
 set_max_delay -ignore_clock_latency $fb_period -from [get_clocks fb] -to [get_clocks ref_clk]
 set_false_path -hold -from [get_clocks ref_clk] -to [get_clocks fb]
