@@ -15,7 +15,8 @@ export VERILOG_INCLUDE_DIRS = $(PROJECT_DIR)/rtl
 export SYNTH_HDL_FRONTEND   = slang
 export SDC_FILE             = $(FLOW_DIR)/constraint.sdc
 
-# ABC aims at the faster clock, fb.
+# ABC aims at fb, the faster clock. The flow would otherwise read the
+# SDC's first -period, which is a Tcl variable there.
 export ABC_CLOCK_PERIOD_IN_PS = 5000
 
 # corners

@@ -476,7 +476,7 @@ The worst path of each clock at each corner is given below. Each path is the wor
 | fast | fb | setup | u_fb_counter.count[0] | u_fb_counter.count[9] | 3.540 |
 | fast | fb | hold | u_fb_reset.rst_n | u_ref_monitor.code_second[2] (RESET_B, removal) | 0.108 |
 
-The worst setup slack over both corners is 0.309 ns and the worst hold slack 0.108 ns. The setup path of ref_clk is the combinational read from the address to the read data, which has 4 ns between the two port budgets. The setup path of fb is the ripple of the 10-bit fb count at the slow corner, which is held to the fast ring's fastest fb. The figures are from `signoff sim signoff/argyle.toml flow`, which took 1227 CPU s (11 min 52 s on two cores, with other simulations on the host). Global and detailed routing took 251 and 870 CPU s of that, and each spent about 4 CPU minutes on pin access. A direct run of flow/run_flow.py before it gave the same figures in 1309 CPU s.
+The worst setup slack over both corners is 0.309 ns and the worst hold slack 0.108 ns. The setup path of ref_clk is the combinational read from the address to the read data, which has 4 ns between the two port budgets. The setup path of fb is the ripple of the 10-bit fb count at the slow corner, which is held to the fast ring's fastest fb. The figures are from `signoff sim signoff/argyle.toml flow`, which took 1227 CPU s (11 min 52 s on two cores, with other simulations on the host). Global and detailed routing took 251 and 870 CPU s of that, and each spent about 4 CPU minutes on pin access. `make flow` on the same files gave the same figures in 1199 CPU s (11 min 36 s).
 
 ## 9. Model
 
