@@ -421,7 +421,7 @@ def measure_search(runner, vdd, preset):
 def pump_deck(runner, vdd):
     ports = runner.ports["cp"]
     width = len(runner.code_bits)
-    common = {"vss": "0", "miss": "0", "vc_preset": "0", "pump_en": "vdd"}
+    common = {"vss": "0", "cut": "0", "vc_preset": "0", "pump_en": "vdd"}
     up = instance("xcpup", "cp", ports, {**common, "up": "vdd", "upb": "0", "dn": "0", "dnb": "vdd", "vctrl": "vcup"})
     down = instance("xcpdn", "cp", ports, {**common, "up": "0", "upb": "vdd", "dn": "vdd", "dnb": "0", "vctrl": "vcdn"})
     alters = []
@@ -462,9 +462,9 @@ def measure_pump(runner, vdd):
 def filter_deck(runner, vdd):
     ports = runner.ports["cp"]
     idle = instance("xcpac", "cp", ports, {"vss": "0", "up": "0", "upb": "vdd", "dn": "0", "dnb": "vdd",
-                                           "pump_en": "vdd", "miss": "0", "vc_preset": "0", "vctrl": "vcac"})
+                                           "pump_en": "vdd", "cut": "0", "vc_preset": "0", "vctrl": "vcac"})
     preset = instance("xcppre", "cp", ports, {"vss": "0", "up": "0", "upb": "vdd", "dn": "0", "dnb": "vdd",
-                                              "pump_en": "0", "miss": "0", "vc_preset": "vdd", "vctrl": "vcpre"})
+                                              "pump_en": "0", "cut": "0", "vc_preset": "vdd", "vctrl": "vcpre"})
     return f"""Vdd vdd 0 {vdd}
 {levels('icp', 7, len(runner.code_bits), vdd)}
 * filter in the idle loop: pump off its switches, bias on vctrl
@@ -557,9 +557,18 @@ def paced_tran(step, stop, windows):
 # -----------------------------------------------------------------------------
 # Detector, window, receiver, divider
 # -----------------------------------------------------------------------------
-def detector_front(runner, vdd, ref_edges, ref_high, fb_edges, fb_high, pfd_nodes, extra=None):
+def detector_state(vdd, prefix=""):
+    """Initial state of the detector's dynamic nodes and of the window's first
+    flip-flops, all cleared. Without it the operating point of a deck that
+    holds the detector failed at ss, 1.71 V and -40 C."""
+    nodes = {"xpfd.qub": vdd, "xpfd.qdb": vdd, "xwin.ua1": 0, "xwin.da1": 0}
+    return ".ic " + " ".join(f"v({prefix}{node})={level}" for node, level in nodes.items())
+
+
+def detector_front(runner, vdd, ref_edges, ref_high, fb_edges, fb_high, pfd_nodes, extra=None, pins=True):
     """Reference through 50 ohm into the receiver, fb through 200 ohm, the
-    detector and the window, with the pump's pin loads on up and dn."""
+    detector and the window, with the pump's pin loads on up and dn unless
+    the deck holds the pump itself."""
     lines = [f"Vdd vdd 0 {vdd}",
              f"Vref ref_src 0 {clock(ref_edges, vdd, ref_high, 200e-12)}",
              "Rref ref_src ref_in 50",
@@ -570,8 +579,9 @@ def detector_front(runner, vdd, ref_edges, ref_high, fb_edges, fb_high, pfd_node
     lines += [instance("xrefrx", "refrx", runner.ports["refrx"], pfd_nodes),
               instance("xpfd", "pfd", runner.ports["pfd"], pfd_nodes),
               instance("xwin", "lockwin", runner.ports["lockwin"], pfd_nodes),
-              f"Cup up 0 {PFD_INPUT}",
-              f"Cdn dn 0 {PFD_INPUT}"]
+              detector_state(vdd)]
+    if pins:
+        lines += [f"Cup up 0 {PFD_INPUT}", f"Cdn dn 0 {PFD_INPUT}"]
     return "\n".join(lines)
 
 
@@ -639,9 +649,11 @@ def measure_detector(runner, vdd):
     return reset, thresholds["v(early)"], thresholds["v(late)"], receiver
 
 
-def miss_deck(runner, vdd, save):
+def miss_deck(runner, vdd, code, vctrl, save):
     """The flag armed and the third reference edge withheld, with fb high for
-    a ring period and fb_mid timed as the divider gives it at N = 16."""
+    a ring period and fb_mid timed as the divider gives it at N = 16. The pump
+    at the table's code drives the filter and the ring bias, through a 0 V
+    source whose current is the pump's."""
     base = 2e-9
     ref_edges = [base + index * PERIOD for index in range(MISS_CYCLES) if index != MISS_WITHHELD]
     fb_edges = [base + WINDOW_SKEW + index * PERIOD for index in range(MISS_CYCLES)]
@@ -654,21 +666,30 @@ def miss_deck(runner, vdd, save):
     windows = (ramp_windows(clock(ref_edges, vdd, PERIOD / 2, 200e-12), *MISS_SETTLE)
                + ramp_windows(clock(fb_edges, vdd, MISS_FB_HIGH, 100e-12), *MISS_SETTLE)
                + ramp_windows(pwl(mid, edge=100e-12), *MISS_SETTLE))
+    nodes = {"vss": "0", "miss_arm": "vdd", "pump_en": "vdd", "vc_preset": "0", "vctrl": "vcp"}
+    ics = " ".join(f"v(xlpf.{node})={vctrl:.6f}" for node in lpf_nodes(runner))
     return f"""{detector_front(runner, vdd, ref_edges, PERIOD / 2, fb_edges, MISS_FB_HIGH,
-                                  {"vss": "0", "miss_arm": "vdd"}, f"Vmid fb_mid 0 {pwl(mid, edge=100e-12)}")}
+                                  nodes, f"Vmid fb_mid 0 {pwl(mid, edge=100e-12)}", pins=False)}
+{levels('icp', code, len(runner.code_bits), vdd)}
+{instance('xcp', 'cp', runner.ports['cp'], nodes)}
+Vq vcp vctrl 0
+{instance('xlpf', 'lpf', runner.ports['lpf'], {'vss': '0'})}
+{instance('xvbias', 'vbias', runner.ports['vbias'], {'vss': '0'})}
+.ic v(vctrl)={vctrl:.6f} {ics}
 .options method=trap klu
 .control
 {SAVE}
 {paced_tran(40e-12, stop, windows)}
-wrdata {save} v(ref_clk) v(fb) v(dn) v(miss)
+wrdata {save} v(ref_clk) v(fb) v(dn) v(miss) i(vq)
 .endc""", base + MISS_WITHHELD * PERIOD
 
 
-def measure_miss(runner, vdd):
-    """Miss delay and end of the cut dn pulse, both from dn's rise after the
-    withheld edge."""
+def measure_miss(runner, vdd, code, vctrl, current):
+    """Miss delay, end of the detector's dn state and the charge-equivalent
+    width of the pump's dn current (its charge over the code's dn current),
+    all from dn's rise after the withheld edge."""
     save = runner.folder / "miss.txt"
-    deck, withheld = miss_deck(runner, vdd, save)
+    deck, withheld = miss_deck(runner, vdd, code, vctrl, save)
     runner.run("miss", deck)
     columns = read_columns(save)
     after = withheld - 1e-9
@@ -679,7 +700,14 @@ def measure_miss(runner, vdd):
     dn_fall = [edge for edge in edges(columns, "v(dn)", vdd, falling=True) if edge > dn_rise[0]]
     if not miss_rise or not dn_fall or miss_rise[0] > withheld + PERIOD / 2:
         raise BenchError("miss run: miss not raised, or dn not cut, after the withheld edge")
-    return miss_rise[0] - dn_rise[0], dn_fall[0] - dn_rise[0]
+
+    # pump charge from just before dn's rise to the middle of the period
+    times = columns["time"]
+    span = (times >= dn_rise[0] - 0.2e-9) & (times <= dn_rise[0] + PERIOD / 2)
+    charge = -np.trapezoid(columns["i(vq)"][span], times[span])
+    if not charge > 0:
+        raise BenchError(f"miss run: the pump's charge after the withheld edge is {charge:.3g} C, not a dn charge")
+    return miss_rise[0] - dn_rise[0], dn_fall[0] - dn_rise[0], charge / current
 
 
 def divider_deck(runner, vdd, save):
@@ -826,6 +854,7 @@ Rfb fb_src fb 200
 {instance('xpfd', 'pfd', runner.ports['pfd'], nodes)}
 {instance('xwin', 'lockwin', runner.ports['lockwin'], nodes)}
 {instance('xcp', 'cp', runner.ports['cp'], nodes)}
+{detector_state(vdd)}
 Vhold vhold 0 {vctrl:.5f}
 Rhold vhold vctrl 1
 .options method=trap klu
@@ -886,7 +915,6 @@ def measure(runner, vdd, corner):
     up, down = measure_pump(runner, vdd)
     r_filter, c1, c2, preset = measure_filter(runner, vdd)
     reset, early, late, receiver = measure_detector(runner, vdd)
-    t_miss, t_miss_dn = measure_miss(runner, vdd)
     divider, mid_fall = measure_divider(runner, vdd)
     output, chopper = measure_output(runner, vdd)
     params = {"corner": corner, "vdd": vdd, "f_ref": F_REF, "vctrl_points": CONTROL_POINTS}
@@ -898,10 +926,13 @@ def measure(runner, vdd, corner):
     for code, current in enumerate(down):
         params[f"icp_dn_{code}"] = current
     params.update({"r_filter": r_filter, "c1": c1, "c2": c2, "t_rst": reset, "t_window": (early + late) / 2,
-                   "t_miss": t_miss, "t_miss_dn": t_miss_dn,
                    "t_div": divider, "t_mid_delay": mid_fall, "t_refrx": receiver, "vc_preset": preset, **output,
                    # the ring's split mode is not simulated; this is the plan's linear-mode estimate
                    "split_ratio": 1.4})
+
+    # withheld edge at the pump code and lock point of N = 16
+    band, code, vctrl, _, _, _ = lock_setup(params, table, la.pump_table(PUMP_TABLE), LOCK_RATIO)
+    params.update(zip(("t_miss", "t_miss_dn", "t_pump_cut"), measure_miss(runner, vdd, code, vctrl, down[code])))
     residual = 1 - la.pole_response([TUNING_SETTLE], [2 * math.pi * pole for pole in poles])[0]
     extra = {"t_window_early": early, "t_window_late": late, "tuning_settle_residual_pct": 100 * residual, **chopper}
     return params, table, extra
@@ -914,7 +945,6 @@ def measure_loop(runner, vdd, corner):
     table, poles, searched, count_error = measure_search(runner, vdd, preset)
     up, down = measure_pump(runner, vdd)
     reset, early, late, receiver = measure_detector(runner, vdd)
-    t_miss, t_miss_dn = measure_miss(runner, vdd)
     divider, mid_fall = measure_divider(runner, vdd)
     output, chopper = measure_output(runner, vdd)
     params = {"corner": corner, "vdd": vdd, "f_ref": F_REF, "vctrl_points": CONTROL_POINTS}
@@ -926,8 +956,13 @@ def measure_loop(runner, vdd, corner):
     for code, current in enumerate(down):
         params[f"icp_dn_{code}"] = current
     params.update({"r_filter": r_filter, "c1": c1, "c2": c2, "t_rst": reset, "t_window": (early + late) / 2,
-                   "t_miss": t_miss, "t_miss_dn": t_miss_dn,
                    "t_div": divider, "t_mid_delay": mid_fall, "t_refrx": receiver, "vc_preset": preset, **output, "split_ratio": 1.4})
+
+    # withheld edge at the searched band's code and lock point
+    band = next(iter(table.rows))
+    code = la.pump_table(PUMP_TABLE)[band]
+    vctrl = table.control_for(band, LOCK_RATIO * F_REF)
+    params.update(zip(("t_miss", "t_miss_dn", "t_pump_cut"), measure_miss(runner, vdd, code, vctrl, down[code])))
     residual = 1 - la.pole_response([LEVEL_SETTLE], [2 * math.pi * pole for pole in poles])[0]
     extra = {"t_window_early": early, "t_window_late": late, "tuning_settle_residual_pct": 100 * residual,
              **chopper, **{f"search_f{band}_mhz": frequency / 1e6 for band, frequency in searched.items()}}
@@ -1300,6 +1335,7 @@ Vset vset 0 {vctrl:.6f}
 Sset vset vctrl sethold 0 sethold
 .model sethold sw(vt=0.5 vh=0 ron=1 roff=1e13)
 .ic v(vctrl)={vctrl:.6f} {ics}
+{detector_state(vdd, "xcore.")}
 * With the .ic above, gmin stepping failed at ss_hot for some settled levels,
 * and the fallback start then crawled through the transient for over half an
 * hour. 1 Tohm from every node to ground (under 2 pA) lets gmin stepping close.

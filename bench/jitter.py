@@ -359,7 +359,7 @@ def loop_noise_deck(ports, vdd, band, code, vctrl, isf):
     taps = [f"ph{tap}" for tap in range(9)]
     load = {"vss": "0", "ring_en": "vdd", "ring_rst": "0", "vtail": "bvtail", "vtailp": "bvtailp",
             **{tap: f"b{tap}" for tap in taps}}
-    pump = {"vss": "0", "up": "vdd", "upb": "0", "dn": "vdd", "dnb": "0", "pump_en": "vdd", "miss": "0",
+    pump = {"vss": "0", "up": "vdd", "upb": "0", "dn": "vdd", "dnb": "0", "pump_en": "vdd", "cut": "0",
             "vc_preset": "0", "vctrl": "pvctrl"}
     idle = {**pump, "up": "0", "upb": "vdd", "dn": "0", "dnb": "vdd", "vctrl": "fvctrl"}
     lines = common(vdd, band) + [
@@ -513,7 +513,7 @@ def edge_deck(ports, vdd, t_refrx):
     fb_edge = ref_edge + t_refrx + EDGE_OFFSET
     stop = 2e-9 + 1.5 * EDGE_RATIO * period
     detector = {"vss": "0", "ref_clk": "eref_clk", "fb": "efb_in", "fb_mid": "vdd", "miss_arm": "0", "up": "eup", "upb": "eupb",
-                "dn": "edn", "dnb": "ednb", "miss": "emiss"}
+                "dn": "edn", "dnb": "ednb", "miss": "emiss", "cut": "ecut"}
     nodes = {
         "xerx": ("refrx", {"vss": "0", "ref_in": "eref_in", "ref_clk": "eref_clk"}),
         "xepfd": ("pfd", detector),

@@ -17,11 +17,11 @@ Vc2    icp2   0 {vdd*(floor(code/4)-2*floor(code/8))}
 Vc3    icp3   0 {vdd*(floor(code/8)-2*floor(code/16))}
 Vc4    icp4   0 {vdd*floor(code/16)}
 Ven    pen    0 {vdd}
-Vmiss  miss   0 0
+Vcut   cut    0 0
 Vpre   vcpre  0 0
 
 * filter with its loads, held at mid-window through 1 Gohm
-Xcp    vdd 0 up upb dn dnb icp0 icp1 icp2 icp3 icp4 pen miss vcpre vctrl cp
+Xcp    vdd 0 up upb dn dnb icp0 icp1 icp2 icp3 icp4 pen cut vcpre vctrl cp
 Xlpf   vdd 0 vctrl lpf
 Xbias  vdd 0 vctrl vtail vtailp vbias
 Vhold  vhold  0 0.85

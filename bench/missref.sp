@@ -51,9 +51,9 @@ Vmid   fb_mid 0 pwl(0 0 {t0+tper/2} 0 {t0+tper/2+0.1n} {vdd} {t1+tmid} {vdd} {t1
 Xfbbuf fbsrc 0 0 vdd vdd fb sky130_fd_sc_hd__clkbuf_2
 
 * detector, window, pump, filter and ring bias
-Xpfd   vdd 0 ref_clk fb fb_mid marm up upb dn dnb miss pfd
+Xpfd   vdd 0 ref_clk fb fb_mid marm up upb dn dnb miss cut pfd
 Xwin   vdd 0 up dn early late lockwin
-Xcp    vdd 0 up upb dn dnb icp0 icp1 icp2 icp3 icp4 pen miss vcpre vcp cp
+Xcp    vdd 0 up upb dn dnb icp0 icp1 icp2 icp3 icp4 pen cut vcpre vcp cp
 Vq     vcp    vctrl 0
 Xlpf   vdd 0 vctrl lpf
 Xbias  vdd 0 vctrl vtail vtailp vbias
@@ -73,12 +73,14 @@ let vhalf = 0.5*vtop
 setplot const
 
 * cases: 0 withheld edge, 1 stopped high, 2 stopped low, 3 to 8 fb moved by
-* lead from the 45 ns edge, 9 withheld edge then fb 0.2 ns late, 10 to 15
-* short lead runs that only watch the flag
+* lead from the 45 ns edge, 9 withheld edge then fb 0.2 ns late, 10 to 12
+* short lead runs that only watch the flag, and from 13 a bisection of the
+* flag's first lead on a 0.05 ns grid
 let nstop   = 3
 let nfull   = 10
-let ncase   = 16
-let leads   = 0*vector(16)
+let nsearch = 13
+let ncase   = 17
+let leads   = 0*vector(17)
 let leads[3] = 0.5e-9
 let leads[4] = 1.0e-9
 let leads[5] = 1.5e-9
@@ -88,11 +90,10 @@ let leads[8] = -1.5e-9
 let leads[9] = -0.2e-9
 let leads[10] = 0.3e-9
 let leads[11] = 0.7e-9
-let leads[12] = 0.9e-9
-let leads[13] = 1.2e-9
-let leads[14] = 0.6e-9
-let leads[15] = 0.8e-9
-let lflag   = 0*vector(16)
+let leads[12] = 1.2e-9
+let lflag   = 0*vector(17)
+let lead_flag = 1
+let lead_free = 0
 let drop_worst   = -1e3
 let miss_all     = 1
 let wrong_sign   = 0
@@ -105,6 +106,31 @@ let false_miss   = 0
 
 let k = 0
 while k lt ncase
+
+  * bracket of the flag's first lead: the smallest lead that raised it, and
+  * the largest one below it that did not
+  if k ge nsearch
+    let lead_flag = 1
+    let j = 3
+    while j lt k
+      if lflag[j] gt 0 & leads[j] gt 0 & leads[j] lt lead_flag
+        let lead_flag = leads[j]
+      end
+      let j = j + 1
+    end
+    let lead_free = 0
+    let j = 3
+    while j lt k
+      if leads[j] gt lead_free & leads[j] lt lead_flag
+        let lead_free = leads[j]
+      end
+      let j = j + 1
+    end
+    if lead_flag - lead_free lt 0.051e-9
+      break
+    end
+    let leads[k] = lead_free + 0.05e-9*floor((lead_flag - lead_free)/0.1e-9 + 0.5)
+  end
 
   * reference levels after 35 ns, then fb's move
   let lvl = vector(6)
@@ -261,15 +287,15 @@ end
 * largest lead below the smallest one that raised the flag
 let lead_flag = 1
 let j = 3
-while j lt ncase
-  if lflag[j] gt 0 & leads[j] lt lead_flag
+while j lt k
+  if lflag[j] gt 0 & leads[j] gt 0 & leads[j] lt lead_flag
     let lead_flag = leads[j]
   end
   let j = j + 1
 end
 let lead_free = 0
 let j = 3
-while j lt ncase
+while j lt k
   if leads[j] gt lead_free & leads[j] lt lead_flag
     let lead_free = leads[j]
   end

@@ -43,9 +43,9 @@ Cfbw   fb     0 2f
 Cfbl   fb     0 5f
 
 * detector, window, pump, filter and ring bias
-Xpfd   vdd 0 ref_clk fb vdd marm up upb dn dnb miss pfd
+Xpfd   vdd 0 ref_clk fb vdd marm up upb dn dnb miss cut pfd
 Xwin   vdd 0 up dn early late lockwin
-Xcp    vdd 0 up upb dn dnb icp0 icp1 icp2 icp3 icp4 pen miss vcpre vcp cp
+Xcp    vdd 0 up upb dn dnb icp0 icp1 icp2 icp3 icp4 pen cut vcpre vcp cp
 Vq     vcp    vctrl 0
 Xlpf   vdd 0 vctrl lpf
 Xbias  vdd 0 vctrl vtail vtailp vbias
@@ -67,17 +67,20 @@ Rset   vset   vctrl 10e6
 * gmin stepping. The flip-flops behind early and late are bistable, and the
 * sampled window moves by one to two search steps with the other state, so
 * their inner nodes hold the state gmin stepping finds.
+.nodeset v(cut)=0
 .nodeset v(dn)=0          v(dnb)={vdd}     v(early)=0       v(fb)=0
 .nodeset v(fbb)={vdd}     v(late)=0        v(miss)=0        v(ref_clk)=0
 .nodeset v(ref_in)=0      v(up)=0          v(upb)={vdd}     v(vcp)=0.850
 .nodeset v(vctrl)=0.850   v(vtail)=0.856   v(vtailp)=0.586  v(xrx.mid)={vdd}
-.nodeset v(xpfd.armb)={vdd}             v(xpfd.fc)=0                   v(xpfd.fcb)={vdd}              v(xpfd.holdb)={vdd}
-.nodeset v(xpfd.md3)={vdd}              v(xpfd.md4)=0                  v(xpfd.md5)=0                  v(xpfd.md8)=0
-.nodeset v(xpfd.missb)={vdd}            v(xpfd.mrb)=0                  v(xpfd.nd)={vdd}               v(xpfd.nu)={vdd}
-.nodeset v(xpfd.qdb)={vdd}              v(xpfd.qub)={vdd}              v(xpfd.rc)=0                   v(xpfd.rcb)={vdd}
-.nodeset v(xpfd.refb)={vdd}             v(xpfd.refdb)={vdd}            v(xpfd.refdc)={vdd}            v(xpfd.rsa)=0
-.nodeset v(xpfd.rsc)={vdd}              v(xpfd.rst)=0                  v(xpfd.rstb)={vdd}             v(xpfd.xd)=1.478
-.nodeset v(xpfd.xu)=1.478               v(xpfd.xuma.a_112_297#)={vdd}  v(xpfd.xuma.a_29_47#)=1.393    v(xpfd.xumf.a_1108_47#)=0
+.nodeset v(xpfd.armb)={vdd}             v(xpfd.cdl)=0                  v(xpfd.fc)=0                   v(xpfd.fcb)={vdd}
+.nodeset v(xpfd.holdb)={vdd}            v(xpfd.md3)={vdd}              v(xpfd.md4)=0                  v(xpfd.md5)=0
+.nodeset v(xpfd.md8)=0                  v(xpfd.missb)={vdd}            v(xpfd.mrb)=0                  v(xpfd.nd)={vdd}
+.nodeset v(xpfd.nu)={vdd}               v(xpfd.qdb)={vdd}              v(xpfd.qub)={vdd}              v(xpfd.rc)=0
+.nodeset v(xpfd.rcb)={vdd}              v(xpfd.refb)={vdd}             v(xpfd.refdb)={vdd}            v(xpfd.refdc)={vdd}
+.nodeset v(xpfd.rsa)=0                  v(xpfd.rsc)={vdd}              v(xpfd.rst)=0                  v(xpfd.rstb)={vdd}
+.nodeset v(xpfd.xd)=1.478               v(xpfd.xu)=1.478               v(xpfd.xuca.a_209_297#)={vdd}  v(xpfd.xuca.a_209_47#)=0.015
+.nodeset v(xpfd.xuca.a_303_47#)=0.015   v(xpfd.xuca.a_80_21#)={vdd}    v(xpfd.xucd.a_244_47#)=0       v(xpfd.xucd.a_27_47#)={vdd}
+.nodeset v(xpfd.xucd.a_355_47#)={vdd}   v(xpfd.xuma.a_112_297#)={vdd}  v(xpfd.xuma.a_29_47#)=1.393    v(xpfd.xumf.a_1108_47#)=0
 .nodeset v(xpfd.xumf.a_1217_47#)=0      v(xpfd.xumf.a_1270_413#)=0.510 v(xpfd.xumf.a_1283_21#)={vdd}  v(xpfd.xumf.a_1462_47#)=0.004
 .nodeset v(xpfd.xumf.a_1847_47#)=0      v(xpfd.xumf.a_193_47#)=0       v(xpfd.xumf.a_27_47#)={vdd}    v(xpfd.xumf.a_448_47#)={vdd}
 .nodeset v(xpfd.xumf.a_543_47#)={vdd}   v(xpfd.xumf.a_639_47#)=0.021   v(xpfd.xumf.a_651_413#)={vdd}  v(xpfd.xumf.a_761_289#)=0

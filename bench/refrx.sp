@@ -15,7 +15,7 @@ Xrx    vdd_rx 0 ref_in ref_clk refrx
 * detector as the load, fed back in phase from a kit buffer
 Vfb    fbsrc  0 pulse(0 {vdd} 5.16n 100p 100p 9.9n 20n)
 Xfbbuf fbsrc 0 0 vdd vdd fb sky130_fd_sc_hd__clkbuf_2
-Xpfd   vdd 0 ref_clk fb vdd 0 up upb dn dnb miss pfd
+Xpfd   vdd 0 ref_clk fb vdd 0 up upb dn dnb miss cut pfd
 
 .options method=trap
 .control

@@ -13,11 +13,11 @@
 
 * reference path and detector
 xrefrx   vdd vss ref_in ref_clk                             refrx
-xpfd     vdd vss ref_clk fb fb_mid miss_arm up upb dn dnb miss  pfd
+xpfd     vdd vss ref_clk fb fb_mid miss_arm up upb dn dnb miss cut  pfd
 xlockwin vdd vss up dn early late                           lockwin
 
 * pump and filter
-xcp      vdd vss up upb dn dnb icp0 icp1 icp2 icp3 icp4 pump_en miss vc_preset vctrl  cp
+xcp      vdd vss up upb dn dnb icp0 icp1 icp2 icp3 icp4 pump_en cut vc_preset vctrl  cp
 xlpf     vdd vss vctrl                                      lpf
 
 * oscillator

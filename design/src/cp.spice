@@ -2,7 +2,7 @@
 * cp.spice   cascoded current-steering charge pump
 * ---------------------------------------------------------------------------
 * Unit current vdd/6 over res_high_po, Icp = 2.5 uA x (code + 1), dump node held at vctrl
-.subckt cp vdd vss up upb dn dnb icp0 icp1 icp2 icp3 icp4 pump_en miss vc_preset vctrl
+.subckt cp vdd vss up upb dn dnb icp0 icp1 icp2 icp3 icp4 pump_en cut vc_preset vctrl
 XRD1 vdd   div1  vss res_high_po_0p35 L=125                               $ vdd/6 divider, leaves the set transistor headroom under the cascodes
 XRD2 div1  vfrac vss res_high_po_0p35 L=125                               $ vdd/6 divider
 XRD3 vfrac vss   vss res_high_po_0p35 L=50                                $ vdd/6 divider
@@ -57,7 +57,7 @@ XUC2 icp2 vss vss vdd vdd icpb2 sky130_fd_sc_hd__inv_1                    $ code
 XUC3 icp3 vss vss vdd vdd icpb3 sky130_fd_sc_hd__inv_1                    $ code for PMOS switches
 XUC4 icp4 vss vss vdd vdd icpb4 sky130_fd_sc_hd__inv_1                    $ code for PMOS switches
 XUEI pump_en vss vss vdd vdd penb sky130_fd_sc_hd__inv_1                  $ enable
-XUEN miss penb vss vss vdd vdd en sky130_fd_sc_hd__nor2_1                 $ pump off on miss or disable
+XUEN cut penb vss vss vdd vdd en sky130_fd_sc_hd__nor2_1                  $ pump off on the detector's cut or disable
 XUEB en vss vss vdd vdd enb sky130_fd_sc_hd__inv_1                        $ enable complement
 XUGA upb enb vss vss vdd vdd ua sky130_fd_sc_hd__nor2_1                   $ up request
 XUGB up en vss vss vdd vdd ub sky130_fd_sc_hd__nand2_1                    $ up request complement

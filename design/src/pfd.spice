@@ -1,8 +1,8 @@
 * ---------------------------------------------------------------------------
-* pfd.spice   tri-state phase detector with missing-reference flag
+* pfd.spice   tri-state phase detector with missing-reference flag and cut
 * ---------------------------------------------------------------------------
 * Single-phase dynamic state stages, reset through o21ai and a wide inverter
-.subckt pfd vdd vss ref_clk fb fb_mid miss_arm up upb dn dnb miss
+.subckt pfd vdd vss ref_clk fb fb_mid miss_arm up upb dn dnb miss cut
 XMUI rcb  ref_clk vdd vdd pfet_01v8 W=2 L=0.15 nf=1 mult=1             $ input inverter, threshold near mid supply
 XMUJ rcb  ref_clk vss vss nfet_01v8 W=1 L=0.15 nf=1 mult=1             $ input inverter
 XMUK rc   rcb     vdd vdd pfet_01v8 W=4 L=0.15 nf=1 mult=1             $ sharp clock for the state stage
@@ -39,6 +39,8 @@ XUMJ md3 vss vss vdd vdd md4 sky130_fd_sc_hd__inv_1                      $ resto
 XUMK md4 vss vss vdd vdd md5 sky130_fd_sc_hd__clkdlybuf4s50_1            $ sample delay
 XUMN md5 vss vss vdd vdd md8 sky130_fd_sc_hd__clkdlybuf4s15_1            $ sample past a 1 % step at ss_hot, short enough at ff_cold that a lone missing edge keeps lock
 XUMF md8 dn mrb vss vss vdd vdd miss missb sky130_fd_sc_hd__dfrbp_1      $ dn still high late means a missing reference edge
+XUCD md4 vss vss vdd vdd cdl sky130_fd_sc_hd__clkdlybuf4s25_1            $ early tap, beyond the window's larger side, short enough that a lone missing edge keeps lock
+XUCA cdl upb miss_arm miss vss vss vdd vdd cut sky130_fd_sc_hd__a31o_1     $ pump off from the tap until a reference edge, and while miss is set
 XUAI miss_arm vss vss vdd vdd armb sky130_fd_sc_hd__inv_1                $ arm
 XURE ref_clk vss vss vdd vdd refb sky130_fd_sc_hd__inv_1                 $ reference edge pulse
 XURF refb vss vss vdd vdd refdc sky130_fd_sc_hd__clkdlybuf4s50_1         $ clear pulse
