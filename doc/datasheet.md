@@ -98,7 +98,7 @@ Every figure in the table comes from one whole `signoff run signoff/argyle.toml`
 
 ## 4. Detector, pump and filter
 
-The reference receiver (refrx) is two CMOS inverters behind the 50 ohm source, with a delay of 102 ps rising and 114 ps falling and 4.2 uW at tt into the detector's input (`signoff sim bench/figures.toml refrx --corner tt`, schematic). The detector (pfd) stores each edge in a single-phase dynamic state stage of 2 to 8 um devices behind mid-threshold input inverters, and resets both through an o21ai_2, two inv_1 and an inv_4. An NMOS gate load (1.4 by 0.5 um) on the reference side's first inverter slows that side so that the static phase error centres on zero over the control window (doc/notes/pfdcp-static-error-centre.md). Kit flip-flops were tried first and dropped, because the timing mismatch of their small internal devices set most of the phase-error spread (doc/notes/pfd-timing-mismatch.md). Once miss_arm is high, a flip-flop clocked a clkdlybuf4s50 delay after dn rises raises miss if dn is still high. miss gates the pump off and resets dn, and while miss is set and the divider's fb_mid is low the detector is held in reset, so a reference edge in the first half of the fb period only clears the flag, and one in the second half sets up as usual. A pulse from each rising edge of ref_clk clears miss, never the level of ref_clk, so a reference stopped high is caught like one stopped low, and the flip-flop gets no clock while miss is set (doc/notes/pfd-missing-edge-rule.md).
+The reference receiver (refrx) is two CMOS inverters behind the 50 ohm source, with a delay of 102 ps rising and 114 ps falling and 4.2 uW at tt into the detector's input (`signoff sim bench/figures.toml refrx --corner tt`, schematic). The detector (pfd) stores each edge in a single-phase dynamic state stage of 2 to 8 um devices behind mid-threshold input inverters, and resets both through an o21ai_2, two inv_1 and an inv_4. An NMOS gate load (1.4 by 0.5 um) on the reference side's first inverter slows that side so that the static phase error centres on zero over the control window (doc/notes/pfdcp-static-error-centre.md). Kit flip-flops were tried first and dropped, because the timing mismatch of their small internal devices set most of the phase-error spread (doc/notes/pfd-timing-mismatch.md). Once miss_arm is high, a flip-flop clocked a clkdlybuf4s50 and a clkdlybuf4s15 delay after dn rises raises miss if dn is still high. miss resets dn, and while miss is set and the divider's fb_mid is low the detector is held in reset, so a reference edge in the first half of the fb period only clears the flag, and one in the second half sets up as usual. A pulse from each rising edge of ref_clk clears miss, never the level of ref_clk, so a reference stopped high is caught like one stopped low, and the flip-flop gets no clock while miss is set (doc/notes/pfd-missing-edge-rule.md). The pump is not turned off by miss itself but by the detector's output cut, an a31o_1 that is high while miss is set, and also from an early tap of dn (a clkdlybuf4s25 after the flag's copy of dn) until a reference edge raises up. The pump's dn charge after a missing edge therefore ends at the early tap, while the flag's sample stays late enough for the largest leads that the loop meets (doc/notes/pfd-early-cut.md).
 
 The pump (cp) steers cascoded mirrors of a unit current of vdd/6 over a 28 kohm res_high_po_1p41, the filter's resistor type, so Icp R holds over the resistor corner and Icp follows the supply. The 5-bit code (icp0 to icp4) gives Icp = 2.5 uA x (code + 1), from 2.5 to 80 uA. Every mirror device is one 2.5 uA unit (PMOS W = 32 um, L = 2 um, NMOS W = 12 um, L = 2 um). Each code bit switches 1, 2, 4, 8 or 16 units, and one unit is always on. The PMOS reference holds 4 units and the NMOS reference 16, and each reference carries an always-on copy of the code switch so that both sides of every mirror see the same switch drop. The NMOS cascode gate offset (XRCN) was lengthened from 8.25 to 10.25 um to give the NMOS mirrors drain headroom at ss_hot. The output cascodes are sized for the references' current density at code 7, so at code 31 the PMOS cascode leaves saturation at vctrl = 1.25 V and the mismatch reaches 5.7 % at ss_hot (scratch operating-point deck, schematic, nominal). The pump table uses codes 6 to 8.
 
@@ -133,18 +133,27 @@ The lock window sampler (lockwin) clocks a copy of the detector stage on up and 
 
 The pfdcp bench (`signoff sim signoff/argyle.toml pfdcp --corner C --samples 8`, schematic) runs the detector, the lock window and the pump into the filter with the ring bias on vctrl, and takes fb through a copy of the divider's output stage. It sets vctrl to 0.45, 0.85 and 1.25 V and finds the reference-to-feedback offset at which the net pump charge per cycle is zero, at each end of the table's codes (now 6 and 8).
 
-The table below gives the range over 8 mismatch samples at each corner, at the table's codes 6 and 8, from CI's whole signoff run.
+The table below gives the range over 8 mismatch samples at each corner, at the table's codes 6 and 8, for the detector with the early cut of the pump (`signoff sim signoff/argyle.toml pfdcp --corner C --samples 8`, schematic). The cut's cells add devices to the detector, so every sample after them takes another draw than in the runs before.
 
 | Corner | Static phase error (ps) | t_rst (ps) | w, smaller side (ps) | w, larger side (ps) | Up/down mismatch (%) |
 |---|---|---|---|---|---|
-| tt | -45.2 to +36.1 | 247.1 to 260.5 | 233.8 to 269.7 | 241.8 to 280.8 | 0.44 to 2.00 |
-| ss_hot | -63.8 to +46.4 | 328.1 to 348.0 | 320.5 to 377.6 | 341.4 to 400.8 | 0.38 to 2.21 |
-| ff_cold | -33.7 to +20.2 | 190.6 to 199.1 | 187.7 to 213.4 | 193.9 to 218.2 | 0.27 to 2.27 |
+| tt | -33.1 to +44.6 | 247.2 to 260.4 | 237.6 to 267.3 | 253.8 to 287.5 | 0.53 to 2.29 |
+| ss_hot | -52.1 to +55.0 | 327.5 to 348.0 | 329.2 to 379.7 | 356.8 to 403.0 | 0.38 to 2.70 |
+| ff_cold | -23.9 to +25.8 | 190.7 to 199.4 | 190.2 to 208.8 | 198.3 to 222.0 | 0.31 to 2.53 |
 | Limit | -80 to +80 | 150 to 400 | at least 150 | at most 300 | at most 3 |
 
-The static phase error, the reset pulse, the smaller side of the window and the mismatch meet their limits. The error at zero charge follows vctrl, from its most negative at 0.45 V to its most positive at 1.25 V, by about 60 ps at ss_hot; with the detector's missing-edge cells it sat wholly on the negative side (-82.8 to -38.8 ps at ss_hot, one sample past -80 ps), and an NMOS gate load on the reference input inverter's output now slows the reference side so that the spread centres on zero (doc/notes/pfdcp-static-error-centre.md). The same delay widens the early side of the window, so the window sampler's up side takes a clkdlybuf4s15 in place of its clkdlybuf4s18. The larger side of the window meets 300 ps at tt and ff_cold and reaches 400.8 ps at ss_hot, where it exceeded 300 ps in every sample before, after three recorded attempts (doc/notes/pfdcp-third-attempt.md); the row stands in signoff/pending. The window is set by the detector and the sampler alone, and the sampler's kit delay cells spread by 0.73 to 1.45 times over the corners, close to the factor of two between the window's limits.
+The static phase error, the reset pulse, the smaller side of the window and the mismatch meet their limits. The error at zero charge follows vctrl, from its most negative at 0.45 V to its most positive at 1.25 V, by about 60 ps at ss_hot; with the detector's missing-edge cells it sat wholly on the negative side (-82.8 to -38.8 ps at ss_hot, one sample past -80 ps), and an NMOS gate load on the reference input inverter's output now slows the reference side so that the spread centres on zero (doc/notes/pfdcp-static-error-centre.md). The same delay widens the early side of the window, so the window sampler's up side takes a clkdlybuf4s15 in place of its clkdlybuf4s18. The larger side of the window meets 300 ps at tt and ff_cold and reaches 403.0 ps at ss_hot, where it exceeded 300 ps in every sample before, after three recorded attempts (doc/notes/pfdcp-third-attempt.md); the row stands in signoff/pending. CI's whole run before the early cut gave 400.8 ps there on the former draw. At nominal the window's sides are unchanged by the cut (348.21 and 362.41 ps at ss_hot against 348.10 and 362.41 ps before, same deck), and the static phase error moved from -28.7 to -31.6 ps at ss_hot and from 24.2 to 24.1 ps at tt, from the cut gate's input on upb. The window is set by the detector and the sampler alone, and the sampler's kit delay cells spread by 0.73 to 1.45 times over the corners, close to the factor of two between the window's limits.
 
-The missref bench (`signoff sim signoff/argyle.toml missref --corner C`, schematic) holds vctrl at 0.85 V with the pump at code 8, the highest of the pump table, into the filter and the ring bias, with miss_arm high and fb and fb_mid from ideal sources with the divider's timing at N = 16. With one reference edge withheld, the reference stopped high, or the reference stopped low, vctrl falls by at most 14.83 mV at tt, 17.18 mV at ss_hot and 13.73 mV at ff_cold, averaged over the next reference period, and miss rises in every case. With fb 0.5, 1, 1.5, 3 or 8 ns ahead of the reference, 1.5 ns behind it, or 0.2 ns late after a withheld edge, the net pump charge over the next two periods has the sign of the phase error at every corner (missref_wrong_sign 0), and no flag rises in the locked cycles (missref_false_miss 0). The flag's sample comes 0.85 ns after dn rises at tt, 1.16 ns at ss_hot and 0.69 ns at ff_cold, and fb may lead by 0.8, 1.0 and 0.6 ns without raising it. These figures are from CI's whole signoff run on a clean clone.
+The missref bench (`signoff sim signoff/argyle.toml missref --corner C`, schematic) holds vctrl at 0.85 V with the pump at code 8, the highest of the pump table, into the filter and the ring bias, with miss_arm high and fb and fb_mid from ideal sources with the divider's timing at N = 16. With one reference edge withheld, the reference stopped high, or the reference stopped low, miss rises in every case. With fb 0.5, 1, 1.5, 3 or 8 ns ahead of the reference, 1.5 ns behind it, or 0.2 ns late after a withheld edge, the net pump charge over the next two periods has the sign of the phase error at every corner, and no flag rises in the locked cycles. Short runs at fb leads of 0.3, 0.7 and 1.2 ns, then a bisection on a 0.05 ns grid, give the largest lead below the first one that raises the flag (missref_lead_free_ns). The table below gives the figures of the present detector, with the early cut of the pump.
+
+| Corner | vctrl drop (mV) | Flag after dn (ns) | dn state ends (ns) | Largest flag-free lead (ns) | First flagged lead (ns) | missref_wrong_sign | missref_false_miss |
+|---|---|---|---|---|---|---|---|
+| tt | 7.17 | 0.877 | 1.126 | 0.85 | 0.90 | 0 | 0 |
+| ss_hot | 8.53 | 1.156 | 1.535 | 1.15 | 1.20 | 0 | 0 |
+| ff_cold | 5.37 | 0.672 | 0.874 | 0.65 | 0.70 | 0 | 0 |
+| Limit | at most 50 | | | row missref_flag_free_lead | | 0 | 0 |
+
+Before the early cut the drop was 14.83, 17.18 and 13.73 mV (CI's whole signoff run on a clean clone), because the pump's dn current flowed until the flag rose. The largest flag-free lead must reach the lock window's larger side plus 0.3 ns and the peak lead of a 1 % frequency step, 0.79 x 1 % / (2 pi f_c,min), at each corner (section 11.1).
 
 ## 5. Oscillator
 
@@ -480,7 +489,7 @@ Every name in the parameter file is required. The model bench (`signoff sim sign
 | vc_preset | cp with the preset on, lpf and vbias | operating point |
 | t_rst, t_window, t_refrx | refrx from 50 ohm, pfd and lockwin | reset pulse of coincident edges, early and late thresholds over offsets of 60 to 450 ps, receiver delay |
 | t_div, t_mid_delay | div at 800 MHz, N = 8 | delay from vco_div to fb, and from fb's rise to fb_mid's fall |
-| t_miss, t_miss_dn | refrx, pfd and lockwin with miss_arm high, one reference edge withheld, fb_mid from an ideal source | delay from dn's rise to the miss flag, and to the end of the cut dn pulse |
+| t_miss, t_miss_dn, t_pump_cut | refrx, pfd and lockwin with miss_arm high, one reference edge withheld, fb_mid from an ideal source, and cp at the table's code for N = 16 into lpf and vbias from that band's lock point | delay from dn's rise to the miss flag and to the end of the detector's dn state, and the pump's charge after the withheld edge over the code's dn current (doc/notes/model-miss-run-pump.md) |
 | duty_untrimmed, trim_step, trim_step_low, dcd_offset | restore, obuf into 200 fF, and dcd | duty at codes 0, 16 and 31 at 800 MHz and codes 0 and 31 at 400 MHz with trim5 high, and the sensed minus the real duty of one detector in each chopper state, each on a chain of its own, averaged (dcd_offset) |
 | split_ratio | not measured | 1.4, the plan's estimate of the split mode |
 
@@ -511,12 +520,15 @@ The model bench computes the sampled-loop gain and margin at every ratio from 8 
 | t_div (ps) | 83.6 | 107.0 | 67.9 |
 | t_mid_delay (ps) | 78.1 | 122.6 | 53.8 |
 | t_miss, t_miss_dn (ns) | 0.81, 1.07 | 1.10, 1.47 | 0.63, 0.82 |
+| t_miss, t_miss_dn, t_pump_cut with the pump and the early cut (ns) | 0.861, 1.114, 0.355 | 1.138, 1.509, 0.469 | 0.664, 0.855, 0.278 |
 | t_refrx (ps) | 105.1 | 127.7 | 88.0 |
 | vc_preset (V) | 0.875 | 0.847 | 0.898 |
 | duty_untrimmed (%) | 50.24 | 49.25 | 50.65 |
 | trim_step (%) | 0.411 | 0.811 | 0.228 |
 | trim_step_low (%) | 0.418 | 0.710 | 0.255 |
 | dcd_offset (%) | -1.00 | -1.90 | -0.44 |
+
+The row of t_pump_cut comes from `signoff sim signoff/argyle.toml model --corner C` on the detector with the early cut (schematic), whose miss run holds the pump on dn. At ss, 1.71 V and -40 C with high RC it gives 1.147, 1.523 and 0.469 ns, and every row of the bench is met there.
 
 ### 9.5 Logic bench
 
@@ -539,7 +551,7 @@ The logic bench (bench/logic/logic_bench.cpp, `+scenario=logic`) closes the logi
 | ratio_while_locked | 8 written in lock at 16, ring slowed to a fifth until the automatic restart releases it, then a software start | RATIO reads 16 and the divider stays at 16 through the restart to clk_ready, then N = 8 and RATIO reads 8 after the software start |
 | withheld_edge | one reference edge withheld in lock, miss_arm high | vctrl moves at most 50 mV averaged over a reference period, locked holds for 100 cycles, no lol |
 
-The bench runs 48 cases at each corner (model, on the parameters measured at that corner). In the runs of `signoff sim signoff/argyle.toml model --corner C` after the logic's outage restart, RATIO read back and pump-off on reference loss were built, every case passed at tt. At ss_hot ready_n8 to ready_n16 miss, because the trim aims at 50 % less the detector's path offset of -1.90 % and ends at 51.4 to 51.7 %, outside the case's 1 % (the circuit half of E6, section 6 of the design review). At ff_cold fixed_wrong_band misses: band 15 reaches 800 MHz near 1.7 V on the model ring's straight extrapolation above the window, which no measured curve bounds, so the loop locks where lock_fail is expected (doc/notes/logic-fixed-band-case.md). The row logic_bench stands in signoff/pending with these figures.
+The bench runs 48 cases at each corner (model, on the parameters measured at that corner). In the runs of `signoff sim signoff/argyle.toml model --corner C` after the logic's outage restart, RATIO read back and pump-off on reference loss were built, every case passed at tt. At ss_hot ready_n8 to ready_n16 miss, because the trim aims at 50 % less the detector's path offset of -1.90 % and ends at 51.4 to 51.7 %, outside the case's 1 % (the circuit half of E6, section 6 of the design review). At ff_cold fixed_wrong_band misses: band 15 reaches 800 MHz near 1.7 V on the model ring's straight extrapolation above the window, which no measured curve bounds, so the loop locks where lock_fail is expected (doc/notes/logic-fixed-band-case.md). The row logic_bench stands in signoff/pending with these figures. With the miss run on the pump (section 9.3) withheld_edge also misses at ff_cold (t_miss 0.664 ns), because the model's pump still runs until t_miss rather than t_pump_cut (0.278 ns), so logic_failures is 0 at tt, 9 at ss_hot and 2 at ff_cold in those runs.
 
 ### 9.6 Jitter estimate
 
@@ -625,7 +637,7 @@ The benches of `signoff/argyle.toml` are listed below. signoff/ring.toml has one
 | pfdcp | deck, 8 samples | static_phase_error, reset_pulse, lock_window_low, lock_window_high, pump_mismatch |
 | model | command | bandwidth_low, bandwidth_high, phase_margin, lock_time, lock_report, loss_of_lock, reference_spur, logic_bench, and at tt jitter and jitter_stretch |
 | loop | command | lock_typical, lock_every_corner, power, model_agreement |
-| missref | deck | missing_reference_drop, missing_reference_flag, missref_wrong_sign, missref_false_miss |
+| missref | deck | missing_reference_drop, missing_reference_flag, missref_wrong_sign, missref_false_miss, missref_flag_free_lead_tt, missref_flag_free_lead_ss_hot, missref_flag_free_lead_ff_cold |
 | lpf | deck | filter_lead |
 | leak | deck, -40 and 125 C, 1.71 and 1.89 V | pump_leak |
 | ring_drift | deck | ring_drift |

@@ -1,0 +1,28 @@
+# model bench detector start
+
+## 1. Failure
+
+At ss, 1.71 V and -40 C with high RC, the model bench's miss run found no operating point. Gmin and source stepping failed, and the transient operating point then ran for over 15 CPU minutes until it was stopped. The same deck, rerun alone with that corner's models, stopped the same way after 400 s.
+
+## 2. Cause
+
+The detector's state stages are dynamic, and the miss run held the detector with no initial state, so its state nodes had no DC path that fixed them. The pfdcp and missref benches start the same detector from cleared state nodes and solved at that corner.
+
+## 3. Fix
+
+Every deck of the bench script that holds the detector (the detector, miss and spur runs and the loop bench's core run) now starts with the detector's state nodes (qub, qdb) at vdd, up and dn cleared, and the window's first flip-flop nodes (ua1, da1) at 0, as the missref bench does. The former miss deck with only this start added solved at that corner with no gmin or source stepping and ran to its end.
+
+## 4. Results
+
+`signoff sim signoff/argyle.toml model --corner ss_hot --at temp=-40` (schematic) now runs to its end in 390 s of CPU, with the miss run in 11.0 s and every row of the bench met there, logic_bench included.
+
+The start alone moves the detector and spur runs by little. The runs below hold the present detector, at tt, run alone through the bench script's own functions with and without the start (schematic, spur at code 7 and vctrl 0.914 V).
+
+| Figure | Without the start | With the start |
+|---|---|---|
+| t_rst (ps) | 270.29 | 270.33 |
+| t_window early, late (ps) | 252.16, 260.66 | 252.16, 260.66 |
+| t_refrx (ps) | 105.32 | 105.32 |
+| spur ripple A1 (uV) | 4.11 | 3.90 |
+
+Between the parent commit and this one, the model bench at tt (`signoff sim signoff/argyle.toml model --corner tt`) moved in t_miss and t_miss_dn (the miss run, model bench miss run note), in t_rst from 268.0 to 270.3 ps with the pump duty of the jitter estimate that follows it, and in the spur run from -96.7 to -92.0 dBc (ripple A1 2.28 to 3.90 uV, zero-charge offset -14.05 to -14.38 ps). The 48 logic cases, the lock times, the bandwidths and margins are equal, and every other figure moved by under 0.5 %. Both moves come from the detector's added loads, not from the start, and both lie within the runs' own numerical spread. The same detector and spur runs at reltol 1e-4 give t_rst 260.88 ps before and 261.23 ps after, and a ripple of 0.72 uV before and 1.62 uV after. The spur stays over 55 dB below its limit.
