@@ -1220,6 +1220,7 @@ xosc vdd 0 vctrl fb fx_vco_div fx_p1={poles[0]:.6g} fx_p2={poles[1]:.6g} fx_v0={
 Cfb fb 0 {PFD_INPUT}
 .ic v(vctrl)={vctrl:.6f} {' '.join(f'v(xlpf.{node})={vctrl:.6f}' for node in lpf_nodes(runner))}
 + v(xosc.lag1)={vctrl:.6f} v(xosc.lag2)={vctrl:.6f} v(xosc.theta)=0
+{detector_state(vdd)}
 .options method=trap klu
 .control
 {SAVE}

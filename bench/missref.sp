@@ -92,8 +92,6 @@ let leads[10] = 0.3e-9
 let leads[11] = 0.7e-9
 let leads[12] = 1.2e-9
 let lflag   = 0*vector(17)
-let lead_flag = 1
-let lead_free = 0
 let drop_worst   = -1e3
 let miss_all     = 1
 let wrong_sign   = 0
@@ -126,7 +124,8 @@ while k lt ncase
       end
       let j = j + 1
     end
-    if lead_flag - lead_free lt 0.051e-9
+    * closed, or no lead raised the flag
+    if lead_flag - lead_free lt 0.051e-9 | lead_flag gt 10e-9
       break
     end
     let leads[k] = lead_free + 0.05e-9*floor((lead_flag - lead_free)/0.1e-9 + 0.5)

@@ -151,9 +151,9 @@ The missref bench (`signoff sim signoff/argyle.toml missref --corner C`, schemat
 | tt | 7.17 | 0.877 | 1.126 | 0.85 | 0.90 | 0 | 0 |
 | ss_hot | 8.53 | 1.156 | 1.535 | 1.15 | 1.20 | 0 | 0 |
 | ff_cold | 5.37 | 0.672 | 0.874 | 0.65 | 0.70 | 0 | 0 |
-| Limit | at most 50 | | | row missref_flag_free_lead | | 0 | 0 |
+| Limit | at most 50 | | | at least 0.59, 0.81 and 0.53 | | 0 | 0 |
 
-Before the early cut the drop was 14.83, 17.18 and 13.73 mV (CI's whole signoff run on a clean clone), because the pump's dn current flowed until the flag rose. The largest flag-free lead must reach the lock window's larger side plus 0.3 ns and the peak lead of a 1 % frequency step, 0.79 x 1 % / (2 pi f_c,min), at each corner (section 11.1).
+Before the early cut the drop was 14.83, 17.18 and 13.73 mV (CI's whole signoff run on a clean clone), because the pump's dn current flowed until the flag rose. At ss, 1.71 V and -40 C with high RC (`--corner ss_hot --at temp=-40`) the bench gives a drop of 6.75 mV, a flag-free lead of 1.2 ns, and no wrong sign or false flag. The largest flag-free lead must reach the lock window's larger side plus 0.3 ns and the peak lead of a 1 % frequency step, 0.79 x 1 % / (2 pi f_c,min), at each corner (rows missref_flag_free_lead_tt, _ss_hot and _ff_cold, doc/notes/missref-flag-free-lead.md).
 
 ## 5. Oscillator
 

@@ -10,7 +10,7 @@ The detector's state stages are dynamic, and the miss run held the detector with
 
 ## 3. Fix
 
-Every deck of the bench script that holds the detector (the detector, miss and spur runs and the loop bench's core run) now starts with the detector's state nodes (qub, qdb) at vdd, up and dn cleared, and the window's first flip-flop nodes (ua1, da1) at 0, as the missref bench does. The former miss deck with only this start added solved at that corner with no gmin or source stepping and ran to its end.
+Every deck of the bench script that holds the detector (the detector, miss and spur runs, and the loop bench's settling and core runs) now starts with the detector's state nodes (qub, qdb) at vdd, up and dn cleared, and the window's first flip-flop nodes (ua1, da1) at 0, as the missref bench does. The former miss deck with only this start added solved at that corner with no gmin or source stepping and ran to its end. The jitter estimate's edge run, which also holds the detector, keeps its former start, because it runs at tt only.
 
 ## 4. Results
 
