@@ -16,4 +16,4 @@ The rows missref_flag_free_lead_tt, _ss_hot and _ff_cold hold the figure at each
 | ss_hot | 403.0 | 0.703 | 1.56 | 0.808 | 0.81 | 1.15 |
 | ff_cold | 222.0 | 0.522 | 2.58 | 0.488 | 0.53 | 0.65 |
 
-The window sides come from `signoff sim signoff/argyle.toml pfdcp --corner C --samples 8`, and f_c,min from `signoff sim signoff/argyle.toml model --corner C` (schematic, present detector). The flag-free leads come from `signoff sim signoff/argyle.toml missref --corner C` (schematic). The missref bench took 97, 89 and 135 s of CPU at tt, ss_hot and ff_cold, against 122, 110 and 159 s for the former bench with six short runs on the parent commit, an hour apart on a shared host. The bisection took two runs at each corner.
+The window sides come from `signoff sim signoff/argyle.toml pfdcp --corner C --samples 8`, and f_c,min from `signoff sim signoff/argyle.toml model --corner C` (schematic, present detector). The flag-free leads come from `signoff sim signoff/argyle.toml missref --corner C` (schematic). The missref bench took 97, 89 and 135 s of CPU at tt, ss_hot and ff_cold, against 122, 110 and 159 s for the former bench with six short runs on the parent commit, taken at different times on a shared host. The bisection took two runs at each corner.

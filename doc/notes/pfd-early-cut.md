@@ -35,7 +35,7 @@ The missref bench gives the figures below (`signoff sim signoff/argyle.toml miss
 | ss_hot | 17.18, 8.53 | -23.5, -10.6 | 1.157, 1.156 | 1.0, 1.15 | 0 | 0 | 110, 89 |
 | ff_cold | 13.73, 5.37 | -20.5, -8.06 | 0.691, 0.672 | 0.6, 0.65 | 0 | 0 | 159, 135 |
 
-With fb leading by 0.5 to 8 ns, the net charge now saturates at -15.8 to -19.9 fC over the corners, against -18.9 to -43.6 fC before, and keeps the sign of the lead. The flag at ff_cold comes 19 ps earlier than before, and the flag-free lead still clears its bound (missref flag-free lead note). The CPU times of the two columns were taken an hour apart on a shared host.
+With fb leading by 0.5 to 8 ns, the net charge now saturates at -15.8 to -19.9 fC over the corners, against -18.9 to -43.6 fC before, and keeps the sign of the lead. The flag at ff_cold comes 19 ps earlier than before, and the flag-free lead still clears its bound (missref flag-free lead note). The CPU times of the two columns were taken at different times on a shared host.
 
 The model bench's miss run, now with the pump on dn (model bench miss run note), gives the pump's charge after a withheld edge as a width at the code's full dn current: 0.355 ns at tt, 0.469 ns at ss_hot and 0.278 ns at ff_cold from dn's rise (`signoff sim signoff/argyle.toml model --corner C`, schematic). The model's logic case withheld_edge still reads t_miss for the end of the pump's charge, so at ff_cold it fails on this run's t_miss of 0.664 ns until the model reads t_pump_cut.
 
