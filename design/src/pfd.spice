@@ -40,7 +40,7 @@ XUMK md4 vss vss vdd vdd md5 sky130_fd_sc_hd__clkdlybuf4s50_1            $ sampl
 XUMN md5 vss vss vdd vdd md8 sky130_fd_sc_hd__clkdlybuf4s15_1            $ sample past a 1 % step at ss_hot, short enough at ff_cold that a lone missing edge keeps lock
 XUMF md8 dn mrb vss vss vdd vdd miss missb sky130_fd_sc_hd__dfrbp_1      $ dn still high late means a missing reference edge
 XUCD md4 vss vss vdd vdd cdl sky130_fd_sc_hd__clkdlybuf4s25_1            $ early tap, beyond the window's larger side, short enough that a lone missing edge keeps lock
-XUCA cdl upb miss_arm miss vss vss vdd vdd cut sky130_fd_sc_hd__a31o_1     $ pump off from the tap until a reference edge, and while miss is set
+XUCA cdl upb miss_arm miss vss vss vdd vdd cut sky130_fd_sc_hd__a31o_1     $ pump off from the tap until a reference edge and while miss is set, one gate to drive
 XUAI miss_arm vss vss vdd vdd armb sky130_fd_sc_hd__inv_1                $ arm
 XURE ref_clk vss vss vdd vdd refb sky130_fd_sc_hd__inv_1                 $ reference edge pulse
 XURF refb vss vss vdd vdd refdc sky130_fd_sc_hd__clkdlybuf4s50_1         $ clear pulse
