@@ -101,7 +101,7 @@ Every figure in the table comes from one whole `signoff run signoff/argyle.toml`
 
 The reference receiver (refrx) is two CMOS inverters behind the 50 ohm source, with a delay of 102 ps rising and 114 ps falling and 4.2 uW at tt into the detector's input (`signoff sim bench/figures.toml refrx --corner tt`, schematic). The detector (pfd) stores each edge in a single-phase dynamic state stage of 2 to 8 um devices behind mid-threshold input inverters, and resets both through an o21ai_2, two inv_1 and an inv_4. An NMOS gate load (1.4 by 0.5 um) on the reference side's first inverter slows that side so that the static phase error centres on zero over the control window (doc/notes/pfdcp-static-error-centre.md). Kit flip-flops were tried first and dropped, because the timing mismatch of their small internal devices set most of the phase-error spread (doc/notes/pfd-timing-mismatch.md). Once miss_arm is high, a flip-flop clocked a clkdlybuf4s50 and a clkdlybuf4s15 delay after dn rises raises miss if dn is still high. miss resets dn, and while miss is set and the divider's fb_mid is low the detector is held in reset, so a reference edge in the first half of the fb period only clears the flag, and one in the second half sets up as usual. A pulse from each rising edge of ref_clk clears miss, never the level of ref_clk, so a reference stopped high is caught like one stopped low, and the flip-flop gets no clock while miss is set (doc/notes/pfd-missing-edge-rule.md). The pump is not turned off by miss itself but by the detector's output cut, an a31o_1 that is high while miss is set, and also from an early tap of dn (a clkdlybuf4s25 after the flag's copy of dn) until a reference edge raises up. The pump's dn charge after a missing edge therefore ends at the early tap, while the flag's sample stays late enough for the largest leads that the loop meets (doc/notes/pfd-early-cut.md).
 
-The receiver has no glitch rejection, and the detector answers a runt on the reference as an early reference edge, as any tri-state detector does. A runt of 0.3 ns gives an up pulse of 5 to 9 ns at every corner (the detector with refrx and lockwin, schematic), and the loop corrects the phase that it leaves over the following cycles like any other phase step. A reference that can carry runts needs clean-up ahead of ref_in.
+The receiver has no glitch rejection, and the detector answers a runt on the reference as an early reference edge, as any tri-state detector does. In the deck of the design review's finding H5 (Design review of the argyle-loop plan, section "Review of the missing-edge landing"), a runt of 0.3 ns gave an up pulse of 5 to 9 ns at every corner on the schematic, a figure that no bench of the project reruns, and the loop corrects the phase that it leaves over the following cycles like any other phase step. A reference that can carry runts needs clean-up ahead of ref_in.
 
 The pump (cp) steers cascoded mirrors of a unit current of vdd/6 over a 28 kohm res_high_po_1p41, the filter's resistor type, so Icp R holds over the resistor corner and Icp follows the supply. The 5-bit code (icp0 to icp4) gives Icp = 2.5 uA x (code + 1), from 2.5 to 80 uA. Every mirror device is one 2.5 uA unit (PMOS W = 32 um, L = 2 um, NMOS W = 12 um, L = 2 um). Each code bit switches 1, 2, 4, 8 or 16 units, and one unit is always on. The PMOS reference holds 4 units and the NMOS reference 16, and each reference carries an always-on copy of the code switch so that both sides of every mirror see the same switch drop. The NMOS cascode gate offset (XRCN) was lengthened from 8.25 to 10.25 um to give the NMOS mirrors drain headroom at ss_hot. The output cascodes are sized for the references' current density at code 7, so at code 31 the PMOS cascode leaves saturation at vctrl = 1.25 V and the mismatch reaches 5.7 % at ss_hot (scratch operating-point deck, schematic, nominal). The pump table uses codes 6 to 8.
 
