@@ -45,6 +45,8 @@ POINT_SETTLE   = 3e-9
 POINT_COUNT    = [10e-9, 7e-9, 5.5e-9, 4.5e-9, 4.5e-9]
 LEVEL_SETTLE   = 40e-9
 TUNING_SETTLE  = 20e-9
+REACH_SHARE    = 0.5
+REACH_STEP     = 0.01
 STEP_BAND      = 8
 STEP_SIZE      = 0.04
 STEP_SETTLE    = 120e-9
@@ -79,6 +81,29 @@ TRAN_CYCLES    = 10
 TRAN_ERROR     = 300e-12
 OPEN_SETTLED   = 25e-9
 OPEN_PAUSE     = 40e-9
+
+
+# -----------------------------------------------------------------------------
+# Mismatch allowances
+# -----------------------------------------------------------------------------
+# The model bench measures the nominal window and offset. The withheld-edge
+# cases narrow both window sides and move the offset late by these amounts,
+# and the frequency-step cases widen both sides. Each is half the spread over
+# the pfdcp bench's 8 mismatch samples at codes 6 and 8 in CI's last whole
+# run: window narrowing from the smaller side, widening from the larger side,
+# offset from the static phase error. A corner not listed takes the largest.
+ALLOWANCES = {
+    #            narrow    widen     offset (ps)
+    "tt":      (17.95,    19.50,    40.65),   # 233.8-269.7, 241.8-280.8, -45.2 to +36.1
+    "ss_hot":  (28.55,    29.70,    55.10),   # 320.5-377.6, 341.4-400.8, -63.8 to +46.4
+    "ff_cold": (12.85,    12.15,    26.95),   # 187.7-213.4, 193.9-218.2, -33.7 to +20.2
+}
+
+
+def allowances(corner):
+    if corner in ALLOWANCES:
+        return ALLOWANCES[corner]
+    return tuple(max(row[column] for row in ALLOWANCES.values()) for column in range(3))
 
 
 class BenchError(RuntimeError):
@@ -211,25 +236,26 @@ option numdgt=9"""
 # -----------------------------------------------------------------------------
 # Oscillator: tuning curves and bias poles
 # -----------------------------------------------------------------------------
-def tuning_schedule():
+def tuning_schedule(reach):
     """Band and vctrl changes in time, and the counting window of each point.
     The bias step comes first, where the ring is still settling its plates,
     which move its frequency far slower than the bias poles. A level change
     waits TUNING_SETTLE, some twelve time constants of the slowest bias pole
-    measured (ss_hot)."""
+    measured (ss_hot). The last level is the pump's reach above the window,
+    which the loop analysis leaves out."""
     changes = [(0.0, VCTRL_MID - STEP_SIZE / 2, STEP_BAND)]
     step_time = RELEASE + STEP_SETTLE
     changes.append((step_time, VCTRL_MID + STEP_SIZE / 2, STEP_BAND))
     moment = step_time + STEP_WATCH
     windows = {}
-    for index, vctrl in enumerate(CONTROL_POINTS):
+    for index, vctrl in enumerate(CONTROL_POINTS + [reach]):
         order = range(la.BANDS) if index % 2 == 0 else reversed(range(la.BANDS))
         for position, band in enumerate(order):
             changes.append((moment, vctrl, band))
             if position == 0:
                 moment = max(moment + TUNING_SETTLE, FIRST_COUNT if index == 0 else 0.0)
             # faster bands need fewer nanoseconds for a whole period on every tap
-            count = POINT_COUNT[index] * (0.4 + 0.6 * band / (la.BANDS - 1))
+            count = POINT_COUNT[min(index, len(POINT_COUNT) - 1)] * (0.4 + 0.6 * band / (la.BANDS - 1))
             windows[(band, index)] = (moment + POINT_SETTLE, moment + POINT_SETTLE + count)
             moment += POINT_SETTLE + count
     return changes, windows, step_time, moment
@@ -267,26 +293,24 @@ wrdata {save} {taps}
 .endc"""
 
 
-def measure_tuning(runner, vdd):
-    changes, windows, step_time, stop = tuning_schedule()
+def measure_tuning(runner, vdd, reach):
+    """The band table over the control window, each band at the pump's
+    reach, and the bias poles."""
+    changes, windows, step_time, stop = tuning_schedule(reach)
     save = runner.folder / "tuning.txt"
     runner.run("tuning", tuning_deck(runner, vdd, changes, stop, save))
     columns = read_columns(save)
     taps = [edges(columns, f"v(ph{tap})", vdd) for tap in range(9)]
-    rows = [[0.0] * len(CONTROL_POINTS) for _ in range(la.BANDS)]
+    levels = CONTROL_POINTS + [reach]
+    rows = [[0.0] * len(levels) for _ in range(la.BANDS)]
     for (band, index), (start, finish) in windows.items():
-        periods = []
-        for tap in taps:
-            inside = [edge for edge in tap if start <= edge <= finish]
-            periods += [b - a for a, b in zip(inside, inside[1:])]
-        if not periods:
-            raise BenchError(f"no whole period of band {band} at {CONTROL_POINTS[index]} V")
-        rows[band][index] = 1 / float(np.mean(periods))
+        rows[band][index] = tap_frequency(taps, start, finish, f"band {band} at {levels[index]:.3f} V")
     try:
         poles = la.fit_bias_poles(taps[0], step_time, step_time + STEP_WATCH)
     except la.AnalysisError as error:
         raise BenchError(f"bias step: {error}") from None
-    return la.BandTable(CONTROL_POINTS, rows), poles
+    window = [row[:len(CONTROL_POINTS)] for row in rows]
+    return la.BandTable(CONTROL_POINTS, window), poles, [row[-1] for row in rows]
 
 
 def search_deck(runner, vdd, preset, save):
@@ -418,7 +442,7 @@ def measure_search(runner, vdd, preset):
 # -----------------------------------------------------------------------------
 # Pump, filter and preset
 # -----------------------------------------------------------------------------
-def pump_deck(runner, vdd):
+def pump_deck(runner, vdd, reach_code, save):
     ports = runner.ports["cp"]
     width = len(runner.code_bits)
     common = {"vss": "0", "miss": "0", "vc_preset": "0", "pump_en": "vdd"}
@@ -442,12 +466,33 @@ Rhdn vhold_dn vcdn 1
 {down}
 .options klu noopiter
 .control
+{SAVE}
 {chr(10).join(alters)}
+{chr(10).join(f"alter vicp{bit} dc={vdd if reach_code >> bit & 1 else 0}" for bit in range(width))}
+dc vhup {CONTROL_POINTS[-1]} {vdd} {REACH_STEP}
+wrdata {save} i(vhup)
 .endc"""
 
 
-def measure_pump(runner, vdd):
-    text = runner.run("pump", pump_deck(runner, vdd))
+def pump_reach(path):
+    """Highest vctrl at which the up current is still REACH_SHARE of its
+    value at the top of the control window, interpolated between points."""
+    columns = read_columns(path)
+    levels = columns[next(name for name in columns if name not in ("i(vhup)",))]
+    current = columns["i(vhup)"]
+    if current[0] <= 0:
+        raise BenchError(f"pump sweep: no up current at {levels[0]:.2f} V")
+    share = current / current[0]
+    below = np.nonzero(share < REACH_SHARE)[0]
+    if not len(below):
+        return float(levels[-1])
+    index = int(below[0])
+    return float(np.interp(REACH_SHARE, [share[index], share[index - 1]], [levels[index], levels[index - 1]]))
+
+
+def measure_pump(runner, vdd, reach_code):
+    save = runner.folder / "pump_reach.txt"
+    text = runner.run("pump", pump_deck(runner, vdd, reach_code, save))
     codes = 2 ** len(runner.code_bits)
     names = [f"icp_{side}_{code}" for code in range(codes) for side in ("up", "dn")]
     found = runner.figures(text, names)
@@ -456,7 +501,7 @@ def measure_pump(runner, vdd):
     for code in range(codes):
         if up[code] <= 0 or down[code] <= 0:
             raise BenchError(f"pump code {code}: up {up[code]:.3g} A, down {down[code]:.3g} A")
-    return up, down
+    return up, down, pump_reach(save)
 
 
 def filter_deck(runner, vdd):
@@ -620,8 +665,11 @@ def measure_detector(runner, vdd):
         raise BenchError("no detector pulse in the reset-pulse cycles")
     reset = min(widths)
 
-    # early and late sampled at the end of each cycle
-    thresholds = {}
+    # Both flags are sampled at the end of each cycle. The window's sides are
+    # named by the phase error that sets a flag (fb ahead: dn still high,
+    # fb behind: up still high), not by the flag's pin, because the
+    # circuit's early pin is the one set with fb behind.
+    sides = {}
     for flag in ("v(early)", "v(late)"):
         seen = []
         for index in range(2, count):
@@ -632,11 +680,13 @@ def measure_detector(runner, vdd):
             side = sorted((sign * offset, flag_set) for offset, flag_set in seen if sign * offset > 0)
             on = [offset for offset, flag_set in side if flag_set]
             if on and len(on) < len(side):
+                if sign in sides:
+                    raise BenchError("early and late are both set on one side of the window")
                 off = [offset for offset, flag_set in side if not flag_set and offset < on[0]]
-                thresholds[flag] = ((off[-1] if off else 0.0) + on[0]) / 2
-        if flag not in thresholds:
-            raise BenchError(f"{flag[2:-1]} never changes over the offsets tried")
-    return reset, thresholds["v(early)"], thresholds["v(late)"], receiver
+                sides[sign] = ((off[-1] if off else 0.0) + on[0]) / 2
+    if sorted(sides) != [-1, 1]:
+        raise BenchError("early or late never changes over the offsets tried")
+    return reset, sides[-1], sides[1], receiver
 
 
 def miss_deck(runner, vdd, save):
@@ -882,8 +932,8 @@ def measure_spur(runner, vdd, code, vctrl, kvco, r_filter, c1, c2):
 # Block measurements and the parameter file
 # -----------------------------------------------------------------------------
 def measure(runner, vdd, corner):
-    table, poles = measure_tuning(runner, vdd)
-    up, down = measure_pump(runner, vdd)
+    up, down, reach = measure_pump(runner, vdd, max(la.pump_table(PUMP_TABLE)))
+    table, poles, reach_row = measure_tuning(runner, vdd, reach)
     r_filter, c1, c2, preset = measure_filter(runner, vdd)
     reset, early, late, receiver = measure_detector(runner, vdd)
     t_miss, t_miss_dn = measure_miss(runner, vdd)
@@ -892,18 +942,23 @@ def measure(runner, vdd, corner):
     params = {"corner": corner, "vdd": vdd, "f_ref": F_REF, "vctrl_points": CONTROL_POINTS}
     for band in range(la.BANDS):
         params[f"band_f_{band}"] = table.rows[band]
+    params["vctrl_reach"] = reach
+    for band in range(la.BANDS):
+        params[f"band_reach_{band}"] = reach_row[band]
     params["bias_poles_hz"] = poles
     for code, current in enumerate(up):
         params[f"icp_up_{code}"] = current
     for code, current in enumerate(down):
         params[f"icp_dn_{code}"] = current
-    params.update({"r_filter": r_filter, "c1": c1, "c2": c2, "t_rst": reset, "t_window": (early + late) / 2,
-                   "t_miss": t_miss, "t_miss_dn": t_miss_dn,
+    params.update({"r_filter": r_filter, "c1": c1, "c2": c2, "t_rst": reset, "t_window_early": early,
+                   "t_window_late": late, "t_miss": t_miss, "t_miss_dn": t_miss_dn,
+                   # the pump's dn is gated off by the miss flag itself
+                   "t_pump_cut": t_miss,
                    "t_div": divider, "t_mid_delay": mid_fall, "t_refrx": receiver, "vc_preset": preset, **output,
                    # the ring's split mode is not simulated; this is the plan's linear-mode estimate
                    "split_ratio": 1.4})
     residual = 1 - la.pole_response([TUNING_SETTLE], [2 * math.pi * pole for pole in poles])[0]
-    extra = {"t_window_early": early, "t_window_late": late, "tuning_settle_residual_pct": 100 * residual, **chopper}
+    extra = {"tuning_settle_residual_pct": 100 * residual, **chopper}
     return params, table, extra
 
 
@@ -912,7 +967,7 @@ def measure_loop(runner, vdd, corner):
     counts at the preset level and the kept band's curve."""
     r_filter, c1, c2, preset = measure_filter(runner, vdd)
     table, poles, searched, count_error = measure_search(runner, vdd, preset)
-    up, down = measure_pump(runner, vdd)
+    up, down, _ = measure_pump(runner, vdd, max(la.pump_table(PUMP_TABLE)))
     reset, early, late, receiver = measure_detector(runner, vdd)
     t_miss, t_miss_dn = measure_miss(runner, vdd)
     divider, mid_fall = measure_divider(runner, vdd)
@@ -925,11 +980,11 @@ def measure_loop(runner, vdd, corner):
         params[f"icp_up_{code}"] = current
     for code, current in enumerate(down):
         params[f"icp_dn_{code}"] = current
-    params.update({"r_filter": r_filter, "c1": c1, "c2": c2, "t_rst": reset, "t_window": (early + late) / 2,
-                   "t_miss": t_miss, "t_miss_dn": t_miss_dn,
+    params.update({"r_filter": r_filter, "c1": c1, "c2": c2, "t_rst": reset, "t_window_early": early,
+                   "t_window_late": late, "t_miss": t_miss, "t_miss_dn": t_miss_dn, "t_pump_cut": t_miss,
                    "t_div": divider, "t_mid_delay": mid_fall, "t_refrx": receiver, "vc_preset": preset, **output, "split_ratio": 1.4})
     residual = 1 - la.pole_response([LEVEL_SETTLE], [2 * math.pi * pole for pole in poles])[0]
-    extra = {"t_window_early": early, "t_window_late": late, "tuning_settle_residual_pct": 100 * residual,
+    extra = {"tuning_settle_residual_pct": 100 * residual,
              **chopper, **{f"search_f{band}_mhz": frequency / 1e6 for band, frequency in searched.items()}}
     return params, table, extra, count_error
 
@@ -1056,10 +1111,15 @@ def step_error(runner, params_path, band, code, step, errors, name):
 # -----------------------------------------------------------------------------
 def bench_model(runner, vdd, corner):
     params, table, extra = measure(runner, vdd, corner)
+    codes = la.pump_table(PUMP_TABLE)
+
+    # reference spur at 800 MHz; its zero-charge offset is the model's static offset
+    band, code, vctrl, kvco, icp, _ = lock_setup(params, table, codes, LOCK_RATIO)
+    spur, ripple, static = measure_spur(runner, vdd, code, vctrl, kvco, params["r_filter"], params["c1"], params["c2"])
+    params["t_static_offset"] = static
     params_path = runner.folder / "params.txt"
     la.write_params(params_path, params, corner)
     print_params(params, extra)
-    codes = la.pump_table(PUMP_TABLE)
     figures = {}
 
     # sampled loop over the ratios
@@ -1076,18 +1136,16 @@ def bench_model(runner, vdd, corner):
     figures.update({"bandwidth_min_mhz": low / 1e6, "bandwidth_max_mhz": high / 1e6, "phase_margin_min_deg": margin})
     show(figures)
 
-    # reference spur at 800 MHz
-    band, code, vctrl, kvco, icp, _ = lock_setup(params, table, codes, LOCK_RATIO)
-    spur, ripple, static = measure_spur(runner, vdd, code, vctrl, kvco, params["r_filter"], params["c1"], params["c2"])
     show({"ref_spur_dbc": spur, "ripple_a1_uv": ripple * 1e6, "spur_static_offset_ps": static * 1e12})
 
     # jitter budget at 800 MHz, judged at the typical corner only
     if corner == "tt":
+        band, code, vctrl, kvco, icp, _ = lock_setup(params, table, codes, LOCK_RATIO)
         show(jitter.budget(runner, released_ring(runner, vdd), vdd, params, table, band, code, vctrl, kvco, icp))
 
     # the logic bench's cases on the same parameters, with the lock and
     # loss-of-lock figures of its ready and frequency-step cases
-    cases, found = logic_cases(runner, params_path)
+    cases, found = logic_cases(runner, params_path, corner)
 
     # model scenarios
     figures = {}
@@ -1132,12 +1190,14 @@ def model_kvco_difference(runner, params_path, params, table, codes):
     return worst
 
 
-def logic_cases(runner, params_path):
+def logic_cases(runner, params_path, corner):
     """Each case of the logic bench as a 0/1 figure (1 passed) and the count
     of failed cases. A failed case's reasons go to the log. A model that stops,
     or a summary that does not agree with its case lines, fails the bench."""
+    narrow, widen, offset = allowances(corner)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    found = run_model(runner, [f"+params={params_path}", "+scenario=logic"], "model_logic")
+    found = run_model(runner, [f"+params={params_path}", "+scenario=logic", f"+window_narrow_ps={narrow}",
+                               f"+window_widen_ps={widen}", f"+offset_adverse_ps={offset}"], "model_logic")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     text = (runner.folder / "model_logic.log").read_text()
     cases = re.findall(r"(?m)^case (\w+)\s+(pass|FAIL)\b", text)
@@ -1151,6 +1211,14 @@ def logic_cases(runner, params_path):
         print(f"logic case {name} failed: {why}", file=sys.stderr, flush=True)
     figures = {"logic_failures": failures, "logic_cases": count}
     figures.update({f"logic_case_{name}": int(verdict == "pass") for name, verdict in cases})
+
+    # the withheld-edge cases' margins, and two edges withheld, which no row binds
+    for ratio in (8, 16):
+        for tail in ("kept", "peak_late_ps", "peak_early_ps"):
+            figures[f"two_withheld_n{ratio}_{tail}"] = model_figure(found, f"two_withheld_n{ratio}_{tail}",
+                                                                    "the logic cases")
+    figures.update({name: value for name, value in found.items() if name.startswith("withheld_n")})
+    figures.update({"window_narrow_ps": narrow, "window_widen_ps": widen, "offset_adverse_ps": offset})
     figures["cpu_logic_s"] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     return figures, found
 
@@ -1390,15 +1458,17 @@ def show(figures):
 
 def bench_loop(runner, vdd, corner):
     params, table, extra, count_error = measure_loop(runner, vdd, corner)
-    params_path = runner.folder / "params.txt"
-    la.write_params(params_path, params, corner)
-    print_params(params, extra)
     codes = la.pump_table(PUMP_TABLE)
     band = next(iter(table.rows))
     code = codes[band]
     vctrl = table.control_for(band, LOCK_RATIO * F_REF)
     kvco = table.slope(band, vctrl)
     icp = (params[f"icp_up_{code}"] + params[f"icp_dn_{code}"]) / 2
+    params["t_static_offset"] = measure_spur(runner, vdd, code, vctrl, kvco, params["r_filter"], params["c1"],
+                                             params["c2"])[2]
+    params_path = runner.folder / "params.txt"
+    la.write_params(params_path, params, corner)
+    print_params(params, extra)
     show({"band": band, "icp_code": code, "icp_ua": icp * 1e6, "kvco_mhz_per_v": kvco / 1e6, "vctrl_lock_v": vctrl,
           "fc_mhz": icp * params["r_filter"] * kvco / (2 * math.pi * LOCK_RATIO) / 1e6,
           "search_count_error": count_error})

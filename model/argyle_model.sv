@@ -35,6 +35,8 @@ module argyle_model
   input  logic        force_split,
   input  real         duty_error,
   input  logic        disturbed,
+  input  real         window_trim,
+  input  real         offset_shift,
 
   // start in lock
   input  logic        preload,
@@ -182,6 +184,7 @@ module argyle_model
   logic up, dn;
   real  up_time, dn_time;
   logic up_rise, up_fall, dn_rise, dn_fall;
+  logic pair_reset;
   real  t_up_rise, t_up_fall, t_dn_rise, t_dn_fall;
   real  i_pump;
 
@@ -212,34 +215,38 @@ module argyle_model
     .t_dn_rise   (t_dn_rise),
     .dn_fall     (dn_fall),
     .t_dn_fall   (t_dn_fall),
+    .pair_reset  (pair_reset),
     .error_valid (error_valid),
     .error       (error)
   );
 
   model_lockwin u_lockwin (
-    .tick      (tick),
-    .t_now     (t_now),
-    .up        (up),
-    .up_rise   (up_rise),
-    .t_up_rise (t_up_rise),
-    .up_fall   (up_fall),
-    .t_up_fall (t_up_fall),
-    .dn        (dn),
-    .dn_rise   (dn_rise),
-    .t_dn_rise (t_dn_rise),
-    .dn_fall   (dn_fall),
-    .t_dn_fall (t_dn_fall),
-    .early     (early),
-    .late      (late)
+    .tick        (tick),
+    .t_now       (t_now),
+    .up          (up),
+    .up_rise     (up_rise),
+    .t_up_rise   (t_up_rise),
+    .up_fall     (up_fall),
+    .t_up_fall   (t_up_fall),
+    .dn          (dn),
+    .dn_rise     (dn_rise),
+    .t_dn_rise   (t_dn_rise),
+    .dn_fall     (dn_fall),
+    .t_dn_fall   (t_dn_fall),
+    .window_trim (window_trim),
+    .early       (early),
+    .late        (late)
   );
 
   model_cp u_cp (
-    .h       (h),
-    .icp     (icp),
-    .pump_en (pump_en),
-    .up_time (up_time),
-    .dn_time (dn_time),
-    .i_pump  (i_pump)
+    .h            (h),
+    .icp          (icp),
+    .pump_en      (pump_en),
+    .up_time      (up_time),
+    .dn_time      (dn_time),
+    .pair_reset   (pair_reset),
+    .offset_shift (offset_shift),
+    .i_pump       (i_pump)
   );
 
   // ---------------------------------------------------------------------------
@@ -343,6 +350,7 @@ module argyle_model
     .disturbed   (disturbed),
     .error_valid (error_valid),
     .error       (error),
+    .window_trim (window_trim),
     .releases    (ring_releases)
   );
 

@@ -18,6 +18,7 @@ module model_checks
   input  logic disturbed,
   input  logic error_valid,
   input  real  error,
+  input  real  window_trim,
   output int   releases
 );
 
@@ -25,14 +26,16 @@ module model_checks
   localparam real WINDOW_HIGH = 1.25;
   localparam int  MAX_STARTS  = 4;
 
-  real  t_window;
+  real  t_window_early;
+  real  t_window_late;
   logic running_q;
   logic ring_rst_q;
   logic split_closed;
   logic split_closed_q;
 
   initial begin
-    t_window       = model_param("t_window", 0);
+    t_window_early = model_param("t_window_early", 0);
+    t_window_late  = model_param("t_window_late", 0);
     running_q      = 1'b0;
     ring_rst_q     = 1'b1;
     split_closed_q = 1'b0;
@@ -66,7 +69,7 @@ module model_checks
 
     // once locked, the phase error stays inside the window
     if (rst_n && error_valid && locked && !disturbed)
-      assert (error <= t_window && error >= -t_window)
+      assert (error <= t_window_late - window_trim && error >= window_trim - t_window_early)
         else model_check_failed($sformatf("phase error %.1f ps outside the window while locked",
                                           error * 1e12), t_now);
   end

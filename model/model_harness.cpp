@@ -101,6 +101,8 @@ Harness::Harness(double step_s)
     top.force_split = 0;
     top.duty_error = 0.0;
     top.disturbed = 0;
+    top.window_trim = 0.0;
+    top.offset_shift = 0.0;
     top.preload = 0;
     top.preload_v = 0.0;
     top.preload_phase = 0.0;

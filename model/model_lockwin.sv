@@ -17,19 +17,23 @@ module model_lockwin
   input  real  t_dn_rise,
   input  logic dn_fall,
   input  real  t_dn_fall,
+  input  real  window_trim,
   output logic early,
   output logic late
 );
 
-  // Each pulse is sampled t_rst + w after its own rise, so a flag is set
-  // exactly when the phase error exceeds w. late: up still high (feedback
-  // late), early: dn still high (feedback early).
-  real t_sample;
+  // Each pulse is sampled t_rst plus its own side of the window after its
+  // rise, so a flag is set exactly when the phase error passes that side.
+  // late: up still high (feedback late), early: dn still high (feedback
+  // early). window_trim narrows both sides, or widens them when negative.
+  real late_sample;
+  real early_sample;
   real up_sample;
   real dn_sample;
 
   initial begin
-    t_sample  = model_param("t_rst", 0) + model_param("t_window", 0);
+    late_sample  = model_param("t_rst", 0) + model_param("t_window_late", 0);
+    early_sample = model_param("t_rst", 0) + model_param("t_window_early", 0);
     up_sample = NONE;
     dn_sample = NONE;
     early     = 1'b0;
@@ -41,13 +45,13 @@ module model_lockwin
       late      <= level_at(up, up_rise, t_up_rise, up_fall, t_up_fall, up_sample);
       up_sample <= NONE;
     end
-    if (up_rise) up_sample <= t_up_rise + t_sample;
+    if (up_rise) up_sample <= t_up_rise + late_sample - window_trim;
 
     if (due(dn_sample, t_now)) begin
       early     <= level_at(dn, dn_rise, t_dn_rise, dn_fall, t_dn_fall, dn_sample);
       dn_sample <= NONE;
     end
-    if (dn_rise) dn_sample <= t_dn_rise + t_sample;
+    if (dn_rise) dn_sample <= t_dn_rise + early_sample - window_trim;
   end
 
 endmodule

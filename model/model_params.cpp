@@ -26,13 +26,17 @@ struct Required {
 };
 
 std::string band_name(int band) { return "band_f_" + std::to_string(band); }
+std::string reach_name(int band) { return "band_reach_" + std::to_string(band); }
 
-bool is_band_name(const std::string& name)
+// band of a band table or reach name, -1 for any other name
+int band_of(const std::string& name)
 {
     for (int band = 0; band < 16; ++band)
-        if (name == band_name(band)) return true;
-    return false;
+        if (name == band_name(band) || name == reach_name(band)) return band;
+    return -1;
 }
+
+bool is_band_name(const std::string& name) { return band_of(name) >= 0 || name == "vctrl_reach"; }
 
 // value of a +name=value argument, empty when not given
 std::string plus_argument(const std::string& name)
@@ -47,13 +51,17 @@ std::vector<Required> required_names(size_t points)
     std::vector<Required> names = {
         {"vdd", 1},      {"f_ref", 1},     {"vctrl_points", 0}, {"bias_poles_hz", 0},
         {"r_filter", 1}, {"c1", 1},        {"c2", 1},           {"t_rst", 1},
-        {"t_window", 1}, {"t_div", 1},     {"t_refrx", 1},      {"vc_preset", 1},
-        {"t_miss", 1},   {"t_miss_dn", 1}, {"t_mid_delay", 1},
+        {"t_window_early", 1}, {"t_window_late", 1}, {"t_static_offset", 1},
+        {"t_div", 1},    {"t_refrx", 1},   {"vc_preset", 1},
+        {"t_miss", 1},   {"t_miss_dn", 1}, {"t_pump_cut", 1},   {"t_mid_delay", 1},
         {"duty_untrimmed", 1}, {"trim_step", 1}, {"trim_step_low", 1},
         {"dcd_offset", 1},     {"split_ratio", 1},
     };
-    for (int band = 0; band < 16; ++band)
+    names.push_back({"vctrl_reach", 1});
+    for (int band = 0; band < 16; ++band) {
         names.push_back({band_name(band), points});
+        names.push_back({reach_name(band), 1});
+    }
     for (int code = 0; code < 32; ++code) {
         names.push_back({"icp_up_" + std::to_string(code), 1});
         names.push_back({"icp_dn_" + std::to_string(code), 1});
@@ -154,20 +162,22 @@ bool load_params(const std::string& path, ModelParams& params)
 
     // Band tables may be left out only where the run's band is known before
     // it starts: the step scenario runs the +band= band alone, bypassing the
-    // search. Any other scenario can reach every band.
+    // search. Any other scenario can reach every band. The step also stays
+    // inside the control window, so it may run without the pump's reach.
     std::string scenario = plus_argument("scenario");
     std::string step_band = plus_argument("band");
     for (const auto& entry : required_names(points)) {
         auto found = params.values.find(entry.name);
         if (found == params.values.end() && is_band_name(entry.name)) {
-            std::string band = entry.name.substr(7);
+            int band = band_of(entry.name);
             if (scenario != "step") {
                 std::fprintf(stderr, "error: %s: %s is missing; only the step scenario runs without every band\n",
                              path.c_str(), entry.name.c_str());
                 good = false;
-            } else if (!step_band.empty() && std::strtol(step_band.c_str(), nullptr, 10) == std::stol(band)) {
-                std::fprintf(stderr, "error: %s: %s is missing, and the step runs band %s\n", path.c_str(),
-                             entry.name.c_str(), band.c_str());
+            } else if (entry.name == band_name(band) && !step_band.empty()
+                       && std::strtol(step_band.c_str(), nullptr, 10) == band) {
+                std::fprintf(stderr, "error: %s: %s is missing, and the step runs band %d\n", path.c_str(),
+                             entry.name.c_str(), band);
                 good = false;
             }
         } else if (found == params.values.end()) {

@@ -31,15 +31,17 @@ module model_pfd
   output real  t_dn_rise,
   output logic dn_fall,
   output real  t_dn_fall,
+  output logic pair_reset,
   output logic error_valid,
   output real  error
 );
 
-  typedef enum int {EV_NONE, EV_REF_RISE, EV_FB_RISE, EV_RESET, EV_MISS} event_t;
+  typedef enum int {EV_NONE, EV_REF_RISE, EV_FB_RISE, EV_RESET, EV_MISS, EV_CUT} event_t;
 
   real  t_rst;
   real  t_miss;
   real  t_miss_dn;
+  real  t_pump_cut;
 
   // state at the start of the step
   real  up_since;
@@ -47,11 +49,14 @@ module model_pfd
   real  reset_due;
   logic reset_pair;
   real  miss_due;
+  real  cut_due;
+  logic pump_cut;
 
   // state at the end of the step
   logic up_n, dn_n, miss_n;
-  real  up_since_n, dn_since_n, reset_due_n, miss_due_n;
-  logic reset_pair_n;
+  real  up_since_n, dn_since_n, reset_due_n, miss_due_n, cut_due_n;
+  logic reset_pair_n, pump_cut_n;
+  logic dn_pumped;
 
   logic   second_half;
   logic   pending_ref_rise, pending_fb;
@@ -63,6 +68,7 @@ module model_pfd
     t_rst      = model_param("t_rst", 0);
     t_miss     = model_param("t_miss", 0);
     t_miss_dn  = model_param("t_miss_dn", 0);
+    t_pump_cut = model_param("t_pump_cut", 0);
     up         = 1'b0;
     dn         = 1'b0;
     miss       = 1'b0;
@@ -71,6 +77,8 @@ module model_pfd
     reset_due  = NONE;
     reset_pair = 1'b0;
     miss_due   = NONE;
+    cut_due    = NONE;
+    pump_cut   = 1'b0;
   end
 
   // ---------------------------------------------------------------------------
@@ -85,6 +93,8 @@ module model_pfd
     reset_due_n  = reset_due;
     reset_pair_n = reset_pair;
     miss_due_n   = miss_due;
+    cut_due_n    = cut_due;
+    pump_cut_n   = pump_cut;
 
     pending_ref_rise = ref_rise;
     pending_fb       = fb_rise;
@@ -102,9 +112,10 @@ module model_pfd
     t_dn_fall   = NONE;
     error_valid = 1'b0;
     error       = 0.0;
+    pair_reset  = 1'b0;
     cursor      = t_now - h;
 
-    for (int step = 0; step < 6; step++) begin
+    for (int step = 0; step < 8; step++) begin
       kind    = EV_NONE;
       t_event = t_now + h;
       if (pending_ref_rise && t_ref_rise < t_event) begin
@@ -119,12 +130,17 @@ module model_pfd
       if (due(miss_due_n, t_now) && miss_due_n < t_event) begin
         kind = EV_MISS;      t_event = miss_due_n;
       end
+      if (due(cut_due_n, t_now) && cut_due_n < t_event) begin
+        kind = EV_CUT;       t_event = cut_due_n;
+      end
       if (kind == EV_NONE) break;
       if (t_event < cursor) t_event = cursor;
 
-      // pump on-time up to the event; miss holds the pump off
+      // pump on-time up to the event; miss holds the pump off, except on
+      // the dn pulse that raised it, which the pump's own cut ends
+      dn_pumped = dn_n && !pump_cut_n && (!miss_n || cut_due_n >= 0.0);
       if (up_n && !miss_n) up_time += t_event - cursor;
-      if (dn_n && !miss_n) dn_time += t_event - cursor;
+      if (dn_pumped) dn_time += t_event - cursor;
       cursor = t_event;
 
       case (kind)
@@ -132,6 +148,7 @@ module model_pfd
         // the period after the fb edge that raised it, it does nothing else.
         EV_REF_RISE: begin
           pending_ref_rise = 1'b0;
+          cut_due_n        = NONE;
           second_half = level_at(fb_mid, mid_rise, t_mid_rise, mid_fall, t_mid_fall, t_event);
           if (miss_n && !second_half) begin
             miss_n = 1'b0;
@@ -169,6 +186,7 @@ module model_pfd
               reset_pair_n = 1'b0;
             end else if (miss_arm) begin
               miss_due_n = t_event + t_miss;
+              cut_due_n  = t_event + t_pump_cut;
             end
           end
         end
@@ -178,6 +196,7 @@ module model_pfd
           if (reset_pair_n && up_n && dn_n) begin
             error_valid = 1'b1;
             error       = dn_since_n - up_since_n;
+            pair_reset  = !miss_n;
           end
           if (up_n) begin
             up_fall   = 1'b1;
@@ -192,6 +211,8 @@ module model_pfd
           reset_due_n  = NONE;
           reset_pair_n = 1'b0;
           miss_due_n   = NONE;
+          cut_due_n    = NONE;
+          pump_cut_n   = 1'b0;
         end
 
         // dn still high t_miss after its rise with no reference edge since:
@@ -209,12 +230,20 @@ module model_pfd
           end
         end
 
+        // dn still high t_pump_cut after its rise with no reference edge
+        // since: the pump's dn is cut until dn falls
+        EV_CUT: begin
+          cut_due_n = NONE;
+          if (dn_n && !up_n && miss_arm) pump_cut_n = 1'b1;
+        end
+
         default: ;
       endcase
     end
 
+    dn_pumped = dn_n && !pump_cut_n && (!miss_n || cut_due_n >= 0.0);
     if (up_n && !miss_n) up_time += t_now - cursor;
-    if (dn_n && !miss_n) dn_time += t_now - cursor;
+    if (dn_pumped) dn_time += t_now - cursor;
     if (!miss_arm) miss_n = 1'b0;
   end
 
@@ -227,6 +256,8 @@ module model_pfd
     reset_due  <= reset_due_n;
     reset_pair <= reset_pair_n;
     miss_due   <= miss_due_n;
+    cut_due    <= cut_due_n;
+    pump_cut   <= pump_cut_n;
   end
 
 endmodule

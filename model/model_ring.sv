@@ -29,6 +29,8 @@ module model_ring
   real  points [MAX_POINTS];
   real  band_f [16][MAX_POINTS];
   real  band_m [16][MAX_POINTS];
+  real  reach_v;
+  real  reach_f [16];
   real  split_ratio;
 
   real  phase;
@@ -45,6 +47,8 @@ module model_ring
         band_f[b][i] = model_param($sformatf("band_f_%0d", b), i);
         band_m[b][i] = model_band_curvature($sformatf("band_f_%0d", b), i);
       end
+    reach_v = model_param("vctrl_reach", 0);
+    for (int b = 0; b < 16; b++) reach_f[b] = model_param($sformatf("band_reach_%0d", b), 0);
     split_ratio = model_param("split_ratio", 0);
     phase   = 0.0;
     running = 1'b0;
@@ -57,9 +61,11 @@ module model_ring
   // ---------------------------------------------------------------------------
   // f(band, v) is the natural cubic spline through the table, the curve that
   // the loop analysis takes its slopes from, with second derivatives from
-  // the C++ side. Past the end points it goes on straight with the end
-  // slope. The floor of a quarter of the lowest entry stands for the bias
-  // floor that keeps the ring running near 0 V.
+  // the C++ side. Below the table it goes on straight with the end slope,
+  // and the floor of a quarter of the lowest entry stands for the bias floor
+  // that keeps the ring running near 0 V. Above the table it runs straight
+  // to the band's point at the pump's reach and stays there, because the
+  // pump drives vctrl no higher.
   function automatic real band_freq(int b, real v);
     int  i;
     int  last;
@@ -68,15 +74,17 @@ module model_ring
     real w;
     real f;
     last = point_count - 1;
-    if (v < points[0] || v > points[last]) begin
-      i     = v < points[0] ? 0 : last - 1;
-      width = points[i + 1] - points[i];
-      if (v < points[0])
-        f = band_f[b][0] + (v - points[0])
-            * ((band_f[b][1] - band_f[b][0]) / width - width * band_m[b][1] / 6.0);
+    if (v < points[0]) begin
+      width = points[1] - points[0];
+      f = band_f[b][0] + (v - points[0])
+          * ((band_f[b][1] - band_f[b][0]) / width - width * band_m[b][1] / 6.0);
+    end else if (v > points[last]) begin
+      if (!(reach_v > points[last]))
+        $fatal(1, "vctrl %.3f V above the table, and the parameters give no point at the pump's reach", v);
+      if (v >= reach_v)
+        f = reach_f[b];
       else
-        f = band_f[b][last] + (v - points[last])
-            * ((band_f[b][last] - band_f[b][last - 1]) / width + width * band_m[b][last - 1] / 6.0);
+        f = band_f[b][last] + (v - points[last]) * (reach_f[b] - band_f[b][last]) / (reach_v - points[last]);
     end else begin
       i = 0;
       while (i < last - 1 && v > points[i + 1]) i++;

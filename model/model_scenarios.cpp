@@ -37,11 +37,12 @@ LockResult lock_from_reset(Harness& harness, int ratio, long limit, const std::f
     if (result.lock_cycle < 0) return result;
 
     // cycles from the first of the unbroken run of in-window cycles
-    double window = model_params().get("t_window");
+    double early = model_params().get("t_window_early") - top.window_trim;
+    double late = model_params().get("t_window_late") - top.window_trim;
     long first_good = result.lock_cycle;
     while (first_good > 0) {
         double error = harness.error_of(first_good - 1);
-        if (std::isnan(error) || std::fabs(error) > window) break;
+        if (std::isnan(error) || error > late || error < -early) break;
         --first_good;
     }
     result.report_cycles = result.lock_cycle - first_good;

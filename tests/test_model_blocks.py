@@ -59,6 +59,24 @@ def test_spline_differs_from_straight_segments():
     assert abs(table.frequency(band, v) - linear) / linear > 2e-3
 
 
+@pytest.mark.parametrize("band", [0, 15])
+def test_ring_stops_at_the_pump_reach(band):
+    """Above the window the ring runs straight to its point at the pump's
+    reach and stays there."""
+    values = la.read_params(TYPED)
+    reach = float(values["vctrl_reach"][0])
+    top = float(values[f"band_f_{band}"][-1])
+    at_reach = float(values[f"band_reach_{band}"][0])
+    voltages = [1.25 + (reach - 1.25) / 2, reach, 1.7]
+    text = run_model(["+scenario=tuning", f"+band={band}", "+vctrl=" + ",".join(f"{v:.3f}" for v in voltages)])
+    rows = re.findall(r"(?m)^tuning (\d+) (\S+) (\S+) (\S+)$", text)
+    assert len(rows) == len(voltages), text
+    found = [float(frequency) for _, _, frequency, _ in rows]
+    assert found[0] == pytest.approx((top + at_reach) / 2, rel=1e-6)
+    assert found[1] == pytest.approx(at_reach, rel=1e-6)
+    assert found[2] == pytest.approx(at_reach, rel=1e-6)
+
+
 # -----------------------------------------------------------------------------
 # Duty detector sign
 # -----------------------------------------------------------------------------

@@ -1,9 +1,11 @@
 // -----------------------------------------------------------------------------
 // logic_bench.cpp   self-checking logic bench closed around the model
 // -----------------------------------------------------------------------------
+#include <algorithm>
 #include <chrono>
 #include <cmath>
 #include <cstdio>
+#include <cstdlib>
 #include <functional>
 #include <map>
 #include <string>
@@ -27,6 +29,8 @@ constexpr double   OUTAGE_S       = 2e-6;
 constexpr long     INTO_TRIM      = 40;        // cycles after locked first rises
 constexpr long     RESTART_WAIT   = 600;       // cycles
 constexpr double   MISS_DROP_MAX  = 0.050;     // V, vctrl averaged over a reference period
+constexpr long     MISS_WATCH     = 100;       // cycles
+constexpr long     OFFSET_SETTLE  = 200;       // cycles
 constexpr double   WINDOW_LOW     = 0.45;
 constexpr double   WINDOW_HIGH    = 1.25;
 constexpr uint16_t CHIP_ID        = 0xA61C;
@@ -57,6 +61,36 @@ uint16_t poll_status(Harness& harness, const std::function<bool(uint16_t)>& done
     uint16_t status = harness.read(REG_STATUS);
     while (!done(status) && harness.cycle() - start < limit) status = harness.read(REG_STATUS);
     return status;
+}
+
+// Mismatch allowances of the window and the detector's offset, given by
+// the model bench for the corner as +name=value in ps. The arguments are
+// read before any case builds a model, since each model has its own
+// context without them.
+struct Allowances {
+    double narrow = NAN;
+    double widen = NAN;
+    double offset = NAN;
+};
+
+Allowances given;
+
+double setting_ps(const std::string& name)
+{
+    std::string match = Verilated::commandArgsPlusMatch((name + "=").c_str());
+    std::string prefix = "+" + name + "=";
+    if (match.compare(0, prefix.size(), prefix) != 0) return NAN;
+    char* end = nullptr;
+    std::string text = match.substr(prefix.size());
+    double value = std::strtod(text.c_str(), &end);
+    return end == text.c_str() || *end != '\0' ? NAN : value * 1e-12;
+}
+
+const Allowances& allowances()
+{
+    if (std::isnan(given.narrow) || std::isnan(given.widen) || std::isnan(given.offset))
+        throw RunError("+window_narrow_ps, +window_widen_ps and +offset_adverse_ps must all be given in ps");
+    return given;
 }
 
 // ---------------------------------------------------------------------------
@@ -304,9 +338,13 @@ void ref_outage(Harness& harness, Misses& misses)
     misses.expect(!(status & ST_REF_LOST), "ref_lost not cleared by clear_status, STATUS " + hex(status));
 }
 
+// Run on the widest sample's window, where a step is flagged latest.
 void frequency_step(Harness& harness, Misses& misses, int sign)
 {
-    if (!ready_at_16(harness, misses, "before the step", 16)) return;
+    auto& top = harness.top();
+    if (!ready_at_16(harness, misses, "before the step", 0)) return;
+    top.window_trim = -allowances().widen;
+    harness.run_cycles(16);
 
     long cycles = lol_after_step(harness, 1.0 + 0.01 * sign, 100);
     // the model bench's loss-of-lock figure, from the same run as the lol scenario
@@ -488,16 +526,47 @@ void ratio_while_locked(Harness& harness, Misses& misses)
     misses.expect(ratio == 8, "RATIO reads " + std::to_string(ratio) + " after the software start");
 }
 
-// One reference edge withheld in lock: the miss flag holds the pump off, so
-// lock holds and vctrl barely moves.
-void withheld_edge(Harness& harness, Misses& misses)
+// Peak phase error of each sign from cycle first on, 0 where none
+struct Peaks {
+    double late = 0.0;
+    double early = 0.0;
+};
+
+Peaks peaks_from(const Harness& harness, long first)
+{
+    Peaks peaks;
+    for (long cycle = first; cycle < harness.cycle(); ++cycle) {
+        double error = harness.error_of(cycle);
+        if (std::isnan(error)) continue;
+        peaks.late = std::max(peaks.late, error);
+        peaks.early = std::max(peaks.early, -error);
+    }
+    return peaks;
+}
+
+// One reference edge withheld in lock, on the narrowest sample's window
+// with the offset moved late, the way the cut dn charge pushes fb. The
+// miss flag holds the pump off, so lock holds and vctrl barely moves.
+void withheld_edge(Harness& harness, Misses& misses, int ratio)
 {
     auto& top = harness.top();
-    if (!ready_at_16(harness, misses, "before the withheld edge", 50)) return;
+    const auto& params = model_params();
+    LockResult lock = shared_lock(harness, ratio);
+    misses.expect(lock.ready, "clk_ready not reached before the withheld edge");
+    if (!lock.ready) return;
     misses.expect(top.miss_arm, "miss_arm low in lock");
+
+    top.window_trim = allowances().narrow;
+    top.offset_shift = allowances().offset;
+    long settle = harness.cycle();
+    harness.run_cycles(OFFSET_SETTLE);
+    misses.expect(top.locked, "lock lost on the narrowed window before the withheld edge");
+    double settled = harness.error_of(harness.cycle() - 2);
+    Peaks before_edge = peaks_from(harness, settle + OFFSET_SETTLE / 2);
 
     double before = mean_vctrl(harness);
     harness.run_cycles(1);
+    long first = harness.cycle();
     top.ref_stop_high = 0;
     top.ref_enable = 0;
     harness.run_time(harness.ref_period());
@@ -515,10 +584,57 @@ void withheld_edge(Harness& harness, Misses& misses)
             kept = kept && top.locked;
             return false;
         },
-        100);
+        MISS_WATCH);
     misses.expect(kept, "locked fell after the withheld edge");
     uint16_t status = harness.read(REG_STATUS);
     misses.expect((status & ST_LOCKED) && !(status & ST_LOL), "lock lost after the withheld edge, STATUS " + hex(status));
+
+    // how close the case came, against the narrowed sides
+    Peaks peaks = peaks_from(harness, first);
+    double late = params.get("t_window_late") - top.window_trim;
+    double early = params.get("t_window_early") - top.window_trim;
+    std::string name = "withheld_n" + std::to_string(ratio);
+    std::printf("%s_static_ps = %.2f\n", name.c_str(), settled * 1e12);
+    std::printf("%s_settled_peak_ps = %.2f\n", name.c_str(), std::max(before_edge.late, before_edge.early) * 1e12);
+    std::printf("%s_peak_late_ps = %.2f\n", name.c_str(), peaks.late * 1e12);
+    std::printf("%s_peak_early_ps = %.2f\n", name.c_str(), peaks.early * 1e12);
+    std::printf("%s_margin_ps = %.2f\n", name.c_str(), std::min(late - peaks.late, early - peaks.early) * 1e12);
+}
+
+// Two reference edges withheld in a row, on the nominal window and offset.
+// The specification does not bind it, so it is printed and is no case.
+void two_withheld(int ratio)
+{
+    std::string name = "two_withheld_n" + std::to_string(ratio);
+    try {
+        Harness harness(STEP_S);
+        auto& top = harness.top();
+        LockResult lock = shared_lock(harness, ratio);
+        if (!lock.ready) throw RunError("clk_ready not reached");
+        harness.run_cycles(50);
+        top.disturbed = 1;
+        harness.run_cycles(1);
+        long first = harness.cycle();
+        top.ref_stop_high = 0;
+        top.ref_enable = 0;
+        harness.run_time(2 * harness.ref_period());
+        top.ref_enable = 1;
+
+        bool kept = true;
+        harness.run_until(
+            [&] {
+                kept = kept && top.locked;
+                return false;
+            },
+            MISS_WATCH);
+        kept = kept && !(harness.read(REG_STATUS) & ST_LOL);
+        Peaks peaks = peaks_from(harness, first);
+        std::printf("%s_kept = %d\n", name.c_str(), kept ? 1 : 0);
+        std::printf("%s_peak_late_ps = %.2f\n", name.c_str(), peaks.late * 1e12);
+        std::printf("%s_peak_early_ps = %.2f\n", name.c_str(), peaks.early * 1e12);
+    } catch (const RunError& error) {
+        std::printf("%s stopped: %s\n", name.c_str(), error.what());
+    }
 }
 
 struct Case {
@@ -550,7 +666,9 @@ int logic_bench()
         {"fixed_wrong_band",    fixed_wrong_band},
         {"status_after_outage", status_after_outage},
         {"ratio_while_locked",  ratio_while_locked},
-        {"withheld_edge",       withheld_edge},
+        {"withheld_edge_n8",    [](Harness& h, Misses& m) { withheld_edge(h, m, 8); }},
+        {"withheld_edge_n12",   [](Harness& h, Misses& m) { withheld_edge(h, m, 12); }},
+        {"withheld_edge_n16",   [](Harness& h, Misses& m) { withheld_edge(h, m, 16); }},
     };
 
     // outages at set cycles from the start, in the trim and in lock
@@ -569,6 +687,8 @@ int logic_bench()
                              [=](Harness& h, Misses& m) { outage(h, m, ratio, Moment::LOCKED, 0, high); }});
         }
     }
+
+    given = {setting_ps("window_narrow_ps"), setting_ps("window_widen_ps"), setting_ps("offset_adverse_ps")};
 
     // +case=NAME runs one case alone
     std::string only = Verilated::commandArgsPlusMatch("case=");
@@ -605,6 +725,9 @@ int logic_bench()
             line += (index ? "; " : " ") + misses.list[index];
         failed.push_back(line);
     }
+
+    if (only.empty())
+        for (int ratio : {8, 16}) two_withheld(ratio);
 
     std::printf("cases = %zu\n", cases.size());
     std::printf("failures = %zu\n", failed.size());
