@@ -39,8 +39,10 @@ def typed_table():
 # -----------------------------------------------------------------------------
 @pytest.mark.parametrize("band", [0, 5, 11, 15])
 def test_ring_follows_the_loop_analysis_spline(band):
+    # The slope is a difference of 1 mV either side, so the top point stays
+    # 10 mV inside the window, above which the ring runs to the pump's reach.
     table = typed_table()
-    voltages = [0.45, 0.52, 0.60, 0.71, 0.85, 0.93, 1.00, 1.17, 1.25]
+    voltages = [0.45, 0.52, 0.60, 0.71, 0.85, 0.93, 1.00, 1.17, 1.24]
     text = run_model(["+scenario=tuning", f"+band={band}", "+vctrl=" + ",".join(f"{v:.3f}" for v in voltages)])
     rows = re.findall(r"(?m)^tuning (\d+) (\S+) (\S+) (\S+)$", text)
     assert len(rows) == len(voltages), text

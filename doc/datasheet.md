@@ -443,9 +443,9 @@ Each block follows the relation below.
 | reference | model_refsrc | edges on the grid k / f_ref, moved by a phase step; stopped low, it drops rising edges and stays low after its next fall, and stopped high, it drops falling edges and stays high after its next rise |
 | receiver | model_refrx | ref_clk is the reference delayed by t_refrx |
 | detector | model_pfd | up rises on ref_clk and dn on fb, both clear t_rst after the later edge |
-| missing reference | model_pfd | with miss_arm high, dn still high t_miss after its rise with no reference edge since sets miss, and dn ends t_miss_dn after its rise; the pump is off while miss is set; a reference edge clears miss, and sets up too only while fb_mid is high; with miss_arm low miss is held clear |
-| lock window | model_lockwin | late or early when up or dn is still high t_rst + w after its rise |
-| pump | model_cp | mean current over the step, (Iup(code) t_up - Idn(code) t_dn) / h |
+| missing reference | model_pfd | with miss_arm high, dn still high t_miss after its rise with no reference edge since sets miss, and dn ends t_miss_dn after its rise; the pump's dn is cut t_pump_cut after dn's rise on that pulse, and the pump is off on every other pulse while miss is set; a reference edge clears miss, and sets up too only while fb_mid is high; with miss_arm low miss is held clear |
+| lock window | model_lockwin | late when up is still high t_rst + t_window_late after its rise (fb behind), early when dn is still high t_rst + t_window_early after its rise (fb ahead) |
+| pump | model_cp | mean current over the step, (Iup(code) t_up - Idn(code) t_dn) / h, plus at each reset of both pulses the charge that moves the balance to a phase error of t_static_offset |
 | filter | model_lpf | R, C1 and C2 with a trapezoidal step, both nodes held inside 0 V and vdd |
 | bias | model_vbias | one or two real poles from vctrl to the ring's control |
 | ring | model_ring | f = F(band, v), the natural cubic spline through the band table that the loop analysis uses, or split_ratio times that in the split mode |
@@ -453,7 +453,7 @@ Each block follows the relation below.
 | divider | model_div | N = 2P + S as in the cell, fb rises t_div after every Nth ring edge, and fb_mid rises t_div after the (N/2)th ring edge and falls t_mid_delay after the next fb rise |
 | duty path | model_duty | duty = duty_untrimmed + (code - 16) x step, with trim_step or trim_step_low by trim5, and dcd_out high when duty + dcd_offset is above 50 %, so the detector flips at 50 % - dcd_offset as the circuit does |
 
-The ring starts in its primary mode only when it is released from the held snapshot. Any other start, or a start with the split mode forced, runs in the split mode with mode_ok low. Outside the table F goes on straight with the spline's end slope, below the window down to a quarter of the band's lowest entry, which stands for the bias floor. Above the window no curve is measured, so the model ring keeps rising there, where the circuit's bias chain saturates.
+The ring starts in its primary mode only when it is released from the held snapshot. Any other start, or a start with the split mode forced, runs in the split mode with mode_ok low. Below the window F goes on straight with the spline's end slope, down to a quarter of the band's lowest entry, which stands for the bias floor. Above the window F runs straight to the band's point at the pump's reach vctrl_reach and stays there, because the pump drives vctrl no higher. The loop analysis takes only the five points inside the window.
 
 ### 9.2 Time step and checks
 
@@ -462,10 +462,10 @@ Time advances in fixed steps of 5 ps, and every edge between blocks carries its 
 | Check | Rule |
 |---|---|
 | mode | a ring release starts the primary mode unless the split mode is forced, a forced split mode sees no release after the fourth, and the pump is never enabled on a ring in the split mode |
-| lock | while the logic's lock flag is set and no disturbance is applied, every cycle's phase error lies within the window w |
+| lock | while the logic's lock flag is set and no disturbance is applied, every cycle's phase error lies within -t_window_early to t_window_late, each side narrowed by the run's window trim |
+| release | ring_rst never falls while vctrl is outside 0.45 to 1.25 V |
 
 In the logic bench a failed check counts as a miss of the case that ran.
-| release | ring_rst never falls while vctrl is outside 0.45 to 1.25 V |
 
 ### 9.3 Parameters
 
@@ -474,13 +474,17 @@ Every name in the parameter file is required. The model bench (`signoff sim sign
 | Parameter | Measured on | Method |
 |---|---|---|
 | band_f_0 to band_f_15 | vbias, ring, modechk and restore, 4 fF on vco_div and 6 fF on vco_out | one release, every band at 0.45, 0.65, 0.85, 1.05 and 1.25 V |
+| vctrl_reach | cp at the pump table's highest code | DC sweep of vctrl from 1.25 V to vdd in 10 mV steps, the level at which the up current has fallen to half its value at 1.25 V |
+| band_reach_0 to band_reach_15 | the tuning run | every band at vctrl_reach, after the 1.25 V level |
 | bias_poles_hz | the same run | 40 mV vctrl step at band 8, one or two poles fitted to the period-by-period frequency |
 | icp_up_0 to icp_up_31, icp_dn_0 to icp_dn_31 | cp | operating point of every code with vctrl held at 0.85 V |
 | r_filter, c1, c2 | lpf with the idle pump and vbias | AC impedance of vctrl fitted with R, C1 and C2 |
 | vc_preset | cp with the preset on, lpf and vbias | operating point |
-| t_rst, t_window, t_refrx | refrx from 50 ohm, pfd and lockwin | reset pulse of coincident edges, early and late thresholds over offsets of 60 to 450 ps, receiver delay |
+| t_rst, t_window_early, t_window_late, t_refrx | refrx from 50 ohm, pfd and lockwin | reset pulse of coincident edges, the thresholds of the flags over fb ahead of (early) and behind (late) the reference by 60 to 450 ps, receiver delay (doc/notes/model-window-sides.md) |
+| t_static_offset | pfd, lockwin and cp at N = 16's band code, vctrl held at its lock point | the offset at which the pump's charge over a cycle is zero, the spur run's spur_static_offset_ps |
 | t_div, t_mid_delay | div at 800 MHz, N = 8 | delay from vco_div to fb, and from fb's rise to fb_mid's fall |
 | t_miss, t_miss_dn | refrx, pfd and lockwin with miss_arm high, one reference edge withheld, fb_mid from an ideal source | delay from dn's rise to the miss flag, and to the end of the cut dn pulse |
+| t_pump_cut | the same run | t_miss, because the miss flag itself gates the pump off (cp's enable is the NOR of miss and pump_en's complement) |
 | duty_untrimmed, trim_step, trim_step_low, dcd_offset | restore, obuf into 200 fF, and dcd | duty at codes 0, 16 and 31 at 800 MHz and codes 0 and 31 at 400 MHz with trim5 high, and the sensed minus the real duty of one detector in each chopper state, each on a chain of its own, averaged (dcd_offset) |
 | split_ratio | not measured | 1.4, the plan's estimate of the split mode |
 
