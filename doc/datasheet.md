@@ -490,7 +490,7 @@ Every name in the parameter file is required. The model bench (`signoff sim sign
 
 ### 9.4 Model bench
 
-The model bench computes the sampled-loop gain and margin at every ratio from 8 to 16, with the band that the logic's search would choose at the preset level and the table's code for that band. It estimates the reference spur from the first harmonic of the pump current at the zero-charge offset through the measured filter, at N = 16. It then runs the model from reset to lock at every ratio and a 1 % frequency step of each sign at N = 16. The figures at each corner are given below (model, parameters measured at the same corner on the extracted ring and the schematics of the other blocks, CI's whole run).
+The model bench computes the sampled-loop gain and margin at every ratio from 8 to 16, with the band that the logic's search would choose at the preset level and the table's code for that band. It estimates the reference spur from the first harmonic of the pump current at the zero-charge offset through the measured filter, at N = 16. It then runs the model from reset to lock at every ratio and a 1 % frequency step of each sign at N = 16. The figures at each corner are given below (model, parameters measured at the same corner on the extracted ring and the schematics of the other blocks, `signoff sim signoff/argyle.toml model --corner C` once the window sides, the static offset and the pump's reach were added). The sampled-loop figures, the spur and every parameter that CI's whole run gave before are unchanged.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -500,9 +500,10 @@ The model bench computes the sampled-loop gain and margin at every ratio from 8 
 | fc at N = 16 (MHz) | 2.343 | 1.557 | 2.647 |
 | phase margin at N = 16 (deg) | 69.8 | 70.9 | 69.0 |
 | band and code at N = 16 | 1, 7 | 0, 7 | 3, 6 |
-| lock_time_max_us | 16.64 | 17.36 | 16.44 |
+| lock_time_max_us | 16.64 | 17.32 | 16.44 |
 | lock_report_max_cycles | 26 | 26 | 26 |
-| lol_flag_max_cycles | 6 | 6 | 5 |
+| lol_plus_cycles, lol_minus_cycles | 6, 6 | 6, 7 | 6, 5 |
+| lol_flag_max_cycles | 6 | 7 | 6 |
 | ref_spur_dbc | -96.7 | -91.3 | -96.7 |
 | ripple A1 (uV) | 2.28 | 6.02 | 1.86 |
 | bias poles, double pole fit (MHz) | 131.6 | 99.5 | 169.7 |
@@ -510,11 +511,15 @@ The model bench computes the sampled-loop gain and margin at every ratio from 8 
 | c1 (pF) | 27.95 | 31.37 | 24.72 |
 | c2 (pF) | 0.637 | 0.709 | 0.570 |
 | t_rst (ps) | 268 | 350 | 210 |
-| t_window (ps) | 256 | 345 | 195 |
-| t_window early, late (ps) | 252, 261 | 348, 342 | 178, 212 |
+| t_window_early, fb ahead (ps) | 260.6 | 341.6 | 211.8 |
+| t_window_late, fb behind (ps) | 252.2 | 348.1 | 178.0 |
+| t_static_offset (ps) | -14.0 | -17.0 | -9.4 |
 | t_div (ps) | 83.6 | 107.0 | 67.9 |
 | t_mid_delay (ps) | 78.1 | 122.6 | 53.8 |
 | t_miss, t_miss_dn (ns) | 0.81, 1.07 | 1.10, 1.47 | 0.63, 0.82 |
+| t_pump_cut (ns) | 0.81 | 1.10 | 0.63 |
+| vctrl_reach (V) | 1.735 | 1.644 | 1.825 |
+| band 15 at vctrl_reach (MHz) | 525.4 | 377.9 | 747.3 |
 | t_refrx (ps) | 105.1 | 127.7 | 88.0 |
 | vc_preset (V) | 0.875 | 0.847 | 0.898 |
 | duty_untrimmed (%) | 50.24 | 49.25 | 50.65 |
@@ -532,7 +537,7 @@ The logic bench (bench/logic/logic_bench.cpp, `+scenario=logic`) closes the logi
 | band_fail | ring at half its speed | band_fail, no lock, pump off, ring left running, no restart |
 | split_mode | split mode forced at every release | mode_fault, no lock, exactly four releases, pump off |
 | ref_outage | reference stopped 5 us from lock | relock within 240 cycles without a ring restart, ref_lost set until clear_status |
-| frequency_step_up, frequency_step_down | 1 % ring frequency step from lock | lock flag falls within 8 cycles, lol set |
+| frequency_step_up, frequency_step_down | 1 % ring frequency step from lock, both window sides widened by the corner's allowance | lock flag falls within 8 cycles, lol set |
 | bad_ratio | RATIO written with 17 | RATIO keeps 16, bad_ratio set, the divider keeps 16 after a restart |
 | duty_fail | duty set 2 % beyond what code 0 reaches from 50 % - dcd_offset | duty_fail, still locked, trim code 0 |
 | fixed_wrong_band | BAND 15 with auto_band 0 | lock_fail, no lock, one release and no restart |
@@ -541,9 +546,27 @@ The logic bench (bench/logic/logic_bench.cpp, `+scenario=logic`) closes the logi
 | outage_nN_trim_L | the same outage 40 cycles after locked first rises | the same |
 | outage_nN_locked_L | the same outage 50 cycles after clk_ready | the same |
 | ratio_while_locked | 8 written in lock at 16, ring slowed to a fifth until the automatic restart releases it, then a software start | RATIO reads 16 and the divider stays at 16 through the restart to clk_ready, then N = 8 and RATIO reads 8 after the software start |
-| withheld_edge | one reference edge withheld in lock, miss_arm high | vctrl moves at most 50 mV averaged over a reference period, locked holds for 100 cycles, no lol |
+| withheld_edge_nN (N = 8, 12, 16) | one reference edge withheld in lock at N, miss_arm high, both window sides narrowed and the static offset moved late by the corner's allowances, 200 cycles to settle before the edge | vctrl moves at most 50 mV averaged over a reference period, locked holds for 100 cycles, no lol |
 
-The bench runs 48 cases at each corner (model, on the parameters measured at that corner). In the runs of `signoff sim signoff/argyle.toml model --corner C` after the logic's outage restart, RATIO read back and pump-off on reference loss were built, every case passed at tt. At ss_hot ready_n8 to ready_n16 miss, because the trim aims at 50 % less the detector's path offset of -1.90 % and ends at 51.4 to 51.7 %, outside the case's 1 % (the circuit half of E6, section 6 of the design review). At ff_cold fixed_wrong_band misses: band 15 reaches 800 MHz near 1.7 V on the model ring's straight extrapolation above the window, which no measured curve bounds, so the loop locks where lock_fail is expected (doc/notes/logic-fixed-band-case.md). The row logic_bench stands in signoff/pending with these figures.
+The model bench measures the window and the static offset without mismatch. The withheld-edge cases narrow both window sides and move the offset late, the direction in which the cut dn charge pushes fb, and the frequency-step cases widen both sides, where a step is flagged latest. Each allowance is half the spread over the pfdcp bench's 8 mismatch samples at codes 6 and 8 in CI's last whole run (section 4), and bench/argyle_bench.py holds them as one table. A corner outside the table takes the largest of each column. The allowances are given below.
+
+| Corner | Narrowing (ps) | Widening (ps) | Offset, late (ps) |
+|---|---|---|---|
+| tt | 17.95 | 19.50 | 40.65 |
+| ss_hot | 28.55 | 29.70 | 55.10 |
+| ff_cold | 12.85 | 12.15 | 26.95 |
+
+The bench runs 50 cases at each corner (model, on the parameters measured at that corner). The runs of `signoff sim signoff/argyle.toml model --corner C` named in section 9.4 gave logic_failures = 0 at tt, 9 at ss_hot and 3 at ff_cold. At ss_hot ready_n8 to ready_n16 miss, because the trim aims at 50 % less the detector's path offset of -1.90 % and ends at 51.4 to 51.7 %, outside the case's 1 % (the circuit half of E6, section 6 of the design review). At ff_cold withheld_edge_n8, withheld_edge_n12 and withheld_edge_n16 miss (doc/notes/model-withheld-edge.md). fixed_wrong_band passes at every corner, because band 15 at the pump's reach stays below 800 MHz (doc/notes/logic-fixed-band-case.md). The row logic_bench stands in signoff/pending with these figures.
+
+The withheld-edge cases print the settled phase error with the allowances, the peak error after the edge and the margin, the smaller of the distances from the peaks to the narrowed sides. Every error after the edge had fb behind the reference, so the early side kept its whole margin. The figures are given below (the same runs).
+
+| Corner | Late side, narrowed (ps) | Settled error (ps) | Peak at N = 8, 12, 16 (ps) | Margin at N = 8, 12, 16 (ps) | Verdict |
+|---|---|---|---|---|---|
+| tt | 234.2 | 26.6 | 221.7, 218.4, 223.9 | 12.5, 15.8, 10.3 | pass |
+| ss_hot | 319.6 | 38.1 | 264.7, 243.3, 222.7 | 54.9, 76.3, 96.9 | pass |
+| ff_cold | 165.1 | 17.5 | 222.6, 206.6, 205.5 | -57.5, -41.4, -40.4 | miss |
+
+Two reference edges withheld in a row are printed and bound by no row. The bench runs them at N = 8 and 16 on the nominal window and offset, with the lock check left out, and prints whether lock was kept over the next 100 cycles and the peak error. Lock was kept at tt (peaks 224.8 and 228.3 ps at N = 8 and 16) and ss_hot (240.3 and 186.8 ps) and lost at ff_cold (232.1 and 211.8 ps against a late side of 178.0 ps).
 
 ### 9.6 Jitter estimate
 

@@ -2,12 +2,24 @@
 
 ## 1. Failure
 
-The logic case withheld_edge (one reference edge withheld in lock at N = 16, miss_arm high) lost lock at ff_cold: the next two phase errors were 268.2 and 236.1 ps against the 209 ps window, locked fell, and STATUS read 0x0203 (model, logic cases of `signoff sim signoff/argyle.toml model --corner ff_cold`).
+The logic cases withheld_edge_n8, withheld_edge_n12 and withheld_edge_n16 (one reference edge withheld in lock, miss_arm high) lose lock at ff_cold. They run on the narrowest mismatch sample's window and with the static offset moved late, as section 9.5 of the datasheet gives. The next phase errors reach 222.6, 206.6 and 205.5 ps against a late side of 165.1 ps, the lock check fails on two cycles, locked falls and STATUS reads 0x0203 (model, logic cases of `signoff sim signoff/argyle.toml model --corner ff_cold`, schematic with the extracted ring). The same cases pass at tt and ss_hot.
 
 ## 2. Cause
 
-The pump runs on dn from its rise until the miss flag is set t_miss later, so a missing edge leaves a charge of Idn t_miss that no phase error called for. Its pulse through the filter resistor moves the next fb edge by about Kvco Idn R t_miss VCO periods. At ff_cold (band 3, code 6, 22.6 uA, 15.1 kohm, 782 MHz/V) that shift is the largest and the window the narrowest of the three corners, which is the trap of the design review, Q1.
+The pump runs on dn from its rise until the miss flag gates it off t_miss later, so a missing edge leaves a charge of Idn t_miss that no phase error called for. It slows the ring, so fb falls behind and the excursion is judged against the window's late side (up still high). At ff_cold that side is the narrower one, 178.0 ps nominal against 211.8 ps on the other side (doc/notes/model-window-sides.md), and its allowance takes 12.85 ps more. The static offset moves from -9.4 ps to +17.5 ps with its allowance, which leaves 147.6 ps for the excursion. The excursion itself is 188 to 205 ps over the ratios, largest at N = 8, where a fb period holds the fewest ring periods.
+
+On the nominal window and offset the case still misses at ff_cold, by 17.6 ps at N = 8, 1.6 ps at N = 12 and 0.6 ps at N = 16. Leaving the cycle in which miss rose out of the lock detector would not help, because the two cycles after it both lie outside the late side and the lock check fails on the first.
 
 ## 3. Fix
 
-None in the model, which follows the circuit's t_miss and t_miss_dn. The case was run with t_miss from 0.5 to 1.1 ns and t_miss_dn = t_miss + 0.2 ns on the parameter files measured at each corner. Lock holds at tt and ss_hot over the whole range, and at ff_cold only up to t_miss = 0.7 ns. The detector's miss delay must therefore stay under about 0.7 ns at ff_cold, or the charge before the flag must be cut otherwise.
+Not made in the model, which follows the circuit's miss delays. The pump's dn must be cut earlier than the flag's sample. The model now takes the pump's cut as a parameter of its own, t_pump_cut, the charge-equivalent width of the pump's dn current from dn's rise, and keeps t_miss and t_miss_dn for the flag and the detector's dn. Until the circuit cuts the pump apart from the flag, the model bench sets t_pump_cut = t_miss.
+
+The case was run by hand on each corner's parameter file from the model bench, with t_pump_cut bisected to 2 ps between 0.1 ns and t_miss_dn (the model ends the pump's charge at dn's fall). The largest t_pump_cut at which the case holds, with the corner's allowances, is given below.
+
+| Corner | t_miss (ns) | t_miss_dn (ns) | N = 8 (ns) | N = 12 (ns) | N = 16 (ns) |
+|---|---|---|---|---|---|
+| tt | 0.810 | 1.068 | 0.862 | 0.877 | 0.852 |
+| ss_hot | 1.100 | 1.467 | 1.365 | at least 1.467 | at least 1.467 |
+| ff_cold | 0.631 | 0.824 | 0.452 | 0.492 | 0.494 |
+
+The pump's cut must therefore come at most 0.45 ns after dn's rise at ff_cold, against a flag sample of 0.63 ns there.
