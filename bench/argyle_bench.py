@@ -442,13 +442,17 @@ def measure_search(runner, vdd, preset):
 # -----------------------------------------------------------------------------
 # Pump, filter and preset
 # -----------------------------------------------------------------------------
-def pump_deck(runner, vdd, reach_code, save):
+def pump_deck(runner, vdd, reach_code=None, save=None):
     ports = runner.ports["cp"]
     width = len(runner.code_bits)
     common = {"vss": "0", "miss": "0", "vc_preset": "0", "pump_en": "vdd"}
     up = instance("xcpup", "cp", ports, {**common, "up": "vdd", "upb": "0", "dn": "0", "dnb": "vdd", "vctrl": "vcup"})
     down = instance("xcpdn", "cp", ports, {**common, "up": "0", "upb": "vdd", "dn": "vdd", "dnb": "0", "vctrl": "vcdn"})
     alters = []
+    reach = []
+    if reach_code is not None:
+        reach = [f"alter vicp{bit} dc={vdd if reach_code >> bit & 1 else 0}" for bit in range(width)]
+        reach += [f"dc vhup {CONTROL_POINTS[-1]} {vdd} {REACH_STEP}", f"wrdata {save} i(vhup)"]
     for code in range(2 ** width):
         lines = [f"alter vicp{bit} dc={vdd if code >> bit & 1 else 0}" for bit in range(width)]
         lines += ["op", f"let up{code} = i(vhup)", f"let dn{code} = -i(vhdn)",
@@ -466,11 +470,8 @@ Rhdn vhold_dn vcdn 1
 {down}
 .options klu noopiter
 .control
-{SAVE}
-{chr(10).join(alters)}
-{chr(10).join(f"alter vicp{bit} dc={vdd if reach_code >> bit & 1 else 0}" for bit in range(width))}
-dc vhup {CONTROL_POINTS[-1]} {vdd} {REACH_STEP}
-wrdata {save} i(vhup)
+{SAVE if reach else ''}
+{chr(10).join(alters + reach)}
 .endc"""
 
 
@@ -490,7 +491,8 @@ def pump_reach(path):
     return float(np.interp(REACH_SHARE, [share[index], share[index - 1]], [levels[index], levels[index - 1]]))
 
 
-def measure_pump(runner, vdd, reach_code):
+def measure_pump(runner, vdd, reach_code=None):
+    """Up and down current of every code and, given a code, the pump's reach."""
     save = runner.folder / "pump_reach.txt"
     text = runner.run("pump", pump_deck(runner, vdd, reach_code, save))
     codes = 2 ** len(runner.code_bits)
@@ -501,7 +503,7 @@ def measure_pump(runner, vdd, reach_code):
     for code in range(codes):
         if up[code] <= 0 or down[code] <= 0:
             raise BenchError(f"pump code {code}: up {up[code]:.3g} A, down {down[code]:.3g} A")
-    return up, down, pump_reach(save)
+    return up, down, pump_reach(save) if reach_code is not None else None
 
 
 def filter_deck(runner, vdd):
@@ -967,7 +969,7 @@ def measure_loop(runner, vdd, corner):
     counts at the preset level and the kept band's curve."""
     r_filter, c1, c2, preset = measure_filter(runner, vdd)
     table, poles, searched, count_error = measure_search(runner, vdd, preset)
-    up, down, _ = measure_pump(runner, vdd, max(la.pump_table(PUMP_TABLE)))
+    up, down, _ = measure_pump(runner, vdd)
     reset, early, late, receiver = measure_detector(runner, vdd)
     t_miss, t_miss_dn = measure_miss(runner, vdd)
     divider, mid_fall = measure_divider(runner, vdd)
