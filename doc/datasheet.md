@@ -474,7 +474,7 @@ Every name in the parameter file is required. The model bench (`signoff sim sign
 | Parameter | Measured on | Method |
 |---|---|---|
 | band_f_0 to band_f_15 | vbias, ring, modechk and restore, 4 fF on vco_div and 6 fF on vco_out | one release, every band at 0.45, 0.65, 0.85, 1.05 and 1.25 V |
-| vctrl_reach | cp at the pump table's highest code | DC sweep of vctrl from 1.25 V to vdd in 10 mV steps, the level at which the up current has fallen to half its value at 1.25 V |
+| vctrl_reach | cp at the pump table's highest code | DC sweep of vctrl from 1.25 V to vdd in 50 mV steps, the level at which the up current has fallen to half its value at 1.25 V |
 | band_reach_0 to band_reach_15 | the tuning run | every band at vctrl_reach, after the 1.25 V level |
 | bias_poles_hz | the same run | 40 mV vctrl step at band 8, one or two poles fitted to the period-by-period frequency |
 | icp_up_0 to icp_up_31, icp_dn_0 to icp_dn_31 | cp | operating point of every code with vctrl held at 0.85 V |
@@ -490,7 +490,7 @@ Every name in the parameter file is required. The model bench (`signoff sim sign
 
 ### 9.4 Model bench
 
-The model bench computes the sampled-loop gain and margin at every ratio from 8 to 16, with the band that the logic's search would choose at the preset level and the table's code for that band. It estimates the reference spur from the first harmonic of the pump current at the zero-charge offset through the measured filter, at N = 16. It then runs the model from reset to lock at every ratio and a 1 % frequency step of each sign at N = 16. The figures at each corner are given below (model, parameters measured at the same corner on the extracted ring and the schematics of the other blocks, `signoff sim signoff/argyle.toml model --corner C` once the window sides, the static offset and the pump's reach were added). The sampled-loop figures, the spur and every parameter that CI's whole run gave before are unchanged.
+The model bench computes the sampled-loop gain and margin at every ratio from 8 to 16, with the band that the logic's search would choose at the preset level and the table's code for that band. It estimates the reference spur from the first harmonic of the pump current at the zero-charge offset through the measured filter, at N = 16. It then runs the model from reset to lock at every ratio and a 1 % frequency step of each sign at N = 16. The figures at each corner are given below (model, parameters measured at the same corner on the extracted ring and the schematics of the other blocks, `signoff sim signoff/argyle.toml model --corner C` once the window sides, the static offset and the pump's reach were added). The sampled-loop figures, the spur and every parameter that CI's whole run gave before are unchanged. The lock times moved by at most one reference cycle at a ratio and lock_time_max_us by 0.04 us at ss_hot, and the loss-of-lock cycles grew by one at ss_hot and ff_cold, where the frequency-step cases now run on the widened window.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -520,6 +520,8 @@ The model bench computes the sampled-loop gain and margin at every ratio from 8 
 | t_pump_cut (ns) | 0.81 | 1.10 | 0.63 |
 | vctrl_reach (V) | 1.735 | 1.644 | 1.825 |
 | band 15 at vctrl_reach (MHz) | 525.4 | 377.9 | 747.3 |
+| bench CPU, cpu_s (s) | 606 | 371 | 627 |
+| tuning run, cpu_tuning_s (s) | 320 | 222 | 422 |
 | t_refrx (ps) | 105.1 | 127.7 | 88.0 |
 | vc_preset (V) | 0.875 | 0.847 | 0.898 |
 | duty_untrimmed (%) | 50.24 | 49.25 | 50.65 |
@@ -565,6 +567,8 @@ The withheld-edge cases print the settled phase error with the allowances, the p
 | tt | 234.2 | 26.6 | 221.7, 218.4, 223.9 | 12.5, 15.8, 10.3 | pass |
 | ss_hot | 319.6 | 38.1 | 264.7, 243.3, 222.7 | 54.9, 76.3, 96.9 | pass |
 | ff_cold | 165.1 | 17.5 | 222.6, 206.6, 205.5 | -57.5, -41.4, -40.4 | miss |
+
+The level at the pump's reach adds 118 ns to the tuning run's 874 ns at ff_cold and 18.4 % to its time points. Run side by side with `ngspice -b` on the two tuning decks of the ff_cold bench, one thread each, the run took 405 CPU s against 343 s without the level. The pump's sweep to vdd adds a few seconds to the pump run.
 
 Two reference edges withheld in a row are printed and bound by no row. The bench runs them at N = 8 and 16 on the nominal window and offset, with the lock check left out, and prints whether lock was kept over the next 100 cycles and the peak error. Lock was kept at tt (peaks 224.8 and 228.3 ps at N = 8 and 16) and ss_hot (240.3 and 186.8 ps) and lost at ff_cold (232.1 and 211.8 ps against a late side of 178.0 ps).
 
