@@ -469,7 +469,7 @@ In the logic bench a failed check counts as a miss of the case that ran.
 
 ### 9.3 Parameters
 
-Every name in the parameter file is required. The model bench (`signoff sim signoff/argyle.toml model --corner C`) measures each parameter on the schematic at the corner under test, as listed below, and writes the file that its own model runs read. The logic bench reads the same file inside the model bench.
+Every name in the parameter file is required, except that the step scenario, which the loop bench runs on one band inside the window, may leave out the other bands and the pump's reach. The model bench (`signoff sim signoff/argyle.toml model --corner C`) measures each parameter on the schematic at the corner under test, as listed below, and writes the file that its own model runs read. The logic bench reads the same file inside the model bench.
 
 | Parameter | Measured on | Method |
 |---|---|---|

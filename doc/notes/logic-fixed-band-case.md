@@ -10,7 +10,7 @@ Band 15 at ff_cold runs at 599.1 MHz at vctrl 1.25 V. Above the table the model 
 
 ## 3. Fix
 
-The model bench now finds the highest vctrl that the pump can drive and counts every band there. The pump run sweeps vctrl from 1.25 V to vdd at the pump table's highest code (7), and vctrl_reach is the level at which the up current has fallen to half its value at 1.25 V. The tuning run adds that level after 1.25 V. Above the window the model ring runs straight to the band's point at vctrl_reach and stays there. The loop analysis still takes only the five points inside the window, so the rows on the lock points do not move.
+The model bench now finds the highest vctrl that the pump can drive and counts every band there. The pump run sweeps vctrl from 1.25 V to vdd in 50 mV steps at the pump table's highest code (7), and vctrl_reach is the level at which the up current has fallen to half its value at 1.25 V. The tuning run adds that level after 1.25 V. Above the window the model ring runs straight to the band's point at vctrl_reach and stays there. The loop analysis still takes only the five points inside the window, so the rows on the lock points do not move.
 
 The up current holds within 4 % of its 1.25 V value up to 1.5 V at ss_hot, 1.6 V at tt and 1.65 V at ff_cold, and collapses over the last 0.1 to 0.2 V below vdd. The table below gives the reach and band 15 there (model bench, `signoff sim signoff/argyle.toml model --corner C`, schematic with the extracted ring).
 
