@@ -518,10 +518,10 @@ The model bench computes the sampled-loop gain and margin at every ratio from 8 
 | t_mid_delay (ps) | 78.1 | 122.6 | 53.8 |
 | t_miss, t_miss_dn (ns) | 0.81, 1.07 | 1.10, 1.47 | 0.63, 0.82 |
 | t_pump_cut (ns) | 0.81 | 1.10 | 0.63 |
-| vctrl_reach (V) | 1.735 | 1.644 | 1.825 |
-| band 15 at vctrl_reach (MHz) | 525.4 | 377.9 | 747.3 |
-| bench CPU, cpu_s (s) | 606 | 371 | 627 |
-| tuning run, cpu_tuning_s (s) | 320 | 222 | 422 |
+| vctrl_reach (V) | 1.734 | 1.643 | 1.823 |
+| band 15 at vctrl_reach (MHz) | 525.3 | 377.9 | 747.2 |
+| bench CPU, cpu_s (s) | 481 | 301 | 517 |
+| tuning run, cpu_tuning_s (s) | 232 | 166 | 360 |
 | t_refrx (ps) | 105.1 | 127.7 | 88.0 |
 | vc_preset (V) | 0.875 | 0.847 | 0.898 |
 | duty_untrimmed (%) | 50.24 | 49.25 | 50.65 |
@@ -568,7 +568,7 @@ The withheld-edge cases print the settled phase error with the allowances, the p
 | ss_hot | 319.6 | 38.1 | 264.7, 243.3, 222.7 | 54.9, 76.3, 96.9 | pass |
 | ff_cold | 165.1 | 17.5 | 222.6, 206.6, 205.5 | -57.5, -41.4, -40.4 | miss |
 
-The level at the pump's reach adds 118 ns to the tuning run's 874 ns at ff_cold and 18.4 % to its time points. Run side by side with `ngspice -b` on the two tuning decks of the ff_cold bench, one thread each, the run took 405 CPU s against 343 s without the level. The pump's sweep to vdd adds a few seconds to the pump run.
+The CPU figures come from runs at tt and ss_hot side by side and at ff_cold beside the loop bench. The level at the pump's reach adds 118 ns to the tuning run's 874 ns at ff_cold and 18.4 % to its time points. Run side by side with `ngspice -b` on the two tuning decks of the ff_cold bench, one thread each, the run took 405 CPU s against 343 s without the level. The pump's sweep to vdd in 13 points took the pump run from 14 to 18 CPU s at ff_cold.
 
 Two reference edges withheld in a row are printed and bound by no row. The bench runs them at N = 8 and 16 on the nominal window and offset, with the lock check left out, and prints whether lock was kept over the next 100 cycles and the peak error. Lock was kept at tt (peaks 224.8 and 228.3 ps at N = 8 and 16) and ss_hot (240.3 and 186.8 ps) and lost at ff_cold (232.1 and 211.8 ps against a late side of 178.0 ps).
 

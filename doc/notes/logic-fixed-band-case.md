@@ -16,9 +16,9 @@ The up current holds within 4 % of its 1.25 V value up to 1.5 V at ss_hot, 1.6 V
 
 | Corner | vctrl_reach (V) | Band 15 at 1.25 V (MHz) | Band 15 at the reach (MHz) |
 |---|---|---|---|
-| tt | 1.735 | 449.0 | 525.4 |
-| ss_hot | 1.644 | 339.3 | 377.9 |
-| ff_cold | 1.825 | 599.0 | 747.3 |
+| tt | 1.734 | 449.0 | 525.3 |
+| ss_hot | 1.643 | 339.3 | 377.9 |
+| ff_cold | 1.823 | 599.0 | 747.2 |
 
 Band 15 stays below 800 MHz at every corner, so the circuit cannot lock it at N = 16 and lock_fail is what it does. The case passes at every corner on the measured curve.
 
