@@ -22,4 +22,4 @@ The case was run by hand on each corner's parameter file from the model bench, w
 | ss_hot | 1.100 | 1.467 | 1.365 | at least 1.467 | at least 1.467 |
 | ff_cold | 0.631 | 0.824 | 0.452 | 0.492 | 0.494 |
 
-The pump's cut must therefore come at most 0.45 ns after dn's rise at ff_cold, against a flag sample of 0.63 ns there.
+The pump's cut must therefore come at most 0.45 ns after dn's rise at ff_cold, against a flag sample of 0.63 ns there. On the nominal window and offset the same sweep at ff_cold gives 0.575, 0.624 and 0.629 ns at N = 8, 12 and 16. With the offset moved early instead of late by its allowance, the peaks at ff_cold fall to 168.6 ps at N = 8 and 151.5 ps at N = 16, so late is the adverse direction, and N = 8 still misses the narrowed side by 3.5 ps.
