@@ -39,8 +39,10 @@ def typed_table():
 # -----------------------------------------------------------------------------
 @pytest.mark.parametrize("band", [0, 5, 11, 15])
 def test_ring_follows_the_loop_analysis_spline(band):
+    # The slope is a difference of 1 mV either side, so the top point stays
+    # 10 mV inside the window, above which the ring runs to the pump's reach.
     table = typed_table()
-    voltages = [0.45, 0.52, 0.60, 0.71, 0.85, 0.93, 1.00, 1.17, 1.25]
+    voltages = [0.45, 0.52, 0.60, 0.71, 0.85, 0.93, 1.00, 1.17, 1.24]
     text = run_model(["+scenario=tuning", f"+band={band}", "+vctrl=" + ",".join(f"{v:.3f}" for v in voltages)])
     rows = re.findall(r"(?m)^tuning (\d+) (\S+) (\S+) (\S+)$", text)
     assert len(rows) == len(voltages), text
@@ -57,6 +59,24 @@ def test_spline_differs_from_straight_segments():
     band, v = 5, 0.71
     linear = float(np.interp(v, table.points, table.rows[band]))
     assert abs(table.frequency(band, v) - linear) / linear > 2e-3
+
+
+@pytest.mark.parametrize("band", [0, 15])
+def test_ring_stops_at_the_pump_reach(band):
+    """Above the window the ring runs straight to its point at the pump's
+    reach and stays there."""
+    values = la.read_params(TYPED)
+    reach = float(values["vctrl_reach"][0])
+    top = float(values[f"band_f_{band}"][-1])
+    at_reach = float(values[f"band_reach_{band}"][0])
+    voltages = [1.25 + (reach - 1.25) / 2, reach, 1.7]
+    text = run_model(["+scenario=tuning", f"+band={band}", "+vctrl=" + ",".join(f"{v:.3f}" for v in voltages)])
+    rows = re.findall(r"(?m)^tuning (\d+) (\S+) (\S+) (\S+)$", text)
+    assert len(rows) == len(voltages), text
+    found = [float(frequency) for _, _, frequency, _ in rows]
+    assert found[0] == pytest.approx((top + at_reach) / 2, rel=1e-6)
+    assert found[1] == pytest.approx(at_reach, rel=1e-6)
+    assert found[2] == pytest.approx(at_reach, rel=1e-6)
 
 
 # -----------------------------------------------------------------------------

@@ -558,9 +558,9 @@ Each block follows the relation below.
 | reference | model_refsrc | edges on the grid k / f_ref, moved by a phase step; stopped low, it drops rising edges and stays low after its next fall, and stopped high, it drops falling edges and stays high after its next rise |
 | receiver | model_refrx | ref_clk is the reference delayed by t_refrx |
 | detector | model_pfd | up rises on ref_clk and dn on fb, both clear t_rst after the later edge |
-| missing reference | model_pfd | with miss_arm high, dn still high t_miss after its rise with no reference edge since sets miss, and dn ends t_miss_dn after its rise; the pump is off while miss is set; a reference edge clears miss, and sets up too only while fb_mid is high; with miss_arm low miss is held clear |
-| lock window | model_lockwin | late or early when up or dn is still high t_rst + w after its rise |
-| pump | model_cp | mean current over the step, (Iup(code) t_up - Idn(code) t_dn) / h |
+| missing reference | model_pfd | with miss_arm high, dn still high t_miss after its rise with no reference edge since sets miss, and dn ends t_miss_dn after its rise; the pump's dn is cut t_pump_cut after dn's rise on that pulse, and the pump is off on every other pulse while miss is set; a reference edge clears miss, and sets up too only while fb_mid is high; with miss_arm low miss is held clear |
+| lock window | model_lockwin | late when up is still high t_rst + t_window_late after its rise (fb behind), early when dn is still high t_rst + t_window_early after its rise (fb ahead) |
+| pump | model_cp | mean current over the step, (Iup(code) t_up - Idn(code) t_dn) / h, plus at each reset of both pulses the charge that moves the balance to a phase error of t_static_offset |
 | filter | model_lpf | R, C1 and C2 with a trapezoidal step, both nodes held inside 0 V and vdd |
 | bias | model_vbias | one or two real poles from vctrl to the ring's control |
 | ring | model_ring | f = F(band, v), the natural cubic spline through the band table that the loop analysis uses, or split_ratio times that in the split mode |
@@ -569,7 +569,7 @@ Each block follows the relation below.
 | duty path | model_duty | duty = duty_untrimmed + (code - 16) x step, with trim_step or trim_step_low by trim5, and dcd_out high when duty + dcd_offset is above 50 %, so the detector flips at 50 % - dcd_offset as the circuit does |
 | register bus | model_bus | the harness's ports and software's DPI-C calls (argyle_bus_drive, argyle_bus_sample, argyle_bus_silence) share the bus, software owning it while its select is high; silenced, software's accesses reach neither the logic nor ready |
 
-The ring starts in its primary mode only when it is released from the held snapshot. Any other start, or a start with the split mode forced, runs in the split mode with mode_ok low. Outside the table F goes on straight with the spline's end slope, below the window down to a quarter of the band's lowest entry, which stands for the bias floor. Above the window no curve is measured, so the model ring keeps rising there, where the circuit's bias chain saturates.
+The ring starts in its primary mode only when it is released from the held snapshot. Any other start, or a start with the split mode forced, runs in the split mode with mode_ok low. Below the window F goes on straight with the spline's end slope, down to a quarter of the band's lowest entry, which stands for the bias floor. Above the window F runs straight to the band's point at the pump's reach vctrl_reach and stays there, because the pump drives vctrl no higher. The loop analysis takes only the five points inside the window.
 
 ### 9.2 Time step and checks
 
@@ -578,23 +578,26 @@ Time advances in fixed steps of 5 ps, and every edge between blocks carries its 
 | Check | Rule |
 |---|---|
 | mode | a ring release starts the primary mode unless the split mode is forced, a forced split mode sees no release after the fourth, and the pump is never enabled on a ring in the split mode |
-| lock | while the logic's lock flag is set and no disturbance is applied, every cycle's phase error lies within the window w |
+| lock | while the logic's lock flag is set and no disturbance is applied, every cycle's phase error lies within -t_window_early to t_window_late, each side narrowed by the run's window trim |
+| release | ring_rst never falls while vctrl is outside 0.45 to 1.25 V |
 
 In the logic bench a failed check counts as a miss of the case that ran.
-| release | ring_rst never falls while vctrl is outside 0.45 to 1.25 V |
 
 ### 9.3 Parameters
 
-Every name in the parameter file is required. The model bench (`signoff sim signoff/argyle.toml model --corner C`) measures each parameter on the schematic at the corner under test, as listed below, and writes the file that its own model runs read. The logic bench reads the same file inside the model bench.
+Every name in the parameter file is required, except that the step scenario, which the loop bench runs on one band inside the window, may leave out the other bands and the pump's reach. The model bench (`signoff sim signoff/argyle.toml model --corner C`) measures each parameter on the schematic at the corner under test, as listed below, and writes the file that its own model runs read. The logic bench reads the same file inside the model bench.
 
 | Parameter | Measured on | Method |
 |---|---|---|
 | band_f_0 to band_f_15 | vbias, ring, modechk and restore, 4 fF on vco_div and 6 fF on vco_out | one release, every band at 0.45, 0.65, 0.85, 1.05 and 1.25 V |
+| vctrl_reach | cp at the pump table's highest code | DC sweep of vctrl from 1.25 V to vdd in 50 mV steps, the level at which the up current has fallen to half its value at 1.25 V |
+| band_reach_0 to band_reach_15 | the tuning run | every band at vctrl_reach, after the 1.25 V level |
 | bias_poles_hz | the same run | 40 mV vctrl step at band 8, one or two poles fitted to the period-by-period frequency |
 | icp_up_0 to icp_up_31, icp_dn_0 to icp_dn_31 | cp | operating point of every code with vctrl held at 0.85 V |
 | r_filter, c1, c2 | lpf with the idle pump and vbias | AC impedance of vctrl fitted with R, C1 and C2 |
 | vc_preset | cp with the preset on, lpf and vbias | operating point |
-| t_rst, t_window, t_refrx | refrx from 50 ohm, pfd and lockwin | reset pulse of coincident edges, early and late thresholds over offsets of 60 to 450 ps, receiver delay |
+| t_rst, t_window_early, t_window_late, t_refrx | refrx from 50 ohm, pfd and lockwin | reset pulse of coincident edges, the thresholds of the flags over fb ahead of (early) and behind (late) the reference by 60 to 450 ps, receiver delay (doc/notes/model-window-sides.md) |
+| t_static_offset | pfd, lockwin and cp at N = 16's band code, vctrl held at its lock point | the offset at which the pump's charge over a cycle is zero, the spur run's spur_static_offset_ps |
 | t_div, t_mid_delay | div at 800 MHz, N = 8 | delay from vco_div to fb, and from fb's rise to fb_mid's fall |
 | t_miss, t_miss_dn, t_pump_cut | refrx, pfd and lockwin with miss_arm high, one reference edge withheld, fb_mid from an ideal source, and cp at the table's code for N = 16 into lpf and vbias from that band's lock point | delay from dn's rise to the miss flag and to the end of the detector's dn state, and the pump's charge after the withheld edge over the code's dn current (doc/notes/model-miss-run-pump.md) |
 | duty_untrimmed, trim_step, trim_step_low, dcd_offset | restore, obuf into 200 fF, and dcd | duty at codes 0, 16 and 31 at 800 MHz and codes 0 and 31 at 400 MHz with trim5 high, and the sensed minus the real duty of one detector in each chopper state, each on a chain of its own, averaged (dcd_offset) |
@@ -602,7 +605,7 @@ Every name in the parameter file is required. The model bench (`signoff sim sign
 
 ### 9.4 Model bench
 
-The model bench computes the sampled-loop gain and margin at every ratio from 8 to 16, with the band that the logic's search would choose at the preset level and the table's code for that band. It estimates the reference spur from the first harmonic of the pump current at the zero-charge offset through the measured filter, at N = 16. It then runs the model from reset to lock at every ratio and a 1 % frequency step of each sign at N = 16. The figures at each corner are given below (model, parameters measured at the same corner on the extracted ring and the schematics of the other blocks, CI's whole run).
+The model bench computes the sampled-loop gain and margin at every ratio from 8 to 16, with the band that the logic's search would choose at the preset level and the table's code for that band. It estimates the reference spur from the first harmonic of the pump current at the zero-charge offset through the measured filter, at N = 16. It then runs the model from reset to lock at every ratio and a 1 % frequency step of each sign at N = 16. The figures at each corner are given below (model, parameters measured at the same corner on the extracted ring and the schematics of the other blocks, `signoff sim signoff/argyle.toml model --corner C` once the window sides, the static offset and the pump's reach were added). The sampled-loop figures, the spur and every parameter that CI's whole run gave before are unchanged. The lock times moved by at most one reference cycle at a ratio and lock_time_max_us by 0.04 us at ss_hot, and the loss-of-lock cycles grew by one at ss_hot and ff_cold, where the frequency-step cases now run on the widened window.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -612,9 +615,10 @@ The model bench computes the sampled-loop gain and margin at every ratio from 8 
 | fc at N = 16 (MHz) | 2.343 | 1.557 | 2.647 |
 | phase margin at N = 16 (deg) | 69.8 | 70.9 | 69.0 |
 | band and code at N = 16 | 1, 7 | 0, 7 | 3, 6 |
-| lock_time_max_us | 16.64 | 17.36 | 16.44 |
+| lock_time_max_us | 16.64 | 17.32 | 16.44 |
 | lock_report_max_cycles | 26 | 26 | 26 |
-| lol_flag_max_cycles | 6 | 6 | 5 |
+| lol_plus_cycles, lol_minus_cycles | 6, 6 | 6, 7 | 6, 5 |
+| lol_flag_max_cycles | 6 | 7 | 6 |
 | ref_spur_dbc | -96.7 | -91.3 | -96.7 |
 | ripple A1 (uV) | 2.28 | 6.02 | 1.86 |
 | bias poles, double pole fit (MHz) | 131.6 | 99.5 | 169.7 |
@@ -622,12 +626,17 @@ The model bench computes the sampled-loop gain and margin at every ratio from 8 
 | c1 (pF) | 27.95 | 31.37 | 24.72 |
 | c2 (pF) | 0.637 | 0.709 | 0.570 |
 | t_rst (ps) | 268 | 350 | 210 |
-| t_window (ps) | 256 | 345 | 195 |
-| t_window early, late (ps) | 252, 261 | 348, 342 | 178, 212 |
+| t_window_early, fb ahead (ps) | 260.6 | 341.6 | 211.8 |
+| t_window_late, fb behind (ps) | 252.2 | 348.1 | 178.0 |
+| t_static_offset (ps) | -14.0 | -17.0 | -9.4 |
 | t_div (ps) | 83.6 | 107.0 | 67.9 |
 | t_mid_delay (ps) | 78.1 | 122.6 | 53.8 |
 | t_miss, t_miss_dn (ns) | 0.81, 1.07 | 1.10, 1.47 | 0.63, 0.82 |
 | t_miss, t_miss_dn, t_pump_cut with the pump and the early cut (ns) | 0.861, 1.114, 0.355 | 1.138, 1.509, 0.469 | 0.664, 0.855, 0.278 |
+| vctrl_reach (V) | 1.734 | 1.643 | 1.823 |
+| band 15 at vctrl_reach (MHz) | 525.3 | 377.9 | 747.2 |
+| bench CPU, cpu_s (s) | 481 | 301 | 517 |
+| tuning run, cpu_tuning_s (s) | 232 | 166 | 360 |
 | t_refrx (ps) | 105.1 | 127.7 | 88.0 |
 | vc_preset (V) | 0.875 | 0.847 | 0.898 |
 | duty_untrimmed (%) | 50.24 | 49.25 | 50.65 |
@@ -647,7 +656,7 @@ The logic bench (bench/logic/logic_bench.cpp, `+scenario=logic`) closes the logi
 | band_fail | ring at half its speed | band_fail, no lock, pump off, ring left running, no restart |
 | split_mode | split mode forced at every release | mode_fault, no lock, exactly four releases, pump off |
 | ref_outage | reference stopped 5 us from lock | relock within 240 cycles without a ring restart, ref_lost set until clear_status |
-| frequency_step_up, frequency_step_down | 1 % ring frequency step from lock | lock flag falls within 8 cycles, lol set |
+| frequency_step_up, frequency_step_down | 1 % ring frequency step from lock, both window sides widened by the corner's allowance | lock flag falls within 8 cycles, lol set |
 | bad_ratio | RATIO written with 17 | RATIO keeps 16, bad_ratio set, the divider keeps 16 after a restart |
 | duty_fail | duty set 2 % beyond what code 0 reaches from 50 % - dcd_offset | duty_fail, still locked, trim code 0 |
 | fixed_wrong_band | BAND 15 with auto_band 0 | lock_fail, no lock, one release and no restart |
@@ -656,9 +665,29 @@ The logic bench (bench/logic/logic_bench.cpp, `+scenario=logic`) closes the logi
 | outage_nN_trim_L | the same outage 40 cycles after locked first rises | the same |
 | outage_nN_locked_L | the same outage 50 cycles after clk_ready | the same |
 | ratio_while_locked | 8 written in lock at 16, ring slowed to a fifth until the automatic restart releases it, then a software start | RATIO reads 16 and the divider stays at 16 through the restart to clk_ready, then N = 8 and RATIO reads 8 after the software start |
-| withheld_edge | one reference edge withheld in lock, miss_arm high | vctrl moves at most 50 mV averaged over a reference period, locked holds for 100 cycles, no lol |
+| withheld_edge_nN (N = 8, 12, 16) | one reference edge withheld in lock at N, miss_arm high, both window sides narrowed and the static offset moved late by the corner's allowances, 200 cycles to settle before the edge | vctrl moves at most 50 mV averaged over a reference period, locked holds for 100 cycles, no lol |
 
-The bench runs 48 cases at each corner (model, on the parameters measured at that corner). In the runs of `signoff sim signoff/argyle.toml model --corner C` after the logic's outage restart, RATIO read back and pump-off on reference loss were built, every case passed at tt. At ss_hot ready_n8 to ready_n16 miss, because the trim aims at 50 % less the detector's path offset of -1.90 % and ends at 51.4 to 51.7 %, outside the case's 1 % (the circuit half of E6, section 6 of the design review). At ff_cold fixed_wrong_band misses: band 15 reaches 800 MHz near 1.7 V on the model ring's straight extrapolation above the window, which no measured curve bounds, so the loop locks where lock_fail is expected (doc/notes/logic-fixed-band-case.md). The row logic_bench stands in signoff/pending with these figures. With the miss run on the pump (section 9.3) withheld_edge also misses at ff_cold (t_miss 0.664 ns), because the model's pump still runs until t_miss rather than t_pump_cut (0.278 ns), so logic_failures is 0 at tt, 9 at ss_hot and 2 at ff_cold in those runs.
+The model bench measures the window and the static offset without mismatch. The withheld-edge cases narrow both window sides and move the offset late, the direction in which the cut dn charge pushes fb, and the frequency-step cases widen both sides, where a step is flagged latest. Each allowance is half the spread over the pfdcp bench's 8 mismatch samples at codes 6 and 8 in CI's last whole run (section 4), and bench/argyle_bench.py holds them as one table. A corner outside the table takes the largest of each column. The allowances are given below.
+
+| Corner | Narrowing (ps) | Widening (ps) | Offset, late (ps) |
+|---|---|---|---|
+| tt | 17.95 | 19.50 | 40.65 |
+| ss_hot | 28.55 | 29.70 | 55.10 |
+| ff_cold | 12.85 | 12.15 | 26.95 |
+
+The bench runs 50 cases at each corner (model, on the parameters measured at that corner). The runs of `signoff sim signoff/argyle.toml model --corner C` named in section 9.4 gave logic_failures = 0 at tt, 9 at ss_hot and 3 at ff_cold. At ss_hot ready_n8 to ready_n16 miss, because the trim aims at 50 % less the detector's path offset of -1.90 % and ends at 51.4 to 51.7 %, outside the case's 1 % (the circuit half of E6, section 6 of the design review). At ff_cold withheld_edge_n8, withheld_edge_n12 and withheld_edge_n16 miss (doc/notes/model-withheld-edge.md). fixed_wrong_band passes at every corner, because band 15 at the pump's reach stays below 800 MHz (doc/notes/logic-fixed-band-case.md). The row logic_bench stands in signoff/pending with these figures.
+
+The withheld-edge cases print the settled phase error with the allowances, the peak error after the edge and the margin, the smaller of the distances from the peaks to the narrowed sides. Every error after the edge had fb behind the reference, so the early side kept its whole margin. The figures are given below (the same runs).
+
+| Corner | Late side, narrowed (ps) | Settled error (ps) | Peak at N = 8, 12, 16 (ps) | Margin at N = 8, 12, 16 (ps) | Verdict |
+|---|---|---|---|---|---|
+| tt | 234.2 | 26.6 | 221.7, 218.4, 223.9 | 12.5, 15.8, 10.3 | pass |
+| ss_hot | 319.6 | 38.1 | 264.7, 243.3, 222.7 | 54.9, 76.3, 96.9 | pass |
+| ff_cold | 165.1 | 17.5 | 222.6, 206.6, 205.5 | -57.5, -41.4, -40.4 | miss |
+
+The CPU figures come from runs at tt and ss_hot side by side and at ff_cold beside the loop bench. The level at the pump's reach adds 118 ns to the tuning run's 874 ns at ff_cold and 18.4 % to its time points. Run side by side with `ngspice -b` on the two tuning decks of the ff_cold bench, one thread each, the run took 405 CPU s against 343 s without the level. The pump's sweep to vdd in 13 points took the pump run from 14 to 18 CPU s at ff_cold.
+
+Two reference edges withheld in a row are printed and bound by no row. The bench runs them at N = 8 and 16 on the nominal window and offset, with the lock check left out, and prints whether lock was kept over the next 100 cycles and the peak error. Lock was kept at tt (peaks 224.8 and 228.3 ps at N = 8 and 16) and ss_hot (240.3 and 186.8 ps) and lost at ff_cold (232.1 and 211.8 ps against a late side of 178.0 ps).
 
 ### 9.6 Jitter estimate
 
