@@ -159,6 +159,8 @@ module model_pfd
               up_since_n = t_event;
               up_rise    = 1'b1;
               t_up_rise  = t_event;
+              // upb falls and releases an early cut, so dn pumps with up until the reset
+              pump_cut_n = 1'b0;
               // a pending cut of dn gives way to the pair's reset
               if (dn_n) begin
                 reset_due_n  = t_event + t_rst;
