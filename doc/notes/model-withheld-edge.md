@@ -23,3 +23,17 @@ The case was run by hand on each corner's parameter file from the model bench, w
 | ff_cold | 0.631 | 0.824 | 0.452 | 0.492 | 0.494 |
 
 The pump's cut must therefore come at most 0.45 ns after dn's rise at ff_cold, against a flag sample of 0.63 ns there. On the nominal window and offset the same sweep at ff_cold gives 0.575, 0.624 and 0.629 ns at N = 8, 12 and 16. With the offset moved early instead of late by its allowance, the peaks at ff_cold fall to 168.6 ps at N = 8 and 151.5 ps at N = 16, so late is the adverse direction, and N = 8 still misses the narrowed side by 3.5 ps.
+
+## 4. Result with the early cut
+
+The detector now cuts the pump's dn from an early tap (doc/notes/pfd-early-cut.md), and the model bench's miss run gives t_pump_cut = 0.355, 0.469 and 0.278 ns at tt, ss_hot and ff_cold. The allowances are now the whole spread over the pfdcp bench's 8 samples on that detector, not half of it, because half the spread does not bound a sample that lies farther from the nominal figure than the middle of the spread. With both, every withheld-edge case holds at every corner (`signoff sim signoff/argyle.toml model --corner C`, model). The peaks and the margins to the narrowed late side are given below.
+
+| Corner | Late side, narrowed (ps) | Settled error (ps) | Peak at N = 8, 12, 16 (ps) | Margin at N = 8, 12, 16 (ps) |
+|---|---|---|---|---|
+| tt | 222.5 | 63.3 | 148.8, 147.4, 149.8 | 73.7, 75.0, 72.7 |
+| ss_hot | 297.7 | 87.7 | 184.3, 175.1, 166.3 | 113.5, 122.6, 131.5 |
+| ff_cold | 159.9 | 39.7 | 130.7, 123.2, 122.7 | 29.3, 36.7, 37.2 |
+
+## 5. Model of the early cut
+
+The first model of the early cut held the pump's dn off until the pair's reset even when a reference edge came after the cut. In the detector that edge raises up, upb falls and releases cut, so dn drives the pump together with up until the reset and the two cancel. The model instead pumped up alone for t_rst, which took most of the cut dn charge back (at ff_cold a net of t_pump_cut - t_rst = 0.07 ns of dn where the detector leaves 0.28 ns). A reference edge that raises up now clears the model's cut too. The figures above are from the model with this change.
