@@ -301,6 +301,11 @@ The landing of the logic, the model, the loop at every corner and the drawn ring
      - The logic bench ran around the model from a parameter file typed for the old schematic ring, and on the model bench's own tt file the same binary failed 9 of 18 cases.
      - The logic bench's cases run inside bench model at every corner on the parameters that it has just measured. The typed file, its runner and the bench of its own are removed. Cases that fail stay in as listed misses.
      - Row logic_bench (model.logic_failures) at tt, ss_hot and ff_cold. It stands in signoff/pending while the circuit half of E6 is open.
+   * - Q2
+     - serious
+     - A 1 % drift gate on committed parameter files fails on changes that are not faults, cannot run at the crossings, voids every model figure when it trips, and signoff's rebuilt check does not see files written during a run.
+     - No parameter file is committed. The logic bench's cases and the C bring-up tests run inside bench model at every corner on the parameters that it has just measured, and print their failures as figures. Only the unit tests under `make test` use a small typed set, labelled as such, which gives no figure of the specification.
+     - Rows logic_bench (model.logic_failures) and c_bringup (model.c_failures) at tt, ss_hot and ff_cold in CI's whole run.
    * - E5
      - serious
      - A 2 us outage during the band search, 100 cycles after start at N = 16, ended in a false band_fail (STATUS 0x0014, busy 0, no ready), because the search's timer stopped with the reference while the fb count ran on.
@@ -331,3 +336,70 @@ The landing of the logic, the model, the loop at every corner and the drawn ring
      - Found while mending F1. The dn current that flows until the flag rises kicks vctrl through the filter resistor, so the next fb edge comes late by about 0.22 t_miss. With a sample delay of 1.41 ns at tt and 1.10 ns at ff_cold, one withheld edge lost lock in the model at both corners.
      - Sample delay of one clkdlybuf4s50 and one clkdlybuf4s15: 0.85 ns at tt, 1.15 ns at ss_hot and 0.69 ns at ff_cold (schematic). A model sweep on the measured parameter files keeps lock up to 1.1 ns at tt and 0.7 ns at ff_cold, so the fast corner's margin is thin.
      - Logic case withheld_edge in bench model at every corner, on the delays that the model bench measures itself; the missref bench's lead figures of F1.
+
+
+7. Review of the missing-edge landing
+=====================================
+
+The landing of the missing-edge rule, the outage restart, RATIO read back and the logic cases on measured parameters was read again as netlists, logic and benches, which gave H1 to H8, and a fresh reading of the plan changed for them gave J1 to J5. The rows below are those built here. H7 and J2 belong to the redraw of the ring, and J1 is not a fault. Figures marked schematic come from the blocks' schematics with the extracted ring where the ring enters, and figures marked model from the model on the parameters that the model bench measured at the corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 25 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - H1
+     - serious
+     - One reference edge withheld in lock at N = 8 and ff_cold lost lock, because the pump's dn ran until the miss flag's sample (0.691 ns, cut at 0.898 ns) and the charge grew with the sample delay that F1 needs.
+     - The detector has a new output, cut, which turns the pump off from an early tap of dn (a clkdlybuf4s25 after the flag's copy of dn) while no reference edge has come since dn rose, and while miss is set. The flag keeps its sample. The pump's charge after a withheld edge now equals 0.355, 0.469 and 0.278 ns of full dn current at tt, ss_hot and ff_cold, and a later reference edge releases the cut, so the charge keeps the lead's sign (schematic, doc/notes/pfd-early-cut.md).
+     - Logic cases withheld_edge_n8, withheld_edge_n12 and withheld_edge_n16 in bench model at every corner: peaks of 123 to 184 ps against the narrowed late side, margins 72.7 to 75.0 ps at tt, 113.5 to 131.5 ps at ss_hot and 29.3 to 37.2 ps at ff_cold (model). missref rows at every corner: vctrl drop 7.17, 8.53 and 5.37 mV, no wrong sign, no false miss (schematic).
+   * - H2
+     - serious
+     - The model's withheld-edge case passed on two artefacts: the miss delays came from a run without the pump on dn, and the model's window was the mean of its two sides.
+     - The model bench's miss run holds the pump at the table's code with the filter and ring bias on vctrl, and returns t_miss, t_miss_dn and t_pump_cut (0.664, 0.855 and 0.278 ns at ff_cold, schematic). The model's window has separate sides. The side that fb behind the reference sets is 178.0 ps at ff_cold and the other 211.8 ps, the reverse of the flag pins' names (doc/notes/model-window-sides.md).
+     - bench model at every corner (parameters t_window_early, t_window_late, t_miss, t_miss_dn and t_pump_cut in its log).
+   * - H3
+     - serious
+     - missref_false_miss read only the natural lock lead of 15 to 22 ps, so it could not see F1.
+     - The missref bench finds the largest fb lead that raises no flag on a 0.05 ns grid near the limit. Rows of the project's own hold it at least the window's larger side (worst of 8 samples) plus 0.3 ns and at least the 1 % step's peak lead at each corner.
+     - Rows missref_flag_free_lead_tt, _ss_hot and _ff_cold: 0.85, 1.15 and 0.65 ns against 0.59, 0.81 and 0.53 ns (schematic).
+   * - H4
+     - moderate
+     - Two consecutive withheld edges lost lock at ff_cold in the model.
+     - The early cut shrinks the kick. The specification does not bind the case, so the bench prints it.
+     - bench model at every corner prints two_withheld_nN_kept and the peaks: kept at N = 8 and 16 at every corner, peaks of 67 to 97 ps on the nominal window (model).
+   * - H5
+     - minor
+     - A 0.3 ns runt on the reference gives an up pulse of 5 to 9 ns at every corner, as any tri-state detector does, and the receiver has no glitch rejection.
+     - None required by the specification. The datasheet states it.
+     - Datasheet section 4.
+   * - H6
+     - moderate, plan
+     - The CPU budget scaled by host-speed could not be shown to hold, because hosts drift up to twofold within hours and the fixed deck follows that only in part.
+     - CI signs off as many runs at a time as the host has cores, one ngspice thread each, and prints its CPU tally, serial part and wall time against 200, 15 and 60 minutes, with host-speed's reading beside them, which gates nothing.
+     - CI's own printout (tools/bench_cpu.py budget, tests/test_bench_cpu.py) and datasheet section 11.3.
+   * - H8
+     - moderate
+     - The model bench's miss run had no DC operating point at ss, 1.71 V and -40 C with high RC, and its transient operating point crawled for over 15 CPU minutes.
+     - Every deck of the bench script that holds the detector (detector, miss, spur, settling and core runs) starts from an initial state of the detector's dynamic nodes and the window's first stages (doc/notes/model-detector-start.md).
+     - `signoff sim signoff/argyle.toml model --corner ss_hot --at temp=-40`: every row of the bench met there, t_miss 1.147 ns (schematic).
+   * - J3
+     - serious
+     - The withheld-edge case was judged on the nominal window and offset. At ff_cold the smallest sample's side is narrower, and the case lost lock with it.
+     - Benches share no results, so the model bench narrows both window sides and moves the static offset late by per-corner allowances, each the whole spread over the pfdcp bench's 8 samples on the present detector (18.6 to 50.4 ps of window, 49.7 to 107.1 ps of offset), which bounds a sample's distance from the nominal figure. The model carries the detector's static offset, taken from the model bench's own spur run. The case runs at N = 8, 12 and 16.
+     - Logic cases withheld_edge_n8, withheld_edge_n12 and withheld_edge_n16 in bench model at every corner (see H1).
+   * - J4
+     - moderate
+     - Loss of lock after a 1 % step needs the step's peak lead to pass the widest sample's window side, and the model's step ran on the nominal window.
+     - The frequency-step cases widen both window sides by the whole spread of the larger side over the 8 samples (23.7 to 46.1 ps).
+     - Row loss_of_lock in bench model: 6 and 6 cycles at tt, 6 and 7 at ss_hot, 6 and 6 at ff_cold for the two signs (model).
+   * - J5
+     - moderate
+     - The budget rule left out the part of CI that spreads over no cores, so a 2-core host could miss CI's two hours.
+     - CI prints its serial part, the set-up, build and tests plus the longest single run, against 15 minutes.
+     - CI's own printout and datasheet section 11.3.
+
