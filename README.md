@@ -90,6 +90,7 @@ The project needs these tools, all present on the machine it was built on.
 | SKY130 kit in `$PDK_ROOT` (sky130A) | device models, symbols and standard cells |
 | Verilator and g++ | the model around the logic, with the logic bench's cases and the C bring-up code |
 | Icarus Verilog | the reset test and the sequence testbench of the logic |
+| OpenROAD-flow-scripts in `$FLOW_HOME`, with Yosys and OpenROAD | the logic's synthesis, placement and routing on sky130hd (bench flow) |
 | Python 3 | the bench script, plots and tests, with the packages of `requirements.txt` |
 
 The commands below do the set-up on a fresh machine with those tools.
@@ -100,9 +101,10 @@ make test         # installs the Python packages, builds the netlists and the mo
 make figures      # runs the decks behind datasheet figures that CI does not run
 make pump-table   # runs the ring bench at tt and regenerates rtl/pump_table.svh
 make sw-test      # builds the model with the C bring-up code and runs its cases on the typed parameter set
+make flow         # runs the logic through the stock OpenROAD flow on sky130hd and prints its slack and violations
 ```
 
-`make signoff` runs `signoff run signoff/argyle.toml` whole. `.ci/run` installs the tools it uses and the Python packages, runs `make test`, signs off every configuration in `signoff/`, and prints `signoff/pending` and each bench's time. The times are CPU times: each deck bench ends by printing its ngspice process's own line from /proc, and the command benches print cpu_s for themselves and the runs they wait for. Only a run whose last line is `SIGNOFF PASS` is signed off. While items stand in `signoff/pending` the verdict is at best `SIGNOFF OPEN`.
+`make signoff` runs `signoff run signoff/argyle.toml` whole. `.ci/run` installs the tools it uses and the Python packages, runs `make test`, signs off every configuration in `signoff/` with as many runs at a time as the host has cores, and prints each bench's time, CI's budget (CPU tally, serial part and wall time, with the reading of `tools/host-speed`, a fixed ngspice deck that compares hosts and gates nothing) and `signoff/pending`. The times are CPU times: each deck bench ends by printing its ngspice process's own line from /proc, and the command benches print cpu_s for themselves and the runs they wait for. Only a run whose last line is `SIGNOFF PASS` is signed off. While items stand in `signoff/pending` the verdict is at best `SIGNOFF OPEN`.
 
 ## 4. Repository
 
@@ -120,8 +122,9 @@ The folders and files of the project are listed below.
 | `bench/logic` | the self-checking logic bench around the model, run inside bench model at every corner |
 | `bench/reset` | the Icarus reset test and the sequence testbench of the logic (benches reset and sequence) |
 | `bench/figures.toml` | decks behind datasheet figures, run by `make figures` outside CI |
+| `flow` | the stock-flow settings, constraints, report script and the script behind bench flow and `make flow` |
 | `signoff` | `argyle.toml`, `ring.toml` (the drawn ring alone), the locked `argyle.limits.toml` and `ring.limits.toml`, and `pending` |
-| `tests` | tests of the phase-error measurement, the loop analysis and the schematics, test cases, and planted faults |
+| `tests` | tests of the phase-error measurement, the loop analysis, the schematics, the register map and the bring-up code, and CI's time tally, with test cases and planted faults |
 | `doc` | datasheet, design review, notes on design failures, plots |
 | `layout` | `ring.tcl`, the Magic script that draws the ring core, and `extract.toml`, read by `make extracted` |
 | `tools` | schematic writer, plot scripts (tuning, lock, phase noise, layout), pump table generator, register map generator, ring mode analysis, finger merging of the extraction, bench time tally |
