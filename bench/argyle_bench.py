@@ -1230,26 +1230,12 @@ def model_kvco_difference(runner, params_path, params, table, codes):
 
 
 def logic_cases(runner, params_path, corner):
-    """Each case of the logic bench as a 0/1 figure (1 passed) and the count
-    of failed cases. A failed case's reasons go to the log. A model that stops,
-    or a summary that does not agree with its case lines, fails the bench."""
+    """The logic bench's cases on the corner's mismatch allowances, with the
+    withheld-edge margins and the case of two edges withheld."""
     narrow, widen, offset = allowances(corner)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    found = run_model(runner, [f"+params={params_path}", "+scenario=logic", f"+window_narrow_ps={narrow}",
-                               f"+window_widen_ps={widen}", f"+offset_adverse_ps={offset}"], "model_logic")
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    text = (runner.folder / "model_logic.log").read_text()
-    cases = re.findall(r"(?m)^case (\w+)\s+(pass|FAIL)\b", text)
-    reasons = re.findall(r"(?m)^failed (\w+): (.*)$", text)
-    count = model_figure(found, "cases", "the logic cases")
-    failures = model_figure(found, "failures", "the logic cases")
-    failed = [name for name, verdict in cases if verdict == "FAIL"]
-    if not cases or len(cases) != count or len(failed) != failures or [name for name, _ in reasons] != failed:
-        raise BenchError("the logic cases' summary does not agree with their case lines; see model_logic.log")
-    for name, why in reasons:
-        print(f"logic case {name} failed: {why}", file=sys.stderr, flush=True)
-    figures = {"logic_failures": failures, "logic_cases": count}
-    figures.update({f"logic_case_{name}": int(verdict == "pass") for name, verdict in cases})
+    figures, found = case_run(runner, [f"+params={params_path}", "+scenario=logic", f"+window_narrow_ps={narrow}",
+                                       f"+window_widen_ps={widen}", f"+offset_adverse_ps={offset}"],
+                              "model_logic", "", "logic")
 
     # the withheld-edge cases' margins, and two edges withheld, which no row binds
     for ratio in (8, 16):
@@ -1258,30 +1244,37 @@ def logic_cases(runner, params_path, corner):
                                                                     "the logic cases")
     figures.update({name: value for name, value in found.items() if name.startswith("withheld_n")})
     figures.update({"window_narrow_ps": narrow, "window_widen_ps": widen, "offset_adverse_ps": offset})
-    figures["cpu_logic_s"] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     return figures, found
 
 
 def bringup_cases(runner, params_path):
     """The C bring-up code's cases on the same parameters, each as a 0/1
     figure, with c_failures and c_cases, checked as the logic cases are."""
+    return case_run(runner, [f"+params={params_path}", "+scenario=bringup"], "model_bringup", "c_", "bringup")[0]
+
+
+def case_run(runner, arguments, name, prefix, kind):
+    """A model run of named cases: each case as a 0/1 figure, the count and
+    failures under the prefix, and the run's CPU. A model that stops, or a
+    summary that does not agree with its case lines, fails the bench."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    found = run_model(runner, [f"+params={params_path}", "+scenario=bringup"], "model_bringup")
+    found = run_model(runner, arguments, name)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    text = (runner.folder / "model_bringup.log").read_text()
+    text = (runner.folder / f"{name}.log").read_text()
     cases = re.findall(r"(?m)^case (\w+)\s+(pass|FAIL)\b", text)
     reasons = re.findall(r"(?m)^failed (\w+): (.*)$", text)
-    count = model_figure(found, "c_cases", "the bring-up cases")
-    failures = model_figure(found, "c_failures", "the bring-up cases")
-    failed = [name for name, verdict in cases if verdict == "FAIL"]
-    if not cases or len(cases) != count or len(failed) != failures or [name for name, _ in reasons] != failed:
-        raise BenchError("the bring-up cases' summary does not agree with their case lines; see model_bringup.log")
-    for name, why in reasons:
-        print(f"bring-up case {name} failed: {why}", file=sys.stderr, flush=True)
-    figures = {"c_failures": failures, "c_cases": count}
-    figures.update({f"c_case_{name}": int(verdict == "pass") for name, verdict in cases})
-    figures["cpu_bringup_s"] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    return figures
+    count = model_figure(found, f"{prefix}cases", f"the {kind} cases")
+    failures = model_figure(found, f"{prefix}failures", f"the {kind} cases")
+    failed = [case for case, verdict in cases if verdict == "FAIL"]
+    if not cases or len(cases) != count or len(failed) != failures or [case for case, _ in reasons] != failed:
+        raise BenchError(f"the {kind} cases' summary does not agree with their case lines; see {name}.log")
+    for case, why in reasons:
+        print(f"{kind} case {case} failed: {why}", file=sys.stderr, flush=True)
+    label = prefix or f"{kind}_"
+    figures = {f"{label}failures": failures, f"{label}cases": count}
+    figures.update({f"{label}case_{case}": int(verdict == "pass") for case, verdict in cases})
+    figures[f"cpu_{kind}_s"] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return figures, found
 
 
 # -----------------------------------------------------------------------------

@@ -10,7 +10,7 @@ RTL       := $(wildcard $(ROOT)/rtl/*.sv)
 MODEL_SV  := model_pkg.sv model_refsrc.sv model_refrx.sv model_pfd.sv model_lockwin.sv \
              model_cp.sv model_lpf.sv model_vbias.sv model_ring.sv model_modechk.sv \
              model_div.sv model_duty.sv model_checks.sv model_bus.sv argyle_model.sv
-MODEL_CPP := model_main.cpp model_params.cpp model_harness.cpp model_scenarios.cpp
+MODEL_CPP := model_main.cpp model_params.cpp model_harness.cpp model_scenarios.cpp model_cases.cpp
 BENCH_CPP := $(ROOT)/bench/logic/logic_bench.cpp
 SW_SOURCE := $(ROOT)/sw/argyle_bringup.c $(ROOT)/sw/bringup_test.cpp
 

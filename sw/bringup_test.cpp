@@ -15,6 +15,7 @@
 #include "Vargyle_model__Dpi.h"
 #include "argyle_bringup.h"
 #include "argyle_regs.h"
+#include "model_cases.h"
 #include "model_harness.h"
 #include "model_params.h"
 #include "svdpi.h"
@@ -44,21 +45,6 @@ constexpr long   JUMP_CYCLES   = 12;       // cycles
 constexpr double JUMP_S        = 2e-9;
 const char*      BUS_SCOPE     = "argyle_model.u_bus";
 
-class Misses {
-public:
-    void expect(bool good, const std::string& what)
-    {
-        if (!good) list.push_back(what);
-    }
-    std::vector<std::string> list;
-};
-
-std::string hex(unsigned value)
-{
-    char text[8];
-    std::snprintf(text, sizeof text, "0x%04x", value & 0xffffu);
-    return text;
-}
 
 std::string error_text(int error) { return argyle_error_name(error); }
 
@@ -532,11 +518,6 @@ void outage(Harness& harness, Misses& misses, int ratio, Moment moment, bool hig
     misses.expect(top.ratio == ratio, "divider at " + std::to_string(top.ratio));
 }
 
-struct Case {
-    std::string name;
-    std::function<void(Harness&, Misses&)> body;
-};
-
 }  // namespace
 
 int bringup_tests()
@@ -565,43 +546,7 @@ int bringup_tests()
     }
 
     // +case=NAME runs one case alone
-    std::string only = Verilated::commandArgsPlusMatch("case=");
-    if (!only.empty()) {
-        only = only.substr(only.find('=') + 1);
-        std::vector<Case> chosen;
-        for (const auto& entry : cases)
-            if (entry.name == only) chosen.push_back(entry);
-        if (chosen.empty()) throw RunError("no case " + only);
-        cases = chosen;
-    }
-
-    std::vector<std::string> failed;
-    for (const auto& entry : cases) {
-        auto start = std::chrono::steady_clock::now();
-        int checks_before = check_failures();
-        Misses misses;
-        try {
-            Harness harness(STEP_S);
-            entry.body(harness, misses);
-        } catch (const RunError& error) {
-            misses.expect(false, std::string("run stopped: ") + error.what());
-        }
-        int checks = check_failures() - checks_before;
-        misses.expect(checks == 0, std::to_string(checks) + " model checks failed");
-
-        double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
-        std::printf("case %-22s %s  (%.1f s)\n", entry.name.c_str(), misses.list.empty() ? "pass" : "FAIL", seconds);
-        std::fflush(stdout);
-        if (misses.list.empty()) continue;
-
-        std::string line = entry.name + ":";
-        for (size_t index = 0; index < misses.list.size(); ++index)
-            line += (index ? "; " : " ") + misses.list[index];
-        failed.push_back(line);
-    }
-
-    std::printf("c_cases = %zu\n", cases.size());
-    std::printf("c_failures = %zu\n", failed.size());
-    for (const auto& line : failed) std::printf("failed %s\n", line.c_str());
-    return static_cast<int>(failed.size());
+    bool all = true;
+    cases = chosen_cases(cases, all);
+    return case_summary("c_", cases.size(), run_cases(cases, STEP_S));
 }

@@ -11,6 +11,7 @@
 #include <string>
 #include <vector>
 
+#include "model_cases.h"
 #include "model_harness.h"
 #include "model_params.h"
 #include "model_scenarios.h"
@@ -38,21 +39,6 @@ constexpr uint16_t CTRL_RUN       = CTRL_ENABLE | CTRL_AUTO_BAND | CTRL_AUTO_DUT
 constexpr uint16_t FAULT_BITS     = ST_LOL | ST_BAND_FAIL | ST_DUTY_FAIL | ST_REF_LOST | ST_MODE_FAULT
                                   | ST_LOCK_FAIL | ST_BAD_RATIO;
 
-class Misses {
-public:
-    void expect(bool good, const std::string& what)
-    {
-        if (!good) list.push_back(what);
-    }
-    std::vector<std::string> list;
-};
-
-std::string hex(uint16_t value)
-{
-    char text[8];
-    std::snprintf(text, sizeof text, "0x%04x", value);
-    return text;
-}
 
 // Reads STATUS until done() holds on it; the last value read is returned.
 uint16_t poll_status(Harness& harness, const std::function<bool(uint16_t)>& done, long limit)
@@ -637,11 +623,6 @@ void two_withheld(int ratio)
     }
 }
 
-struct Case {
-    std::string name;
-    std::function<void(Harness&, Misses&)> body;
-};
-
 }  // namespace
 
 int logic_bench()
@@ -691,46 +672,12 @@ int logic_bench()
     given = {setting_ps("window_narrow_ps"), setting_ps("window_widen_ps"), setting_ps("offset_adverse_ps")};
 
     // +case=NAME runs one case alone
-    std::string only = Verilated::commandArgsPlusMatch("case=");
-    if (!only.empty()) {
-        only = only.substr(only.find('=') + 1);
-        std::vector<Case> chosen;
-        for (const auto& entry : cases)
-            if (entry.name == only) chosen.push_back(entry);
-        if (chosen.empty()) throw RunError("no case " + only);
-        cases = chosen;
-    }
+    bool all = true;
+    cases = chosen_cases(cases, all);
+    std::vector<std::string> failed = run_cases(cases, STEP_S);
 
-    std::vector<std::string> failed;
-    for (const auto& entry : cases) {
-        auto start = std::chrono::steady_clock::now();
-        int checks_before = check_failures();
-        Misses misses;
-        try {
-            Harness harness(STEP_S);
-            entry.body(harness, misses);
-        } catch (const RunError& error) {
-            misses.expect(false, std::string("run stopped: ") + error.what());
-        }
-        int checks = check_failures() - checks_before;
-        misses.expect(checks == 0, std::to_string(checks) + " model checks failed");
-
-        double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
-        std::printf("case %-22s %s  (%.1f s)\n", entry.name.c_str(), misses.list.empty() ? "pass" : "FAIL", seconds);
-        std::fflush(stdout);
-        if (misses.list.empty()) continue;
-
-        std::string line = entry.name + ":";
-        for (size_t index = 0; index < misses.list.size(); ++index)
-            line += (index ? "; " : " ") + misses.list[index];
-        failed.push_back(line);
-    }
-
-    if (only.empty())
+    if (all)
         for (int ratio : {8, 16}) two_withheld(ratio);
 
-    std::printf("cases = %zu\n", cases.size());
-    std::printf("failures = %zu\n", failed.size());
-    for (const auto& line : failed) std::printf("failed %s\n", line.c_str());
-    return static_cast<int>(failed.size());
+    return case_summary("", cases.size(), failed);
 }
