@@ -605,7 +605,7 @@ Every name in the parameter file is required, except that the step scenario, whi
 
 ### 9.4 Model bench
 
-The model bench computes the sampled-loop gain and margin at every ratio from 8 to 16, with the band that the logic's search would choose at the preset level and the table's code for that band. It estimates the reference spur from the first harmonic of the pump current at the zero-charge offset through the measured filter, at N = 16. It then runs the model from reset to lock at every ratio and a 1 % frequency step of each sign at N = 16. The figures at each corner are given below (model, parameters measured at the same corner on the extracted ring and the schematics of the other blocks, `signoff sim signoff/argyle.toml model --corner C` once the window sides, the static offset and the pump's reach were added). The sampled-loop figures, the spur and every parameter that CI's whole run gave before are unchanged. The lock times moved by at most one reference cycle at a ratio and lock_time_max_us by 0.04 us at ss_hot, and the loss-of-lock cycles grew by one at ss_hot and ff_cold, where the frequency-step cases now run on the widened window.
+The model bench computes the sampled-loop gain and margin at every ratio from 8 to 16, with the band that the logic's search would choose at the preset level and the table's code for that band. It estimates the reference spur from the first harmonic of the pump current at the zero-charge offset through the measured filter, at N = 16. It then runs the model from reset to lock at every ratio and a 1 % frequency step of each sign at N = 16. The figures at each corner are given below (model, parameters measured at the same corner on the extracted ring and the schematics of the other blocks, `signoff sim signoff/argyle.toml model --corner C` on the detector with the early dn cut, with the window sides, the static offset and the pump's reach in the model). The sampled-loop figures are those of CI's last whole run before these changes. The lock times moved by at most one reference cycle at a ratio and lock_time_max_us by 0.04 us at ss_hot, and the loss-of-lock cycles grew by one at ss_hot and ff_cold, where the frequency-step cases now run on the widened window. The detector's two new cells move t_rst by about 2 ps and the spur, the small remainder of the pump's charge balance, by up to 4.7 dB, within the runs' own numerical spread (doc/notes/model-detector-start.md).
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -617,26 +617,25 @@ The model bench computes the sampled-loop gain and margin at every ratio from 8 
 | band and code at N = 16 | 1, 7 | 0, 7 | 3, 6 |
 | lock_time_max_us | 16.64 | 17.32 | 16.44 |
 | lock_report_max_cycles | 26 | 26 | 26 |
-| lol_plus_cycles, lol_minus_cycles | 6, 6 | 6, 7 | 6, 5 |
+| lol_plus_cycles, lol_minus_cycles | 6, 6 | 6, 7 | 6, 6 |
 | lol_flag_max_cycles | 6 | 7 | 6 |
-| ref_spur_dbc | -96.7 | -91.3 | -96.7 |
-| ripple A1 (uV) | 2.28 | 6.02 | 1.86 |
+| ref_spur_dbc | -92.0 | -88.5 | -101.0 |
+| ripple A1 (uV) | 3.90 | 8.35 | 1.14 |
 | bias poles, double pole fit (MHz) | 131.6 | 99.5 | 169.7 |
 | r_filter (kohm) | 18.12 | 21.68 | 15.14 |
 | c1 (pF) | 27.95 | 31.37 | 24.72 |
 | c2 (pF) | 0.637 | 0.709 | 0.570 |
-| t_rst (ps) | 268 | 350 | 210 |
+| t_rst (ps) | 270 | 350 | 208 |
 | t_window_early, fb ahead (ps) | 260.6 | 341.6 | 211.8 |
 | t_window_late, fb behind (ps) | 252.2 | 348.1 | 178.0 |
-| t_static_offset (ps) | -14.0 | -17.0 | -9.4 |
+| t_static_offset (ps) | -14.4 | -19.4 | -10.0 |
 | t_div (ps) | 83.6 | 107.0 | 67.9 |
 | t_mid_delay (ps) | 78.1 | 122.6 | 53.8 |
-| t_miss, t_miss_dn (ns) | 0.81, 1.07 | 1.10, 1.47 | 0.63, 0.82 |
-| t_miss, t_miss_dn, t_pump_cut with the pump and the early cut (ns) | 0.861, 1.114, 0.355 | 1.138, 1.509, 0.469 | 0.664, 0.855, 0.278 |
+| t_miss, t_miss_dn, t_pump_cut (ns) | 0.861, 1.114, 0.355 | 1.138, 1.509, 0.469 | 0.664, 0.855, 0.278 |
 | vctrl_reach (V) | 1.734 | 1.643 | 1.823 |
 | band 15 at vctrl_reach (MHz) | 525.3 | 377.9 | 747.2 |
-| bench CPU, cpu_s (s) | 481 | 301 | 517 |
-| tuning run, cpu_tuning_s (s) | 232 | 166 | 360 |
+| bench CPU, cpu_s (s) | 577 | 374 | 588 |
+| tuning run, cpu_tuning_s (s) | 272 | 202 | 370 |
 | t_refrx (ps) | 105.1 | 127.7 | 88.0 |
 | vc_preset (V) | 0.875 | 0.847 | 0.898 |
 | duty_untrimmed (%) | 50.24 | 49.25 | 50.65 |
@@ -667,27 +666,27 @@ The logic bench (bench/logic/logic_bench.cpp, `+scenario=logic`) closes the logi
 | ratio_while_locked | 8 written in lock at 16, ring slowed to a fifth until the automatic restart releases it, then a software start | RATIO reads 16 and the divider stays at 16 through the restart to clk_ready, then N = 8 and RATIO reads 8 after the software start |
 | withheld_edge_nN (N = 8, 12, 16) | one reference edge withheld in lock at N, miss_arm high, both window sides narrowed and the static offset moved late by the corner's allowances, 200 cycles to settle before the edge | vctrl moves at most 50 mV averaged over a reference period, locked holds for 100 cycles, no lol |
 
-The model bench measures the window and the static offset without mismatch. The withheld-edge cases narrow both window sides and move the offset late, the direction in which the cut dn charge pushes fb, and the frequency-step cases widen both sides, where a step is flagged latest. Each allowance is half the spread over the pfdcp bench's 8 mismatch samples at codes 6 and 8 in CI's last whole run (section 4), and bench/argyle_bench.py holds them as one table. A corner outside the table takes the largest of each column. The allowances are given below.
+The model bench measures the window and the static offset without mismatch. The withheld-edge cases narrow both window sides and move the offset late, the direction in which the cut dn charge pushes fb, and the frequency-step cases widen both sides, where a step is flagged latest. Benches share no results, so each allowance is the whole spread over the pfdcp bench's 8 mismatch samples at codes 6 and 8 on the detector with the early cut (`signoff sim signoff/argyle.toml pfdcp --corner C --samples 8`, schematic), which bounds a sample's distance from the nominal figure. bench/argyle_bench.py holds them as one table, and a corner outside the table takes the largest of each column. The allowances are given below.
 
 | Corner | Narrowing (ps) | Widening (ps) | Offset, late (ps) |
 |---|---|---|---|
-| tt | 17.95 | 19.50 | 40.65 |
-| ss_hot | 28.55 | 29.70 | 55.10 |
-| ff_cold | 12.85 | 12.15 | 26.95 |
+| tt | 29.68 | 33.76 | 77.70 |
+| ss_hot | 50.42 | 46.11 | 107.10 |
+| ff_cold | 18.59 | 23.65 | 49.65 |
 
-The bench runs 50 cases at each corner (model, on the parameters measured at that corner). The runs of `signoff sim signoff/argyle.toml model --corner C` named in section 9.4 gave logic_failures = 0 at tt, 9 at ss_hot and 3 at ff_cold. At ss_hot ready_n8 to ready_n16 miss, because the trim aims at 50 % less the detector's path offset of -1.90 % and ends at 51.4 to 51.7 %, outside the case's 1 % (the circuit half of E6, section 6 of the design review). At ff_cold withheld_edge_n8, withheld_edge_n12 and withheld_edge_n16 miss (doc/notes/model-withheld-edge.md). fixed_wrong_band passes at every corner, because band 15 at the pump's reach stays below 800 MHz (doc/notes/logic-fixed-band-case.md). The row logic_bench stands in signoff/pending with these figures.
+The bench runs 50 cases at each corner (model, on the parameters measured at that corner). The runs of `signoff sim signoff/argyle.toml model --corner C` named in section 9.4 gave logic_failures = 0 at tt, 9 at ss_hot and 0 at ff_cold, and 0 at ss, 1.71 V and -40 C with high RC. At ss_hot ready_n8 to ready_n16 miss, because the trim aims at 50 % less the detector's path offset of -1.90 % and ends at 51.4 to 51.7 %, outside the case's 1 % (the circuit half of E6, section 6 of the design review). fixed_wrong_band passes at every corner, because band 15 at the pump's reach stays below 800 MHz (doc/notes/logic-fixed-band-case.md). The row logic_bench stands in signoff/pending with these figures.
 
-The withheld-edge cases print the settled phase error with the allowances, the peak error after the edge and the margin, the smaller of the distances from the peaks to the narrowed sides. Every error after the edge had fb behind the reference, so the early side kept its whole margin. The figures are given below (the same runs).
+The withheld-edge cases print the settled phase error with the allowances, the peak error after the edge and the margin, the smaller of the distances from the peaks to the narrowed sides. Every error after the edge had fb behind the reference, so the early side kept its whole margin. The figures are given below (the same runs). Before the early cut, with the pump's charge ending at the flag's sample and half these allowances, the peaks at ff_cold reached 222.6, 206.6 and 205.5 ps and the three cases missed (doc/notes/model-withheld-edge.md).
 
 | Corner | Late side, narrowed (ps) | Settled error (ps) | Peak at N = 8, 12, 16 (ps) | Margin at N = 8, 12, 16 (ps) | Verdict |
 |---|---|---|---|---|---|
-| tt | 234.2 | 26.6 | 221.7, 218.4, 223.9 | 12.5, 15.8, 10.3 | pass |
-| ss_hot | 319.6 | 38.1 | 264.7, 243.3, 222.7 | 54.9, 76.3, 96.9 | pass |
-| ff_cold | 165.1 | 17.5 | 222.6, 206.6, 205.5 | -57.5, -41.4, -40.4 | miss |
+| tt | 222.5 | 63.3 | 148.8, 147.4, 149.8 | 73.7, 75.0, 72.7 | pass |
+| ss_hot | 297.7 | 87.7 | 184.3, 175.1, 166.3 | 113.5, 122.6, 131.5 | pass |
+| ff_cold | 159.9 | 39.7 | 130.7, 123.2, 122.7 | 29.3, 36.7, 37.2 | pass |
 
-The CPU figures come from runs at tt and ss_hot side by side and at ff_cold beside the loop bench. The level at the pump's reach adds 118 ns to the tuning run's 874 ns at ff_cold and 18.4 % to its time points. Run side by side with `ngspice -b` on the two tuning decks of the ff_cold bench, one thread each, the run took 405 CPU s against 343 s without the level. The pump's sweep to vdd in 13 points took the pump run from 14 to 18 CPU s at ff_cold.
+Two reference edges withheld in a row are printed and bound by no row. The bench runs them at N = 8 and 16 on the nominal window and offset, with the lock check left out, and prints whether lock was kept over the next 100 cycles and the peak error. Lock was kept at every corner, with peaks of 90.3 and 91.8 ps at tt, 90.3 and 67.3 ps at ss_hot and 97.0 and 87.6 ps at ff_cold (N = 8 and 16), against late sides of 252.2, 348.1 and 178.0 ps.
 
-Two reference edges withheld in a row are printed and bound by no row. The bench runs them at N = 8 and 16 on the nominal window and offset, with the lock check left out, and prints whether lock was kept over the next 100 cycles and the peak error. Lock was kept at tt (peaks 224.8 and 228.3 ps at N = 8 and 16) and ss_hot (240.3 and 186.8 ps) and lost at ff_cold (232.1 and 211.8 ps against a late side of 178.0 ps).
+The C bring-up cases run after the logic cases in the same bench (section 8.7).
 
 ### 9.6 Jitter estimate
 
