@@ -2,7 +2,7 @@
 
 ## 1. Failure
 
-The bring-up cases stopped at their first bus access with no DPI scope for the bus port: svGetScopeFromName found no scope named TOP.argyle_model.u_bus, nor argyle_model.u_bus, and an exported function called without a scope has none to run in.
+The bring-up cases stopped at their first bus access with no DPI scope for the bus port: svGetScopeFromName found no scope named TOP.argyle_model.u_bus, and an exported function called without a scope has none to run in.
 
 ## 2. Cause
 
