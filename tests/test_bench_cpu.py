@@ -55,3 +55,14 @@ def test_missing_runs_fail(tmp_path):
         bench_cpu.budget([tmp_path / "empty"], setup_s=0, wall_s=0)
     assert bench_cpu.budget_main(["--setup-s", "1", "--wall-s", "2", "--cores", "8",
                                   str(tmp_path / "none" / "report.json")]) == 1
+
+
+def test_tables_with_faults(tmp_path, capsys):
+    deck_run(tmp_path / "spec" / "pfdcp" / "tt", 60, 30)
+    command_run(tmp_path / "spec" / "model" / "tt", 600)
+    deck_run(tmp_path / "faults" / "slip" / "spec" / "pfdcp" / "tt", 120, 0)
+    assert bench_cpu.main(tmp_path) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert any(line.split()[:3] == ["total", "2", "11.50"] for line in lines)
+    assert any(line.split()[:3] == ["slip", "1", "2.00"] for line in lines)
+    assert any(line.split()[:3] == ["whole", "3", "13.50"] for line in lines)

@@ -105,10 +105,10 @@ def main(folder):
 
     planted = fault_runs(folder)
     if planted:
-        fault_seconds, fault_runs, fault_kinds = tally(planted)
+        fault_seconds, fault_counts, fault_kinds = tally(planted)
         print()
-        table("fault", fault_seconds, fault_runs, fault_kinds)
-        print(f"{'whole':<16} {sum(runs.values()) + sum(fault_runs.values()):>5} "
+        table("fault", fault_seconds, fault_counts, fault_kinds)
+        print(f"{'whole':<16} {sum(runs.values()) + sum(fault_counts.values()):>5} "
               f"{(sum(seconds.values()) + sum(fault_seconds.values())) / 60:>9.2f}")
     return 0
 
