@@ -26,7 +26,7 @@ The divider takes its clock from its own restorer ahead of the duty-trim stage, 
 
 ## 2. Results
 
-The table gives each row of the specification with the figure of the named bench. The ring core is drawn in Magic, and every bench simulates its extraction with capacitance. The other blocks are schematics with estimated wire loads. The model rows come from the model bench, whose parameters are measured on those netlists at the same corner, so every row that the ring enters is run on the extracted ring. Ranges are over 8 mismatch samples, and "pending" marks a figure that no run of the present design has given yet. The figures come from one whole `signoff run signoff/argyle.toml` of CI on a clean clone, except the loop rows and the model rows at tt. In that run the loop bench's core run at ss_hot crawled from a poor start and the model bench stopped at tt in its jitter edge run; both were mended (doc/notes/loop-core-start.md), and those rows come from `signoff sim` runs of the mended benches at each corner (loop) and at tt (model). The model rows at ss_hot and ff_cold are from the whole run.
+The table gives each row of the specification with the figure of the named bench. The ring core is drawn in Magic, and every bench simulates its extraction with capacitance. The other blocks are schematics with estimated wire loads. The model rows come from the model bench, whose parameters are measured on those netlists at the same corner, so every row that the ring enters is run on the extracted ring. Ranges are over 8 mismatch samples, and "pending" marks a figure that no run of the present design has given yet. Every figure comes from one whole `signoff run signoff/argyle.toml` of CI (`.ci/run` on a clean clone of main), with the detector's early dn cut, the flow and the C bring-up code built. The flow rows are the stock OpenROAD flow's worst figures over its slow and fast corners (section 8.8 of the datasheet).
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -39,25 +39,25 @@ The table gives each row of the specification with the figure of the named bench
 | bandwidth_low | at least 1.2 MHz | 2.21 | 1.56 | 2.58 | model | met |
 | bandwidth_high | at most 3.0 MHz | 2.56 | 2.06 | 2.90 | model | met |
 | phase_margin | at least 55 deg | 69.23 | 69.61 | 68.70 | model | met |
-| lock_time | at most 40 us | 16.64 | 17.36 | 16.44 | model | met |
+| lock_time | at most 40 us | 16.64 | 17.32 | 16.44 | model | met |
 | lock_report | at most 32 cycles | 26 | 26 | 26 | model | met |
-| loss_of_lock | at most 8 cycles | 6 | 6 | 5 | model | met |
+| loss_of_lock | at most 8 cycles | 6 | 7 | 6 | model | met |
 | jitter | at most 12 ps | 10.03 | - | - | model | met |
 | jitter_stretch | at most 9 ps, stretch | 10.03 | - | - | model | missed, stretch |
-| reference_spur | at most -35 dBc | -96.67 | -91.31 | -96.75 | model | met |
-| static_phase_error | -80 to 80 ps | -45.20 to 36.12 | -63.78 to 46.42 | -33.73 to 20.15 | pfdcp | met |
+| reference_spur | at most -35 dBc | -91.98 | -88.47 | -101.00 | model | met |
+| static_phase_error | -80 to 80 ps | -33.05 to 44.64 | -52.11 to 54.99 | -23.85 to 25.80 | pfdcp | met |
 | duty_trimmed | 48 to 52 % | pending | pending | pending | duty | not built |
 | duty_trimmed_stretch | 49 to 51 %, stretch | pending | pending | pending | duty | not built |
 | duty_untrimmed | printed, stretch | pending | pending | pending | duty | not built |
 | lock_typical | 1 | 1 | - | - | loop | met |
 | lock_every_corner | 1 | 1 | 1 | 1 | loop | met |
 | power | at most 14 mW | 6.72 | - | - | loop | met |
-| model_agreement | at most 20 % | 5.80 | 4.62 | 5.73 | loop | met |
-| logic_bench | 0 | 0 | 9 | 1 | model | missed at ss_hot and ff_cold, pending |
+| model_agreement | at most 20 % | 5.78 | 3.93 | 4.73 | loop | met |
+| logic_bench | 0 | 0 | 9 | 0 | model | missed at ss_hot, pending |
 | logic_reset | 0 | 0 | - | - | reset | met |
-| flow_setup | at least 0 ns | pending | - | - | flow | not built |
-| flow_hold | at least 0 ns | pending | - | - | flow | not built |
-| flow_route | 0 | pending | - | - | flow | not built |
+| flow_setup | at least 0 ns | 0.309 | - | - | flow | met |
+| flow_hold | at least 0 ns | 0.108 | - | - | flow | met |
+| flow_route | 0 | 0 | - | - | flow | met |
 
 The same figures come from `signoff sim signoff/argyle.toml BENCH --corner C` for each bench. The loop bench takes the specification's two-run form, a settling run with the behavioural oscillator and divider fitted at the corner and then ten reference cycles of the whole core on transistors started in lock. The rows of the project's own are in section 3 of the datasheet, and every open row and every part not built stands in `signoff/pending` with its best figure.
 

@@ -47,25 +47,25 @@ Every row of `signoff/argyle.toml` and of the included `signoff/argyle.limits.to
 | bandwidth_low | at least 1.2 MHz | 2.21 | 1.56 | 2.58 | model | met |
 | bandwidth_high | at most 3.0 MHz | 2.56 | 2.06 | 2.90 | model | met |
 | phase_margin | at least 55 deg | 69.23 | 69.61 | 68.70 | model | met |
-| lock_time | at most 40 us | 16.64 | 17.36 | 16.44 | model | met |
+| lock_time | at most 40 us | 16.64 | 17.32 | 16.44 | model | met |
 | lock_report | at most 32 cycles | 26 | 26 | 26 | model | met |
-| loss_of_lock | at most 8 cycles | 6 | 6 | 5 | model | met |
+| loss_of_lock | at most 8 cycles | 6 | 7 | 6 | model | met |
 | jitter | at most 12 ps | 10.03 | - | - | model | met |
 | jitter_stretch | at most 9 ps, stretch | 10.03 | - | - | model | missed, stretch |
-| reference_spur | at most -35 dBc | -96.67 | -91.31 | -96.75 | model | met |
-| static_phase_error | -80 to 80 ps | -45.20 to 36.12 | -63.78 to 46.42 | -33.73 to 20.15 | pfdcp | met |
+| reference_spur | at most -35 dBc | -91.98 | -88.47 | -101.00 | model | met |
+| static_phase_error | -80 to 80 ps | -33.05 to 44.64 | -52.11 to 54.99 | -23.85 to 25.80 | pfdcp | met |
 | duty_trimmed | 48 to 52 % | pending | pending | pending | duty | not built |
 | duty_trimmed_stretch | 49 to 51 %, stretch | pending | pending | pending | duty | not built |
 | duty_untrimmed | printed, stretch | pending | pending | pending | duty | not built |
 | lock_typical | 1 | 1 | - | - | loop | met |
 | lock_every_corner | 1 | 1 | 1 | 1 | loop | met |
 | power | at most 14 mW | 6.72 | - | - | loop | met |
-| model_agreement | at most 20 % | 5.80 | 4.62 | 5.73 | loop | met |
-| logic_bench | 0 | 0 | 9 | 1 | model | missed at ss_hot and ff_cold, pending |
+| model_agreement | at most 20 % | 5.78 | 3.93 | 4.73 | loop | met |
+| logic_bench | 0 | 0 | 9 | 0 | model | missed at ss_hot, pending |
 | logic_reset | 0 | 0 | - | - | reset | met |
-| flow_setup | at least 0 ns | pending | - | - | flow | not built |
-| flow_hold | at least 0 ns | pending | - | - | flow | not built |
-| flow_route | 0 | pending | - | - | flow | not built |
+| flow_setup | at least 0 ns | 0.309 | - | - | flow | met |
+| flow_hold | at least 0 ns | 0.108 | - | - | flow | met |
+| flow_route | 0 | 0 | - | - | flow | met |
 | trim_range_800 | at least 6 % | 6.18 | 11.39 | 3.50 | trim | open at ff_cold |
 | trim_range_400 | at least 6 % | 6.23 | 10.64 | 3.83 | trim | open at ff_cold |
 | trim_step_800 | at most 0.5 % | 0.469 | 0.924 | 0.251 | trim | open at ss_hot |
@@ -82,20 +82,23 @@ Every row of `signoff/argyle.toml` and of the included `signoff/argyle.limits.to
 | band_reach | at least 20 % | 26.34 | 25.11 | 27.90 | ring | met |
 | mode_after_band_steps | 1 | 1 | 1 | 1 | ring | met |
 | pump_leak | at most 1 nA | 0.002 to 0.103 | 0.002 to 0.103 | 0.002 to 0.103 | leak | met |
-| missing_reference_drop | at most 50 mV | 14.83 | 17.18 | 13.73 | missref | met |
+| missing_reference_drop | at most 50 mV | 7.17 | 8.53 | 5.37 | missref | met |
 | missing_reference_flag | 1 | 1 | 1 | 1 | missref | met |
 | missref_wrong_sign | 0 | 0 | 0 | 0 | missref | met |
 | missref_false_miss | 0 | 0 | 0 | 0 | missref | met |
+| missref_flag_free_lead_tt | at least 0.59 ns | 0.85 | - | - | missref | met |
+| missref_flag_free_lead_ss_hot | at least 0.81 ns | - | 1.15 | - | missref | met |
+| missref_flag_free_lead_ff_cold | at least 0.53 ns | - | - | 0.65 | missref | met |
 | filter_lead | at least 68 deg | 73.21 | 72.86 | 72.08 | lpf | met |
 | divider_mid_count | 0 | 0 | 0 | 0 | divider | met |
 | logic_sequence | 0 | 0 | - | - | sequence | met |
 | c_bringup | 0 | 0 | 0 | 0 | model | met |
-| lock_window_low | at least 150 ps | 233.8 to 269.7 | 320.5 to 377.6 | 187.7 to 213.4 | pfdcp | met |
-| lock_window_high | at most 300 ps | 241.8 to 280.8 | 341.4 to 400.8 | 193.9 to 218.2 | pfdcp | open at ss_hot |
-| reset_pulse | 150 to 400 ps | 247.1 to 260.5 | 328.1 to 348.0 | 190.6 to 199.1 | pfdcp | met |
-| pump_mismatch | at most 3 % | 0.44 to 2.00 | 0.38 to 2.21 | 0.27 to 2.27 | pfdcp | met |
+| lock_window_low | at least 150 ps | 237.6 to 267.3 | 329.2 to 379.7 | 190.2 to 208.8 | pfdcp | met |
+| lock_window_high | at most 300 ps | 253.7 to 287.5 | 356.8 to 402.9 | 198.3 to 222.0 | pfdcp | open at ss_hot |
+| reset_pulse | 150 to 400 ps | 247.2 to 260.4 | 327.5 to 348.0 | 190.7 to 199.4 | pfdcp | met |
+| pump_mismatch | at most 3 % | 0.53 to 2.29 | 0.38 to 2.70 | 0.31 to 2.53 | pfdcp | met |
 
-Every figure in the table comes from one whole `signoff run signoff/argyle.toml` of CI (`.ci/run` on a clean clone), except c_bringup (section 8.7), the loop rows and the model rows at tt, which come from `signoff sim` runs of those benches after the core start and the jitter edge run were mended (doc/notes/loop-core-start.md). The same figures are given by `signoff sim signoff/argyle.toml BENCH --corner C` for each bench. The pump_leak figures span the four temperature and supply points at each corner, and the pfdcp figures the 8 mismatch samples at the pump table's codes 6 and 8. Every row that is open or not built stands in `signoff/pending`.
+Every figure in the table comes from one whole `signoff run signoff/argyle.toml` of CI (`.ci/run` on a clean clone of main), with the detector's early dn cut, the flow and the C bring-up code built. The same figures are given by `signoff sim signoff/argyle.toml BENCH --corner C` for each bench. The pump_leak figures span the four temperature and supply points at each corner, and the pfdcp figures the 8 mismatch samples at the pump table's codes 6 and 8. Every row that is open or not built stands in `signoff/pending`.
 
 ## 4. Detector, pump and filter
 
