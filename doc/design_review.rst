@@ -290,7 +290,7 @@ The landing of the logic, the model, the loop at every corner and the drawn ring
      - serious
      - Holding the up side in reset until the next fb edge drops the reference edge that follows a single missing edge, because the cut dn pulse delays the next fb edge by about 0.2 ns, and the misses then chain until lock falls.
      - fb_mid falls only just after the fb edge, so a reference edge 0.2 ns ahead of fb counts as the second half and sets up.
-     - missref case of one withheld edge followed by fb 0.2 ns late (counted in missref_wrong_sign). Logic case withheld_edge in bench model at every corner (no loss of lock).
+     - missref case of one withheld edge followed by fb 0.2 ns late (counted in missref_wrong_sign). Logic cases withheld_edge_n8, withheld_edge_n12 and withheld_edge_n16 in bench model at every corner (no loss of lock).
    * - Q4
      - moderate
      - Outside lock miss_arm is low, so a reference lost while the loop relocks drained vctrl. In the sequence testbench pump_en stayed high for all 100 fb edges of a 2 us outage in lock detection, the trim, in lock and while relocking.
@@ -335,7 +335,7 @@ The landing of the logic, the model, the loop at every corner and the drawn ring
      - serious
      - Found while mending F1. The dn current that flows until the flag rises kicks vctrl through the filter resistor, so the next fb edge comes late by about 0.22 t_miss. With a sample delay of 1.41 ns at tt and 1.10 ns at ff_cold, one withheld edge lost lock in the model at both corners.
      - Sample delay of one clkdlybuf4s50 and one clkdlybuf4s15: 0.85 ns at tt, 1.15 ns at ss_hot and 0.69 ns at ff_cold (schematic). A model sweep on the measured parameter files keeps lock up to 1.1 ns at tt and 0.7 ns at ff_cold, so the fast corner's margin is thin.
-     - Logic case withheld_edge in bench model at every corner, on the delays that the model bench measures itself; the missref bench's lead figures of F1.
+     - Logic cases withheld_edge_n8, withheld_edge_n12 and withheld_edge_n16 in bench model at every corner, on the delays that the model bench measures itself (H1 replaced the sample delay by the early cut as the end of the pump's charge); the missref bench's lead figures of F1.
 
 
 7. Review of the missing-edge landing

@@ -143,12 +143,12 @@ The table below gives the range over 8 mismatch samples at each corner, at the t
 
 | Corner | Static phase error (ps) | t_rst (ps) | w, smaller side (ps) | w, larger side (ps) | Up/down mismatch (%) |
 |---|---|---|---|---|---|
-| tt | -33.1 to +44.6 | 247.2 to 260.4 | 237.6 to 267.3 | 253.8 to 287.5 | 0.53 to 2.29 |
-| ss_hot | -52.1 to +55.0 | 327.5 to 348.0 | 329.2 to 379.7 | 356.8 to 403.0 | 0.38 to 2.70 |
+| tt | -33.1 to +44.6 | 247.2 to 260.4 | 237.6 to 267.3 | 253.7 to 287.5 | 0.53 to 2.29 |
+| ss_hot | -52.1 to +55.0 | 327.5 to 348.0 | 329.2 to 379.7 | 356.8 to 402.9 | 0.38 to 2.70 |
 | ff_cold | -23.9 to +25.8 | 190.7 to 199.4 | 190.2 to 208.8 | 198.3 to 222.0 | 0.31 to 2.53 |
 | Limit | -80 to +80 | 150 to 400 | at least 150 | at most 300 | at most 3 |
 
-The static phase error, the reset pulse, the smaller side of the window and the mismatch meet their limits. The error at zero charge follows vctrl, from its most negative at 0.45 V to its most positive at 1.25 V, by about 60 ps at ss_hot; with the detector's missing-edge cells it sat wholly on the negative side (-82.8 to -38.8 ps at ss_hot, one sample past -80 ps), and an NMOS gate load on the reference input inverter's output now slows the reference side so that the spread centres on zero (doc/notes/pfdcp-static-error-centre.md). The same delay widens the early side of the window, so the window sampler's up side takes a clkdlybuf4s15 in place of its clkdlybuf4s18. The larger side of the window meets 300 ps at tt and ff_cold and reaches 403.0 ps at ss_hot, where it exceeded 300 ps in every sample before, after three recorded attempts (doc/notes/pfdcp-third-attempt.md); the row stands in signoff/pending. CI's whole run before the early cut gave 400.8 ps there on the former draw. At nominal the window's sides are unchanged by the cut (348.21 and 362.41 ps at ss_hot against 348.10 and 362.41 ps before, same deck), and the static phase error moved from -28.7 to -31.6 ps at ss_hot and from 24.2 to 24.1 ps at tt, from the cut gate's input on upb. The window is set by the detector and the sampler alone, and the sampler's kit delay cells spread by 0.73 to 1.45 times over the corners, close to the factor of two between the window's limits.
+The static phase error, the reset pulse, the smaller side of the window and the mismatch meet their limits. The error at zero charge follows vctrl, from its most negative at 0.45 V to its most positive at 1.25 V, by about 60 ps at ss_hot; with the detector's missing-edge cells it sat wholly on the negative side (-82.8 to -38.8 ps at ss_hot, one sample past -80 ps), and an NMOS gate load on the reference input inverter's output now slows the reference side so that the spread centres on zero (doc/notes/pfdcp-static-error-centre.md). The same delay widens the early side of the window, so the window sampler's up side takes a clkdlybuf4s15 in place of its clkdlybuf4s18. The larger side of the window meets 300 ps at tt and ff_cold and reaches 402.9 ps at ss_hot, where it exceeded 300 ps in every sample before, after three recorded attempts (doc/notes/pfdcp-third-attempt.md); the row stands in signoff/pending. CI's whole run before the early cut gave 400.8 ps there on the former draw. At nominal the window's sides are unchanged by the cut (348.21 and 362.41 ps at ss_hot against 348.10 and 362.41 ps before, same deck), and the static phase error moved from -28.7 to -31.6 ps at ss_hot and from 24.2 to 24.1 ps at tt, from the cut gate's input on upb. The window is set by the detector and the sampler alone, and the sampler's kit delay cells spread by 0.73 to 1.45 times over the corners, close to the factor of two between the window's limits.
 
 The missref bench (`signoff sim signoff/argyle.toml missref --corner C`, schematic) holds vctrl at 0.85 V with the pump at code 8, the highest of the pump table, into the filter and the ring bias, with miss_arm high and fb and fb_mid from ideal sources with the divider's timing at N = 16. With one reference edge withheld, the reference stopped high, or the reference stopped low, miss rises in every case. With fb 0.5, 1, 1.5, 3 or 8 ns ahead of the reference, 1.5 ns behind it, or 0.2 ns late after a withheld edge, the net pump charge over the next two periods has the sign of the phase error at every corner, and no flag rises in the locked cycles. Short runs at fb leads of 0.3, 0.7 and 1.2 ns, then a bisection on a 0.05 ns grid, give the largest lead below the first one that raises the flag (missref_lead_free_ns). The table below gives the figures of the present detector, with the early cut of the pump.
 
@@ -561,7 +561,7 @@ Each block follows the relation below.
 | reference | model_refsrc | edges on the grid k / f_ref, moved by a phase step; stopped low, it drops rising edges and stays low after its next fall, and stopped high, it drops falling edges and stays high after its next rise |
 | receiver | model_refrx | ref_clk is the reference delayed by t_refrx |
 | detector | model_pfd | up rises on ref_clk and dn on fb, both clear t_rst after the later edge |
-| missing reference | model_pfd | with miss_arm high, dn still high t_miss after its rise with no reference edge since sets miss, and dn ends t_miss_dn after its rise; the pump's dn is cut t_pump_cut after dn's rise on that pulse, and the pump is off on every other pulse while miss is set; a reference edge clears miss, and sets up too only while fb_mid is high; with miss_arm low miss is held clear |
+| missing reference | model_pfd | with miss_arm high, the pump's dn is cut t_pump_cut after dn's rise while no reference edge has come since, and a reference edge that raises up releases the cut; dn still high t_miss after its rise with no reference edge since sets miss, and dn ends t_miss_dn after its rise; the pump is off on every other pulse while miss is set; a reference edge clears miss, and sets up too only while fb_mid is high; with miss_arm low miss is held clear |
 | lock window | model_lockwin | late when up is still high t_rst + t_window_late after its rise (fb behind), early when dn is still high t_rst + t_window_early after its rise (fb ahead) |
 | pump | model_cp | mean current over the step, (Iup(code) t_up - Idn(code) t_dn) / h, plus at each reset of both pulses the charge that moves the balance to a phase error of t_static_offset |
 | filter | model_lpf | R, C1 and C2 with a trapezoidal step, both nodes held inside 0 V and vdd |
