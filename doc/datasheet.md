@@ -22,7 +22,7 @@ The core (`spice/argyle_core.spice`) has the following ports. Static codes are C
 | pump_en | in | enables the pump |
 | vc_preset | in | closes the NMOS switch from vctrl to the preset level near 0.85 V |
 | ring_en, ring_rst | in | ring gate switches and snapshot hold (section 5.4) |
-| miss_arm | in | arms the missing-reference flag |
+| miss_arm | in | arms the missing-reference flag and the early cut of the pump's dn |
 | swap | in | chops the duty detector's comparator |
 | clk_out | out | core clock into the 200 fF clock-tree load |
 | fb | out | divided clock, the detector's feedback input |
