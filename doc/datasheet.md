@@ -760,7 +760,7 @@ The loop was first closed with behavioural fixtures for every leaf (`bench/fixtu
 
 ## 11. Verification status
 
-CI (`.ci/run`) installs make, patch, g++, Icarus and Verilator and the Python packages of requirements.txt, netlists every leaf, draws and extracts the ring core, runs `make test`, and then runs `signoff run` whole on signoff/argyle.toml and signoff/ring.toml. That run simulates every bench at tt, ss_hot and ff_cold with the mismatch samples and temperature and supply points that its rows ask for, runs the reset and sequence benches once, and replants every fault. CI then prints each bench's time (`tools/bench_cpu.py`) and `signoff/pending`.
+CI (`.ci/run`) installs make, patch, g++, Icarus and Verilator and the Python packages of requirements.txt, netlists every leaf, draws and extracts the ring core, runs `make test`, and then runs `signoff run` whole on signoff/argyle.toml and signoff/ring.toml, as many runs at a time as the host has cores. That run simulates every bench at tt, ss_hot and ff_cold with the mismatch samples and temperature and supply points that its rows ask for, runs the reset, sequence and flow benches once, and replants every fault. CI then prints each bench's time, its budget (section 11.3) and `signoff/pending`.
 
 ### 11.1 Benches
 
@@ -800,6 +800,20 @@ Each planted fault is a patch that the signoff run applies to a copy, and the na
 | ring_lookback_wire (signoff/ring.toml) | the look-back 3 via of every stage lands on track k-2 in place of k-3 in layout/ring.tcl | lvs |
 
 ### 11.3 Bench times
+
+CI's budget is judged on the host that runs it: a CPU tally of at most 200 minutes, a serial part (set-up, build and tests, plus the longest single run by its CPU time) of at most 15 minutes, and a wall time of at most 60 minutes on 8 cores. `.ci/run` prints the three figures after the last configuration (`tools/bench_cpu.py budget`), with the reading of `tools/host-speed`, a fixed ngspice deck that compares hosts and gates nothing. The last two whole runs on clean clones of main, eight runs at a time on the 8-core host, gave the figures below, with the same figure for every row in both.
+
+| Figure | 2e0513d | 786ac20 | Limit |
+|---|---|---|---|
+| CPU tally (minutes) | 164.55 | 155.43 | 200 |
+| serial part (minutes) | 19.77 | 19.83 | 15 |
+| longest run, the flow bench (CPU minutes) | 18.54 | 18.71 | |
+| wall time (minutes) | 28.95 | 27.78 | 60 |
+| host-speed (s) | 57.85 | 57.42 | |
+
+The tally and the wall time hold. The serial part is over, because the flow bench on two OpenROAD threads takes 18.7 CPU minutes, two thirds of them in routing, and the loop bench's slowest corner (14.6 CPU minutes at ff_cold) would leave it just over 15 minutes even without the flow. It stands in signoff/pending (doc/notes/ci-cpu-budget.md, section "Budget on CI's host", which gives the run by bench). Every bench's time-out is at least six times the CPU of its slowest run in these runs.
+
+The sections below record the earlier tallies against the former budget, which scaled with host-speed's reading.
 
 Every run reports its own CPU time. A deck ends by printing the /proc line of its ngspice process, and the command benches print cpu_s for themselves and the runs they wait for. tools/bench_cpu.py sums them per bench and per planted fault. CI's budget scales with the CPU time of the fixed ring deck of the project's host-speed tool: 200 CPU minutes where that deck takes 74 s. On the 8-core host of the runs below it took 63.38 to 63.86 s, so the budget there is 171 CPU minutes.
 

@@ -150,3 +150,40 @@ A second whole run of the same commit on a clean clone, four runs at a time (21:
 | 22:07 and 22:08, idle | 54.45, 51.45 | 147, 139 |
 
 The second run is within the mean of the readings beside it (60.6 s, 164 CPU minutes) and over the idle readings after it by 2 to 8 %. The readings moved by 1.4 times within forty minutes, and the two whole runs of one commit differed by 11 %, so the cuts brought the tally from 1.10 to 1.24 times its budget to 0.92 to 1.08 times, and the budget is still not shown to hold with margin. The loop bench is now the largest share (41 to 47 CPU minutes) and the one left to cut.
+
+## Budget on CI's host
+
+The budget is now judged on the host that runs CI, as measured there: a CPU tally of at most 200 minutes, a serial part of at most 15 minutes and a wall time of at most 60 minutes on 8 cores. The serial part is the time before the first sign-off (installs, netlists, the drawn ring's extraction, the model's build and `make test`) plus the longest single run, which spreads over no cores. CI signs off as many runs at a time as the host has cores and prints the three figures after the last configuration (`tools/bench_cpu.py budget`), with the reading of `tools/host-speed`, a copy of the fixed ring deck that compares hosts and gates nothing. The longest run is taken by its CPU time, so a run on two threads, such as the flow, counts with both.
+
+Two whole runs on clean clones of main, eight at a time on the 8-core host, gave the figures below. The first (2e0513d) is counted from its own run folders, because its tally line stopped on a fault of the tally script, which the second (786ac20) mends. Both gave the same figure for every row.
+
+| Figure | 2e0513d | 786ac20 | Limit |
+|---|---|---|---|
+| CPU tally (minutes) | 164.55 | 155.43 | 200 |
+| serial part (minutes) | 19.77 | 19.83 | 15 |
+| set-up, build and tests (minutes) | 1.23 | 1.12 | |
+| longest run, the flow bench (CPU minutes) | 18.54 | 18.71 | |
+| wall time (minutes) | 28.95 | 27.78 | 60 |
+| host-speed (s) | 57.85 | 57.42 | gates nothing |
+
+The tally and the wall time hold with room. The serial part does not, because of the flow bench alone: its two OpenROAD threads spend about two thirds of its CPU in global and detailed routing, where pin access runs in both steps. The loop bench's slowest corner (14.6 CPU minutes at ff_cold) would still leave the serial part just over 15 minutes without the flow. Both are the next cuts, and the serial part stands in signoff/pending.
+
+The table below gives the second run by bench beside the run at aad82f7, four at a time, before the flow, the C bring-up cases, the early cut and the pump's reach.
+
+| Bench | Runs | aad82f7, four at a time (CPU minutes) | 786ac20, eight at a time (CPU minutes) |
+|---|---|---|---|
+| loop | 3 | 41.09 | 37.35 |
+| model | 3 | 25.07 | 24.47 |
+| pfdcp | 24 | 24.65 | 24.16 |
+| flow | 1 | | 18.71 |
+| ring, ring_drift, modechk, bias_step | 12 | 26.90 | 22.61 |
+| trim, dcd | 6 | 8.58 | 7.72 |
+| missref, leak, lpf | 18 | 6.78 | 5.10 |
+| divider | 3 | 4.65 | 4.26 |
+| start | 11 | 4.99 | 3.77 |
+| reset, sequence | 2 | 0.05 | 0.05 |
+| faults of signoff/argyle.toml | 7 | 3.60 | 3.39 |
+| ring_core of signoff/ring.toml | 3 | 3.91 | 3.84 |
+| total | 93 | 150.25 | 155.43 |
+
+Eight runs at a time cost no more CPU than four at a time did in these runs, against the 1.7 times measured earlier at eight ("Runs at a time, and the host's speed"). The host's speed drifts, so only the figures of one run are compared with its limits.
