@@ -835,7 +835,7 @@ The table below gives the tally before and after the cuts, both from whole signo
 
 Moving the C1 fault from the model bench to the filter bench took its rerun from about 17 to 0.06 CPU minutes, and it is already counted in the before column. The tally after the cuts is 2.9 CPU minutes under the budget. The time of a run moves by several percent with the host's load (the same ring deck took 188 and 416 CPU s in two runs half an hour apart), so the margin is thin, and pfdcp, the loop and the divider remain over their shares of the plan. Every bench's time-out is at least six times the CPU of its slowest run here, which is three times on a host twice as slow.
 
-Three later whole runs on clean clones, after the detector's reference-side gate load, gave the same figure for every row and tallied 186.85 CPU minutes eight runs at a time, 185.54 two at a time and 235.21 at most four at a time, against budgets of 133 to 158, 191 to 217 and 189 to 213 CPU minutes from host-speed run just after each. The host's speed changed by up to two times within the session, so only the second run is shown within its budget, and the budget is not shown to hold (doc/notes/ci-cpu-budget.md, section "Runs at a time, and the host's speed"). Per bench, the last run gave pfdcp 53.16, loop 51.17, model 35.49, ring_drift 14.93, divider 13.55, ring 12.53, the divider fault 12.38 and trim 9.44 CPU minutes. CI now signs off at most four runs at a time.
+Three later whole runs on clean clones, after the detector's reference-side gate load, gave the same figure for every row and tallied 186.85 CPU minutes eight runs at a time, 185.54 two at a time and 235.21 at most four at a time, against budgets of 133 to 158, 191 to 217 and 189 to 213 CPU minutes from host-speed run just after each. The host's speed changed by up to two times within the session, so only the second run is shown within its budget, and the budget is not shown to hold (doc/notes/ci-cpu-budget.md, section "Runs at a time, and the host's speed"). Per bench, the last run gave pfdcp 53.16, loop 51.17, model 35.49, ring_drift 14.93, divider 13.55, ring 12.53, the divider fault 12.38 and trim 9.44 CPU minutes. CI then signed off at most four runs at a time.
 
 The decks then ran ngspice on two threads, because only the model and loop benches copied the project's .spiceinit into their run folders. With one thread a deck takes a quarter to a third less CPU for the same figures. With that change and cuts of the pfdcp, divider, model and drift benches (doc/notes/ci-cpu-budget.md, section "Cuts of the largest benches"), two whole runs of one commit on clean clones, four at a time, tallied 166.79 and 150.25 CPU minutes with every row figure equal between them. The table below gives the second run by bench beside the run at 6d63460.
 
