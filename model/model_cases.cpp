@@ -15,6 +15,32 @@ std::string hex(unsigned value)
     return text;
 }
 
+void take_start(Start& start, Harness& harness, size_t checks, bool reached)
+{
+    start.taken = true;
+    start.reached = reached;
+    start.state = harness.save();
+    start.checks = checks;
+}
+
+void stop_starts(const std::vector<Start*>& starts, size_t checks, const std::string& why)
+{
+    for (Start* start : starts) {
+        if (start->taken) continue;
+        start->taken = true;
+        start->checks = checks;
+        start->stopped = why;
+    }
+}
+
+bool resume(Harness& harness, const std::vector<std::string>& checks, const Start& start)
+{
+    replay_checks(checks, start.checks);
+    if (!start.stopped.empty()) throw RunError(start.stopped);
+    harness.restore(start.state);
+    return start.reached;
+}
+
 std::vector<Case> chosen_cases(const std::vector<Case>& cases, bool& all)
 {
     std::string only = Verilated::commandArgsPlusMatch("case=");

@@ -191,14 +191,6 @@ private:
 // at ready. A case restores that state and calls the code from there, which
 // holds no state of its own between calls, and the model checks failed on
 // the way count against it.
-struct Start {
-    bool taken = false;
-    bool reached = false;
-    Harness::Snapshot state;
-    size_t checks = 0;
-    std::string stopped;
-};
-
 struct SharedRun {
     int error = -1;
     argyle_report report = {};
@@ -221,12 +213,7 @@ SharedRun& shared_run(int ratio)
 
     Harness harness(STEP_S);
     auto& top = harness.top();
-    auto take = [&](Start& start, bool reached) {
-        start.taken = true;
-        start.reached = reached;
-        start.state = harness.save();
-        start.checks = run.checks.size();
-    };
+    auto take = [&](Start& start, bool reached) { take_start(start, harness, run.checks.size(), reached); };
 
     try {
         SimBus bus(harness);
@@ -256,23 +243,10 @@ SharedRun& shared_run(int ratio)
         if (!run.search.taken) take(run.search, false);
         if (!run.trim.taken) take(run.trim, false);
     } catch (const RunError& error) {
-        for (Start* start : {&run.search, &run.trim, &run.ready}) {
-            if (start->taken) continue;
-            start->taken = true;
-            start->checks = run.checks.size();
-            start->stopped = error.what();
-        }
+        stop_starts({&run.search, &run.trim, &run.ready}, run.checks.size(), error.what());
     }
     capture_checks(nullptr);
     return run;
-}
-
-bool resume(Harness& harness, const SharedRun& run, const Start& start)
-{
-    replay_checks(run.checks, start.checks);
-    if (!start.stopped.empty()) throw RunError(start.stopped);
-    harness.restore(start.state);
-    return start.reached;
 }
 
 void from_reset(Harness& harness)
@@ -295,7 +269,7 @@ void ready_at(Harness& harness, Misses& misses, int ratio)
 {
     auto& top = harness.top();
     const SharedRun& run = shared_run(ratio);
-    resume(harness, run, run.ready);
+    resume(harness, run.checks, run.ready);
     expect_error(misses, run.error, ARGYLE_OK, run.report);
     if (run.error != ARGYLE_OK) return;
 
@@ -422,7 +396,7 @@ void silent_start(Harness& harness, Misses& misses)
 void silent_wait(Harness& harness, Misses& misses)
 {
     const SharedRun& run = shared_run(16);
-    bool reached = resume(harness, run, run.search);
+    bool reached = resume(harness, run.checks, run.search);
     misses.expect(reached, "band search not reached");
     if (!reached) return;
 
@@ -448,7 +422,7 @@ void ratio_waits(Harness& harness, Misses& misses)
 {
     auto& top = harness.top();
     const SharedRun& run = shared_run(16);
-    bool ready = resume(harness, run, run.ready);
+    bool ready = resume(harness, run.checks, run.ready);
     misses.expect(ready, "not ready at N = 16");
     if (!ready) return;
 
@@ -481,7 +455,7 @@ void outage(Harness& harness, Misses& misses, int ratio, Moment moment, bool hig
     auto& top = harness.top();
     const SharedRun& run = shared_run(ratio);
     const Start& start = moment == Moment::SEARCH ? run.search : moment == Moment::TRIM ? run.trim : run.ready;
-    bool reached = resume(harness, run, start);
+    bool reached = resume(harness, run.checks, start);
     misses.expect(reached, "the outage's starting point was not reached");
     if (!reached) return;
     misses.expect((moment == Moment::LOCKED) == (top.clk_ready != 0), "clock ready state wrong before the outage");

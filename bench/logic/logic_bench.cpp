@@ -89,14 +89,6 @@ const Allowances& allowances()
 // count against it as if it had run the start itself.
 const std::vector<long> OUTAGE_STARTS = {45, 100, 200, 350, 500};   // cycles after the start
 
-struct Start {
-    bool taken = false;
-    bool reached = false;          // the start's condition held within its limit
-    Harness::Snapshot state;
-    size_t checks = 0;             // failed checks of the shared run up to here
-    std::string stopped;           // why the shared run stopped before here
-};
-
 struct SharedRun {
     LockResult lock;
     Start ready;                   // lock_from_reset's end
@@ -117,12 +109,7 @@ SharedRun& shared_run(int ratio)
 
     Harness harness(STEP_S);
     auto& top = harness.top();
-    auto take = [&](Start& start, bool reached) {
-        start.taken = true;
-        start.reached = reached;
-        start.state = harness.save();
-        start.checks = run.checks.size();
-    };
+    auto take = [&](Start& start, bool reached) { take_start(start, harness, run.checks.size(), reached); };
 
     // Cycles are counted as lock_from_reset tests them, from the end of its
     // start. The trim outage waits up to LOCK_LIMIT cycles for locked.
@@ -156,31 +143,17 @@ SharedRun& shared_run(int ratio)
     } catch (const RunError& error) {
         std::vector<Start*> starts = {&run.ready, &run.trim};
         for (auto& mark : run.cycles) starts.push_back(&mark.second);
-        for (Start* start : starts) {
-            if (start->taken) continue;
-            start->taken = true;
-            start->checks = run.checks.size();
-            start->stopped = error.what();
-        }
+        stop_starts(starts, run.checks.size(), error.what());
     }
     capture_checks(nullptr);
     return run;
-}
-
-// Takes over the shared run's state; false where its condition never held.
-bool resume(Harness& harness, const SharedRun& run, const Start& start)
-{
-    replay_checks(run.checks, start.checks);
-    if (!start.stopped.empty()) throw RunError(start.stopped);
-    harness.restore(start.state);
-    return start.reached;
 }
 
 // lock_from_reset at the ratio, from the shared run
 LockResult shared_lock(Harness& harness, int ratio)
 {
     const SharedRun& run = shared_run(ratio);
-    resume(harness, run, run.ready);
+    resume(harness, run.checks, run.ready);
     return run.lock;
 }
 
@@ -428,15 +401,15 @@ void outage(Harness& harness, Misses& misses, int ratio, Moment moment, long sta
     auto& top = harness.top();
     const SharedRun& run = shared_run(ratio);
     if (moment == Moment::AT_CYCLE) {
-        resume(harness, run, run.cycles.at(start_cycles));
+        resume(harness, run.checks, run.cycles.at(start_cycles));
         misses.expect(!top.clk_ready, "clock ready before the outage");
     } else if (moment == Moment::IN_TRIM) {
-        bool locked = resume(harness, run, run.trim);
+        bool locked = resume(harness, run.checks, run.trim);
         misses.expect(locked, "no lock before the outage");
         if (!locked) return;
         misses.expect(!top.clk_ready, "trim over before the outage");
     } else {
-        bool ready = resume(harness, run, run.ready);
+        bool ready = resume(harness, run.checks, run.ready);
         misses.expect(ready, "clk_ready not reached before the outage");
         if (!ready) return;
         harness.run_cycles(50);
@@ -530,6 +503,19 @@ Peaks peaks_from(const Harness& harness, long first)
     return peaks;
 }
 
+// True when locked stays high over the next cycles.
+bool lock_kept(Harness& harness, long cycles)
+{
+    bool kept = true;
+    harness.run_until(
+        [&] {
+            kept = kept && harness.top().locked;
+            return false;
+        },
+        cycles);
+    return kept;
+}
+
 // One reference edge withheld in lock, on the narrowest sample's window
 // with the offset moved late, the way the cut dn charge pushes fb. The
 // miss flag holds the pump off, so lock holds and vctrl barely moves.
@@ -564,14 +550,7 @@ void withheld_edge(Harness& harness, Misses& misses, int ratio)
                   (after - before) * 1e3);
     misses.expect(std::fabs(after - before) <= MISS_DROP_MAX, text);
 
-    bool kept = true;
-    harness.run_until(
-        [&] {
-            kept = kept && top.locked;
-            return false;
-        },
-        MISS_WATCH);
-    misses.expect(kept, "locked fell after the withheld edge");
+    misses.expect(lock_kept(harness, MISS_WATCH), "locked fell after the withheld edge");
     uint16_t status = harness.read(REG_STATUS);
     misses.expect((status & ST_LOCKED) && !(status & ST_LOL), "lock lost after the withheld edge, STATUS " + hex(status));
 
@@ -606,14 +585,7 @@ void two_withheld(int ratio)
         harness.run_time(2 * harness.ref_period());
         top.ref_enable = 1;
 
-        bool kept = true;
-        harness.run_until(
-            [&] {
-                kept = kept && top.locked;
-                return false;
-            },
-            MISS_WATCH);
-        kept = kept && !(harness.read(REG_STATUS) & ST_LOL);
+        bool kept = lock_kept(harness, MISS_WATCH) && !(harness.read(REG_STATUS) & ST_LOL);
         Peaks peaks = peaks_from(harness, first);
         std::printf("%s_kept = %d\n", name.c_str(), kept ? 1 : 0);
         std::printf("%s_peak_late_ps = %.2f\n", name.c_str(), peaks.late * 1e12);
