@@ -381,7 +381,7 @@ The landing of the missing-edge rule, the outage restart, RATIO read back and th
      - moderate, plan
      - The CPU budget scaled by host-speed could not be shown to hold, because hosts drift up to twofold within hours and the fixed deck follows that only in part.
      - CI signs off as many runs at a time as the host has cores, one ngspice thread each, and prints its CPU tally, serial part and wall time against 200, 15 and 60 minutes, with host-speed's reading beside them, which gates nothing.
-     - CI's own printout (tools/bench_cpu.py budget, tests/test_bench_cpu.py) and datasheet section 11.3. CI's whole run on a clean clone of 786ac20, eight at a time: 155.43 CPU minutes and 27.78 minutes of wall time, both within their limits.
+     - CI's own printout (tools/bench_cpu.py budget, tests/test_bench_cpu.py) and datasheet section 11.3. Three whole runs on clean clones, eight at a time, with the same row figures: 164.55, 155.43 and 197.80 CPU minutes and 28.95, 27.78 and 34.55 minutes of wall time, within their limits, the tally by 1 % in the last, when every bench ran 10 to 45 % slower while host-speed read the same.
    * - H8
      - moderate
      - The model bench's miss run had no DC operating point at ss, 1.71 V and -40 C with high RC, and its transient operating point crawled for over 15 CPU minutes.
@@ -401,5 +401,5 @@ The landing of the missing-edge rule, the outage restart, RATIO read back and th
      - moderate
      - The budget rule left out the part of CI that spreads over no cores, so a 2-core host could miss CI's two hours.
      - CI prints its serial part, the set-up, build and tests plus the longest single run, against 15 minutes.
-     - CI's own printout and datasheet section 11.3. The same run gave a serial part of 19.83 minutes (1.12 of set-up and tests, 18.71 of the flow bench), over its 15, which stands in signoff/pending with the flow's routing and the loop bench's core run as the next cuts.
+     - CI's own printout and datasheet section 11.3. The same runs gave serial parts of 19.77, 19.83 and 22.81 minutes (about 1.2 of set-up and tests, the rest the flow bench), over its 15, which stands in signoff/pending with the flow's routing and the loop bench's core run as the next cuts.
 

@@ -155,18 +155,18 @@ The second run is within the mean of the readings beside it (60.6 s, 164 CPU min
 
 The budget is now judged on the host that runs CI, as measured there: a CPU tally of at most 200 minutes, a serial part of at most 15 minutes and a wall time of at most 60 minutes on 8 cores. The serial part is the time before the first sign-off (installs, netlists, the drawn ring's extraction, the model's build and `make test`) plus the longest single run, which spreads over no cores. CI signs off as many runs at a time as the host has cores and prints the three figures after the last configuration (`tools/bench_cpu.py budget`), with the reading of `tools/host-speed`, a copy of the fixed ring deck that compares hosts and gates nothing. The longest run is taken by its CPU time, so a run on two threads, such as the flow, counts with both.
 
-Two whole runs on clean clones of main, eight at a time on the 8-core host, gave the figures below. The first (2e0513d) is counted from its own run folders, because its tally line stopped on a fault of the tally script, which the second (786ac20) mends. Both gave the same figure for every row.
+Three whole runs on clean clones of main, eight at a time on the 8-core host, gave the figures below. The first (2e0513d) is counted from its own run folders, because its tally line stopped on a fault of the tally script, which the second (786ac20) mends. The third (72cdd73) follows a change of the model's case helpers that left every figure of the model bench equal at tt and ff_cold. All three gave the same figure for every row.
 
-| Figure | 2e0513d | 786ac20 | Limit |
-|---|---|---|---|
-| CPU tally (minutes) | 164.55 | 155.43 | 200 |
-| serial part (minutes) | 19.77 | 19.83 | 15 |
-| set-up, build and tests (minutes) | 1.23 | 1.12 | |
-| longest run, the flow bench (CPU minutes) | 18.54 | 18.71 | |
-| wall time (minutes) | 28.95 | 27.78 | 60 |
-| host-speed (s) | 57.85 | 57.42 | gates nothing |
+| Figure | 2e0513d | 786ac20 | 72cdd73 | Limit |
+|---|---|---|---|---|
+| CPU tally (minutes) | 164.55 | 155.43 | 197.80 | 200 |
+| serial part (minutes) | 19.77 | 19.83 | 22.81 | 15 |
+| set-up, build and tests (minutes) | 1.23 | 1.12 | 1.47 | |
+| longest run, the flow bench (CPU minutes) | 18.54 | 18.71 | 21.34 | |
+| wall time (minutes) | 28.95 | 27.78 | 34.55 | 60 |
+| host-speed (s) | 57.85 | 57.42 | 57.60 | gates nothing |
 
-The tally and the wall time hold with room. The serial part does not, because of the flow bench alone: its two OpenROAD threads spend about two thirds of its CPU in global and detailed routing, where pin access runs in both steps. The loop bench's slowest corner (14.6 CPU minutes at ff_cold) would still leave the serial part just over 15 minutes without the flow. Both are the next cuts, and the serial part stands in signoff/pending.
+Between the second and the third run every bench took 10 to 45 % more CPU for the same simulations (pfdcp 24.16 to 34.96, model 24.47 to 33.22, loop 37.35 to 45.26 CPU minutes), while host-speed, run just after each, read the same. The host slowed under the third run and the fixed deck did not see it, as H6 of the review of the missing-edge landing describes. The tally held in all three runs, by 1 % in the third, so it has no margin on a slow hour of this host. The wall time holds with room. The serial part does not, because of the flow bench alone: its two OpenROAD threads spend about two thirds of its CPU in global and detailed routing, where pin access runs in both steps. The loop bench's slowest corner (14.6 CPU minutes at ff_cold) would still leave the serial part just over 15 minutes without the flow. Both are the next cuts, and the serial part stands in signoff/pending.
 
 The table below gives the second run by bench beside the run at aad82f7, four at a time, before the flow, the C bring-up cases, the early cut and the pump's reach.
 
