@@ -17,7 +17,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import least_squares
+from scipy.optimize import brentq, least_squares
 
 import jitter
 import loop_analysis as la
@@ -70,6 +70,8 @@ MISS_WITHHELD  = 2
 MISS_FB_HIGH   = 1.25e-9
 MISS_MID_FALL  = 0.15e-9
 SPUR_OFFSET    = 40e-12
+LOCK_OFFSETS   = [-120e-12, -75e-12, -30e-12, 15e-12, 60e-12]
+LOCK_WIDE      = 1e-9
 PACE_LEAD      = 50e-12
 MISS_SETTLE    = (2.5e-9, 0.6e-9)
 
@@ -77,6 +79,8 @@ SETTLE_MAX     = 120
 SETTLE_BATCH   = 4
 SETTLE_ERROR   = 1e-9
 SETTLE_STEP    = 100e-12
+SMALL_STEP     = 50e-12
+SMALL_CYCLES   = 30
 TRAN_CYCLES    = 10
 TRAN_ERROR     = 300e-12
 OPEN_SETTLED   = 25e-9
@@ -961,6 +965,120 @@ def measure_spur(runner, vdd, code, vctrl, kvco, r_filter, c1, c2):
 
 
 # -----------------------------------------------------------------------------
+# Pump gain near lock
+# -----------------------------------------------------------------------------
+def output_stage(runner):
+    """The divider's devices that drive fb, taken from its netlist, with the
+    retime node fbb as their input."""
+    _, body = subckt(runner.text, "div")
+    lines = []
+    for line in body.replace("\n+", " ").splitlines():
+        words = line.split()
+        if len(words) > 3 and words[0][0] in "XxCc" and words[1] == "fb":
+            nodes = ["0" if word == "vss" else word for word in words[1:]]
+            lines.append(f"{words[0][0]}fb{words[0]} " + " ".join(nodes))
+    if sum(1 for line in lines if " fbb " in line) < 2:
+        raise BenchError("the divider's netlist has no inverter from fbb to fb")
+    return "\n".join(lines)
+
+
+def lock_gain_deck(runner, vdd, code, vctrl, receiver, save):
+    """The detector and the pump at a code with miss_arm high, as in lock, and
+    vctrl held. The reference comes through the receiver and fb from the
+    divider's own output stage. A lead-in cycle is followed by one cycle at
+    each offset of LOCK_OFFSETS and one with fb LOCK_WIDE late."""
+    offsets = [LOCK_OFFSETS[0]] + LOCK_OFFSETS + [LOCK_WIDE]
+    ref_edges = [2e-9 + index * PERIOD for index in range(len(offsets))]
+    stop = 2e-9 + len(offsets) * PERIOD
+    retime = [(0, vdd)]
+    for edge, offset in zip(ref_edges, offsets):
+        retime += [(edge + receiver + offset, 0), (edge + receiver + offset + MISS_FB_HIGH, vdd)]
+    nodes = {"vss": "0", "fb_mid": "vdd", "miss_arm": "vdd", "pump_en": "vdd", "vc_preset": "0"}
+    return f"""Vdd vdd 0 {vdd}
+Vref ref_src 0 {clock(ref_edges, vdd, PERIOD / 2, 100e-12)}
+Rref ref_src ref_in 50
+Vfbb fbb_src 0 {pwl(retime, edge=EDGE)}
+Rfbb fbb_src fbb 200
+Cfbb fbb 0 1f
+{output_stage(runner)}
+{levels('icp', code, len(runner.code_bits), vdd)}
+{instance('xrefrx', 'refrx', runner.ports['refrx'], {'vss': '0'})}
+{instance('xpfd', 'pfd', runner.ports['pfd'], nodes)}
+{instance('xwin', 'lockwin', runner.ports['lockwin'], nodes)}
+{instance('xcp', 'cp', runner.ports['cp'], nodes)}
+{detector_state(vdd)}
+Vhold vhold 0 {vctrl:.5f}
+Rhold vhold vctrl 1
+.options method=trap klu
+.control
+{SAVE}
+tran 5p {stop:.5e} 0 50p
+wrdata {save} v(ref_clk) v(fb) i(vhold)
+.endc""", len(offsets)
+
+
+def measure_lock_gain(runner, vdd, code, vctrl, receiver, current):
+    """The pump's gain near lock at a code: the slope of the net charge per
+    cycle against the offset at the detector's inputs, across the
+    zero-charge point. Also the charge beyond the code's DC current with fb
+    LOCK_WIDE late, where the longer pulse has settled. Returns the gain (A),
+    the zero-charge offset (s) and that excess charge (C)."""
+    save = runner.folder / f"lock_gain_{code}.txt"
+    deck, count = lock_gain_deck(runner, vdd, code, vctrl, receiver, save)
+    runner.run(f"lock_gain_{code}", deck)
+    columns = read_columns(save)
+    times, current_wave = columns["time"], columns["i(vhold)"]
+    ref, fb = edges(columns, "v(ref_clk)", vdd), edges(columns, "v(fb)", vdd)
+    if len(ref) != count or len(fb) != count:
+        raise BenchError(f"lock gain run at code {code}: {len(ref)} reference and {len(fb)} fb edges, not {count}")
+    points = []
+    for index in range(1, count):
+        start = ref[index] - 2e-9
+        grid = np.linspace(start, start + PERIOD, 20001)
+        points.append((fb[index] - ref[index], float(np.trapezoid(np.interp(grid, times, current_wave), grid))))
+    near, (wide, q_wide) = points[:-1], points[-1]
+    for (first, q_first), (second, q_second) in zip(near, near[1:]):
+        if q_first <= 0 <= q_second and second > first:
+            gain = (q_second - q_first) / (second - first)
+            zero = first - q_first / gain
+            break
+    else:
+        raise BenchError(f"lock gain run at code {code}: the charge does not cross zero rising over the offsets "
+                         + ", ".join(f"{offset * 1e12:.1f} ps {charge * 1e15:.3f} fC" for offset, charge in near))
+    return gain, zero, q_wide - current * (wide - zero)
+
+
+def lock_excess(gain, current, excess, width=LOCK_WIDE):
+    """The saturation charge q of the model's pump, whose charge beyond the DC
+    current is q tanh((gain - current) offset / q), fitted to the excess seen
+    at the wide offset."""
+    slope = gain - current
+    if not slope > 0 or not 0 < excess < slope * width:
+        raise BenchError(f"the pump's excess near lock ({slope * 1e6:.2f} uA) and at {width * 1e9:.1f} ns "
+                         f"({excess * 1e15:.3f} fC) do not fit a settling excess")
+    def miss(charge):
+        return charge * math.tanh(slope * width / charge) - excess
+
+    # a fully settled excess leaves tanh at 1 within the float's resolution
+    if miss(excess) >= 0:
+        return excess
+    return brentq(miss, excess, slope * width * 1e3, xtol=excess * 1e-9)
+
+
+def lock_params(runner, vdd, codes, vctrl, receiver, up, down):
+    """icp_lock_CODE and q_lock_CODE of each code, and their figures."""
+    params, figures = {}, {}
+    for code in sorted(set(codes)):
+        current = (up[code] + down[code]) / 2
+        gain, zero, excess = measure_lock_gain(runner, vdd, code, vctrl, receiver, current)
+        params[f"icp_lock_{code}"] = gain
+        params[f"q_lock_{code}"] = lock_excess(gain, current, excess)
+        figures.update({f"lock_gain_{code}_ua": gain * 1e6, f"lock_ratio_{code}": gain / current,
+                        f"lock_zero_{code}_ps": zero * 1e12, f"lock_excess_{code}_fc": excess * 1e15})
+    return params, figures
+
+
+# -----------------------------------------------------------------------------
 # Block measurements and the parameter file
 # -----------------------------------------------------------------------------
 def measure(runner, vdd, corner):
@@ -987,11 +1105,15 @@ def measure(runner, vdd, corner):
                    # the ring's split mode is not simulated; this is the plan's linear-mode estimate
                    "split_ratio": 1.4})
 
+    # gain near lock at each of the table's codes
+    lock, lock_figures = lock_params(runner, vdd, la.pump_table(PUMP_TABLE), VCTRL_MID, receiver, up, down)
+    params.update(lock)
+
     # withheld edge at the pump code and lock point of N = 16
     band, code, vctrl, _, _, _ = lock_setup(params, table, la.pump_table(PUMP_TABLE), LOCK_RATIO)
     params.update(zip(("t_miss", "t_miss_dn", "t_pump_cut"), measure_miss(runner, vdd, code, vctrl, down[code])))
     residual = 1 - la.pole_response([TUNING_SETTLE], [2 * math.pi * pole for pole in poles])[0]
-    extra = {"tuning_settle_residual_pct": 100 * residual, **chopper}
+    extra = {"tuning_settle_residual_pct": 100 * residual, **chopper, **lock_figures}
     return params, table, extra
 
 
@@ -1021,8 +1143,10 @@ def measure_loop(runner, vdd, corner):
     code = la.pump_table(PUMP_TABLE)[band]
     vctrl = table.control_for(band, LOCK_RATIO * F_REF)
     params.update(zip(("t_miss", "t_miss_dn", "t_pump_cut"), measure_miss(runner, vdd, code, vctrl, down[code])))
+    lock, lock_figures = lock_params(runner, vdd, [code], VCTRL_MID, receiver, up, down)
+    params.update(lock)
     residual = 1 - la.pole_response([LEVEL_SETTLE], [2 * math.pi * pole for pole in poles])[0]
-    extra = {"tuning_settle_residual_pct": 100 * residual,
+    extra = {"tuning_settle_residual_pct": 100 * residual, **lock_figures,
              **chopper, **{f"search_f{band}_mhz": frequency / 1e6 for band, frequency in searched.items()}}
     return params, table, extra, count_error
 
@@ -1045,8 +1169,14 @@ def lock_setup(params, table, codes, ratio):
     target = ratio * F_REF
     vctrl = table.control_for(band, target)
     kvco = table.slope(band, vctrl)
-    icp = (params[f"icp_up_{code}"] + params[f"icp_dn_{code}"]) / 2
-    return band, code, vctrl, kvco, icp, count_error
+    return band, code, vctrl, kvco, lock_gain(params, code), count_error
+
+
+def lock_gain(params, code):
+    """The pump's gain near lock at a code, which sets the loop gain."""
+    if f"icp_lock_{code}" not in params:
+        raise BenchError(f"pump code {code} has no gain near lock measured")
+    return params[f"icp_lock_{code}"]
 
 
 # -----------------------------------------------------------------------------
@@ -1126,15 +1256,21 @@ def step_error(runner, params_path, band, code, step, errors, name):
     the measured response is compared with the model's shape about a final
     error fitted to it, e_k = e_inf + (e_0 - e_inf) m_k / m_0."""
     out = runner.folder / f"{name}.txt"
-    run_model(runner, [f"+params={params_path}", "+scenario=step", f"+ratio={LOCK_RATIO}", f"+band={band}",
-                       f"+icp={code}", f"+step_ps={step * 1e12:.1f}", f"+cycles={len(errors)}", f"+out={out}"], name)
+    found = run_model(runner, [f"+params={params_path}", "+scenario=step", f"+ratio={LOCK_RATIO}", f"+band={band}",
+                               f"+icp={code}", f"+step_ps={step * 1e12:.1f}", f"+cycles={len(errors)}",
+                               f"+out={out}"], name)
     model = read_step(out)
     if len(model) < len(errors):
         raise BenchError(f"{out}: {len(model)} cycles, the run has {len(errors)}")
     if None in errors:
         raise BenchError(f"{name}: a slipped cycle cannot be compared")
+
+    # the model's own static error is taken out of its shape
+    settled = model_figure(found, "settled_error_ps", name) * 1e-12
+    if abs(model[0] - settled) < abs(step) / 4:
+        raise BenchError(f"{name}: the model saw a step of {(model[0] - settled) * 1e12:.1f} ps")
     measured = np.array(errors, dtype=float)
-    shape = np.array(model[:len(errors)]) / model[0]
+    shape = (np.array(model[:len(errors)]) - settled) / (model[0] - settled)
     rest = 1 - shape
     final = float(np.dot(rest, measured - measured[0] * shape) / np.dot(rest, rest))
     seen = measured[0] - final
@@ -1280,38 +1416,20 @@ def case_run(runner, arguments, name, prefix, kind):
 # -----------------------------------------------------------------------------
 # bench loop: settling run with the oscillator behavioural
 # -----------------------------------------------------------------------------
-def settle_deck(runner, vdd, params, table, band, code, vctrl, save):
+def settle_deck(runner, vdd, params, table, band, code, vctrl, save, error=SETTLE_ERROR, cycles=None):
+    """The settling run from a phase error, judged every SETTLE_BATCH
+    cycles; given a count of cycles, a plain run of that many."""
     rows = table.rows[band]
     coefficients = np.polyfit(np.array(CONTROL_POINTS) - vctrl, rows, 3)
     c3, c2, c1, c0 = coefficients
     c0 = LOCK_RATIO * F_REF
     poles = list(params["bias_poles_hz"]) + [1e9] * (2 - len(params["bias_poles_hz"]))
     first = 5e-9
-    ref_edges = [first + index * PERIOD for index in range(SETTLE_MAX + 1)]
-    arrival = first + 100e-12 + params["t_refrx"] + SETTLE_ERROR
+    ref_edges = [first + index * PERIOD for index in range((cycles or SETTLE_MAX) + 1)]
+    arrival = first + 100e-12 + params["t_refrx"] + error
     lead = (F_REF * (arrival - params["t_div"])) % 1
     stop = ref_edges[-1] + 2e-9
-    nodes = {"vss": "0", "fb_mid": "vdd", "miss_arm": "0", "pump_en": "vdd", "vc_preset": "0"}
-    return f"""Vdd vdd 0 {vdd}
-Vref ref_src 0 {clock(ref_edges, vdd, PERIOD / 2, 200e-12)}
-Rref ref_src ref_in 50
-{levels('icp', code, len(runner.code_bits), vdd)}
-{instance('xrefrx', 'refrx', runner.ports['refrx'], {'vss': '0'})}
-{instance('xpfd', 'pfd', runner.ports['pfd'], nodes)}
-{instance('xwin', 'lockwin', runner.ports['lockwin'], nodes)}
-{instance('xcp', 'cp', runner.ports['cp'], nodes)}
-{instance('xlpf', 'lpf', runner.ports['lpf'], {'vss': '0'})}
-xosc vdd 0 vctrl fb fx_vco_div fx_p1={poles[0]:.6g} fx_p2={poles[1]:.6g} fx_v0={vctrl:.6f}
-+ fx_c0={c0:.9g} fx_c1={c1:.6g} fx_c2={c2:.6g} fx_c3={c3:.6g} fx_ratio={LOCK_RATIO} fx_fref={F_REF:.6g}
-+ fx_tdiv={params['t_div']:.6g} fx_lead={lead:.9f} fx_vdd={vdd}
-Cfb fb 0 {PFD_INPUT}
-.ic v(vctrl)={vctrl:.6f} {' '.join(f'v(xlpf.{node})={vctrl:.6f}' for node in lpf_nodes(runner))}
-+ v(xosc.lag1)={vctrl:.6f} v(xosc.lag2)={vctrl:.6f} v(xosc.theta)=0
-{detector_state(vdd)}
-.options method=trap klu
-.control
-{SAVE}
-let cycle = 0
+    judged = f"""let cycle = 0
 let held = 0
 let judged = {pe.LOCK_CYCLES}
 let close_at = {first} + (judged + 0.5) * {PERIOD}
@@ -1340,10 +1458,33 @@ while cycle < {SETTLE_MAX}
   stop when time > $&close_at
   resume
 end
-echo "settle_stop $&cycle"
+echo "settle_stop $&cycle\""""
+    plain = f"tran 5p {stop:.5e} 0 {SETTLE_STEP:.4e}"
+    nodes = {"vss": "0", "fb_mid": "vdd", "miss_arm": "0", "pump_en": "vdd", "vc_preset": "0"}
+    return f"""Vdd vdd 0 {vdd}
+Vref ref_src 0 {clock(ref_edges, vdd, PERIOD / 2, 200e-12)}
+Rref ref_src ref_in 50
+{levels('icp', code, len(runner.code_bits), vdd)}
+{instance('xrefrx', 'refrx', runner.ports['refrx'], {'vss': '0'})}
+{instance('xpfd', 'pfd', runner.ports['pfd'], nodes)}
+{instance('xwin', 'lockwin', runner.ports['lockwin'], nodes)}
+{instance('xcp', 'cp', runner.ports['cp'], nodes)}
+{instance('xlpf', 'lpf', runner.ports['lpf'], {'vss': '0'})}
+xosc vdd 0 vctrl fb fx_vco_div fx_p1={poles[0]:.6g} fx_p2={poles[1]:.6g} fx_v0={vctrl:.6f}
++ fx_c0={c0:.9g} fx_c1={c1:.6g} fx_c2={c2:.6g} fx_c3={c3:.6g} fx_ratio={LOCK_RATIO} fx_fref={F_REF:.6g}
++ fx_tdiv={params['t_div']:.6g} fx_lead={lead:.9f} fx_vdd={vdd}
+Cfb fb 0 {PFD_INPUT}
+.ic v(vctrl)={vctrl:.6f} {' '.join(f'v(xlpf.{node})={vctrl:.6f}' for node in lpf_nodes(runner))}
++ v(xosc.lag1)={vctrl:.6f} v(xosc.lag2)={vctrl:.6f} v(xosc.theta)=0
+{detector_state(vdd)}
+.options method=trap klu
+.control
+{SAVE}
+{plain if cycles else judged}
 wrdata {save} v(ref_clk) v(fb) v(vctrl)
 rusage all
 .endc"""
+
 
 
 def settling_run(runner, vdd, params, table, band, code, vctrl):
@@ -1369,6 +1510,21 @@ def settling_run(runner, vdd, params, table, band, code, vctrl):
     return {"cycles": cycles, "verdict": verdict,
             "settled": cycles[first][0] - cycles[0][0] if first is not None else None,
             "vctrl_final": float(np.mean(columns["v(vctrl)"][tail]))}
+
+
+def small_step_run(runner, vdd, params, table, band, code, vctrl, arrival):
+    """The settling run's loop started in lock, at the band's lock point and
+    the zero-charge offset, with fb SMALL_STEP early: the cycle errors. The
+    settling run's first cycle gives the offset of fb's arrival from the one
+    set, which the start takes out."""
+    save = runner.folder / "small.txt"
+    error = params["t_static_offset"] - SMALL_STEP - arrival
+    runner.run("small", settle_deck(runner, vdd, params, table, band, code, vctrl, save, error, SMALL_CYCLES))
+    columns = read_columns(save)
+    cycles = pe.cycle_errors(edges(columns, "v(ref_clk)", vdd), edges(columns, "v(fb)", vdd), PERIOD)
+    if len(cycles) != SMALL_CYCLES:
+        raise BenchError(f"the small step run holds {len(cycles)} cycles, not {SMALL_CYCLES}")
+    return [error for _, error in cycles]
 
 
 # -----------------------------------------------------------------------------
@@ -1519,13 +1675,14 @@ def bench_loop(runner, vdd, corner):
     code = codes[band]
     vctrl = table.control_for(band, LOCK_RATIO * F_REF)
     kvco = table.slope(band, vctrl)
-    icp = (params[f"icp_up_{code}"] + params[f"icp_dn_{code}"]) / 2
+    icp = lock_gain(params, code)
     params["t_static_offset"] = measure_spur(runner, vdd, code, vctrl, kvco, params["r_filter"], params["c1"],
                                              params["c2"])[2]
     params_path = runner.folder / "params.txt"
     la.write_params(params_path, params, corner)
     print_params(params, extra)
-    show({"band": band, "icp_code": code, "icp_ua": icp * 1e6, "kvco_mhz_per_v": kvco / 1e6, "vctrl_lock_v": vctrl,
+    show({"band": band, "icp_code": code, "icp_ua": (params[f"icp_up_{code}"] + params[f"icp_dn_{code}"]) / 2 * 1e6,
+          "icp_lock_ua": icp * 1e6, "kvco_mhz_per_v": kvco / 1e6, "vctrl_lock_v": vctrl,
           "fc_mhz": icp * params["r_filter"] * kvco / (2 * math.pi * LOCK_RATIO) / 1e6,
           "search_count_error": count_error})
 
@@ -1555,11 +1712,18 @@ def bench_loop(runner, vdd, corner):
                                                                   settle_errors, "model_step_settle")
     tran_pct, record["tran_model"], tran_final = step_error(runner, params_path, band, code, -TRAN_ERROR,
                                                             tran["errors"], "model_step_tran")
-    record.update({"settle_final": settle_final, "tran_final": tran_final})
+    if settle_errors[0] is None:
+        raise BenchError("the settling run's first cycle slipped")
+    small = small_step_run(runner, vdd, params, table, band, code, vctrl, settle_errors[0] - SETTLE_ERROR)
+    small_pct, record["small_model"], small_final = step_error(runner, params_path, band, code, -SMALL_STEP,
+                                                               small, "model_step_small")
+    record.update({"settle_final": settle_final, "tran_final": tran_final, "small": small,
+                   "small_final": small_final})
     (runner.folder / "loop.json").write_text(json.dumps(record, indent=1))
-    show({"step_error_pct": max(settle_pct, tran_pct), "step_error_settle_pct": settle_pct,
-          "step_error_tran_pct": tran_pct, "settle_fitted_final_ps": settle_final * 1e12,
-          "tran_fitted_final_ps": tran_final * 1e12})
+    show({"step_error_pct": max(settle_pct, tran_pct, small_pct), "step_error_settle_pct": settle_pct,
+          "step_error_tran_pct": tran_pct, "step_error_small_pct": small_pct,
+          "settle_fitted_final_ps": settle_final * 1e12, "tran_fitted_final_ps": tran_final * 1e12,
+          "small_fitted_final_ps": small_final * 1e12})
     show(runner.cpu_figures())
 
 

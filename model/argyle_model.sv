@@ -261,12 +261,15 @@ module argyle_model
   );
 
   model_cp u_cp (
+    .tick         (tick),
+    .t_now        (t_now),
     .h            (h),
     .icp          (icp),
     .pump_en      (pump_en),
     .up_time      (up_time),
     .dn_time      (dn_time),
     .pair_reset   (pair_reset),
+    .error        (error),
     .offset_shift (offset_shift),
     .i_pump       (i_pump)
   );

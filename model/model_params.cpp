@@ -189,8 +189,27 @@ bool load_params(const std::string& path, ModelParams& params)
             good = false;
         }
     }
+    // The pump's gain near lock is measured at the pump table's codes only,
+    // and the pump checks at run time that its code has one.
     std::map<std::string, bool> known;
     for (const auto& entry : required_names(points)) known[entry.name] = true;
+    for (int code = 0; code < 32; ++code) {
+        for (const std::string& name : {"icp_lock_" + std::to_string(code), "q_lock_" + std::to_string(code)}) {
+            known[name] = true;
+            auto found = params.values.find(name);
+            if (found != params.values.end() && found->second.size() != 1) {
+                std::fprintf(stderr, "error: %s: %s has %zu values, 1 expected\n", path.c_str(), name.c_str(),
+                             found->second.size());
+                good = false;
+            }
+        }
+        bool gain = params.values.count("icp_lock_" + std::to_string(code)) != 0;
+        bool charge = params.values.count("q_lock_" + std::to_string(code)) != 0;
+        if (gain != charge) {
+            std::fprintf(stderr, "error: %s: code %d has only one of icp_lock and q_lock\n", path.c_str(), code);
+            good = false;
+        }
+    }
     for (const auto& entry : params.values)
         if (!known.count(entry.first))
             std::fprintf(stderr, "warning: %s: %s is not a model parameter\n", path.c_str(), entry.first.c_str());
@@ -278,6 +297,8 @@ double model_param(const char* name, int index)
 }
 
 int model_param_count(const char* name) { return static_cast<int>(active.list(name).size()); }
+
+int model_param_given(const char* name) { return active.values.count(name) ? 1 : 0; }
 
 double model_band_curvature(const char* name, int index)
 {

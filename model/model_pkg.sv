@@ -9,6 +9,7 @@ package model_pkg;
   // ---------------------------------------------------------------------------
   import "DPI-C" function real model_param(input string name, input int index);
   import "DPI-C" function int  model_param_count(input string name);
+  import "DPI-C" function int  model_param_given(input string name);
   import "DPI-C" function real model_band_curvature(input string name, input int index);
   import "DPI-C" function void model_check_failed(input string what, input real time_s);
 
