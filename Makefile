@@ -14,6 +14,7 @@ NETLISTS := $(patsubst design/src/%.spice,build/netlist/%.spice,$(SOURCES)) $(DR
 DEPS     := build/deps.stamp
 LOOPRUNS := build/signoff/argyle.sim.loop/spec/loop
 RINGRUN  := build/signoff/argyle.sim.ring/spec/ring/tt
+TABLES   := tt ss_hot ff_cold
 
 .PHONY: all deps netlists layout extracted schematics model loop tuning pump-table figures flow test sw-test signoff clean
 
@@ -84,10 +85,12 @@ tuning: deps netlists
 	signoff sim $(CONFIG) ring --corner tt
 	$(PYTHON) tools/plot_tuning.py $(RINGRUN)/run.log doc/plots/tuning_tt.png
 
-# the pump table follows the ring's Kvco/f at tt
-pump-table: deps netlists
-	signoff sim $(CONFIG) ring --corner tt
-	$(PYTHON) tools/pump_table.py $(RINGRUN)/run.log rtl/pump_table.svh
+# the pump table follows f_c on the pump's gain near lock at the CI corners
+pump-table: deps netlists model
+	for corner in $(TABLES); do \
+	  signoff sim $(CONFIG) model --corner $$corner --out build/pump-table/$$corner || exit 1; \
+	done
+	$(PYTHON) tools/pump_table.py rtl/pump_table.svh $(foreach corner,$(TABLES),build/pump-table/$(corner)/spec/model/$(corner)/command.log)
 
 # decks behind figures of the datasheet, run outside CI
 figures: deps netlists

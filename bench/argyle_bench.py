@@ -80,7 +80,8 @@ SETTLE_BATCH   = 4
 SETTLE_ERROR   = 1e-9
 SETTLE_STEP    = 100e-12
 SMALL_STEP     = 50e-12
-SMALL_CYCLES   = 30
+SMALL_CYCLES   = 20
+SMALL_TSTEP    = 10e-12
 TRAN_CYCLES    = 10
 TRAN_ERROR     = 300e-12
 OPEN_SETTLED   = 25e-9
@@ -93,15 +94,16 @@ OPEN_PAUSE     = 40e-9
 # The model bench measures the nominal window and offset. The withheld-edge
 # cases narrow both window sides and move the offset late by these amounts,
 # and the frequency-step cases widen both sides. Each is the whole spread over
-# the pfdcp bench's 8 mismatch samples at codes 6 and 8, on the detector with
-# the early dn cut, so it bounds any sample's distance from the nominal figure:
-# narrowing from the smaller side, widening from the larger side, offset from
-# the static phase error. A corner not listed takes the largest.
+# the pfdcp bench's 8 mismatch samples at the pump table's lowest and highest
+# codes, 2 and 5, on the detector with the early dn cut, so it bounds any
+# sample's distance from the nominal figure: narrowing from the smaller side,
+# widening from the larger side, offset from the static phase error. A corner
+# not listed takes the largest.
 ALLOWANCES = {
     #            narrow    widen     offset (ps)
-    "tt":      (29.68,    33.76,    77.70),   # 237.6-267.3, 253.7-287.5, -33.1 to +44.6
-    "ss_hot":  (50.42,    46.11,   107.10),   # 329.2-379.7, 356.8-402.9, -52.1 to +55.0
-    "ff_cold": (18.59,    23.65,    49.65),   # 190.2-208.8, 198.3-222.0, -23.8 to +25.8
+    "tt":      (29.68,    29.63,    96.72),   # 237.6-267.3, 257.9-287.5, -41.3 to +55.4
+    "ss_hot":  (50.42,    46.11,   141.31),   # 329.2-379.7, 356.8-402.9, -72.6 to +68.7
+    "ff_cold": (18.59,    23.65,    56.89),   # 190.2-208.8, 198.3-222.0, -30.5 to +26.4
 }
 
 
@@ -1416,7 +1418,8 @@ def case_run(runner, arguments, name, prefix, kind):
 # -----------------------------------------------------------------------------
 # bench loop: settling run with the oscillator behavioural
 # -----------------------------------------------------------------------------
-def settle_deck(runner, vdd, params, table, band, code, vctrl, save, error=SETTLE_ERROR, cycles=None):
+def settle_deck(runner, vdd, params, table, band, code, vctrl, save, error=SETTLE_ERROR, cycles=None,
+                limit=SETTLE_STEP):
     """The settling run from a phase error, judged every SETTLE_BATCH
     cycles; given a count of cycles, a plain run of that many."""
     rows = table.rows[band]
@@ -1459,7 +1462,7 @@ while cycle < {SETTLE_MAX}
   resume
 end
 echo "settle_stop $&cycle\""""
-    plain = f"tran 5p {stop:.5e} 0 {SETTLE_STEP:.4e}"
+    plain = f"tran 5p {stop:.5e} 0 {limit:.4e}"
     nodes = {"vss": "0", "fb_mid": "vdd", "miss_arm": "0", "pump_en": "vdd", "vc_preset": "0"}
     return f"""Vdd vdd 0 {vdd}
 Vref ref_src 0 {clock(ref_edges, vdd, PERIOD / 2, 200e-12)}
@@ -1514,17 +1517,24 @@ def settling_run(runner, vdd, params, table, band, code, vctrl):
 
 def small_step_run(runner, vdd, params, table, band, code, vctrl, arrival):
     """The settling run's loop started in lock, at the band's lock point and
-    the zero-charge offset, with fb SMALL_STEP early: the cycle errors. The
+    the zero-charge offset, twice: with fb SMALL_STEP early and without. The
     settling run's first cycle gives the offset of fb's arrival from the one
-    set, which the start takes out."""
-    save = runner.folder / "small.txt"
-    error = params["t_static_offset"] - SMALL_STEP - arrival
-    runner.run("small", settle_deck(runner, vdd, params, table, band, code, vctrl, save, error, SMALL_CYCLES))
-    columns = read_columns(save)
-    cycles = pe.cycle_errors(edges(columns, "v(ref_clk)", vdd), edges(columns, "v(fb)", vdd), PERIOD)
-    if len(cycles) != SMALL_CYCLES:
-        raise BenchError(f"the small step run holds {len(cycles)} cycles, not {SMALL_CYCLES}")
-    return [error for _, error in cycles]
+    set, which the start takes out. The difference of the two runs' cycle
+    errors is the step's response without what the start leaves to settle.
+    Both run on a SMALL_TSTEP limit, because fb's edges from the fixture are
+    placed only to the time step."""
+    runs = {}
+    for name, shift in (("small", -SMALL_STEP), ("small_zero", 0.0)):
+        save = runner.folder / f"{name}.txt"
+        error = params["t_static_offset"] + shift - arrival
+        runner.run(name, settle_deck(runner, vdd, params, table, band, code, vctrl, save, error, SMALL_CYCLES,
+                                     SMALL_TSTEP))
+        columns = read_columns(save)
+        cycles = pe.cycle_errors(edges(columns, "v(ref_clk)", vdd), edges(columns, "v(fb)", vdd), PERIOD)
+        if len(cycles) != SMALL_CYCLES or any(error is None for _, error in cycles):
+            raise BenchError(f"the {name} run holds {len(cycles)} cycles, not {SMALL_CYCLES} unslipped")
+        runs[name] = [error for _, error in cycles]
+    return [stepped - held for stepped, held in zip(runs["small"], runs["small_zero"])]
 
 
 # -----------------------------------------------------------------------------

@@ -3,7 +3,7 @@ pfdcp: detector, window and pump static phase error at the table's codes
 * pfdcp.sp   detector and pump static phase error bench
 * ---------------------------------------------------------------------------
 
-.param code_low=6 code_high=8
+.param code_low=2 code_high=5
 
 * supply and controls
 Vdd    vdd    0 {vdd}
@@ -85,7 +85,7 @@ Rset   vset   vctrl 10e6
 .nodeset v(xpfd.xumf.a_1847_47#)=0      v(xpfd.xumf.a_193_47#)=0       v(xpfd.xumf.a_27_47#)={vdd}    v(xpfd.xumf.a_448_47#)={vdd}
 .nodeset v(xpfd.xumf.a_543_47#)={vdd}   v(xpfd.xumf.a_639_47#)=0.021   v(xpfd.xumf.a_651_413#)={vdd}  v(xpfd.xumf.a_761_289#)=0
 .nodeset v(xpfd.xumf.a_805_47#)=0.003   v(xpfd.xumk.a_27_47#)={vdd}    v(xpfd.xumk.a_283_47#)=0       v(xpfd.xumk.a_390_47#)={vdd}
-.nodeset v(xpfd.xumn.a_27_47#)={vdd}    v(xpfd.xumn.a_282_47#)=0       v(xpfd.xumn.a_394_47#)={vdd}   v(xpfd.xumr.a_113_297#)={vdd}
+.nodeset v(xpfd.xumn.a_27_47#)={vdd}    v(xpfd.xumn.a_244_47#)=0       v(xpfd.xumn.a_355_47#)={vdd}   v(xpfd.xumr.a_113_297#)={vdd}
 .nodeset v(xpfd.xumr.a_199_47#)=0       v(xpfd.xura.a_113_47#)=0       v(xpfd.xurf.a_27_47#)=0        v(xpfd.xurf.a_283_47#)={vdd}
 .nodeset v(xpfd.xurf.a_390_47#)=0       v(xpfd.xurg.a_27_47#)=0        v(xpfd.xurg.a_283_47#)={vdd}   v(xpfd.xurg.a_390_47#)=0
 .nodeset v(xpfd.xurh.a_206_47#)=0.014   v(xpfd.xurh.a_27_93#)=0        v(xpfd.xurq.a_112_297#)={vdd}  v(xpfd.xurq.a_29_47#)=0.027

@@ -1,70 +1,128 @@
 #!/usr/bin/env python3
 # -----------------------------------------------------------------------------
-# pump_table.py   pump code of each band from the ring at tt
+# pump_table.py   pump code of each band from the model bench
 # -----------------------------------------------------------------------------
-"""Write rtl/pump_table.svh from a ring bench log at tt.
+"""Write rtl/pump_table.svh from the model bench's logs at the CI corners.
 
-f_c = Icp R (Kvco/f) f_ref / (2 pi) hardly moves with band or ratio, so each
-band's code is the one that puts f_c nearest the target with that band's
-Kvco/f at mid-window. Usage: pump_table.py RING_LOG OUTPUT.
+Each band takes the highest code that holds f_c, on the pump's gain near
+lock, inside the 1.2 to 3 MHz limits with MARGIN on both sides at every corner
+and ratio at which the band search keeps that band. The highest such code
+gives the most charge against the detector's fixed charges. Where no code
+holds that margin, the code nearest the limits' geometric centre is taken. A
+log gives f_c at the code that each ratio used, and f_c follows the pump's
+gain near lock, so another code scales it by the ratio of the two codes' gains
+where the log measured both, and of their DC currents otherwise. A band that
+no ratio keeps at any corner takes the code of the nearest kept band. A
+faster band's Kvco/f is never lower, so no band takes a higher code than the
+band below it. Usage: pump_table.py OUTPUT MODEL_LOG...
 """
 import math
 import re
 import sys
 from pathlib import Path
 
-F_REF     = 50e6
-FC_TARGET = 2.0e6
-R_FILTER  = 18.0e3      # lpf resistor at tt, datasheet section 4
-ICP_UNIT  = 2.5e-6      # Icp = ICP_UNIT x (code + 1)
+FC_LOW    = 1.2e6
+FC_HIGH   = 3.0e6
+FC_CENTRE = math.sqrt(FC_LOW * FC_HIGH)
+MARGIN    = 1.15
+RATIOS    = range(8, 17)
 BANDS     = 16
+CODES     = 32
 
-FIGURE = re.compile(r"(?m)^\s*kvco_over_f_b(\d+)\s*=\s*([-+0-9.eE]+)\s*$")
+FIGURE = re.compile(r"(?m)^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
-def read_gains(text):
-    gains = {}
-    for band, value in FIGURE.findall(text):
-        gains[int(band)] = float(value)
-    missing = [band for band in range(BANDS) if band not in gains]
+def read_log(text):
+    """One corner: (band, f_c in Hz at the code used, gain of that code) for
+    each ratio, and the gain of every code, measured near lock where the log
+    has it and otherwise the DC current times the nearest measured code's
+    ratio of the two."""
+    found = {name: float(value) for name, value in FIGURE.findall(text)}
+    missing = [name for name in [f"icp_up_{code}" for code in range(CODES)] + [f"icp_dn_{code}" for code in range(CODES)]
+               + [f"{figure}_N{ratio}" for ratio in RATIOS for figure in ("band", "icp_code", "fc")]
+               if name not in found and f"{name}_mhz" not in found]
     if missing:
-        raise ValueError(f"no kvco_over_f for bands {missing}")
-    for band, gain in gains.items():
-        if not gain > 0:
-            raise ValueError(f"band {band}: Kvco/f of {gain} is not positive")
-    return gains
+        raise ValueError(f"the log has no {', '.join(missing[:4])}")
+    currents = [(found[f"icp_up_{code}"] + found[f"icp_dn_{code}"]) / 2 for code in range(CODES)]
+    if not all(current > 0 for current in currents):
+        raise ValueError("a pump code has no positive current")
+    measured = {code: found[f"lock_gain_{code}_ua"] * 1e-6 for code in range(CODES) if f"lock_gain_{code}_ua" in found}
+    if any(not gain > 0 for gain in measured.values()):
+        raise ValueError("a gain near lock is not positive")
+    if measured:
+        for code in range(CODES):
+            if code not in measured:
+                nearest = min(measured, key=lambda other: (abs(other - code), other))
+                currents[code] *= measured[nearest] / currents[nearest]
+        for code, gain in measured.items():
+            currents[code] = gain
+    points = []
+    for ratio in RATIOS:
+        band, code = int(found[f"band_N{ratio}"]), int(found[f"icp_code_N{ratio}"])
+        fc = found[f"fc_N{ratio}_mhz"] * 1e6
+        if band not in range(BANDS) or code not in range(CODES) or not fc > 0:
+            raise ValueError(f"N = {ratio}: band {band}, code {code} or f_c {fc} out of range")
+        points.append((band, fc, currents[code]))
+    return points, currents
 
 
-def code_for(gain):
-    current = 2 * math.pi * FC_TARGET / (R_FILTER * gain * F_REF)
-    return max(0, min(31, round(current / ICP_UNIT - 1)))
+def choose(corners):
+    """Code of each band from the corners' (points, currents)."""
+    kept = {}
+    for points, currents in corners:
+        for band, fc, current in points:
+            kept.setdefault(band, []).append((fc / current, currents))
+    if not kept:
+        raise ValueError("no band is kept at any ratio")
+    codes = {}
+    for band, seen in kept.items():
+        def spread(code):
+            return max(abs(math.log(per_amp * currents[code] / FC_CENTRE)) for per_amp, currents in seen)
+
+        inside = [code for code in range(CODES)
+                  if all(FC_LOW * MARGIN <= per_amp * currents[code] <= FC_HIGH / MARGIN for per_amp, currents in seen)]
+        codes[band] = max(inside) if inside else min(range(CODES), key=spread)
+    for band in range(BANDS):
+        if band not in codes:
+            nearest = min(kept, key=lambda other: (abs(other - band), other))
+            codes[band] = codes[nearest]
+    table = [codes[band] for band in range(BANDS)]
+    for band in range(1, BANDS):
+        table[band] = min(table[band], table[band - 1])
+    return table, sorted(kept)
 
 
-def render(gains, source):
+def render(codes, kept, sources):
     lines = [
         "// -----------------------------------------------------------------------------",
         "// pump_table.svh   pump code of each ring band",
         "// -----------------------------------------------------------------------------",
-        f"// Generated by tools/pump_table.py from {source}, do not edit.",
-        f"// Code for f_c = {FC_TARGET / 1e6:.1f} MHz with R = {R_FILTER / 1e3:.1f} kohm and each band's Kvco/f at tt.",
+        f"// Generated by tools/pump_table.py from the model bench at {', '.join(sources)}, do not edit.",
+        f"// Highest code for f_c of {FC_LOW * MARGIN / 1e6:.2f} to {FC_HIGH / MARGIN / 1e6:.2f} MHz on the pump's gain near lock"
+        " where the search keeps the band.",
         "",
         "function automatic logic [4:0] pump_code(input logic [3:0] ring_band);",
         "  case (ring_band)",
     ]
     for band in range(BANDS):
         label = f"4'd{band}"
-        lines.append(f"    {label:<8}: pump_code = 5'd{code_for(gains[band])};   // Kvco/f {gains[band]:.3f} /V")
+        note = "" if band in kept else "   // kept at no corner, nearest kept band's code"
+        lines.append(f"    {label:<8}: pump_code = 5'd{codes[band]};{note}")
     lines += ["  endcase", "endfunction", ""]
     return "\n".join(lines)
 
 
-def main(log, output):
-    gains = read_gains(Path(log).read_text())
-    Path(output).write_text(render(gains, "the ring bench at tt"))
+def main(output, logs):
+    corners, sources = [], []
+    for log in logs:
+        corners.append(read_log(Path(log).read_text()))
+        sources.append(Path(log).parent.name)
+    codes, kept = choose(corners)
+    Path(output).write_text(render(codes, kept, sources))
     return 0
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: pump_table.py RING_LOG OUTPUT")
-    sys.exit(main(sys.argv[1], sys.argv[2]))
+    if len(sys.argv) < 3:
+        sys.exit("usage: pump_table.py OUTPUT MODEL_LOG...")
+    sys.exit(main(sys.argv[1], sys.argv[2:]))

@@ -37,7 +37,7 @@ XURI rsc vss vss vdd vdd rst sky130_fd_sc_hd__inv_4                      $ reset
 XUMA dn vss missb vss vss vdd vdd md3 sky130_fd_sc_hd__o21ai_2           $ copy of the reset gate, no clock while miss is set
 XUMJ md3 vss vss vdd vdd md4 sky130_fd_sc_hd__inv_1                      $ restores polarity
 XUMK md4 vss vss vdd vdd md5 sky130_fd_sc_hd__clkdlybuf4s50_1            $ sample delay
-XUMN md5 vss vss vdd vdd md8 sky130_fd_sc_hd__clkdlybuf4s15_1            $ sample past the window's larger side plus 0.3 ns and a 1 % step's peak lead
+XUMN md5 vss vss vdd vdd md8 sky130_fd_sc_hd__clkdlybuf4s25_1            $ sample past the window's larger side plus 0.3 ns and a 1 % step's peak lead
 XUMF md8 dn mrb vss vss vdd vdd miss missb sky130_fd_sc_hd__dfrbp_1      $ dn still high late means a missing reference edge
 XUCD md4 vss vss vdd vdd cdl sky130_fd_sc_hd__clkdlybuf4s25_1            $ early tap, beyond the window's larger side, short enough that a lone missing edge keeps lock
 XUCA cdl upb miss_arm miss vss vss vdd vdd cut sky130_fd_sc_hd__a31o_1     $ pump off from the tap until a reference edge and while miss is set, one gate to drive

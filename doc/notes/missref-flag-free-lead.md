@@ -17,3 +17,13 @@ The rows missref_flag_free_lead_tt, _ss_hot and _ff_cold hold the figure at each
 | ff_cold | 222.0 | 0.522 | 2.58 | 0.488 | 0.53 | 0.65 |
 
 The window sides come from `signoff sim signoff/argyle.toml pfdcp --corner C --samples 8`, and f_c,min from `signoff sim signoff/argyle.toml model --corner C` (schematic, present detector). The flag-free leads come from `signoff sim signoff/argyle.toml missref --corner C` (schematic). The missref bench took 97, 89 and 135 s of CPU at tt, ss_hot and ff_cold, against 122, 110 and 159 s for the former bench with six short runs on the parent commit, taken at different times on a shared host. The bisection took two runs at each corner.
+
+## 3. Later flag sample
+
+The pump table chosen on the pump's gain near lock lowered f_c,min at tt to 1.456 MHz, which puts the 1 % step's peak lead at 0.863 ns, above the flag-free lead of 0.85 ns. The flag's second delay cell is now a clkdlybuf4s25 in place of the clkdlybuf4s15. The table below gives the bounds and the figures of that design (window sides from the pfdcp bench at codes 2 and 5, f_c,min from the model bench, flag-free leads from the missref bench, all schematic). The ss_hot row keeps its former bound of 0.81 ns.
+
+| Corner | Window's larger side plus 0.3 ns (ns) | f_c,min (MHz) | Step's peak lead (ns) | Row's bound (ns) | Flag-free lead (ns) |
+|---|---|---|---|---|---|
+| tt | 0.588 | 1.456 | 0.863 | 0.87 | 0.95 |
+| ss_hot | 0.703 | 1.895 | 0.663 | 0.81 | 1.25 |
+| ff_cold | 0.522 | 2.046 | 0.614 | 0.62 | 0.70 |
