@@ -36,23 +36,23 @@ The table gives each row of the specification with the figure of the named bench
 | primary_mode | 1 | 1 | 1 | 1 | start | met |
 | primary_mode_mismatch | 1 in every sample | 1 | - | - | start | met |
 | divider_ratios | 0 | 0 | 0 | 0 | divider | met |
-| bandwidth_low | at least 1.2 MHz | 2.21 | 1.56 | 2.58 | model | met |
-| bandwidth_high | at most 3.0 MHz | 2.56 | 2.06 | 2.90 | model | met |
-| phase_margin | at least 55 deg | 69.23 | 69.61 | 68.70 | model | met |
-| lock_time | at most 40 us | 16.64 | 17.32 | 16.44 | model | met |
+| bandwidth_low | at least 1.2 MHz | 1.46 | 1.90 | 2.05 | model | met |
+| bandwidth_high | at most 3.0 MHz | 2.23 | 2.50 | 2.57 | model | met |
+| phase_margin | at least 55 deg | 69.97 | 67.83 | 69.12 | model | met |
+| lock_time | at most 40 us | 16.78 | 17.30 | 16.52 | model | met |
 | lock_report | at most 32 cycles | 26 | 26 | 26 | model | met |
 | loss_of_lock | at most 8 cycles | 6 | 7 | 6 | model | met |
-| jitter | at most 12 ps | 10.03 | - | - | model | met |
-| jitter_stretch | at most 9 ps, stretch | 10.03 | - | - | model | missed, stretch |
-| reference_spur | at most -35 dBc | -91.98 | -88.47 | -101.00 | model | met |
-| static_phase_error | -80 to 80 ps | -33.05 to 44.64 | -52.11 to 54.99 | -23.85 to 25.80 | pfdcp | met |
+| jitter | at most 12 ps | 10.86 | - | - | model | met |
+| jitter_stretch | at most 9 ps, stretch | 10.86 | - | - | model | missed, stretch |
+| reference_spur | at most -35 dBc | -99.67 | -92.09 | -99.68 | model | met |
+| static_phase_error | -80 to 80 ps | -41.33 to 55.39 | -72.59 to 68.73 | -30.49 to 26.40 | pfdcp | met |
 | duty_trimmed | 48 to 52 % | pending | pending | pending | duty | not built |
 | duty_trimmed_stretch | 49 to 51 %, stretch | pending | pending | pending | duty | not built |
 | duty_untrimmed | printed, stretch | pending | pending | pending | duty | not built |
 | lock_typical | 1 | 1 | - | - | loop | met |
 | lock_every_corner | 1 | 1 | 1 | 1 | loop | met |
-| power | at most 14 mW | 6.72 | - | - | loop | met |
-| model_agreement | at most 20 % | 5.78 | 3.93 | 4.73 | loop | met |
+| power | at most 14 mW | 6.71 | - | - | loop | met |
+| model_agreement | at most 20 % | 8.18 | 5.10 | 8.17 | loop | met |
 | logic_bench | 0 | 0 | 9 | 0 | model | missed at ss_hot, pending |
 | logic_reset | 0 | 0 | - | - | reset | met |
 | flow_setup | at least 0 ns | 0.309 | - | - | flow | met |
@@ -99,7 +99,7 @@ The commands below do the set-up on a fresh machine with those tools.
 make              # installs the Python packages, builds the netlists and the model, runs the loop bench at tt and writes the lock plots
 make test         # installs the Python packages, builds the netlists and the model, and runs the tests
 make figures      # runs the decks behind datasheet figures that CI does not run
-make pump-table   # runs the ring bench at tt and regenerates rtl/pump_table.svh
+make pump-table   # runs the model bench at tt, ss_hot and ff_cold and regenerates rtl/pump_table.svh
 make sw-test      # builds the model with the C bring-up code and runs its cases on the typed parameter set
 make flow         # runs the logic through the stock OpenROAD flow on sky130hd and prints its slack and violations
 ```

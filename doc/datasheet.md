@@ -44,23 +44,23 @@ Every row of `signoff/argyle.toml` and of the included `signoff/argyle.limits.to
 | primary_mode | 1 | 1 | 1 | 1 | start | met |
 | primary_mode_mismatch | 1 in every sample | 1 | - | - | start | met |
 | divider_ratios | 0 | 0 | 0 | 0 | divider | met |
-| bandwidth_low | at least 1.2 MHz | 2.21 | 1.56 | 2.58 | model | met |
-| bandwidth_high | at most 3.0 MHz | 2.56 | 2.06 | 2.90 | model | met |
-| phase_margin | at least 55 deg | 69.23 | 69.61 | 68.70 | model | met |
-| lock_time | at most 40 us | 16.64 | 17.32 | 16.44 | model | met |
+| bandwidth_low | at least 1.2 MHz | 1.46 | 1.90 | 2.05 | model | met |
+| bandwidth_high | at most 3.0 MHz | 2.23 | 2.50 | 2.57 | model | met |
+| phase_margin | at least 55 deg | 69.97 | 67.83 | 69.12 | model | met |
+| lock_time | at most 40 us | 16.78 | 17.30 | 16.52 | model | met |
 | lock_report | at most 32 cycles | 26 | 26 | 26 | model | met |
 | loss_of_lock | at most 8 cycles | 6 | 7 | 6 | model | met |
-| jitter | at most 12 ps | 10.03 | - | - | model | met |
-| jitter_stretch | at most 9 ps, stretch | 10.03 | - | - | model | missed, stretch |
-| reference_spur | at most -35 dBc | -91.98 | -88.47 | -101.00 | model | met |
-| static_phase_error | -80 to 80 ps | -33.05 to 44.64 | -52.11 to 54.99 | -23.85 to 25.80 | pfdcp | met |
+| jitter | at most 12 ps | 10.86 | - | - | model | met |
+| jitter_stretch | at most 9 ps, stretch | 10.86 | - | - | model | missed, stretch |
+| reference_spur | at most -35 dBc | -99.67 | -92.09 | -99.68 | model | met |
+| static_phase_error | -80 to 80 ps | -41.33 to 55.39 | -72.59 to 68.73 | -30.49 to 26.40 | pfdcp | met |
 | duty_trimmed | 48 to 52 % | pending | pending | pending | duty | not built |
 | duty_trimmed_stretch | 49 to 51 %, stretch | pending | pending | pending | duty | not built |
 | duty_untrimmed | printed, stretch | pending | pending | pending | duty | not built |
 | lock_typical | 1 | 1 | - | - | loop | met |
 | lock_every_corner | 1 | 1 | 1 | 1 | loop | met |
-| power | at most 14 mW | 6.72 | - | - | loop | met |
-| model_agreement | at most 20 % | 5.78 | 3.93 | 4.73 | loop | met |
+| power | at most 14 mW | 6.71 | - | - | loop | met |
+| model_agreement | at most 20 % | 8.18 | 5.10 | 8.17 | loop | met |
 | logic_bench | 0 | 0 | 9 | 0 | model | missed at ss_hot, pending |
 | logic_reset | 0 | 0 | - | - | reset | met |
 | flow_setup | at least 0 ns | 0.309 | - | - | flow | met |
@@ -82,33 +82,33 @@ Every row of `signoff/argyle.toml` and of the included `signoff/argyle.limits.to
 | band_reach | at least 20 % | 26.34 | 25.11 | 27.90 | ring | met |
 | mode_after_band_steps | 1 | 1 | 1 | 1 | ring | met |
 | pump_leak | at most 1 nA | 0.002 to 0.103 | 0.002 to 0.103 | 0.002 to 0.103 | leak | met |
-| missing_reference_drop | at most 50 mV | 7.17 | 8.53 | 5.37 | missref | met |
+| missing_reference_drop | at most 50 mV | 7.20 | 7.17 | 5.45 | missref | met |
 | missing_reference_flag | 1 | 1 | 1 | 1 | missref | met |
 | missref_wrong_sign | 0 | 0 | 0 | 0 | missref | met |
 | missref_false_miss | 0 | 0 | 0 | 0 | missref | met |
-| missref_flag_free_lead_tt | at least 0.59 ns | 0.85 | - | - | missref | met |
-| missref_flag_free_lead_ss_hot | at least 0.81 ns | - | 1.15 | - | missref | met |
-| missref_flag_free_lead_ff_cold | at least 0.53 ns | - | - | 0.65 | missref | met |
+| missref_flag_free_lead_tt | at least 0.87 ns | 0.95 | - | - | missref | met |
+| missref_flag_free_lead_ss_hot | at least 0.81 ns | - | 1.25 | - | missref | met |
+| missref_flag_free_lead_ff_cold | at least 0.62 ns | - | - | 0.70 | missref | met |
 | filter_lead | at least 68 deg | 73.21 | 72.86 | 72.08 | lpf | met |
 | divider_mid_count | 0 | 0 | 0 | 0 | divider | met |
 | logic_sequence | 0 | 0 | - | - | sequence | met |
 | c_bringup | 0 | 0 | 0 | 0 | model | met |
 | lock_window_low | at least 150 ps | 237.6 to 267.3 | 329.2 to 379.7 | 190.2 to 208.8 | pfdcp | met |
-| lock_window_high | at most 300 ps | 253.7 to 287.5 | 356.8 to 402.9 | 198.3 to 222.0 | pfdcp | open at ss_hot |
+| lock_window_high | at most 300 ps | 257.9 to 287.5 | 356.8 to 402.9 | 198.3 to 222.0 | pfdcp | open at ss_hot |
 | reset_pulse | 150 to 400 ps | 247.2 to 260.4 | 327.5 to 348.0 | 190.7 to 199.4 | pfdcp | met |
-| pump_mismatch | at most 3 % | 0.53 to 2.29 | 0.38 to 2.70 | 0.31 to 2.53 | pfdcp | met |
+| pump_mismatch | at most 3 % | 0.59 to 2.63 | 0.35 to 2.41 | 0.69 to 2.41 | pfdcp | met |
 
-Every figure in the table comes from one whole `signoff run signoff/argyle.toml` of CI (`.ci/run` on a clean clone of main), with the detector's early dn cut, the flow and the C bring-up code built. The same figures are given by `signoff sim signoff/argyle.toml BENCH --corner C` for each bench. The pump_leak figures span the four temperature and supply points at each corner, and the pfdcp figures the 8 mismatch samples at the pump table's codes 6 and 8. Every row that is open or not built stands in `signoff/pending`.
+Every figure in the table comes from one whole `signoff run signoff/argyle.toml` of CI (`.ci/run` on a clean clone of main), with the detector's early dn cut, the flow and the C bring-up code built. The same figures are given by `signoff sim signoff/argyle.toml BENCH --corner C` for each bench. The pump_leak figures span the four temperature and supply points at each corner, and the pfdcp figures the 8 mismatch samples at codes 2 and 5, the pump table's lowest and highest codes. Every row that is open or not built stands in `signoff/pending`.
 
 ## 4. Detector, pump and filter
 
-The reference receiver (refrx) is two CMOS inverters behind the 50 ohm source, with a delay of 102 ps rising and 114 ps falling and 4.2 uW at tt into the detector's input (`signoff sim bench/figures.toml refrx --corner tt`, schematic). The detector (pfd) stores each edge in a single-phase dynamic state stage of 2 to 8 um devices behind mid-threshold input inverters, and resets both through an o21ai_2, two inv_1 and an inv_4. An NMOS gate load (1.4 by 0.5 um) on the reference side's first inverter slows that side so that the static phase error centres on zero over the control window (doc/notes/pfdcp-static-error-centre.md). Kit flip-flops were tried first and dropped, because the timing mismatch of their small internal devices set most of the phase-error spread (doc/notes/pfd-timing-mismatch.md). Once miss_arm is high, a flip-flop clocked a clkdlybuf4s50 and a clkdlybuf4s15 delay after dn rises raises miss if dn is still high. miss resets dn, and while miss is set and the divider's fb_mid is low the detector is held in reset, so a reference edge in the first half of the fb period only clears the flag, and one in the second half sets up as usual. A pulse from each rising edge of ref_clk clears miss, never the level of ref_clk, so a reference stopped high is caught like one stopped low, and the flip-flop gets no clock while miss is set (doc/notes/pfd-missing-edge-rule.md). The pump is not turned off by miss itself but by the detector's output cut, an a31o_1 that is high while miss is set, and also from an early tap of dn (a clkdlybuf4s25 after the flag's copy of dn) until a reference edge raises up. The pump's dn charge after a missing edge therefore ends at the early tap, while the flag's sample stays late enough for the largest leads that the loop meets (doc/notes/pfd-early-cut.md).
+The reference receiver (refrx) is two CMOS inverters behind the 50 ohm source, with a delay of 102 ps rising and 114 ps falling and 4.2 uW at tt into the detector's input (`signoff sim bench/figures.toml refrx --corner tt`, schematic). The detector (pfd) stores each edge in a single-phase dynamic state stage of 2 to 8 um devices behind mid-threshold input inverters, and resets both through an o21ai_2, two inv_1 and an inv_4. An NMOS gate load (1.4 by 0.5 um) on the reference side's first inverter slows that side so that the static phase error centres on zero over the control window (doc/notes/pfdcp-static-error-centre.md). Kit flip-flops were tried first and dropped, because the timing mismatch of their small internal devices set most of the phase-error spread (doc/notes/pfd-timing-mismatch.md). Once miss_arm is high, a flip-flop clocked a clkdlybuf4s50 and a clkdlybuf4s25 delay after dn rises raises miss if dn is still high. miss resets dn, and while miss is set and the divider's fb_mid is low the detector is held in reset, so a reference edge in the first half of the fb period only clears the flag, and one in the second half sets up as usual. A pulse from each rising edge of ref_clk clears miss, never the level of ref_clk, so a reference stopped high is caught like one stopped low, and the flip-flop gets no clock while miss is set (doc/notes/pfd-missing-edge-rule.md). The pump is not turned off by miss itself but by the detector's output cut, an a31o_1 that is high while miss is set, and also from an early tap of dn (a clkdlybuf4s25 after the flag's copy of dn) until a reference edge raises up. The pump's dn charge after a missing edge therefore ends at the early tap, while the flag's sample stays late enough for the largest leads that the loop meets (doc/notes/pfd-early-cut.md).
 
 The receiver has no glitch rejection, and the detector answers a runt on the reference as an early reference edge, as any tri-state detector does. In the deck of the design review's finding H5 (Design review of the argyle-loop plan, section "Review of the missing-edge landing"), a runt of 0.3 ns gave an up pulse of 5 to 9 ns at every corner on the schematic, a figure that no bench of the project reruns, and the loop corrects the phase that it leaves over the following cycles like any other phase step. A reference that can carry runts needs clean-up ahead of ref_in.
 
-The pump (cp) steers cascoded mirrors of a unit current of vdd/6 over a 28 kohm res_high_po_1p41, the filter's resistor type, so Icp R holds over the resistor corner and Icp follows the supply. The 5-bit code (icp0 to icp4) gives Icp = 2.5 uA x (code + 1), from 2.5 to 80 uA. Every mirror device is one 2.5 uA unit (PMOS W = 32 um, L = 2 um, NMOS W = 12 um, L = 2 um). Each code bit switches 1, 2, 4, 8 or 16 units, and one unit is always on. The PMOS reference holds 4 units and the NMOS reference 16, and each reference carries an always-on copy of the code switch so that both sides of every mirror see the same switch drop. The NMOS cascode gate offset (XRCN) was lengthened from 8.25 to 10.25 um to give the NMOS mirrors drain headroom at ss_hot. The output cascodes are sized for the references' current density at code 7, so at code 31 the PMOS cascode leaves saturation at vctrl = 1.25 V and the mismatch reaches 5.7 % at ss_hot (scratch operating-point deck, schematic, nominal). The pump table uses codes 6 to 8.
+The pump (cp) steers cascoded mirrors of a unit current of vdd/6 over a 28 kohm res_high_po_1p41, the filter's resistor type, so Icp R holds over the resistor corner and Icp follows the supply. The 5-bit code (icp0 to icp4) gives Icp = 2.5 uA x (code + 1), from 2.5 to 80 uA. Every mirror device is one 2.5 uA unit (PMOS W = 32 um, L = 2 um, NMOS W = 12 um, L = 2 um). Each code bit switches 1, 2, 4, 8 or 16 units, and one unit is always on. The PMOS reference holds 4 units and the NMOS reference 16, and each reference carries an always-on copy of the code switch so that both sides of every mirror see the same switch drop. The NMOS cascode gate offset (XRCN) was lengthened from 8.25 to 10.25 um to give the NMOS mirrors drain headroom at ss_hot. The output cascodes are sized for the references' current density at code 7, so at code 31 the PMOS cascode leaves saturation at vctrl = 1.25 V and the mismatch reaches 5.7 % at ss_hot (scratch operating-point deck, schematic, nominal). The pump table uses codes 2 to 5.
 
-Each switch pair is driven by a cross-coupled latch so that both switches of a pair open before either closes, and a buffer holds the dump node at vctrl. The buffer's tail is eight devices (about 3.3 uA) and its PMOS loads are 16 um by 2 um. The dump node sits above vctrl by the offsets below (scratch operating-point deck at tt, schematic, pump idle at code 5).
+Each switch pair is driven by a cross-coupled latch so that both switches of a pair open before either closes, and a buffer holds the dump node at vctrl. While both are open the unit current charges the switch node, which empties into vctrl as a spike when the vctrl switch closes. The switch closes about 200 ps after up rises and opens about 100 ps after it falls, so at lock the end of each pulse falls on the spike, and near lock the net charge per cycle grows by 1.11 to 1.89 times the DC current for each picosecond of offset (section 9.4, doc/notes/loop-pump-gain-near-lock.md). The buffer's tail is eight devices (about 3.3 uA) and its PMOS loads are 16 um by 2 um. The dump node sits above vctrl by the offsets below (scratch operating-point deck at tt, schematic, pump idle at code 5).
 
 | vctrl (V) | Dump offset (mV) |
 |---|---|
@@ -137,29 +137,29 @@ The filter bench (`signoff sim signoff/argyle.toml lpf --corner C`, schematic) d
 
 The lock window sampler (lockwin) clocks a copy of the detector stage on up and on dn, delays it through kit delay cells, and samples the other pulse to give early and late. Its nets carry estimated wire loads of 1 to 5 fF. The filter (lpf) is 18.0 kohm of res_high_po_1p41 in series with 28 pF of cap_mim_m3_1, and 0.52 pF of MIM with 25 fF of estimated wiring on vctrl.
 
-The pfdcp bench (`signoff sim signoff/argyle.toml pfdcp --corner C --samples 8`, schematic) runs the detector, the lock window and the pump into the filter with the ring bias on vctrl, and takes fb through a copy of the divider's output stage. It sets vctrl to 0.45, 0.85 and 1.25 V and finds the reference-to-feedback offset at which the net pump charge per cycle is zero, at each end of the table's codes (now 6 and 8).
+The pfdcp bench (`signoff sim signoff/argyle.toml pfdcp --corner C --samples 8`, schematic) runs the detector, the lock window and the pump into the filter with the ring bias on vctrl, and takes fb through a copy of the divider's output stage. It sets vctrl to 0.45, 0.85 and 1.25 V and finds the reference-to-feedback offset at which the net pump charge per cycle is zero, at codes 2 and 5, the pump table's lowest and highest codes.
 
-The table below gives the range over 8 mismatch samples at each corner, at the table's codes 6 and 8, for the detector with the early cut of the pump (`signoff sim signoff/argyle.toml pfdcp --corner C --samples 8`, schematic). The cut's cells add devices to the detector, so every sample after them takes another draw than in the runs before.
+The table below gives the range over 8 mismatch samples at each corner, at codes 2 and 5, for the detector with the early cut of the pump and the later flag sample (`signoff sim signoff/argyle.toml pfdcp --corner C --samples 8`, schematic). The window is measured at code 2. At codes 6 and 8, the table's former range, the static phase error spread over -33.1 to +44.6 ps at tt, -52.1 to +55.0 ps at ss_hot and -23.9 to +25.8 ps at ff_cold, so the lower codes widen it by about a third.
 
 | Corner | Static phase error (ps) | t_rst (ps) | w, smaller side (ps) | w, larger side (ps) | Up/down mismatch (%) |
 |---|---|---|---|---|---|
-| tt | -33.1 to +44.6 | 247.2 to 260.4 | 237.6 to 267.3 | 253.7 to 287.5 | 0.53 to 2.29 |
-| ss_hot | -52.1 to +55.0 | 327.5 to 348.0 | 329.2 to 379.7 | 356.8 to 402.9 | 0.38 to 2.70 |
-| ff_cold | -23.9 to +25.8 | 190.7 to 199.4 | 190.2 to 208.8 | 198.3 to 222.0 | 0.31 to 2.53 |
+| tt | -41.3 to +55.4 | 247.2 to 260.4 | 237.6 to 267.3 | 257.9 to 287.5 | 0.59 to 2.63 |
+| ss_hot | -72.6 to +68.7 | 327.5 to 348.0 | 329.2 to 379.7 | 356.8 to 402.9 | 0.35 to 2.41 |
+| ff_cold | -30.5 to +26.4 | 190.7 to 199.4 | 190.2 to 208.8 | 198.3 to 222.0 | 0.69 to 2.41 |
 | Limit | -80 to +80 | 150 to 400 | at least 150 | at most 300 | at most 3 |
 
 The static phase error, the reset pulse, the smaller side of the window and the mismatch meet their limits. The error at zero charge follows vctrl, from its most negative at 0.45 V to its most positive at 1.25 V, by about 60 ps at ss_hot; with the detector's missing-edge cells it sat wholly on the negative side (-82.8 to -38.8 ps at ss_hot, one sample past -80 ps), and an NMOS gate load on the reference input inverter's output now slows the reference side so that the spread centres on zero (doc/notes/pfdcp-static-error-centre.md). The same delay widens the early side of the window, so the window sampler's up side takes a clkdlybuf4s15 in place of its clkdlybuf4s18. The larger side of the window meets 300 ps at tt and ff_cold and reaches 402.9 ps at ss_hot, where it exceeded 300 ps in every sample before, after three recorded attempts (doc/notes/pfdcp-third-attempt.md); the row stands in signoff/pending. CI's whole run before the early cut gave 400.8 ps there on the former draw. At nominal the window's sides are unchanged by the cut (348.21 and 362.41 ps at ss_hot against 348.10 and 362.41 ps before, same deck), and the static phase error moved from -28.7 to -31.6 ps at ss_hot and from 24.2 to 24.1 ps at tt, from the cut gate's input on upb. The window is set by the detector and the sampler alone, and the sampler's kit delay cells spread by 0.73 to 1.45 times over the corners, close to the factor of two between the window's limits.
 
-The missref bench (`signoff sim signoff/argyle.toml missref --corner C`, schematic) holds vctrl at 0.85 V with the pump at code 8, the highest of the pump table, into the filter and the ring bias, with miss_arm high and fb and fb_mid from ideal sources with the divider's timing at N = 16. With one reference edge withheld, the reference stopped high, or the reference stopped low, miss rises in every case. With fb 0.5, 1, 1.5, 3 or 8 ns ahead of the reference, 1.5 ns behind it, or 0.2 ns late after a withheld edge, the net pump charge over the next two periods has the sign of the phase error at every corner, and no flag rises in the locked cycles. Short runs at fb leads of 0.3, 0.7 and 1.2 ns, then a bisection on a 0.05 ns grid, give the largest lead below the first one that raises the flag (missref_lead_free_ns). The table below gives the figures of the present detector, with the early cut of the pump.
+The missref bench (`signoff sim signoff/argyle.toml missref --corner C`, schematic) holds vctrl at 0.85 V with the pump at code 8, above the pump table's highest code of 5, into the filter and the ring bias, with miss_arm high and fb and fb_mid from ideal sources with the divider's timing at N = 16. With one reference edge withheld, the reference stopped high, or the reference stopped low, miss rises in every case. With fb 0.5, 1, 1.5, 3 or 8 ns ahead of the reference, 1.5 ns behind it, or 0.2 ns late after a withheld edge, the net pump charge over the next two periods has the sign of the phase error at every corner, and no flag rises in the locked cycles. Short runs at fb leads of 0.3, 0.7 and 1.2 ns, then a bisection on a 0.05 ns grid, give the largest lead below the first one that raises the flag (missref_lead_free_ns). The table below gives the figures of the present detector, with the early cut of the pump and the later flag sample.
 
 | Corner | vctrl drop (mV) | Flag after dn (ns) | dn state ends (ns) | Largest flag-free lead (ns) | First flagged lead (ns) | missref_wrong_sign | missref_false_miss |
 |---|---|---|---|---|---|---|---|
-| tt | 7.17 | 0.877 | 1.126 | 0.85 | 0.90 | 0 | 0 |
-| ss_hot | 8.53 | 1.156 | 1.535 | 1.15 | 1.20 | 0 | 0 |
-| ff_cold | 5.37 | 0.672 | 0.874 | 0.65 | 0.70 | 0 | 0 |
-| Limit | at most 50 | | | at least 0.59, 0.81 and 0.53 | | 0 | 0 |
+| tt | 7.20 | 0.960 | 1.205 | 0.95 | 1.00 | 0 | 0 |
+| ss_hot | 7.17 | 1.214 | 1.591 | 1.25 | 1.30 | 0 | 0 |
+| ff_cold | 5.45 | 0.732 | 0.882 | 0.70 | 0.75 | 0 | 0 |
+| Limit | at most 50 | | | at least 0.87, 0.81 and 0.62 | | 0 | 0 |
 
-Before the early cut the drop was 14.83, 17.18 and 13.73 mV (CI's whole signoff run on a clean clone), because the pump's dn current flowed until the flag rose. At ss, 1.71 V and -40 C with high RC (`--corner ss_hot --at temp=-40`) the bench gives a drop of 6.75 mV, a flag-free lead of 1.2 ns, and no wrong sign or false flag. The largest flag-free lead must reach the lock window's larger side plus 0.3 ns and the peak lead of a 1 % frequency step, 0.79 x 1 % / (2 pi f_c,min), at each corner (rows missref_flag_free_lead_tt, _ss_hot and _ff_cold, doc/notes/missref-flag-free-lead.md).
+Before the early cut the drop was 14.83, 17.18 and 13.73 mV (CI's whole signoff run on a clean clone), because the pump's dn current flowed until the flag rose. With the former flag sample, at ss, 1.71 V and -40 C with high RC (`--corner ss_hot --at temp=-40`), the bench gave a drop of 6.75 mV, a flag-free lead of 1.2 ns, and no wrong sign or false flag; that crossing was not rerun with the present sample. The largest flag-free lead must reach the lock window's larger side plus 0.3 ns and the peak lead of a 1 % frequency step, 0.79 x 1 % / (2 pi f_c,min), at each corner (rows missref_flag_free_lead_tt, _ss_hot and _ff_cold, doc/notes/missref-flag-free-lead.md). With f_c,min of 1.46, 1.90 and 2.05 MHz from the model bench the bounds are 0.87, 0.71 and 0.62 ns, and the ss_hot row keeps its former bound of 0.81 ns. The flag's second delay cell was a clkdlybuf4s15, which left a flag-free lead of 0.85 ns at tt, below the step's peak lead once the pump table moved to lower codes (doc/notes/loop-pump-gain-near-lock.md).
 
 ## 5. Oscillator
 
@@ -252,7 +252,7 @@ The tuning curves of every band at tt are plotted below.
 
 The plot is written by `make tuning` from the ring bench at tt. Band 0, the band nearest 800 MHz, runs at 616.51 MHz at 0.45 V, 837.07 MHz at 0.85 V and 1092.99 MHz at 1.25 V, with Kvco = 595.6 MHz/V. Band 3 at 0.85 V, counted over 16 periods in the sweep and again at the end, moved by 0.006 % (1.73e+11 Hz/s), mostly the bias still settling 20 ns after vctrl returns from 1.25 V. The mode check read the primary mode in every counted window (mode_ok_min_v = 1.80 V), and stage 0's bit 0 and bit 3 plates stayed between -0.111 and 1.790 V.
 
-The gain at mid-window as a share of the band's frequency is given below for every band (CI's whole run). The pump table (rtl/pump_table.svh) is generated from the ring bench at tt by tools/pump_table.py (`make pump-table`), for f_c = 2.0 MHz with R = 18.0 kohm. The committed table was generated on the extracted ring before the MIM unit grew to 2 um by 2.4 um, and gives code 7 to bands 0 and 1 and code 6 to bands 2 to 15. The figures below would give code 7 to band 2 as well, one step from the table, and the bandwidth rows hold with the committed table.
+The gain at mid-window as a share of the band's frequency is given below for every band (CI's whole run). The pump table does not follow it (section 9.4).
 
 | Band | Kvco/f (1/V) | Band | Kvco/f (1/V) |
 |------|--------------|------|--------------|
@@ -405,7 +405,7 @@ The sequencer starts in HOLD from reset and moves through the states below. Coun
 | STOP | ring running, pump off, vc_preset 1, busy 0 | stays until restart |
 | OFF | as HOLD, busy 0 | while enable is 0 |
 
-The band search starts at band 8 and moves by 4, 2 and 1 towards the target count, then counts the other band of the final bracket and keeps the nearer. Every count waits 16 cycles for the plates to settle and then counts fb edges over 64 cycles in the first three steps and 128 cycles in the last two. band_fail is set when the kept band's error exceeds 18 counts of 128 (14 %). The duty trim makes two passes of 5 successive-approximation decisions of 16 cycles each, the first with swap 0 and the second with swap 1, and uses the rounded mean of the two codes, which cancels the detector's offset. duty_fail is set when that code is 0 or 31. trim5 is high for N of 11 or less. A reference loss seen in HOLD, MODE, SEARCH, CLOSE or TRIM restarts the run from HOLD once the reference returns, with the ring reset and vctrl preset, because the search and trim timers stop with the reference while the ring runs on. This restart keeps the ratio and modes in use and counts neither as a lock restart nor as band_fail. During HOLD the fb domain is held with the ring, so an outage there is not seen and the hold resumes. The pump code comes from the table by band (code 8 for band 0, 7 for bands 1 and 2, 6 for bands 3 to 15) unless PUMP[15] selects the written code.
+The band search starts at band 8 and moves by 4, 2 and 1 towards the target count, then counts the other band of the final bracket and keeps the nearer. Every count waits 16 cycles for the plates to settle and then counts fb edges over 64 cycles in the first three steps and 128 cycles in the last two. band_fail is set when the kept band's error exceeds 18 counts of 128 (14 %). The duty trim makes two passes of 5 successive-approximation decisions of 16 cycles each, the first with swap 0 and the second with swap 1, and uses the rounded mean of the two codes, which cancels the detector's offset. duty_fail is set when that code is 0 or 31. trim5 is high for N of 11 or less. A reference loss seen in HOLD, MODE, SEARCH, CLOSE or TRIM restarts the run from HOLD once the reference returns, with the ring reset and vctrl preset, because the search and trim timers stop with the reference while the ring runs on. This restart keeps the ratio and modes in use and counts neither as a lock restart nor as band_fail. During HOLD the fb domain is held with the ring, so an outage there is not seen and the hold resumes. The pump code comes from the table by band (code 5 for bands 0 and 1, 4 for band 2, 3 for bands 3 to 13, 2 for bands 14 and 15) unless PUMP[15] selects the written code.
 
 ### 8.4 Lock and loss of lock
 
@@ -563,7 +563,7 @@ Each block follows the relation below.
 | detector | model_pfd | up rises on ref_clk and dn on fb, both clear t_rst after the later edge |
 | missing reference | model_pfd | with miss_arm high, the pump's dn is cut t_pump_cut after dn's rise while no reference edge has come since, and a reference edge that raises up releases the cut; dn still high t_miss after its rise with no reference edge since sets miss, and dn ends t_miss_dn after its rise; the pump is off on every other pulse while miss is set; a reference edge clears miss, and sets up too only while fb_mid is high; with miss_arm low miss is held clear |
 | lock window | model_lockwin | late when up is still high t_rst + t_window_late after its rise (fb behind), early when dn is still high t_rst + t_window_early after its rise (fb ahead) |
-| pump | model_cp | mean current over the step, (Iup(code) t_up - Idn(code) t_dn) / h, plus at each reset of both pulses the charge that moves the balance to a phase error of t_static_offset |
+| pump | model_cp | mean current over the step, (Iup(code) t_up - Idn(code) t_dn) / h, plus at each reset of both pulses the charge that moves the balance to a phase error of t_static_offset and the excess near lock, q_lock tanh((icp_lock - Idc) (error - t_static_offset) / q_lock), with Idc the mean of Iup and Idn; a code without icp_lock fails a model check |
 | filter | model_lpf | R, C1 and C2 with a trapezoidal step, both nodes held inside 0 V and vdd |
 | bias | model_vbias | one or two real poles from vctrl to the ring's control |
 | ring | model_ring | f = F(band, v), the natural cubic spline through the band table that the loop analysis uses, or split_ratio times that in the split mode |
@@ -588,7 +588,7 @@ In the logic bench a failed check counts as a miss of the case that ran.
 
 ### 9.3 Parameters
 
-Every name in the parameter file is required, except that the step scenario, which the loop bench runs on one band inside the window, may leave out the other bands and the pump's reach. The model bench (`signoff sim signoff/argyle.toml model --corner C`) measures each parameter on the schematic at the corner under test, as listed below, and writes the file that its own model runs read. The logic bench reads the same file inside the model bench.
+Every name in the parameter file is required, except that the step scenario, which the loop bench runs on one band inside the window, may leave out the other bands and the pump's reach, and that icp_lock and q_lock are given only for the codes that the bench measured. The model bench (`signoff sim signoff/argyle.toml model --corner C`) measures each parameter on the schematic at the corner under test, as listed below, and writes the file that its own model runs read. The logic bench reads the same file inside the model bench.
 
 | Parameter | Measured on | Method |
 |---|---|---|
@@ -601,6 +601,7 @@ Every name in the parameter file is required, except that the step scenario, whi
 | vc_preset | cp with the preset on, lpf and vbias | operating point |
 | t_rst, t_window_early, t_window_late, t_refrx | refrx from 50 ohm, pfd and lockwin | reset pulse of coincident edges, the thresholds of the flags over fb ahead of (early) and behind (late) the reference by 60 to 450 ps, receiver delay (doc/notes/model-window-sides.md) |
 | t_static_offset | pfd, lockwin and cp at N = 16's band code, vctrl held at its lock point | the offset at which the pump's charge over a cycle is zero, the spur run's spur_static_offset_ps |
+| icp_lock_CODE, q_lock_CODE | refrx from 50 ohm with 100 ps edges, pfd and lockwin with miss_arm high, fb from the divider's own output stage, cp at each of the table's codes with vctrl held at 0.85 V | a lead-in cycle, one cycle at each of five offsets about 45 ps apart, and one with fb 1 ns late; icp_lock is the slope of the net charge per cycle between the two offsets on either side of zero charge, and q_lock the saturation charge that gives the excess over the DC current seen at 1 ns |
 | t_div, t_mid_delay | div at 800 MHz, N = 8 | delay from vco_div to fb, and from fb's rise to fb_mid's fall |
 | t_miss, t_miss_dn, t_pump_cut | refrx, pfd and lockwin with miss_arm high, one reference edge withheld, fb_mid from an ideal source, and cp at the table's code for N = 16 into lpf and vbias from that band's lock point | delay from dn's rise to the miss flag and to the end of the detector's dn state, and the pump's charge after the withheld edge over the code's dn current (doc/notes/model-miss-run-pump.md) |
 | duty_untrimmed, trim_step, trim_step_low, dcd_offset | restore, obuf into 200 fF, and dcd | duty at codes 0, 16 and 31 at 800 MHz and codes 0 and 31 at 400 MHz with trim5 high, and the sensed minus the real duty of one detector in each chopper state, each on a chain of its own, averaged (dcd_offset) |
@@ -608,45 +609,54 @@ Every name in the parameter file is required, except that the step scenario, whi
 
 ### 9.4 Model bench
 
-The model bench computes the sampled-loop gain and margin at every ratio from 8 to 16, with the band that the logic's search would choose at the preset level and the table's code for that band. It estimates the reference spur from the first harmonic of the pump current at the zero-charge offset through the measured filter, at N = 16. It then runs the model from reset to lock at every ratio and a 1 % frequency step of each sign at N = 16. The figures at each corner are given below (model, parameters measured at the same corner on the extracted ring and the schematics of the other blocks, `signoff sim signoff/argyle.toml model --corner C` on the detector with the early dn cut, with the window sides, the static offset and the pump's reach in the model). The sampled-loop figures are those of CI's last whole run before these changes. The lock times moved by at most one reference cycle at a ratio and lock_time_max_us by 0.04 us at ss_hot, and the loss-of-lock cycles grew by one at ss_hot and ff_cold, where the frequency-step cases now run on the widened window. The detector's two new cells move t_rst by about 2 ps and the spur, the small remainder of the pump's charge balance, by up to 4.7 dB, within the runs' own numerical spread (doc/notes/model-detector-start.md).
+The model bench computes the sampled-loop gain and margin at every ratio from 8 to 16, with the band that the logic's search would choose at the preset level, the table's code for that band and the pump's gain near lock at that code. It estimates the reference spur from the first harmonic of the pump current at the zero-charge offset through the measured filter, at N = 16. It then runs the model from reset to lock at every ratio and a 1 % frequency step of each sign at N = 16. The figures at each corner are given below (model, parameters measured at the same corner on the extracted ring and the schematics of the other blocks, `signoff sim signoff/argyle.toml model --corner C`).
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| bandwidth_min_mhz | 2.207 | 1.557 | 2.576 |
-| bandwidth_max_mhz | 2.564 | 2.059 | 2.903 |
-| phase_margin_min_deg | 69.2 | 69.6 | 68.7 |
-| fc at N = 16 (MHz) | 2.343 | 1.557 | 2.647 |
-| phase margin at N = 16 (deg) | 69.8 | 70.9 | 69.0 |
-| band and code at N = 16 | 1, 7 | 0, 7 | 3, 6 |
-| lock_time_max_us | 16.64 | 17.32 | 16.44 |
+| bandwidth_min_mhz | 1.456 | 1.895 | 2.046 |
+| bandwidth_max_mhz | 2.227 | 2.503 | 2.574 |
+| phase_margin_min_deg | 70.0 | 67.8 | 69.1 |
+| fc at N = 16 (MHz) | 2.035 | 1.895 | 2.555 |
+| phase margin at N = 16 (deg) | 70.3 | 70.1 | 69.1 |
+| band and code at N = 16 | 1, 5 | 0, 5 | 3, 3 |
+| lock_time_max_us | 16.78 | 17.30 | 16.52 |
 | lock_report_max_cycles | 26 | 26 | 26 |
 | lol_plus_cycles, lol_minus_cycles | 6, 6 | 6, 7 | 6, 6 |
 | lol_flag_max_cycles | 6 | 7 | 6 |
-| ref_spur_dbc | -92.0 | -88.5 | -101.0 |
-| ripple A1 (uV) | 3.90 | 8.35 | 1.14 |
+| ref_spur_dbc | -99.7 | -92.1 | -99.7 |
+| ripple A1 (uV) | 1.61 | 5.50 | 1.32 |
 | bias poles, double pole fit (MHz) | 131.6 | 99.5 | 169.7 |
 | r_filter (kohm) | 18.12 | 21.68 | 15.14 |
 | c1 (pF) | 27.95 | 31.37 | 24.72 |
 | c2 (pF) | 0.637 | 0.709 | 0.570 |
 | t_rst (ps) | 270 | 350 | 208 |
-| t_window_early, fb ahead (ps) | 260.6 | 341.6 | 211.8 |
-| t_window_late, fb behind (ps) | 252.2 | 348.1 | 178.0 |
-| t_static_offset (ps) | -14.4 | -19.4 | -10.0 |
+| t_window_early, fb ahead (ps) | 260.7 | 341.6 | 212.3 |
+| t_window_late, fb behind (ps) | 252.2 | 348.1 | 178.5 |
+| t_static_offset (ps) | -19.8 | -26.6 | -9.8 |
 | t_div (ps) | 83.6 | 107.0 | 67.9 |
 | t_mid_delay (ps) | 78.1 | 122.6 | 53.8 |
-| t_miss, t_miss_dn, t_pump_cut (ns) | 0.861, 1.114, 0.355 | 1.138, 1.509, 0.469 | 0.664, 0.855, 0.278 |
-| vctrl_reach (V) | 1.734 | 1.643 | 1.823 |
-| band 15 at vctrl_reach (MHz) | 525.3 | 377.9 | 747.2 |
-| bench CPU, cpu_s (s) | 577 | 374 | 588 |
-| tuning run, cpu_tuning_s (s) | 272 | 202 | 370 |
-| t_refrx (ps) | 105.1 | 127.7 | 88.0 |
+| t_miss, t_miss_dn, t_pump_cut (ns) | 0.905, 1.161, 0.356 | 1.198, 1.578, 0.470 | 0.707, 0.898, 0.279 |
+| vctrl_reach (V) | 1.740 | 1.650 | 1.830 |
+| band 15 at vctrl_reach (MHz) | 525.7 | 378.2 | 747.8 |
+| t_refrx (ps) | 105.3 | 127.7 | 87.9 |
 | vc_preset (V) | 0.875 | 0.847 | 0.898 |
 | duty_untrimmed (%) | 50.24 | 49.25 | 50.65 |
 | trim_step (%) | 0.411 | 0.811 | 0.228 |
 | trim_step_low (%) | 0.418 | 0.710 | 0.255 |
 | dcd_offset (%) | -1.00 | -1.90 | -0.44 |
 
-The row of t_pump_cut comes from `signoff sim signoff/argyle.toml model --corner C` on the detector with the early cut (schematic), whose miss run holds the pump on dn. At ss, 1.71 V and -40 C with high RC it gives 1.147, 1.523 and 0.469 ns, and every row of the bench is met there.
+The pump's gain near lock at each of the table's codes is given below as a share of the code's DC current (lock_ratio_CODE, same runs). The switch latches open both switches of a pair before either closes, so the pump's current is still high from that gap when a pulse of about t_rst ends (section 4).
+
+| Code | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| 2 | 1.113 | 1.888 | 1.793 |
+| 3 | 1.118 | 1.790 | 1.683 |
+| 4 | 1.133 | 1.705 | 1.702 |
+| 5 | 1.151 | 1.633 | 1.635 |
+
+The pump table (rtl/pump_table.svh) gives code 5 to bands 0 and 1, 4 to band 2, 3 to bands 3 to 13 and 2 to bands 14 and 15. `make pump-table` runs the model bench at tt, ss_hot and ff_cold, and tools/pump_table.py gives each band the highest code that holds f_c between 1.38 and 2.61 MHz, 15 % inside the limits, at every corner and ratio at which the search keeps that band, with no band above the code of the band below it. The generator returns the committed table from the runs above. The largest f_c is 14 % below 3 MHz and the smallest 21 % above 1.2 MHz, and a change that moves the gain near lock by a few percent can move a band's code, so the table is regenerated with every change to the detector or the pump (doc/notes/loop-pump-gain-near-lock.md).
+
+The row of t_pump_cut comes from the model bench's miss run, which holds the pump on dn. On the detector before the later flag sample and the present pump table, the bench at ss, 1.71 V and -40 C with high RC gave 1.147, 1.523 and 0.469 ns and met every row; that crossing was not rerun with the present design.
 
 ### 9.5 Logic bench
 
@@ -669,25 +679,25 @@ The logic bench (bench/logic/logic_bench.cpp, `+scenario=logic`) closes the logi
 | ratio_while_locked | 8 written in lock at 16, ring slowed to a fifth until the automatic restart releases it, then a software start | RATIO reads 16 and the divider stays at 16 through the restart to clk_ready, then N = 8 and RATIO reads 8 after the software start |
 | withheld_edge_nN (N = 8, 12, 16) | one reference edge withheld in lock at N, miss_arm high, both window sides narrowed and the static offset moved late by the corner's allowances, 200 cycles to settle before the edge | vctrl moves at most 50 mV averaged over a reference period, locked holds for 100 cycles, no lol |
 
-The model bench measures the window and the static offset without mismatch. The withheld-edge cases narrow both window sides and move the offset late, the direction in which the cut dn charge pushes fb, and the frequency-step cases widen both sides, where a step is flagged latest. Benches share no results, so each allowance is the whole spread over the pfdcp bench's 8 mismatch samples at codes 6 and 8 on the detector with the early cut (`signoff sim signoff/argyle.toml pfdcp --corner C --samples 8`, schematic), which bounds a sample's distance from the nominal figure. bench/argyle_bench.py holds them as one table, and a corner outside the table takes the largest of each column. The allowances are given below.
+The model bench measures the window and the static offset without mismatch. The withheld-edge cases narrow both window sides and move the offset late, the direction in which the cut dn charge pushes fb, and the frequency-step cases widen both sides, where a step is flagged latest. Benches share no results, so each allowance is the whole spread over the pfdcp bench's 8 mismatch samples at codes 2 and 5 on the detector with the early cut and the later flag sample (`signoff sim signoff/argyle.toml pfdcp --corner C --samples 8`, schematic), which bounds a sample's distance from the nominal figure. bench/argyle_bench.py holds them as one table, and a corner outside the table takes the largest of each column. The allowances are given below.
 
 | Corner | Narrowing (ps) | Widening (ps) | Offset, late (ps) |
 |---|---|---|---|
-| tt | 29.68 | 33.76 | 77.70 |
-| ss_hot | 50.42 | 46.11 | 107.10 |
-| ff_cold | 18.59 | 23.65 | 49.65 |
+| tt | 29.68 | 29.63 | 96.72 |
+| ss_hot | 50.42 | 46.11 | 141.31 |
+| ff_cold | 18.59 | 23.65 | 56.89 |
 
-The bench runs 50 cases at each corner (model, on the parameters measured at that corner). The runs of `signoff sim signoff/argyle.toml model --corner C` named in section 9.4 gave logic_failures = 0 at tt, 9 at ss_hot and 0 at ff_cold, and 0 at ss, 1.71 V and -40 C with high RC. At ss_hot ready_n8 to ready_n16 miss, because the trim aims at 50 % less the detector's path offset of -1.90 % and ends at 51.4 to 51.7 %, outside the case's 1 % (the circuit half of E6, section 6 of the design review). fixed_wrong_band passes at every corner, because band 15 at the pump's reach stays below 800 MHz (doc/notes/logic-fixed-band-case.md). The row logic_bench stands in signoff/pending with these figures.
+The bench runs 50 cases at each corner (model, on the parameters measured at that corner). The runs of `signoff sim signoff/argyle.toml model --corner C` named in section 9.4 gave logic_failures = 0 at tt, 9 at ss_hot and 0 at ff_cold. Before the present pump table the bench also gave 0 at ss, 1.71 V and -40 C with high RC, a crossing not rerun since. At ss_hot ready_n8 to ready_n16 miss, because the trim aims at 50 % less the detector's path offset of -1.90 % and ends at 51.4 to 51.7 %, outside the case's 1 % (the circuit half of E6, section 6 of the design review). fixed_wrong_band passes at every corner, because band 15 at the pump's reach stays below 800 MHz (doc/notes/logic-fixed-band-case.md). The row logic_bench stands in signoff/pending with these figures.
 
 The withheld-edge cases print the settled phase error with the allowances, the peak error after the edge and the margin, the smaller of the distances from the peaks to the narrowed sides. Every error after the edge had fb behind the reference, so the early side kept its whole margin. The figures are given below (the same runs). Before the early cut, with the pump's charge ending at the flag's sample and half these allowances, the peaks at ff_cold reached 222.6, 206.6 and 205.5 ps and the three cases missed (doc/notes/model-withheld-edge.md).
 
 | Corner | Late side, narrowed (ps) | Settled error (ps) | Peak at N = 8, 12, 16 (ps) | Margin at N = 8, 12, 16 (ps) | Verdict |
 |---|---|---|---|---|---|
-| tt | 222.5 | 63.3 | 148.8, 147.4, 149.8 | 73.7, 75.0, 72.7 | pass |
-| ss_hot | 297.7 | 87.7 | 184.3, 175.1, 166.3 | 113.5, 122.6, 131.5 | pass |
-| ff_cold | 159.9 | 39.7 | 130.7, 123.2, 122.7 | 29.3, 36.7, 37.2 | pass |
+| tt | 222.5 | 77.2 | 130.1, 129.2, 144.2 | 92.4, 93.3, 78.3 | pass |
+| ss_hot | 297.7 | 115.5 | 170.4, 176.3, 172.9 | 127.3, 121.4, 124.9 | pass |
+| ff_cold | 159.9 | 47.1 | 86.4, 95.1, 94.8 | 73.6, 64.9, 65.2 | pass |
 
-Two reference edges withheld in a row are printed and bound by no row. The bench runs them at N = 8 and 16 on the nominal window and offset, with the lock check left out, and prints whether lock was kept over the next 100 cycles and the peak error. Lock was kept at every corner, with peaks of 90.3 and 91.8 ps at tt, 90.3 and 67.3 ps at ss_hot and 97.0 and 87.6 ps at ff_cold (N = 8 and 16), against late sides of 252.2, 348.1 and 178.0 ps.
+Two reference edges withheld in a row are printed and bound by no row. The bench runs them at N = 8 and 16 on the nominal window and offset, with the lock check left out, and prints whether lock was kept over the next 100 cycles and the peak error. Lock was kept at every corner, with late peaks of 40.4 and 60.2 ps at tt, 36.5 and 38.8 ps at ss_hot and 36.4 and 46.3 ps at ff_cold (N = 8 and 16), against late sides of 252.2, 348.1 and 178.5 ps.
 
 The C bring-up cases run after the logic cases in the same bench (section 8.7).
 
@@ -701,15 +711,15 @@ The shares from CI's whole run at tt (model bench, extracted ring) are given bel
 
 | Source | Jitter (ps) | Plan (ps) |
 |---|---|---|
-| ring devices | 2.41 | 7, with the bias |
-| vbias (vtail and vtailp) | 9.39 | 7, with the ring |
-| pump current | 1.25 | 3, with the filter |
-| filter and idle pump | 1.83 | 3, with the pump |
-| reference receiver | 0.05 | 2 |
+| ring devices | 2.63 | 7, with the bias |
+| vbias (vtail and vtailp) | 10.21 | 7, with the ring |
+| pump current | 1.14 | 3, with the filter |
+| filter and idle pump | 1.97 | 3, with the pump |
+| reference receiver | 0.04 | 2 |
 | detector (up and dn) | 0.07 | 2, with the divider |
-| divider and restorer | 0.36 | 2, with the detector |
+| divider and restorer | 0.35 | 2, with the detector |
 | output buffer and restorer | 1.23 | 1 |
-| total, root-sum-square (jitter_rms_ps) | 10.03 | 8 |
+| total, root-sum-square (jitter_rms_ps) | 10.86 | 8 |
 
 The phase noise by source at tt is plotted below (tools/plot_phase_noise.py, from the table that the model bench writes at tt).
 
@@ -721,28 +731,32 @@ The loop bench (`signoff sim signoff/argyle.toml loop --corner C`, the command `
 
 The settling run works at N = 16 with the oscillator and divider behavioural (bench/fixtures/oscillator.spice). The fixture is a phase integrator driven by vctrl through the bias poles measured at the corner, fitted to the tuning curve of the band measured at that corner, and it gives fb with the measured divider delay. refrx, pfd, lockwin, cp and lpf are transistors. The band is the one that the search keeps, the pump code is the table's for that band, and the run starts with vctrl where that band runs at 800 MHz and with a 1 ns phase error. The run ends once 16 cycles in a row lie within 100 ps, or at 120 cycles. It has locked when every feedback edge of the last 16 cycles lies within 100 ps of its reference edge and none of those cycles slipped.
 
-The transistor run then takes the whole core (`spice/argyle_core.spice`) with the 200 fF load for ten reference cycles, started in lock at the final vctrl of the settling run. A bench switch holds vctrl at that level through the operating point and opens 0.5 ns later, because the operating point of the whole core drops the initial condition at ff_cold. The core runs once. It is released with the pump off, and ngspice pauses 40 ns after release, counts the ring from 25 ns on and finds the last feedback edge. The reference period is then set to N times the counted ring period, so that the run starts in frequency lock, and the first reference edge is placed 300 ps after the next feedback edge at the detector, with the pump enabled 2 ns before it. The run shows the right count when every feedback period holds N VCO periods, and the right sign when the error shrinks towards zero. locked is 1 when the settling run has locked and the transistor run shows both. Power is the mean supply power of the whole core over the ten cycles. step_error compares each run with the model's response to the same step, about a final error fitted to each run, and gives the larger difference as a share of the step.
+The transistor run then takes the whole core (`spice/argyle_core.spice`) with the 200 fF load for ten reference cycles, started in lock at the final vctrl of the settling run. A bench switch holds vctrl at that level through the operating point and opens 0.5 ns later, because the operating point of the whole core drops the initial condition at ff_cold. The core runs once. It is released with the pump off, and ngspice pauses 40 ns after release, counts the ring from 25 ns on and finds the last feedback edge. The reference period is then set to N times the counted ring period, so that the run starts in frequency lock, and the first reference edge is placed 300 ps after the next feedback edge at the detector, with the pump enabled 2 ns before it. The run shows the right count when every feedback period holds N VCO periods, and the right sign when the error shrinks towards zero. locked is 1 when the settling run has locked and the transistor run shows both. Power is the mean supply power of the whole core over the ten cycles. The small-step run takes the settling run's loop twice more for 20 cycles on a 10 ps step limit, started in lock at the band's lock point and the zero-charge offset, once with fb 50 ps early and once without, and the difference of their cycle errors is the loop's response to the step near lock, where the pump's gain near lock acts. step_error compares each of the three responses with the model's response to the same step, about a final error fitted to each run and with the model's own static error taken out, and gives the largest difference as a share of the step.
 
-The figures of the loop bench are given below (settling run with the behavioural oscillator and divider, transistor run on the extracted ring and the schematics of the other blocks, `signoff sim signoff/argyle.toml loop --corner C`, CI's whole run).
+The figures of the loop bench are given below (settling and small-step runs with the behavioural oscillator and divider, transistor run on the extracted ring and the schematics of the other blocks, `signoff sim signoff/argyle.toml loop --corner C`).
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | locked | 1 | 1 | 1 |
-| band, pump code | 1, 7 | 0, 7 | 3, 6 |
+| band, pump code | 1, 5 | 0, 5 | 3, 3 |
+| pump DC current, gain near lock (uA) | 15.44, 17.77 | 12.25, 20.00 | 12.94, 21.77 |
 | vctrl at lock (V) | 0.913 | 1.036 | 0.874 |
 | Kvco of the band at lock (MHz/V) | 639.2 | 451.7 | 782.4 |
-| settling run, cycles run | 32 | 24 | 32 |
-| settled within 100 ps after (us) | 0.26 | 0.16 | 0.32 |
-| settling run, last error (ps) | -46.3 | -92.7 | -38.6 |
-| settling run, fitted final error (ps) | -6.4 | -6.2 | -0.6 |
-| transistor run, reference period (ns) | 20.021 | 19.991 | 20.018 |
-| transistor run, first and last error (ps) | -304.6, 3.3 | -300.0, 4.5 | -296.6, 11.9 |
-| transistor run, fitted final error (ps) | -14.6 | 18.6 | -4.4 |
-| power of the core with the 200 fF load (mW) | 6.72 | 5.78 | 8.23 |
-| step_error_pct | 5.80 | 4.62 | 5.73 |
-| CPU time of the bench (s), in CI's whole run | 873 | 772 | 1149 |
+| fc_mhz, continuous estimate on the gain near lock | 2.05 | 1.95 | 2.57 |
+| settling run, cycles run | 44 | 56 | 48 |
+| settled within 100 ps after (us) | 0.50 | 0.74 | 0.60 |
+| settling run, last error (ps) | -46.6 | -58.0 | -24.9 |
+| settling run, fitted final error (ps) | -12.4 | -25.2 | -19.4 |
+| transistor run, reference period (ns) | 20.017 | 20.005 | 20.017 |
+| transistor run, first and last error (ps) | -301.6, -3.1 | -303.0, -36.8 | -299.4, 12.3 |
+| transistor run, fitted final error (ps) | -23.1 | -42.2 | -19.4 |
+| power of the core with the 200 fF load (mW) | 6.71 | 5.78 | 8.21 |
+| step_error_settle_pct, step_error_tran_pct | 1.72, 0.95 | 2.26, 1.11 | 2.66, 2.37 |
+| step_error_small_pct | 8.18 | 5.10 | 8.17 |
+| step_error_pct | 8.18 | 5.10 | 8.17 |
+| CPU time of the bench (s) | 542 | 538 | 669 |
 
-The settling run ends while the slow tail of the filter zero still carries it, so its last error is larger than the final error fitted to the whole response. The core's own lock point at the detector inputs in the transistor run lies below the settling run's, because the feedback edge there is the transistor divider's. With the schematic ring and the first-cut bias the core's errors at ss_hot settled near -170 ps against -45 ps in the behavioural loop, about 100 ps of it untraced (doc/notes/loop-bench-time.md, section 6). With the drawn ring, the reworked bias and the detector's reference-side gate load the fitted final error at ss_hot is +18.6 ps, and the cause of the earlier offset was not traced.
+The settling run ends while the slow tail of the filter zero still carries it, so its last error is larger than the final error fitted to the whole response. The core's own lock point at the detector inputs in the transistor run lies below the settling run's, because the feedback edge there is the transistor divider's. With the schematic ring and the first-cut bias the core's errors at ss_hot settled near -170 ps against -45 ps in the behavioural loop, about 100 ps of it untraced (doc/notes/loop-bench-time.md, section 6). With the drawn ring, the reworked bias, the detector's reference-side gate load and the present pump table the fitted final error at ss_hot is -42.2 ps, and the cause of the earlier offset was not traced.
 
 The lock transients are plotted below, each with the model's response to the same step.
 
