@@ -137,7 +137,7 @@ The filter bench (`signoff sim signoff/argyle.toml lpf --corner C`, schematic) d
 
 The lock window sampler (lockwin) clocks a copy of the detector stage on up and on dn, delays it through kit delay cells, and samples the other pulse to give early and late. Its nets carry estimated wire loads of 1 to 5 fF. The filter (lpf) is 18.0 kohm of res_high_po_1p41 in series with 28 pF of cap_mim_m3_1, and 0.52 pF of MIM with 25 fF of estimated wiring on vctrl.
 
-The pfdcp bench (`signoff sim signoff/argyle.toml pfdcp --corner C --samples 8`, schematic) runs the detector, the lock window and the pump into the filter with the ring bias on vctrl, and takes fb through a copy of the divider's output stage. It sets vctrl to 0.45, 0.85 and 1.25 V and finds the reference-to-feedback offset at which the net pump charge per cycle is zero, at codes 2 and 5, the pump table's lowest and highest codes.
+The pfdcp bench (`signoff sim signoff/argyle.toml pfdcp --corner C --samples 8`, schematic) runs the detector, the lock window and the pump into the filter with the ring bias on vctrl, and takes fb through a copy of the divider's output stage. It sets vctrl to 0.45, 0.85 and 1.25 V and finds the reference-to-feedback offset at which the net pump charge per cycle is zero, at codes 2 and 5, the pump table's lowest and highest codes. The static phase error is the offset between ref_clk, after the receiver, and fb at the detector's inputs. Measured from ref_in at the pins, it also holds the receiver's delay.
 
 The table below gives the range over 8 mismatch samples at each corner, at codes 2 and 5, for the detector with the early cut of the pump and the later flag sample (`signoff sim signoff/argyle.toml pfdcp --corner C --samples 8`, schematic). The window is measured at code 2. At codes 6 and 8, the table's former range, the static phase error spread over -33.1 to +44.6 ps at tt, -52.1 to +55.0 ps at ss_hot and -23.9 to +25.8 ps at ff_cold, so the lower codes widen it by about a third.
 
