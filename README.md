@@ -26,7 +26,7 @@ The divider takes its clock from its own restorer ahead of the duty-trim stage, 
 
 ## 2. Results
 
-The table gives each row of the specification with the figure of the named bench. The ring core is drawn in Magic, and every bench simulates its extraction with capacitance. The other blocks are schematics with estimated wire loads. The model rows come from the model bench, whose parameters are measured on those netlists at the same corner, so every row that the ring enters is run on the extracted ring. Ranges are over 8 mismatch samples, and "pending" marks a figure that no run of the present design has given yet. Every figure comes from one whole `signoff run signoff/argyle.toml` of CI (`.ci/run` on a clean clone of main), with the detector's early dn cut, the flow and the C bring-up code built. The flow rows are the stock OpenROAD flow's worst figures over its slow and fast corners (section 8.8 of the datasheet).
+The table gives each row of the specification with the figure of the named bench. The ring core is drawn in Magic, and every bench simulates its extraction with capacitance. The other blocks are schematics with estimated wire loads. The model rows come from the model bench, whose parameters are measured on those netlists at the same corner, so every row that the ring enters is run on the extracted ring. Ranges are over 8 mismatch samples, and "pending" marks a figure that no run of the present design has given yet. Every figure comes from one whole `signoff run signoff/argyle.toml` of CI (`.ci/run` on a clean clone of main), with the detector's early dn cut, the flow, the C bring-up code and the pump table on the pump's gain near lock built (run of 5e0a177). The flow rows are the stock OpenROAD flow's worst figures over its slow and fast corners (section 8.8 of the datasheet).
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -55,8 +55,8 @@ The table gives each row of the specification with the figure of the named bench
 | model_agreement | at most 20 % | 8.18 | 5.10 | 8.17 | loop | met |
 | logic_bench | 0 | 0 | 9 | 0 | model | missed at ss_hot, pending |
 | logic_reset | 0 | 0 | - | - | reset | met |
-| flow_setup | at least 0 ns | 0.309 | - | - | flow | met |
-| flow_hold | at least 0 ns | 0.108 | - | - | flow | met |
+| flow_setup | at least 0 ns | 0.275 | - | - | flow | met |
+| flow_hold | at least 0 ns | 0.107 | - | - | flow | met |
 | flow_route | 0 | 0 | - | - | flow | met |
 
 The same figures come from `signoff sim signoff/argyle.toml BENCH --corner C` for each bench. The loop bench takes the specification's two-run form, a settling run with the behavioural oscillator and divider fitted at the corner and then ten reference cycles of the whole core on transistors started in lock. The rows of the project's own are in section 3 of the datasheet, and every open row and every part not built stands in `signoff/pending` with its best figure.

@@ -63,8 +63,8 @@ Every row of `signoff/argyle.toml` and of the included `signoff/argyle.limits.to
 | model_agreement | at most 20 % | 8.18 | 5.10 | 8.17 | loop | met |
 | logic_bench | 0 | 0 | 9 | 0 | model | missed at ss_hot, pending |
 | logic_reset | 0 | 0 | - | - | reset | met |
-| flow_setup | at least 0 ns | 0.309 | - | - | flow | met |
-| flow_hold | at least 0 ns | 0.108 | - | - | flow | met |
+| flow_setup | at least 0 ns | 0.275 | - | - | flow | met |
+| flow_hold | at least 0 ns | 0.107 | - | - | flow | met |
 | flow_route | 0 | 0 | - | - | flow | met |
 | trim_range_800 | at least 6 % | 6.18 | 11.39 | 3.50 | trim | open at ff_cold |
 | trim_range_400 | at least 6 % | 6.23 | 10.64 | 3.83 | trim | open at ff_cold |
@@ -98,7 +98,7 @@ Every row of `signoff/argyle.toml` and of the included `signoff/argyle.limits.to
 | reset_pulse | 150 to 400 ps | 247.2 to 260.4 | 327.5 to 348.0 | 190.7 to 199.4 | pfdcp | met |
 | pump_mismatch | at most 3 % | 0.59 to 2.63 | 0.35 to 2.41 | 0.69 to 2.41 | pfdcp | met |
 
-Every figure in the table comes from one whole `signoff run signoff/argyle.toml` of CI (`.ci/run` on a clean clone of main), with the detector's early dn cut, the flow and the C bring-up code built. The same figures are given by `signoff sim signoff/argyle.toml BENCH --corner C` for each bench. The pump_leak figures span the four temperature and supply points at each corner, and the pfdcp figures the 8 mismatch samples at codes 2 and 5, the pump table's lowest and highest codes. Every row that is open or not built stands in `signoff/pending`.
+Every figure in the table comes from one whole `signoff run signoff/argyle.toml` of CI (`.ci/run` on a clean clone of main), with the detector's early dn cut, the flow, the C bring-up code and the pump table on the pump's gain near lock built (run of 5e0a177). The same figures are given by `signoff sim signoff/argyle.toml BENCH --corner C` for each bench. The pump_leak figures span the four temperature and supply points at each corner, and the pfdcp figures the 8 mismatch samples at codes 2 and 5, the pump table's lowest and highest codes. Every row that is open or not built stands in `signoff/pending`.
 
 ## 4. Detector, pump and filter
 
@@ -523,12 +523,12 @@ The layout's size and cells are given below, without fill, decap and tap cells.
 
 | Figure | Value |
 |---|---|
-| die | 165.4 um by 165.4 um (27365 um2) |
-| cell area | 12676 um2 |
-| cells | 1128 |
-| flip-flops | 231 (5737 um2) |
-| combinational cells, repair buffers included | 857 (6172 um2) |
-| clock buffers and inverters | 40 (767 um2) |
+| die | 165.5 um by 165.5 um (27389 um2) |
+| cell area | 12523 um2 |
+| cells | 1143 |
+| flip-flops | 230 (5727 um2) |
+| combinational cells, repair buffers included | 873 (6056 um2) |
+| clock buffers and inverters | 40 (741 um2) |
 | tap cells | 324 |
 | violations after detailed routing | 0 |
 | antenna violations | 0 |
@@ -537,16 +537,16 @@ The worst path of each clock at each corner is given below. Each path is the wor
 
 | Corner | Clock | Check | Start point | End point | Slack (ns) |
 |---|---|---|---|---|---|
-| slow | ref_clk | setup | addr[0] | rdata[1] | 0.934 |
-| slow | ref_clk | hold | u_ref_reset.rst_n | u_duty_sync.meta (RESET_B, removal) | 0.392 |
-| slow | fb | setup | u_fb_counter.count[0] | u_fb_counter.count[9] | 0.309 |
-| slow | fb | hold | u_fb_reset.rst_n | u_ref_monitor.code_second[2] (RESET_B, removal) | 0.208 |
-| fast | ref_clk | setup | addr[0] | rdata[4] | 2.987 |
-| fast | ref_clk | hold | u_ref_reset.rst_n | u_duty_sync.meta (RESET_B, removal) | 0.171 |
-| fast | fb | setup | u_fb_counter.count[0] | u_fb_counter.count[9] | 3.540 |
-| fast | fb | hold | u_fb_reset.rst_n | u_ref_monitor.code_second[2] (RESET_B, removal) | 0.108 |
+| slow | ref_clk | setup | addr[0] | rdata[4] | 0.683 |
+| slow | ref_clk | hold | dcd_out | u_duty_sync.meta | 0.330 |
+| slow | fb | setup | u_fb_counter.count[0] | u_fb_counter.count[9] | 0.275 |
+| slow | fb | hold | u_fb_reset.rst_n | u_ref_monitor.misses[1] (RESET_B, removal) | 0.206 |
+| fast | ref_clk | setup | addr[0] | rdata[4] | 2.848 |
+| fast | ref_clk | hold | dcd_out | u_duty_sync.meta | 0.108 |
+| fast | fb | setup | u_fb_counter.count[0] | u_fb_counter.count[9] | 3.528 |
+| fast | fb | hold | u_fb_reset.rst_n | u_ref_monitor.misses[1] (RESET_B, removal) | 0.107 |
 
-The worst setup slack over both corners is 0.309 ns and the worst hold slack 0.108 ns. The setup path of ref_clk is the combinational read from the address to the read data, which has 4 ns between the two port budgets. The setup path of fb is the ripple of the 10-bit fb count at the slow corner, which is held to the fast ring's fastest fb. The figures are from `signoff sim signoff/argyle.toml flow`, which took 1227 CPU s (11 min 52 s on two cores, with other simulations on the host). Global and detailed routing took 251 and 870 CPU s of that, and each spent about 4 CPU minutes on pin access. `make flow` on the same files gave the same figures in 1199 CPU s (11 min 36 s).
+The worst setup slack over both corners is 0.275 ns and the worst hold slack 0.107 ns. The setup path of ref_clk is the combinational read from the address to the read data, which has 4 ns between the two port budgets. The setup path of fb is the ripple of the 10-bit fb count at the slow corner, which is held to the fast ring's fastest fb. The figures are from the flow bench in CI's whole run on a clean clone of main with the present pump table, which took 329 CPU s on a host whose host-speed reading was 31.09 s. An earlier run of the same flow on the former pump table took 1227 CPU s on a host that read about 57 s, of which global and detailed routing took 251 and 870 CPU s, each with about 4 CPU minutes of pin access.
 
 ## 9. Model
 
@@ -576,13 +576,14 @@ The ring starts in its primary mode only when it is released from the held snaps
 
 ### 9.2 Time step and checks
 
-Time advances in fixed steps of 5 ps, and every edge between blocks carries its exact time inside the step, so the detector measures the phase error from edge times and not from the step grid (doc/notes/model-loop.md). The model checks the three rules below with immediate assertions while rst_n is high. A failure prints `CHECK FAILED` and makes the run exit non-zero.
+Time advances in fixed steps of 5 ps, and every edge between blocks carries its exact time inside the step, so the detector measures the phase error from edge times and not from the step grid (doc/notes/model-loop.md). The model checks the four rules below while rst_n is high, the first three with immediate assertions. A failure prints `CHECK FAILED` and makes the run exit non-zero.
 
 | Check | Rule |
 |---|---|
 | mode | a ring release starts the primary mode unless the split mode is forced, a forced split mode sees no release after the fourth, and the pump is never enabled on a ring in the split mode |
 | lock | while the logic's lock flag is set and no disturbance is applied, every cycle's phase error lies within -t_window_early to t_window_late, each side narrowed by the run's window trim |
 | release | ring_rst never falls while vctrl is outside 0.45 to 1.25 V |
+| pump gain | every pump code that pumps at a reset of both pulses has a gain near lock (icp_lock and q_lock) in the parameters |
 
 In the logic bench a failed check counts as a miss of the case that ran.
 
@@ -815,17 +816,17 @@ Each planted fault is a patch that the signoff run applies to a copy, and the na
 
 ### 11.3 Bench times
 
-CI's budget is judged on the host that runs it: a CPU tally of at most 200 minutes, a serial part (set-up, build and tests, plus the longest single run by its CPU time) of at most 15 minutes, and a wall time of at most 60 minutes on 8 cores. `.ci/run` prints the three figures after the last configuration (`tools/bench_cpu.py budget`), with the reading of `tools/host-speed`, a fixed ngspice deck that compares hosts and gates nothing. The last three whole runs on clean clones of main, eight runs at a time on the 8-core host, gave the figures below, with the same figure for every row in all three. The commits between them changed only the time tally script and shared helpers of the model's cases.
+CI's budget is judged on the host that runs it: a CPU tally of at most 200 minutes, a serial part (set-up, build and tests, plus the longest single run by its CPU time) of at most 15 minutes, and a wall time of at most 60 minutes on 8 cores. `.ci/run` prints the three figures after the last configuration (`tools/bench_cpu.py budget`), with the reading of `tools/host-speed`, a fixed ngspice deck that compares hosts and gates nothing. Whole runs on clean clones of main, eight runs at a time on the 8-core host, gave the figures below. The first three, with the same figure for every row, came before the pump table on the gain near lock, and the commits between them changed only the time tally script and shared helpers of the model's cases. The last is the run of 5e0a177, with the present pump table, the lock-gain runs and the loop bench's small step.
 
-| Figure | 2e0513d | 786ac20 | 72cdd73 | Limit |
-|---|---|---|---|---|
-| CPU tally (minutes) | 164.55 | 155.43 | 197.80 | 200 |
-| serial part (minutes) | 19.77 | 19.83 | 22.81 | 15 |
-| longest run, the flow bench (CPU minutes) | 18.54 | 18.71 | 21.34 | |
-| wall time (minutes) | 28.95 | 27.78 | 34.55 | 60 |
-| host-speed (s) | 57.85 | 57.42 | 57.60 | |
+| Figure | 2e0513d | 786ac20 | 72cdd73 | 5e0a177 | Limit |
+|---|---|---|---|---|---|
+| CPU tally (minutes) | 164.55 | 155.43 | 197.80 | 81.56 | 200 |
+| serial part (minutes) | 19.77 | 19.83 | 22.81 | 10.95 | 15 |
+| longest run (CPU minutes) | 18.54, flow | 18.71, flow | 21.34, flow | 10.10, loop at ff_cold | |
+| wall time (minutes) | 28.95 | 27.78 | 34.55 | 16.42 | 60 |
+| host-speed (s) | 57.85 | 57.42 | 57.60 | 31.09 | |
 
-Every bench took 10 to 45 % more CPU in the last run than in the one before it, with the same simulations, while host-speed read the same, so the host's speed moved under the run and the fixed deck did not follow it. The tally held in all three runs, by 1 % in the last, and the wall time held with room. The serial part is over, because the flow bench on two OpenROAD threads takes 18.5 to 21.3 CPU minutes, two thirds of them in routing, and the loop bench's slowest corner (14.6 CPU minutes at ff_cold) would leave it just over 15 minutes even without the flow. It stands in signoff/pending (doc/notes/ci-cpu-budget.md, section "Budget on CI's host", which gives the run by bench). Every bench's time-out is at least six times the CPU of its slowest run in these runs.
+Every bench took 10 to 45 % more CPU in the last run than in the one before it, with the same simulations, while host-speed read the same, so the host's speed moved under the run and the fixed deck did not follow it. The tally held in all three runs, by 1 % in the last, and the wall time held with room. In the last run host-speed read 31.09 s against about 57.6 s before, so the host ran about 1.85 times faster, and every figure is within its limit there. Scaled by that reading, its tally would be about 151 CPU minutes and its serial part about 20 minutes on the earlier host. In the earlier runs the serial part is over, because the flow bench on two OpenROAD threads takes 18.5 to 21.3 CPU minutes, two thirds of them in routing, and the loop bench's slowest corner (14.6 CPU minutes at ff_cold) would leave it just over 15 minutes even without the flow. It stands in signoff/pending (doc/notes/ci-cpu-budget.md, section "Budget on CI's host", which gives the run by bench). Every bench's time-out is at least six times the CPU of its slowest run in these runs.
 
 The sections below record the earlier tallies against the former budget, which scaled with host-speed's reading.
 
