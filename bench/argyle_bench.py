@@ -909,7 +909,17 @@ Vref ref_src 0 {clock(ref_edges, vdd, PERIOD / 2, 100e-12)}
 Rref ref_src ref_clk 200
 Vfb fb_src 0 {clock(fb_edges, vdd, PERIOD / 2, 100e-12)}
 Rfb fb_src fb 200
-{levels('icp', code, len(runner.code_bits), vdd)}
+{held_pump(runner, vdd, code, vctrl, nodes, stop, save)}"""
+
+
+def held_pump(runner, vdd, code, vctrl, nodes, stop, save, receiver=False):
+    """The detector, window and pump at a code into vctrl held through 1 ohm,
+    the run, and the saved edges and pump current. With receiver, ref_clk
+    comes from refrx on ref_in."""
+    code_levels = levels('icp', code, len(runner.code_bits), vdd)
+    if receiver:
+        code_levels += "\n" + instance('xrefrx', 'refrx', runner.ports['refrx'], {'vss': '0'})
+    return f"""{code_levels}
 {instance('xpfd', 'pfd', runner.ports['pfd'], nodes)}
 {instance('xwin', 'lockwin', runner.ports['lockwin'], nodes)}
 {instance('xcp', 'cp', runner.ports['cp'], nodes)}
@@ -922,6 +932,11 @@ Rhold vhold vctrl 1
 tran 5p {stop:.5e} 0 50p
 wrdata {save} v(ref_clk) v(fb) i(vhold)
 .endc"""
+
+
+def cycle_window(edge):
+    """A reference period's grid from 2 ns before its reference edge."""
+    return np.linspace(edge - 2e-9, edge - 2e-9 + PERIOD, 20001)
 
 
 def lpf_nodes(runner):
@@ -948,8 +963,7 @@ def measure_spur(runner, vdd, code, vctrl, kvco, r_filter, c1, c2):
         raise BenchError("spur run: missing detector edges")
     points = []
     for index in (1, 2):
-        start = ref[index] - 2e-9
-        grid = np.linspace(start, start + PERIOD, 20001)
+        grid = cycle_window(ref[index])
         wave = np.interp(grid, times, current)
         charge = np.trapezoid(wave, grid)
         harmonic = 2 * np.trapezoid(wave * np.exp(-2j * np.pi * (grid - ref[index]) / PERIOD), grid) / PERIOD
@@ -1003,20 +1017,7 @@ Vfbb fbb_src 0 {pwl(retime, edge=EDGE)}
 Rfbb fbb_src fbb 200
 Cfbb fbb 0 1f
 {output_stage(runner)}
-{levels('icp', code, len(runner.code_bits), vdd)}
-{instance('xrefrx', 'refrx', runner.ports['refrx'], {'vss': '0'})}
-{instance('xpfd', 'pfd', runner.ports['pfd'], nodes)}
-{instance('xwin', 'lockwin', runner.ports['lockwin'], nodes)}
-{instance('xcp', 'cp', runner.ports['cp'], nodes)}
-{detector_state(vdd)}
-Vhold vhold 0 {vctrl:.5f}
-Rhold vhold vctrl 1
-.options method=trap klu
-.control
-{SAVE}
-tran 5p {stop:.5e} 0 50p
-wrdata {save} v(ref_clk) v(fb) i(vhold)
-.endc""", len(offsets)
+{held_pump(runner, vdd, code, vctrl, nodes, stop, save, receiver=True)}""", len(offsets)
 
 
 def measure_lock_gain(runner, vdd, code, vctrl, receiver, current):
@@ -1035,8 +1036,7 @@ def measure_lock_gain(runner, vdd, code, vctrl, receiver, current):
         raise BenchError(f"lock gain run at code {code}: {len(ref)} reference and {len(fb)} fb edges, not {count}")
     points = []
     for index in range(1, count):
-        start = ref[index] - 2e-9
-        grid = np.linspace(start, start + PERIOD, 20001)
+        grid = cycle_window(ref[index])
         points.append((fb[index] - ref[index], float(np.trapezoid(np.interp(grid, times, current_wave), grid))))
     near, (wide, q_wide) = points[:-1], points[-1]
     for (first, q_first), (second, q_second) in zip(near, near[1:]):
